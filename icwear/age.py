@@ -1,0 +1,117 @@
+import json
+import os
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import derate, kit, netlist, report
+from .characterise import tasks
+from .characterise.flow import THRESHOLDS, Characteriser, deck, plan_cell
+from .characterise.logic import vectors
+from .liberty import header as liberty_header
+from .liberty.writer import write_library
+from .model import TABLES, Cell, Pin, TimingGroup
+from .spice.engine import pool
+from .stress import gate_nets, stress
+
+
+class AgeError(Exception):
+    pass
+
+
+def operating_points(executor, plans, corner):
+    futures = []
+    for plan in plans:
+        nets = sorted({*(pin.lower() for pin in plan.inputs + plan.outputs), *gate_nets(plan.subcircuit).values()})
+        spec = {"deck": deck("dc.sp.j2", f"{plan.name}_dc_{corner.name}", corner, plan.subcircuit,
+                             plan.netlists[corner.name], plan.inputs, plan.outputs),
+                "vdd": corner.vdd, "vectors": vectors(plan.inputs), "nets": nets}
+        futures.append((plan, executor.submit(tasks.operating_points, spec)))
+    for plan, future in futures:
+        plan.levels = future.result()
+
+
+def check_logic(plan, vdd):
+    for vector, levels in zip(vectors(plan.inputs), plan.levels):
+        for pin, function in plan.functions.items():
+            volts = levels[pin.lower()]
+            if not (volts < 0.1 * vdd or volts > 0.9 * vdd) or int(volts > vdd / 2) != function(vector):
+                raise AgeError(f"{plan.name}: {pin} is {volts:.3f} V at {vector}, and the function "
+                               f"{function.text} gives {function(vector)}")
+
+
+def liberty_cell(plan, corner_name):
+    pins = []
+    for name in plan.inputs:
+        found = plan.capacitance[corner_name][name]
+        pins.append(Pin(name, "input", capacitance=max(found["rise"], found["fall"]),
+                        rise_capacitance=found["rise"], fall_capacitance=found["fall"],
+                        max_transition=_si(plan.kit_cell["pins"][name].get("max_transition"), 1e-9)))
+    for name in plan.outputs:
+        data = plan.kit_cell["pins"][name]
+        pins.append(Pin(name, "output", function=data["function"],
+                        max_capacitance=_si(data.get("max_capacitance"), 1e-12)))
+    groups = [TimingGroup(arc.related, arc.pin, arc.sense, "combinational", slews=arc.slews, loads=arc.loads,
+                          tables=arc.values[corner_name]) for arc in plan.arcs]
+    return Cell(plan.name, plan.kit_cell["area"], plan.kit_cell.get("cell_footprint"), pins, groups)
+
+
+def _si(value, scale):
+    return None if value is None else value * scale
+
+
+def prepare(executor, plans, profile, fresh, aged, out):
+    """Fresh netlists, the stress of every PMOS from the fresh operating points, and the aged netlists."""
+    out = Path(out)
+    for plan in plans:
+        path = out / "netlists" / fresh.name / f"{plan.name}.sp"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(netlist.fresh(plan.subcircuit))
+        plan.netlists[fresh.name] = path.resolve()
+
+    operating_points(executor, plans, fresh)
+    for plan in plans:
+        check_logic(plan, fresh.vdd)
+        probabilities = {pin: profile.pin_probability(plan.name, pin) for pin in plan.inputs}
+        plan.stress = stress(plan.subcircuit, plan.levels, probabilities, fresh.vdd, profile)
+        comments = [f"aged by icwear from profile {profile.path} (sha256 {profile.sha256})",
+                    f"lifetime {profile.lifetime_text}, mission {profile.temperature:g} degC {profile.voltage:g} V",
+                    "input probabilities " + " ".join(f"{pin}={p:g}" for pin, p in probabilities.items())]
+        path = out / "netlists" / aged.name / f"{plan.name}.sp"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(netlist.aged(plan.subcircuit, plan.stress.shift, plan.stress.duty, comments))
+        plan.netlists[aged.name] = path.resolve()
+
+
+def run(cells, profile, base, out, build="build", jobs=None):
+    started = time.time()
+    out = Path(out)
+    fresh, aged = kit.corner(base), kit.corner(f"eol_{base}")
+    header = liberty_header.read_header(base, expected=THRESHOLDS)
+    plans = [plan_cell(cell, base) for cell in cells]
+    jobs = jobs or os.cpu_count()
+
+    with pool(build, jobs) as executor:
+        prepare(executor, plans, profile, fresh, aged, out)
+
+        # tables and capacitance
+        characteriser = Characteriser(executor, [fresh, aged], out)
+        characteriser.run(plans)
+        characteriser.capacitance(plans)
+
+    # liberty, leaving out cells with a missed arc
+    written = [plan for plan in plans if not any(arc.missed for arc in plan.arcs)]
+    comments = {fresh.name: [f"icwear fresh corner {fresh.name}, characterised in ngspice from the kit netlists"],
+                aged.name: [f"icwear end-of-life corner {aged.name}, NBTI shift from profile {Path(profile.path).name} "
+                            f"sha256 {profile.sha256}, lifetime {profile.lifetime_text}, mission "
+                            f"{profile.temperature:g} degC {profile.voltage:g} V"] + list(profile.warnings)}
+    for corner in (fresh, aged):
+        for plan in written:
+            path = out / "liberty" / corner.name / f"{plan.name}.lib"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            write_library(path, header, [liberty_cell(plan, corner.name)], f"icwear_{corner.name}", comments[corner.name])
+
+    derate.write(out / "derate" / f"{aged.name}.csv", written, fresh.name, aged.name)
+    report.write(out / "report" / f"{base}.md", plans, profile, fresh, aged, time.time() - started)
+    return plans

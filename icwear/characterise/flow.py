@@ -1,0 +1,252 @@
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import decks, kit, netlist
+from ..liberty import header as liberty_header
+from ..spice.engine import Deck
+from . import grid, tasks
+from .logic import Expression, side_states, vectors
+
+OPTIONS = "klu method=gear reltol=1e-4"
+SHARE, FLOOR = 0.03, 1.2e-12
+LIMIT_PER_AXIS = 6
+PROBE_MARGIN = 0.02
+THRESHOLDS = {"delay": 50, "slew_lower": 20, "slew_upper": 80}
+
+
+class FlowError(Exception):
+    pass
+
+
+def model_files():
+    folder = kit.models()
+    osdi = kit.root() / "libs.tech" / "ngspice" / "osdi"
+    return [folder / "cornerMOSlv.lib", *sorted(folder.glob("sg13g2_moslv_*.lib")), *sorted(osdi.glob("*.osdi"))]
+
+
+def deck(template, name, corner, cell, netlist_path, inputs, outputs):
+    text = decks.render(template, title=name, models=corner.model_lines(), netlist=netlist_path, temp=corner.temp,
+                        options=OPTIONS, ports=cell.ports, cell=cell.name, vdd=corner.vdd, inputs=inputs, outputs=outputs)
+    return {"name": name, "text": text, "files": [str(netlist_path), *map(str, model_files())]}
+
+
+def state_key(state):
+    return " ".join(f"{pin}={level}" for pin, level in sorted(state.items())) or "-"
+
+
+@dataclass
+class Arc:
+    cell: str
+    related: str
+    pin: str
+    sense: str
+    states: list
+    slews: np.ndarray
+    loads: np.ndarray
+    selected: set = field(default_factory=set)
+    added: dict = field(default_factory=lambda: {"slew": 0, "load": 0})
+    values: dict = field(default_factory=dict)
+    worst: dict = field(default_factory=dict)
+    missed: bool = False
+
+    @property
+    def name(self):
+        return f"{self.cell}/{self.related}->{self.pin}/{self.sense}"
+
+    def after(self):
+        return [1, 0] if self.sense == "positive_unate" else [0, 1]
+
+
+@dataclass
+class CellPlan:
+    name: str
+    subcircuit: object
+    kit_cell: dict
+    inputs: list
+    outputs: list
+    functions: dict
+    arcs: list
+    netlists: dict = field(default_factory=dict)
+    levels: list = field(default_factory=list)
+    stress: object = None
+    capacitance: dict = field(default_factory=dict)
+
+
+def plan_cell(name, base):
+    subcircuit = netlist.read(name)
+    kit_cell = liberty_header.read_cell(base, name)
+    pins = kit_cell["pins"]
+    outputs = [pin for pin, data in pins.items() if data.get("direction") == "output"]
+    inputs = [pin for pin, data in pins.items() if data.get("direction") == "input"]
+    if sorted(inputs + outputs) != sorted(subcircuit.signals):
+        raise FlowError(f"{name}: Liberty pins {sorted(inputs + outputs)} differ from netlist ports {sorted(subcircuit.signals)}")
+    functions = {pin: Expression(pins[pin]["function"]) for pin in outputs}
+    arcs = []
+    for pin in outputs:
+        if pins[pin].get("three_state"):
+            raise FlowError(f"{name}: three-state output {pin} is not characterised yet")
+        for group in pins[pin]["timing"]:
+            if group.get("timing_type", "combinational") != "combinational" or group.get("when"):
+                raise FlowError(f"{name}: timing group {group} is not characterised yet")
+            senses = side_states(functions[pin], inputs, group["related_pin"])
+            if group["timing_sense"] not in senses or len(senses) != 1:
+                raise FlowError(f"{name}: {group['related_pin']} to {pin} is {sorted(senses)} by the function, "
+                                f"{group['timing_sense']} in the kit; non-unate arcs are not characterised yet")
+            arcs.append(Arc(name, group["related_pin"], pin, group["timing_sense"], senses[group["timing_sense"]],
+                            np.array(group["index_1"]) * 1e-9, np.array(group["index_2"]) * 1e-12))
+    return CellPlan(name, subcircuit, kit_cell, inputs, outputs, functions, arcs)
+
+
+def probe_points(arc):
+    s, l = arc.slews, arc.loads
+    return [(s[0], l[0]), (s[0], l[-1]), (s[-1], l[0]), (s[-1], l[-1]), ((s[0] + s[-1]) / 2, (l[0] + l[-1]) / 2)]
+
+
+class Characteriser:
+    def __init__(self, executor, corners, out):
+        self.executor, self.corners, self.out = executor, corners, Path(out)
+
+    def specs(self, plan, arc, corner, state, points):
+        spec = {"deck": self.arc_deck(plan, arc, corner), "vdd": corner.vdd,
+                "thresholds": [THRESHOLDS["delay"] / 100, THRESHOLDS["slew_lower"] / 100, THRESHOLDS["slew_upper"] / 100],
+                "related": arc.related, "pin": arc.pin, "sense": arc.sense, "inputs": plan.inputs,
+                "outputs": plan.outputs,
+                "points": [{"slew": float(slew), "load": float(load), "state": state, "after": arc.after()}
+                           for slew, load in points]}
+        return spec
+
+    def arc_deck(self, plan, arc, corner):
+        return deck("arc.sp.j2", f"{plan.name}_{arc.related}_{arc.pin}_{corner.name}", corner, plan.subcircuit,
+                    plan.netlists[corner.name], plan.inputs, plan.outputs)
+
+    def measure(self, requests):
+        """requests: [(plan, arc, corner, state, points)] -> {(arc name, corner, state key, slew, load): values}"""
+        futures = [(request, self.executor.submit(tasks.arc_points, self.specs(*request))) for request in requests]
+        found = {}
+        for (plan, arc, corner, state, points), future in futures:
+            for (slew, load), values in zip(points, future.result()):
+                found[(arc.name, corner.name, state_key(state), float(slew), float(load))] = values
+        return found
+
+    def run(self, plans):
+        arcs = [(plan, arc) for plan in plans for arc in plan.arcs]
+
+        # side-state probes
+        probes = [(plan, arc, corner, state, probe_points(arc)) for plan, arc in arcs if len(arc.states) > 1
+                  for corner in self.corners for state in arc.states]
+        probed = self.measure(probes)
+        for plan, arc in arcs:
+            if len(arc.states) == 1:
+                arc.selected = {state_key(arc.states[0])}
+            else:
+                arc.selected = select_states(arc, probed, self.corners)
+
+        active = list(arcs)
+        while active:
+            requests = []
+            for plan, arc in active:
+                grid_points = [(s, l) for s in arc.slews for l in arc.loads]
+                centre_points = [(x, y) for x, y, _, _ in grid.centres(arc.slews, arc.loads)]
+                for corner in self.corners:
+                    for state in arc.states:
+                        points = (grid_points if state_key(state) in arc.selected else []) + centre_points
+                        requests.append((plan, arc, corner, state, points))
+            measured = self.measure(requests)
+            next_round = []
+            for plan, arc in active:
+                again = judge(arc, measured, self.corners)
+                if again:
+                    next_round.append((plan, arc))
+            active = next_round
+
+    def capacitance(self, plans):
+        futures = []
+        for plan in plans:
+            for corner in self.corners:
+                for pin in plan.inputs:
+                    others = [other for other in plan.inputs if other != pin]
+                    arc = plan.arcs[0]
+                    slew, load = arc.slews[len(arc.slews) // 2], arc.loads[len(arc.loads) // 2]
+                    output = plan.outputs[0]
+                    function = plan.functions[output]
+                    points = []
+                    for state in vectors(others):
+                        after = [function({**state, pin: 1}), function({**state, pin: 0})]
+                        points.append({"slew": float(slew), "load": float(load), "state": state, "after": after})
+                    spec = {"deck": deck("arc.sp.j2", f"{plan.name}_{pin}_capacitance_{corner.name}", corner,
+                                         plan.subcircuit, plan.netlists[corner.name], plan.inputs, plan.outputs),
+                            "vdd": corner.vdd, "thresholds": [0.5, 0.2, 0.8], "related": pin, "pin": output,
+                            "sense": "-", "inputs": plan.inputs, "outputs": plan.outputs, "points": points}
+                    futures.append((plan, corner, pin, self.executor.submit(tasks.capacitance, spec)))
+        for plan, corner, pin, future in futures:
+            values = future.result()
+            rise = max(value["rise"] for value in values)
+            fall = max(value["fall"] for value in values)
+            plan.capacitance.setdefault(corner.name, {})[pin] = {"rise": rise, "fall": fall}
+
+
+def select_states(arc, probed, corners):
+    keys = [state_key(state) for state in arc.states]
+    chosen = set()
+    for corner in corners:
+        for slew, load in probe_points(arc):
+            for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                values = {key: probed[(arc.name, corner.name, key, float(slew), float(load))][table] for key in keys}
+                top = max(values.values())
+                chosen.add(grid.worst(values))
+                chosen |= {key for key, value in values.items() if value >= top - PROBE_MARGIN * abs(top)}
+    return chosen
+
+
+def judge(arc, measured, corners):
+    """Fill the arc's tables from measured and decide whether it needs another round."""
+    keys = [state_key(state) for state in arc.states]
+    misses = {"slew": {}, "load": {}}
+    joined = set()
+    arc.worst = {}
+    for corner in corners:
+        tables = {}
+        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            values = np.empty((len(arc.slews), len(arc.loads)))
+            for i, slew in enumerate(arc.slews):
+                for j, load in enumerate(arc.loads):
+                    values[i, j] = max(measured[(arc.name, corner.name, key, float(slew), float(load))][table]
+                                       for key in keys if key in arc.selected)
+            tables[table] = values
+            worst = (0.0, None)
+            for x, y, i, j in grid.centres(arc.slews, arc.loads):
+                at = {key: measured[(arc.name, corner.name, key, float(x), float(y))][table] for key in keys}
+                top = grid.worst(at)
+                if top not in arc.selected:
+                    joined.add(top)
+                predicted = grid.bilinear(arc.slews, arc.loads, values, x, y)
+                error = abs(predicted - at[top])
+                allowed = max(SHARE * abs(at[top]), FLOOR)
+                if error / allowed > worst[0]:
+                    worst = (error / allowed, {"slew": x, "load": y, "table_s": predicted, "ngspice_s": at[top]})
+                if grid.miss(at[top], predicted, SHARE, FLOOR):
+                    along_slew, along_load = grid.curvature_share(arc.slews, arc.loads, values, i, j)
+                    if along_slew >= along_load / 3:
+                        misses["slew"][i] = max(misses["slew"].get(i, 0), error / allowed)
+                    if along_load >= along_slew / 3:
+                        misses["load"][j] = max(misses["load"].get(j, 0), error / allowed)
+            arc.worst[(corner.name, table)] = worst
+        arc.values[corner.name] = tables
+    if joined:
+        arc.selected |= joined
+        return True
+    if not misses["slew"] and not misses["load"]:
+        arc.missed = False
+        return False
+    size = len(arc.slews) + len(arc.loads)
+    if misses["slew"]:
+        arc.slews, arc.added["slew"] = grid.refine(arc.slews, [grid.worst(misses["slew"])], arc.added["slew"], LIMIT_PER_AXIS)
+    if misses["load"]:
+        arc.loads, arc.added["load"] = grid.refine(arc.loads, [grid.worst(misses["load"])], arc.added["load"], LIMIT_PER_AXIS)
+    if len(arc.slews) + len(arc.loads) == size:
+        arc.missed = True
+        return False
+    return True

@@ -1,0 +1,69 @@
+import csv
+from pathlib import Path
+
+import numpy as np
+
+from .characterise.grid import bilinear
+from .model import TABLES
+
+FLOOR = 2e-12
+COLUMNS = ["cell", "related_pin", "pin", "timing_type", "when", "table", "slews_ns", "loads_pf", "ratio",
+           "difference_ps", "ratio_min", "ratio_max", "ratio_centre", "difference_min_ps", "difference_max_ps"]
+
+
+def ratios(fresh, aged, floor=FLOOR):
+    """Aged over fresh, nan where the fresh value lies below floor, since a ratio of a near-zero delay means nothing."""
+    fresh, aged = np.asarray(fresh, float), np.asarray(aged, float)
+    found = np.full(fresh.shape, np.nan)
+    defined = fresh >= floor
+    found[defined] = aged[defined] / fresh[defined]
+    return found
+
+
+def rows(plans, fresh_name, aged_name):
+    for plan in plans:
+        for arc in plan.arcs:
+            for table in TABLES:
+                fresh, aged = arc.values[fresh_name][table], arc.values[aged_name][table]
+                ratio = ratios(fresh, aged)
+                difference = aged - fresh
+                x, y = (arc.slews[0] + arc.slews[-1]) / 2, (arc.loads[0] + arc.loads[-1]) / 2
+                centre_fresh = bilinear(arc.slews, arc.loads, fresh, x, y)
+                centre = bilinear(arc.slews, arc.loads, aged, x, y) / centre_fresh if centre_fresh >= FLOOR else np.nan
+                defined = ratio[np.isfinite(ratio)]
+                yield {
+                    "cell": plan.name, "related_pin": arc.related, "pin": arc.pin, "timing_type": "combinational",
+                    "when": "", "table": table,
+                    "slews_ns": " ".join(f"{value * 1e9:.6g}" for value in arc.slews),
+                    "loads_pf": " ".join(f"{value * 1e12:.6g}" for value in arc.loads),
+                    "ratio": " ".join("undefined" if np.isnan(value) else f"{value:.6g}" for value in ratio.ravel()),
+                    "difference_ps": " ".join(f"{value * 1e12:.6g}" for value in difference.ravel()),
+                    "ratio_min": f"{defined.min():.6g}" if defined.size else "undefined",
+                    "ratio_max": f"{defined.max():.6g}" if defined.size else "undefined",
+                    "ratio_centre": "undefined" if np.isnan(centre) else f"{centre:.6g}",
+                    "difference_min_ps": f"{difference.min() * 1e12:.6g}",
+                    "difference_max_ps": f"{difference.max() * 1e12:.6g}",
+                }
+
+
+def write(path, plans, fresh_name, aged_name):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, COLUMNS)
+        writer.writeheader()
+        writer.writerows(rows(plans, fresh_name, aged_name))
+
+
+def read(path):
+    """{(cell, related_pin, pin, when, table): (slews s, loads F, ratio, difference s)}"""
+    found = {}
+    with Path(path).open(newline="") as handle:
+        for row in csv.DictReader(handle):
+            slews = np.array(row["slews_ns"].split(), float) * 1e-9
+            loads = np.array(row["loads_pf"].split(), float) * 1e-12
+            shape = (len(slews), len(loads))
+            ratio = np.array([np.nan if word == "undefined" else float(word) for word in row["ratio"].split()]).reshape(shape)
+            difference = np.array(row["difference_ps"].split(), float).reshape(shape) * 1e-12
+            found[(row["cell"], row["related_pin"], row["pin"], row["when"], row["table"])] = (slews, loads, ratio, difference)
+    return found

@@ -1,0 +1,76 @@
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+PROCESSES = {"typ": "tt", "slow": "ss", "fast": "ff"}
+
+
+class KitError(Exception):
+    pass
+
+
+def root():
+    base = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = Path(base) / KIT
+    if not path.is_dir():
+        raise KitError(f"kit {KIT} not found under PDK_ROOT={base}")
+    return path
+
+
+def stdcell():
+    return root() / "libs.ref" / "sg13g2_stdcell"
+
+
+def spice_netlist():
+    return stdcell() / "spice" / "sg13g2_stdcell.spice"
+
+
+def liberty(corner):
+    path = stdcell() / "lib" / f"sg13g2_stdcell_{corner}.lib"
+    if not path.is_file():
+        raise KitError(f"no shipped Liberty for corner {corner}: {path}")
+    return path
+
+
+def lef():
+    return stdcell() / "lef" / "sg13g2_stdcell.lef"
+
+
+def models():
+    return root() / "libs.tech" / "ngspice" / "models"
+
+
+def spiceinit():
+    return root() / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+def environment():
+    return {"PDK_ROOT": str(root().parent), "PDK": KIT, "OMP_NUM_THREADS": "1"}
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    base: str
+    process: str
+    vdd: float
+    temp: float
+    aged: bool
+
+    def model_lines(self):
+        return [f".lib {models()}/cornerMOSlv.lib mos_{self.process}"]
+
+
+def corner(name):
+    aged = name.startswith("eol_")
+    base = name[4:] if aged else name
+    match = re.fullmatch(r"(typ|slow|fast)_(\d+)p(\d+)V_(m?)(\d+)C", base)
+    if not match:
+        raise KitError(f"corner {name!r} is not of the form typ_1p20V_25C, with an optional eol_ prefix")
+    kind, whole, fraction, minus, degrees = match.groups()
+    liberty(base)
+    vdd = float(f"{whole}.{fraction}")
+    temp = -float(degrees) if minus else float(degrees)
+    return Corner(name, base, PROCESSES[kind], vdd, temp, aged)

@@ -1,0 +1,103 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+
+SUPPLIES = ("VDD", "VSS")
+PMOS = "sg13_lv_pmos"
+NMOS = "sg13_lv_nmos"
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    parameters: dict
+    line: int
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    lines: list
+    devices: list
+
+    @property
+    def signals(self):
+        return [port for port in self.ports if port not in SUPPLIES]
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def read(cell, path=None):
+    text = Path(path or kit.spice_netlist()).read_text()
+    lines = _logical_lines(text)
+    start = next((i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, re.I)), None)
+    if start is None:
+        raise NetlistError(f"cell {cell} is not in {path or kit.spice_netlist()}")
+    end = next((i for i in range(start, len(lines)) if re.match(r"\.ends\b", lines[i], re.I)), None)
+    if end is None:
+        raise NetlistError(f"subcircuit {cell} has no .ends")
+    body = lines[start:end + 1]
+    ports = body[0].split()[2:]
+    devices = []
+    for number, line in enumerate(body[1:-1], 1):
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if not words[0].upper().startswith("X") or len(words) < 6:
+            raise NetlistError(f"{cell}: unexpected line {line!r}")
+        parameters = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        devices.append(Device(words[0], *words[1:5], words[5], parameters, number))
+    unknown = {device.model for device in devices} - {PMOS, NMOS}
+    if unknown:
+        raise NetlistError(f"{cell}: devices of model {sorted(unknown)} are not handled")
+    return Subcircuit(cell, ports, body, devices)
+
+
+def aged(subcircuit, shifts, duties, comment_lines=()):
+    """The subcircuit with a DC source in series with the gate of each PMOS named in shifts (volts)."""
+    lines = list(subcircuit.lines)
+    extra = []
+    for device in subcircuit.devices:
+        if device.name not in shifts:
+            continue
+        if device.model != PMOS:
+            raise NetlistError(f"{subcircuit.name}: {device.name} is {device.model}, and only {PMOS} is aged")
+        inner = f"{device.gate}_age_{device.name}"
+        words = lines[device.line].split()
+        words[2] = inner
+        lines[device.line] = " ".join(words)
+        extra.append(f"Vnbti_{device.name} {inner} {device.gate} DC {shifts[device.name]:.9g}")
+    missing = [device.name for device in subcircuit.devices if device.model == PMOS and device.name not in shifts]
+    if missing:
+        raise NetlistError(f"{subcircuit.name}: no shift for {missing}")
+    notes = [f"* {line}" for line in comment_lines]
+    notes += [f"* {device.name} duty {duties[device.name]:.6f} shift {shifts[device.name] * 1e3:.6f} mV"
+              for device in subcircuit.devices if device.name in shifts]
+    return "\n".join(notes + lines[:-1] + extra + lines[-1:]) + "\n"
+
+
+def fresh(subcircuit):
+    return subcircuit.text()

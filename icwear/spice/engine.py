@@ -1,0 +1,109 @@
+import multiprocessing
+import os
+import shutil
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from .. import kit
+from .cache import Cache, digest
+from .ngspice import Ngspice, SimulationError
+
+_engine = None
+
+
+class Deck:
+    def __init__(self, name, text, files=()):
+        if not text.startswith("*"):
+            raise ValueError(f"deck {name} needs a title line")
+        self.name, self.text, self.files = name, text, [str(path) for path in files]
+
+    def key(self, version):
+        parts = [self.text, version]
+        for path in self.files:
+            parts += [path, Path(path).read_bytes()]
+        return digest(*parts)
+
+
+class Engine:
+    def __init__(self, folder, cache):
+        folder = Path(folder).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+        os.environ.update(kit.environment())
+        os.chdir(folder)
+        self.folder = folder
+        self.cache = Cache(cache)
+        self.ngspice = Ngspice()
+        self.loaded = None
+        self.deck = None
+
+    def use(self, deck):
+        key = deck.key(self.ngspice.version)
+        if key != self.loaded:
+            if self.loaded is not None:
+                self.ngspice.command("remcirc")
+            self.loaded, self.deck = None, deck
+            try:
+                self.ngspice.load(deck.text)
+            except SimulationError as error:
+                raise SimulationError(f"deck {deck.name}: {error}") from None
+            self.loaded = key
+        return key
+
+    def point_key(self, deck, point):
+        return digest(self.use(deck), point)
+
+    def run(self, commands, vectors):
+        try:
+            for command in commands:
+                self.ngspice.command(command)
+            return {name: self.ngspice.vector(name) for name in vectors}
+        except SimulationError as error:
+            raise SimulationError(f"deck {self.deck.name}: {error}") from None
+        finally:
+            self.ngspice.command("destroy all")
+
+
+def _start(build, cache):
+    global _engine
+    name = multiprocessing.current_process().name.replace("-", "_")
+    _engine = Engine(Path(build) / "run" / f"{name}_{os.getpid()}", cache)
+
+
+def engine():
+    if _engine is None:
+        raise SimulationError("no ngspice engine in this process")
+    return _engine
+
+
+def local(build, cache):
+    """An engine in this process, for tests and single runs."""
+    global _engine
+    if _engine is None:
+        here = os.getcwd()
+        _start(build, cache)
+        os.chdir(here)
+    return _engine
+
+
+def pool(build, workers):
+    build = Path(build).resolve()
+    shutil.rmtree(build / "run", ignore_errors=True)
+    context = multiprocessing.get_context("spawn")
+    return ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=_start,
+                               initargs=(str(build), str(build / "cache")))
+
+
+class _Done:
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+class InProcess:
+    """An executor that runs each task at once in this process, on the local engine."""
+
+    def submit(self, function, *arguments):
+        return _Done(function(*arguments))

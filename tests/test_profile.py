@@ -1,0 +1,182 @@
+import hashlib
+import json
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from icwear.profile import ProfileError, check_command, lifetime_seconds, load
+
+BASE = Path(__file__).parent / "cases" / "eol.toml"
+MISSING = object()
+YEAR = 365.25 * 86400
+
+
+def toml(value):
+    if isinstance(value, bool):
+        return str(value).lower()
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{json.dumps(key)} = {toml(item)}" for key, item in value.items()) + "}"
+    return repr(value)
+
+
+def variant(tmp_path, changes):
+    document = tomllib.loads(BASE.read_text())
+    for name, value in changes.items():
+        section, key = name.split(".", 1)
+        table = document.setdefault(section, {})
+        if value is MISSING:
+            del table[key]
+        else:
+            table[key] = value
+
+    text = ""
+    for section, table in document.items():
+        text += f"[{section}]\n" + "".join(f"{key} = {toml(value)}\n" for key, value in table.items()) + "\n"
+    path = tmp_path / "variant.toml"
+    path.write_text(text)
+    return path
+
+
+def test_base_profile(tmp_path):
+    profile = load(BASE)
+    assert profile.sha256 == hashlib.sha256(BASE.read_bytes()).hexdigest()
+    assert profile.warnings == ()
+    assert profile.pins == {}
+
+    # t = 10 * 365.25 * 86400 = 315576000 s, ln t = 19.56991
+    # t ** 0.2 = exp(3.913982) = 50.098
+    # k * t ** 0.2 = 9.0e-4 * 50.098 = 45.09 mV, times the factor 0.7 at alpha 0.5 = 31.56 mV
+    assert profile.shift(1.0) == pytest.approx(45.09e-3, rel=1e-3)
+    assert profile.shift(0.5) == pytest.approx(31.56e-3, rel=1e-3)
+
+    # the rewritten base must load too, or every limit case below proves nothing
+    assert load(variant(tmp_path, {})).shift(0.5) == profile.shift(0.5)
+
+
+LIMITS = [
+    ({"model.k": 0}, "model.k = 0:"),
+    ({"model.k": -1e-12}, "model.k = -1e-12:"),
+    ({"model.k": True}, "model.k = true:"),
+    ({"model.k": MISSING}, "model.k: missing"),
+    ({"model.n": 0}, "model.n = 0:"),
+    ({"model.n": 1}, "model.n = 1:"),
+    ({"model.n": 1.0001}, "model.n = 1.0001:"),
+    ({"model.n": float("nan")}, "model.n = nan:"),
+    ({"variability.n_sigma": 0}, "variability.n_sigma = 0:"),
+    ({"variability.n_mu": 0}, "variability.n_mu = 0:"),
+    ({"variability.sigma_ref": 0}, "variability.sigma_ref = 0:"),
+    ({"variability.area_ref": 0}, "variability.area_ref = 0:"),
+    ({"mission.lifetime": "0 s"}, 'mission.lifetime = "0 s":'),
+    ({"mission.lifetime": 10}, "mission.lifetime = 10:"),
+    ({"mission.lifetime": "10"}, 'mission.lifetime = "10":'),
+    ({"mission.lifetime": "10 years"}, 'mission.lifetime = "10 years":'),
+    ({"mission.temperature": -55.1}, "mission.temperature = -55.1:"),
+    ({"mission.temperature": 175.1}, "mission.temperature = 175.1:"),
+    ({"mission.voltage": 0}, "mission.voltage = 0:"),
+    ({"duty.alpha": [0.05, 0.25, 0.5, 0.75, 1.0]}, "duty.alpha[0] = 0.05:"),
+    ({"duty.alpha": [0.0, 0.25, 0.5, 0.75, 0.95]}, "duty.alpha[4] = 0.95:"),
+    ({"duty.alpha": [0.0, 0.5, 0.25, 0.75, 1.0]}, "duty.alpha[2] = 0.25:"),
+    ({"duty.alpha": [0.0, 0.25, 0.25, 0.75, 1.0]}, "duty.alpha[2] = 0.25:"),
+    ({"duty.factor": [-0.01, 0.55, 0.7, 0.85, 1.0]}, "duty.factor[0] = -0.01:"),
+    ({"duty.factor": [0.0, 1.01, 0.7, 0.85, 1.0]}, "duty.factor[1] = 1.01:"),
+    ({"duty.factor": [0.0, 0.55, 0.7, 0.85, 0.99]}, "duty.factor[4] = 0.99:"),
+    ({"duty.factor": [0.0, 0.55, 0.7, 1.0]}, "duty.factor = [0, 0.55, 0.7, 1]:"),
+    ({"duty.alpha": [1.0], "duty.factor": [1.0]}, "duty.alpha = [1]:"),
+    ({"activity.probability": -0.01}, "activity.probability = -0.01:"),
+    ({"activity.probability": 1.01}, "activity.probability = 1.01:"),
+    ({"activity.pins": {"sg13g2_nor2b_1A": 0.2}}, 'activity.pins."sg13g2_nor2b_1A" = 0.2:'),
+    ({"activity.pins": {"sg13g2_nor2b_1/A": 1.01}}, 'activity.pins."sg13g2_nor2b_1/A" = 1.01:'),
+    ({"model.m": 3}, "model.m = 3: unknown key"),
+    ({"extra.x": 1}, "[extra]: unknown table"),
+]
+
+
+@pytest.mark.parametrize("changes, message", LIMITS, ids=[message for _, message in LIMITS])
+def test_limit(tmp_path, changes, message):
+    with pytest.raises(ProfileError) as caught:
+        load(variant(tmp_path, changes))
+    assert len(caught.value.errors) == 1
+    assert caught.value.errors[0].startswith(message)
+
+
+def test_all_errors_reported(tmp_path):
+    with pytest.raises(ProfileError) as caught:
+        load(variant(tmp_path, {"model.k": 0, "model.n": 1, "mission.voltage": 0}))
+    assert len(caught.value.errors) == 3
+    assert str(caught.value).splitlines() == caught.value.errors
+
+
+@pytest.mark.parametrize("name, value, warned", [
+    ("mission.temperature", -55, False),
+    ("mission.temperature", 125, False),
+    ("mission.temperature", 125.1, True),
+    ("mission.temperature", 175, True),
+    ("mission.voltage", 1.65, False),
+    ("mission.voltage", 1.66, True),
+])
+def test_extrapolation_warning(tmp_path, name, value, warned):
+    warnings = load(variant(tmp_path, {name: value})).warnings
+    assert len(warnings) == warned
+    assert all(warning.startswith(f"{name} = {value} ") for warning in warnings)
+
+
+def test_lifetime_units():
+    assert lifetime_seconds("10 y") == 10 * 365.25 * 86400
+    assert lifetime_seconds("1 h") == 3600
+    assert lifetime_seconds("87660h") == 87660 * 3600
+    assert lifetime_seconds("3.15e8 s") == 3.15e8
+    assert lifetime_seconds("2 d") == 2 * 86400
+    for bare in (10, 10.0, "10", "-1 y"):
+        with pytest.raises(ValueError):
+            lifetime_seconds(bare)
+
+
+def test_lifetime_in_hours(tmp_path):
+    profile = load(variant(tmp_path, {"mission.lifetime": "1 h"}))
+    assert profile.lifetime_s == 3600
+    assert profile.lifetime_text == "1 h"
+
+
+def test_duty_interpolation():
+    profile = load(BASE)
+    assert profile.duty_factor(0.0) == 0.0
+    assert profile.duty_factor(1.0) == 1.0
+    assert profile.duty_factor(0.1) == pytest.approx(0.22)
+    assert profile.duty_factor(0.25) == pytest.approx(0.55)
+    assert profile.duty_factor(0.6) == pytest.approx(0.76)
+    assert profile.duty_factor(0.9) == pytest.approx(0.94)
+    for outside in (-0.01, 1.01):
+        with pytest.raises(ValueError):
+            profile.duty_factor(outside)
+
+
+def test_pin_override(tmp_path):
+    profile = load(variant(tmp_path, {"activity.pins": {"sg13g2_nor2b_1/A": 0.2}}))
+    assert profile.pin_probability("sg13g2_nor2b_1", "A") == 0.2
+    assert profile.pin_probability("sg13g2_nor2b_1", "B_N") == 0.5
+    assert profile.pin_probability("sg13g2_inv_1", "A") == 0.5
+
+
+def test_unreadable_files(tmp_path):
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[model]\nk = \n")
+    for path in (garbled, tmp_path / "absent.toml"):
+        with pytest.raises(ProfileError) as caught:
+            load(path)
+        assert str(path) in str(caught.value)
+
+
+def test_check_command(tmp_path, capsys):
+    assert check_command(BASE) == 0
+    assert capsys.readouterr().out.startswith(f"profile OK: {BASE}")
+
+    assert check_command(variant(tmp_path, {"mission.temperature": 150})) == 0
+    assert "warning: mission.temperature = 150 degC" in capsys.readouterr().out
+
+    assert check_command(variant(tmp_path, {"model.n": 1.2})) == 2
+    assert capsys.readouterr().err == "model.n = 1.2: must lie in (0, 1)\n"
