@@ -112,6 +112,8 @@ def run(cells, profile, base, out, build="build", jobs=None):
             path.parent.mkdir(parents=True, exist_ok=True)
             write_library(path, header, [liberty_cell(plan, corner.name)], f"icwear_{corner.name}", comments[corner.name])
 
+    missed = [plan.name for plan in plans if plan not in written]
+    (out / "missed.txt").write_text("".join(f"{name}\n" for name in missed))
     derate.write(out / "derate" / f"{aged.name}.csv", written, fresh.name, aged.name)
     report.write(out / "report" / f"{base}.md", plans, profile, fresh, aged, time.time() - started)
     return plans

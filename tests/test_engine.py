@@ -1,0 +1,84 @@
+import pytest
+
+from icwear import kit, netlist
+from icwear.characterise import flow, tasks
+from icwear.characterise.measure import MeasurementError
+from icwear.spice.engine import Deck
+from icwear.spice.ngspice import SimulationError
+
+
+@pytest.fixture
+def nor2b(tmp_path):
+    subcircuit = netlist.read("sg13g2_nor2b_1")
+    path = tmp_path / "sg13g2_nor2b_1.sp"
+    path.write_text(netlist.fresh(subcircuit))
+    return subcircuit, path
+
+
+def spec(subcircuit, path, corner, points, name="engine"):
+    return {"deck": flow.deck("arc.sp.j2", f"{name}_{corner.name}", corner, subcircuit, path, ["A", "B_N"], ["Y"]),
+            "vdd": corner.vdd, "thresholds": [0.5, 0.2, 0.8], "related": "A", "pin": "Y", "sense": "negative_unate",
+            "inputs": ["A", "B_N"], "outputs": ["Y"],
+            "points": [{"slew": slew, "load": load, "state": {"B_N": 1}, "after": [0, 1]} for slew, load in points]}
+
+
+def cached(engine):
+    return sorted(engine.cache.folder.rglob("*.json")) if engine.cache.folder.exists() else []
+
+
+def test_two_points_of_one_deck_differ(nor2b, engine, typ):
+    light, heavy = tasks.arc_points(spec(*nor2b, typ, [(18.6e-12, 1e-15), (18.6e-12, 300e-15)]))
+    assert heavy["cell_fall"] > 10 * light["cell_fall"]
+    assert heavy["cell_rise"] > 10 * light["cell_rise"]
+
+
+def test_changed_netlist_byte_misses_the_cache(nor2b, engine, typ):
+    subcircuit, path = nor2b
+    deck = Deck(**spec(subcircuit, path, typ, [])["deck"])
+    before = engine.point_key(deck, "point")
+    path.write_text(path.read_text().replace("w=740.00n", "w=740.01n", 1))
+    assert engine.point_key(deck, "point") != before
+
+
+def test_failing_deck_raises_and_caches_nothing(nor2b, engine, typ):
+    subcircuit, path = nor2b
+    broken = spec(subcircuit, path, typ, [(18.6e-12, 1e-15)], name="broken")
+    broken["deck"]["text"] = broken["deck"]["text"].replace("sg13g2_nor2b_1\n", "sg13g2_nokit_cell\n")
+    before = cached(engine)
+    with pytest.raises(SimulationError, match="broken"):
+        tasks.arc_points(broken)
+    assert cached(engine) == before
+
+
+def test_unsettled_point_raises_and_caches_nothing(nor2b, engine, typ, monkeypatch):
+    monkeypatch.setattr(tasks, "EXTENSIONS", 0)
+    short = spec(*nor2b, typ, [(2.5074e-9, 300e-15)], name="short")
+    short["window"] = 0.1e-9
+    before = cached(engine)
+    with pytest.raises(MeasurementError, match="did not settle"):
+        tasks.arc_points(short)
+    assert cached(engine) == before
+
+
+def test_slowest_point_at_the_slow_corner_settles(nor2b, engine):
+    slow = kit.corner("slow_1p08V_125C")
+    found, = tasks.arc_points(spec(*nor2b, slow, [(2.5074e-9, 300e-15)], name="slowest"))
+    assert 1e-9 < found["cell_rise"] < 10e-9 and 0.5e-9 < found["cell_fall"] < 10e-9
+
+
+def test_fastest_point_agrees_with_a_finer_step(nor2b, engine, typ, monkeypatch):
+    point = [(18.6e-12, 1e-15)]
+    normal, = tasks.arc_points(spec(*nor2b, typ, point, name="step"))
+    commands = tasks.TwoEdges.commands
+
+    def finer(self, point, window):
+        lines, times = commands(self, point, window)
+        words = lines[-1].split()
+        words[1] = words[4] = "2e-13"
+        return lines[:-1] + [" ".join(words)], times
+
+    monkeypatch.setattr(tasks.TwoEdges, "commands", finer)
+    monkeypatch.setattr(tasks, "RULES", tasks.RULES + " finer")
+    fine, = tasks.arc_points(spec(*nor2b, typ, point, name="step"))
+    for table, value in fine.items():
+        assert normal[table] == pytest.approx(value, rel=0.01, abs=0.1e-12), table

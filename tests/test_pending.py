@@ -1,0 +1,46 @@
+from pathlib import Path
+
+import pytest
+
+from icwear import pending
+
+ROOT = Path(__file__).parent.parent
+
+
+def test_the_project_list_holds_no_accuracy_gate():
+    assert pending.check(ROOT / "signoff" / "pending", ROOT) == []
+
+
+def test_a_gate_once_built_cannot_stand(tmp_path):
+    (tmp_path / "sta").mkdir()
+    listed = tmp_path / "pending"
+    listed.write_text("check:timed_paths   not built yet\n")
+    assert pending.check(listed, tmp_path) == []
+    (tmp_path / "sta" / "timed_paths.tcl").write_text("")
+    assert "is built" in pending.check(listed, tmp_path)[0]
+
+
+@pytest.mark.parametrize("key", ["icwear:arcs:sg13g2_inv_1", "icwear:reference", "icwear:arcs"])
+def test_signoff_accuracy_checks_cannot_stand(tmp_path, key):
+    listed = tmp_path / "pending"
+    listed.write_text(f"{key}   some reason\n")
+    assert pending.check(listed, tmp_path)
+
+
+@pytest.mark.parametrize("text", ["icwear:spec:vth\n", "no-colon some reason\n"])
+def test_garbled_row_fails(tmp_path, text):
+    listed = tmp_path / "pending"
+    listed.write_text(text)
+    with pytest.raises(pending.PendingError):
+        pending.rows(listed)
+
+
+def test_missing_list_fails(tmp_path):
+    assert pending.main([str(tmp_path / "absent")]) == 2
+
+
+def test_a_missed_cell_must_be_listed(tmp_path):
+    listed = tmp_path / "pending"
+    listed.write_text("icwear:liberty:sg13g2_inv_1/*/present   missed between points\n")
+    assert pending.check(listed, tmp_path, missed=["sg13g2_inv_1"]) == []
+    assert pending.check(listed, tmp_path, missed=["sg13g2_nor2b_1"])

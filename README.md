@@ -1,0 +1,31 @@
+# icwear
+
+icwear turns a stated NBTI threshold-shift model into an aged, end-of-life Liberty corner for the combinational cells of IHP's sg13g2_stdcell. A DC source is placed in series with the gate of every PMOS of a cell's kit netlist, its value set by a power law in the mission lifetime and by the duty with which the gate is held low. The fresh and the aged netlists are characterised in ngspice (libngspice through ctypes) and written as NLDM Liberty that OpenSTA and Yosys read. No table is taken from a shipped library. The shipped Liberty of the base corner is read for its header, the cells' functions, limits and index axes.
+
+## Set-up
+
+The kit ihp-sg13g2 must be installed under `$PDK_ROOT`, with `PDK=ihp-sg13g2`. ngspice with libngspice, OpenSTA (`sta`), Yosys and the sign-off command `signoff` must be on the path.
+
+    python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
+    make eol PROFILE=tests/cases/eol.toml        # the main job on the invented profile
+    make test                                    # the tests
+
+`make eol` writes `build/eol/` (netlists, per-cell and merged Liberty, the derate table and a report) for `typ_1p20V_25C` and `eol_typ_1p20V_25C`. The profile in `tests/cases/` is invented for tests and holds no measured data. The tool ships no profile values.
+
+## Commands
+
+| command | purpose |
+|---|---|
+| `icwear profile check FILE` | validates a mission profile; exit 2 with one line per error |
+| `icwear age --cells A,B --profile FILE --corner typ_1p20V_25C --out build/eol` | aged and fresh netlists, Liberty per cell, derate table, report |
+| `icwear merge OUT IN...` | merges per-cell libraries; fails when their headers differ |
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, installed and tested on the machine. CI runs `signoff run signoff/icwear.toml` on what it has just built. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the list of what is not met yet.
+
+`.ci/run` installs the Python packages into `.venv`, runs the tests, builds the CI sample (`make ci`) from an empty cache, checks the pending list, runs sign-off and prints the pending list.
+
+## Packages
+
+numpy, scipy, lmfit, jinja2, liberty-parser, click and matplotlib are installed from PyPI, and pytest and InSpice for the tests. All named packages are served, so no substitute is used.
