@@ -1,10 +1,10 @@
 PYTHON ?= .venv/bin/python
-ICWEAR ?= $(PYTHON) -m icwear.cli
+ICWEAR ?= $(PYTHON) -m icwear
 PROFILE ?= tests/cases/eol.toml
 BASE ?= typ_1p20V_25C
 CELLS ?= sg13g2_inv_1,sg13g2_nor2b_1
 OUT ?= build/eol
-JOBS ?= $(shell nproc)
+JOBS ?= $(shell nproc --all)
 
 CORNERS = $(BASE) eol_$(BASE)
 LIBRARIES = $(foreach corner,$(CORNERS),$(OUT)/liberty/$(corner).lib)

@@ -41,6 +41,23 @@ def check_logic(plan, vdd):
                                f"{function.text} gives {function(vector)}")
 
 
+def capacitance_limit(arcs, corner_name, pin, limit, max_transition):
+    """The kit's limit, or the load at which the output transition first reaches max_transition, if lower."""
+    found = limit
+    for arc in arcs:
+        if arc.pin != pin:
+            continue
+        worst = np.max([arc.values[corner_name][table] for table in ("rise_transition", "fall_transition")], axis=(0, 1))
+        over = np.nonzero(worst >= max_transition)[0]
+        if len(over) and over[0] > 0:
+            j = over[0]
+            load = arc.loads[j - 1] + (max_transition - worst[j - 1]) * (arc.loads[j] - arc.loads[j - 1]) / (worst[j] - worst[j - 1])
+            found = min(found, load)
+        elif len(over):
+            found = min(found, arc.loads[0])
+    return found
+
+
 def liberty_cell(plan, corner_name):
     pins = []
     for name in plan.inputs:
@@ -48,10 +65,11 @@ def liberty_cell(plan, corner_name):
         pins.append(Pin(name, "input", capacitance=max(found["rise"], found["fall"]),
                         rise_capacitance=found["rise"], fall_capacitance=found["fall"],
                         max_transition=_si(plan.kit_cell["pins"][name].get("max_transition"), 1e-9)))
+    max_transition = min(_si(plan.kit_cell["pins"][name].get("max_transition"), 1e-9) for name in plan.inputs)
     for name in plan.outputs:
         data = plan.kit_cell["pins"][name]
-        pins.append(Pin(name, "output", function=data["function"],
-                        max_capacitance=_si(data.get("max_capacitance"), 1e-12)))
+        limit = capacitance_limit(plan.arcs, corner_name, name, _si(data["max_capacitance"], 1e-12), max_transition)
+        pins.append(Pin(name, "output", function=data["function"], max_capacitance=limit))
     groups = [TimingGroup(arc.related, arc.pin, arc.sense, "combinational", slews=arc.slews, loads=arc.loads,
                           tables=arc.values[corner_name]) for arc in plan.arcs]
     return Cell(plan.name, plan.kit_cell["area"], plan.kit_cell.get("cell_footprint"), pins, groups)

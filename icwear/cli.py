@@ -49,3 +49,7 @@ def age(cells, profile_path, corner, out, build, jobs):
 def merge(out, paths):
     from .liberty.merge import main as merge_main
     sys.exit(merge_main([out, *paths]))
+
+
+if __name__ == "__main__":
+    main()

@@ -3,7 +3,8 @@ import json
 from ..spice.engine import Deck, engine
 from .measure import MeasurementError, charge, edge, settle_time, settled
 
-RULES = "two-edge v1: lead 10 ps, settle 1% of vdd, max step min(5 ps, ramp/50), 3 extensions by 4x"
+RULES = "two-edge v2: lead 10 ps, settle 0.1% of vdd, max step min(5 ps, ramp/50), 3 extensions by 4x"
+SETTLE = 0.001
 LEAD = 10e-12
 EXTENSIONS = 3
 
@@ -69,13 +70,14 @@ class TwoEdges:
             time = waves["time"]
             if time[-1] < stop * (1 - 1e-6):
                 raise MeasurementError(f"transient stopped at {time[-1]:.4g} s of {stop:.4g} s")
-            if settled(time, out, second, targets[0], self.vdd) and settled(time, out, stop, targets[1], self.vdd):
-                tail = max(settle_time(time, out, start + ramp, second, targets[0], self.vdd),
-                           settle_time(time, out, second + ramp, stop, targets[1], self.vdd))
+            if (settled(time, out, second, targets[0], self.vdd, SETTLE)
+                    and settled(time, out, stop, targets[1], self.vdd, SETTLE)):
+                tail = max(settle_time(time, out, start + ramp, second, targets[0], self.vdd, SETTLE),
+                           settle_time(time, out, second + ramp, stop, targets[1], self.vdd, SETTLE))
                 self.window, self.previous = max(0.2e-9, 2 * min(tail, window)), point
                 return waves, times
             window *= 4
-        raise MeasurementError(f"output {self.spec['pin']} did not settle within 1% of the rail after "
+        raise MeasurementError(f"output {self.spec['pin']} did not settle within 0.1% of the rail after "
                                f"{EXTENSIONS} extensions, window {window / 4:.4g} s, at slew {point['slew']:.4g} s, "
                                f"load {point['load']:.4g} F")
 

@@ -10,6 +10,9 @@ from .ngspice import Ngspice, SimulationError
 
 _engine = None
 
+# the measurement code, so that a change to it is never served old values
+CODE = [Path(__file__).parent.parent / "characterise" / name for name in ("tasks.py", "measure.py")]
+
 
 class Deck:
     def __init__(self, name, text, files=()):
@@ -18,10 +21,21 @@ class Deck:
         self.name, self.text, self.files = name, text, [str(path) for path in files]
 
     def key(self, version):
-        parts = [self.text, version]
+        parts = [self.text, version, *(_file_digest(path) for path in [kit.spiceinit(), *CODE])]
         for path in self.files:
-            parts += [path, Path(path).read_bytes()]
+            parts += [path, _file_digest(path)]
         return digest(*parts)
+
+
+_digests = {}
+
+
+def _file_digest(path):
+    state = os.stat(path)
+    stamp = (str(path), state.st_mtime_ns, state.st_size)
+    if stamp not in _digests:
+        _digests[stamp] = digest(Path(path).read_bytes())
+    return _digests[stamp]
 
 
 class Engine:
