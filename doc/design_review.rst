@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each row below is a fault that was shown with a concrete case, the change made, and the test or run that covers it. Rows 1 to 10 come from the first review of the plan. Rows 11 onwards come from later reviews of changes to the architecture and from the cases of a second review of the plan (marked "second review").
+Before design work the plan was given, with the requirements and nothing else, to reviewers who had no part in it. Each row below is a fault that was shown with a concrete case, the change made, and the test or run that covers it. Rows 1 to 10 come from the first review of the plan. Rows 11 onwards come from later reviews of changes to the architecture and from the cases of a second review of the plan (marked "second review").
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,53 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - sg13g2_inv_1 joins the characterised cells.
      - not built yet (the mapping check); listed as ``check:mapping``
+   * - 11
+     - The planned Tcl derate takes the largest ratio of a cell as its late factor. For sg13g2_inv_1 that is 1.614 (cell_rise at 2.507 ns and 1 fF), which makes the late delay at 18.6 ps into 300 fF 51% high, and with no early factor hold on fresh delays is 40% optimistic at 2.507 ns and 1 fF.
+     - serious
+     - When the Tcl file is built it writes a late factor from the largest and an early factor from the smallest defined ratio, and both are played back against direct aged runs. The aged Liberty remains the model for sign-off.
+     - not built yet; listed as ``output:derate_tcl``
+   * - 12
+     - Playback by the aged-minus-fresh difference cannot fail, because bilinear lookup is linear in the values and the fresh and aged tables share one index, so fresh plus difference equals the aged lookup.
+     - serious
+     - Playback uses the model that users apply: the fresh lookup times the ratio lookup. The difference stays in the CSV as information.
+     - not built yet; listed as ``check:derate_playback``
+   * - 13
+     - The second edge started once the output was within 1% of the rail (12 mV at 1.2 V), so its delay could be up to 2% short, and the table depended on the window left from the previous point, which is not in the cache key.
+     - serious
+     - Both edges must settle within 0.1% of the supply before the second edge and at the stop time, which bounds the effect to 0.2%. The window stays out of the key.
+     - ``test_second_edge_does_not_depend_on_the_window``, ``test_unsettled_point_raises_and_caches_nothing``
+   * - 14
+     - With the kit's 300 fF limit the aged rise_transition of sg13g2_nor2b_1 A to Y at 2.507 ns reaches 2.626 ns, above every input's max_transition (2.5074 ns), so an allowed load drives the next cell outside its tables.
+     - minor
+     - Each output's max_capacitance is the lower of the kit's value and the load at which the output transition first reaches the inputs' max_transition, in each corner.
+     - ``tests/test_limits.py``
+   * - 15
+     - The cache key left out the kit's ``.spiceinit`` (OSDI loads and source path) and the measurement code, so an edit to either would reuse old values.
+     - minor
+     - The bytes of ``.spiceinit``, ``tasks.py`` and ``measure.py`` join the key.
+     - ``test_changed_measurement_code_misses_the_cache``
+   * - 16
+     - Second review, case 1: every cell on loads of 1 fF to 300 fF leaves sg13g2_buf_8 characterised over 37.5 fF per unit of drive, and STA extrapolates far past the table.
+     - serious
+     - Each arc starts from the kit cell's own index axes (sg13g2_buf_8 to 2.4 pF) and max_capacitance is written for every output (row 14).
+     - sign-off's arcs items once sg13g2_buf_8 is built; listed as ``icwear:liberty:sg13g2_buf_8/*/present``
+   * - 17
+     - Second review, case 2: a ratio of aged to fresh delay near zero or negative (nor2b_1 A to Y at 2.507 ns) is meaningless and would set the cell's derate.
+     - serious
+     - A ratio is written as undefined where the fresh value lies below 2 ps, and the CSV carries the aged-minus-fresh difference. In the run of ``make ci`` the premise did not hold at typ_1p20V_25C, where that delay is about +140 ps.
+     - ``test_ratio_is_undefined_just_below_the_floor``, ``test_derate_at_a_grid_point_against_direct_runs``
+   * - 18
+     - Second review, case 3: every shift is a reading minus one noisy fresh reading, so the Jacobian of the k, n fit understates the error of n (3-sigma 0.013 against 0.006 at 20 mV).
+     - serious
+     - The threshold study is to fit the raw readings with the fresh value as a third parameter and use that covariance; sets of 30 mV and 50 mV are judged, 20 mV is the unresolved case.
+     - not built yet; listed as ``icwear:spec:power_law_n``
+   * - 19
+     - Second review, case 4: the budget priced sg13g2_mux4_1 like a small cell, with most of its 64 group states needing full grids.
+     - serious
+     - One select-pin table of sg13g2_mux4_1 is timed at typ_1p20V_25C and slow_1p08V_125C and the per-corner cost is recomputed from it.
+     - ``reports/budget_mux4.md``
+   * - 20
+     - Second review, case 5: no check compares pin capacitance with a second method, so a doubled value passes every check.
+     - serious
+     - The input capacitance of sg13g2_nor2b_1 A from the charge method is compared with a quasi-static AC sweep within 20%. The capacitance of ebufn_2 Z with the driver off waits for that cell.
+     - ``test_pin_capacitance_against_an_ac_sweep``; ``icwear:liberty:sg13g2_ebufn_2/*/present``

@@ -16,7 +16,7 @@ def write(path, plans, profile, fresh, aged, seconds):
             lines.append(f"| {plan.name} | {device} | {duty:.4f} | {plan.stress.shift[device] * 1e3:.3f} |")
     lines += ["", "## Arcs", "",
               "Worst error of bilinear interpolation at the cell centres, as a share of the allowance "
-              "max(3%, 1.2 ps), after refinement (1 or less passes).", "",
+              "max(3%, 1.2 ps), after refinement (a figure of 1 or less passes).", "",
               "| arc | index | added (slew, load) | corner | worst | table | missed |", "|---|---|---|---|---|---|---|"]
     for plan in plans:
         for arc in plan.arcs:

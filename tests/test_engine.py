@@ -82,3 +82,23 @@ def test_fastest_point_agrees_with_a_finer_step(nor2b, engine, typ, monkeypatch)
     fine, = tasks.arc_points(spec(*nor2b, typ, point, name="step"))
     for table, value in fine.items():
         assert normal[table] == pytest.approx(value, rel=0.01, abs=0.1e-12), table
+
+
+def test_second_edge_does_not_depend_on_the_window(nor2b, engine, typ):
+    after_light, = tasks.arc_points(spec(*nor2b, typ, [(18.6e-12, 23.4e-15)], name="window_short"))
+    long = spec(*nor2b, typ, [(18.6e-12, 23.4e-15)], name="window_long")
+    long["window"] = 8e-9
+    alone, = tasks.arc_points(long)
+    for table, value in alone.items():
+        assert after_light[table] == pytest.approx(value, rel=0.003), table
+
+
+def test_changed_measurement_code_misses_the_cache(nor2b, engine, typ, tmp_path, monkeypatch):
+    from icwear.spice import engine as engine_module
+    code = tmp_path / "measure.py"
+    code.write_text("a = 1\n")
+    monkeypatch.setattr(engine_module, "CODE", [code])
+    deck = Deck(**spec(*nor2b, typ, [])["deck"])
+    before = engine.point_key(deck, "point")
+    code.write_text("a = 2\n")
+    assert engine.point_key(deck, "point") != before

@@ -89,7 +89,8 @@ def summary(run, points):
     return {"points": len(points), "transients": len(seconds), "wall": run["wall"], "cpu": run["cpu"],
             "loading": run["loading"], "mean": sum(seconds) / len(seconds) if seconds else float("nan"),
             "largest": max(seconds, default=float("nan")), "failures": run["failures"],
-            "slowest": f"{where(points[slowest])}, {count} tran, {total:.2f} s" if per_point else "-"}
+            "slowest": f"{where(points[slowest])}, {count} tran, {total:.2f} s" if per_point else "-",
+            "slowest point": points[slowest] if per_point else None}
 
 
 def where(point):
@@ -121,7 +122,7 @@ def main():
     loads = [value * 1e-12 for value in table["index_2"]]
     runs = {"grid": [(slew, load) for slew in slews for load in loads],
             "centres": [(slew, load) for slew, load, _, _ in grid.centres(slews, loads)],
-            "corner point": [(slews[-1], loads[-1])]}
+            "corner point alone": [(slews[-1], loads[-1])]}
 
     # groups without a when condition can need every sensitising side state
     sensitising = sum(1 if group["when"] else sum(map(len, side_states(function, inputs, group["related_pin"]).values()))
@@ -131,8 +132,8 @@ def main():
     for name in CORNERS:
         corner = kit.corner(name)
         deck = flow.deck("arc.sp.j2", f"{CELL}_{RELATED}_{PIN}_{name}", corner, subcircuit, netlist_path, inputs, [PIN])
-        found = {}
-        for label, pairs in runs.items():
+        found, queue = {}, list(runs.items())
+        for label, pairs in queue:
             points = [{"slew": slew, "load": load, "state": STATE, "after": after} for slew, load in pairs]
             spec = {"deck": deck, "vdd": corner.vdd, "thresholds": THRESHOLDS, "related": RELATED, "pin": PIN,
                     "sense": "positive_unate", "inputs": inputs, "outputs": [PIN], "points": points}
@@ -143,6 +144,9 @@ def main():
                          f"{result['cpu']:.2f}", f"{result['mean']:.3f}", f"{result['largest']:.3f}",
                          result["slowest"], len(result["failures"])])
             failures += [f"{name}, {label}: {message}" for message in result["failures"]]
+            slowest = result["slowest point"]
+            if label == "grid" and slowest and (slowest["slew"], slowest["load"]) != runs["corner point alone"][0]:
+                queue.append(("slowest grid point alone", [(slowest["slew"], slowest["load"])]))
             print(markdown(["corner", "run", "points", "transients", "wall (s)"], [rows[-1][:5]]).splitlines()[-1],
                   flush=True)
 
@@ -167,8 +171,8 @@ def main():
         f"The side state is {flow.state_key(STATE)}, in which {PIN} follows {RELATED} (positive unate). "
         f"The grid is the 7x7 kit table, with slews from {table['index_1'][0]} to {table['index_1'][-1]} ns and "
         f"loads from {table['index_2'][0] * 1e3:g} to {table['index_2'][-1] * 1e3:g} fF. "
-        "The centres are the 36 cell midpoints that refinement checks, and the corner point is the slowest grid point "
-        "timed on its own.",
+        "The centres are the 36 cell midpoints that refinement checks. The corner point (largest slew and load) "
+        "and, where it differs, the grid point that took longest in the grid run are also timed on their own.",
         "",
         "Every run was made in a new worker process with an empty cache, one point after another, on one thread. "
         "The deck is loaded before the clock starts, so wall time covers the points only and the deck load is "

@@ -48,6 +48,8 @@ class Engine:
         self.folder = folder
         self.cache = Cache(cache)
         self.ngspice = Ngspice()
+        # ngspice starts two OpenMP threads unless told, whatever OMP_NUM_THREADS says
+        self.ngspice.command("set num_threads=1")
         self.loaded = None
         self.deck = None
 

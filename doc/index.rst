@@ -1,0 +1,202 @@
+icwear reference manual
+=======================
+
+Method
+------
+
+icwear turns a stated NBTI threshold-shift model into an end-of-life (EOL) corner of sg13g2_stdcell. The shift of each PMOS after the mission lifetime T (in seconds) is
+
+.. math:: \Delta V_{th,i} = f(\alpha_i)\, k\, T^{n}
+
+where the constants k and n come from the mission profile, alpha_i is the probability that the device's gate is low and f is linear interpolation in the profile's duty table. The gate level of every PMOS is read from a DC operating point of the fresh kit netlist for every input vector, so gates driven by internal inverters are handled without a logic model. The input signal probabilities are taken as independent. The stack effect on the source of series PMOS is ignored, which overstates their stress.
+
+The shift is inserted as a DC source ``Vnbti_INST`` between the driven gate net and the device's gate (``G_age_INST``), so the gate sits the shift above the driven net and |Vth| rises by it. NMOS devices are not touched. The fresh netlist is the kit's subcircuit copied unchanged.
+
+Both netlists are characterised at the base corner's process, supply and temperature. The profile's temperature and voltage are the stress conditions under which its constants hold, so they set the shift and not the operating point. The fresh corner keeps the kit's name (``typ_1p20V_25C``) and the aged corner takes the prefix ``eol_``.
+
+Mission profile
+---------------
+
+The profile is TOML and the tool ships no values. Every rule below is checked by ``icwear profile check``, which prints one line per error (key, value and rule) and exits with 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - unit
+     - rule
+   * - ``model.k``
+     - V/s^n
+     - above 0
+   * - ``model.n``
+     - 1
+     - 0 < n < 1
+   * - ``variability.n_mu``, ``variability.n_sigma``
+     - ln-space
+     - sigma above 0, exp(mu) in (0, 1)
+   * - ``variability.sigma_ref``, ``variability.area_ref``
+     - mV, um2
+     - above 0
+   * - ``mission.lifetime``
+     - string with unit s, h, d or y (365.25 d)
+     - above 0; a bare number is an error
+   * - ``mission.temperature``
+     - degC
+     - -55 to 175; above 125 the report and the aged Liberty state that the shift is a model extrapolation
+   * - ``mission.voltage``
+     - V
+     - above 0; above 1.65 V flagged as the temperature
+   * - ``duty.alpha``, ``duty.factor``
+     - 1
+     - same length of at least 2, alpha strictly increasing from 0 to 1, factor in [0, 1] and 1 at alpha 1
+   * - ``activity.probability``, ``activity.pins``
+     - 1
+     - in [0, 1]; ``"CELL/PIN" = p`` overrides the default
+
+Simulation engine
+-----------------
+
+ngspice runs as libngspice through ctypes. Each worker process owns a run folder under ``build/run/`` with a copy of the kit's ``.spiceinit``, runs with ``PDK=ihp-sg13g2`` and one thread, and loads libngspice once. All points of one arc at one corner share one deck, and a point is set by ``alter`` of the input sources and the load with its own ``tran`` line. ``reset`` is never used, because ngspice then sources the stored deck again and drops every ``alter``.
+
+One transient gives both output edges. The input rises, and falls once the output has settled within 0.1% of the supply. The settle window is taken from the previous point of the arc and is extended by four times, at most three times, until both edges settle. The maximum step is the smaller of 5 ps and a fiftieth of the input ramp.
+
+Results are cached in ``build/cache/`` under the SHA-256 of the deck text, the bytes of every file it includes (netlist, model and OSDI files), the kit's ``.spiceinit``, the measurement code, the ngspice version and a canonical description of the point (slew, load, side-input levels, edge order, thresholds, supply and the version of the stop-time and step rules). The settle window is not in the key, because the values depend on it only within the 0.1% band. A failed simulation or measurement raises an error naming the deck and the point, and nothing is cached for it.
+
+Characterisation
+----------------
+
+The function of each output is read from the shipped Liberty of the base corner and checked against the DC truth table of the netlist. For each input the sensitising side states are found from the function and grouped by sense. Unate arcs are built now; non-unate arcs (``when`` groups per sense and a default ``non_unate`` group) are not.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - rule
+   * - thresholds
+     - read from the shipped header and matched: delay at 50%, slew 20% to 80%, ``slew_derate_from_library`` 1
+   * - input edge
+     - a straight ramp whose 0 to 100% time is the slew divided by 0.6
+   * - load
+     - an ideal capacitor
+   * - starting index
+     - the kit cell's own ``index_1`` and ``index_2`` of that arc
+   * - side states
+     - every state probed at the four grid corners and the centre; the full grid for the slowest and any within 2% of it; a state that is largest at any cell centre joins the full grid
+   * - refinement
+     - delay and slew at the centre of every grid cell, all states, fresh and aged, against bilinear interpolation of the maximum table; a miss is above 3% or 1.2 ps
+   * - added points
+     - one per axis per round, at the midpoint of the interval with the largest miss, on the axis that the table's second differences blame; at most six per axis
+   * - pin capacitance
+     - charge drawn from the input source over the swing, each edge, largest over the side states, at the middle slew and middle load of the kit index
+   * - max_capacitance
+     - the lower of the kit's value and the load at which the output transition first reaches the inputs' max_transition
+
+One index set belongs to each arc and is shared by its states and by the fresh and the aged corner, so that maxima and ratios are taken point by point. An arc that still misses after refinement stays in the report with its error, its cell is left out of both libraries, and the cell must stand on ``signoff/pending`` (``python -m icwear.pending`` fails otherwise). The six-point cap replaces the four of the first plan because sg13g2_inv_1 A to Y at typ_1p20V_25C still missed after four points per axis (rise_transition at 38.1 ps and 5.2 fF, 1.37 ps error) and passed with five.
+
+Outputs
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - contents
+   * - ``netlists/CORNER/CELL.sp``
+     - the fresh or aged subcircuit; the aged one lists the duty and shift of each PMOS in comment lines
+   * - ``liberty/CORNER/CELL.lib``
+     - one complete library per cell, named ``icwear_CORNER``, with the shipped header's units, thresholds and operating conditions
+   * - ``liberty/CORNER.lib``
+     - the merge by ``make``; headers must agree apart from the table templates
+   * - ``derate/eol_BASE.csv``
+     - per timing group and table: the index, aged over fresh at every grid point (undefined where fresh is below 2 ps), aged minus fresh in ps, and their extremes
+   * - ``report/BASE.md``
+     - shifts and duties, index sizes, worst centre error per arc and corner, pin capacitances, wall time
+   * - ``missed.txt``
+     - cells left out for a missed arc
+
+Verification
+------------
+
+``signoff run signoff/icwear.toml`` is the sign-off, and only SIGNOFF PASS is signed off. It reads the libraries with OpenSTA and Yosys, checks the logic of the netlists, compares the fresh tables with the kit's (median within 25% for the kit's plain netlists), and re-simulates every delay and slew table on and between grid points within 5% or 2 ps on the very netlists that were characterised. The aged corner carries ``unlike_kit``. The project's own checks are tests under ``tests/``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - what is compared
+     - bound
+   * - stress hand check
+     - every ``Vnbti`` source of the aged sg13g2_nor2b_1 (A 0.2, B_N 0.7, lifetime in hours) and the device it drives, against k T^n f(alpha) worked in the test
+     - 0.1%, PMOS only
+   * - edge sense
+     - 18.6 ps into the largest load on sg13g2_inv_1 and sg13g2_nor2b_1 A to Y: rise slows by at least half of an alpha-power estimate, fall moves by less than a fifth of it
+     - hand estimate
+   * - derate
+     - ratio and difference at one grid point against two direct runs of the ngspice program
+     - 0.5% and 0.3 ps
+   * - pin capacitance
+     - charge method against a quasi-static AC sweep on sg13g2_nor2b_1 A
+     - 20%
+   * - engine
+     - points differ, changed netlist or code misses the cache, failures cache nothing, slowest slow-corner point settles, fastest point against a 0.2 ps step
+     - see the tests
+   * - interpolation
+     - bilinear off the grid in both axes and in the last interval, on a table whose entries all differ
+     - exact
+
+.. list-table:: Planted faults (``[[fault]]`` entries, patches under ``tests/faults/``)
+   :header-rows: 1
+
+   * - fault
+     - caught by
+   * - shift applied to NMOS instead of PMOS
+     - stress hand check and edge sense
+   * - sign of the shift inverted
+     - edge sense and stress hand check
+   * - lifetime read in hours as seconds
+     - stress hand check
+   * - duty table indexed by 1 - alpha
+     - stress hand check
+
+Cells and corners
+-----------------
+
+CI characterises sg13g2_inv_1 and sg13g2_nor2b_1 at ``typ_1p20V_25C`` and ``eol_typ_1p20V_25C`` from an empty cache. The other five cells of the request, the slow corner and the other four shipped corners are on ``signoff/pending`` with their reasons.
+
+Results
+-------
+
+The figures below come from ``.ci/run`` on a clean clone of commit f642f32 on an 8-core machine (2026-12-19). The report of that run is ``reports/ci_typ_1p20V_25C.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - bound
+   * - kit median error of delays and slews, typ_1p20V_25C, plain netlists (sign-off reference)
+     - 4.32%
+     - 25%
+   * - worst delay or slew against ngspice, on and between grid points, both corners (sign-off arcs, 54 items)
+     - 1.95% (sg13g2_nor2b_1, eol, A to Y fall delay between points)
+     - 5% or 2 ps
+   * - worst centre error after refinement, as a share of 3% or 1.2 ps
+     - 0.952 (sg13g2_nor2b_1 B_N to Y fall_transition, eol)
+     - 1
+   * - index sizes after refinement (inv_1 A, nor2b_1 A, nor2b_1 B_N)
+     - 12x12, 11x11, 8x8
+     - at most 13x13
+   * - aged shift at duty 0.5, invented profile (31.6 mV), change of cell_rise of sg13g2_inv_1 at 18.6 ps into 300 fF
+     - +6.9% (hand estimate 5.2%)
+     - at least half the estimate
+   * - wall time of ``icwear age`` for the two cells, fresh and aged
+     - 171 s
+     -
+   * - wall time of ``.ci/run``
+     - 5 min 34 s
+     - 60 min on two cores
+
+Budget
+------
+
+One table of sg13g2_mux4_1 (S0 to X, one side state, 49 grid points and 36 centres) was timed with ``python tools/budget_mux4.py`` in one process on one thread. At typ_1p20V_25C a transient costs 0.93 s on average and 5.3 s at most (18.6 ps into 300 fF, where the step is 0.62 ps); at slow_1p08V_125C 1.25 s and 8.7 s. The kit lists 14 timing groups for the cell, so one state per group costs about 20 CPU minutes a corner at typ and 28 at slow, and every one of its 72 sensitising side states with a full grid would cost 104 and 143 CPU minutes. Full grids are therefore kept to the slowest state and those within 2% of it, as described above. The details are in ``reports/budget_mux4.md``.
