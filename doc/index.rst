@@ -193,10 +193,10 @@ The figures below come from ``.ci/run`` on a clean clone of commit f642f32 on an
      - 171 s
      -
    * - wall time of ``.ci/run``
-     - 5 min 34 s
+     - 5 min 34 s on 8 cores; 6 min 16 s for the same script held to two cores with ``taskset -c 0,1`` (commit 3041ad4)
      - 60 min on two cores
 
 Budget
 ------
 
-One table of sg13g2_mux4_1 (S0 to X, one side state, 49 grid points and 36 centres) was timed with ``python tools/budget_mux4.py`` in one process on one thread. At typ_1p20V_25C a transient costs 0.93 s on average and 5.3 s at most (18.6 ps into 300 fF, where the step is 0.62 ps); at slow_1p08V_125C 1.25 s and 8.7 s. The kit lists 14 timing groups for the cell, so one state per group costs about 20 CPU minutes a corner at typ and 28 at slow, and every one of its 72 sensitising side states with a full grid would cost 104 and 143 CPU minutes. Full grids are therefore kept to the slowest state and those within 2% of it, as described above. The details are in ``reports/budget_mux4.md``.
+One table of sg13g2_mux4_1 (S0 to X, one side state, 49 grid points and 36 centres) was timed with ``python tools/budget_mux4.py`` in one process on one thread, from an empty cache (report ``reports/budget_mux4.md``, 2026-12-19). At typ_1p20V_25C a transient cost 1.02 s on average and 7.6 s at most (18.6 ps into 300 fF, where the step is 0.62 ps); at slow_1p08V_125C 1.01 s and 6.9 s. Other jobs ran on the host during the run, so these figures are good to a factor of about 1.5. The kit lists 14 timing groups for the cell, so one state per group costs about 20 CPU minutes a corner at typ and 22 at slow, and a full grid for every one of its 72 sensitising side states would cost about 102 and 112 CPU minutes. Full grids are therefore kept to the slowest state and those within 2% of it, as described above.

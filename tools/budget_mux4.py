@@ -5,6 +5,7 @@ os.environ.update(OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
 import datetime
 import multiprocessing
 import re
+import shutil
 import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -36,9 +37,7 @@ def measure(spec):
         finally:
             records.append((commands, time.perf_counter() - begin))
 
-    # ngspice starts two OpenMP threads unless num_threads is set, whatever OMP_NUM_THREADS says
     machine.run = timed
-    machine.ngspice.command("set num_threads=1")
     begin = time.perf_counter()
     machine.use(engine.Deck(spec["deck"]["name"], spec["deck"]["text"], spec["deck"]["files"]))
     loading = time.perf_counter() - begin
@@ -103,7 +102,8 @@ def markdown(head, rows):
 
 
 def main():
-    today = datetime.date.today().isoformat()
+    today, load = datetime.date.today().isoformat(), os.getloadavg()
+    shutil.rmtree(BUILD / "run", ignore_errors=True)
     BUILD.mkdir(parents=True, exist_ok=True)
     subcircuit = netlist.read(CELL)
     netlist_path = BUILD / f"{CELL}.sp"
@@ -147,13 +147,12 @@ def main():
             slowest = result["slowest point"]
             if label == "grid" and slowest and (slowest["slew"], slowest["load"]) != runs["corner point alone"][0]:
                 queue.append(("slowest grid point alone", [(slowest["slew"], slowest["load"])]))
-            print(markdown(["corner", "run", "points", "transients", "wall (s)"], [rows[-1][:5]]).splitlines()[-1],
-                  flush=True)
+            print(*rows[-1][:5], flush=True)
 
         # whole cell
         grid_wall, centre_wall, loading = found["grid"]["wall"], found["centres"]["wall"], found["grid"]["loading"]
         per_state = grid_wall + centre_wall + loading
-        deck_loads.append(f"{name} {loading:.2f} s")
+        deck_loads.append(f"{loading:.2f} s at {name}")
         transients = found["grid"]["transients"] + found["centres"]["transients"]
         for basis, states in (("one state per timing group", len(groups)), ("every sensitising side state", sensitising)):
             estimates.append([name, basis, states, states * transients,
@@ -179,19 +178,21 @@ def main():
         "listed separately. A point can take more than one transient, because the engine extends the window when "
         "the output has not settled.",
         "",
-        "Note that ngspice starts two OpenMP threads per process unless `num_threads` is set, and it ignores "
-        "OMP_NUM_THREADS, so the script sets `num_threads=1` before the deck is loaded.",
+        "Note that ngspice starts two OpenMP threads per process unless `num_threads` is set, whatever "
+        "OMP_NUM_THREADS says. The engine sets `num_threads=1`, and CPU time equal to wall time shows one thread. "
+        f"The measurement rules are \"{tasks.RULES}\". The load average of the host was {load[0]:.1f} at the start "
+        f"and {os.getloadavg()[0]:.1f} at the end.",
         "",
         markdown(head, rows),
         "",
-        "The deck load before the grid run took " + " and ".join(deck_loads) + ".",
+        "Loading the deck before the grid run took " + " and ".join(deck_loads) + ".",
         "",
         "## Estimate per corner",
         "",
         f"The kit lists {len(groups)} timing groups for {CELL}, all on pin {PIN}. The first estimate gives every group "
         "one side state with a full grid and the centre checks, at the measured cost of this arc and state, "
         "plus one deck load. The second gives every sensitising side state of a group without a when condition "
-        f"its own table, which is {sensitising} states in all.",
+        f"its own table, which makes {sensitising} states in all.",
         "",
         markdown(estimate_head, estimates),
         "",

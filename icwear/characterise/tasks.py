@@ -93,21 +93,26 @@ def _where(spec, point):
             f"side {point['state']}")
 
 
-def arc_points(spec):
+def _each_point(spec, kind, extra, measure):
+    """Measured values of every point of the spec, from the cache or from a fresh run that is then cached."""
     runner, cache = TwoEdges(spec), engine().cache
     results = []
     for point in spec["points"]:
-        key = runner.key(point, "timing")
+        key = runner.key(point, kind)
         found = cache.get(key)
         if found is None:
             try:
-                waves, (start, second, stop, ramp) = runner.simulate(point)
-                found = _timing(spec, waves, start, second, stop, ramp)
+                waves, times = runner.simulate(point, extra)
+                found = measure(waves, *times)
             except MeasurementError as error:
                 raise MeasurementError(f"{_where(spec, point)}: {error}") from None
             cache.put(key, found)
         results.append(found)
     return results
+
+
+def arc_points(spec):
+    return _each_point(spec, "timing", [], lambda waves, *times: _timing(spec, waves, *times))
 
 
 def _timing(spec, waves, start, second, stop, ramp):
@@ -127,23 +132,13 @@ def _timing(spec, waves, start, second, stop, ramp):
 
 def capacitance(spec):
     """Charge drawn from the input source over each edge, over the swing, for every side state."""
-    runner, cache = TwoEdges(spec), engine().cache
-    results = []
-    for point in spec["points"]:
-        key = runner.key(point, "capacitance")
-        found = cache.get(key)
-        if found is None:
-            current = f"{_source(spec['related'])}#branch"
-            try:
-                waves, (start, second, stop, ramp) = runner.simulate(point, [current])
-                rise = -charge(waves["time"], waves[current], start, second) / spec["vdd"]
-                fall = charge(waves["time"], waves[current], second, stop) / spec["vdd"]
-            except MeasurementError as error:
-                raise MeasurementError(f"{_where(spec, point)}: {error}") from None
-            found = {"rise": rise, "fall": fall}
-            cache.put(key, found)
-        results.append(found)
-    return results
+    current = f"{_source(spec['related'])}#branch"
+
+    def measure(waves, start, second, stop, ramp):
+        return {"rise": -charge(waves["time"], waves[current], start, second) / spec["vdd"],
+                "fall": charge(waves["time"], waves[current], second, stop) / spec["vdd"]}
+
+    return _each_point(spec, "capacitance", [current], measure)
 
 
 def operating_points(spec):

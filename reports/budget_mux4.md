@@ -1,32 +1,34 @@
 # Simulation budget for sg13g2_mux4_1
 
-The S0 to X arc of sg13g2_mux4_1 was timed with the icwear engine (ngspice-45) on the fresh netlist. The side state is A0=0 A1=1 A2=0 A3=0 S1=0, in which X follows S0 (positive unate). The grid is the 7x7 kit table, with slews from 0.0186 to 2.5074 ns and loads from 1 to 300 fF. The centres are the 36 cell midpoints that refinement checks, and the corner point is the slowest grid point timed on its own.
+The S0 to X arc of sg13g2_mux4_1 was timed with the icwear engine (ngspice-45) on the fresh netlist. The side state is A0=0 A1=1 A2=0 A3=0 S1=0, in which X follows S0 (positive unate). The grid is the 7x7 kit table, with slews from 0.0186 to 2.5074 ns and loads from 1 to 300 fF. The centres are the 36 cell midpoints that refinement checks. The corner point (largest slew and load) and, where it differs, the grid point that took longest in the grid run are also timed on their own.
 
 Every run was made in a new worker process with an empty cache, one point after another, on one thread. The deck is loaded before the clock starts, so wall time covers the points only and the deck load is listed separately. A point can take more than one transient, because the engine extends the window when the output has not settled.
 
-Note that ngspice starts two OpenMP threads per process unless `num_threads` is set, and it ignores OMP_NUM_THREADS, so the script sets `num_threads=1` before the deck is loaded.
+Note that ngspice starts two OpenMP threads per process unless `num_threads` is set, whatever OMP_NUM_THREADS says. The engine sets `num_threads=1`, and CPU time equal to wall time shows one thread. The measurement rules are "two-edge v2: lead 10 ps, settle 0.1% of vdd, max step min(5 ps, ramp/50), 3 extensions by 4x". The load average of the host was 4.7 at the start and 1.5 at the end.
 
 | corner | run | points | transients | wall (s) | CPU (s) | mean s/tran | largest s/tran | slowest point | failed points |
 |---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | grid | 49 | 59 | 55.45 | 55.27 | 0.933 | 5.277 | 0.0186 ns, 300 fF, 1 tran, 5.28 s | 0 |
-| typ_1p20V_25C | centres | 36 | 42 | 30.66 | 30.55 | 0.724 | 1.974 | 1.885 ns, 240 fF, 2 tran, 2.54 s | 0 |
-| typ_1p20V_25C | corner point | 1 | 2 | 2.69 | 2.68 | 1.339 | 1.466 | 2.507 ns, 300 fF, 2 tran, 2.68 s | 0 |
-| slow_1p08V_125C | grid | 49 | 59 | 74.07 | 73.95 | 1.248 | 8.749 | 0.0186 ns, 300 fF, 1 tran, 8.75 s | 0 |
-| slow_1p08V_125C | centres | 36 | 41 | 44.76 | 44.68 | 1.090 | 3.638 | 0.0576 ns, 240 fF, 1 tran, 3.64 s | 0 |
-| slow_1p08V_125C | corner point | 1 | 3 | 3.97 | 3.97 | 1.324 | 2.098 | 2.507 ns, 300 fF, 3 tran, 3.97 s | 0 |
+| typ_1p20V_25C | grid | 49 | 59 | 60.04 | 60.00 | 1.016 | 7.550 | 0.0186 ns, 300 fF, 1 tran, 7.55 s | 0 |
+| typ_1p20V_25C | centres | 36 | 43 | 24.62 | 24.61 | 0.571 | 1.476 | 1.885 ns, 240 fF, 2 tran, 2.09 s | 0 |
+| typ_1p20V_25C | corner point alone | 1 | 3 | 3.06 | 3.06 | 1.019 | 1.576 | 2.507 ns, 300 fF, 3 tran, 3.06 s | 0 |
+| typ_1p20V_25C | slowest grid point alone | 1 | 3 | 11.28 | 11.28 | 3.758 | 7.452 | 0.0186 ns, 300 fF, 3 tran, 11.27 s | 0 |
+| slow_1p08V_125C | grid | 49 | 57 | 57.45 | 57.44 | 1.007 | 6.866 | 0.0186 ns, 300 fF, 1 tran, 6.87 s | 0 |
+| slow_1p08V_125C | centres | 36 | 41 | 36.08 | 36.08 | 0.879 | 2.332 | 1.885 ns, 144 fF, 2 tran, 2.69 s | 0 |
+| slow_1p08V_125C | corner point alone | 1 | 3 | 3.86 | 3.86 | 1.286 | 1.625 | 2.507 ns, 300 fF, 3 tran, 3.86 s | 0 |
+| slow_1p08V_125C | slowest grid point alone | 1 | 3 | 9.96 | 9.96 | 3.317 | 7.167 | 0.0186 ns, 300 fF, 3 tran, 9.95 s | 0 |
 
-The deck load before the grid run took typ_1p20V_25C 0.21 s and slow_1p08V_125C 0.26 s.
+Loading the deck before the grid run took 0.23 s at typ_1p20V_25C and 0.13 s at slow_1p08V_125C.
 
 ## Estimate per corner
 
-The kit lists 14 timing groups for sg13g2_mux4_1, all on pin X. The first estimate gives every group one side state with a full grid and the centre checks, at the measured cost of this arc and state, plus one deck load. The second gives every sensitising side state of a group without a when condition its own table, which is 72 states in all.
+The kit lists 14 timing groups for sg13g2_mux4_1, all on pin X. The first estimate gives every group one side state with a full grid and the centre checks, at the measured cost of this arc and state, plus one deck load. The second gives every sensitising side state of a group without a when condition its own table, which makes 72 states in all.
 
 | corner | basis | states | transients | wall time in one process |
 |---|---|---|---|---|
-| typ_1p20V_25C | one state per timing group | 14 | 1414 | 14 x (55.45 + 30.66 + 0.21) s = 1208 s (20.1 min) |
-| typ_1p20V_25C | every sensitising side state | 72 | 7272 | 72 x (55.45 + 30.66 + 0.21) s = 6215 s (103.6 min) |
-| slow_1p08V_125C | one state per timing group | 14 | 1400 | 14 x (74.07 + 44.76 + 0.26) s = 1667 s (27.8 min) |
-| slow_1p08V_125C | every sensitising side state | 72 | 7200 | 72 x (74.07 + 44.76 + 0.26) s = 8574 s (142.9 min) |
+| typ_1p20V_25C | one state per timing group | 14 | 1428 | 14 x (60.04 + 24.62 + 0.23) s = 1188 s (19.8 min) |
+| typ_1p20V_25C | every sensitising side state | 72 | 7344 | 72 x (60.04 + 24.62 + 0.23) s = 6112 s (101.9 min) |
+| slow_1p08V_125C | one state per timing group | 14 | 1372 | 14 x (57.45 + 36.08 + 0.13) s = 1311 s (21.9 min) |
+| slow_1p08V_125C | every sensitising side state | 72 | 7056 | 72 x (57.45 + 36.08 + 0.13) s = 6744 s (112.4 min) |
 
 ## Failures
 
