@@ -107,6 +107,9 @@ def run(cells, profile, base, out, build="build", jobs=None):
     out = Path(out)
     fresh, aged = kit.corner(base), kit.corner(f"eol_{base}")
     header = liberty_header.read_header(base, expected=THRESHOLDS)
+    if header.slew_derate_from_library != 1:
+        raise AgeError(f"{base}: slew_derate_from_library is {header.slew_derate_from_library}, and the input ramp "
+                       "is built for 1")
     plans = [plan_cell(cell, base) for cell in cells]
     jobs = jobs or os.cpu_count()
 

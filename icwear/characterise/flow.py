@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import decks, kit, netlist
+from ..model import TABLES
 from ..liberty import header as liberty_header
 from ..spice.engine import Deck
 from . import grid, tasks
@@ -15,6 +16,7 @@ SHARE, FLOOR = 0.03, 1.2e-12
 LIMIT_PER_AXIS = 6
 PROBE_MARGIN = 0.02
 THRESHOLDS = {"delay": 50, "slew_lower": 20, "slew_upper": 80}
+SHARES = [THRESHOLDS[name] / 100 for name in ("delay", "slew_lower", "slew_upper")]
 
 
 class FlowError(Exception):
@@ -111,7 +113,7 @@ class Characteriser:
 
     def specs(self, plan, arc, corner, state, points):
         spec = {"deck": self.arc_deck(plan, arc, corner), "vdd": corner.vdd,
-                "thresholds": [THRESHOLDS["delay"] / 100, THRESHOLDS["slew_lower"] / 100, THRESHOLDS["slew_upper"] / 100],
+                "thresholds": SHARES,
                 "related": arc.related, "pin": arc.pin, "sense": arc.sense, "inputs": plan.inputs,
                 "outputs": plan.outputs,
                 "points": [{"slew": float(slew), "load": float(load), "state": state, "after": arc.after()}
@@ -168,9 +170,10 @@ class Characteriser:
             for corner in self.corners:
                 for pin in plan.inputs:
                     others = [other for other in plan.inputs if other != pin]
-                    arc = plan.arcs[0]
-                    slew, load = arc.slews[len(arc.slews) // 2], arc.loads[len(arc.loads) // 2]
                     output = plan.outputs[0]
+                    group = plan.kit_cell["pins"][output]["timing"][0]
+                    slew = group["index_1"][len(group["index_1"]) // 2] * 1e-9
+                    load = group["index_2"][len(group["index_2"]) // 2] * 1e-12
                     function = plan.functions[output]
                     points = []
                     for state in vectors(others):
@@ -178,7 +181,7 @@ class Characteriser:
                         points.append({"slew": float(slew), "load": float(load), "state": state, "after": after})
                     spec = {"deck": deck("arc.sp.j2", f"{plan.name}_{pin}_capacitance_{corner.name}", corner,
                                          plan.subcircuit, plan.netlists[corner.name], plan.inputs, plan.outputs),
-                            "vdd": corner.vdd, "thresholds": [0.5, 0.2, 0.8], "related": pin, "pin": output,
+                            "vdd": corner.vdd, "thresholds": SHARES, "related": pin, "pin": output,
                             "sense": "-", "inputs": plan.inputs, "outputs": plan.outputs, "points": points}
                     futures.append((plan, corner, pin, self.executor.submit(tasks.capacitance, spec)))
         for plan, corner, pin, future in futures:
@@ -193,7 +196,7 @@ def select_states(arc, probed, corners):
     chosen = set()
     for corner in corners:
         for slew, load in probe_points(arc):
-            for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            for table in TABLES:
                 values = {key: probed[(arc.name, corner.name, key, float(slew), float(load))][table] for key in keys}
                 top = max(values.values())
                 chosen.add(grid.worst(values))
@@ -209,7 +212,7 @@ def judge(arc, measured, corners):
     arc.worst = {}
     for corner in corners:
         tables = {}
-        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        for table in TABLES:
             values = np.empty((len(arc.slews), len(arc.loads)))
             for i, slew in enumerate(arc.slews):
                 for j, load in enumerate(arc.loads):
