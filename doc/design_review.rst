@@ -112,3 +112,33 @@ Before design work the plan was given, with the requirements and nothing else, t
      - serious
      - The input capacitance of sg13g2_nor2b_1 A from the charge method is compared with a quasi-static AC sweep within 20%. The capacitance of ebufn_2 Z with the driver off waits for that cell.
      - ``test_pin_capacitance_against_an_ac_sweep``; ``icwear:liberty:sg13g2_ebufn_2/*/present``
+   * - 21
+     - Repair, case 1: pin capacitance integrated until the output settles is the whole static charge, 3.749 fF on sg13g2_inv_1 A for both edges at every slew and load, 31% above the kit's 2.919 fF and outside its range. A kit sg13g2_inv_1 into eight such capacitors is 23% to 25% slower than into eight real sg13g2_nor2b_1 A pins.
+     - serious
+     - The charge is integrated from the ramp start to its 50% point and divided by half the swing, per edge, largest over the side states; ``capacitance`` is the mean of rise and fall, as the kit's values are. On sg13g2_nor2b_1 A this gives 2.781 fF rising and 2.638 fF falling, and the driver's delay into eight written capacitors agrees with eight pins within 0.8%. Sign-off's own comparison takes the whole charge, so ``[models] differs`` names the definition and the test that judges it.
+     - ``tests/test_pin_capacitance.py`` (driver into eight pins of nor2b_1 A, nor2b_1 B_N and buf_8 A, fresh and aged; a second batch run of the charge within 0.5%; unequal rise and fall through the writer)
+   * - 22
+     - Repair, case 2: ``icwear age`` never emptied its per-cell folders and the merge took every file there, so after a run with another profile or fewer cells the merged library held cells of the earlier run, and ``make`` saw nothing to do because the stamp depended on the profile alone.
+     - serious
+     - A run writes into ``OUT/.staging`` and replaces its corners' folders only on success, with a manifest of the cells written; the merge takes exactly the manifest; the stamp depends on the profile, the cell list, the corner and every package source.
+     - ``tests/test_age_outputs.py`` (two builds in a row, a failed build, the make stamp)
+   * - 23
+     - Repair, case 3: ``icwear age`` with an unsupported or misspelt cell, an unknown corner or a wrong ``PDK_ROOT`` ended in a traceback with exit 1.
+     - moderate
+     - The kit, the corner and every cell are checked before any simulation; each problem is one line, a cell whose kind is not built names its pending row, exit 2, nothing written. Progress goes to stderr after each round.
+     - ``test_every_problem_is_a_line_and_nothing_is_written``, ``test_corner_and_kit_problems``
+   * - 24
+     - Repair, case 4: sg13g2_buf_8 ran but was not in ``make ci``, so its sign-off items stood on the pending list.
+     - moderate
+     - sg13g2_buf_8 joins ``make ci`` on the kit's own load axis (to 2.4 pF).
+     - sign-off liberty, logic and arcs items of sg13g2_buf_8 at both corners
+   * - 25
+     - Repair, case 5: the profile accepted a falling duty table (0.61 at alpha 0.2, then 0.42 at 0.5) and an ``n_mu`` whose median disagrees with ``model.n``.
+     - moderate
+     - A factor below the one before it is an error naming both entries; a median exp(``n_mu``) more than 10% from ``model.n`` is a warning in the report and the aged Liberty.
+     - ``test_limit`` (falling factor, 0.5499 after 0.55), ``test_level_duty_factor_passes``, ``test_n_median_against_model_n``
+   * - 26
+     - Repair, case 6: the derate test read only the [0, 0] entry of square tables, so a transposed CSV passed.
+     - moderate
+     - The test writes and reads a 2x3 table and checks the entry at the second slew and first load against two direct runs; transposed, that entry lands on another load, 7 ps away in the aged-minus-fresh difference.
+     - ``test_derate_at_a_grid_point_against_direct_runs``

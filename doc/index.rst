@@ -33,7 +33,7 @@ The profile is TOML and the tool ships no values. Every rule below is checked by
      - 0 < n < 1
    * - ``variability.n_mu``, ``variability.n_sigma``
      - ln-space
-     - sigma above 0, exp(mu) in (0, 1)
+     - sigma above 0, exp(mu) in (0, 1); a warning in the report and the aged Liberty when exp(mu) differs from ``model.n`` by more than 10%
    * - ``variability.sigma_ref``, ``variability.area_ref``
      - mV, um2
      - above 0
@@ -48,7 +48,7 @@ The profile is TOML and the tool ships no values. Every rule below is checked by
      - above 0; above 1.65 V flagged as the temperature
    * - ``duty.alpha``, ``duty.factor``
      - 1
-     - same length of at least 2, alpha strictly increasing from 0 to 1, factor in [0, 1] and 1 at alpha 1
+     - same length of at least 2, alpha strictly increasing from 0 to 1, factor in [0, 1], never falling as alpha rises, and 1 at alpha 1
    * - ``activity.probability``, ``activity.pins``
      - 1
      - in [0, 1]; ``"CELL/PIN" = p`` overrides the default
@@ -87,9 +87,11 @@ The function of each output is read from the shipped Liberty of the base corner 
    * - added points
      - one per axis per round, at the midpoint of the interval with the largest miss, on the axis that the table's second differences blame; at most six per axis
    * - pin capacitance
-     - charge drawn from the input source over the swing, each edge, largest over the side states, at the middle slew and middle load of the kit index
+     - charge drawn from the input source from the start of the ramp to its 50% point, over half the swing, for each edge, largest over the side states, at the middle slew and middle load of the kit index; ``capacitance`` is the mean of ``rise_capacitance`` and ``fall_capacitance``, as in the kit
    * - max_capacitance
      - the lower of the kit's value and the load at which the output transition first reaches the inputs' max_transition
+
+The pin capacitance is the load that a driver sees up to its own delay threshold. A driver's 50% delay ends when the pin reaches 50%, so charge drawn after that (the Miller charge of the output swing, which arrives late) does not delay it. The whole charge over the full swing (3.749 fF on sg13g2_inv_1 A for both edges) made a kit sg13g2_inv_1 driving eight sg13g2_nor2b_1 A pins 23% to 25% slower into the written capacitors than into the pins. The window to 50% gives 2.78 fF rising and 2.64 fF falling on sg13g2_nor2b_1 A and varies by less than 5% from 18.6 ps to 1 ns of slew. The driver's slew is not matched by one value: on sg13g2_nor2b_1 B_N, whose internal inverter switches after the pin has crossed 50%, the driver's slew into the written capacitors is 17% to 36% shorter than into the pins, while its delay agrees within 3.5%.
 
 One index set belongs to each arc and is shared by its states and by the fresh and the aged corner, so that maxima and ratios are taken point by point. An arc that still misses after refinement stays in the report with its error, its cell is left out of both libraries, and the cell must stand on ``signoff/pending`` (``python -m icwear.pending`` fails otherwise). The six-point cap replaces the four of the first plan because sg13g2_inv_1 A to Y at typ_1p20V_25C still missed after four points per axis (rise_transition at 38.1 ps and 5.2 fF, 1.37 ps error) and passed with five.
 
@@ -105,14 +107,18 @@ Outputs
      - the fresh or aged subcircuit; the aged one lists the duty and shift of each PMOS in comment lines
    * - ``liberty/CORNER/CELL.lib``
      - one complete library per cell, named ``icwear_CORNER``, with the shipped header's units, thresholds and operating conditions
+   * - ``liberty/CORNER/manifest.txt``
+     - the cells written by the run, one a line
    * - ``liberty/CORNER.lib``
-     - the merge by ``make``; headers must agree apart from the table templates
+     - the merge by ``make`` of exactly the manifest's cells; headers must agree apart from the table templates
    * - ``derate/eol_BASE.csv``
      - per timing group and table: the index, aged over fresh at every grid point (undefined where fresh is below 2 ps), aged minus fresh in ps, and their extremes
    * - ``report/BASE.md``
-     - shifts and duties, index sizes, worst centre error per arc and corner, pin capacitances, wall time
-   * - ``missed.txt``
+     - shifts and duties, index sizes, worst centre error per arc and corner, pin capacitances against the kit's with their ratio and the kit's range, wall time
+   * - ``missed/BASE.txt``
      - cells left out for a missed arc
+
+A run writes everything into ``OUT/.staging/`` and, once it has succeeded, replaces the folders and files of its two corners with the staged ones. A failed run leaves the previous outputs untouched, and a cell dropped from the list or left out for a missed arc leaves no library behind. The staging folder keeps one path from run to run because the cache key holds the path of the included netlist. Before any simulation, ``icwear age`` checks the kit, the corner and every cell (netlist, pins and timing groups of a kind that is built) and prints each problem as one line with exit 2, naming the pending row of a cell whose kind is not built yet. During the run it prints on stderr, after each refinement round, the arcs done of those planned and the points simulated and served from the cache.
 
 Verification
 ------------
@@ -134,9 +140,12 @@ Verification
    * - derate
      - ratio and difference at one grid point against two direct runs of the ngspice program
      - 0.5% and 0.3 ps
-   * - pin capacitance
-     - charge method against a quasi-static AC sweep on sg13g2_nor2b_1 A
-     - 20%
+   * - pin capacitance, driver
+     - a kit sg13g2_inv_1 (100 ps input ramp) into eight sg13g2_nor2b_1 pins (A and B_N, each Y into 64.8 fF) against the same driver into eight times the written value, both edges, fresh and aged; the slew difference is printed
+     - 50% delay within 5% or 2 ps
+   * - pin capacitance, second run
+     - the written rise and fall values of sg13g2_nor2b_1 A against a batch ngspice run that integrates the input current with its own ``meas``; rise and fall lie more than 2% apart, so a swap fails
+     - 0.5%
    * - engine
      - points differ, changed netlist or code misses the cache, failures cache nothing, slowest slow-corner point settles, fastest point against a 0.2 ps step
      - see the tests
@@ -161,7 +170,7 @@ Verification
 Cells and corners
 -----------------
 
-CI characterises sg13g2_inv_1 and sg13g2_nor2b_1 at ``typ_1p20V_25C`` and ``eol_typ_1p20V_25C`` from an empty cache. The other five cells of the request, the slow corner and the other four shipped corners are on ``signoff/pending`` with their reasons.
+CI characterises sg13g2_inv_1, sg13g2_nor2b_1 and sg13g2_buf_8 at ``typ_1p20V_25C`` and ``eol_typ_1p20V_25C`` from an empty cache (``make ci``). The other five cells of the request, the slow corner and the other four shipped corners are on ``signoff/pending`` with their reasons.
 
 Results
 -------

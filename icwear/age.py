@@ -1,5 +1,5 @@
-import json
 import os
+import shutil
 import time
 from pathlib import Path
 
@@ -7,17 +7,22 @@ import numpy as np
 
 from . import derate, kit, netlist, report
 from .characterise import tasks
-from .characterise.flow import THRESHOLDS, Characteriser, deck, plan_cell
-from .characterise.logic import vectors
+from .characterise.flow import THRESHOLDS, Characteriser, FlowError, Unsupported, deck, plan_cell
+from .characterise.logic import LogicError, vectors
+from .liberty import LibertyError
 from .liberty import header as liberty_header
 from .liberty.writer import write_library
 from .model import TABLES, Cell, Pin, TimingGroup
 from .spice.engine import pool
+from .spice.ngspice import SimulationError, library_path
+from .netlist import NetlistError
 from .stress import gate_nets, stress
 
 
 class AgeError(Exception):
-    pass
+    def __init__(self, problems):
+        self.problems = [problems] if isinstance(problems, str) else list(problems)
+        super().__init__("\n".join(self.problems))
 
 
 def operating_points(executor, plans, corner):
@@ -62,7 +67,7 @@ def liberty_cell(plan, corner_name):
     pins = []
     for name in plan.inputs:
         found = plan.capacitance[corner_name][name]
-        pins.append(Pin(name, "input", capacitance=max(found["rise"], found["fall"]),
+        pins.append(Pin(name, "input", capacitance=(found["rise"] + found["fall"]) / 2,
                         rise_capacitance=found["rise"], fall_capacitance=found["fall"],
                         max_transition=_si(plan.kit_cell["pins"][name].get("max_transition"), 1e-9)))
     max_transition = min(_si(plan.kit_cell["pins"][name].get("max_transition"), 1e-9) for name in plan.inputs)
@@ -102,22 +107,78 @@ def prepare(executor, plans, profile, fresh, aged, out):
         plan.netlists[aged.name] = path.resolve()
 
 
-def run(cells, profile, base, out, build="build", jobs=None):
+def pending_row(cell):
+    return f"icwear:liberty:{cell}/*/present"
+
+
+def check(cells, base):
+    """Plans of the cells, or every problem that would stop the run, found before any simulation."""
+    problems = []
+    if base.startswith("eol_"):
+        raise AgeError(f"corner {base}: give the base corner, and its eol_ corner is built beside it")
+    try:
+        corners = kit.corner(base), kit.corner(f"eol_{base}")
+        header = liberty_header.read_header(base, expected=THRESHOLDS)
+    except (kit.KitError, LibertyError, OSError) as error:
+        raise AgeError(str(error)) from None
+    try:
+        library_path()
+    except SimulationError as error:
+        problems.append(str(error))
+    if header.slew_derate_from_library != 1:
+        problems.append(f"{base}: slew_derate_from_library is {header.slew_derate_from_library:g}, and the input "
+                        "ramp is built for 1")
+    if not cells:
+        problems.append("no cells given")
+    repeated = sorted({cell for cell in cells if cells.count(cell) > 1})
+    if repeated:
+        problems.append(f"cells given twice: {', '.join(repeated)}")
+
+    plans = []
+    for cell in dict.fromkeys(cells):
+        try:
+            plans.append(plan_cell(cell, base))
+        except Unsupported as error:
+            problems.append(f"{error} (pending row {pending_row(cell)})")
+        except (FlowError, NetlistError, LibertyError, LogicError) as error:
+            problems.append(str(error))
+    if problems:
+        raise AgeError(problems)
+    return corners, header, plans
+
+
+def publish(stage, out, corners, base):
+    """Replace the outputs of these corners by the staged ones, so that no file of an earlier run is left."""
+    for corner in corners:
+        for kind in ("netlists", "liberty"):
+            target = out / kind / corner.name
+            if target.exists():
+                shutil.rmtree(target)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            (stage / kind / corner.name).rename(target)
+    for name in (f"derate/eol_{base}.csv", f"report/{base}.md", f"missed/{base}.txt"):
+        target = out / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        (stage / name).replace(target)
+    shutil.rmtree(stage)
+
+
+def run(cells, profile, base, out, build="build", jobs=None, progress=None):
     started = time.time()
     out = Path(out)
-    fresh, aged = kit.corner(base), kit.corner(f"eol_{base}")
-    header = liberty_header.read_header(base, expected=THRESHOLDS)
-    if header.slew_derate_from_library != 1:
-        raise AgeError(f"{base}: slew_derate_from_library is {header.slew_derate_from_library}, and the input ramp "
-                       "is built for 1")
-    plans = [plan_cell(cell, base) for cell in cells]
+    (fresh, aged), header, plans = check(list(cells), base)
     jobs = jobs or os.cpu_count()
 
+    # the staging folder keeps one path from run to run, because cache keys hold the included netlist's path
+    stage = out / ".staging"
+    if stage.exists():
+        shutil.rmtree(stage)
+
     with pool(build, jobs) as executor:
-        prepare(executor, plans, profile, fresh, aged, out)
+        prepare(executor, plans, profile, fresh, aged, stage)
 
         # tables and capacitance
-        characteriser = Characteriser(executor, [fresh, aged], out)
+        characteriser = Characteriser(executor, [fresh, aged], stage, progress)
         characteriser.run(plans)
         characteriser.capacitance(plans)
 
@@ -128,13 +189,20 @@ def run(cells, profile, base, out, build="build", jobs=None):
                             f"sha256 {profile.sha256}, lifetime {profile.lifetime_text}, mission "
                             f"{profile.temperature:g} degC {profile.voltage:g} V"] + list(profile.warnings)}
     for corner in (fresh, aged):
+        folder = stage / "liberty" / corner.name
+        folder.mkdir(parents=True, exist_ok=True)
         for plan in written:
-            path = out / "liberty" / corner.name / f"{plan.name}.lib"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            write_library(path, header, [liberty_cell(plan, corner.name)], f"icwear_{corner.name}", comments[corner.name])
+            write_library(folder / f"{plan.name}.lib", header, [liberty_cell(plan, corner.name)],
+                          f"icwear_{corner.name}", comments[corner.name])
+        (folder / "manifest.txt").write_text("".join(f"{plan.name}\n" for plan in written))
 
     missed = [plan.name for plan in plans if plan not in written]
-    (out / "missed.txt").write_text("".join(f"{name}\n" for name in missed))
-    derate.write(out / "derate" / f"{aged.name}.csv", written, fresh.name, aged.name)
-    report.write(out / "report" / f"{base}.md", plans, profile, fresh, aged, time.time() - started)
+    (stage / "missed").mkdir(parents=True, exist_ok=True)
+    (stage / "missed" / f"{base}.txt").write_text("".join(f"{name}\n" for name in missed))
+    derate.write(stage / "derate" / f"{aged.name}.csv", written, fresh.name, aged.name)
+    report.write(stage / "report" / f"{base}.md", plans, profile, fresh, aged, time.time() - started)
+    publish(stage, out, (fresh, aged), base)
+    for plan in plans:
+        for corner in (fresh, aged):
+            plan.netlists[corner.name] = (out / "netlists" / corner.name / f"{plan.name}.sp").resolve()
     return plans

@@ -36,19 +36,35 @@ def age(cells, profile_path, corner, out, build, jobs):
         for line in error.errors:
             click.echo(line, err=True)
         sys.exit(2)
-    plans = age_module.run([cell.strip() for cell in cells.split(",") if cell.strip()], loaded, corner, out, build, jobs)
+    from .characterise.measure import MeasurementError
+    from .liberty import LibertyError
+    from .spice.ngspice import SimulationError
+
+    def progress(line):
+        click.echo(f"icwear age: {line}", err=True)
+
+    names = [cell.strip() for cell in cells.split(",") if cell.strip()]
+    try:
+        plans = age_module.run(names, loaded, corner, out, build, jobs, progress)
+    except age_module.AgeError as error:
+        for line in error.problems:
+            click.echo(line, err=True)
+        sys.exit(2)
+    except (SimulationError, MeasurementError, LibertyError, OSError) as error:
+        click.echo(f"icwear age failed, the outputs of the previous run are kept: {error}", err=True)
+        sys.exit(1)
     missed = [arc.name for plan in plans for arc in plan.arcs if arc.missed]
     for name in missed:
         click.echo(f"missed after refinement, left out of the library: {name}")
     click.echo(f"wrote {out}")
 
 
-@main.command()
-@click.argument("out")
-@click.argument("paths", nargs=-1, required=True)
-def merge(out, paths):
+@main.command(context_settings={"ignore_unknown_options": True})
+@click.argument("arguments", nargs=-1, type=click.UNPROCESSED)
+def merge(arguments):
+    """OUT [--manifest FILE] [LIB...]: merge per-cell libraries that share one header."""
     from .liberty.merge import main as merge_main
-    sys.exit(merge_main([out, *paths]))
+    sys.exit(merge_main(list(arguments)))
 
 
 if __name__ == "__main__":

@@ -52,7 +52,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     path = argv[0] if argv else "signoff/pending"
     try:
-        missed = [line.split()[0] for line in Path(argv[1]).read_text().splitlines() if line.strip()] if len(argv) > 1 else []
+        missed = [line.split()[0] for name in argv[1:] for line in Path(name).read_text().splitlines() if line.strip()]
         problems = check(path, missed=missed)
     except (OSError, PendingError) as error:
         print(error, file=sys.stderr)

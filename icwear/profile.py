@@ -11,6 +11,7 @@ SECONDS = {"s": 1.0, "h": 3600.0, "d": 86400.0, "y": 365.25 * 86400.0}
 TEMPERATURE_LIMITS = (-55.0, 175.0)
 TEMPERATURE_MODELLED = 125.0
 VOLTAGE_MODELLED = 1.65
+N_MEDIAN_SHARE = 0.10
 
 SECTIONS = {
     "model": ("k", "n"),
@@ -192,6 +193,11 @@ class Checker:
         n_sigma = self.number(variability, "variability", "n_sigma", lambda x: x > 0, "must be > 0")
         sigma_ref = self.number(variability, "variability", "sigma_ref", lambda x: x > 0, "must be > 0 mV")
         area_ref = self.number(variability, "variability", "area_ref", lambda x: x > 0, "must be > 0 um2")
+        if n is not None and n_mu is not None and abs(math.exp(n_mu) - n) > N_MEDIAN_SHARE * n:
+            self.warnings.append(
+                f"variability.n_mu = {show(n_mu)} gives a median exponent exp(n_mu) = {math.exp(n_mu):.4g}, "
+                f"which differs from model.n = {show(n)} by more than {N_MEDIAN_SHARE:.0%}"
+            )
 
         # mission
         lifetime_text = self.value(mission, "mission", "lifetime")
@@ -273,6 +279,13 @@ class Checker:
             for index, value in enumerate(factor):
                 if not 0 <= value <= 1:
                     self.fail(f"duty.factor[{index}] = {show(value)}: must lie in [0, 1]")
+            for index in range(1, len(factor)):
+                if factor[index] < factor[index - 1]:
+                    self.fail(
+                        f"duty.factor[{index}] = {show(factor[index])}: must not be less than "
+                        f"duty.factor[{index - 1}] = {show(factor[index - 1])}, since more time under stress "
+                        "never gives less shift"
+                    )
             last = len(factor) - 1
             if alpha is not None and 0 <= factor[last] < 1:
                 self.fail(

@@ -24,11 +24,35 @@ def write(path, plans, profile, fresh, aged, seconds):
                 worst = max(((arc.worst[(corner.name, table)][0], table) for table in TABLES))
                 lines.append(f"| {arc.name} | {len(arc.slews)}x{len(arc.loads)} | {arc.added['slew']}, {arc.added['load']} "
                              f"| {corner.name} | {worst[0]:.3f} | {worst[1]} | {'yes' if arc.missed else 'no'} |")
-    lines += ["", "## Pin capacitance (fF)", "", "| cell | pin | corner | rise | fall |", "|---|---|---|---|---|"]
-    for plan in plans:
-        for corner in (fresh, aged):
-            for pin, found in plan.capacitance[corner.name].items():
-                lines.append(f"| {plan.name} | {pin} | {corner.name} | {found['rise'] * 1e15:.4f} | {found['fall'] * 1e15:.4f} |")
+    lines += ["", "## Pin capacitance", "",
+              "The charge drawn from the ramp start to its 50% point, over half the swing, at the middle slew and load "
+              "of the kit index, largest over the side states. The kit's value and range are those of the shipped "
+              "Liberty of the base corner, which is fresh.", "",
+              "| cell | pin | corner | edge | written (fF) | kit (fF) | written/kit | kit range (fF) | in range |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    lines += [capacitance_row(*row) for row in capacitance_rows(plans, (fresh, aged))]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+def capacitance_rows(plans, corners):
+    """(cell, pin, corner, edge, written F, kit F or None, kit range F or None) for every input pin."""
+    for plan in plans:
+        for corner in corners:
+            for pin, found in plan.capacitance[corner.name].items():
+                kit = plan.kit_cell["pins"][pin]
+                for edge in ("rise", "fall"):
+                    value = kit.get(f"{edge}_capacitance")
+                    span = kit.get(f"{edge}_capacitance_range")
+                    yield (plan.name, pin, corner.name, edge, found[edge],
+                           None if value is None else value * 1e-12,
+                           None if span is None else (span[0] * 1e-12, span[1] * 1e-12))
+
+
+def capacitance_row(cell, pin, corner, edge, written, kit, span):
+    ratio = "-" if kit is None else f"{written / kit:.3f}"
+    inside = "-" if span is None else ("yes" if span[0] <= written <= span[1] else "no")
+    kit_text = "-" if kit is None else f"{kit * 1e15:.4f}"
+    span_text = "-" if span is None else f"{span[0] * 1e15:.4f} to {span[1] * 1e15:.4f}"
+    return f"| {cell} | {pin} | {corner} | {edge} | {written * 1e15:.4f} | {kit_text} | {ratio} | {span_text} | {inside} |"

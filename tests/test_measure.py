@@ -54,3 +54,16 @@ def test_settle_time():
 def test_charge_of_a_constant_current():
     time = np.linspace(0, 1e-9, 101)
     assert charge(time, np.full(101, 2e-6), 0, 1e-9) == pytest.approx(2e-15)
+
+
+def test_charge_window_between_samples():
+    # i = t on a 1 ps grid; the integral from 0.25 ps to 7.5 ps is (7.5^2 - 0.25^2) / 2 in A*ps
+    time = np.arange(11) * 1e-12
+    found = charge(time, time * 1e12, 0.25e-12, 7.5e-12)
+    assert found == pytest.approx((7.5**2 - 0.25**2) / 2 * 1e-12, rel=1e-12)
+
+
+def test_charge_window_past_the_wave_fails():
+    time = np.arange(11) * 1e-12
+    with pytest.raises(MeasurementError):
+        charge(time, np.ones(11), 2e-12, 11e-12)

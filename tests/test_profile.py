@@ -1,5 +1,6 @@
 import hashlib
 import json
+import math
 import tomllib
 from pathlib import Path
 
@@ -83,9 +84,11 @@ LIMITS = [
     ({"duty.alpha": [0.0, 0.5, 0.25, 0.75, 1.0]}, "duty.alpha[2] = 0.25:"),
     ({"duty.alpha": [0.0, 0.25, 0.25, 0.75, 1.0]}, "duty.alpha[2] = 0.25:"),
     ({"duty.factor": [-0.01, 0.55, 0.7, 0.85, 1.0]}, "duty.factor[0] = -0.01:"),
-    ({"duty.factor": [0.0, 1.01, 0.7, 0.85, 1.0]}, "duty.factor[1] = 1.01:"),
+    ({"duty.factor": [0.0, 0.55, 0.7, 0.85, 1.01]}, "duty.factor[4] = 1.01:"),
     ({"duty.factor": [0.0, 0.55, 0.7, 0.85, 0.99]}, "duty.factor[4] = 0.99:"),
     ({"duty.factor": [0.0, 0.55, 0.7, 1.0]}, "duty.factor = [0, 0.55, 0.7, 1]:"),
+    ({"duty.factor": [0.0, 0.61, 0.42, 0.85, 1.0]}, "duty.factor[2] = 0.42: must not be less than duty.factor[1] = 0.61"),
+    ({"duty.factor": [0.0, 0.55, 0.5499, 0.85, 1.0]}, "duty.factor[2] = 0.5499:"),
     ({"duty.alpha": [1.0], "duty.factor": [1.0]}, "duty.alpha = [1]:"),
     ({"activity.probability": -0.01}, "activity.probability = -0.01:"),
     ({"activity.probability": 1.01}, "activity.probability = 1.01:"),
@@ -123,6 +126,20 @@ def test_extrapolation_warning(tmp_path, name, value, warned):
     warnings = load(variant(tmp_path, {name: value})).warnings
     assert len(warnings) == warned
     assert all(warning.startswith(f"{name} = {value} ") for warning in warnings)
+
+
+def test_level_duty_factor_passes(tmp_path):
+    profile = load(variant(tmp_path, {"duty.factor": [0.0, 0.55, 0.55, 0.85, 1.0]}))
+    assert profile.duty_factor(0.4) == 0.55
+
+
+# model.n is 0.2 in the case; the warning starts once exp(n_mu) is more than 10% away from it, on either side
+@pytest.mark.parametrize("median, warned", [(0.2 * 1.0999, False), (0.2 * 1.1001, True),
+                                            (0.2 * 0.9001, False), (0.2 * 0.8999, True)])
+def test_n_median_against_model_n(tmp_path, median, warned):
+    warnings = load(variant(tmp_path, {"variability.n_mu": math.log(median)})).warnings
+    assert len(warnings) == warned
+    assert all(warning.startswith("variability.n_mu = ") and "model.n = 0.2" in warning for warning in warnings)
 
 
 def test_lifetime_units():

@@ -23,6 +23,10 @@ class FlowError(Exception):
     pass
 
 
+class Unsupported(FlowError):
+    """A cell whose kind of timing group is not characterised yet."""
+
+
 def model_files():
     folder = kit.models()
     osdi = kit.root() / "libs.tech" / "ngspice" / "osdi"
@@ -89,13 +93,14 @@ def plan_cell(name, base):
     arcs = []
     for pin in outputs:
         if pins[pin].get("three_state"):
-            raise FlowError(f"{name}: three-state output {pin} is not characterised yet")
+            raise Unsupported(f"{name}: three-state output {pin} is not characterised yet")
         for group in pins[pin]["timing"]:
             if group.get("timing_type", "combinational") != "combinational" or group.get("when"):
-                raise FlowError(f"{name}: timing group {group} is not characterised yet")
+                kind = group.get("timing_type", "combinational") + (f" when {group['when']}" if group.get("when") else "")
+                raise Unsupported(f"{name}: timing group {group['related_pin']} to {pin} ({kind}) is not characterised yet")
             senses = side_states(functions[pin], inputs, group["related_pin"])
             if group["timing_sense"] not in senses or len(senses) != 1:
-                raise FlowError(f"{name}: {group['related_pin']} to {pin} is {sorted(senses)} by the function, "
+                raise Unsupported(f"{name}: {group['related_pin']} to {pin} is {sorted(senses)} by the function, "
                                 f"{group['timing_sense']} in the kit; non-unate arcs are not characterised yet")
             arcs.append(Arc(name, group["related_pin"], pin, group["timing_sense"], senses[group["timing_sense"]],
                             np.array(group["index_1"]) * 1e-9, np.array(group["index_2"]) * 1e-12))
@@ -108,8 +113,19 @@ def probe_points(arc):
 
 
 class Characteriser:
-    def __init__(self, executor, corners, out):
+    def __init__(self, executor, corners, out, progress=None):
         self.executor, self.corners, self.out = executor, corners, Path(out)
+        self.progress = progress or (lambda line: None)
+        self.counts = {"simulated": 0, "cached": 0}
+
+    def _collect(self, future):
+        done = future.result()
+        for name in self.counts:
+            self.counts[name] += done[name]
+        return done["values"]
+
+    def _report(self, what):
+        self.progress(f"{what}; points simulated {self.counts['simulated']}, from the cache {self.counts['cached']}")
 
     def specs(self, plan, arc, corner, state, points):
         spec = {"deck": self.arc_deck(plan, arc, corner), "vdd": corner.vdd,
@@ -126,10 +142,11 @@ class Characteriser:
 
     def measure(self, requests):
         """requests: [(plan, arc, corner, state, points)] -> {(arc name, corner, state key, slew, load): values}"""
-        futures = [(request, self.executor.submit(tasks.arc_points, self.specs(*request))) for request in requests]
+        futures = [(request, self.executor.submit(tasks.counted, tasks.arc_points, self.specs(*request)))
+                   for request in requests]
         found = {}
         for (plan, arc, corner, state, points), future in futures:
-            for (slew, load), values in zip(points, future.result()):
+            for (slew, load), values in zip(points, self._collect(future)):
                 found[(arc.name, corner.name, state_key(state), float(slew), float(load))] = values
         return found
 
@@ -140,6 +157,8 @@ class Characteriser:
         probes = [(plan, arc, corner, state, probe_points(arc)) for plan, arc in arcs if len(arc.states) > 1
                   for corner in self.corners for state in arc.states]
         probed = self.measure(probes)
+        if probes:
+            self._report(f"side states probed on {len({id(arc) for _, arc, *_ in probes})} arcs")
         for plan, arc in arcs:
             if len(arc.states) == 1:
                 arc.selected = {state_key(arc.states[0])}
@@ -147,7 +166,9 @@ class Characteriser:
                 arc.selected = select_states(arc, probed, self.corners)
 
         active = list(arcs)
+        rounds = 0
         while active:
+            rounds += 1
             requests = []
             for plan, arc in active:
                 grid_points = [(s, l) for s in arc.slews for l in arc.loads]
@@ -163,6 +184,7 @@ class Characteriser:
                 if again:
                     next_round.append((plan, arc))
             active = next_round
+            self._report(f"round {rounds}: {len(arcs) - len(active)} of {len(arcs)} arcs done")
 
     def capacitance(self, plans):
         futures = []
@@ -183,12 +205,13 @@ class Characteriser:
                                          plan.subcircuit, plan.netlists[corner.name], plan.inputs, plan.outputs),
                             "vdd": corner.vdd, "thresholds": SHARES, "related": pin, "pin": output,
                             "sense": "-", "inputs": plan.inputs, "outputs": plan.outputs, "points": points}
-                    futures.append((plan, corner, pin, self.executor.submit(tasks.capacitance, spec)))
+                    futures.append((plan, corner, pin, self.executor.submit(tasks.counted, tasks.capacitance, spec)))
         for plan, corner, pin, future in futures:
-            values = future.result()
+            values = self._collect(future)
             rise = max(value["rise"] for value in values)
             fall = max(value["fall"] for value in values)
             plan.capacitance.setdefault(corner.name, {})[pin] = {"rise": rise, "fall": fall}
+        self._report(f"pin capacitance of {len(futures)} pins and corners")
 
 
 def select_states(arc, probed, corners):

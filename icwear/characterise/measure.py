@@ -58,8 +58,12 @@ def settle_time(time, volts, start, stop, target, vdd, share=0.01):
 
 
 def charge(time, current, start, stop):
-    inside = (time >= start) & (time <= stop)
-    t, i = time[inside], current[inside]
-    if len(t) < 3:
+    """Trapezoidal integral of current from start to stop, with the current interpolated at both ends."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"cannot integrate the input charge from {start:.4g} s to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    if inside.sum() < 3:
         raise MeasurementError("too few samples to integrate the input charge")
+    t = np.concatenate([[start], time[inside], [stop]])
+    i = np.concatenate([[np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]])
     return float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2)

@@ -93,7 +93,7 @@ def _where(spec, point):
             f"side {point['state']}")
 
 
-def _each_point(spec, kind, extra, measure):
+def _each_point(spec, kind, extra, measure, counts=None):
     """Measured values of every point of the spec, from the cache or from a fresh run that is then cached."""
     runner, cache = TwoEdges(spec), engine().cache
     results = []
@@ -107,12 +107,22 @@ def _each_point(spec, kind, extra, measure):
             except MeasurementError as error:
                 raise MeasurementError(f"{_where(spec, point)}: {error}") from None
             cache.put(key, found)
+            if counts is not None:
+                counts["simulated"] += 1
+        elif counts is not None:
+            counts["cached"] += 1
         results.append(found)
     return results
 
 
-def arc_points(spec):
-    return _each_point(spec, "timing", [], lambda waves, *times: _timing(spec, waves, *times))
+def counted(task, spec):
+    """task's values with the number of points simulated and served from the cache, for progress lines."""
+    counts = {"simulated": 0, "cached": 0}
+    return {"values": task(spec, counts), **counts}
+
+
+def arc_points(spec, counts=None):
+    return _each_point(spec, "timing", [], lambda waves, *times: _timing(spec, waves, *times), counts)
 
 
 def _timing(spec, waves, start, second, stop, ramp):
@@ -130,15 +140,20 @@ def _timing(spec, waves, start, second, stop, ramp):
     return found
 
 
-def capacitance(spec):
-    """Charge drawn from the input source over each edge, over the swing, for every side state."""
+def capacitance(spec, counts=None):
+    """Load that the pin puts on its driver, per input edge, for every side state.
+
+    The charge is integrated from the start of the ramp to its delay threshold and divided by the swing to that
+    threshold. A driver's delay ends there, so Miller charge drawn later does not slow it."""
     current = f"{_source(spec['related'])}#branch"
+    delay = spec["thresholds"][0]
 
     def measure(waves, start, second, stop, ramp):
-        return {"rise": -charge(waves["time"], waves[current], start, second) / spec["vdd"],
-                "fall": charge(waves["time"], waves[current], second, stop) / spec["vdd"]}
+        time, drawn, vdd = waves["time"], waves[current], spec["vdd"]
+        return {"rise": -charge(time, drawn, start, start + delay * ramp) / (delay * vdd),
+                "fall": charge(time, drawn, second, second + (1 - delay) * ramp) / ((1 - delay) * vdd)}
 
-    return _each_point(spec, "capacitance", [current], measure)
+    return _each_point(spec, "capacitance", [current], measure, counts)
 
 
 def operating_points(spec):

@@ -313,7 +313,13 @@ def read_cell(corner_base, cell, path=None):
         timing = []
         if direction in ("output", "inout"):
             timing = [_arc(arc, f"{where}, timing") for arc in pin.get_groups("timing")]
+        capacitance = {attribute: _optional_number(pin, attribute, where)
+                       for attribute in ("capacitance", "rise_capacitance", "fall_capacitance")}
+        for attribute in ("rise_capacitance_range", "fall_capacitance_range"):
+            values = pin.get_attributes(attribute)
+            capacitance[attribute] = tuple(float(value) for value in values[0]) if values else None
         pins[name] = {
+            **capacitance,
             "direction": direction,
             "function": _optional_text(pin, "function", where),
             "three_state": _optional_text(pin, "three_state", where),

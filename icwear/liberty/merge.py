@@ -80,16 +80,32 @@ def merge(out_path, paths):
     return out_path
 
 
+def manifest_paths(path):
+    path = Path(path)
+    names = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not names:
+        raise LibertyError(f"{path} names no cell")
+    paths = [path.parent / f"{name}.lib" for name in names]
+    for library in paths:
+        if not library.is_file():
+            raise LibertyError(f"{path} names {library.stem}, but {library} does not exist")
+    return paths
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m icwear.liberty.merge",
         description="Merge per-cell Liberty libraries that share one header.",
     )
     parser.add_argument("output", help="merged Liberty file")
-    parser.add_argument("inputs", nargs="+", help="per-cell Liberty files")
+    parser.add_argument("inputs", nargs="*", help="per-cell Liberty files")
+    parser.add_argument("--manifest", help="a list of cell names, one a line, whose CELL.lib lie beside it")
     arguments = parser.parse_args(argv)
     try:
-        merge(arguments.output, arguments.inputs)
+        inputs = list(arguments.inputs)
+        if arguments.manifest:
+            inputs += manifest_paths(arguments.manifest)
+        merge(arguments.output, inputs)
     except (LibertyError, OSError) as error:
         print(f"merge: {error}", file=sys.stderr)
         return 2

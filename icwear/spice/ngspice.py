@@ -28,10 +28,10 @@ FATAL = re.compile(r"^(error|fatal)\b|\berror:|timestep too small|simulation\(s\
 
 
 def library_path():
-    for candidate in (os.environ.get("ICWEAR_LIBNGSPICE"), ctypes.util.find_library("ngspice"), "libngspice.so.0"):
+    for candidate in (os.environ.get("ICWEAR_LIBNGSPICE"), ctypes.util.find_library("ngspice")):
         if candidate:
             return candidate
-    raise SimulationError("libngspice not found")
+    raise SimulationError("libngspice not found (set ICWEAR_LIBNGSPICE to its path)")
 
 
 class Ngspice:

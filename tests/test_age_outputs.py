@@ -1,0 +1,144 @@
+import contextlib
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import CASES, load_profile
+from icwear import age
+from icwear.liberty.merge import main as merge_main
+from icwear.model import TABLES
+from icwear.spice.engine import InProcess
+from icwear.spice.ngspice import SimulationError
+
+ROOT = Path(__file__).parent.parent
+BASE = "typ_1p20V_25C"
+
+
+class Tables:
+    """Stands in for the characteriser: fills every table with one value, so that a build takes seconds."""
+
+    def __init__(self, executor, corners, out, progress=None):
+        self.corners = corners
+
+    def run(self, plans):
+        for plan in plans:
+            for arc in plan.arcs:
+                for corner in self.corners:
+                    value = 33e-12 if corner.aged else 30e-12
+                    arc.values[corner.name] = {table: np.full((len(arc.slews), len(arc.loads)), value)
+                                               for table in TABLES}
+                    arc.worst.update({(corner.name, table): (0.5, None) for table in TABLES})
+
+    def capacitance(self, plans):
+        for plan in plans:
+            for corner in self.corners:
+                plan.capacitance[corner.name] = {pin: {"rise": 2.1e-15, "fall": 2e-15} for pin in plan.inputs}
+
+
+class Broken(Tables):
+    def run(self, plans):
+        raise SimulationError("deck nokit: planted failure")
+
+
+@pytest.fixture
+def quick(monkeypatch, engine):
+    monkeypatch.setattr(age, "pool", lambda build, jobs: contextlib.nullcontext(InProcess()))
+    monkeypatch.setattr(age, "Characteriser", Tables)
+
+
+def merged(out, corner):
+    target = out / "liberty" / f"{corner}.lib"
+    assert merge_main([str(target), "--manifest", str(out / "liberty" / corner / "manifest.txt")]) == 0
+    return target.read_text()
+
+
+def test_second_build_replaces_the_first(tmp_path, quick):
+    out = tmp_path / "eol"
+    first, second = load_profile("eol.toml"), load_profile("nor2b_unequal.toml")
+    age.run(["sg13g2_inv_1", "sg13g2_nor2b_1"], first, BASE, out, tmp_path)
+    assert "cell (sg13g2_nor2b_1)" in merged(out, f"eol_{BASE}")
+
+    age.run(["sg13g2_inv_1"], second, BASE, out, tmp_path)
+    for corner in (BASE, f"eol_{BASE}"):
+        text = merged(out, corner)
+        assert "cell (sg13g2_inv_1)" in text and "sg13g2_nor2b_1" not in text
+        assert sorted(path.name for path in (out / "netlists" / corner).iterdir()) == ["sg13g2_inv_1.sp"]
+        assert sorted(path.name for path in (out / "liberty" / corner).glob("*.lib")) == ["sg13g2_inv_1.lib"]
+    aged = merged(out, f"eol_{BASE}")
+    assert second.sha256 in aged and first.sha256 not in aged and "87660 h" in aged
+    assert not (out / ".staging").exists()
+
+
+def test_failed_build_keeps_the_previous_outputs(tmp_path, quick, monkeypatch):
+    out = tmp_path / "eol"
+    age.run(["sg13g2_inv_1"], load_profile("eol.toml"), BASE, out, tmp_path)
+    before = {path: path.read_bytes() for path in out.rglob("*") if path.is_file()}
+    monkeypatch.setattr(age, "Characteriser", Broken)
+    with pytest.raises(SimulationError):
+        age.run(["sg13g2_nor2b_1"], load_profile("nor2b_unequal.toml"), BASE, out, tmp_path)
+    after = {path: path.read_bytes() for path in out.rglob("*") if path.is_file() and ".staging" not in path.parts}
+    assert after == before
+
+
+def test_manifest_naming_a_missing_library_fails(tmp_path):
+    (tmp_path / "manifest.txt").write_text("sg13g2_inv_1\n")
+    assert merge_main([str(tmp_path / "out.lib"), "--manifest", str(tmp_path / "manifest.txt")]) == 2
+    (tmp_path / "manifest.txt").write_text("")
+    assert merge_main([str(tmp_path / "out.lib"), "--manifest", str(tmp_path / "manifest.txt")]) == 2
+
+
+def icwear(*arguments, **environment):
+    return subprocess.run([sys.executable, "-m", "icwear", *arguments], capture_output=True, text=True, timeout=120,
+                          env={**os.environ, **environment})
+
+
+def age_command(out, cells, corner=BASE, **environment):
+    return icwear("age", "--cells", cells, "--profile", str(CASES / "eol.toml"), "--corner", corner,
+                  "--out", str(out), "--build", str(out / "build"), **environment)
+
+
+def test_every_problem_is_a_line_and_nothing_is_written(tmp_path):
+    out = tmp_path / "eol"
+    done = age_command(out, "sg13g2_inv1,sg13g2_xnor2_1,sg13g2_inv_1")
+    assert done.returncode == 2, done.stderr
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 2, lines
+    assert lines[0].startswith("cell sg13g2_inv1 is not in")
+    assert lines[1].startswith("sg13g2_xnor2_1:") and "pending row icwear:liberty:sg13g2_xnor2_1/*/present" in lines[1]
+    assert "Traceback" not in done.stderr and not out.exists()
+
+
+@pytest.mark.parametrize("corner, environment, message", [
+    ("typ_9p99V_25C", {}, "no shipped Liberty for corner typ_9p99V_25C"),
+    ("nokit_corner", {}, "corner 'nokit_corner' is not of the form"),
+    (f"eol_{BASE}", {}, f"corner eol_{BASE}: give the base corner"),
+    (BASE, {"PDK_ROOT": "/nokit"}, "kit ihp-sg13g2 not found under PDK_ROOT=/nokit"),
+])
+def test_corner_and_kit_problems(tmp_path, corner, environment, message):
+    out = tmp_path / "eol"
+    done = age_command(out, "sg13g2_inv_1", corner, **environment)
+    assert done.returncode == 2, done.stderr
+    assert done.stderr.strip().splitlines() == [done.stderr.strip()] and done.stderr.startswith(message), done.stderr
+    assert not out.exists()
+
+
+def make(out, cells, profile):
+    done = subprocess.run(["make", "-C", str(ROOT), "eol", f"OUT={out}", f"CELLS={cells}", f"PROFILE={profile}",
+                           "ICWEAR=@echo icwear"], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return done.stdout.count("icwear age")
+
+
+def test_make_stamp_follows_cells_and_profile(tmp_path):
+    profile = tmp_path / "profile.toml"
+    profile.write_text((CASES / "eol.toml").read_text())
+    out = tmp_path / "eol"
+    assert make(out, "sg13g2_inv_1", profile) == 1
+    assert make(out, "sg13g2_inv_1", profile) == 0
+    assert make(out, "sg13g2_nor2b_1", profile) == 1
+    os.utime(profile, (profile.stat().st_mtime + 10,) * 2)
+    assert make(out, "sg13g2_nor2b_1", profile) == 1

@@ -4,21 +4,23 @@ icwear turns a stated NBTI threshold-shift model into an aged, end-of-life Liber
 
 ## Set-up
 
-The kit ihp-sg13g2 must be installed under `$PDK_ROOT`, with `PDK=ihp-sg13g2`. ngspice with libngspice, OpenSTA (`sta`), Yosys and the sign-off command `signoff` must be on the path.
+The kit ihp-sg13g2 must be installed under `$PDK_ROOT` (default `/opt/pdk`). ngspice with libngspice, OpenSTA (`sta`), Yosys and the sign-off command `signoff` must be on the path. The tool always runs ngspice with `PDK=ihp-sg13g2`, whatever `PDK` says in the shell, because the kit's `.spiceinit` finds its OSDI models through that variable and the machine's default names another kit.
 
     python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
     make eol PROFILE=tests/cases/eol.toml        # the main job on the invented profile
     make test                                    # the tests
 
-`make eol` writes `build/eol/` (netlists, per-cell and merged Liberty, the derate table and a report) for `typ_1p20V_25C` and `eol_typ_1p20V_25C`. The profile in `tests/cases/` is invented for tests and holds no measured data. The tool ships no profile values.
+`make eol` runs `icwear age` and merges the per-cell libraries into `build/eol/liberty/typ_1p20V_25C.lib` and `build/eol/liberty/eol_typ_1p20V_25C.lib`. `icwear age` alone writes only the per-cell libraries (`liberty/CORNER/CELL.lib`, each complete) with a `manifest.txt` of the cells written. Each run replaces the netlists and libraries of its corners once it has succeeded, so no file of an earlier run is left, and a failed run leaves the previous outputs as they were. `make` runs `icwear age` again when the profile, the cell list, the corner or a source of the package has changed.
+
+The profile in `tests/cases/` is invented for tests and holds no measured data. The tool ships no profile values. The keys, their units and their rules are listed in the manual (`doc/index.rst`, section "Mission profile"), and `icwear profile check FILE` prints every error as one line naming the key, the value and the rule.
 
 ## Commands
 
 | command | purpose |
 |---|---|
 | `icwear profile check FILE` | validates a mission profile; exit 2 with one line per error |
-| `icwear age --cells A,B --profile FILE --corner typ_1p20V_25C --out build/eol` | aged and fresh netlists, Liberty per cell, derate table, report |
-| `icwear merge OUT IN...` | merges per-cell libraries; fails when their headers differ |
+| `icwear age --cells A,B --profile FILE --corner typ_1p20V_25C --out build/eol` | aged and fresh netlists, Liberty per cell, derate table, report; every problem with the cells, the corner or the kit is printed as one line before any simulation, with exit 2 |
+| `icwear merge OUT --manifest liberty/CORNER/manifest.txt` | merges the per-cell libraries of a manifest; fails when their headers differ |
 
 ## Sign-off
 
