@@ -2,8 +2,8 @@ PYTHON ?= .venv/bin/python
 ICWEAR ?= $(PYTHON) -m icwear
 PROFILE ?= tests/cases/eol.toml
 BASE ?= typ_1p20V_25C
-CELLS ?= sg13g2_inv_1,sg13g2_nor2b_1
 CI_CELLS = sg13g2_inv_1,sg13g2_nor2b_1,sg13g2_buf_8
+CELLS ?= $(CI_CELLS)
 OUT ?= build/eol
 JOBS ?= $(shell nproc --all)
 
@@ -11,24 +11,35 @@ CORNERS = $(BASE) eol_$(BASE)
 LIBRARIES = $(foreach corner,$(CORNERS),$(OUT)/liberty/$(corner).lib)
 SOURCES = $(shell find icwear -name '*.py' -o -name '*.j2')
 
-.PHONY: eol ci test clean FORCE
+.PHONY: eol ci checks test clean FORCE
 
 eol: $(LIBRARIES)
 
 ci:
-	$(MAKE) eol CELLS=$(CI_CELLS)
+	$(MAKE) eol checks CELLS=$(CI_CELLS)
 
-# rewritten only when the cell list or the corner changes, so that the stamp below follows them
-$(OUT)/.cells: FORCE
+# rewritten only when one of these settings changes, so that the stamp below follows them
+INPUTS = $(CELLS) $(BASE) $(abspath $(PROFILE)) $(PDK_ROOT)
+$(OUT)/.inputs: FORCE
 	@mkdir -p $(OUT)
-	@echo '$(CELLS) $(BASE)' | cmp -s - $@ || echo '$(CELLS) $(BASE)' > $@
+	@echo '$(INPUTS)' | cmp -s - $@ || echo '$(INPUTS)' > $@
 
-$(OUT)/.aged: $(PROFILE) $(SOURCES) $(OUT)/.cells
+$(OUT)/.aged: $(PROFILE) $(SOURCES) $(OUT)/.inputs
 	$(ICWEAR) age --cells $(CELLS) --profile $(PROFILE) --corner $(BASE) --out $(OUT) --jobs $(JOBS)
 	touch $@
 
-$(OUT)/liberty/%.lib: $(OUT)/.aged
+# the manifest is written by icwear age, and a run of icwear age outside make also renews the merge;
+# it is precious because make deletes a file that only a pattern rule names once the merge is done
+.PRECIOUS: $(OUT)/liberty/%/manifest.txt
+$(OUT)/liberty/%/manifest.txt: $(OUT)/.aged ;
+
+$(OUT)/liberty/%.lib: $(OUT)/.aged $(OUT)/liberty/%/manifest.txt
 	$(ICWEAR) merge $@ --manifest $(OUT)/liberty/$*/manifest.txt
+
+# derate playback against direct aged runs, and the timed chain against ngspice
+checks: $(LIBRARIES)
+	$(PYTHON) -m icwear.playback --out $(OUT) --corner $(BASE)
+	$(PYTHON) -m icwear.paths --out $(OUT) --corner $(BASE)
 
 test:
 	$(PYTHON) -m pytest -q

@@ -142,3 +142,33 @@ Before design work the plan was given, with the requirements and nothing else, t
      - moderate
      - The test writes and reads a 2x3 table and checks the entry at the second slew and first load against two direct runs; transposed, that entry lands on another load, 7 ps away in the aged-minus-fresh difference.
      - ``test_derate_at_a_grid_point_against_direct_runs``
+   * - 27
+     - Review of the repair: the driver check ran only at the point where the capacitance is measured. A kit sg13g2_inv_1 at 2.507 ns into eight sg13g2_nor2b_1 A pins whose outputs carry 1 fF rises 6.2% sooner into the written capacitors than into the pins, and at 18.6 ps into pins whose outputs carry 300 fF it rises 8.4% later (10.0% aged).
+     - serious
+     - The driver check also runs at the four corners of the grid on nor2b_1 A and B_N, fresh and aged. One value per edge cannot follow the Miller charge at both extremes, so the two cases of A that miss 5% stay in the test as listed misses and stand on ``signoff/pending`` with their errors. The ``differs`` text claims only what was run.
+     - ``test_driver_at_the_grid_corners``; pending row ``test:pin_capacitance_grid_corners``
+   * - 28
+     - Review of the repair: Miller charge drawn after the driver's 50% point lengthens the driver's tail, which the receiver then sees as a slower input. On inv_1 into eight nor2b_1 with 64.8 fF on each Y, the receiver's output fall is 9.7% early against transistor level when the driver's slew is taken from the capacitor model.
+     - moderate
+     - No change to the method, because the whole charge errs the other way by up to 15.5% on the same paths. Whole paths are judged by the timed-path gate at 10%, which runs in CI.
+     - the timed-path gate (``python -m icwear.paths``)
+   * - 29
+     - Review of the repair: ``icwear age`` run by hand into the build folder left the merged libraries of the earlier run, because the merge depended only on the make stamp.
+     - moderate
+     - Each merged library depends on its manifest as well; the manifest is kept by make as precious, because make deletes a file that only a pattern rule names.
+     - ``test_a_run_outside_make_renews_the_merge``
+   * - 30
+     - Review of the repair: the stamp missed a change of ``PROFILE`` to a file older than the stamp.
+     - moderate
+     - The stamp follows a file that records the cells, the corner, the profile's path and ``PDK_ROOT``.
+     - ``test_make_stamp_follows_cells_and_profile`` (a profile older than the stamp)
+   * - 31
+     - Review of the repair: an ``activity.pins`` key with a misspelt pin (``sg13g2_nor2b_1/BN``) was ignored, so B_N took the default probability and XP0 was aged by 31.56 mV instead of 26.15 mV.
+     - moderate
+     - Before any simulation, a key whose pin is not an input of a planned cell, or whose cell is not in the kit, is an error.
+     - ``test_activity_keys_just_wrong_are_refused``
+   * - 32
+     - Review of the repair: sg13g2_tiehi passed the check before simulation and then failed with a traceback, leaving the staging folder.
+     - minor
+     - A cell without an input, an output, an output timing group, an output ``max_capacitance`` or an input ``max_transition`` is refused before any simulation.
+     - ``test_a_cell_without_arcs_is_refused``

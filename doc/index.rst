@@ -91,7 +91,7 @@ The function of each output is read from the shipped Liberty of the base corner 
    * - max_capacitance
      - the lower of the kit's value and the load at which the output transition first reaches the inputs' max_transition
 
-The pin capacitance is the load that a driver sees up to its own delay threshold. A driver's 50% delay ends when the pin reaches 50%, so charge drawn after that (the Miller charge of the output swing, which arrives late) does not delay it. The whole charge over the full swing (3.749 fF on sg13g2_inv_1 A for both edges) made a kit sg13g2_inv_1 driving eight sg13g2_nor2b_1 A pins 23% to 25% slower into the written capacitors than into the pins. The window to 50% gives 2.78 fF rising and 2.64 fF falling on sg13g2_nor2b_1 A and varies by less than 5% from 18.6 ps to 1 ns of slew. The driver's slew is not matched by one value: on sg13g2_nor2b_1 B_N, whose internal inverter switches after the pin has crossed 50%, the driver's slew into the written capacitors is 17% to 36% shorter than into the pins, while its delay agrees within 3.5%.
+The pin capacitance is the load that a driver sees up to its own delay threshold. A driver's 50% delay ends when the pin reaches 50%, so charge drawn after that (the Miller charge of the output swing, which arrives late) does not delay it. The whole charge over the full swing (3.749 fF on sg13g2_inv_1 A for both edges) made a kit sg13g2_inv_1 driving eight sg13g2_nor2b_1 A pins 23% to 25% slower into the written capacitors than into the pins. The window to 50% gives 2.78 fF rising and 2.64 fF falling on sg13g2_nor2b_1 A and varies by less than 5% from 18.6 ps to 1 ns of slew. One value per edge cannot follow the Miller charge at every operating point. At the corners of the grid the driver check on sg13g2_nor2b_1 A misses twice: a fast driver into receivers on 300 fF is 8.4% late (10.0% aged), and a slow driver into receivers on 1 fF is 6.2% early (6.9% aged). Both stand on ``signoff/pending``. The driver's slew is not matched by one value either: on sg13g2_nor2b_1 B_N, whose internal inverter switches after the pin has crossed 50%, the driver's slew into the written capacitors is 17% to 36% shorter than into the pins, while its delay agrees within 3.5%.
 
 One index set belongs to each arc and is shared by its states and by the fresh and the aged corner, so that maxima and ratios are taken point by point. An arc that still misses after refinement stays in the report with its error, its cell is left out of both libraries, and the cell must stand on ``signoff/pending`` (``python -m icwear.pending`` fails otherwise). The six-point cap replaces the four of the first plan because sg13g2_inv_1 A to Y at typ_1p20V_25C still missed after four points per axis (rise_transition at 38.1 ps and 5.2 fF, 1.37 ps error) and passed with five.
 
@@ -112,7 +112,13 @@ Outputs
    * - ``liberty/CORNER.lib``
      - the merge by ``make`` of exactly the manifest's cells; headers must agree apart from the table templates
    * - ``derate/eol_BASE.csv``
-     - per timing group and table: the index, aged over fresh at every grid point (undefined where fresh is below 2 ps), aged minus fresh in ps, and their extremes
+     - per timing group and table: the timing sense, the index, aged over fresh at every grid point (undefined where fresh is below 2 ps), aged minus fresh in ps, and their extremes
+   * - ``derate/eol_BASE.tcl``
+     - per cell of the fresh library, ``set_timing_derate -cell_delay`` late from the largest and early from the smallest defined ratio, for each input edge
+   * - ``playback/eol_BASE.md``
+     - the derate playback at every point, written by ``python -m icwear.playback``
+   * - ``paths/CORNER.md``, ``paths/derate_BASE.md``
+     - the timed chain per stage from OpenSTA and ngspice, and the derate file played back on it, written by ``python -m icwear.paths``
    * - ``report/BASE.md``
      - shifts and duties, index sizes, worst centre error per arc and corner, pin capacitances against the kit's with their ratio and the kit's range, wall time
    * - ``missed/BASE.txt``
@@ -120,10 +126,40 @@ Outputs
 
 A run writes everything into ``OUT/.staging/`` and, once it has succeeded, replaces the folders and files of its two corners with the staged ones. A failed run leaves the previous outputs untouched, and a cell dropped from the list or left out for a missed arc leaves no library behind. The staging folder keeps one path from run to run because the cache key holds the path of the included netlist. Before any simulation, ``icwear age`` checks the kit, the corner and every cell (netlist, pins and timing groups of a kind that is built) and prints each problem as one line with exit 2, naming the pending row of a cell whose kind is not built yet. During the run it prints on stderr, after each refinement round, the arcs done of those planned and the points simulated and served from the cache.
 
+Derate file
+-----------
+
+OpenSTA applies the ``-rise`` and ``-fall`` of a ``cell_delay`` derate by the edge at the input of an arc, not at its output (a probe with OpenSTA 3.1.0 on two inverters in series scaled only the arc whose input rose). Each factor of ``derate/eol_BASE.tcl`` is therefore taken from the tables that this input edge drives: ``cell_rise`` for a rising input of a ``positive_unate`` arc, ``cell_fall`` for a ``negative_unate`` one, and both for a ``non_unate`` arc. The late factor is the largest defined ratio of these tables over every arc of the cell and the early factor the smallest, because ageing can make an edge faster. The derate changes delays only, so the longer aged slews reach the next stage through the factors of the stages after it.
+
+Timed paths
+-----------
+
+The timed chain runs through every cell of the CI sample: sg13g2_inv_1 (A to Y), sg13g2_nor2b_1 (A to Y with B_N high), sg13g2_nor2b_1 (B_N to Y with A low) and sg13g2_buf_8 (A to X). Each stage drives the next stage and two more copies of it, and each copy's output carries what the stage on the path drives, taken from the library under test (three times the next cell's ``capacitance``, or 50 fF after the last stage). A copy with an open output would switch at once and draw its Miller charge early, which no fan-out of a design does. The input is a straight ramp with a 100 ps slew and the last output drives 50 fF. OpenSTA times the chain with ideal wires, and one ngspice transient of the same chain runs on the netlists that were characterised (the kit's for the fresh library, the aged ones for the aged library).
+
 Verification
 ------------
 
-``signoff run signoff/icwear.toml`` is the sign-off, and only SIGNOFF PASS is signed off. It reads the libraries with OpenSTA and Yosys, checks the logic of the netlists, compares the fresh tables with the kit's (median within 25% for the kit's plain netlists), and re-simulates every delay and slew table on and between grid points within 5% or 2 ps on the very netlists that were characterised. The aged corner carries ``unlike_kit``. The project's own checks are tests under ``tests/``:
+``signoff run signoff/icwear.toml`` is the sign-off, and only SIGNOFF PASS is signed off. It reads the libraries with OpenSTA and Yosys, checks the logic of the netlists, compares the fresh tables with the kit's (median within 25% for the kit's plain netlists), and re-simulates every delay and slew table on and between grid points within 5% or 2 ps on the very netlists that were characterised. The aged corner carries ``unlike_kit``, and pin capacitance is named in ``[models] differs`` because sign-off takes the whole charge over the swing.
+
+Two of the project's accuracy gates run in ``make ci`` after the libraries are written, and a miss fails CI. They never stand on ``signoff/pending``, and ``python -m icwear.pending`` fails when one does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate
+     - what is compared
+     - bound
+   * - derate playback (``python -m icwear.playback``)
+     - for every cell, arc and table of ``derate/eol_BASE.csv`` as written, at the middle of the middle interval and of the last interval of both axes: the fresh Liberty table looked up and multiplied by the looked-up ratio (or plus the looked-up difference where a ratio nearby is undefined) against a direct ngspice run of the aged netlist, largest over the sensitising states
+     - 5% or 2 ps
+   * - timed paths (``python -m icwear.paths``)
+     - the OpenSTA path delay of the timed chain against one ngspice transient, for a rising and a falling launch, fresh and aged
+     - 10% of the ngspice delay
+   * - derate file (``python -m icwear.paths``)
+     - OpenSTA with the fresh library and ``derate/eol_BASE.tcl`` against OpenSTA with the aged library on the timed chain, both launch edges
+     - late no earlier, early no later
+
+The project's other checks are tests under ``tests/``:
 
 .. list-table::
    :header-rows: 1
@@ -141,14 +177,17 @@ Verification
      - ratio and difference at one grid point against two direct runs of the ngspice program
      - 0.5% and 0.3 ps
    * - pin capacitance, driver
-     - a kit sg13g2_inv_1 (100 ps input ramp) into eight sg13g2_nor2b_1 pins (A and B_N, each Y into 64.8 fF) against the same driver into eight times the written value, both edges, fresh and aged; the slew difference is printed
-     - 50% delay within 5% or 2 ps
+     - a kit sg13g2_inv_1 (100 ps input ramp) into eight pins (sg13g2_nor2b_1 A and B_N, sg13g2_buf_8 A, each output into 64.8 fF) against the same driver into eight times the written value, both edges, fresh and aged; for nor2b_1 also at the corners of the grid (driver slew 18.6 ps and 2.507 ns, receiver outputs into 1 fF and 300 fF); the slew difference is printed
+     - 50% delay within 5% or 2 ps; two corners of nor2b_1 A miss and are listed
    * - pin capacitance, second run
      - the written rise and fall values of sg13g2_nor2b_1 A against a batch ngspice run that integrates the input current with its own ``meas``; rise and fall lie more than 2% apart, so a swap fails
      - 0.5%
    * - engine
      - points differ, changed netlist or code misses the cache, failures cache nothing, slowest slow-corner point settles, fastest point against a 0.2 ps step
      - see the tests
+   * - runner peer
+     - one characterisation point of sg13g2_nor2b_1 A to Y run through InSpice (in a process of its own, because it loads libngspice itself) and through the project's runner, both measured by the project's code
+     - 0.1%
    * - interpolation
      - bilinear off the grid in both axes and in the last interval, on a table whose entries all differ
      - exact

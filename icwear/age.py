@@ -111,7 +111,25 @@ def pending_row(cell):
     return f"icwear:liberty:{cell}/*/present"
 
 
-def check(cells, base):
+def activity_problems(profile, plans):
+    """activity.pins keys whose cell is not in the kit, or whose pin is not an input of a planned cell."""
+    problems = []
+    planned = {plan.name: plan for plan in plans}
+    for key in sorted(profile.pins):
+        cell, pin = key.split("/")
+        if cell in planned:
+            if pin not in planned[cell].inputs:
+                problems.append(f"activity.pins.\"{key}\": {pin} is not an input of {cell} "
+                                f"(inputs {', '.join(planned[cell].inputs)})")
+            continue
+        try:
+            netlist.read(cell)
+        except NetlistError:
+            problems.append(f"activity.pins.\"{key}\": {cell} is not a cell of the kit")
+    return problems
+
+
+def check(cells, base, profile=None):
     """Plans of the cells, or every problem that would stop the run, found before any simulation."""
     problems = []
     if base.startswith("eol_"):
@@ -142,6 +160,8 @@ def check(cells, base):
             problems.append(f"{error} (pending row {pending_row(cell)})")
         except (FlowError, NetlistError, LibertyError, LogicError) as error:
             problems.append(str(error))
+    if profile is not None:
+        problems += activity_problems(profile, plans)
     if problems:
         raise AgeError(problems)
     return corners, header, plans
@@ -156,7 +176,7 @@ def publish(stage, out, corners, base):
                 shutil.rmtree(target)
             target.parent.mkdir(parents=True, exist_ok=True)
             (stage / kind / corner.name).rename(target)
-    for name in (f"derate/eol_{base}.csv", f"report/{base}.md", f"missed/{base}.txt"):
+    for name in (f"derate/eol_{base}.csv", f"derate/eol_{base}.tcl", f"report/{base}.md", f"missed/{base}.txt"):
         target = out / name
         target.parent.mkdir(parents=True, exist_ok=True)
         (stage / name).replace(target)
@@ -166,7 +186,7 @@ def publish(stage, out, corners, base):
 def run(cells, profile, base, out, build="build", jobs=None, progress=None):
     started = time.time()
     out = Path(out)
-    (fresh, aged), header, plans = check(list(cells), base)
+    (fresh, aged), header, plans = check(list(cells), base, profile)
     jobs = jobs or os.cpu_count()
 
     # the staging folder keeps one path from run to run, because cache keys hold the included netlist's path

@@ -7,7 +7,7 @@ from .characterise.grid import bilinear
 from .model import TABLES
 
 FLOOR = 2e-12
-COLUMNS = ["cell", "related_pin", "pin", "timing_type", "when", "table", "slews_ns", "loads_pf", "ratio",
+COLUMNS = ["cell", "related_pin", "pin", "timing_type", "timing_sense", "when", "table", "slews_ns", "loads_pf", "ratio",
            "difference_ps", "ratio_min", "ratio_max", "ratio_centre", "difference_min_ps", "difference_max_ps"]
 
 
@@ -33,7 +33,7 @@ def rows(plans, fresh_name, aged_name):
                 defined = ratio[np.isfinite(ratio)]
                 yield {
                     "cell": plan.name, "related_pin": arc.related, "pin": arc.pin, "timing_type": "combinational",
-                    "when": "", "table": table,
+                    "timing_sense": arc.sense, "when": "", "table": table,
                     "slews_ns": " ".join(f"{value * 1e9:.6g}" for value in arc.slews),
                     "loads_pf": " ".join(f"{value * 1e12:.6g}" for value in arc.loads),
                     "ratio": " ".join("undefined" if np.isnan(value) else f"{value:.6g}" for value in ratio.ravel()),
@@ -49,10 +49,12 @@ def rows(plans, fresh_name, aged_name):
 def write(path, plans, fresh_name, aged_name):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    written = list(rows(plans, fresh_name, aged_name))
     with path.open("w", newline="") as handle:
         writer = csv.DictWriter(handle, COLUMNS)
         writer.writeheader()
-        writer.writerows(rows(plans, fresh_name, aged_name))
+        writer.writerows(written)
+    write_tcl(path.with_suffix(".tcl"), written, f"icwear_{fresh_name}")
 
 
 def read(path):
@@ -67,3 +69,38 @@ def read(path):
             difference = np.array(row["difference_ps"].split(), float).reshape(shape) * 1e-12
             found[(row["cell"], row["related_pin"], row["pin"], row["when"], row["table"])] = (slews, loads, ratio, difference)
     return found
+
+
+# OpenSTA applies -rise and -fall of a cell_delay derate by the edge at the arc's input, so each factor is taken
+# from the output tables that this input edge drives
+DRIVEN = {"positive_unate": {"rise": ("cell_rise",), "fall": ("cell_fall",)},
+          "negative_unate": {"rise": ("cell_fall",), "fall": ("cell_rise",)},
+          "non_unate": {"rise": ("cell_rise", "cell_fall"), "fall": ("cell_rise", "cell_fall")}}
+
+
+def factors(rows):
+    """{cell: {(input edge, "late" or "early"): factor}} from derate rows: the largest and the smallest defined ratio."""
+    found = {}
+    for row in rows:
+        for edge, tables in DRIVEN[row["timing_sense"]].items():
+            if row["table"] not in tables:
+                continue
+            defined = [float(word) for word in row["ratio"].split() if word != "undefined"]
+            if not defined:
+                continue
+            cell = found.setdefault(row["cell"], {})
+            cell[(edge, "late")] = max(cell.get((edge, "late"), -np.inf), max(defined))
+            cell[(edge, "early")] = min(cell.get((edge, "early"), np.inf), min(defined))
+    return found
+
+
+def write_tcl(path, rows, library):
+    lines = [f"# set_timing_derate for library {library}, from the aged over fresh ratios of its cell_rise and",
+             "# cell_fall tables; written by icwear age", "# -rise and -fall name the input edge, as OpenSTA applies them"]
+    for cell, found in sorted(factors(rows).items()):
+        for (edge, late_early), value in sorted(found.items()):
+            lines.append(f"set_timing_derate -cell_delay -{late_early} -{edge} {value:.6g} "
+                         f"[get_lib_cells {library}/{cell}]")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")

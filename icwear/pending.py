@@ -2,12 +2,8 @@ import re
 import sys
 from pathlib import Path
 
-# accuracy gates of the project's own, and the file that holds each once it is built
-GATES = {
-    "check:timed_paths": "sta/timed_paths.tcl",
-    "check:derate_playback": "icwear/playback.py",
-    "check:disable_arcs": "icwear/characterise/disable.py",
-}
+# the project's own accuracy gates, which run in CI and are never pending, built or not
+GATES = re.compile(r"(timed_paths?|derate_playback|playback|disable_arcs?)\b")
 SIGNOFF_GATES = re.compile(r"^[\w*-]+:(arcs|reference)(:|$)")
 
 
@@ -32,8 +28,8 @@ def listed(keys, cell):
 
 
 def check(path, root=".", missed=()):
-    """Problems with the pending list: an accuracy gate may stand on it only while the gate is not built,
-    and every cell left out of the library for a missed arc must stand on it."""
+    """Problems with the pending list: no accuracy gate may stand on it, and every cell left out of the library for a
+    missed arc must."""
     problems = []
     found = rows(path)
     keys = [key for key, _ in found]
@@ -43,8 +39,8 @@ def check(path, root=".", missed=()):
     for key, reason in found:
         if SIGNOFF_GATES.match(key):
             problems.append(f"{key}: a sign-off accuracy check can never be pending")
-        if key in GATES and (Path(root) / GATES[key]).exists():
-            problems.append(f"{key}: the gate is built ({GATES[key]}), so it must run and pass, not stand on the list")
+        if GATES.search(key):
+            problems.append(f"{key}: an accuracy gate of the project runs in CI and can never be pending")
     return problems
 
 

@@ -128,17 +128,51 @@ def test_corner_and_kit_problems(tmp_path, corner, environment, message):
 
 def make(out, cells, profile):
     done = subprocess.run(["make", "-C", str(ROOT), "eol", f"OUT={out}", f"CELLS={cells}", f"PROFILE={profile}",
-                           "ICWEAR=@echo icwear"], capture_output=True, text=True, timeout=60)
+                           f"ICWEAR=@sh {CASES / 'icwear_stub.sh'}"], capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
-    return done.stdout.count("icwear age")
+    return done.stdout.count("icwear age"), done.stdout.count("icwear merge")
 
 
 def test_make_stamp_follows_cells_and_profile(tmp_path):
+    profile, older = tmp_path / "profile.toml", tmp_path / "older.toml"
+    for path in (profile, older):
+        path.write_text((CASES / "eol.toml").read_text())
+    os.utime(older, (profile.stat().st_mtime - 100,) * 2)
+    out = tmp_path / "eol"
+    assert make(out, "sg13g2_inv_1", profile)[0] == 1
+    assert make(out, "sg13g2_inv_1", profile) == (0, 0)
+    assert make(out, "sg13g2_nor2b_1", profile)[0] == 1
+    os.utime(profile, (profile.stat().st_mtime + 10,) * 2)
+    assert make(out, "sg13g2_nor2b_1", profile)[0] == 1
+    assert make(out, "sg13g2_nor2b_1", older)[0] == 1
+
+
+def test_a_run_outside_make_renews_the_merge(tmp_path):
     profile = tmp_path / "profile.toml"
     profile.write_text((CASES / "eol.toml").read_text())
     out = tmp_path / "eol"
-    assert make(out, "sg13g2_inv_1", profile) == 1
-    assert make(out, "sg13g2_inv_1", profile) == 0
-    assert make(out, "sg13g2_nor2b_1", profile) == 1
-    os.utime(profile, (profile.stat().st_mtime + 10,) * 2)
-    assert make(out, "sg13g2_nor2b_1", profile) == 1
+    assert make(out, "sg13g2_inv_1", profile) == (1, 2)
+    stamp = (out / ".aged").stat().st_mtime
+    for corner in (BASE, f"eol_{BASE}"):
+        os.utime(out / "liberty" / corner / "manifest.txt", (stamp + 10,) * 2)
+    assert make(out, "sg13g2_inv_1", profile) == (0, 2)
+
+
+def test_a_cell_without_arcs_is_refused(tmp_path):
+    out = tmp_path / "eol"
+    done = age_command(out, "sg13g2_tiehi")
+    assert done.returncode == 2 and done.stderr.startswith("sg13g2_tiehi: has no input"), done.stderr
+    assert "Traceback" not in done.stderr and not out.exists()
+
+
+@pytest.mark.parametrize("key, message", [
+    ("sg13g2_nor2b_1/BN", 'activity.pins."sg13g2_nor2b_1/BN": BN is not an input of sg13g2_nor2b_1 (inputs A, B_N)'),
+    ("sg13g2_nokit_1/A", 'activity.pins."sg13g2_nokit_1/A": sg13g2_nokit_1 is not a cell of the kit'),
+])
+def test_activity_keys_just_wrong_are_refused(tmp_path, key, message):
+    profile = tmp_path / "profile.toml"
+    profile.write_text((CASES / "nor2b_unequal.toml").read_text().replace("sg13g2_nor2b_1/B_N", key))
+    out = tmp_path / "eol"
+    done = icwear("age", "--cells", "sg13g2_nor2b_1", "--profile", str(profile), "--out", str(out))
+    assert done.returncode == 2 and done.stderr.strip() == message, done.stderr
+    assert not out.exists()

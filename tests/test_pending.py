@@ -11,13 +11,18 @@ def test_the_project_list_holds_no_accuracy_gate():
     assert pending.check(ROOT / "signoff" / "pending", ROOT) == []
 
 
-def test_a_gate_once_built_cannot_stand(tmp_path):
-    (tmp_path / "sta").mkdir()
+@pytest.mark.parametrize("key", ["check:timed_paths", "check:derate_playback", "check:disable_arcs",
+                                 "icwear:check:timed_paths"])
+def test_an_accuracy_gate_cannot_stand_built_or_not(tmp_path, key):
     listed = tmp_path / "pending"
-    listed.write_text("check:timed_paths   not built yet\n")
+    listed.write_text(f"{key}   not built yet\n")
+    assert "can never be pending" in pending.check(listed, tmp_path)[0]
+
+
+def test_other_checks_may_stand(tmp_path):
+    listed = tmp_path / "pending"
+    listed.write_text("check:mapping   not built yet\n")
     assert pending.check(listed, tmp_path) == []
-    (tmp_path / "sta" / "timed_paths.tcl").write_text("")
-    assert "is built" in pending.check(listed, tmp_path)[0]
 
 
 @pytest.mark.parametrize("key", ["icwear:arcs:sg13g2_inv_1", "icwear:reference", "icwear:arcs"])

@@ -32,26 +32,26 @@ def cells(tmp_path_factory, engine):
     return {plan.name: plan for plan in plans}, folder
 
 
-def driver_deck(corner, plans, cell, pin, load):
+def driver_deck(corner, plans, cell, pin, load, ramp=DRIVER_RAMP, receiver="64.8f"):
     vdd, start = corner.vdd, 10e-12
-    second = start + DRIVER_RAMP + 3e-9
+    second = start + ramp + 3e-9
     side, ports = LOADS[(cell, pin)]
     lines = [f"* kit sg13g2_inv_1 into {load}", f".lib {kit.models()}/cornerMOSlv.lib mos_{corner.process}",
              f'.include "{plans["sg13g2_inv_1"].netlists["typ_1p20V_25C"]}"',
              f'.include "{plans[cell].netlists[corner.name]}"',
              f".temp {corner.temp}", ".option klu method=gear reltol=1e-4",
              f"Vvdd VDD 0 {vdd}", "Vvss VSS 0 0",
-             f"Vin IN 0 pwl(0 0 {start} 0 {start + DRIVER_RAMP} {vdd} {second} {vdd} {second + DRIVER_RAMP} 0)",
+             f"Vin IN 0 pwl(0 0 {start} 0 {start + ramp} {vdd} {second} {vdd} {second + ramp} 0)",
              "Xdriver D IN VDD VSS sg13g2_inv_1"]
     if load == "pins":
         lines += [f"V{name} SIDE_{name} 0 {level * vdd}" for name, level in side.items()]
         for copy in range(FANOUT):
             nets = ["D" if port == pin else f"SIDE_{port}" if port in side else f"OUT{copy}" for port in ports]
-            lines += [f"Xload{copy} {' '.join(nets)} VDD VSS {cell}", f"Cout{copy} OUT{copy} 0 64.8f"]
+            lines += [f"Xload{copy} {' '.join(nets)} VDD VSS {cell}", f"Cout{copy} OUT{copy} 0 {receiver}"]
     else:
         lines.append(f"Cpins D 0 {FANOUT * load:.9g}")
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
-    lines += [".control", "tran 1p 7n 0 1p",
+    lines += [".control", f"tran 1p {second + ramp + 4e-9:.6g} 0 1p",
               f"meas tran fall_delay TRIG v(in) VAL={half} RISE=1 TARG v(d) VAL={half} FALL=1",
               f"meas tran rise_delay TRIG v(in) VAL={half} FALL=1 TARG v(d) VAL={half} RISE=1",
               f"meas tran fall_slew TRIG v(d) VAL={high} FALL=1 TARG v(d) VAL={low} FALL=1",
@@ -76,6 +76,43 @@ def test_driver_into_pins_against_written_capacitance(cells, corner_name, cell, 
         print(f"{corner_name} {cell} {pin} {edge}: {written[edge] * 1e15:.4f} fF, delay {delay * 1e12:.2f} ps into "
               f"pins, {model * 1e12:.2f} ps into capacitors, slew {slew:+.2%}")
         assert abs(model - delay) <= max(0.05 * delay, 2e-12), (edge, delay, model)
+
+
+# the corners of the kit grid: driver input slew 18.6 ps and 2.507 ns, receiver output into 1 fF and 300 fF
+GRID_CORNERS = [(18.6e-12, "1f"), (18.6e-12, "300f"), (2.5074e-9, "1f"), (2.5074e-9, "300f")]
+
+# one value per edge cannot follow the Miller charge that a fast driver meets on a heavily loaded receiver, or a
+# slow one on a lightly loaded receiver; these cases miss and stand on signoff/pending as
+# test:pin_capacitance_grid_corners
+MISSES = {("sg13g2_nor2b_1", "A", 18.6e-12, "300f"), ("sg13g2_nor2b_1", "A", 2.5074e-9, "1f")}
+
+
+def grid_cases():
+    for cell, pin in [("sg13g2_nor2b_1", "A"), ("sg13g2_nor2b_1", "B_N")]:
+        for slew, receiver in GRID_CORNERS:
+            marks = []
+            if (cell, pin, slew, receiver) in MISSES:
+                marks = [pytest.mark.xfail(strict=True, reason="listed miss, test:pin_capacitance_grid_corners")]
+            yield pytest.param(cell, pin, slew, receiver, marks=marks)
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+@pytest.mark.parametrize("cell, pin, slew, receiver", list(grid_cases()))
+def test_driver_at_the_grid_corners(cells, corner_name, cell, pin, slew, receiver):
+    plans, folder = cells
+    corner = kit.corner(corner_name)
+    written = plans[cell].capacitance[corner_name][pin]
+    place = folder / f"corner_{corner_name}_{cell}_{pin}_{slew:.3g}_{receiver}"
+    ramp = slew / 0.6
+    real = batch.run(place / "pins", driver_deck(corner, plans, cell, pin, "pins", ramp, receiver))
+    errors = {}
+    for edge in ("rise", "fall"):
+        ideal = batch.run(place / edge, driver_deck(corner, plans, cell, pin, written[edge], ramp, receiver))
+        delay, model = real[f"{edge}_delay"], ideal[f"{edge}_delay"]
+        errors[edge] = (model - delay) / delay
+        print(f"{corner_name} {cell} {pin} slew {slew * 1e12:.1f} ps receiver {receiver} {edge}: delay "
+              f"{delay * 1e12:.2f} ps into pins, {model * 1e12:.2f} ps into capacitors ({errors[edge]:+.2%})")
+    assert all(abs(error) <= max(0.05, 2e-12 / real[f"{edge}_delay"]) for edge, error in errors.items()), errors
 
 
 def test_capacitance_against_a_second_run(cells):

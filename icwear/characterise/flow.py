@@ -89,6 +89,14 @@ def plan_cell(name, base):
     inputs = [pin for pin, data in pins.items() if data.get("direction") == "input"]
     if sorted(inputs + outputs) != sorted(subcircuit.signals):
         raise FlowError(f"{name}: Liberty pins {sorted(inputs + outputs)} differ from netlist ports {sorted(subcircuit.signals)}")
+    if not inputs or not outputs:
+        raise FlowError(f"{name}: has no input or no output, so it has no timing arc to characterise")
+    for pin in inputs:
+        if pins[pin].get("max_transition") is None:
+            raise FlowError(f"{name}: input {pin} has no max_transition in the kit")
+    for pin in outputs:
+        if pins[pin].get("max_capacitance") is None or not pins[pin].get("timing"):
+            raise FlowError(f"{name}: output {pin} has no max_capacitance or no timing group in the kit")
     functions = {pin: Expression(pins[pin]["function"]) for pin in outputs}
     arcs = []
     for pin in outputs:

@@ -30,7 +30,6 @@ class TwoEdges:
         self.vdd = spec["vdd"]
         self.thresholds = spec["thresholds"]
         self.window = spec.get("window", 0.5e-9)
-        self.previous = None
 
     def ramp(self, slew):
         lower, upper = self.thresholds[1], self.thresholds[2]
@@ -52,13 +51,8 @@ class TwoEdges:
         lines.append(f"tran {step:.6g} {stop:.9g} 0 {step:.6g}")
         return lines, (start, second, stop, ramp)
 
-    def guess(self, point):
-        if self.previous is None:
-            return self.window
-        return self.window
-
     def simulate(self, point, extra=()):
-        window = self.guess(point)
+        window = self.window
         for attempt in range(EXTENSIONS + 1):
             lines, times = self.commands(point, window)
             engine().use(self.deck)
@@ -74,7 +68,7 @@ class TwoEdges:
                     and settled(time, out, stop, targets[1], self.vdd, SETTLE)):
                 tail = max(settle_time(time, out, start + ramp, second, targets[0], self.vdd, SETTLE),
                            settle_time(time, out, second + ramp, stop, targets[1], self.vdd, SETTLE))
-                self.window, self.previous = max(0.2e-9, 2 * min(tail, window)), point
+                self.window = max(0.2e-9, 2 * min(tail, window))
                 return waves, times
             window *= 4
         raise MeasurementError(f"output {self.spec['pin']} did not settle within 0.1% of the rail after "

@@ -1,0 +1,141 @@
+import csv
+import subprocess
+
+import numpy as np
+import pytest
+
+from icwear import derate, playback
+from icwear.playback import PlaybackError, Point
+
+SLEWS = np.array([20e-12, 100e-12, 400e-12])
+LOADS = np.array([1e-15, 10e-15])
+FRESH = np.array([[10e-12, 30e-12], [20e-12, 45e-12], [50e-12, 90e-12]])
+RATIO = np.array([[1.10, 1.08], [1.06, 1.05], [1.04, 1.02]])
+
+
+def row(ratio=RATIO, difference=None):
+    difference = FRESH * (RATIO - 1) if difference is None else difference
+    return SLEWS, LOADS, ratio, difference
+
+
+def test_prediction_against_a_hand_calculation():
+    # middle of the last slew interval (250 ps) and of the load interval (5.5 fF): u = w = 0.5
+    base, model, factor, predicted = playback.predict((SLEWS, LOADS, FRESH), row(), 250e-12, 5.5e-15)
+    assert base == pytest.approx((20 + 45 + 50 + 90) / 4 * 1e-12)
+    assert (model, factor) == ("ratio", pytest.approx((1.06 + 1.05 + 1.04 + 1.02) / 4))
+    assert predicted == pytest.approx(51.25e-12 * 1.0425)
+
+
+def test_an_undefined_ratio_nearby_takes_the_difference():
+    ratio = RATIO.copy()
+    ratio[2, 1] = np.nan
+    difference = np.full(RATIO.shape, 3e-12)
+    base, model, factor, predicted = playback.predict((SLEWS, LOADS, FRESH), row(ratio, difference), 250e-12, 5.5e-15)
+    assert (model, factor, predicted) == ("difference", pytest.approx(3e-12), pytest.approx(base + 3e-12))
+
+
+def test_points_lie_off_the_grid_and_one_in_the_last_intervals():
+    found = playback.points(SLEWS, LOADS)
+    assert found == [pytest.approx((60e-12, 5.5e-15)), pytest.approx((250e-12, 5.5e-15))]
+    wide = playback.points(np.arange(7.0), np.arange(5.0))
+    assert wide == [(2.5, 1.5), (5.5, 3.5)]
+
+
+@pytest.mark.parametrize("predicted, missed", [(100e-12 * 1.049, False), (100e-12 * 1.051, True),
+                                               (100e-12 * 0.951, False), (100e-12 * 0.949, True)])
+def test_bound_just_past_five_percent(predicted, missed):
+    point = Point("c", "A", "Y", "", "cell_rise", 1, 1, 0, "ratio", 1, predicted, 100e-12)
+    assert point.missed == missed, (point.error, point.allowed)
+
+
+@pytest.mark.parametrize("predicted, missed", [(20e-12 + 1.99e-12, False), (20e-12 + 2.01e-12, True),
+                                               (20e-12 - 1.99e-12, False), (20e-12 - 2.01e-12, True)])
+def test_bound_just_past_two_picoseconds(predicted, missed):
+    assert Point("c", "A", "Y", "", "cell_rise", 1, 1, 0, "ratio", 1, predicted, 20e-12).missed == missed
+
+
+def test_an_unmeasured_point_misses():
+    assert Point("c", "A", "Y", "", "cell_rise", 1, 1, 0, "ratio", 1, 20e-12).missed
+
+
+def test_a_scaled_table_fails():
+    truth = playback.predict((SLEWS, LOADS, FRESH), row(), 250e-12, 5.5e-15)[3]
+    scaled = playback.predict((SLEWS, LOADS, FRESH), row(RATIO * 1.06), 250e-12, 5.5e-15)[3]
+    assert Point("c", "A", "Y", "", "cell_rise", 1, 1, 0, "ratio", 1, scaled, truth).missed
+
+
+def test_a_transposed_row_fails():
+    transposed = (LOADS, SLEWS, RATIO.T, RATIO.T)
+    with pytest.raises(PlaybackError):
+        playback.predict((SLEWS, LOADS, FRESH), transposed, 250e-12, 5.5e-15)
+
+
+def tables(cells=("inv",), names=("cell_rise",)):
+    return {cell: {("A", "Y", "", name): (SLEWS, LOADS, FRESH) for name in names} for cell in cells}
+
+
+def test_a_missing_row_or_cell_fails():
+    rows = {("inv", "A", "Y", "", "cell_rise"): row()}
+    assert len(playback.plan(rows, tables())) == 2
+    with pytest.raises(PlaybackError, match="no row"):
+        playback.plan(rows, tables(names=("cell_rise", "cell_fall")))
+    with pytest.raises(PlaybackError, match="no cell inv"):
+        playback.plan(rows, tables(cells=("nor",)))
+
+
+def test_a_garbled_csv_fails(tmp_path):
+    path = tmp_path / "eol.csv"
+    path.write_text("cell,related_pin\ninv,A\n")
+    with pytest.raises(KeyError):
+        derate.read(path)
+    path.write_text(",".join(derate.COLUMNS) + "\n" + "inv,A,Y,combinational,negative_unate,,cell_rise,0.1 0.2,"
+                    "0.001 0.002,1 1 1,0 0 0,1,1,1,0,0\n")
+    with pytest.raises(ValueError):
+        derate.read(path)
+
+
+def test_command_without_its_inputs_cannot_run(tmp_path):
+    assert playback.main(["--out", str(tmp_path)]) == 2
+
+
+def rows_of(*entries):
+    return [{"cell": cell, "timing_sense": sense, "table": table, "ratio": " ".join(map(str, ratio))}
+            for cell, sense, table, ratio in entries]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_factors_take_the_largest_and_smallest_in_either_order(order):
+    found = derate.factors(rows_of(("inv", "negative_unate", "cell_fall", [1.02, 0.95, "undefined"]),
+                                   ("inv", "negative_unate", "cell_rise", [1.3, 1.1]),
+                                   ("inv", "negative_unate", "cell_fall", [1.07, 1.01]))[::order])
+    assert found["inv"][("rise", "late")] == 1.07 and found["inv"][("rise", "early")] == 0.95
+    assert found["inv"][("fall", "late")] == 1.3 and found["inv"][("fall", "early")] == 1.1
+
+
+def test_a_positive_arc_keeps_its_edge():
+    found = derate.factors(rows_of(("buf", "positive_unate", "cell_rise", [1.2]),
+                                   ("buf", "positive_unate", "cell_fall", [0.9])))
+    assert found["buf"] == {("rise", "late"): 1.2, ("rise", "early"): 1.2, ("fall", "late"): 0.9,
+                            ("fall", "early"): 0.9}
+
+
+def increments(output, stage):
+    return [float(line.split()[0]) for line in output.splitlines() if line.strip().endswith(f"{stage}/Y (sg13g2_inv_1)")]
+
+
+def test_opensta_derates_by_the_input_edge(tmp_path):
+    """The keying of the factors rests on this: -rise scales the arc whose input rises (u1 for a rising launch)."""
+    from test_liberty import inverter
+    from icwear.liberty import read_header, write_library
+    library = write_library(tmp_path / "inv.lib", read_header("typ_1p20V_25C"), [inverter()], "icwear_x")
+    (tmp_path / "chain.v").write_text("module chain (in, out);\ninput in;\noutput out;\nwire n;\n"
+                                      "sg13g2_inv_1 u1 (.A(in), .Y(n));\nsg13g2_inv_1 u2 (.A(n), .Y(out));\nendmodule\n")
+    report = "report_checks -unconstrained -rise_from [get_ports in] -to [get_ports out] -digits 4\n"
+    script = (f"read_liberty {library}\nread_verilog {tmp_path / 'chain.v'}\nlink_design chain\n"
+              "set_input_transition 0.1 [get_ports in]\n" + report +
+              "set_timing_derate -cell_delay -late -rise 2.0 [get_lib_cells icwear_x/sg13g2_inv_1]\n" + report)
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit"], input=script, capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    (first, derated), (second, kept) = increments(done.stdout, "u1"), increments(done.stdout, "u2")
+    assert derated == pytest.approx(2 * first, rel=1e-3) and kept == second

@@ -6,7 +6,7 @@ icwear turns a stated NBTI threshold-shift model into an aged, end-of-life Liber
 
 The kit ihp-sg13g2 must be installed under `$PDK_ROOT` (default `/opt/pdk`). ngspice with libngspice, OpenSTA (`sta`), Yosys and the sign-off command `signoff` must be on the path. The tool always runs ngspice with `PDK=ihp-sg13g2`, whatever `PDK` says in the shell, because the kit's `.spiceinit` finds its OSDI models through that variable and the machine's default names another kit.
 
-    python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
+    python3.13 -m venv .venv && .venv/bin/pip install -e ".[test]"
     make eol PROFILE=tests/cases/eol.toml        # the main job on the invented profile
     make test                                    # the tests
 
@@ -30,4 +30,4 @@ The project needs the sign-off command `signoff`, installed and tested on the ma
 
 ## Packages
 
-numpy, scipy, lmfit, jinja2, liberty-parser, click and matplotlib are installed from PyPI, and pytest and InSpice for the tests. All named packages are served, so no substitute is used.
+numpy, scipy, lmfit, jinja2, liberty-parser, click and matplotlib are installed from PyPI, and pytest and InSpice for the tests. All named packages are served, so no substitute is used. InSpice needs Python 3.12 or later, so the environment is built on Debian's python3.13.
