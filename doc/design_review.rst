@@ -172,3 +172,28 @@ Before design work the plan was given, with the requirements and nothing else, t
      - minor
      - A cell without an input, an output, an output timing group, an output ``max_capacitance`` or an input ``max_transition`` is refused before any simulation.
      - ``test_a_cell_without_arcs_is_refused``
+   * - 33
+     - Review of the gates: every derate table of the CI sample is square and both playback points lay at cell centres on the diagonal, where the lookup is the mean of the four corners, so a transposed, reversed or shifted CSV, or one from a 2-year build of the same profile, passed.
+     - serious
+     - The points lie a third of the way into the slew interval and two thirds into the load interval of four cells: last slew with first load interval, first slew with last load interval, and the cells of the largest and smallest mean ratio. On the CI build a transposed CSV now misses at 16 points, a reversed one at 18, a one-row or one-column shift at 2 and 1, and the ageing scaled by 0.725 at 5.
+     - ``test_a_changed_square_ratio_table_moves_a_prediction``, ``test_points_visit_the_largest_and_smallest_mean_ratio_in_either_order``
+   * - 34
+     - Review of the gates: the derate file played back on the chain passed files that are not bounds (every early line deleted, one global late factor of 1.06, rise and fall swapped, the inv_1 late fall factor set to 1.0).
+     - serious
+     - The playback also reads the derate file line by line and requires, for every cell and input edge, a late and an early factor that bound every defined ratio of the tables that edge drives, with the CSV's timing sense checked against the fresh library. The chain run stays, because the derate does not carry the longer aged slews.
+     - ``test_a_derate_file_that_is_not_a_bound_fails`` (the four cases), ``test_a_garbled_derate_file_fails``
+   * - 35
+     - Review of the gates: the timed chain passes at a fan-out of three but misses 10% at four (-10.35% typ rise, -10.34% eol fall) and five (-10.9% to -11.4%), and at three with the copies' outputs open (-10.08% eol fall). OpenSTA's delays do not depend on the copies' loads, so the loads only move the reference.
+     - serious
+     - Not fixed. The slews into pins that draw Miller charge after 50% are 16% to 35% short with one capacitance per edge, and a larger capacitance breaks the driver's 50% delay instead (row 27). The gate keeps the chain of the design, and the limit is stated in the manual. A receiver model with a second capacitance after the delay threshold (CCS ``receiver_capacitance``) would address it and is not built.
+     - the timed-path gate in CI at a fan-out of three; the fan-out sweep was a probe and is not in CI
+   * - 36
+     - Review of the gates: the pending check let keys that name a gate through when spelt with another case, a hyphen, a suffix or a shorter word (``check:timed-paths``, ``check:paths``, ``output:derate_tcl``).
+     - moderate
+     - Keys are compared in lower case with hyphens read as underscores against the words timed_path, path, playback, derate_tcl, disable and three_state, and a key must start with a known prefix.
+     - ``test_an_accuracy_gate_cannot_stand_built_or_not`` (twelve keys), ``test_an_unknown_prefix_fails``
+   * - 37
+     - Review of the gates: the design times the longest path of the mapped design as well, and only the mapping stood on the pending list.
+     - moderate
+     - The manual says that only the chain is timed today; the mapped path joins the gate with the mapping check, and the pending row of the mapping says so.
+     - the mapping issue

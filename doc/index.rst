@@ -134,7 +134,9 @@ OpenSTA applies the ``-rise`` and ``-fall`` of a ``cell_delay`` derate by the ed
 Timed paths
 -----------
 
-The timed chain runs through every cell of the CI sample: sg13g2_inv_1 (A to Y), sg13g2_nor2b_1 (A to Y with B_N high), sg13g2_nor2b_1 (B_N to Y with A low) and sg13g2_buf_8 (A to X). Each stage drives the next stage and two more copies of it, and each copy's output carries what the stage on the path drives, taken from the library under test (three times the next cell's ``capacitance``, or 50 fF after the last stage). A copy with an open output would switch at once and draw its Miller charge early, which no fan-out of a design does. The input is a straight ramp with a 100 ps slew and the last output drives 50 fF. OpenSTA times the chain with ideal wires, and one ngspice transient of the same chain runs on the netlists that were characterised (the kit's for the fresh library, the aged ones for the aged library).
+The timed chain runs through every cell of the CI sample: sg13g2_inv_1 (A to Y), sg13g2_nor2b_1 (A to Y with B_N high), sg13g2_nor2b_1 (B_N to Y with A low) and sg13g2_buf_8 (A to X). Each stage drives the next stage and two more copies of it, and each copy's output carries what the stage on the path drives, taken from the library under test (three times the next cell's ``capacitance``, or 50 fF after the last stage). A copy with an open output would switch at once and draw its Miller charge early, which no fan-out of a design does. The input is a straight ramp with a 100 ps slew and the last output drives 50 fF. OpenSTA times the chain with ideal wires, and one ngspice transient of the same chain runs on the netlists that were characterised (the kit's for the fresh library, the aged ones for the aged library). Only this chain is timed today. The longest path of a mapped design joins the gate with the mapping check.
+
+OpenSTA is optimistic on this chain by 8.5% to 9.5%, close to the 10% bound. The written pin capacitance matches a driver's delay to 50%, but Miller charge that the receiving pin draws after 50% lengthens the driver's edge, and the slews into sg13g2_nor2b_1 B_N and sg13g2_buf_8 A pins are 16% to 35% shorter in OpenSTA than in ngspice. The error grows with fan-out. With four or five copies on every net, or with the copies' outputs left open, the chain misses the bound by up to 1.4%. A library of NLDM tables with one capacitance per edge cannot carry both the delay and the slew that such a pin causes.
 
 Verification
 ------------
@@ -150,8 +152,11 @@ Two of the project's accuracy gates run in ``make ci`` after the libraries are w
      - what is compared
      - bound
    * - derate playback (``python -m icwear.playback``)
-     - for every cell, arc and table of ``derate/eol_BASE.csv`` as written, at the middle of the middle interval and of the last interval of both axes: the fresh Liberty table looked up and multiplied by the looked-up ratio (or plus the looked-up difference where a ratio nearby is undefined) against a direct ngspice run of the aged netlist, largest over the sensitising states
+     - for every cell, arc and table of ``derate/eol_BASE.csv`` as written, a third of the way into the slew interval and two thirds into the load interval of four grid cells (last slew with first load interval, first slew with last load interval, and the cells of the largest and the smallest mean ratio): the fresh Liberty table looked up and multiplied by the looked-up ratio (or plus the looked-up difference where a ratio nearby is undefined) against a direct ngspice run of the aged netlist, largest over the sensitising states
      - 5% or 2 ps
+   * - derate file bound (``python -m icwear.playback``)
+     - every line of ``derate/eol_BASE.tcl`` is read; each cell needs a late and an early factor for both input edges, the late factor must not lie below, and the early one not above, any defined ratio of the tables that its input edge drives, and the CSV's timing sense must equal the fresh library's
+     - exact
    * - timed paths (``python -m icwear.paths``)
      - the OpenSTA path delay of the timed chain against one ngspice transient, for a rising and a falling launch, fresh and aged
      - 10% of the ngspice delay

@@ -52,7 +52,8 @@ def capacitance_limit(arcs, corner_name, pin, limit, max_transition):
     for arc in arcs:
         if arc.pin != pin:
             continue
-        worst = np.max([arc.values[corner_name][table] for table in ("rise_transition", "fall_transition")], axis=(0, 1))
+        worst = np.max([group.values[corner_name][table] for group in arc.groups
+                        for table in ("rise_transition", "fall_transition")], axis=(0, 1))
         over = np.nonzero(worst >= max_transition)[0]
         if len(over) and over[0] > 0:
             j = over[0]
@@ -75,8 +76,9 @@ def liberty_cell(plan, corner_name):
         data = plan.kit_cell["pins"][name]
         limit = capacitance_limit(plan.arcs, corner_name, name, _si(data["max_capacitance"], 1e-12), max_transition)
         pins.append(Pin(name, "output", function=data["function"], max_capacitance=limit))
-    groups = [TimingGroup(arc.related, arc.pin, arc.sense, "combinational", slews=arc.slews, loads=arc.loads,
-                          tables=arc.values[corner_name]) for arc in plan.arcs]
+    groups = [TimingGroup(arc.related, arc.pin, group.sense, "combinational", group.when, group.sdf_cond,
+                          slews=arc.slews, loads=arc.loads, tables=group.values[corner_name])
+              for arc in plan.arcs for group in arc.groups]
     return Cell(plan.name, plan.kit_cell["area"], plan.kit_cell.get("cell_footprint"), pins, groups)
 
 

@@ -22,9 +22,9 @@ def ratios(fresh, aged, floor=FLOOR):
 
 def rows(plans, fresh_name, aged_name):
     for plan in plans:
-        for arc in plan.arcs:
+        for arc, group in ((arc, group) for arc in plan.arcs for group in arc.groups):
             for table in TABLES:
-                fresh, aged = arc.values[fresh_name][table], arc.values[aged_name][table]
+                fresh, aged = group.values[fresh_name][table], group.values[aged_name][table]
                 ratio = ratios(fresh, aged)
                 difference = aged - fresh
                 x, y = (arc.slews[0] + arc.slews[-1]) / 2, (arc.loads[0] + arc.loads[-1]) / 2
@@ -33,7 +33,7 @@ def rows(plans, fresh_name, aged_name):
                 defined = ratio[np.isfinite(ratio)]
                 yield {
                     "cell": plan.name, "related_pin": arc.related, "pin": arc.pin, "timing_type": "combinational",
-                    "timing_sense": arc.sense, "when": "", "table": table,
+                    "timing_sense": group.sense, "when": group.when or "", "table": table,
                     "slews_ns": " ".join(f"{value * 1e9:.6g}" for value in arc.slews),
                     "loads_pf": " ".join(f"{value * 1e12:.6g}" for value in arc.loads),
                     "ratio": " ".join("undefined" if np.isnan(value) else f"{value:.6g}" for value in ratio.ravel()),

@@ -2,9 +2,11 @@ import re
 import sys
 from pathlib import Path
 
-# the project's own accuracy gates, which run in CI and are never pending, built or not
-GATES = re.compile(r"(timed_paths?|derate_playback|playback|disable_arcs?)\b")
+# the project's own accuracy gates, which run in CI and are never pending, built or not; keys are compared in
+# lower case with - read as _, so that a respelt key still names its gate
+GATES = ("timed_path", "path", "playback", "derate_tcl", "disable", "three_state")
 SIGNOFF_GATES = re.compile(r"^[\w*-]+:(arcs|reference)(:|$)")
+PREFIXES = ("icwear", "fault", "corner", "check", "output", "test")
 
 
 class PendingError(Exception):
@@ -39,8 +41,11 @@ def check(path, root=".", missed=()):
     for key, reason in found:
         if SIGNOFF_GATES.match(key):
             problems.append(f"{key}: a sign-off accuracy check can never be pending")
-        if GATES.search(key):
+        plain = key.lower().replace("-", "_")
+        if any(gate in plain for gate in GATES):
             problems.append(f"{key}: an accuracy gate of the project runs in CI and can never be pending")
+        if key.split(":")[0] not in PREFIXES:
+            problems.append(f"{key}: the key must start with one of {', '.join(PREFIXES)}")
     return problems
 
 

@@ -1,4 +1,6 @@
 import argparse
+import csv
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,11 +9,11 @@ import numpy as np
 
 from . import derate, kit
 from .characterise import tasks
-from .characterise.flow import Characteriser, FlowError, plan_cell, state_key
+from .characterise.flow import Characteriser, FlowError, plan_cell
 from .characterise.grid import bilinear
 from .characterise.measure import MeasurementError
 from .liberty import LibertyError
-from .liberty.tables import read_tables
+from .liberty.tables import read_senses, read_tables
 from .model import TABLES
 from .spice.engine import local
 from .spice.ngspice import SimulationError
@@ -51,12 +53,23 @@ class Point:
         return not self.error <= self.allowed
 
 
-def points(slews, loads):
-    """The middle of the middle interval and of the last interval of both axes, off the grid in both."""
+# a third of the way into an interval, so that a table read transposed or reversed within a cell moves the lookup
+SPLIT = (1 / 3, 2 / 3)
+
+
+def points(slews, loads, ratio=None):
+    """Points off the grid in both axes: in the last slew interval with the first load interval, in the first slew
+    interval with the last load interval, and in the cells of the largest and the smallest mean ratio."""
+    last_slew, last_load = len(slews) - 2, len(loads) - 2
+    cells = [(last_slew, 0), (0, last_load)]
+    if ratio is not None:
+        means = (ratio[:-1, :-1] + ratio[1:, :-1] + ratio[:-1, 1:] + ratio[1:, 1:]) / 4
+        if np.isfinite(means).any():
+            cells += [np.unravel_index(np.nanargmax(means), means.shape),
+                      np.unravel_index(np.nanargmin(means), means.shape)]
     found = []
-    for i in sorted({(len(slews) - 2) // 2, len(slews) - 2}):
-        j = (len(loads) - 2) // 2 if i < len(slews) - 2 else len(loads) - 2
-        found.append(((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2))
+    for i, j in dict.fromkeys((int(i), int(j)) for i, j in cells):
+        found.append((slews[i] + SPLIT[0] * (slews[i + 1] - slews[i]), loads[j] + SPLIT[1] * (loads[j + 1] - loads[j])))
     return found
 
 
@@ -87,7 +100,7 @@ def plan(rows, fresh):
             raise PlaybackError(f"the fresh library has no cell {cell}, which the derate table names")
         if (related, pin, when, table) not in tables:
             raise PlaybackError(f"the fresh library has no {table} of {cell} {related} to {pin} when '{when}'")
-        for slew, load in points(row[0], row[1]):
+        for slew, load in points(row[0], row[1], row[2]):
             try:
                 base, model, factor, predicted = predict(tables[(related, pin, when, table)], row, slew, load)
             except PlaybackError as error:
@@ -113,13 +126,14 @@ def direct(found, base, out, build):
             raise PlaybackError(f"no aged netlist {plans[cell].netlists[aged.name]}")
     for (cell, related, pin, when), group in _by_arc(found).items():
         arc = next((arc for arc in plans[cell].arcs if (arc.related, arc.pin) == (related, pin)), None)
-        if arc is None or when:
-            raise PlaybackError(f"{cell} {related} to {pin} when '{when}' is not an arc that playback can run")
+        timing = None if arc is None else next((item for item in arc.groups if (item.when or "") == when), None)
+        if timing is None:
+            raise PlaybackError(f"{cell} {related} to {pin} when '{when}' is not a group of the cell")
         places = sorted({(point.slew, point.load) for point in group})
         measured = {}
-        for state in arc.states:
-            values = tasks.arc_points(characteriser.specs(plans[cell], arc, aged, state, places))
-            measured[state_key(state)] = dict(zip(places, values))
+        for key in timing.keys:
+            values = tasks.arc_points(characteriser.specs(plans[cell], arc, aged, arc.state(key), places))
+            measured[key] = dict(zip(places, values))
         for point in group:
             point.direct = max(measured[key][(point.slew, point.load)][point.table] for key in measured)
     return found
@@ -132,10 +146,64 @@ def _by_arc(found):
     return groups
 
 
+TCL_LINE = re.compile(r"set_timing_derate -cell_delay -(late|early) -(rise|fall) (\S+) \[get_lib_cells (\S+)/(\S+)\]")
+
+
+def read_tcl(path, library):
+    """{(cell, input edge, "late" or "early"): factor} of a derate file; any other line fails."""
+    found = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = TCL_LINE.fullmatch(line.strip())
+        if match is None:
+            raise PlaybackError(f"{path}:{number}: cannot read {line.strip()!r}")
+        late_early, edge, value, named, cell = match.groups()
+        if named != library:
+            raise PlaybackError(f"{path}:{number}: names library {named}, not {library}")
+        if (cell, edge, late_early) in found:
+            raise PlaybackError(f"{path}:{number}: a second {late_early} {edge} factor for {cell}")
+        found[(cell, edge, late_early)] = float(value)
+    return found
+
+
+def tcl_problems(factors, rows, senses):
+    """Where the derate file does not bound the aged over fresh ratios of the tables that each input edge drives.
+
+    rows: the derate CSV rows as written; senses: {(cell, related_pin, pin, when): timing_sense} of the fresh
+    Liberty, against which the CSV's sense column is checked first."""
+    problems = []
+    cells = sorted({row["cell"] for row in rows})
+    for cell in cells:
+        for edge in ("rise", "fall"):
+            for late_early in ("late", "early"):
+                if (cell, edge, late_early) not in factors:
+                    problems.append(f"{cell}: no {late_early} factor for a {edge} at the input")
+    for row in rows:
+        key = (row["cell"], row["related_pin"], row["pin"], row["when"])
+        if senses.get(key) != row["timing_sense"]:
+            problems.append(f"{' '.join(key)}: the CSV says {row['timing_sense']}, the library {senses.get(key)}")
+            continue
+        ratios = [float(word) for word in row["ratio"].split() if word != "undefined"]
+        for edge, tables in derate.DRIVEN[row["timing_sense"]].items():
+            if row["table"] not in tables or not ratios:
+                continue
+            late, early = factors.get((row["cell"], edge, "late")), factors.get((row["cell"], edge, "early"))
+            if late is not None and late < max(ratios):
+                problems.append(f"{row['cell']} {row['related_pin']} to {row['pin']} {row['table']}: late {edge} factor "
+                                f"{late:g} is below the ratio {max(ratios):g}")
+            if early is not None and early > min(ratios):
+                problems.append(f"{row['cell']} {row['related_pin']} to {row['pin']} {row['table']}: early {edge} "
+                                f"factor {early:g} is above the ratio {min(ratios):g}")
+    return problems
+
+
 def report(path, found, base, sources):
     lines = [f"# Derate playback at eol_{base}", "",
              f"Written by `python -m icwear.playback` from {', '.join(sources)}. Each point lies off the grid in "
-             "both axes. The prediction is the fresh table looked up and multiplied by the looked-up ratio, or "
+             "both axes, a third of the way into its slew interval and two thirds into its load interval, in the cell "
+             "of the last slew and first load interval, of the first slew and last load interval, and of the largest "
+             "and the smallest mean ratio. The prediction is the fresh table looked up and multiplied by the looked-up ratio, or "
              "added to the looked-up difference where a ratio nearby is undefined, against a direct ngspice run "
              f"of the aged netlist (largest over the sensitising states). Bound: {SHARE:.0%} or {FLOOR * 1e12:g} ps.",
              "", "| cell | arc | table | slew (ps) | load (fF) | fresh (ps) | model | factor | predicted (ps) | "
@@ -160,10 +228,14 @@ def main(argv=None):
     out, base = Path(arguments.out), arguments.corner
     csv_path = out / "derate" / f"eol_{base}.csv"
     library = out / "liberty" / f"{base}.lib"
+    tcl_path = out / "derate" / f"eol_{base}.tcl"
     try:
         found = plan(derate.read(csv_path), read_tables(library))
         if not found:
             raise PlaybackError(f"{csv_path} holds no row")
+        with csv_path.open(newline="") as handle:
+            rows = list(csv.DictReader(handle))
+        problems = tcl_problems(read_tcl(tcl_path, f"icwear_{base}"), rows, read_senses(library))
         direct(found, base, out, arguments.build)
     except (PlaybackError, LibertyError, FlowError, SimulationError, MeasurementError, OSError, KeyError,
             ValueError) as error:
@@ -174,12 +246,15 @@ def main(argv=None):
     print(f"playback eol_{base}: {len(found)} points, worst {worst.error / worst.allowed:.3f} of the bound at "
           f"{worst.cell} {worst.related} to {worst.pin} {worst.table}, {worst.slew * 1e12:.1f} ps, "
           f"{worst.load * 1e15:.1f} fF ({worst.error * 1e12:.3f} ps of {worst.allowed * 1e12:.3f} ps)")
+    print(f"derate file {tcl_path}: {'bounds every defined ratio' if not problems else f'{len(problems)} problems'}")
+    for problem in problems:
+        print(f"miss: {problem}", file=sys.stderr)
     missed = [point for point in found if point.missed]
     for point in missed:
         print(f"miss: {point.cell} {point.related} to {point.pin} {point.table} at {point.slew * 1e12:.1f} ps, "
               f"{point.load * 1e15:.1f} fF: predicted {point.predicted * 1e12:.3f} ps, direct "
               f"{point.direct * 1e12:.3f} ps", file=sys.stderr)
-    return 1 if missed else 0
+    return 1 if missed or problems else 0
 
 
 if __name__ == "__main__":

@@ -17,13 +17,17 @@ def write(path, plans, profile, fresh, aged, seconds):
     lines += ["", "## Arcs", "",
               "Worst error of bilinear interpolation at the cell centres, as a share of the allowance "
               "max(3%, 1.2 ps), after refinement (a figure of 1 or less passes).", "",
-              "| arc | index | added (slew, load) | corner | worst | table | missed |", "|---|---|---|---|---|---|---|"]
+              "| arc | group | index | added (slew, load) | states with a full grid | corner | worst | table | missed |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for plan in plans:
         for arc in plan.arcs:
-            for corner in (fresh, aged):
-                worst = max(((arc.worst[(corner.name, table)][0], table) for table in TABLES))
-                lines.append(f"| {arc.name} | {len(arc.slews)}x{len(arc.loads)} | {arc.added['slew']}, {arc.added['load']} "
-                             f"| {corner.name} | {worst[0]:.3f} | {worst[1]} | {'yes' if arc.missed else 'no'} |")
+            for group in arc.groups:
+                full = sum(key in arc.selected for key in group.keys)
+                for corner in (fresh, aged):
+                    worst = max(((group.worst[(corner.name, table)][0], table) for table in TABLES))
+                    lines.append(f"| {arc.name} | {group.label} | {len(arc.slews)}x{len(arc.loads)} "
+                                 f"| {arc.added['slew']}, {arc.added['load']} | {full} of {len(group.keys)} "
+                                 f"| {corner.name} | {worst[0]:.3f} | {worst[1]} | {'yes' if arc.missed else 'no'} |")
     lines += ["", "## Pin capacitance", "",
               "The charge drawn from the ramp start to its 50% point, over half the swing, at the middle slew and load "
               "of the kit index, largest over the side states. The kit's value and range are those of the shipped "

@@ -29,9 +29,10 @@ class Tables:
             for arc in plan.arcs:
                 for corner in self.corners:
                     value = 33e-12 if corner.aged else 30e-12
-                    arc.values[corner.name] = {table: np.full((len(arc.slews), len(arc.loads)), value)
-                                               for table in TABLES}
-                    arc.worst.update({(corner.name, table): (0.5, None) for table in TABLES})
+                    for group in arc.groups:
+                        group.values[corner.name] = {table: np.full((len(arc.slews), len(arc.loads)), value)
+                                                     for table in TABLES}
+                        group.worst.update({(corner.name, table): (0.5, None) for table in TABLES})
 
     def capacitance(self, plans):
         for plan in plans:
@@ -103,12 +104,12 @@ def age_command(out, cells, corner=BASE, **environment):
 
 def test_every_problem_is_a_line_and_nothing_is_written(tmp_path):
     out = tmp_path / "eol"
-    done = age_command(out, "sg13g2_inv1,sg13g2_xnor2_1,sg13g2_inv_1")
+    done = age_command(out, "sg13g2_inv1,sg13g2_ebufn_2,sg13g2_inv_1")
     assert done.returncode == 2, done.stderr
     lines = done.stderr.strip().splitlines()
     assert len(lines) == 2, lines
     assert lines[0].startswith("cell sg13g2_inv1 is not in")
-    assert lines[1].startswith("sg13g2_xnor2_1:") and "pending row icwear:liberty:sg13g2_xnor2_1/*/present" in lines[1]
+    assert lines[1].startswith("sg13g2_ebufn_2:") and "pending row icwear:liberty:sg13g2_ebufn_2/*/present" in lines[1]
     assert "Traceback" not in done.stderr and not out.exists()
 
 

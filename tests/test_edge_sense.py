@@ -14,9 +14,9 @@ def point(plan, corner, arc):
     deck = flow.deck("arc.sp.j2", f"edge_{plan.name}_{corner.name}", corner, plan.subcircuit,
                      plan.netlists[corner.name], plan.inputs, plan.outputs)
     spec = {"deck": deck, "vdd": corner.vdd, "thresholds": [0.5, 0.2, 0.8], "related": arc.related, "pin": arc.pin,
-            "sense": arc.sense, "inputs": plan.inputs, "outputs": plan.outputs,
+            "sense": arc.groups[0].sense, "inputs": plan.inputs, "outputs": plan.outputs,
             "points": [{"slew": float(arc.slews[0]), "load": float(arc.loads[-1]), "state": arc.states[0],
-                        "after": arc.after()}]}
+                        "after": arc.ends[arc.groups[0].keys[0]]}]}
     return tasks.arc_points(spec)[0]
 
 

@@ -71,14 +71,17 @@ def test_curvature_share_picks_the_bent_axis():
 
 def _probed(values):
     from icwear.characterise import flow
-    arc = flow.Arc("cell", "A", "Y", "positive_unate", [{"B": 0}, {"B": 1}], np.array([1.0, 2.0]), np.array([1.0, 2.0]))
+    states = [{"B": 0}, {"B": 1}]
+    group = flow.Group("positive_unate", None, None, ["B=0", "B=1"])
+    arc = flow.Arc("cell", "A", "Y", states, dict.fromkeys(group.keys, "positive_unate"),
+                   dict.fromkeys(group.keys, [1, 0]), [group], np.array([1.0, 2.0]), np.array([1.0, 2.0]))
     corner = type("Corner", (), {"name": "typ"})
     probed = {}
     for slew, load in flow.probe_points(arc):
         for key, value in values.items():
             probed[(arc.name, "typ", key, float(slew), float(load))] = dict.fromkeys(
                 ("cell_rise", "cell_fall", "rise_transition", "fall_transition"), value)
-    return flow.select_states(arc, probed, [corner])
+    return flow.select_states(arc, arc.groups[0].keys, probed, [corner])
 
 
 @pytest.mark.parametrize("values, expected", [({"B=0": 1.0, "B=1": 2.0}, {"B=1"}), ({"B=0": 2.0, "B=1": 1.0}, {"B=0"}),

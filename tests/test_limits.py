@@ -2,13 +2,15 @@ import numpy as np
 import pytest
 
 from icwear.age import capacitance_limit
-from icwear.characterise.flow import Arc
+from icwear.characterise.flow import Arc, Group
 
 
 def arc(transition):
-    found = Arc("cell", "A", "Y", "negative_unate", [{}], np.array([1e-9, 2e-9]), np.array([100e-15, 200e-15, 300e-15]))
+    group = Group("negative_unate", None, None, ["-"])
+    found = Arc("cell", "A", "Y", [{}], {"-": "negative_unate"}, {"-": [0, 1]}, [group], np.array([1e-9, 2e-9]),
+                np.array([100e-15, 200e-15, 300e-15]))
     table = np.array([[0.5e-9, 1.0e-9, 1.5e-9], transition])
-    found.values["eol"] = {"rise_transition": table, "fall_transition": table * 0.5}
+    group.values["eol"] = {"rise_transition": table, "fall_transition": table * 0.5}
     return found
 
 

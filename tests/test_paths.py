@@ -41,7 +41,7 @@ def inverter(tmp_path_factory, engine):
     points = [(slew, load) for slew in SLEWS for load in LOADS]
     measured = characteriser.measure([(plan, arc, corner, state, points)])
     values = {point: measured[(arc.name, CORNER, state_key(state), *map(float, point))] for point in points}
-    arc.values[CORNER] = {table: np.array([[values[(slew, load)][table] for load in LOADS] for slew in SLEWS])
+    arc.groups[0].values[CORNER] = {table: np.array([[values[(slew, load)][table] for load in LOADS] for slew in SLEWS])
                           for table in TABLES}
     characteriser.capacitance([plan])
     library = write_library(folder / "inv.lib", read_header(CORNER), [liberty_cell(plan, CORNER)],

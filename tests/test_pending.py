@@ -12,7 +12,9 @@ def test_the_project_list_holds_no_accuracy_gate():
 
 
 @pytest.mark.parametrize("key", ["check:timed_paths", "check:derate_playback", "check:disable_arcs",
-                                 "icwear:check:timed_paths"])
+                                 "icwear:check:timed_paths", "check:timed_path_eol", "check:derate_playback_eol",
+                                 "check:timed-paths", "check:Timed_Paths", "check:paths", "check:three_state_disable",
+                                 "output:derate_tcl", "test:timed_path_fanout_4"])
 def test_an_accuracy_gate_cannot_stand_built_or_not(tmp_path, key):
     listed = tmp_path / "pending"
     listed.write_text(f"{key}   not built yet\n")
@@ -49,3 +51,9 @@ def test_a_missed_cell_must_be_listed(tmp_path):
     listed.write_text("icwear:liberty:sg13g2_inv_1/*/present   missed between points\n")
     assert pending.check(listed, tmp_path, missed=["sg13g2_inv_1"]) == []
     assert pending.check(listed, tmp_path, missed=["sg13g2_nor2b_1"])
+
+
+def test_an_unknown_prefix_fails(tmp_path):
+    listed = tmp_path / "pending"
+    listed.write_text("nokit:mapping   some reason\n")
+    assert "must start with" in pending.check(listed, tmp_path)[0]

@@ -156,7 +156,7 @@ def test_written_rise_and_fall_are_not_swapped(tmp_path):
     plan = plan_cell("sg13g2_inv_1", "typ_1p20V_25C")
     arc, = plan.arcs
     table = np.full((len(arc.slews), len(arc.loads)), 50e-12)
-    arc.values["typ"] = {name: table for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    arc.groups[0].values["typ"] = {name: table for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     plan.capacitance["typ"] = {"A": {"rise": 2.7e-15, "fall": 2.5e-15}}
     path = write_library(tmp_path / "inv.lib", read_header("typ_1p20V_25C"), [liberty_cell(plan, "typ")], "x")
     pin = parse_liberty(path.read_text()).get_group("cell").get_group("pin", "A")

@@ -34,11 +34,38 @@ def test_an_undefined_ratio_nearby_takes_the_difference():
     assert (model, factor, predicted) == ("difference", pytest.approx(3e-12), pytest.approx(base + 3e-12))
 
 
-def test_points_lie_off_the_grid_and_one_in_the_last_intervals():
+def test_points_lie_off_the_grid_and_in_the_last_intervals():
     found = playback.points(SLEWS, LOADS)
-    assert found == [pytest.approx((60e-12, 5.5e-15)), pytest.approx((250e-12, 5.5e-15))]
+    assert found == [pytest.approx((200e-12, 7e-15)), pytest.approx((140e-12 / 3, 7e-15))]
     wide = playback.points(np.arange(7.0), np.arange(5.0))
-    assert wide == [(2.5, 1.5), (5.5, 3.5)]
+    assert wide == [pytest.approx((5 + 1 / 3, 2 / 3)), pytest.approx((1 / 3, 3 + 2 / 3))]
+
+
+def test_points_visit_the_largest_and_smallest_mean_ratio_in_either_order():
+    ratio = np.ones((4, 4))
+    ratio[1:3, 1:3] = [[1.5, 1.0], [1.0, 0.7]]
+    for table in (ratio, ratio[::-1, ::-1]):
+        found = playback.points(np.arange(4.0), np.arange(4.0), table)
+        cells = {(int(slew), int(load)) for slew, load in found}
+        largest = np.unravel_index(np.argmax(table), table.shape)
+        smallest = np.unravel_index(np.argmin(table), table.shape)
+        assert len(found) == 4 and cells >= {(2, 0), (0, 2)}
+        assert any(abs(cell[0] - largest[0]) <= 1 and abs(cell[1] - largest[1]) <= 1 for cell in cells)
+        assert any(abs(cell[0] - smallest[0]) <= 1 and abs(cell[1] - smallest[1]) <= 1 for cell in cells)
+
+
+@pytest.mark.parametrize("change", ["transpose", "reverse", "shift", "age_0.7", "age_1.4"])
+def test_a_changed_square_ratio_table_moves_a_prediction(change):
+    slews, loads = np.array([1.0, 2.0, 4.0, 8.0]), np.array([1.0, 3.0, 9.0, 27.0])
+    fresh = np.outer(slews, np.ones(4)) + np.outer(np.ones(4), loads)
+    ratio = 1 + 0.1 * np.outer(np.arange(1, 5), np.arange(4, 0, -1)) / 4
+    changed = {"transpose": ratio.T, "reverse": ratio[::-1, ::-1], "shift": np.roll(ratio, 1, axis=0),
+               "age_0.7": 1 + 0.7 * (ratio - 1), "age_1.4": 1 + 1.4 * (ratio - 1)}[change]
+    truth = [playback.predict((slews, loads, fresh), (slews, loads, ratio, fresh * 0), *point)[3]
+             for point in playback.points(slews, loads, ratio)]
+    moved = [playback.predict((slews, loads, fresh), (slews, loads, changed, fresh * 0), *point)[3]
+             for point in playback.points(slews, loads, changed)]
+    assert max(abs(a / b - 1) for a, b in zip(moved, truth)) > 0.02, change
 
 
 @pytest.mark.parametrize("predicted, missed", [(100e-12 * 1.049, False), (100e-12 * 1.051, True),
@@ -139,3 +166,57 @@ def test_opensta_derates_by_the_input_edge(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     (first, derated), (second, kept) = increments(done.stdout, "u1"), increments(done.stdout, "u2")
     assert derated == pytest.approx(2 * first, rel=1e-3) and kept == second
+
+
+def csv_rows():
+    return [{"cell": "inv", "related_pin": "A", "pin": "Y", "when": "", "timing_sense": "negative_unate",
+             "table": "cell_rise", "ratio": "1.61 1.05 undefined"},
+            {"cell": "inv", "related_pin": "A", "pin": "Y", "when": "", "timing_sense": "negative_unate",
+             "table": "cell_fall", "ratio": "0.71 1.002"}]
+
+
+SENSES = {("inv", "A", "Y", ""): "negative_unate"}
+
+
+def written(tmp_path, lines):
+    path = tmp_path / "eol.tcl"
+    path.write_text("# derate\n" + "".join(f"set_timing_derate -cell_delay {line} [get_lib_cells lib/inv]\n"
+                                           for line in lines))
+    return playback.read_tcl(path, "lib")
+
+
+GOOD = ["-late -fall 1.61", "-early -fall 1.05", "-late -rise 1.002", "-early -rise 0.71"]
+
+
+def test_a_bounding_derate_file_passes(tmp_path):
+    found = written(tmp_path, GOOD)
+    assert playback.tcl_problems(found, csv_rows(), SENSES) == []
+    assert playback.tcl_problems(derate_factors_file(tmp_path), csv_rows(), SENSES) == []
+
+
+def derate_factors_file(tmp_path):
+    derate.write_tcl(tmp_path / "made.tcl", csv_rows(), "lib")
+    return playback.read_tcl(tmp_path / "made.tcl", "lib")
+
+
+@pytest.mark.parametrize("lines", [
+    GOOD[:1] + GOOD[2:3],
+    ["-late -fall 1.06", "-early -fall 1.05", "-late -rise 1.06", "-early -rise 0.71"],
+    ["-late -rise 1.61", "-early -rise 1.05", "-late -fall 1.002", "-early -fall 0.71"],
+    ["-late -fall 1.0", "-early -fall 1.05", "-late -rise 1.002", "-early -rise 0.71"],
+    ["-late -fall 1.61", "-early -fall 1.0501", "-late -rise 1.002", "-early -rise 0.71"],
+], ids=["no early lines", "one late factor", "rise and fall swapped", "late below the ratio", "early above"])
+def test_a_derate_file_that_is_not_a_bound_fails(tmp_path, lines):
+    assert playback.tcl_problems(written(tmp_path, lines), csv_rows(), SENSES)
+
+
+def test_a_sense_that_disagrees_with_the_library_fails(tmp_path):
+    assert playback.tcl_problems(written(tmp_path, GOOD), csv_rows(), {("inv", "A", "Y", ""): "positive_unate"})
+
+
+@pytest.mark.parametrize("text", ["set_timing_derate -late 1.06\n",
+                                  "set_timing_derate -cell_delay -late -rise 1.1 [get_lib_cells nokit/inv]\n"])
+def test_a_garbled_derate_file_fails(tmp_path, text):
+    (tmp_path / "bad.tcl").write_text(text)
+    with pytest.raises(PlaybackError):
+        playback.read_tcl(tmp_path / "bad.tcl", "lib")

@@ -55,7 +55,7 @@ def test_derate_at_a_grid_point_against_direct_runs(nor2b):
     for corner in corners:
         points = [(s, l) for s in arc.slews for l in arc.loads]
         found = tasks.arc_points(characteriser.specs(plan, arc, corner, arc.states[0], points))
-        arc.values[corner.name] = {table: np.array([value[table] for value in found]).reshape(shape)
+        arc.groups[0].values[corner.name] = {table: np.array([value[table] for value in found]).reshape(shape)
                                    for table in found[0]}
     plan.arcs = [arc]
     path = folder / "derate.csv"

@@ -9,7 +9,7 @@ from ..model import TABLES
 from ..liberty import header as liberty_header
 from ..spice.engine import Deck
 from . import grid, tasks
-from .logic import Expression, side_states, vectors
+from .logic import Expression, condition, same_logic, side_states, vectors
 
 OPTIONS = "klu method=gear reltol=1e-4"
 SHARE, FLOOR = 0.03, 1.2e-12
@@ -44,26 +44,44 @@ def state_key(state):
 
 
 @dataclass
+class Group:
+    """One timing group of an arc: its sense, its condition and the side states whose largest value it holds."""
+
+    sense: str
+    when: str | None
+    sdf_cond: str | None
+    keys: list
+    values: dict = field(default_factory=dict)
+    worst: dict = field(default_factory=dict)
+
+    @property
+    def label(self):
+        return self.sense + (f" when {self.when}" if self.when else "")
+
+
+@dataclass
 class Arc:
+    """Every sensitising side state of one input to one output, on one index shared by its groups and corners."""
+
     cell: str
     related: str
     pin: str
-    sense: str
     states: list
+    senses: dict
+    ends: dict
+    groups: list
     slews: np.ndarray
     loads: np.ndarray
     selected: set = field(default_factory=set)
     added: dict = field(default_factory=lambda: {"slew": 0, "load": 0})
-    values: dict = field(default_factory=dict)
-    worst: dict = field(default_factory=dict)
     missed: bool = False
 
     @property
     def name(self):
-        return f"{self.cell}/{self.related}->{self.pin}/{self.sense}"
+        return f"{self.cell}/{self.related}->{self.pin}"
 
-    def after(self):
-        return [1, 0] if self.sense == "positive_unate" else [0, 1]
+    def state(self, key):
+        return next(state for state in self.states if state_key(state) == key)
 
 
 @dataclass
@@ -79,6 +97,49 @@ class CellPlan:
     levels: list = field(default_factory=list)
     stress: object = None
     capacitance: dict = field(default_factory=dict)
+
+
+def plan_arc(name, function, inputs, pin, related, kit_groups):
+    """The arc from related to pin with a group for every kit timing group, each condition derived again."""
+    others = [other for other in inputs if other != related]
+    senses = side_states(function, inputs, related)
+    if not senses:
+        raise FlowError(f"{name}: {related} never switches {pin}")
+    states = [state for sense in ("positive_unate", "negative_unate") for state in senses.get(sense, [])]
+    sense_of = {state_key(state): sense for sense, found in senses.items() for state in found}
+    ends = {state_key(state): [function({**state, related: 1}), function({**state, related: 0})] for state in states}
+
+    groups = []
+    for kit_group in kit_groups:
+        sense, kit_when = kit_group["timing_sense"], kit_group.get("when")
+        where = f"{name}: {related} to {pin} ({sense}{f' when {kit_when}' if kit_when else ''})"
+        if kit_group.get("timing_type", "combinational") != "combinational":
+            raise Unsupported(f"{where}: timing type {kit_group['timing_type']} is not characterised yet")
+        if sense == "non_unate":
+            allowed = list(states)
+        elif sense in senses:
+            allowed = list(senses[sense])
+        else:
+            raise FlowError(f"{where}: the function gives no {sense} side state")
+        when = sdf_cond = None
+        if kit_when:
+            condition_kit = Expression(kit_when)
+            allowed = [state for state in allowed if condition_kit(state)]
+            if not allowed:
+                raise FlowError(f"{where}: the condition allows no sensitising side state")
+            when, sdf_cond = condition(allowed, others)
+            if when is None or not same_logic(Expression(when), condition_kit, others):
+                raise FlowError(f"{where}: the side states it allows give the condition {when}, which differs "
+                                "from the kit's")
+            if not kit_group.get("sdf_cond"):
+                sdf_cond = None
+        elif sense != "non_unate" and len(senses) > 1:
+            raise Unsupported(f"{where}: the function also gives the other sense, and a default unate group "
+                              "beside it is not characterised")
+        groups.append(Group(sense, when, sdf_cond, [state_key(state) for state in allowed]))
+    index = kit_groups[0]
+    return Arc(name, related, pin, states, sense_of, ends, groups, np.array(index["index_1"]) * 1e-9,
+               np.array(index["index_2"]) * 1e-12)
 
 
 def plan_cell(name, base):
@@ -102,16 +163,13 @@ def plan_cell(name, base):
     for pin in outputs:
         if pins[pin].get("three_state"):
             raise Unsupported(f"{name}: three-state output {pin} is not characterised yet")
-        for group in pins[pin]["timing"]:
-            if group.get("timing_type", "combinational") != "combinational" or group.get("when"):
-                kind = group.get("timing_type", "combinational") + (f" when {group['when']}" if group.get("when") else "")
-                raise Unsupported(f"{name}: timing group {group['related_pin']} to {pin} ({kind}) is not characterised yet")
-            senses = side_states(functions[pin], inputs, group["related_pin"])
-            if group["timing_sense"] not in senses or len(senses) != 1:
-                raise Unsupported(f"{name}: {group['related_pin']} to {pin} is {sorted(senses)} by the function, "
-                                f"{group['timing_sense']} in the kit; non-unate arcs are not characterised yet")
-            arcs.append(Arc(name, group["related_pin"], pin, group["timing_sense"], senses[group["timing_sense"]],
-                            np.array(group["index_1"]) * 1e-9, np.array(group["index_2"]) * 1e-12))
+        related_pins = list(dict.fromkeys(group["related_pin"] for group in pins[pin]["timing"]))
+        for related in related_pins:
+            kit_groups = [group for group in pins[pin]["timing"] if group["related_pin"] == related]
+            for group in kit_groups[1:]:
+                if (group["index_1"], group["index_2"]) != (kit_groups[0]["index_1"], kit_groups[0]["index_2"]):
+                    raise FlowError(f"{name}: the kit's groups of {related} to {pin} differ in their index")
+            arcs.append(plan_arc(name, functions[pin], inputs, pin, related, kit_groups))
     return CellPlan(name, subcircuit, kit_cell, inputs, outputs, functions, arcs)
 
 
@@ -136,13 +194,12 @@ class Characteriser:
         self.progress(f"{what}; points simulated {self.counts['simulated']}, from the cache {self.counts['cached']}")
 
     def specs(self, plan, arc, corner, state, points):
-        spec = {"deck": self.arc_deck(plan, arc, corner), "vdd": corner.vdd,
-                "thresholds": SHARES,
-                "related": arc.related, "pin": arc.pin, "sense": arc.sense, "inputs": plan.inputs,
+        key = state_key(state)
+        return {"deck": self.arc_deck(plan, arc, corner), "vdd": corner.vdd, "thresholds": SHARES,
+                "related": arc.related, "pin": arc.pin, "sense": arc.senses[key], "inputs": plan.inputs,
                 "outputs": plan.outputs,
-                "points": [{"slew": float(slew), "load": float(load), "state": state, "after": arc.after()}
+                "points": [{"slew": float(slew), "load": float(load), "state": state, "after": arc.ends[key]}
                            for slew, load in points]}
-        return spec
 
     def arc_deck(self, plan, arc, corner):
         return deck("arc.sp.j2", f"{plan.name}_{arc.related}_{arc.pin}_{corner.name}", corner, plan.subcircuit,
@@ -161,17 +218,21 @@ class Characteriser:
     def run(self, plans):
         arcs = [(plan, arc) for plan in plans for arc in plan.arcs]
 
-        # side-state probes
-        probes = [(plan, arc, corner, state, probe_points(arc)) for plan, arc in arcs if len(arc.states) > 1
-                  for corner in self.corners for state in arc.states]
+        # side-state probes, for the states that share a group with others
+        shared = {(id(arc), key) for _, arc in arcs for group in arc.groups if len(group.keys) > 1
+                  for key in group.keys}
+        probes = [(plan, arc, corner, state, probe_points(arc)) for plan, arc in arcs for corner in self.corners
+                  for state in arc.states if (id(arc), state_key(state)) in shared]
         probed = self.measure(probes)
         if probes:
             self._report(f"side states probed on {len({id(arc) for _, arc, *_ in probes})} arcs")
         for plan, arc in arcs:
-            if len(arc.states) == 1:
-                arc.selected = {state_key(arc.states[0])}
-            else:
-                arc.selected = select_states(arc, probed, self.corners)
+            arc.selected = set()
+            for group in arc.groups:
+                if len(group.keys) == 1:
+                    arc.selected |= set(group.keys)
+                else:
+                    arc.selected |= select_states(arc, group.keys, probed, self.corners)
 
         active = list(arcs)
         rounds = 0
@@ -222,8 +283,8 @@ class Characteriser:
         self._report(f"pin capacitance of {len(futures)} pins and corners")
 
 
-def select_states(arc, probed, corners):
-    keys = [state_key(state) for state in arc.states]
+def select_states(arc, keys, probed, corners):
+    """The slowest of the states keys at any probe point, and every state within PROBE_MARGIN of it there."""
     chosen = set()
     for corner in corners:
         for slew, load in probe_points(arc):
@@ -235,40 +296,51 @@ def select_states(arc, probed, corners):
     return chosen
 
 
+def group_tables(arc, group, measured, corner):
+    """The group's tables on the arc's grid, each entry the largest over the group's states with a full grid."""
+    keys = [key for key in group.keys if key in arc.selected]
+    if not keys:
+        raise FlowError(f"{arc.name} {group.label}: no state of the group has a full grid")
+    tables = {}
+    for table in TABLES:
+        values = np.empty((len(arc.slews), len(arc.loads)))
+        for i, slew in enumerate(arc.slews):
+            for j, load in enumerate(arc.loads):
+                values[i, j] = max(measured[(arc.name, corner.name, key, float(slew), float(load))][table]
+                                   for key in keys)
+        tables[table] = values
+    return tables
+
+
 def judge(arc, measured, corners):
-    """Fill the arc's tables from measured and decide whether it needs another round."""
-    keys = [state_key(state) for state in arc.states]
+    """Fill every group's tables from measured and decide whether the arc needs another round."""
     misses = {"slew": {}, "load": {}}
     joined = set()
-    arc.worst = {}
-    for corner in corners:
-        tables = {}
-        for table in TABLES:
-            values = np.empty((len(arc.slews), len(arc.loads)))
-            for i, slew in enumerate(arc.slews):
-                for j, load in enumerate(arc.loads):
-                    values[i, j] = max(measured[(arc.name, corner.name, key, float(slew), float(load))][table]
-                                       for key in keys if key in arc.selected)
-            tables[table] = values
-            worst = (0.0, None)
-            for x, y, i, j in grid.centres(arc.slews, arc.loads):
-                at = {key: measured[(arc.name, corner.name, key, float(x), float(y))][table] for key in keys}
-                top = grid.worst(at)
-                if top not in arc.selected:
-                    joined.add(top)
-                predicted = grid.bilinear(arc.slews, arc.loads, values, x, y)
-                error = abs(predicted - at[top])
-                allowed = max(SHARE * abs(at[top]), FLOOR)
-                if error / allowed > worst[0]:
-                    worst = (error / allowed, {"slew": x, "load": y, "table_s": predicted, "ngspice_s": at[top]})
-                if grid.miss(at[top], predicted, SHARE, FLOOR):
-                    along_slew, along_load = grid.curvature_share(arc.slews, arc.loads, values, i, j)
-                    if along_slew >= along_load / 3:
-                        misses["slew"][i] = max(misses["slew"].get(i, 0), error / allowed)
-                    if along_load >= along_slew / 3:
-                        misses["load"][j] = max(misses["load"].get(j, 0), error / allowed)
-            arc.worst[(corner.name, table)] = worst
-        arc.values[corner.name] = tables
+    for group in arc.groups:
+        group.worst = {}
+        for corner in corners:
+            tables = group_tables(arc, group, measured, corner)
+            for table in TABLES:
+                values = tables[table]
+                worst = (0.0, None)
+                for x, y, i, j in grid.centres(arc.slews, arc.loads):
+                    at = {key: measured[(arc.name, corner.name, key, float(x), float(y))][table] for key in group.keys}
+                    top = grid.worst(at)
+                    if top not in arc.selected:
+                        joined.add(top)
+                    predicted = grid.bilinear(arc.slews, arc.loads, values, x, y)
+                    error = abs(predicted - at[top])
+                    allowed = max(SHARE * abs(at[top]), FLOOR)
+                    if error / allowed > worst[0]:
+                        worst = (error / allowed, {"slew": x, "load": y, "table_s": predicted, "ngspice_s": at[top]})
+                    if grid.miss(at[top], predicted, SHARE, FLOOR):
+                        along_slew, along_load = grid.curvature_share(arc.slews, arc.loads, values, i, j)
+                        if along_slew >= along_load / 3:
+                            misses["slew"][i] = max(misses["slew"].get(i, 0), error / allowed)
+                        if along_load >= along_slew / 3:
+                            misses["load"][j] = max(misses["load"].get(j, 0), error / allowed)
+                group.worst[(corner.name, table)] = worst
+            group.values[corner.name] = tables
     if joined:
         arc.selected |= joined
         return True

@@ -125,3 +125,23 @@ def side_states(function, inputs, related):
         if low != high:
             found["positive_unate" if high else "negative_unate"].append(state)
     return {sense: states for sense, states in found.items() if states}
+
+
+def condition(states, order):
+    """The when and sdf_cond that name the pins constant over states, in the order given.
+
+    One pin is written bare ("B", "!B"), several as a product in parentheses ("(A2 * B1 * !B2 * !C1)")."""
+    if not states:
+        raise LogicError("no state to write a condition for")
+    fixed = [pin for pin in order if len({state[pin] for state in states}) == 1]
+    if not fixed:
+        return None, None
+    literals = [pin if states[0][pin] else f"!{pin}" for pin in fixed]
+    tests = [f"{pin} == 1'b{states[0][pin]}" for pin in fixed]
+    when = literals[0] if len(literals) == 1 else "(" + " * ".join(literals) + ")"
+    return when, "(" + " && ".join(tests) + ")"
+
+
+def same_logic(first, second, pins):
+    """Whether two conditions agree on every vector of pins."""
+    return all(first(vector) == second(vector) for vector in vectors(pins))

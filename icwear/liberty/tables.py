@@ -42,3 +42,22 @@ def read_tables(path):
                             raise LibertyError(f"{where}: given twice")
                         tables[(*key, table)] = (slews, loads, values)
     return found
+
+
+def read_senses(path):
+    """{(cell, related_pin, pin, when): timing_sense} of a written library."""
+    path = Path(path)
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise LibertyError(f"{path}: cannot parse Liberty: {error}") from error
+    found = {}
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                when = timing.get("when")
+                sense = timing.get("timing_sense")
+                key = (text(cell.args[0]), text(timing["related_pin"]), text(pin.args[0]),
+                       "" if when is None else text(when))
+                found[key] = None if sense is None else text(sense)
+    return found
