@@ -11,7 +11,7 @@ CORNERS = $(BASE) eol_$(BASE)
 LIBRARIES = $(foreach corner,$(CORNERS),$(OUT)/liberty/$(corner).lib)
 SOURCES = $(shell find icwear -name '*.py' -o -name '*.j2')
 
-.PHONY: eol ci checks test clean FORCE
+.PHONY: eol ci checks vth test clean FORCE
 
 eol: $(LIBRARIES)
 
@@ -40,6 +40,12 @@ $(OUT)/liberty/%.lib: $(OUT)/.aged $(OUT)/liberty/%/manifest.txt
 checks: $(LIBRARIES)
 	$(PYTHON) -m icwear.playback --out $(OUT) --corner $(BASE)
 	$(PYTHON) -m icwear.paths --out $(OUT) --corner $(BASE)
+
+# threshold study, the sign-off bench vth
+VTH_SIZES = 620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n
+VTH_OUT ?= build/vth
+vth:
+	$(ICWEAR) vth --device sg13_lv_pmos --sizes $(VTH_SIZES) --profile $(PROFILE) --out $(VTH_OUT)
 
 test:
 	$(PYTHON) -m pytest -q

@@ -197,3 +197,13 @@ Before design work the plan was given, with the requirements and nothing else, t
      - moderate
      - The manual says that only the chain is timed today; the mapped path joins the gate with the mapping check, and the pending row of the mapping says so.
      - the mapping issue
+   * - 38
+     - Threshold study (rows 8 and 18): with the fresh value fitted as a third parameter, the 3-sigma error of n from the Jacobian at n = 0.2 and 179 uV rms is 0.0115 at 20 mV, 0.0077 at 30 mV and 0.0046 at 50 mV, so a set of 20 mV cannot carry the bound of 0.01. The spread of n over 100 noisy series agrees with the Jacobian within 13% at each shift.
+     - serious
+     - The sets of 30 mV and 50 mV are judged, and each must show a 3-sigma error below 0.01 before the bound is set, or the bench fails. The 20 mV set is the case just past the limit, and all 100 of its fits report n as unresolved by their own standard error. On the invented profile ``power_law_n`` reads 0.0061.
+     - ``icwear:spec:power_law_n`` (bench ``vth``); ``test_judged_sets_resolve_n_and_20_mV_is_just_past_the_limit``, ``test_a_judged_set_that_does_not_resolve_n_is_refused``, ``test_spread_of_n_agrees_with_the_jacobian``
+   * - 39
+     - Threshold study: the sign fault patches only the netlist writer, so a threshold deck that set its ``Vnbti`` source from its own value would pass ``vth_shift_recovery`` under that fault.
+     - serious
+     - The deck's ``Vnbti`` source and every ``alter`` value come from the aged netlist writer. The sign fault is now caught by the edge-sense test (fault ``shift_sign_inverted``) and by ``vth_shift_recovery`` (fault ``shift_sign_inverted_vth``, 39.8 against a limit of 1). The NMOS, lifetime and duty faults stay with the stress hand check and the edge-sense test, because the threshold study compares the measured shift with the shift that it planted, whatever that is.
+     - ``shift_sign_inverted_vth``; ``test_the_shift_is_planted_by_the_netlist_writer``, ``test_fresh_and_aged_vth_against_a_swept_source``

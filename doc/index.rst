@@ -138,6 +138,71 @@ The timed chain runs through every cell of the CI sample: sg13g2_inv_1 (A to Y),
 
 OpenSTA is optimistic on this chain by 8.5% to 9.5%, close to the 10% bound. The written pin capacitance matches a driver's delay to 50%, but Miller charge that the receiving pin draws after 50% lengthens the driver's edge, and the slews into sg13g2_nor2b_1 B_N and sg13g2_buf_8 A pins are 16% to 35% shorter in OpenSTA than in ngspice. The error grows with fan-out. With four or five copies on every net, or with the copies' outputs left open, the chain misses the bound by up to 1.4%. A library of NLDM tables with one capacitance per edge cannot carry both the delay and the slew that such a pin causes.
 
+Threshold study
+---------------
+
+``icwear vth`` measures the threshold voltage of single PMOS devices, fresh and with a planted shift, by the constant-current method of the NBTI array paper (section 4.1). In the deck ``vth_cc.sp.j2`` the device has its gate and drain at 0 V and its bulk tied to its source, 0.1 * W/L uA is forced into the source, and Vth is the source voltage at the DC operating point. The shift is planted by the ``Vnbti`` source that the aged netlist writer places in series with the gate, and every value set by ``alter`` is taken from the writer, so the study sees the same convention as the aged cells. Because the internal gate then also sits above the drain, the measured shift is about 2% below the planted one at L = 180 nm (44.13 mV for 45.09 mV at 620n/180n) and under 1% at L = 360 nm. All points of one size share one deck, and its readings are cached as one entry. The study runs on the kit's typical models (``mos_tt``) at 25 degC whatever the library corner, with ``reltol=1e-6``, because the operating point converges only to the relative tolerance of the node voltage (40 uV at 1e-4).
+
+Each of ``--samples`` devices per size (default 50) draws its exponent n from the profile's lognormal (``variability.n_mu``, ``variability.n_sigma``), seeded by ``--seed`` (default 7) and the index of the size. The shift k t^n is planted at the paper's stress times (0, 1, 2, 5, 10, 20, 50, 100, 200, 500, 1k, 2k, 5k, 10k, 12k, 18k and 20k s, section 4.2). One more point per size plants the profile's end-of-life shift k T^n at full duty.
+
+Each series is fitted with lmfit as Vth(t) = Vth0 + k t^n with Vth0, k and n free, because every shift is taken against one noisy fresh reading. The standard error of n assumes the paper's precision of 179 uV rms on every reading (section 4.1) rather than the scatter of the residuals, which is nil on a simulated series. A fit counts as resolved when three standard errors lie below 0.01. k may come out negative, so a falling series is still fitted and judged on its values. The fitted n of each size are fitted with a lognormal by scipy (location held at 0), and QQ data against that lognormal and against the fitted normal are written with their correlation coefficients.
+
+The fit is judged on synthetic series of known n:
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - n
+     - the profile's ``model.n`` (0.2 in ``tests/cases/eol.toml``)
+   * - readings
+     - the paper's stress times, 179 uV rms noise on every reading including the fresh one
+   * - shifts at 20 ks
+     - 20 mV, 30 mV and 50 mV, 100 series each, drawn in that order from seed 1
+   * - judged
+     - 30 mV and 50 mV
+
+A judged set must have a 3-sigma error of n from the Jacobian below 0.01, or the command fails. At n = 0.2 these are 0.0077 and 0.0046. The 20 mV set (0.0115) is the case just past that limit, and every one of its 100 fits reports n as unresolved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - contents
+   * - ``sizes.csv``
+     - per size: fresh Vth, end-of-life shift planted and measured, worst error ratio and where, lognormal of the fitted n, QQ correlations
+   * - ``series.csv``
+     - every reading with its planted and measured shift
+   * - ``fits.csv``
+     - per sample: drawn n, fitted n with its standard error, k and Vth0
+   * - ``qq.csv``
+     - per size: ordered fitted n against the lognormal and the normal quantiles
+   * - ``synthetic.csv``
+     - per synthetic set: 3-sigma error from the Jacobian, worst error, unresolved fits
+   * - ``series.png``, ``n.png``, ``qq.png``
+     - shift against stress time for the smallest and the largest size, fitted n with its lognormal, QQ plots
+   * - ``vth.md``
+     - the report, with the command that wrote it
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - value
+     - limit
+   * - ``vth.shift_error_ratio``
+     - largest abs(measured - planted) / max(2 mV, 5% of planted) over every point of every size
+     - 0.461 (2480n/180n, end-of-life point)
+     - 1
+   * - ``vth.n_fit_error``
+     - largest abs(fitted n - true n) over the judged synthetic sets
+     - 0.0061 (30 mV set)
+     - 0.01
+
+The figures come from ``make vth`` (``icwear vth --device sg13_lv_pmos --sizes 620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n --profile tests/cases/eol.toml --samples 50 --seed 7 --out build/vth``), and the report is ``reports/vth/vth.md``. The run held 5,112 operating points and took 9.5 s of wall time on one core from an empty cache, of which 5.1 s was simulation and fits. The fitted n agree with the drawn n within 5.3e-5 on every size. On the invented profile no simulated series resolves n to 0.01 at the paper's precision (the shift at 20 ks is 3 mV to 17 mV). The QQ correlation is higher against the lognormal than the normal on three of the six sizes, because with n_sigma = 0.15 and 50 samples the two families barely differ. The sign-off bench ``vth`` runs ``make -s vth`` into its own folder under ``build/signoff``. Sign-off runs it once for each library corner although no corner bears on it, and the two runs give the same figures.
+
 Verification
 ------------
 
@@ -190,6 +255,15 @@ The project's other checks are tests under ``tests/``:
    * - engine
      - points differ, changed netlist or code misses the cache, failures cache nothing, slowest slow-corner point settles, fastest point against a 0.2 ps step
      - see the tests
+   * - threshold second run
+     - fresh Vth and the 45.09 mV end-of-life shift at 620n/180n against a batch ngspice DC sweep of the source voltage with the gate source written by hand
+     - 20 uV
+   * - power-law fit
+     - fitted n against the two-point slope ln(dV2/dV1)/ln(t2/t1) on an invented noiseless series and on a measured one; the Jacobian error against lmfit's; the spread of n over 100 series against the Jacobian
+     - 1e-6, 2e-5, 0.1%, 25%
+   * - lognormal and QQ
+     - the lognormal fit against the closed-form mean and standard deviation of ln n; the QQ correlation is higher for the family that drew the sample, both orders
+     - 1e-5
    * - runner peer
      - one characterisation point of sg13g2_nor2b_1 A to Y run through InSpice (in a process of its own, because it loads libngspice itself) and through the project's runner, both measured by the project's code
      - 0.1%
@@ -205,7 +279,7 @@ The project's other checks are tests under ``tests/``:
    * - shift applied to NMOS instead of PMOS
      - stress hand check and edge sense
    * - sign of the shift inverted
-     - edge sense and stress hand check
+     - edge sense (fault ``shift_sign_inverted``) and ``vth_shift_recovery`` (fault ``shift_sign_inverted_vth``, 39.8 under the fault)
    * - lifetime read in hours as seconds
      - stress hand check
    * - duty table indexed by 1 - alpha

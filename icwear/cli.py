@@ -59,6 +59,46 @@ def age(cells, profile_path, corner, out, build, jobs):
     click.echo(f"wrote {out}")
 
 
+@main.command()
+@click.option("--device", required=True, help="a PMOS of the kit, such as sg13_lv_pmos")
+@click.option("--sizes", required=True, help="comma-separated W/L, such as 620n/180n,2480n/360n")
+@click.option("--profile", "profile_path", required=True)
+@click.option("--samples", type=int, default=50, show_default=True)
+@click.option("--seed", type=int, default=7, show_default=True)
+@click.option("--out", default="build/vth", show_default=True)
+@click.option("--build", default="build", show_default=True)
+def vth(device, sizes, profile_path, samples, seed, out, build):
+    from . import vth as vth_module
+    from .fit import FitError
+    from .spice.ngspice import SimulationError
+
+    problems = []
+    try:
+        loaded = profile_module.load(profile_path)
+    except profile_module.ProfileError as error:
+        problems += error.errors
+    try:
+        vth_module.check(device, sizes, samples, seed)
+    except vth_module.VthError as error:
+        problems += error.problems
+    if problems:
+        for line in problems:
+            click.echo(line, err=True)
+        sys.exit(2)
+
+    try:
+        study = vth_module.run(device, sizes, loaded, samples, seed, out, build)
+    except (SimulationError, FitError, vth_module.VthError, OSError) as error:
+        click.echo(f"icwear vth failed: {error}", err=True)
+        sys.exit(1)
+    ratio, worst_size = study.shift_error_ratio
+    n_error, n_shift = study.n_fit_error
+    click.echo(f"shift_error_ratio = {ratio:.6g}")
+    click.echo(f"n_fit_error = {n_error:.6g}")
+    click.echo(f"worst shift error at {worst_size}, worst n error in the {n_shift * 1e3:g} mV set; "
+               f"{study.points} operating points in {study.seconds:.1f} s; wrote {out}")
+
+
 @main.command(context_settings={"ignore_unknown_options": True})
 @click.argument("arguments", nargs=-1, type=click.UNPROCESSED)
 def merge(arguments):

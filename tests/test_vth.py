@@ -1,0 +1,277 @@
+import math
+import subprocess
+import sys
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+import batch
+from conftest import CASES, load_profile
+from icwear import fit, kit, vth
+
+SIZES = "620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n"
+
+# the synthetic set that power_law_n judges: n of the invented profile, the paper's stress times, 179 uV rms on
+# every reading including the fresh one, 100 series per shift drawn in the order 20, 30, 50 mV from seed 1
+SET_N = 0.2
+SET_SHIFTS = (20e-3, 30e-3, 50e-3)
+SET_JUDGED = (30e-3, 50e-3)
+
+# k * T^n of the invented profile at 10 y and full duty
+END_OF_LIFE = 9.0e-4 * 315576000.0 ** 0.2
+
+
+def icwear(*arguments):
+    return subprocess.run([sys.executable, "-m", "icwear", *arguments], capture_output=True, text=True, timeout=300)
+
+
+def result(ratio, name):
+    return SimpleNamespace(ratio=ratio, size=SimpleNamespace(name=name))
+
+
+# error ratio
+
+@pytest.mark.parametrize("planted, error, expected", [
+    (38e-3, 1.95e-3, 0.975),     # the 2 mV floor holds below 40 mV, where 5% would fail it
+    (38e-3, -2.05e-3, 1.025),
+    (42e-3, -2.05e-3, 2.05 / 2.1),    # 5% holds above 40 mV, where the floor would fail it
+    (42e-3, 2.15e-3, 2.15 / 2.1),
+])
+def test_allowance_on_both_sides_of_40_mV(planted, error, expected):
+    assert vth.error_ratio(planted + error, planted) == pytest.approx(expected, rel=1e-9)
+    assert vth.allowance(planted) == pytest.approx(max(2e-3, 0.05 * planted), rel=1e-12)
+
+
+@pytest.mark.parametrize("small, large", [(0.31, 0.47), (0.47, 0.31)])
+def test_worst_size_in_both_orders(small, large):
+    sizes = [result(small, "620n/180n"), result(large, "2480n/360n")]
+    expected = max((small, "620n/180n"), (large, "2480n/360n"))
+    assert vth.shift_error_ratio(sizes) == expected
+    assert vth.shift_error_ratio(sizes[::-1]) == expected
+
+
+def test_no_size_is_an_error():
+    with pytest.raises(vth.VthError):
+        vth.shift_error_ratio([])
+
+
+@pytest.mark.parametrize("series_error, end_error, expected", [(1.5e-3, 0.4e-3, 0.75), (0.4e-3, 1.2e-3, 0.6)])
+def test_worst_point_of_a_size_in_both_orders(series_error, end_error, expected):
+    times = np.array(vth.STRESS_TIMES)
+    planted = 1e-3 * np.vstack([times ** 0.2, times ** 0.25])
+    readings = 0.4 + planted.copy()
+    readings[1, 9] += series_error
+    found = vth.SizeResult(vth.Size(620e-9, 180e-9), np.array([0.2, 0.25]), 0.4, 0.4 + 20e-3 + end_error, 20e-3,
+                           readings, planted, [], 0.0, 0.0, None, False)
+    assert found.ratio == pytest.approx(expected, rel=1e-9)
+
+
+# power-law fit
+
+def test_fitted_n_against_a_hand_calculation():
+    times = np.array(vth.STRESS_TIMES)
+    readings = 0.41 + 1.7e-3 * times ** 0.23
+    # two points of a noiseless power law give n = ln(shift ratio) / ln(time ratio)
+    hand = math.log((readings[-1] - readings[0]) / (readings[8] - readings[0])) / math.log(20e3 / 200)
+    found = fit.fit_power_law(times, readings)
+    assert hand == pytest.approx(0.23, abs=1e-12)
+    assert found.n == pytest.approx(hand, abs=1e-6)
+    assert found.vth0 == pytest.approx(0.41, abs=1e-7)
+
+
+def test_jacobian_error_against_lmfit():
+    times = np.array(vth.STRESS_TIMES)
+    k = 30e-3 / 20e3 ** SET_N
+    found = fit.fit_power_law(times, fit.power_law(times, 0.4, k, SET_N))
+    assert found.n_error == pytest.approx(fit.n_error(times, k, SET_N), rel=1e-3)
+
+
+def test_a_falling_series_is_fitted_with_negative_k():
+    times = np.array(vth.STRESS_TIMES)
+    found = fit.fit_power_law(times, 0.4 - 2e-3 * times ** 0.2)
+    assert found.k == pytest.approx(-2e-3, rel=1e-4) and found.n == pytest.approx(0.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("times, readings, message", [
+    ([0, 1, 2], [0.4, 0.401, 0.402], "at least 4"),
+    ([0, 1, 2, 5], [0.4, 0.401, float("nan"), 0.402], "not finite"),
+    ([1, 2, 5, 10], [0.4, 0.401, 0.402, 0.403], "start at 0"),
+    ([0, 2, 1, 5], [0.4, 0.401, 0.402, 0.403], "increase"),
+])
+def test_a_garbled_series_is_refused(times, readings, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.fit_power_law(times, readings)
+
+
+def test_lognormal_fit_against_the_closed_form():
+    sample = np.random.default_rng(3).lognormal(-1.6, 0.3, 400)
+    mu, sigma = fit.lognormal(sample)
+    assert mu == pytest.approx(np.log(sample).mean(), abs=1e-5)
+    assert sigma == pytest.approx(np.log(sample).std(), rel=1e-4)
+
+
+@pytest.mark.parametrize("values", [[0.2, 0.21], [0.2, 0.0, 0.3], [0.2, float("inf"), 0.3]])
+def test_lognormal_fit_refuses_bad_values(values):
+    with pytest.raises(fit.FitError):
+        fit.lognormal(values)
+
+
+def test_qq_prefers_the_family_that_drew_the_sample():
+    generator = np.random.default_rng(5)
+    drawn = {"lognormal": generator.lognormal(-1.6, 0.5, 300), "normal": generator.normal(0.2, 0.03, 300)}
+    for family, values in drawn.items():
+        found = fit.quantiles(values, *fit.lognormal(values))
+        if family == "lognormal":
+            assert found.r_lognormal > found.r_normal
+        else:
+            assert found.r_normal > found.r_lognormal
+        assert np.all(np.diff(found.ordered) >= 0)
+
+
+# synthetic set
+
+def test_the_synthetic_set_is_the_stated_one():
+    assert vth.SYNTHETIC_SHIFTS == SET_SHIFTS and vth.JUDGED_SHIFTS == SET_JUDGED
+    assert vth.SYNTHETIC_SERIES == 100 and vth.SYNTHETIC_SEED == 1 and fit.NOISE == 179e-6
+    assert vth.STRESS_TIMES == (0, 1, 2, 5, 10, 20, 50, 100, 200, 500, 1e3, 2e3, 5e3, 10e3, 12e3, 18e3, 20e3)
+    assert load_profile("eol.toml").n == SET_N
+
+
+@pytest.fixture(scope="module")
+def synthetic_sets():
+    return vth.synthetic(SET_N)
+
+
+def test_judged_sets_resolve_n_and_20_mV_is_just_past_the_limit(synthetic_sets):
+    past, *judged = synthetic_sets
+    assert past.shift == 20e-3 and not past.judged
+    assert 0.01 <= past.three_sigma < 0.0125
+    assert past.unresolved == len(past.fits) == 100
+    for entry in judged:
+        assert entry.judged and entry.three_sigma < 0.01
+        assert entry.unresolved == 0
+
+
+def test_spread_of_n_agrees_with_the_jacobian(synthetic_sets):
+    for entry in synthetic_sets:
+        spread = np.std([found.n for found in entry.fits], ddof=1)
+        assert 0.75 < spread / (entry.three_sigma / 3) < 1.25, entry.shift
+
+
+def fake_set(shift, worst, three_sigma=0.005):
+    fits = tuple(SimpleNamespace(n=SET_N + error, resolved=True) for error in (0.001, -worst, 0.0))
+    return vth.SyntheticSet(shift, SET_N, three_sigma, fits)
+
+
+@pytest.mark.parametrize("first, second", [(0.004, 0.006), (0.006, 0.004)])
+def test_n_fit_error_takes_the_worst_judged_set_in_both_orders(first, second):
+    sets = [fake_set(20e-3, 0.02, 0.0115), fake_set(30e-3, first), fake_set(50e-3, second)]
+    expected = (0.006, 30e-3 if first > second else 50e-3)
+    assert vth.n_fit_error(sets) == pytest.approx(expected, abs=1e-12)
+    assert vth.n_fit_error(sets[::-1]) == pytest.approx(expected, abs=1e-12)
+
+
+def test_a_judged_set_that_does_not_resolve_n_is_refused():
+    sets = [fake_set(30e-3, 0.004, 0.0099), fake_set(50e-3, 0.004, 0.0100)]
+    with pytest.raises(fit.FitError, match="50 mV"):
+        vth.n_fit_error(sets)
+    with pytest.raises(fit.FitError, match="judged shifts"):
+        vth.n_fit_error(sets[:1])
+
+
+# simulation
+
+@pytest.fixture(scope="module")
+def measured(engine, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("vth")
+    return vth.study_size("sg13_lv_pmos", vth.Size(620e-9, 180e-9), 0, load_profile("eol.toml"), 3, 7, folder)
+
+
+def test_the_shift_is_planted_by_the_netlist_writer(tmp_path):
+    subcircuit = vth.dut("sg13_lv_pmos", vth.Size(620e-9, 180e-9), tmp_path)
+    assert vth.planted(subcircuit, 0.03) == ("Vnbti_XM1", pytest.approx(0.03, abs=1e-12))
+
+
+def sweep_deck(shift):
+    return "\n".join([
+        "* icwear vth second method, source voltage swept",
+        f".lib {kit.models()}/cornerMOSlv.lib mos_tt",
+        ".temp 25",
+        ".option reltol=1e-6 vntol=1e-9 abstol=1e-15",
+        "XM1 0 Ginner S S sg13_lv_pmos w=620n l=180n ng=1 m=1",
+        f"Vshift Ginner 0 DC {shift:.9g}",
+        "Vsource S 0 DC 0.4",
+        ".dc Vsource 0.25 0.6 0.0002",
+        f".meas dc vth find v(s) when i(vsource)=-{0.1e-6 * 620 / 180:.9g}",
+        ".end", ""])
+
+
+def test_fresh_and_aged_vth_against_a_swept_source(measured, tmp_path):
+    # here the internal gate is placed 45.09 mV above the grounded gate by hand, not by the writer
+    fresh = batch.run(tmp_path / "fresh", sweep_deck(0.0))["vth"]
+    aged = batch.run(tmp_path / "aged", sweep_deck(END_OF_LIFE))["vth"]
+    assert measured.eol_planted == pytest.approx(END_OF_LIFE, rel=1e-9)
+    assert measured.fresh == pytest.approx(fresh, abs=20e-6)
+    assert measured.aged - measured.fresh == pytest.approx(aged - fresh, abs=20e-6)
+
+
+def test_fitted_n_of_a_measured_series_against_two_points(measured):
+    shift = measured.measured[1]
+    hand = math.log(shift[-1] / shift[8]) / math.log(20e3 / 200)
+    assert measured.fits[1].n == pytest.approx(hand, abs=2e-5)
+    assert measured.fits[1].n == pytest.approx(measured.exponents[1], abs=1e-3)
+
+
+def test_every_point_of_the_series_is_measured(measured):
+    assert measured.readings.shape == (3, 17)
+    assert np.all(measured.measured[:, 0] == 0)
+    assert np.all(np.diff(measured.measured, axis=1) > 0)
+
+
+# command line
+
+def test_a_small_run_prints_both_figures(tmp_path):
+    out = tmp_path / "vth"
+    done = icwear("vth", "--device", "sg13_lv_pmos", "--sizes", "620n/180n,2480n/360n", "--profile",
+                  str(CASES / "eol.toml"), "--samples", "4", "--out", str(out), "--build", str(tmp_path / "build"))
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert set(figures) == {"shift_error_ratio", "n_fit_error"}
+    assert all(math.isfinite(float(value)) for value in figures.values())
+    for name in ("sizes.csv", "series.csv", "fits.csv", "qq.csv", "synthetic.csv", "series.png", "n.png", "qq.png",
+                 "vth.md"):
+        assert (out / name).stat().st_size > 0, name
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"--profile": "nokit.toml"}, "cannot read the profile"),
+    ({"--sizes": "620n/180n,620n-180n"}, "size '620n-180n': must be W/L"),
+    ({"--sizes": "620n/180n,620/180"}, "size '620/180': must be W/L"),
+    ({"--sizes": "620n/180n,0.62u/0.18u"}, "given twice"),
+    ({"--device": "nokit_pmos"}, "device nokit_pmos: not a device of the kit ihp-sg13g2"),
+    ({"--device": "sg13_lv_nmos"}, "plants its shift on sg13_lv_pmos alone"),
+    ({"--samples": "2"}, "needs at least 3"),
+])
+def test_bad_input_fails_with_its_message(tmp_path, change, message):
+    options = {"--device": "sg13_lv_pmos", "--sizes": SIZES, "--profile": str(CASES / "eol.toml"),
+               "--samples": "3", "--out": str(tmp_path / "vth"), "--build": str(tmp_path / "build")}
+    if change.get("--profile"):
+        change = {"--profile": str(tmp_path / change["--profile"])}
+    options.update(change)
+    done = icwear("vth", *[word for pair in options.items() for word in pair])
+    assert done.returncode == 2
+    assert message in done.stderr and "Traceback" not in done.stderr
+    assert not (tmp_path / "vth").exists()
+
+
+def test_a_failed_point_names_the_deck_and_the_point(engine, tmp_path):
+    size = vth.Size(620e-9, 180e-9)
+    subcircuit = vth.dut("sg13_lv_pmos", size, tmp_path)
+    good = vth.deck("sg13_lv_pmos", size, subcircuit)
+    # the fresh subcircuit has no Vnbti source, so the alter of the first point must fail
+    broken = vth.Deck("vth_cc_without_source", good.text.replace(vth.netlist.aged(
+        subcircuit, {"XM1": 0.0}, {"XM1": 1.0}), subcircuit.text()), good.files)
+    assert "Vnbti" in good.text and "Vnbti" not in broken.text
+    with pytest.raises(vth.SimulationError, match=r"vth_cc_without_source.*point sample 0 at 1 s"):
+        vth.measure(broken, subcircuit, [("sample 0 at 1 s", 1e-3)])
