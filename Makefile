@@ -11,7 +11,7 @@ CORNERS = $(BASE) eol_$(BASE)
 LIBRARIES = $(foreach corner,$(CORNERS),$(OUT)/liberty/$(corner).lib)
 SOURCES = $(shell find icwear -name '*.py' -o -name '*.j2')
 
-.PHONY: eol ci checks vth test clean FORCE
+.PHONY: eol ci checks vth mc test clean FORCE
 
 eol: $(LIBRARIES)
 
@@ -46,6 +46,11 @@ VTH_SIZES = 620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n
 VTH_OUT ?= build/vth
 vth:
 	$(ICWEAR) vth --device sg13_lv_pmos --sizes $(VTH_SIZES) --profile $(PROFILE) --out $(VTH_OUT)
+
+# variability study, the sign-off bench mc
+MC_OUT ?= build/mc
+mc:
+	$(ICWEAR) mc --device sg13_lv_pmos --sizes $(VTH_SIZES) --profile $(PROFILE) --samples 100 --seed 7 --out $(MC_OUT)
 
 test:
 	$(PYTHON) -m pytest -q

@@ -21,7 +21,7 @@ Before design work the plan was given, with the requirements and nothing else, t
      - ``reset`` between the fresh and the aged point of a Monte Carlo sample draws the kit's mismatch twice, and the fitted slope falls to about -0.8 on a correct design.
      - serious
      - Fresh and aged of one sample differ only by ``alter`` of the ``Vnbti`` sources, with ``.option seed`` in the deck.
-     - not built yet (the variability study); listed as ``icwear:spec:mc_shift_slope``
+     - ``test_fresh_vth_repeated_after_the_aged_point_agrees_within_1_uV``; ``icwear:spec:mc_shift_slope`` (-0.921)
    * - 3
      - The CI budget counted about 2,500 transients a corner where the requested cells need about 6,300, and sg13g2_mux4_1 and the slow corner cost more per transient.
      - serious
@@ -207,3 +207,13 @@ Before design work the plan was given, with the requirements and nothing else, t
      - serious
      - The deck's ``Vnbti`` source and every ``alter`` value come from the aged netlist writer. The sign fault is now caught by the edge-sense test (fault ``shift_sign_inverted``) and by ``vth_shift_recovery`` (fault ``shift_sign_inverted_vth``, 39.8 against a limit of 1). The NMOS, lifetime and duty faults stay with the stress hand check and the edge-sense test, because the threshold study compares the measured shift with the shift that it planted, whatever that is.
      - ``shift_sign_inverted_vth``; ``test_the_shift_is_planted_by_the_netlist_writer``, ``test_fresh_and_aged_vth_against_a_swept_source``
+   * - 40
+     - Variability study: the plan's ngspice seed, ``--seed`` plus the sample index, gives seeds 7 and 8 the same mismatch on 99 of 100 samples. ngspice also takes ``.option seed`` only from 1 to 2^31 - 1 and skips 0 or a larger value with a warning, which the runner's load does not treat as an error, so such a sample would not follow its seed (probe with seeds 0, 2^31 and 2^32).
+     - moderate
+     - The numpy seed sequence of ``--seed`` and the sample index is split into two streams, one for the drawn shifts and one for the ngspice seed, which is 1 plus a 32-bit draw modulo 2^31 - 1.
+     - ``test_streams_follow_the_seed_and_the_sample``, ``test_two_seeds_differ_and_one_seed_twice_gives_equal_files``
+   * - 41
+     - Variability study (row 2): with ``.option seed`` in the deck text, ngspice seeds the draw again on ``reset``, so a reset between the fresh and the aged point repeats the same mismatch (0.0 uV on all six sizes in a probe) and the 1 uV test cannot see it. The reset does drop every ``alter``, so the aged point then reads fresh. Without the seed line a reset draws anew (up to 19.7 mV in the probe).
+     - minor
+     - No change to the design, which keeps both the seed line and ``alter`` without ``reset``. The 1 uV test also holds every measured shift within max(2 mV, 5%) of the planted one, which a dropped ``alter`` fails, and a second test shows the new draw of a reset without the seed line.
+     - ``test_fresh_vth_repeated_after_the_aged_point_agrees_within_1_uV``, ``test_a_reset_without_the_seed_draws_the_mismatch_again``

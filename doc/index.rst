@@ -203,6 +203,51 @@ A judged set must have a 3-sigma error of n from the Jacobian below 0.01, or the
 
 The figures come from ``make vth`` (``icwear vth --device sg13_lv_pmos --sizes 620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n --profile tests/cases/eol.toml --samples 50 --seed 7 --out build/vth``), and the report is ``reports/vth/vth.md``. The run held 5,112 operating points and took 9.5 s of wall time on one core from an empty cache, of which 5.1 s was simulation and fits. The fitted n agree with the drawn n within 5.3e-5 on every size. On the invented profile no simulated series resolves n to 0.01 at the paper's precision (the shift at 20 ks is 3 mV to 17 mV). The QQ correlation is higher against the lognormal than the normal on three of the six sizes, because with n_sigma = 0.15 and 50 samples the two families barely differ. The sign-off bench ``vth`` runs ``make -s vth`` into its own folder under ``build/signoff``. Sign-off runs it once for each library corner although no corner bears on it, and the two runs give the same figures.
 
+Variability study
+-----------------
+
+``icwear mc`` compares the spread of the NBTI shift with the fresh mismatch of the same devices, as the NBTI array paper does in section 4.2. One deck per Monte Carlo sample (``mc_cc.sp.j2``) holds one sg13_lv_pmos of every size. Each device is measured by the constant-current method of the threshold study with its own current source, on the kit's mismatch models (``mos_tt_mismatch``) at 25 degC with ``reltol=1e-6``. The kit draws ``delvto`` and ``factuo`` of every device with a standard deviation inversely proportional to the square root of W * L, and W and L with 4 nm and 2 nm whatever the size. The draw is switched by the instance parameter ``mm_ok`` of the kit's device subcircuit, which is 1 by default. A top-level ``.param mm_ok``, as in the kit's own Monte Carlo example, does not reach it (a probe with ``.param mm_ok=0`` gave the same draw), so the deck does not set ``mm_ok``.
+
+Each sample is read three times at the operating point, and each point is set by ``alter`` of the ``Vnbti`` sources with no ``reset``: fresh, with the drawn shifts, and fresh again. Every value is taken from the aged netlist writer, as in the threshold study. The measured shift of a device is its aged minus its fresh Vth in the same sample, so the kit's mismatch cancels out of it. The run fails when the repeated fresh reading of any device differs from the first by more than 1 uV.
+
+The shift of each device is drawn in the tool from a normal distribution. Its mean is k T^n at full duty (45.09 mV on the invented profile), because the paper's devices are held under DC stress, and its standard deviation is sigma_ref * area_ref / (W * L). Each sample has a numpy seed sequence made of ``--seed`` and the sample index, split into one stream for the shifts and one for the ngspice seed, which the deck carries as ``.option seed``. ngspice takes a seed from 1 to 2^31 - 1 and skips any other with only a warning, so the ngspice seed is 1 plus a 32-bit draw modulo 2^31 - 1. The seed is not ``--seed`` plus the sample index, because seeds 7 and 8 would then share 99 of 100 mismatch draws. With the seed in its text, a deck loaded again in the same or another process draws the same mismatch. A ``reset`` seeds the draw again too, but drops every ``alter``.
+
+For each size the standard deviation (with N - 1) of the fresh Vth and of the measured shift is taken over the samples, and the least-squares slope of ln sigma against ln(W * L) is fitted for both. With 100 samples each sigma carries a sampling error of about 7%, which gives the slope a standard error of 0.044 over the six sizes. The three readings of a sample are cached as one entry, whose key is formed without loading the deck, because the model load (about 0.2 s) costs more than the three operating points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - contents
+   * - ``sizes.csv``
+     - per size: mean and standard deviation of the fresh Vth, of the planted shift (target and drawn) and of the measured shift, and the correlation of fresh Vth and shift
+   * - ``samples.csv``
+     - per sample and size: ngspice seed, fresh Vth, planted shift, aged Vth, measured shift and the repeated fresh reading
+   * - ``sigma.png``
+     - the standard deviation of the shift (a) and of the fresh Vth (b) against W * L, with the fitted slopes
+   * - ``mc.md``
+     - the report, with the command that wrote it
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - value
+     - limit
+   * - ``mc.shift_slope``
+     - slope of ln sigma of the measured shift against ln(W * L)
+     - -0.921
+     - -1.15 to -0.85
+   * - ``mc.fresh_slope``
+     - slope of ln sigma of the fresh Vth against ln(W * L)
+     - -0.541
+     - -0.65 to -0.35, reported only
+
+The figures come from ``make mc`` (``icwear mc --device sg13_lv_pmos --sizes 620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n --profile tests/cases/eol.toml --samples 100 --seed 7 --out build/mc``), and the report is ``reports/mc/mc.md``. The run held 100 decks and 1,800 readings (600 fresh, 600 aged and 600 repeated) and took 21.9 s of wall time in the tool and 25.4 s for the make target, on one core from an empty cache while other jobs loaded the host. A run served from the cache takes 0.1 s. The repeated fresh reading agreed exactly (0 uV) on every device of every sample.
+
+The drawn shifts themselves give a slope of -0.926, so the distance of the measured slope from -1 is the sampling error of seed 7 (1.8 standard errors), and the measurement moves it by 0.005. The measured shift lies 2.1% to 2.3% below the planted one at L = 180 nm and 0.8% to 0.9% at L = 360 nm, as in the threshold study. The fresh slope lies 0.9 standard errors from -0.5. The correlation of fresh Vth and shift lies between -0.10 and 0.14 at every size. The sign-off bench ``mc`` runs ``make -s mc`` into its own folder under ``build/signoff``, once for each library corner, with the same figures.
+
 Verification
 ------------
 
@@ -264,6 +309,24 @@ The project's other checks are tests under ``tests/``:
    * - lognormal and QQ
      - the lognormal fit against the closed-form mean and standard deviation of ln n; the QQ correlation is higher for the family that drew the sample, both orders
      - 1e-5
+   * - variability repeat
+     - the fresh Vth of all six sizes read again after the aged point of one sample (seed 7, sample 0) against the first reading, and each measured shift against the planted one; a reset of a deck without its seed line draws a new mismatch
+     - 1 uV; max(2 mV, 5%)
+   * - repeat limit
+     - 0.99 uV passes and 1.01 uV fails; the worst repeat is found in both orders
+     - 1 uV
+   * - variability seeds
+     - two runs of seed 7 in separate processes with separate caches give byte-equal ``samples.csv``, ``sizes.csv`` and ``sigma.png``; seed 8 differs in every ngspice seed, fresh Vth and planted shift; 150 sample seeds are distinct and lie in 1 to 2^31 - 1
+     - exact
+   * - slope fit
+     - against ln(3/8) / (2 ln 2) on three invented points in both orders; known slopes -1, -0.5, -0.85 and -1.15 on the six areas; the standard error against 1 / (sqrt(198) sqrt(5.5) ln 2)
+     - 1e-12, 1e-9
+   * - shift sigma
+     - sigma_ref * area_ref / (W * L) at 620n/180n and 2480n/360n worked by hand (5.01792 mV and 0.627240 mV), and two shifts drawn with fixed normals at full duty
+     - 1e-5
+   * - variability input
+     - missing and garbled profile, garbled size, sizes of a single area, a nokit device, an NMOS device, 1 sample, seed -1: exit 2 with the message and no output folder
+     - message
    * - runner peer
      - one characterisation point of sg13g2_nor2b_1 A to Y run through InSpice (in a process of its own, because it loads libngspice itself) and through the project's runner, both measured by the project's code
      - 0.1%
@@ -284,6 +347,8 @@ The project's other checks are tests under ``tests/``:
      - stress hand check
    * - duty table indexed by 1 - alpha
      - stress hand check
+   * - sigma scaled by 1/sqrt(area)
+     - ``mc_shift_slope`` (fault ``sigma_over_sqrt_area``, -0.421 under the fault)
 
 Cells and corners
 -----------------

@@ -99,6 +99,44 @@ def vth(device, sizes, profile_path, samples, seed, out, build):
                f"{study.points} operating points in {study.seconds:.1f} s; wrote {out}")
 
 
+@main.command()
+@click.option("--device", required=True, help="a PMOS of the kit, such as sg13_lv_pmos")
+@click.option("--sizes", required=True, help="comma-separated W/L, such as 620n/180n,2480n/360n")
+@click.option("--profile", "profile_path", required=True)
+@click.option("--samples", type=int, default=100, show_default=True)
+@click.option("--seed", type=int, default=7, show_default=True)
+@click.option("--out", default="build/mc", show_default=True)
+@click.option("--build", default="build", show_default=True)
+def mc(device, sizes, profile_path, samples, seed, out, build):
+    from . import mc as mc_module
+    from .spice.ngspice import SimulationError
+
+    problems = []
+    try:
+        loaded = profile_module.load(profile_path)
+    except profile_module.ProfileError as error:
+        problems += error.errors
+    try:
+        mc_module.check(device, sizes, samples, seed)
+    except mc_module.McError as error:
+        problems += error.problems
+    if problems:
+        for line in problems:
+            click.echo(line, err=True)
+        sys.exit(2)
+
+    try:
+        study = mc_module.run(device, sizes, loaded, samples, seed, out, build)
+    except (SimulationError, mc_module.McError, OSError) as error:
+        click.echo(f"icwear mc failed: {error}", err=True)
+        sys.exit(1)
+    click.echo(f"shift_slope = {study.shift_fit[0]:.6g}")
+    click.echo(f"fresh_slope = {study.fresh_fit[0]:.6g}")
+    repeat, _, _ = study.repeat
+    click.echo(f"{len(study.sizes)} sizes, {len(study.samples)} samples, {study.readings} readings in "
+               f"{study.seconds:.1f} s; fresh Vth repeated within {repeat * 1e6:.3g} uV; wrote {out}")
+
+
 @main.command(context_settings={"ignore_unknown_options": True})
 @click.argument("arguments", nargs=-1, type=click.UNPROCESSED)
 def merge(arguments):

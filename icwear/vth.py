@@ -100,17 +100,21 @@ def kit_devices():
     return frozenset(names)
 
 
-def check(device, sizes_text, samples, seed):
-    """The sizes, or every problem that would stop the study, found before any simulation."""
-    problems = []
+def check_device(device):
     try:
         devices = kit_devices()
     except kit.KitError as error:
         raise VthError(str(error)) from None
     if device not in devices:
-        problems.append(f"device {device}: not a device of the kit {kit.KIT}")
-    elif device != netlist.PMOS:
-        problems.append(f"device {device}: the aged netlist plants its shift on {netlist.PMOS} alone")
+        return [f"device {device}: not a device of the kit {kit.KIT}"]
+    if device != netlist.PMOS:
+        return [f"device {device}: the aged netlist plants its shift on {netlist.PMOS} alone"]
+    return []
+
+
+def check(device, sizes_text, samples, seed):
+    """The sizes, or every problem that would stop the study, found before any simulation."""
+    problems = check_device(device)
     sizes, size_problems = parse_sizes(sizes_text)
     problems += size_problems
     if samples < MIN_SAMPLES:
@@ -352,7 +356,7 @@ def worst_point(result):
     return f"sample {sample} at {STRESS_TIMES[index]:g} s"
 
 
-def _csv(path, header, rows):
+def write_csv(path, header, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(header)
@@ -360,40 +364,42 @@ def _csv(path, header, rows):
 
 
 def tables(study, out):
-    _csv(out / "sizes.csv",
-         ["size", "area_um2", "current_uA", "fresh_vth_V", "eol_planted_mV", "eol_measured_mV", "eol_error_ratio",
-          "worst_error_ratio", "worst_point", "n_fit_minus_drawn", "n_mu", "n_sigma", "r_lognormal", "r_normal",
-          "resolved_fits"],
-         [[result.size.name, f"{result.size.area_um2:.4f}", f"{result.size.current * 1e6:.6f}",
-           f"{result.fresh:.7f}", f"{result.eol_planted * 1e3:.5f}", f"{(result.aged - result.fresh) * 1e3:.5f}",
-           f"{result.eol_ratio:.4f}", f"{result.ratio:.4f}", worst_point(result), f"{result.n_deviation:.2e}",
-           f"{result.mu:.5f}",
-           f"{result.sigma:.5f}", f"{result.quantiles.r_lognormal:.5f}", f"{result.quantiles.r_normal:.5f}",
-           sum(fit.resolved for fit in result.fits)] for result in study.results])
-    _csv(out / "series.csv",
-         ["size", "sample", "n_drawn", "time_s", "planted_mV", "vth_V", "measured_mV", "error_ratio"],
-         [[result.size.name, sample, f"{result.exponents[sample]:.6f}", f"{time:g}",
-           f"{result.planted[sample, index] * 1e3:.5f}", f"{result.readings[sample, index]:.7f}",
-           f"{result.measured[sample, index] * 1e3:.5f}", f"{result.ratios[sample, index]:.4f}"]
-          for result in study.results for sample in range(study.samples) for index, time in enumerate(STRESS_TIMES)])
-    _csv(out / "fits.csv",
-         ["size", "sample", "n_drawn", "n_fit", "n_stderr", "resolved", "k_V", "vth0_V"],
-         [[result.size.name, sample, f"{result.exponents[sample]:.6f}", f"{fit.n:.6f}", f"{fit.n_error:.6f}",
-           "yes" if fit.resolved else "no", f"{fit.k:.6e}", f"{fit.vth0:.7f}"]
-          for result in study.results for sample, fit in enumerate(result.fits)])
-    _csv(out / "qq.csv",
-         ["size", "rank", "probability", "n_fit", "q_lognormal", "q_normal"],
-         [[result.size.name, rank + 1, f"{result.quantiles.probability[rank]:.5f}",
-           f"{result.quantiles.ordered[rank]:.6f}", f"{result.quantiles.lognormal[rank]:.6f}",
-           f"{result.quantiles.normal[rank]:.6f}"]
-          for result in study.results for rank in range(study.samples)])
-    _csv(out / "synthetic.csv",
-         ["shift_mV", "n_true", "series", "three_sigma_jacobian", "judged", "worst_error", "unresolved_fits"],
-         [[f"{entry.shift * 1e3:g}", f"{entry.n:g}", len(entry.fits), f"{entry.three_sigma:.5f}",
-           "yes" if entry.judged else "no", f"{entry.errors.max():.5f}", entry.unresolved] for entry in study.sets])
+    write_csv(out / "sizes.csv",
+              ["size", "area_um2", "current_uA", "fresh_vth_V", "eol_planted_mV", "eol_measured_mV", "eol_error_ratio",
+               "worst_error_ratio", "worst_point", "n_fit_minus_drawn", "n_mu", "n_sigma", "r_lognormal", "r_normal",
+               "resolved_fits"],
+              [[result.size.name, f"{result.size.area_um2:.4f}", f"{result.size.current * 1e6:.6f}",
+                f"{result.fresh:.7f}", f"{result.eol_planted * 1e3:.5f}", f"{(result.aged - result.fresh) * 1e3:.5f}",
+                f"{result.eol_ratio:.4f}", f"{result.ratio:.4f}", worst_point(result), f"{result.n_deviation:.2e}",
+                f"{result.mu:.5f}",
+                f"{result.sigma:.5f}", f"{result.quantiles.r_lognormal:.5f}", f"{result.quantiles.r_normal:.5f}",
+                sum(fit.resolved for fit in result.fits)] for result in study.results])
+    write_csv(out / "series.csv",
+              ["size", "sample", "n_drawn", "time_s", "planted_mV", "vth_V", "measured_mV", "error_ratio"],
+              [[result.size.name, sample, f"{result.exponents[sample]:.6f}", f"{time:g}",
+                f"{result.planted[sample, index] * 1e3:.5f}", f"{result.readings[sample, index]:.7f}",
+                f"{result.measured[sample, index] * 1e3:.5f}", f"{result.ratios[sample, index]:.4f}"]
+               for result in study.results for sample in range(study.samples)
+               for index, time in enumerate(STRESS_TIMES)])
+    write_csv(out / "fits.csv",
+              ["size", "sample", "n_drawn", "n_fit", "n_stderr", "resolved", "k_V", "vth0_V"],
+              [[result.size.name, sample, f"{result.exponents[sample]:.6f}", f"{fit.n:.6f}", f"{fit.n_error:.6f}",
+                "yes" if fit.resolved else "no", f"{fit.k:.6e}", f"{fit.vth0:.7f}"]
+               for result in study.results for sample, fit in enumerate(result.fits)])
+    write_csv(out / "qq.csv",
+              ["size", "rank", "probability", "n_fit", "q_lognormal", "q_normal"],
+              [[result.size.name, rank + 1, f"{result.quantiles.probability[rank]:.5f}",
+                f"{result.quantiles.ordered[rank]:.6f}", f"{result.quantiles.lognormal[rank]:.6f}",
+                f"{result.quantiles.normal[rank]:.6f}"]
+               for result in study.results for rank in range(study.samples)])
+    write_csv(out / "synthetic.csv",
+              ["shift_mV", "n_true", "series", "three_sigma_jacobian", "judged", "worst_error", "unresolved_fits"],
+              [[f"{entry.shift * 1e3:g}", f"{entry.n:g}", len(entry.fits), f"{entry.three_sigma:.5f}",
+                "yes" if entry.judged else "no", f"{entry.errors.max():.5f}", entry.unresolved]
+               for entry in study.sets])
 
 
-def _save(figure, path, command):
+def save_png(figure, path, command):
     from PIL import Image, PngImagePlugin
 
     # a 64-colour palette keeps each plot near 25 kB, so that the report can be committed
@@ -426,7 +432,7 @@ def plots(study, out):
         axis.set_title(f"W/L = {result.size.name}")
         axis.legend(loc="upper left")
     figure.tight_layout()
-    _save(figure, out / "series.png", study.command)
+    save_png(figure, out / "series.png", study.command)
     pyplot.close(figure)
 
     # fitted n with its lognormal
@@ -445,7 +451,7 @@ def plots(study, out):
     for axis in list(axes.flat)[len(results):]:
         axis.set_visible(False)
     figure.tight_layout()
-    _save(figure, out / "n.png", study.command)
+    save_png(figure, out / "n.png", study.command)
     pyplot.close(figure)
 
     # QQ against the lognormal and the normal
@@ -463,7 +469,7 @@ def plots(study, out):
         axis.set_title(f"against the fitted {family}")
         axis.legend(fontsize=7)
     figure.tight_layout()
-    _save(figure, out / "qq.png", study.command)
+    save_png(figure, out / "qq.png", study.command)
     pyplot.close(figure)
 
 
