@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 ICWEAR ?= $(PYTHON) -m icwear
 PROFILE ?= tests/cases/eol.toml
 BASE ?= typ_1p20V_25C
-CI_CELLS = sg13g2_inv_1,sg13g2_nor2b_1,sg13g2_buf_8
+CI_CELLS = sg13g2_inv_1,sg13g2_nor2b_1,sg13g2_buf_8,sg13g2_xnor2_1,sg13g2_a221oi_1
 CELLS ?= $(CI_CELLS)
 OUT ?= build/eol
 JOBS ?= $(shell nproc --all)
@@ -13,7 +13,7 @@ SOURCES = $(shell find icwear -name '*.py' -o -name '*.j2')
 
 .PHONY: eol ci checks vth mc test clean FORCE
 
-eol: $(LIBRARIES)
+eol: $(LIBRARIES) $(OUT)/report/histograms.md
 
 ci:
 	$(MAKE) eol checks CELLS=$(CI_CELLS)
@@ -35,6 +35,10 @@ $(OUT)/liberty/%/manifest.txt: $(OUT)/.aged ;
 
 $(OUT)/liberty/%.lib: $(OUT)/.aged $(OUT)/liberty/%/manifest.txt
 	$(ICWEAR) merge $@ --manifest $(OUT)/liberty/$*/manifest.txt
+
+# fresh tables against the kit's, with the side-state runs that show where the kit lies below a state
+$(OUT)/report/histograms.md: $(OUT)/liberty/$(BASE).lib
+	$(ICWEAR) histograms --library $< --corner $(BASE) --out $(OUT)/report --states $(OUT)/report/states_$(BASE).json
 
 # derate playback against direct aged runs, and the timed chain against ngspice
 checks: $(LIBRARIES)

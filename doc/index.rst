@@ -58,14 +58,18 @@ Simulation engine
 
 ngspice runs as libngspice through ctypes. Each worker process owns a run folder under ``build/run/`` with a copy of the kit's ``.spiceinit``, runs with ``PDK=ihp-sg13g2`` and one thread, and loads libngspice once. All points of one arc at one corner share one deck, and a point is set by ``alter`` of the input sources and the load with its own ``tran`` line. ``reset`` is never used, because ngspice then sources the stored deck again and drops every ``alter``.
 
-One transient gives both output edges. The input rises, and falls once the output has settled within 0.1% of the supply. The settle window is taken from the previous point of the arc and is extended by four times, at most three times, until both edges settle. The maximum step is the smaller of 5 ps and a fiftieth of the input ramp.
+Each input edge of a point runs in a transient of its own, which starts from the DC operating point with the input at its starting rail. The run stops once the output is within 2% of its final rail, so the far slew threshold has been passed, and no run waits for a slow output to settle before the next edge. The window after the input ramp is taken from the previous point of the same edge and is extended by four times, at most four times, until the output reaches that band. The first design ran both edges in one transient and had to wait for the output to settle within 0.1% of the supply before the second edge, which took more than 12.8 ns on sg13g2_a221oi_1 C1 to Y at the aged corner (2.507 ns into 300 fF, three PMOS in series) and made the side-state probes of that cell cost about 8 s a point.
 
-Results are cached in ``build/cache/`` under the SHA-256 of the deck text, the bytes of every file it includes (netlist, model and OSDI files), the kit's ``.spiceinit``, the measurement code, the ngspice version and a canonical description of the point (slew, load, side-input levels, edge order, thresholds, supply and the version of the stop-time and step rules). The settle window is not in the key, because the values depend on it only within the 0.1% band. A failed simulation or measurement raises an error naming the deck and the point, and nothing is cached for it.
+The maximum step is 5 ps, or a fiftieth of the slower of the input ramp and the output edge if that is smaller. The output edge of a point is guessed from the previous point of the same edge, and a run whose guess set a coarser step than its measured output edge asks for is run once more at that step. A fast input into a heavy load thus keeps a step of up to 5 ps over a long output edge, where a fiftieth of the input ramp (0.62 ps at 18.6 ps) cost a factor of four in time for no change beyond 0.1%. Pin capacitance integrates the input current over the ramp, so its runs keep a fiftieth of the input ramp. When ngspice stops with a time step too small, the transient is run once more with a step four times finer, because a long flat stretch can leave the gear method with no step that it accepts. A second failure raises an error that names the deck, the point and the window.
+
+Results are cached in ``build/cache/`` under the SHA-256 of the deck text, the bytes of every file it includes (netlist, model and OSDI files), the kit's ``.spiceinit``, the measurement code, the ngspice version and a canonical description of the point (slew, load, side-input levels, edge order, thresholds, supply and the version of the stop-time and step rules). The window and the guessed output edge are not in the key, because every run starts from DC and stops past the band, and a guess only changes the step within the rule above (``test_step_that_follows_the_output_agrees_with_a_fine_step`` bounds the effect to 0.3%). A failed simulation or measurement raises an error naming the deck and the point, and nothing is cached for it.
 
 Characterisation
 ----------------
 
-The function of each output is read from the shipped Liberty of the base corner and checked against the DC truth table of the netlist. For each input the sensitising side states are found from the function and grouped by sense. Unate arcs are built now; non-unate arcs (``when`` groups per sense and a default ``non_unate`` group) are not.
+The function of each output is read from the shipped Liberty of the base corner and checked against the DC truth table of the netlist. For each input the sensitising side states are found from the function and grouped by sense. Every timing group of the kit cell is written again with its related pin, ``timing_sense``, ``timing_type``, ``when`` and ``sdf_cond``. The kit's ``when`` is read as logic to find the side states that it allows, and the condition is then written anew from those states: the pins that are constant over them, in the cell's pin order, bare for one pin (``B``) and as a product in parentheses for several (``(A2 * B1 * !B2 * !C1)``), with ``sdf_cond`` in the same order (``(B == 1'b1)``). The derived condition must agree with the kit's on every vector of the other inputs. The strings equal the kit's for every group of sg13g2_xnor2_1 and sg13g2_a221oi_1.
+
+The tables of a group are the largest over the side states that it allows and that give its sense. A default group (no ``when``) takes every sensitising state of its sense, and a default ``non_unate`` group every sensitising state of either sense, so its ``cell_rise`` is the larger of the two input edges that give a rising output at the same input slew, and likewise for the fall. sg13g2_a221oi_1 has 22 groups, and sg13g2_xnor2_1 a ``positive_unate`` group when the other input is high, a ``negative_unate`` group when it is low and a default ``non_unate`` group for each input.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +85,7 @@ The function of each output is read from the shipped Liberty of the base corner 
    * - starting index
      - the kit cell's own ``index_1`` and ``index_2`` of that arc
    * - side states
-     - every state probed at the four grid corners and the centre; the full grid for the slowest and any within 2% of it; a state that is largest at any cell centre joins the full grid
+     - a state that is the only one of a ``when`` group gets the full grid; the states of a group with several are probed at the four grid corners and the centre, and the slowest and any within 2% of it get the full grid; a state that is largest at any cell centre joins the full grid
    * - refinement
      - delay and slew at the centre of every grid cell, all states, fresh and aged, against bilinear interpolation of the maximum table; a miss is above 3% or 1.2 ps
    * - added points
@@ -123,6 +127,10 @@ Outputs
      - shifts and duties, index sizes, worst centre error per arc and corner, pin capacitances against the kit's with their ratio and the kit's range, wall time
    * - ``missed/BASE.txt``
      - cells left out for a missed arc
+   * - ``report/states_BASE.json``
+     - the fresh values of every state of each default group with several states at the kit's grid points, for the histograms
+   * - ``report/histograms.md``, ``.png``, ``.csv``
+     - the fresh tables against the kit's at the kit's grid points, per table and group kind, with the groups where the kit lies below a side state's own run, written by ``python -m icwear.histograms`` from ``make eol``
 
 A run writes everything into ``OUT/.staging/`` and, once it has succeeded, replaces the folders and files of its two corners with the staged ones. A failed run leaves the previous outputs untouched, and a cell dropped from the list or left out for a missed arc leaves no library behind. The staging folder keeps one path from run to run because the cache key holds the path of the included netlist. Before any simulation, ``icwear age`` checks the kit, the corner and every cell (netlist, pins and timing groups of a kind that is built) and prints each problem as one line with exit 2, naming the pending row of a cell whose kind is not built yet. During the run it prints on stderr, after each refinement round, the arcs done of those planned and the points simulated and served from the cache.
 
@@ -134,9 +142,9 @@ OpenSTA applies the ``-rise`` and ``-fall`` of a ``cell_delay`` derate by the ed
 Timed paths
 -----------
 
-The timed chain runs through every cell of the CI sample: sg13g2_inv_1 (A to Y), sg13g2_nor2b_1 (A to Y with B_N high), sg13g2_nor2b_1 (B_N to Y with A low) and sg13g2_buf_8 (A to X). Each stage drives the next stage and two more copies of it, and each copy's output carries what the stage on the path drives, taken from the library under test (three times the next cell's ``capacitance``, or 50 fF after the last stage). A copy with an open output would switch at once and draw its Miller charge early, which no fan-out of a design does. The input is a straight ramp with a 100 ps slew and the last output drives 50 fF. OpenSTA times the chain with ideal wires, and one ngspice transient of the same chain runs on the netlists that were characterised (the kit's for the fresh library, the aged ones for the aged library). Only this chain is timed today. The longest path of a mapped design joins the gate with the mapping check.
+The timed chain runs through every cell of the CI sample: sg13g2_inv_1 (A to Y), sg13g2_nor2b_1 (A to Y with B_N high), sg13g2_nor2b_1 (B_N to Y with A low), sg13g2_buf_8 (A to X), sg13g2_a221oi_1 (C1 to Y with A1 and B1 high, and A1 to Y with A2 and B1 high) and sg13g2_xnor2_1 (A to Y with B high, then with B low). The side levels of the a221oi_1 stages leave one PMOS of each parallel pair on, the slowest pull-up. OpenSTA applies the default group of an arc beside its ``when`` group, so the default ``non_unate`` group of xnor2_1 A sets the slew after the B-high stage (179 ps against 91 ps in ngspice at the aged corner), as the kit's groups intend. Each stage drives the next stage and two more copies of it, and each copy's output carries what the stage on the path drives, taken from the library under test (three times the next cell's ``capacitance``, or 50 fF after the last stage). A copy with an open output would switch at once and draw its Miller charge early, which no fan-out of a design does. The input is a straight ramp with a 100 ps slew and the last output drives 50 fF. OpenSTA times the chain with ideal wires, and one ngspice transient of the same chain runs on the netlists that were characterised (the kit's for the fresh library, the aged ones for the aged library). Only this chain is timed today. The longest path of a mapped design joins the gate with the mapping check.
 
-OpenSTA is optimistic on this chain by 8.5% to 9.5%, close to the 10% bound. The written pin capacitance matches a driver's delay to 50%, but Miller charge that the receiving pin draws after 50% lengthens the driver's edge, and the slews into sg13g2_nor2b_1 B_N and sg13g2_buf_8 A pins are 16% to 35% shorter in OpenSTA than in ngspice. The error grows with fan-out. With four or five copies on every net, or with the copies' outputs left open, the chain misses the bound by up to 1.4%. A library of NLDM tables with one capacitance per edge cannot carry both the delay and the slew that such a pin causes.
+OpenSTA is optimistic on this chain by 4.4% to 5.0%. On its first four stages alone it was optimistic by 8.5% to 9.5%, close to the 10% bound. The written pin capacitance matches a driver's delay to 50%, but Miller charge that the receiving pin draws after 50% lengthens the driver's edge, and the slews into sg13g2_nor2b_1 B_N and sg13g2_buf_8 A pins are 16% to 35% shorter in OpenSTA than in ngspice. The error grows with fan-out. On the four-stage chain, four or five copies on every net, or copies with their outputs left open, missed the bound by up to 1.4%. A library of NLDM tables with one capacitance per edge cannot carry both the delay and the slew that such a pin causes.
 
 Threshold study
 ---------------
@@ -353,7 +361,7 @@ The project's other checks are tests under ``tests/``:
 Cells and corners
 -----------------
 
-CI characterises sg13g2_inv_1, sg13g2_nor2b_1 and sg13g2_buf_8 at ``typ_1p20V_25C`` and ``eol_typ_1p20V_25C`` from an empty cache (``make ci``). The other five cells of the request, the slow corner and the other four shipped corners are on ``signoff/pending`` with their reasons.
+CI characterises sg13g2_inv_1, sg13g2_nor2b_1, sg13g2_buf_8, sg13g2_xnor2_1 and sg13g2_a221oi_1 at ``typ_1p20V_25C`` and ``eol_typ_1p20V_25C`` from an empty cache (``make ci``). The other five cells of the request, the slow corner and the other four shipped corners are on ``signoff/pending`` with their reasons.
 
 Results
 -------

@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import time
@@ -109,6 +110,26 @@ def prepare(executor, plans, profile, fresh, aged, out):
         plan.netlists[aged.name] = path.resolve()
 
 
+def side_state_runs(plans, corner_name):
+    """Every default group of more than one state at its kit grid points, one table per state, for the histograms."""
+    found = []
+    for plan in plans:
+        for arc in plan.arcs:
+            slews, loads = arc.kit_index
+            rows = [int(np.argmin(abs(arc.slews - slew))) for slew in slews]
+            columns = [int(np.argmin(abs(arc.loads - load))) for load in loads]
+            for group in arc.groups:
+                if group.when or len(group.keys) < 2:
+                    continue
+                for table in TABLES:
+                    states = {key: [[None if np.isnan(values[table][i, j]) else float(values[table][i, j])
+                                     for j in columns] for i in rows]
+                              for key, values in group.states[corner_name].items()}
+                    found.append({"cell": plan.name, "related_pin": arc.related, "pin": arc.pin, "when": "",
+                                  "table": table, "states": states})
+    return found
+
+
 def pending_row(cell):
     return f"icwear:liberty:{cell}/*/present"
 
@@ -178,7 +199,8 @@ def publish(stage, out, corners, base):
                 shutil.rmtree(target)
             target.parent.mkdir(parents=True, exist_ok=True)
             (stage / kind / corner.name).rename(target)
-    for name in (f"derate/eol_{base}.csv", f"derate/eol_{base}.tcl", f"report/{base}.md", f"missed/{base}.txt"):
+    for name in (f"derate/eol_{base}.csv", f"derate/eol_{base}.tcl", f"report/{base}.md", f"report/states_{base}.json",
+                 f"missed/{base}.txt"):
         target = out / name
         target.parent.mkdir(parents=True, exist_ok=True)
         (stage / name).replace(target)
@@ -223,6 +245,7 @@ def run(cells, profile, base, out, build="build", jobs=None, progress=None):
     (stage / "missed" / f"{base}.txt").write_text("".join(f"{name}\n" for name in missed))
     derate.write(stage / "derate" / f"{aged.name}.csv", written, fresh.name, aged.name)
     report.write(stage / "report" / f"{base}.md", plans, profile, fresh, aged, time.time() - started)
+    (stage / "report" / f"states_{base}.json").write_text(json.dumps(side_state_runs(written, fresh.name)))
     publish(stage, out, (fresh, aged), base)
     for plan in plans:
         for corner in (fresh, aged):

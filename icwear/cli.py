@@ -139,6 +139,14 @@ def mc(device, sizes, profile_path, samples, seed, out, build):
 
 @main.command(context_settings={"ignore_unknown_options": True})
 @click.argument("arguments", nargs=-1, type=click.UNPROCESSED)
+def histograms(arguments):
+    """--library LIB --corner BASE --out DIR [--states FILE]: fresh tables against the kit's."""
+    from .histograms import main as histograms_main
+    sys.exit(histograms_main(list(arguments)))
+
+
+@main.command(context_settings={"ignore_unknown_options": True})
+@click.argument("arguments", nargs=-1, type=click.UNPROCESSED)
 def merge(arguments):
     """OUT [--manifest FILE] [LIB...]: merge per-cell libraries that share one header."""
     from .liberty.merge import main as merge_main

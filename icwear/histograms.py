@@ -1,3 +1,4 @@
+import json
 import argparse
 import csv
 import re
@@ -451,6 +452,18 @@ def write(report_folder, written_library, kit_library, cells, evidence=None):
     return markdown(points, findings, len(evidence or {}))
 
 
+def read_states(path):
+    """Evidence for write() from the JSON that icwear age writes: a list of groups, each with cell, related_pin,
+    pin, when, table and states {state key: rows at the kit's grid points in seconds, null where not run}."""
+    try:
+        groups = json.loads(Path(path).read_text())
+        return {(group["cell"], group["related_pin"], group["pin"], group["when"], group["table"]):
+                {key: np.array([[np.nan if value is None else value for value in row] for row in rows], float)
+                 for key, rows in group["states"].items()} for group in groups}
+    except (KeyError, TypeError, ValueError) as error:
+        raise HistogramError(f"{path}: cannot read the side-state runs ({error})") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m icwear.histograms",
                                      description="error histograms of a fresh library against the kit's tables")
@@ -458,6 +471,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="typ_1p20V_25C", help="base corner of the kit's shipped Liberty")
     parser.add_argument("--out", default="build/eol/report")
     parser.add_argument("--cells", help="comma-separated cells; every cell of the library by default")
+    parser.add_argument("--states", help="side-state runs written by icwear age (report/states_BASE.json)")
     arguments = parser.parse_args(argv)
     if arguments.corner.startswith("eol_"):
         print(f"corner {arguments.corner}: the kit has no aged corner, give the base corner", file=sys.stderr)
@@ -465,7 +479,8 @@ def main(argv=None):
     try:
         library = Path(arguments.library)
         cells = arguments.cells.split(",") if arguments.cells else cell_names(library)
-        text = write(arguments.out, library, kit.liberty(arguments.corner), cells)
+        evidence = read_states(arguments.states) if arguments.states else None
+        text = write(arguments.out, library, kit.liberty(arguments.corner), cells, evidence)
         out = Path(arguments.out)
         (out / "histograms.md").write_text(
             f"# Fresh tables against the kit at {arguments.corner}\n\nWritten by `python -m icwear.histograms` from "

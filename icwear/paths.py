@@ -32,6 +32,10 @@ STAGES = [
     Stage("sg13g2_nor2b_1", "A", "Y", {"B_N": 1}),
     Stage("sg13g2_nor2b_1", "B_N", "Y", {"A": 0}),
     Stage("sg13g2_buf_8", "A", "X", {}),
+    Stage("sg13g2_a221oi_1", "C1", "Y", {"A1": 1, "A2": 0, "B1": 1, "B2": 0}),
+    Stage("sg13g2_a221oi_1", "A1", "Y", {"A2": 1, "B1": 1, "B2": 0, "C1": 0}),
+    Stage("sg13g2_xnor2_1", "A", "Y", {"B": 1}),
+    Stage("sg13g2_xnor2_1", "A", "Y", {"B": 0}),
 ]
 
 FANOUT = 3
@@ -44,6 +48,7 @@ ANALYSES = {"late": "max", "early": "min"}
 
 LEAD = 50e-12
 WINDOW = 2e-9
+EXTENSIONS = 3
 STEP = 1e-12
 SETTLE = 0.001
 
@@ -53,6 +58,10 @@ NUMBER = r"(-?\d+\.\d+)"
 
 
 class PathError(Exception):
+    pass
+
+
+class NotSettled(PathError):
     pass
 
 
@@ -420,14 +429,14 @@ def ramp():
     return INPUT_SLEW / (SHARES[2] - SHARES[1])
 
 
-def times():
+def times(window=WINDOW):
     start = LEAD
-    second = start + ramp() + WINDOW
-    return start, second, second + ramp() + WINDOW
+    second = start + ramp() + window
+    return start, second, second + ramp() + window
 
 
-def path_deck(corner, subcircuits, stages, title, sides):
-    start, second, _ = times()
+def path_deck(corner, subcircuits, stages, title, sides, window=WINDOW):
+    start, second, _ = times(window)
     vdd = corner.vdd
     wave = [0, 0, start, 0, start + ramp(), vdd, second, vdd, second + ramp(), 0]
     rows = []
@@ -448,8 +457,8 @@ def path_deck(corner, subcircuits, stages, title, sides):
                         load=f"{LOAD:.9g}", sides={net: f"{value:.9g}" for net, value in sides.items()})
 
 
-def _measure(time, waves, vdd, chain, stages):
-    start, second, stop = times()
+def _measure(time, waves, vdd, chain, stages, window=WINDOW):
+    start, second, stop = times(window)
     found = {}
     for launch, begin, end in (("rise", start, second), ("fall", second, stop)):
         inside = (time >= begin) & (time < end)
@@ -462,10 +471,10 @@ def _measure(time, waves, vdd, chain, stages):
             wave = waves[net]
             rising = np.interp(begin, time, wave) < vdd / 2
             if not settled(time, wave, begin, 0.0 if rising else vdd, vdd, SETTLE):
-                raise PathError(f"{where}: {net} is {np.interp(begin, time, wave):.4g} V at the launch, "
+                raise NotSettled(f"{where}: {net} is {np.interp(begin, time, wave):.4g} V at the launch, "
                                 f"not within {SETTLE:.1%} of a rail")
             if not settled(time, wave, end, vdd if rising else 0.0, vdd, SETTLE):
-                raise PathError(f"{where}: {net} is {np.interp(end, time, wave):.4g} V at {end:.4g} s and has not "
+                raise NotSettled(f"{where}: {net} is {np.interp(end, time, wave):.4g} V at {end:.4g} s and has not "
                                 f"settled within {SETTLE:.1%} of the rail")
             up = crossings(time[inside], wave[inside], vdd / 2, True)
             down = crossings(time[inside], wave[inside], vdd / 2, False)
@@ -484,22 +493,32 @@ def _measure(time, waves, vdd, chain, stages):
 
 def spice_arrivals(corner_name, netlists, sides, build="build", stages=STAGES):
     """ngspice timing of the chain at transistor level as {launch: Timing}, from one transient on the project's
-    libngspice runner; netlists is a folder of CELL.sp and sides the loads of the copies' outputs (side_loads)."""
+    libngspice runner; netlists is a folder of CELL.sp and sides the loads of the copies' outputs (side_loads).
+
+    The window after each edge is doubled, at most EXTENSIONS times, until every stage has settled."""
     check_stages(stages)
     corner = kit.corner(corner_name)
     subcircuits = read_netlists(netlists, stages)
-    text = path_deck(corner, subcircuits, stages, f"timed path {corner.name} from {Path(netlists)}", sides)
-    deck = Deck(f"timed_path_{corner.name}", text, [path for _, path in subcircuits.values()] + model_files())
     machine = engine_module.local(build, Path(build) / "cache")
-    machine.use(deck)
-    _, _, stop = times()
     chain = nets(stages)
     names = [f"v({net})" for net in chain]
-    waves = machine.run([f"tran {STEP:.6g} {stop:.9g} 0 {STEP:.6g}"], ["time", *names])
-    time = waves["time"]
-    if time[-1] < stop * (1 - 1e-6):
-        raise PathError(f"the transient of {deck.name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
-    return _measure(time, {net: waves[name] for net, name in zip(chain, names)}, corner.vdd, chain, stages)
+    window = WINDOW
+    for extension in range(EXTENSIONS + 1):
+        text = path_deck(corner, subcircuits, stages, f"timed path {corner.name} from {Path(netlists)}", sides, window)
+        deck = Deck(f"timed_path_{corner.name}", text, [path for _, path in subcircuits.values()] + model_files())
+        machine.use(deck)
+        _, _, stop = times(window)
+        waves = machine.run([f"tran {STEP:.6g} {stop:.9g} 0 {STEP:.6g}"], ["time", *names])
+        time = waves["time"]
+        if time[-1] < stop * (1 - 1e-6):
+            raise PathError(f"the transient of {deck.name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
+        try:
+            return _measure(time, {net: waves[name] for net, name in zip(chain, names)}, corner.vdd, chain, stages,
+                            window)
+        except NotSettled:
+            if extension == EXTENSIONS:
+                raise
+            window *= 2
 
 
 # judge and report

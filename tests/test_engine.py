@@ -52,10 +52,10 @@ def test_failing_deck_raises_and_caches_nothing(nor2b, engine, typ):
 
 def test_unsettled_point_raises_and_caches_nothing(nor2b, engine, typ, monkeypatch):
     monkeypatch.setattr(tasks, "EXTENSIONS", 0)
-    short = spec(*nor2b, typ, [(2.5074e-9, 300e-15)], name="short")
+    short = spec(*nor2b, typ, [(18.6e-12, 300e-15)], name="short")
     short["window"] = 0.1e-9
     before = cached(engine)
-    with pytest.raises(MeasurementError, match="did not settle"):
+    with pytest.raises(MeasurementError, match="did not come within 2% of its rail"):
         tasks.arc_points(short)
     assert cached(engine) == before
 
@@ -71,8 +71,8 @@ def test_fastest_point_agrees_with_a_finer_step(nor2b, engine, typ, monkeypatch)
     normal, = tasks.arc_points(spec(*nor2b, typ, point, name="step"))
     commands = tasks.TwoEdges.commands
 
-    def finer(self, point, window):
-        lines, times = commands(self, point, window)
+    def finer(self, point, rising, window, finer=1, output_ramp=0.0):
+        lines, times = commands(self, point, rising, window, finer, output_ramp)
         words = lines[-1].split()
         words[1] = words[4] = "2e-13"
         return lines[:-1] + [" ".join(words)], times
@@ -102,3 +102,67 @@ def test_changed_measurement_code_misses_the_cache(nor2b, engine, typ, tmp_path,
     before = engine.point_key(deck, "point")
     code.write_text("a = 2\n")
     assert engine.point_key(deck, "point") != before
+
+
+def test_a_step_too_small_is_tried_once_at_a_finer_step(nor2b, engine, typ, monkeypatch):
+    seen = []
+    run = engine.run
+
+    def stubborn(commands, vectors):
+        seen.append(commands[-1])
+        if len(seen) == 1:
+            raise SimulationError("deck retry: doAnalyses: TRAN:  Timestep too small; time = 3e-08")
+        return run(commands, vectors)
+
+    monkeypatch.setattr(engine, "run", stubborn)
+    monkeypatch.setattr(tasks, "RULES", tasks.RULES + " retry")
+    found, = tasks.arc_points(spec(*nor2b, typ, [(96.6e-12, 23.4e-15)], name="retry"))
+    assert float(seen[1].split()[1]) == pytest.approx(float(seen[0].split()[1]) / 4)
+    assert seen[1].split()[2] == seen[0].split()[2]
+    assert found["cell_fall"] > 0
+
+
+def test_a_step_too_small_twice_fails(nor2b, engine, typ, monkeypatch):
+    def failing(commands, vectors):
+        raise SimulationError("deck retry: doAnalyses: TRAN:  Timestep too small; time = 3e-08")
+
+    monkeypatch.setattr(engine, "run", failing)
+    monkeypatch.setattr(tasks, "RULES", tasks.RULES + " retry twice")
+    with pytest.raises(SimulationError, match="step divided by 4"):
+        tasks.arc_points(spec(*nor2b, typ, [(96.6e-12, 23.4e-15)], name="retry"))
+
+
+@pytest.mark.parametrize("point", [(18.6e-12, 300e-15), (18.6e-12, 1e-15), (2.5074e-9, 1e-15)])
+def test_step_that_follows_the_output_agrees_with_a_fine_step(nor2b, engine, typ, monkeypatch, point):
+    found, = tasks.arc_points(spec(*nor2b, typ, [point], name="follow"))
+    commands = tasks.TwoEdges.commands
+
+    def fine(self, point, rising, window, finer=1, output_ramp=0.0):
+        lines, times = commands(self, point, rising, window, finer, output_ramp)
+        words = lines[-1].split()
+        step = self.step(times[2], output_ramp) / 10
+        words[1] = words[4] = f"{step:.6g}"
+        return lines[:-1] + [" ".join(words)], times
+
+    monkeypatch.setattr(tasks.TwoEdges, "commands", fine)
+    monkeypatch.setattr(tasks, "RULES", tasks.RULES + " fine")
+    reference, = tasks.arc_points(spec(*nor2b, typ, [point], name="follow"))
+    for table, value in reference.items():
+        assert found[table] == pytest.approx(value, rel=0.003, abs=0.1e-12), table
+
+
+def test_a_coarse_guess_is_run_again_at_the_step_of_the_output(nor2b, engine, typ, monkeypatch):
+    steps = []
+    transient = tasks.TwoEdges.transient
+
+    def record(self, point, rising, window, vectors, output_ramp=0.0):
+        steps.append(self.step(self.ramp(point["slew"]), output_ramp))
+        return transient(self, point, rising, window, vectors, output_ramp)
+
+    monkeypatch.setattr(tasks.TwoEdges, "transient", record)
+    monkeypatch.setattr(tasks, "RULES", tasks.RULES + " guess")
+    heavy_then_light = spec(*nor2b, typ, [(18.6e-12, 300e-15), (18.6e-12, 1e-15)], name="guess")
+    tasks.arc_points(heavy_then_light)
+    assert steps[0] == pytest.approx(18.6e-12 / 0.6 / 50)
+    assert max(steps) == pytest.approx(5e-12)
+    assert steps[-1] == pytest.approx(18.6e-12 / 0.6 / 50)

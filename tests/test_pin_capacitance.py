@@ -20,14 +20,15 @@ LOADS = {
     ("sg13g2_nor2b_1", "A"): ({"B_N": 1}, ["Y", "A", "B_N"]),
     ("sg13g2_nor2b_1", "B_N"): ({"A": 0}, ["Y", "A", "B_N"]),
     ("sg13g2_buf_8", "A"): ({}, ["X", "A"]),
+    ("sg13g2_a221oi_1", "C1"): ({"A1": 0, "A2": 0, "B1": 0, "B2": 0}, ["Y", "A1", "A2", "B1", "B2", "C1"]),
 }
 
 
 @pytest.fixture(scope="module")
 def cells(tmp_path_factory, engine):
     folder = tmp_path_factory.mktemp("capacitance")
-    plans = prepared(["sg13g2_inv_1", "sg13g2_nor2b_1", "sg13g2_buf_8"], load_profile("eol.toml"), "typ_1p20V_25C",
-                     folder)
+    plans = prepared(["sg13g2_inv_1", "sg13g2_nor2b_1", "sg13g2_buf_8", "sg13g2_a221oi_1"], load_profile("eol.toml"),
+                     "typ_1p20V_25C", folder)
     Characteriser(InProcess(), [kit.corner(name) for name in CORNERS], folder).capacitance(plans[1:])
     return {plan.name: plan for plan in plans}, folder
 

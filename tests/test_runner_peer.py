@@ -19,14 +19,6 @@ class PeerError(Exception):
     pass
 
 
-class Recording(tasks.TwoEdges):
-    """TwoEdges that keeps the commands of its last attempt, which are those of the settled window."""
-
-    def commands(self, point, window):
-        self.sent, self.times = super().commands(point, window)
-        return self.sent, self.times
-
-
 def inspice(folder, deck, commands, vectors, timeout=20):
     # InSpice loads its own libngspice, and a second load in this process would share the runner's state
     folder.mkdir(parents=True, exist_ok=True)
@@ -69,10 +61,15 @@ def arc(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def runs(arc, engine, tmp_path_factory):
-    runner = Recording(arc)
-    waves, times = runner.simulate(POINT)
-    peer = inspice(tmp_path_factory.mktemp("inspice"), arc["deck"]["text"], runner.sent, list(waves))
-    return tasks._timing(arc, waves, *times), tasks._timing(arc, peer, *times)
+    # the point is simulated directly, so that the cache cannot supply the runner's side
+    runner = tasks.TwoEdges(arc, follow_output=True)
+    ours, theirs = [], []
+    for rising in (True, False):
+        waves, times = runner.edge(POINT, rising, ())
+        peer = inspice(tmp_path_factory.mktemp("inspice"), arc["deck"]["text"], runner.sent, list(waves))
+        ours.append((waves, times))
+        theirs.append((peer, times))
+    return tasks._timing(arc, POINT, ours), tasks._timing(arc, POINT, theirs)
 
 
 def test_runner_agrees_with_inspice(runs):
@@ -95,13 +92,13 @@ def test_missing_value_fails(runs):
 
 
 def test_missing_vector_fails(arc, tmp_path):
-    commands, _ = tasks.TwoEdges(arc).commands(POINT, 0.5e-9)
+    commands, _ = tasks.TwoEdges(arc).commands(POINT, True, 0.5e-9)
     with pytest.raises(PeerError, match=r"no vector v\(nokit\)"):
         inspice(tmp_path, arc["deck"]["text"], commands, ["time", "v(nokit)"])
 
 
 def test_failing_deck_fails(arc, tmp_path):
-    commands, _ = tasks.TwoEdges(arc).commands(POINT, 0.5e-9)
+    commands, _ = tasks.TwoEdges(arc).commands(POINT, True, 0.5e-9)
     deck = arc["deck"]["text"].replace("sg13g2_nor2b_1\n", "sg13g2_nokit_cell\n")
     with pytest.raises(PeerError, match="could not load the deck"):
         inspice(tmp_path, deck, commands, ["time", "v(Y)"])

@@ -53,6 +53,7 @@ class Group:
     keys: list
     values: dict = field(default_factory=dict)
     worst: dict = field(default_factory=dict)
+    states: dict = field(default_factory=dict)
 
     @property
     def label(self):
@@ -75,6 +76,7 @@ class Arc:
     selected: set = field(default_factory=set)
     added: dict = field(default_factory=lambda: {"slew": 0, "load": 0})
     missed: bool = False
+    kit_index: tuple = ()
 
     @property
     def name(self):
@@ -137,9 +139,8 @@ def plan_arc(name, function, inputs, pin, related, kit_groups):
             raise Unsupported(f"{where}: the function also gives the other sense, and a default unate group "
                               "beside it is not characterised")
         groups.append(Group(sense, when, sdf_cond, [state_key(state) for state in allowed]))
-    index = kit_groups[0]
-    return Arc(name, related, pin, states, sense_of, ends, groups, np.array(index["index_1"]) * 1e-9,
-               np.array(index["index_2"]) * 1e-12)
+    slews, loads = np.array(kit_groups[0]["index_1"]) * 1e-9, np.array(kit_groups[0]["index_2"]) * 1e-12
+    return Arc(name, related, pin, states, sense_of, ends, groups, slews, loads, kit_index=(slews, loads))
 
 
 def plan_cell(name, base):
@@ -296,20 +297,28 @@ def select_states(arc, keys, probed, corners):
     return chosen
 
 
+def state_tables(arc, keys, measured, corner):
+    """{key: {table: values on the arc's grid}} of the states, nan for a state without a full grid."""
+    found = {}
+    for key in keys:
+        found[key] = {}
+        for table in TABLES:
+            values = np.full((len(arc.slews), len(arc.loads)), np.nan)
+            if key in arc.selected:
+                for i, slew in enumerate(arc.slews):
+                    for j, load in enumerate(arc.loads):
+                        values[i, j] = measured[(arc.name, corner.name, key, float(slew), float(load))][table]
+            found[key][table] = values
+    return found
+
+
 def group_tables(arc, group, measured, corner):
     """The group's tables on the arc's grid, each entry the largest over the group's states with a full grid."""
     keys = [key for key in group.keys if key in arc.selected]
     if not keys:
         raise FlowError(f"{arc.name} {group.label}: no state of the group has a full grid")
-    tables = {}
-    for table in TABLES:
-        values = np.empty((len(arc.slews), len(arc.loads)))
-        for i, slew in enumerate(arc.slews):
-            for j, load in enumerate(arc.loads):
-                values[i, j] = max(measured[(arc.name, corner.name, key, float(slew), float(load))][table]
-                                   for key in keys)
-        tables[table] = values
-    return tables
+    group.states[corner.name] = state_tables(arc, group.keys, measured, corner)
+    return {table: np.max([group.states[corner.name][key][table] for key in keys], axis=0) for table in TABLES}
 
 
 def judge(arc, measured, corners):

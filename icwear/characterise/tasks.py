@@ -1,12 +1,15 @@
 import json
 
 from ..spice.engine import Deck, engine
+from ..spice.ngspice import SimulationError
 from .measure import MeasurementError, charge, edge, settle_time, settled
 
-RULES = "two-edge v2: lead 10 ps, settle 0.1% of vdd, max step min(5 ps, ramp/50), 3 extensions by 4x"
-SETTLE = 0.001
+RULES = ("one edge a run from its DC operating point, v5: lead 10 ps, output within 2% of its rail at the stop, "
+         "max step min(5 ps, slower of input ramp and output edge/50), 4 extensions by 4x, one retry at a 4x finer step")
+REACH = 0.02
 LEAD = 10e-12
-EXTENSIONS = 3
+EXTENSIONS = 4
+RETRY_FINER = 4
 
 
 def _deck(spec):
@@ -22,26 +25,40 @@ def _constant(value):
 
 
 class TwoEdges:
-    """An input pulse on one pin, rising then falling, with the other inputs held, into a capacitive load."""
+    """Both input edges of one pin, each in a transient of its own that starts from the DC operating point, with the
+    other inputs held and the outputs into capacitive loads.
 
-    def __init__(self, spec):
+    Each edge starts from DC, so no run waits for the output to settle before the next edge, and a slow output
+    needs only to pass its far slew threshold."""
+
+    def __init__(self, spec, follow_output=False):
         self.spec = spec
         self.deck = _deck(spec)
         self.vdd = spec["vdd"]
         self.thresholds = spec["thresholds"]
-        self.window = spec.get("window", 0.5e-9)
+        self.window = {True: spec.get("window", 0.5e-9), False: spec.get("window", 0.5e-9)}
+        self.follow_output = follow_output
+        self.output_ramp = {True: 0.0, False: 0.0}
 
     def ramp(self, slew):
         lower, upper = self.thresholds[1], self.thresholds[2]
         return slew * self.spec.get("derate", 1.0) / (upper - lower)
 
-    def commands(self, point, window):
+    def step(self, ramp, output_ramp):
+        """The largest step: 5 ps, or a fiftieth of the slower of the input ramp and the output edge if smaller.
+
+        A fast input into a heavy load leaves a slow output edge, which a step of a fiftieth of the input ramp over
+        the whole window resolves many times over; ngspice breaks at the corners of the input ramp on its own."""
+        return min(5e-12, max(ramp, output_ramp if self.follow_output else 0.0) / 50)
+
+    def commands(self, point, rising, window, finer=1, output_ramp=0.0):
         ramp = self.ramp(point["slew"])
-        start, second = LEAD, LEAD + ramp + window
-        stop = second + ramp + window
-        step = min(5e-12, ramp / 50)
+        start = LEAD
+        stop = start + ramp + window
+        step = self.step(ramp, output_ramp) / finer
         vdd, related = self.vdd, self.spec["related"]
-        pulse = f"[ 0 0 {start:.9g} 0 {start + ramp:.9g} {vdd:.9g} {second:.9g} {vdd:.9g} {second + ramp:.9g} 0 ]"
+        low, high = (0.0, vdd) if rising else (vdd, 0.0)
+        pulse = f"[ 0 {low:.9g} {start:.9g} {low:.9g} {start + ramp:.9g} {high:.9g} ]"
         lines = [f"alter @{_source(related)}[pwl] = {pulse}"]
         for pin in self.spec["inputs"]:
             if pin != related:
@@ -49,31 +66,61 @@ class TwoEdges:
         for pin in self.spec["outputs"]:
             lines.append(f"alter cload_{pin.lower()} = {point['load']:.9g}")
         lines.append(f"tran {step:.6g} {stop:.9g} 0 {step:.6g}")
-        return lines, (start, second, stop, ramp)
+        return lines, (start, stop, ramp)
 
     def simulate(self, point, extra=()):
-        window = self.window
-        for attempt in range(EXTENSIONS + 1):
-            lines, times = self.commands(point, window)
-            engine().use(self.deck)
-            output = f"v({self.spec['pin']})"
-            waves = engine().run(lines, ["time", output, *extra])
-            start, second, stop, ramp = times
-            out = waves[output]
-            targets = tuple(self.vdd * level for level in point["after"])
-            time = waves["time"]
+        """[(waves, (start, stop, ramp)) of the rising input, the same of the falling input]."""
+        return [self.edge(point, rising, extra) for rising in (True, False)]
+
+    def edge(self, point, rising, extra):
+        window, guess = self.window[rising], self.output_ramp[rising]
+        extensions = reruns = 0
+        output = f"v({self.spec['pin']})"
+        target = self.vdd * point["after"][0 if rising else 1]
+        while True:
+            waves = self.transient(point, rising, window, ["time", output, *extra], guess)
+            self.sent, times = self.commands(point, rising, window, output_ramp=guess)
+            start, stop, ramp = times
+            time, out = waves["time"], waves[output]
             if time[-1] < stop * (1 - 1e-6):
                 raise MeasurementError(f"transient stopped at {time[-1]:.4g} s of {stop:.4g} s")
-            if (settled(time, out, second, targets[0], self.vdd, SETTLE)
-                    and settled(time, out, stop, targets[1], self.vdd, SETTLE)):
-                tail = max(settle_time(time, out, start + ramp, second, targets[0], self.vdd, SETTLE),
-                           settle_time(time, out, second + ramp, stop, targets[1], self.vdd, SETTLE))
-                self.window = max(0.2e-9, 2 * min(tail, window))
+            if settled(time, out, stop, target, self.vdd, REACH):
+                measured = self.measured_ramp(out, time, times, point, rising)
+
+                # a guess that set too coarse a step is run once more at the step that the output asks for
+                if reruns < 1 and self.step(ramp, guess) > self.step(ramp, measured) * (1 + 1e-9):
+                    guess, reruns = measured, reruns + 1
+                    continue
+                reached = settle_time(time, out, start + ramp, stop, target, self.vdd, REACH)
+                self.window[rising] = max(0.2e-9, 2 * min(reached, window))
+                self.output_ramp[rising] = measured
                 return waves, times
-            window *= 4
-        raise MeasurementError(f"output {self.spec['pin']} did not settle within 0.1% of the rail after "
-                               f"{EXTENSIONS} extensions, window {window / 4:.4g} s, at slew {point['slew']:.4g} s, "
-                               f"load {point['load']:.4g} F")
+            if extensions == EXTENSIONS:
+                raise MeasurementError(f"output {self.spec['pin']} did not come within {REACH:.0%} of its rail after "
+                                       f"{EXTENSIONS} extensions, window {window:.4g} s after the "
+                                       f"{'rising' if rising else 'falling'} input, at slew {point['slew']:.4g} s, "
+                                       f"load {point['load']:.4g} F")
+            extensions, window = extensions + 1, window * 4
+
+    def measured_ramp(self, out, time, times, point, rising):
+        """The 0 to 100% time of the output edge, from its slew; 0 where the output does not switch."""
+        if not self.follow_output or point["after"][0] == point["after"][1]:
+            return 0.0
+        start, stop, ramp = times
+        _, slew = edge(time, out, start, stop, bool(point["after"][0 if rising else 1]), self.vdd, self.thresholds)
+        return slew / (self.thresholds[2] - self.thresholds[1])
+
+    def transient(self, point, rising, window, vectors, output_ramp=0.0):
+        """One transient of the edge; a step too small for ngspice is tried once more with a step four times
+        finer, because a long flat stretch can leave the gear method with no step it accepts."""
+        for finer in (1, RETRY_FINER):
+            lines, _ = self.commands(point, rising, window, finer, output_ramp)
+            engine().use(self.deck)
+            try:
+                return engine().run(lines, vectors)
+            except SimulationError as error:
+                if "timestep too small" not in str(error).lower() or finer != 1:
+                    raise SimulationError(f"{error} (window {window:.4g} s, step divided by {finer})") from None
 
     def key(self, point, kind):
         semantic = json.dumps({"kind": kind, "rules": RULES, "related": self.spec["related"], "pin": self.spec["pin"],
@@ -89,17 +136,18 @@ def _where(spec, point):
 
 def _each_point(spec, kind, extra, measure, counts=None):
     """Measured values of every point of the spec, from the cache or from a fresh run that is then cached."""
-    runner, cache = TwoEdges(spec), engine().cache
+    runner, cache = TwoEdges(spec, follow_output=kind == "timing"), engine().cache
     results = []
     for point in spec["points"]:
         key = runner.key(point, kind)
         found = cache.get(key)
         if found is None:
             try:
-                waves, times = runner.simulate(point, extra)
-                found = measure(waves, *times)
+                found = measure(point, runner.simulate(point, extra))
             except MeasurementError as error:
                 raise MeasurementError(f"{_where(spec, point)}: {error}") from None
+            except SimulationError as error:
+                raise SimulationError(f"{_where(spec, point)}: {error}") from None
             cache.put(key, found)
             if counts is not None:
                 counts["simulated"] += 1
@@ -116,19 +164,18 @@ def counted(task, spec):
 
 
 def arc_points(spec, counts=None):
-    return _each_point(spec, "timing", [], lambda waves, *times: _timing(spec, waves, *times), counts)
+    return _each_point(spec, "timing", [], lambda point, edges: _timing(spec, point, edges), counts)
 
 
-def _timing(spec, waves, start, second, stop, ramp):
-    time, out, vdd = waves["time"], waves[f"v({spec['pin']})"], spec["vdd"]
+def _timing(spec, point, edges):
+    vdd = spec["vdd"]
     delay, lower, upper = spec["thresholds"]
-    first_rising = spec["sense"] == "positive_unate"
     found = {}
-    for begin, end, rising_input, rising_output in ((start, second, True, first_rising),
-                                                   (second, stop, False, not first_rising)):
-        reference = begin + (delay if rising_input else 1 - delay) * ramp
-        at, slew = edge(time, out, begin, end, rising_output, vdd, (delay, lower, upper))
-        name = "rise" if rising_output else "fall"
+    for (waves, (start, stop, ramp)), rising_input, level in zip(edges, (True, False), point["after"]):
+        time, out = waves["time"], waves[f"v({spec['pin']})"]
+        reference = start + (delay if rising_input else 1 - delay) * ramp
+        at, slew = edge(time, out, start, stop, bool(level), vdd, (delay, lower, upper))
+        name = "rise" if level else "fall"
         found[f"cell_{name}"] = at - reference
         found[f"{name}_transition"] = slew / spec.get("derate", 1.0)
     return found
@@ -142,10 +189,11 @@ def capacitance(spec, counts=None):
     current = f"{_source(spec['related'])}#branch"
     delay = spec["thresholds"][0]
 
-    def measure(waves, start, second, stop, ramp):
-        time, drawn, vdd = waves["time"], waves[current], spec["vdd"]
-        return {"rise": -charge(time, drawn, start, start + delay * ramp) / (delay * vdd),
-                "fall": charge(time, drawn, second, second + (1 - delay) * ramp) / ((1 - delay) * vdd)}
+    def measure(point, edges):
+        (rise, (start, _, ramp)), (fall, _) = edges
+        vdd = spec["vdd"]
+        return {"rise": -charge(rise["time"], rise[current], start, start + delay * ramp) / (delay * vdd),
+                "fall": charge(fall["time"], fall[current], start, start + (1 - delay) * ramp) / ((1 - delay) * vdd)}
 
     return _each_point(spec, "capacitance", [current], measure, counts)
 

@@ -3,6 +3,11 @@ echo "icwear $*"
 case "$1" in
   merge)
     touch "$2" ;;
+  histograms)
+    while [ $# -gt 0 ]; do
+      [ "$1" = --out ] && { mkdir -p "$2"; touch "$2/histograms.md"; }
+      shift
+    done ;;
   age)
     while [ $# -gt 0 ]; do
       case "$1" in

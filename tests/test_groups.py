@@ -1,0 +1,135 @@
+import numpy as np
+import pytest
+
+from icwear.characterise import flow
+from icwear.characterise.logic import condition
+from icwear.liberty import read_cell
+from icwear.model import TABLES
+
+CORNER = "typ_1p20V_25C"
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_xnor2_1", "sg13g2_a221oi_1", "sg13g2_inv_1", "sg13g2_nor2b_1"])
+def test_derived_conditions_equal_the_kit_strings(cell):
+    plan = flow.plan_cell(cell, CORNER)
+    kit = read_cell(CORNER, cell)["pins"]
+    for pin in plan.outputs:
+        kit_groups = kit[pin]["timing"]
+        groups = [(arc.related, group) for arc in plan.arcs if arc.pin == pin for group in arc.groups]
+        assert len(groups) == len(kit_groups)
+        for (related, group), kit_group in zip(groups, kit_groups):
+            assert (related, group.sense) == (kit_group["related_pin"], kit_group["timing_sense"])
+            assert group.when == kit_group["when"], (related, group.when, kit_group["when"])
+            assert group.sdf_cond == kit_group["sdf_cond"], (related, group.sdf_cond, kit_group["sdf_cond"])
+
+
+def test_a221oi_groups_and_their_states():
+    plan = flow.plan_cell("sg13g2_a221oi_1", CORNER)
+    counts = {arc.related: [len(group.keys) for group in arc.groups] for arc in plan.arcs}
+    assert counts == {"A1": [1, 1, 1, 3], "A2": [1, 1, 1, 3], "B1": [1, 1, 1, 3], "B2": [1, 1, 1, 3],
+                      "C1": [1, 1, 1, 1, 1, 9]}
+    assert sum(len(arc.groups) for arc in plan.arcs) == 22
+
+
+def test_condition_of_a_single_pin_and_of_several():
+    assert condition([{"B": 0}], ["B"]) == ("!B", "(B == 1'b0)")
+    assert condition([{"A": 1, "S": 0}, {"A": 0, "S": 0}], ["A", "S"]) == ("!S", "(S == 1'b0)")
+    assert condition([{"A": 1, "B": 0}, {"A": 0, "B": 1}], ["A", "B"]) == (None, None)
+
+
+def xnor_arc():
+    plan = flow.plan_cell("sg13g2_xnor2_1", CORNER)
+    return next(arc for arc in plan.arcs if arc.related == "A")
+
+
+def measured(arc, values):
+    """values: {state key: function(slew, load, table)} on every point of the arc's grid and centres."""
+    points = [(s, l) for s in arc.slews for l in arc.loads] + [(x, y) for x, y, _, _ in
+                                                               flow.grid.centres(arc.slews, arc.loads)]
+    corner = type("Corner", (), {"name": CORNER})
+    return {(arc.name, CORNER, key, float(s), float(l)): {table: function(s, l, table) for table in TABLES}
+            for key, function in values.items() for s, l in points}, corner
+
+
+def test_non_unate_default_is_the_largest_of_its_senses_point_by_point():
+    arc = xnor_arc()
+    arc.slews, arc.loads = np.array([1.0, 2.0, 3.0]), np.array([1.0, 2.0])
+    arc.selected = {"B=0", "B=1"}
+    rise = {"B=1": lambda s, l, t: 10 + s + 2 * l if t == "cell_rise" else 5 + s,
+            "B=0": lambda s, l, t: 16 - 2 * s + l if t == "cell_rise" else 6 - s}
+    found, corner = measured(arc, rise)
+    tables = {group.label: flow.group_tables(arc, group, found, corner) for group in arc.groups}
+    for table in TABLES:
+        expected = np.maximum(tables["positive_unate when B"][table], tables["negative_unate when !B"][table])
+        assert np.array_equal(tables["non_unate"][table], expected), table
+    assert not np.array_equal(tables["non_unate"]["cell_rise"], tables["positive_unate when B"]["cell_rise"])
+    assert not np.array_equal(tables["non_unate"]["cell_rise"], tables["negative_unate when !B"]["cell_rise"])
+
+
+def test_refinement_sees_two_states_that_cross_between_points():
+    # each state is flat or straight in load, so its own table interpolates exactly, but their maximum bends at
+    # 7 fF, where the bilinear maximum lies 3 above the slower state
+    arc = xnor_arc()
+    arc.slews, arc.loads = np.array([1.0, 2.0, 3.0]), np.array([1.0, 14.0, 27.0])
+    arc.selected = {"B=0", "B=1"}
+    found, corner = measured(arc, {"B=1": lambda s, l, t: 10 + l, "B=0": lambda s, l, t: 17.0})
+    assert flow.judge(arc, found, [corner])
+    assert list(arc.loads) == [1.0, 7.5, 14.0, 27.0] and len(arc.slews) == 3
+    default = next(group for group in arc.groups if group.sense == "non_unate")
+    assert default.worst[(CORNER, "cell_rise")][0] > 1
+    for group in arc.groups:
+        if group.when:
+            assert group.worst[(CORNER, "cell_rise")][0] == pytest.approx(0)
+
+
+def shared_arc():
+    states = [{"B": 0}, {"B": 1}]
+    group = flow.Group("positive_unate", None, None, ["B=0", "B=1"])
+    return flow.Arc("cell", "A", "Y", states, dict.fromkeys(group.keys, "positive_unate"),
+                    dict.fromkeys(group.keys, [1, 0]), [group], np.array([1.0, 2.0]), np.array([1.0, 2.0]))
+
+
+@pytest.mark.parametrize("slower", ["B=0", "B=1"])
+def test_a_state_that_wins_a_centre_joins_the_full_grid(slower):
+    arc = shared_arc()
+    faster = "B=1" if slower == "B=0" else "B=0"
+    arc.selected = {faster}
+    found, corner = measured(arc, {faster: lambda s, l, t: 10.0, slower: lambda s, l, t: 11.0})
+    assert flow.judge(arc, found, [corner]) and arc.selected == {"B=0", "B=1"}
+    assert not flow.judge(arc, found, [corner])
+    assert arc.groups[0].values[CORNER]["cell_rise"].tolist() == [[11.0, 11.0], [11.0, 11.0]]
+
+
+def test_side_state_runs_keep_the_kit_points_and_mark_states_not_run(tmp_path):
+    import json
+    from icwear.age import side_state_runs
+    from icwear.histograms import read_states
+    plan = flow.plan_cell("sg13g2_xnor2_1", CORNER)
+    plan.arcs = plan.arcs[:1]
+    arc = plan.arcs[0]
+    kit_slews, kit_loads = arc.kit_index
+    arc.slews = np.sort(np.append(kit_slews, (kit_slews[0] + kit_slews[1]) / 2))
+    arc.loads = np.array(kit_loads)
+    arc.selected = {"B=1"}
+    default = next(group for group in arc.groups if group.sense == "non_unate")
+    rising = np.add.outer(np.arange(len(arc.slews)) * 10.0, np.arange(len(arc.loads))) * 1e-12
+    default.states[CORNER] = {"B=1": dict.fromkeys(TABLES, rising),
+                              "B=0": dict.fromkeys(TABLES, np.full(rising.shape, np.nan))}
+    found = side_state_runs([plan], CORNER)
+    assert len(found) == len(TABLES) and {group["when"] for group in found} == {""}
+    rows = found[0]["states"]["B=1"]
+    assert np.array(rows).shape == (len(kit_slews), len(kit_loads))
+    assert rows[1][2] == pytest.approx(rising[2, 2]) and rows[0][3] == pytest.approx(rising[0, 3])
+    assert all(value is None for row in found[0]["states"]["B=0"] for value in row)
+    path = tmp_path / "states.json"
+    path.write_text(json.dumps(found))
+    evidence = read_states(path)
+    assert np.isnan(evidence[("sg13g2_xnor2_1", "A", "Y", "", "cell_rise")]["B=0"]).all()
+
+
+def test_garbled_side_state_runs_fail(tmp_path):
+    from icwear.histograms import HistogramError, read_states
+    path = tmp_path / "states.json"
+    path.write_text('[{"cell": "sg13g2_xnor2_1"}]')
+    with pytest.raises(HistogramError):
+        read_states(path)

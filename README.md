@@ -21,12 +21,16 @@ The profile in `tests/cases/` is invented for tests and holds no measured data. 
 | `icwear profile check FILE` | validates a mission profile; exit 2 with one line per error |
 | `icwear age --cells A,B --profile FILE --corner typ_1p20V_25C --out build/eol` | aged and fresh netlists, Liberty per cell, derate table, report; every problem with the cells, the corner or the kit is printed as one line before any simulation, with exit 2 |
 | `icwear merge OUT --manifest liberty/CORNER/manifest.txt` | merges the per-cell libraries of a manifest; fails when their headers differ |
+| `icwear histograms --library LIB --corner typ_1p20V_25C --out DIR` | fresh tables against the kit's at the kit's grid points, per table and group kind |
+| `icwear vth --device sg13_lv_pmos --sizes 620n/180n,... --profile FILE --out DIR` | threshold study: constant-current Vth fresh and aged, power-law fits, the n distribution |
+| `icwear mc --device sg13_lv_pmos --sizes 620n/180n,... --profile FILE --samples 100 --seed 7 --out DIR` | variability study: sigma of the shift and of fresh mismatch against area |
+| `python -m icwear.playback`, `python -m icwear.paths` | the derate playback and the timed chain, run by `make ci` after the libraries are written |
 
 ## Sign-off
 
 The project needs the sign-off command `signoff`, installed and tested on the machine. CI runs `signoff run signoff/icwear.toml` on what it has just built. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the list of what is not met yet.
 
-`.ci/run` installs the Python packages into `.venv`, runs the tests, builds the CI sample (`make ci`) from an empty cache, checks the pending list, runs sign-off and prints the pending list.
+`.ci/run` installs the Python packages into `.venv`, runs the tests, builds the CI sample (`make ci`) from an empty cache and runs the project's accuracy gates on it (derate playback, timed chain, derate file), checks the pending list, runs sign-off and prints the pending list.
 
 ## Packages
 
