@@ -40,10 +40,12 @@ $(OUT)/liberty/%.lib: $(OUT)/.aged $(OUT)/liberty/%/manifest.txt
 $(OUT)/report/histograms.md: $(OUT)/liberty/$(BASE).lib
 	$(ICWEAR) histograms --library $< --corner $(BASE) --out $(OUT)/report --states $(OUT)/report/states_$(BASE).json
 
-# derate playback against direct aged runs, and the timed chain against ngspice
+# derate playback against direct aged runs, the timed chain against ngspice, and the mapping of synth/ with its
+# longest path against ngspice
 checks: $(LIBRARIES)
 	$(PYTHON) -m icwear.playback --out $(OUT) --corner $(BASE)
 	$(PYTHON) -m icwear.paths --out $(OUT) --corner $(BASE)
+	$(PYTHON) -m icwear.mapping --out $(OUT) --corner $(BASE)
 
 # threshold study, the sign-off bench vth
 VTH_SIZES = 620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n

@@ -217,3 +217,33 @@ Before design work the plan was given, with the requirements and nothing else, t
      - minor
      - No change to the design, which keeps both the seed line and ``alter`` without ``reset``. The 1 uV test also holds every measured shift within max(2 mV, 5%) of the planted one, which a dropped ``alter`` fails, and a second test shows the new draw of a reset without the seed line.
      - ``test_fresh_vth_repeated_after_the_aged_point_agrees_within_1_uV``, ``test_a_reset_without_the_seed_draws_the_mismatch_again``
+   * - 42
+     - State-dependent groups: sg13g2_a221oi_1 C1 to Y at the aged corner, 2.507 ns into 300 fF, rises through three PMOS in series, and the one-transient engine had to wait more than 12.8 ns for the output to settle within 0.1% before the second edge; the point failed after three extensions, and a221oi_1 B1 at 2.507 ns into 1 fF stopped with a time step too small at the start of the second edge after a 26 ns window.
+     - serious
+     - Each input edge runs in a transient of its own from the DC operating point and stops once the output is within 2% of its rail; the window is extended at most four times; a time step too small is tried once more at a step four times finer.
+     - ``test_unsettled_point_raises_and_caches_nothing``, ``test_a_step_too_small_is_tried_once_at_a_finer_step``, ``test_a_step_too_small_twice_fails``; sign-off's arcs items of a221oi_1 and xnor2_1 (512 of 512 pass)
+   * - 43
+     - Cost: a fiftieth of the input ramp as the largest step held 0.62 ps over the whole window of a point at 18.6 ps into 300 fF, whose output edge lasts nanoseconds; one such point of a221oi_1 took 12.9 s. A fixed 5 ps step instead erred by up to 8% on the transition at 18.6 ps into 1 fF.
+     - moderate
+     - The largest step is 5 ps, or a fiftieth of the slower of the input ramp and the output edge; the output edge is guessed from the previous point of the same edge and a run whose guess was too coarse is repeated once at the step that its measured output asks for.
+     - ``test_step_that_follows_the_output_agrees_with_a_fine_step`` (three points against a step ten times finer, 0.3%), ``test_a_coarse_guess_is_run_again_at_the_step_of_the_output``
+   * - 44
+     - State-dependent groups: a ``when`` group takes its states from the kit's condition read as logic, so a condition written again from those states could differ from the kit's text while agreeing in logic, and the kit writes ``sdf_cond`` with parentheses only when every other input is fixed (a221oi_1 and xnor2_1) and without them when some are free (mux4_1).
+     - minor
+     - The condition is written from the pins that are constant over the allowed states, in the cell's pin order, and must agree with the kit's on every vector; ``sdf_cond`` follows the kit's parentheses rule. Every string of xnor2_1, a221oi_1 and mux4_1 equals the kit's.
+     - ``test_derived_conditions_equal_the_kit_strings``, ``test_mux4_select_groups_hold_the_four_states_their_conditions_allow``
+   * - 45
+     - Review of the engine: each edge starts from the DC operating point, where the inner nodes of a PMOS stack sit at the balance of their leakage. After a real opposite edge they sit near the threshold. sg13g2_a221oi_1 A1 to Y (A2 high, B1, B2, C1 low) at 1 fF rises 9.5% later at 18.6 ps and 10.4% later at 329.4 ps from DC than 3 ns after a falling edge of A1, and the old one-transient engine had the same fault on its first edge. The kit's table agrees with the DC start (82.9 ps against 83.42 ps).
+     - serious
+     - Not fixed. An opposite edge and a fixed hold before every measured edge would bring the history in, but the hold would run at the fine step of fast points (10,000 steps for 2 ns at 0.2 ps), and the delay still moves by 4% between holds of 2 ns and 30 ns. The case stays in the tests as a listed miss and on ``signoff/pending``.
+     - ``tests/test_history.py`` (listed miss); pending row ``test:history_start_state``
+   * - 46
+     - Review of the engine: the step followed the slower of the input ramp and the output edge, so a slow input into a light load on a cell of two stages kept 5 ps over an output edge of about 25 ps; sg13g2_nor2b_1 B_N to Y at 174 ps into 1 fF erred by +7.0% on the fall transition at fast_1p65V_m40C and +3.7% at typ_1p20V_25C.
+     - moderate
+     - The step follows the output edge alone (a fiftieth of it, at most 5 ps), with a fiftieth of the input ramp as the first guess.
+     - ``test_a_fast_output_after_a_slow_input_gets_a_fine_step`` (typ and fast, against a 0.05 ps step, 0.3%)
+   * - 47
+     - Review of the engine: the side-state selection kept every state of sg13g2_a221oi_1 C1 (9 of 9) and of sg13g2_mux4_1 A0 (8 of 8, widest spread 0.03% at the probe points), and a centre check added any state that was largest there however small its lead.
+     - moderate
+     - States that agree within 0.3% or 0.1 ps at every probe point, table and corner are one state, and the one that is slowest most often keeps the full grid. A state joins at a centre only when it exceeds the group's states with a full grid there by more than that share.
+     - ``test_side_state_selection`` (0.03% both orders, and 0.31% kept), ``test_a_state_joins_only_past_the_agreement_share``

@@ -225,7 +225,7 @@ def senses(library, stages):
     return found
 
 
-def _tcl_word(value):
+def tcl_word(value):
     text = str(value)
     if re.search(r"[{}\\]", text):
         raise PathError(f"cannot pass {text!r} to OpenSTA")
@@ -245,9 +245,9 @@ def run_sta(library, stages, folder, derate_tcl=None):
                 "derate": Path(derate_tcl).resolve() if derate_tcl else ""}
     arcs = [word for index, stage in enumerate(stages, 1) for word in (f"stage{index}", stage.pin, stage.output)]
     sides = [word for net, value in side_loads(library, stages).items() for word in (net, f"{value / 1e-12:.9g}")]
-    lines = [f"set {name} {_tcl_word(value)}" for name, value in settings.items()]
-    lines += [f"set arcs [list {' '.join(map(_tcl_word, arcs))}]",
-              f"set side_loads [list {' '.join(map(_tcl_word, sides))}]", f"source {_tcl_word(SCRIPT)}"]
+    lines = [f"set {name} {tcl_word(value)}" for name, value in settings.items()]
+    lines += [f"set arcs [list {' '.join(map(tcl_word, arcs))}]",
+              f"set side_loads [list {' '.join(map(tcl_word, sides))}]", f"source {tcl_word(SCRIPT)}"]
     wrapper = folder / "run.tcl"
     wrapper.write_text("\n".join(lines) + "\n")
 
@@ -265,11 +265,14 @@ def run_sta(library, stages, folder, derate_tcl=None):
     return done.stdout
 
 
-def _path_section(lines, launch, analysis, stages, edges):
+def path_section(lines, launch, analysis, stages, edges, names=None, start=INPUT, end=OUTPUT):
+    """Timing of one report_checks path with the fields slew and cap; names are the stages' instances (stage1,
+    stage2, ... in the chain) and start and end the ports."""
+    names = names or [f"stage{index}" for index in range(1, len(stages) + 1)]
     where = f"OpenSTA {launch} {analysis} path"
     content = [line.strip() for line in lines if line.strip()]
     if content == ["No paths found."]:
-        raise PathError(f"{where}: no path from {INPUT} to {OUTPUT}, so an arc of the chain is not timed")
+        raise PathError(f"{where}: no path from {start} to {end}, so an arc of the path is not timed")
     position = 0
 
     def take(pattern, what):
@@ -286,8 +289,8 @@ def _path_section(lines, launch, analysis, stages, edges):
         return r"\^" if launch_or_edge == "rise" else "v"
 
     # header
-    take(rf"Startpoint: {INPUT} \(input port\)", f"start point {INPUT}")
-    take(rf"Endpoint: {OUTPUT} \(output port\)", f"end point {OUTPUT}")
+    take(rf"Startpoint: {re.escape(start)} \(input port\)", f"start point {start}")
+    take(rf"Endpoint: {re.escape(end)} \(output port\)", f"end point {end}")
     take(r"Path Group: unconstrained", "the path group")
     take(rf"Path Type: {ANALYSES[analysis]}", f"path type {ANALYSES[analysis]}")
     take(r"Cap\s+Slew\s+Delay\s+Time\s+Description", "the column heads")
@@ -295,32 +298,32 @@ def _path_section(lines, launch, analysis, stages, edges):
 
     # launch
     external = take(rf"{NUMBER}\s+{NUMBER}\s+{mark(launch)}\s+input external delay", "the input external delay")
-    start = take(rf"{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{mark(launch)}\s+{INPUT} \({INPUT}\)",
-                 f"input {INPUT}")
-    if float(external[2]) != 0 or float(start[4]) != 0:
-        raise PathError(f"{where}: the input arrives at {start[4]} ns, not at 0")
-    if abs(float(start[2]) - INPUT_SLEW / 1e-9) > 1e-6:
-        raise PathError(f"{where}: the input slew is {start[2]} ns, not {INPUT_SLEW / 1e-9:g} ns")
+    launched = take(rf"{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{mark(launch)}\s+{re.escape(start)} \(in\)",
+                    f"input {start}")
+    if float(external[2]) != 0 or float(launched[4]) != 0:
+        raise PathError(f"{where}: the input arrives at {launched[4]} ns, not at 0")
+    if abs(float(launched[2]) - INPUT_SLEW / 1e-9) > 1e-6:
+        raise PathError(f"{where}: the input slew is {launched[2]} ns, not {INPUT_SLEW / 1e-9:g} ns")
 
     # stages
     arrivals, slews = [], []
-    for index, (stage, output_edge) in enumerate(zip(stages, edges), 1):
+    for index, (stage, output_edge, name) in enumerate(zip(stages, edges, names), 1):
         row = take(rf"{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{mark(output_edge)}\s+"
-                   rf"stage{index}/{re.escape(stage.output)} \({re.escape(stage.cell)}\)",
+                   rf"{re.escape(name)}/{re.escape(stage.output)} \({re.escape(stage.cell)}\)",
                    f"a {output_edge} at stage {index} ({arc_name(stage)})")
         arrivals.append(float(row[4]) * 1e-9)
         slews.append(float(row[2]) * 1e-9)
 
     # end
-    end = take(rf"{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{mark(edges[-1])}\s+{OUTPUT} \({OUTPUT}\)", f"output {OUTPUT}")
+    ended = take(rf"{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{mark(edges[-1])}\s+{re.escape(end)} \(out\)", f"output {end}")
     arrival = take(rf"{NUMBER}\s+data arrival time", "the data arrival time")
     take(r"-+", "a rule")
     take(r"\(Path is unconstrained\)", "the end of the path")
     if position != len(content):
         raise PathError(f"{where}: cannot read {content[position]!r} after the path")
-    delay = float(end[3]) * 1e-9
+    delay = float(ended[3]) * 1e-9
     if abs(float(arrival[1]) * 1e-9 - delay) > 1e-15 or abs(arrivals[-1] - delay) > 1e-15:
-        raise PathError(f"{where}: the arrival at {OUTPUT} ({end[3]} ns) differs from the data arrival time "
+        raise PathError(f"{where}: the arrival at {end} ({ended[3]} ns) differs from the data arrival time "
                         f"({arrival[1]} ns) or from the last stage ({arrivals[-1] * 1e9:.6f} ns)")
     return Timing(arrivals, slews, list(edges), delay)
 
@@ -371,7 +374,7 @@ def parse_report(text, stages, signs):
         for analysis in ANALYSES:
             if (launch, analysis) not in sections:
                 raise PathError(f"the OpenSTA report has no {launch} {analysis} path")
-            found.setdefault(launch, {})[analysis] = _path_section(sections[(launch, analysis)], launch, analysis,
+            found.setdefault(launch, {})[analysis] = path_section(sections[(launch, analysis)], launch, analysis,
                                                                    stages, edges)
     return found
 
@@ -435,10 +438,14 @@ def times(window=WINDOW):
     return start, second, second + ramp() + window
 
 
-def path_deck(corner, subcircuits, stages, title, sides, window=WINDOW):
+def input_wave(vdd, window=WINDOW):
+    """Corners of the input ramp: a rise at LEAD and a fall one window after the rise has ended."""
     start, second, _ = times(window)
+    return [f"{value:.9g}" for value in (0, 0, start, 0, start + ramp(), vdd, second, vdd, second + ramp(), 0)]
+
+
+def path_deck(corner, subcircuits, stages, title, sides, window=WINDOW):
     vdd = corner.vdd
-    wave = [0, 0, start, 0, start + ramp(), vdd, second, vdd, second + ramp(), 0]
     rows = []
     for instance in instances(stages):
         stage = instance.stage
@@ -453,7 +460,7 @@ def path_deck(corner, subcircuits, stages, title, sides, window=WINDOW):
                      "cell": stage.cell})
     return decks.render("path.sp.j2", title=title, models=corner.model_lines(),
                         netlists=[path for _, path in subcircuits.values()], temp=corner.temp, options=OPTIONS,
-                        vdd=vdd, input=INPUT, wave=[f"{value:.9g}" for value in wave], instances=rows, output=OUTPUT,
+                        vdd=vdd, input=INPUT, wave=input_wave(vdd, window), instances=rows, output=OUTPUT,
                         load=f"{LOAD:.9g}", sides={net: f"{value:.9g}" for net, value in sides.items()})
 
 
@@ -462,7 +469,7 @@ def _measure(time, waves, vdd, chain, stages, window=WINDOW):
     found = {}
     for launch, begin, end in (("rise", start, second), ("fall", second, stop)):
         inside = (time >= begin) & (time < end)
-        marks = crossings(time[inside], waves[INPUT][inside], vdd / 2, launch == "rise")
+        marks = crossings(time[inside], waves[chain[0]][inside], vdd / 2, launch == "rise")
         if len(marks) != 1:
             raise PathError(f"the input crosses 50% {len(marks)} times on the {launch} launch")
         arrivals, slews, edges = [], [], []
@@ -499,13 +506,22 @@ def spice_arrivals(corner_name, netlists, sides, build="build", stages=STAGES):
     check_stages(stages)
     corner = kit.corner(corner_name)
     subcircuits = read_netlists(netlists, stages)
+
+    def render(window):
+        return path_deck(corner, subcircuits, stages, f"timed path {corner.name} from {Path(netlists)}", sides, window)
+
+    files = [path for _, path in subcircuits.values()]
+    return transient(corner, render, files, f"timed_path_{corner.name}", nets(stages), stages, build)
+
+
+def transient(corner, render, netlists, name, chain, stages, build="build"):
+    """{launch: Timing} of the nets of chain, which the stages drive in turn, from one transient of the deck that
+    render(window) writes; the window is doubled until every stage settles."""
     machine = engine_module.local(build, Path(build) / "cache")
-    chain = nets(stages)
     names = [f"v({net})" for net in chain]
     window = WINDOW
     for extension in range(EXTENSIONS + 1):
-        text = path_deck(corner, subcircuits, stages, f"timed path {corner.name} from {Path(netlists)}", sides, window)
-        deck = Deck(f"timed_path_{corner.name}", text, [path for _, path in subcircuits.values()] + model_files())
+        deck = Deck(name, render(window), [*netlists, *model_files()])
         machine.use(deck)
         _, _, stop = times(window)
         waves = machine.run([f"tran {STEP:.6g} {stop:.9g} 0 {STEP:.6g}"], ["time", *names])
@@ -513,8 +529,8 @@ def spice_arrivals(corner_name, netlists, sides, build="build", stages=STAGES):
         if time[-1] < stop * (1 - 1e-6):
             raise PathError(f"the transient of {deck.name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
         try:
-            return _measure(time, {net: waves[name] for net, name in zip(chain, names)}, corner.vdd, chain, stages,
-                            window)
+            return _measure(time, {net: waves[vector] for net, vector in zip(chain, names)}, corner.vdd, chain,
+                            stages, window)
         except NotSettled:
             if extension == EXTENSIONS:
                 raise

@@ -165,4 +165,27 @@ def test_a_coarse_guess_is_run_again_at_the_step_of_the_output(nor2b, engine, ty
     tasks.arc_points(heavy_then_light)
     assert steps[0] == pytest.approx(18.6e-12 / 0.6 / 50)
     assert max(steps) == pytest.approx(5e-12)
-    assert steps[-1] == pytest.approx(18.6e-12 / 0.6 / 50)
+    assert steps[-2] == pytest.approx(5e-12) and steps[-1] < 2e-12
+
+
+@pytest.mark.parametrize("corner_name", ["typ_1p20V_25C", "fast_1p65V_m40C"])
+def test_a_fast_output_after_a_slow_input_gets_a_fine_step(nor2b, engine, monkeypatch, corner_name):
+    corner = kit.corner(corner_name)
+    subcircuit, path = nor2b
+    found = spec(subcircuit, path, corner, [(174e-12, 1e-15)], name="slow_in_fast_out")
+    found.update(related="B_N", sense="positive_unate")
+    found["points"] = [{"slew": 174e-12, "load": 1e-15, "state": {"A": 0}, "after": [1, 0]}]
+    coarse, = tasks.arc_points(found)
+    commands = tasks.TwoEdges.commands
+
+    def fine(self, point, rising, window, finer=1, output_ramp=0.0):
+        lines, times = commands(self, point, rising, window, finer, output_ramp)
+        words = lines[-1].split()
+        words[1] = words[4] = "5e-14"
+        return lines[:-1] + [" ".join(words)], times
+
+    monkeypatch.setattr(tasks.TwoEdges, "commands", fine)
+    monkeypatch.setattr(tasks, "RULES", tasks.RULES + " fine")
+    reference, = tasks.arc_points(found)
+    for table, value in reference.items():
+        assert coarse[table] == pytest.approx(value, rel=0.003, abs=0.05e-12), table

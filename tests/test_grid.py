@@ -84,7 +84,11 @@ def _probed(values):
     return flow.select_states(arc, arc.groups[0].keys, probed, [corner])
 
 
+# values are in seconds, so the 0.1 ps floor of "agree" never applies here
 @pytest.mark.parametrize("values, expected", [({"B=0": 1.0, "B=1": 2.0}, {"B=1"}), ({"B=0": 2.0, "B=1": 1.0}, {"B=0"}),
-                                              ({"B=0": 1.99, "B=1": 2.0}, {"B=0", "B=1"})])
+                                              ({"B=0": 1.99, "B=1": 2.0}, {"B=0", "B=1"}),
+                                              ({"B=0": 1.9994, "B=1": 2.0}, {"B=1"}),
+                                              ({"B=0": 2.0, "B=1": 1.9994}, {"B=0"}),
+                                              ({"B=0": 1.9938, "B=1": 2.0}, {"B=0", "B=1"})])
 def test_side_state_selection(values, expected):
     assert _probed(values) == expected

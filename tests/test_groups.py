@@ -9,7 +9,7 @@ from icwear.model import TABLES
 CORNER = "typ_1p20V_25C"
 
 
-@pytest.mark.parametrize("cell", ["sg13g2_xnor2_1", "sg13g2_a221oi_1", "sg13g2_inv_1", "sg13g2_nor2b_1"])
+@pytest.mark.parametrize("cell", ["sg13g2_xnor2_1", "sg13g2_a221oi_1", "sg13g2_mux4_1", "sg13g2_inv_1", "sg13g2_nor2b_1"])
 def test_derived_conditions_equal_the_kit_strings(cell):
     plan = flow.plan_cell(cell, CORNER)
     kit = read_cell(CORNER, cell)["pins"]
@@ -33,7 +33,7 @@ def test_a221oi_groups_and_their_states():
 
 def test_condition_of_a_single_pin_and_of_several():
     assert condition([{"B": 0}], ["B"]) == ("!B", "(B == 1'b0)")
-    assert condition([{"A": 1, "S": 0}, {"A": 0, "S": 0}], ["A", "S"]) == ("!S", "(S == 1'b0)")
+    assert condition([{"A": 1, "S": 0}, {"A": 0, "S": 0}], ["A", "S"]) == ("!S", "S == 1'b0")
     assert condition([{"A": 1, "B": 0}, {"A": 0, "B": 1}], ["A", "B"]) == (None, None)
 
 
@@ -133,3 +133,26 @@ def test_garbled_side_state_runs_fail(tmp_path):
     path.write_text('[{"cell": "sg13g2_xnor2_1"}]')
     with pytest.raises(HistogramError):
         read_states(path)
+
+
+def test_mux4_select_groups_hold_the_four_states_their_conditions_allow():
+    plan = flow.plan_cell("sg13g2_mux4_1", CORNER)
+    arc = next(arc for arc in plan.arcs if arc.related == "S0")
+    assert [len(group.keys) for group in arc.groups] == [4, 4, 16, 4, 4]
+    for group in arc.groups:
+        if group.when:
+            named = [word.strip("!()") for word in group.when.split(" * ")]
+            assert len(named) == 3
+            for key in group.keys:
+                state = arc.state(key)
+                assert arc.senses[key] == group.sense
+                assert all(state[pin] == (0 if f"!{pin}" in group.when else 1) for pin in named)
+
+
+@pytest.mark.parametrize("lead, joins", [(1.002, False), (1.004, True)])
+def test_a_state_joins_only_past_the_agreement_share(lead, joins):
+    arc = shared_arc()
+    arc.selected = {"B=1"}
+    found, corner = measured(arc, {"B=1": lambda s, l, t: 10.0, "B=0": lambda s, l, t: 10.0 * lead})
+    assert flow.judge(arc, found, [corner]) == joins
+    assert ("B=0" in arc.selected) == joins

@@ -15,6 +15,7 @@ OPTIONS = "klu method=gear reltol=1e-4"
 SHARE, FLOOR = 0.03, 1.2e-12
 LIMIT_PER_AXIS = 6
 PROBE_MARGIN = 0.02
+EQUAL_SHARE, EQUAL_FLOOR = 0.003, 0.1e-12
 THRESHOLDS = {"delay": 50, "slew_lower": 20, "slew_upper": 80}
 SHARES = [THRESHOLDS[name] / 100 for name in ("delay", "slew_lower", "slew_upper")]
 
@@ -284,17 +285,33 @@ class Characteriser:
         self._report(f"pin capacitance of {len(futures)} pins and corners")
 
 
+def same(first, second):
+    """Whether two values of a table agree within EQUAL_SHARE or EQUAL_FLOOR."""
+    return abs(first - second) <= max(EQUAL_SHARE * abs(second), EQUAL_FLOOR)
+
+
 def select_states(arc, keys, probed, corners):
-    """The slowest of the states keys at any probe point, and every state within PROBE_MARGIN of it there."""
-    chosen = set()
+    """The states of keys that get a full grid: the slowest at any probe point and table, and every state within
+    PROBE_MARGIN of it there, less any state that agrees within EQUAL_SHARE with one already kept at every probe."""
+    chosen, wins = set(), {key: 0 for key in keys}
+    values = {key: [] for key in keys}
     for corner in corners:
         for slew, load in probe_points(arc):
             for table in TABLES:
-                values = {key: probed[(arc.name, corner.name, key, float(slew), float(load))][table] for key in keys}
-                top = max(values.values())
-                chosen.add(grid.worst(values))
-                chosen |= {key for key, value in values.items() if value >= top - PROBE_MARGIN * abs(top)}
-    return chosen
+                found = {key: probed[(arc.name, corner.name, key, float(slew), float(load))][table] for key in keys}
+                top = max(found.values())
+                wins[grid.worst(found)] += 1
+                chosen.add(grid.worst(found))
+                chosen |= {key for key, value in found.items() if value >= top - PROBE_MARGIN * abs(top)}
+                for key in keys:
+                    values[key].append(found[key])
+
+    # states that agree everywhere are one state: the one that is slowest most often keeps the grid
+    kept = []
+    for key in sorted(chosen, key=lambda key: (-wins[key], keys.index(key))):
+        if not any(all(same(mine, theirs) for mine, theirs in zip(values[key], values[other])) for other in kept):
+            kept.append(key)
+    return set(kept)
 
 
 def state_tables(arc, keys, measured, corner):
@@ -335,7 +352,8 @@ def judge(arc, measured, corners):
                 for x, y, i, j in grid.centres(arc.slews, arc.loads):
                     at = {key: measured[(arc.name, corner.name, key, float(x), float(y))][table] for key in group.keys}
                     top = grid.worst(at)
-                    if top not in arc.selected:
+                    held = max(at[key] for key in group.keys if key in arc.selected)
+                    if top not in arc.selected and not same(at[top], held):
                         joined.add(top)
                     predicted = grid.bilinear(arc.slews, arc.loads, values, x, y)
                     error = abs(predicted - at[top])

@@ -130,7 +130,9 @@ def side_states(function, inputs, related):
 def condition(states, order):
     """The when and sdf_cond that name the pins constant over states, in the order given.
 
-    One pin is written bare ("B", "!B"), several as a product in parentheses ("(A2 * B1 * !B2 * !C1)")."""
+    One pin is written bare ("B", "!B"), several as a product in parentheses ("(A2 * B1 * !B2 * !C1)"). The
+    sdf_cond is in parentheses when it fixes every other input and bare when it leaves some free, as the kit writes
+    them ("(B == 1'b1)" against "A2 == 1'b0 && A3 == 1'b1 && S1 == 1'b1")."""
     if not states:
         raise LogicError("no state to write a condition for")
     fixed = [pin for pin in order if len({state[pin] for state in states}) == 1]
@@ -139,7 +141,8 @@ def condition(states, order):
     literals = [pin if states[0][pin] else f"!{pin}" for pin in fixed]
     tests = [f"{pin} == 1'b{states[0][pin]}" for pin in fixed]
     when = literals[0] if len(literals) == 1 else "(" + " * ".join(literals) + ")"
-    return when, "(" + " && ".join(tests) + ")"
+    sdf_cond = " && ".join(tests)
+    return when, f"({sdf_cond})" if len(fixed) == len(order) else sdf_cond
 
 
 def same_logic(first, second, pins):

@@ -5,7 +5,8 @@ from ..spice.ngspice import SimulationError
 from .measure import MeasurementError, charge, edge, settle_time, settled
 
 RULES = ("one edge a run from its DC operating point, v5: lead 10 ps, output within 2% of its rail at the stop, "
-         "max step min(5 ps, slower of input ramp and output edge/50), 4 extensions by 4x, one retry at a 4x finer step")
+         "max step min(5 ps, output edge/50, input ramp/50 until the output edge is known), 4 extensions by 4x, "
+         "one retry at a 4x finer step")
 REACH = 0.02
 LEAD = 10e-12
 EXTENSIONS = 4
@@ -45,11 +46,14 @@ class TwoEdges:
         return slew * self.spec.get("derate", 1.0) / (upper - lower)
 
     def step(self, ramp, output_ramp):
-        """The largest step: 5 ps, or a fiftieth of the slower of the input ramp and the output edge if smaller.
+        """The largest step: 5 ps, or a fiftieth of the output edge if smaller, and of the input ramp until the output
+        edge is known.
 
-        A fast input into a heavy load leaves a slow output edge, which a step of a fiftieth of the input ramp over
-        the whole window resolves many times over; ngspice breaks at the corners of the input ramp on its own."""
-        return min(5e-12, max(ramp, output_ramp if self.follow_output else 0.0) / 50)
+        The input is straight between the corners of its ramp, where ngspice breaks on its own, so only the output
+        needs the fine step: a fast input into a heavy load leaves a slow output edge, and a slow input into a light
+        load on a cell of two stages a fast one."""
+        basis = output_ramp if self.follow_output and output_ramp > 0 else ramp
+        return min(5e-12, basis / 50)
 
     def commands(self, point, rising, window, finer=1, output_ramp=0.0):
         ramp = self.ramp(point["slew"])

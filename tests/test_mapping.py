@@ -1,0 +1,398 @@
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from icwear import kit, mapping, netlist, paths
+from icwear.age import liberty_cell
+from icwear.characterise.flow import Characteriser, plan_cell
+from icwear.characterise.logic import Expression
+from icwear.liberty import read_header, write_library
+from icwear.model import TABLES
+from icwear.spice.engine import InProcess
+
+CORNER = "typ_1p20V_25C"
+CELLS = ["sg13g2_inv_1", "sg13g2_nor2b_1", "sg13g2_buf_8"]
+
+# a small grid around the slews and loads of the mapped adder keeps the library quick to build
+SLEWS = np.array([0.015, 0.04, 0.1, 0.25]) * 1e-9
+LOADS = np.array([0.001, 0.004, 0.01, 0.06]) * 1e-12
+
+
+@pytest.fixture(scope="module")
+def small(tmp_path_factory, engine):
+    """A library of sg13g2_inv_1, sg13g2_nor2b_1 and sg13g2_buf_8 alone, made by icwear on a small grid, the kit
+    netlists, and a library of the first two cells."""
+    folder = tmp_path_factory.mktemp("mapping")
+    corner = kit.corner(CORNER)
+    netlists = folder / "netlists"
+    netlists.mkdir()
+    plans = []
+    for cell in CELLS:
+        plan = plan_cell(cell, CORNER)
+        path = netlists / f"{cell}.sp"
+        path.write_text(netlist.fresh(plan.subcircuit))
+        plan.netlists[CORNER] = path.resolve()
+        for arc in plan.arcs:
+            arc.slews, arc.loads = SLEWS, LOADS
+        plans.append(plan)
+
+    characteriser = Characteriser(InProcess(), [corner], folder)
+    points = [(slew, load) for slew in SLEWS for load in LOADS]
+    measured = characteriser.measure([(plan, arc, corner, state, points) for plan in plans for arc in plan.arcs
+                                      for state in arc.states])
+    for plan in plans:
+        for arc in plan.arcs:
+            for group in arc.groups:
+                group.values[CORNER] = {
+                    table: np.max([[[measured[(arc.name, CORNER, key, float(slew), float(load))][table]
+                                     for load in LOADS] for slew in SLEWS] for key in group.keys], axis=0)
+                    for table in TABLES}
+    characteriser.capacitance(plans)
+    library = write_library(folder / "small.lib", read_header(CORNER), [liberty_cell(plan, CORNER) for plan in plans],
+                            f"icwear_{CORNER}")
+    write_library(folder / "two.lib", read_header(CORNER), [liberty_cell(plan, CORNER) for plan in plans[:2]],
+                  f"icwear_{CORNER}")
+    return folder, library, netlists
+
+
+@pytest.fixture(scope="module")
+def adder(small):
+    folder, library, _ = small
+    return mapping.map_design("adder4", library, CORNER, folder / "adder4")
+
+
+# mapping with a library of three cells
+
+def test_adder_maps_to_inverters_and_nor2b(adder):
+    cells = adder.cells()
+    print(dict(cells), adder.levels, f"{adder.paths[0].arrival * 1e12:.2f} ps", adder.paths[0].name())
+    assert set(cells) == {"sg13g2_inv_1", "sg13g2_nor2b_1"}
+    assert adder.levels >= 8
+    assert adder.annotation["cell arcs"][0] == adder.annotation["cell arcs"][1] > 0
+    assert set(adder.known) <= set(mapping.KNOWN)
+    assert [path.arrival for path in adder.paths] == sorted((path.arrival for path in adder.paths), reverse=True)
+    assert adder.sdf_path.arrival > 0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: ABC's &nf refuses a library of fewer than three cell classes")
+def test_adder_maps_with_inverters_and_nor2b_alone(small):
+    folder, _, _ = small
+    two = mapping.map_design("adder4", folder / "two.lib", CORNER, folder / "two")
+    assert set(two.cells()) == {"sg13g2_inv_1", "sg13g2_nor2b_1"}
+
+
+def test_mux_tree_keeps_eight_levels(small):
+    folder, library, _ = small
+    mux = mapping.map_design("mux_tree", library, CORNER, folder / "mux_tree")
+    print(dict(mux.cells()), mux.levels)
+    assert mux.levels >= mapping.LEAST_LEVELS["mux_tree"]
+
+
+def test_levels_at_the_limit():
+    mapping.check_levels("mux_tree", 8)
+    with pytest.raises(mapping.MappingMiss, match="7 levels"):
+        mapping.check_levels("mux_tree", 7)
+
+
+def test_annotation_at_the_limit():
+    mapping.check_annotation({"cell arcs": (82, 82, 0), "internal net arcs": (37, 37, 0)})
+    with pytest.raises(mapping.MappingMiss, match="without a delay"):
+        mapping.check_annotation({"cell arcs": (82, 81, 1), "internal net arcs": (37, 37, 0)})
+
+
+# missing cell and SDF warning
+
+def renamed(text, instance, cell):
+    changed = re.sub(rf"^(\s*)sg13g2_\w+( {re.escape(instance)} \()", rf"\g<1>{cell}\2", text, count=1, flags=re.M)
+    assert changed != text
+    return changed
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_xnor2_1", "nokit"])
+def test_netlist_with_a_cell_missing_from_the_library_fails(adder, small, tmp_path, cell):
+    _, library, _ = small
+    text = adder.netlist_path.read_text()
+    instance = next(iter(adder.netlist.netlist.instances))
+    broken = tmp_path / "adder4.v"
+    broken.write_text(renamed(text, instance, cell))
+    with pytest.raises(mapping.MappingMiss, match=cell):
+        mapping.build_design(mapping.read_netlist(broken.read_text()), library)
+    with pytest.raises(mapping.MappingMiss, match=f"OpenSTA: .*{cell}"):
+        mapping.run_sta(library, broken, "adder4", tmp_path / "sta")
+
+
+def test_sdf_read_with_a_warning_fails(adder, small, tmp_path):
+    _, library, _ = small
+    written = (adder.folder / "adder4.sdf").read_text()
+    instance = next(iter(adder.netlist.netlist.instances))
+    broken = tmp_path / "broken.sdf"
+    broken.write_text(written.replace(f"(INSTANCE {instance})", "(INSTANCE nokit)", 1))
+    assert broken.read_text() != written
+    with pytest.raises(mapping.MappingMiss, match="OpenSTA: Warning.*nokit"):
+        mapping.run_sta(library, adder.netlist_path, "adder4", tmp_path / "sta", sdf_in=broken)
+
+
+def test_sdf_as_written_reads_back(adder, small, tmp_path):
+    _, library, _ = small
+    shutil.copy(adder.folder / "adder4.sdf", tmp_path / "copy.sdf")
+    text = mapping.run_sta(library, adder.netlist_path, "adder4", tmp_path / "sta", sdf_in=tmp_path / "copy.sdf")
+    longest, _, annotation, _ = mapping.timed_paths(text)
+    mapping.check_annotation(annotation)
+    assert longest[0].arrival == adder.paths[0].arrival
+
+
+# sensitisation
+
+def test_stage_levels_from_the_function():
+    nor2b = Expression("!(A+!B_N)")
+    assert mapping.side_states(nor2b, ["A", "B_N"], "A", -1) == [{"B_N": 1}]
+    assert mapping.side_states(nor2b, ["A", "B_N"], "A", 1) == []
+    assert mapping.side_states(nor2b, ["A", "B_N"], "B_N", 1) == [{"A": 0}]
+    xnor2 = Expression("!(A^B)")
+    assert mapping.side_states(xnor2, ["A", "B"], "A", 1) == [{"B": 1}]
+    assert mapping.side_states(xnor2, ["A", "B"], "A", -1) == [{"B": 0}]
+    a221oi = Expression("!((A1*A2)+(B1*B2)+C1)")
+    found = mapping.side_states(a221oi, ["A1", "A2", "B1", "B2", "C1"], "C1", -1)
+    assert len(found) == 9 and all(not (state["A1"] and state["A2"]) for state in found)
+    assert mapping.side_states(a221oi, ["A1", "A2", "B1", "B2", "C1"], "C1", 1) == []
+
+
+def small_design(small, text):
+    _, library, _ = small
+    return mapping.build_design(mapping.read_netlist(text), library)
+
+
+# x reaches y through u1 and u2 A, and directly through u2 B_N, so neither path holds its side input;
+# x reaches z through u3 B_N with e low and through u4 with u3's output
+RECONVERGENT = """module probe(x, e, y, z, w);
+  input x;
+  input e;
+  output y;
+  output z;
+  output w;
+  wire n1;
+  sg13g2_inv_1 u1 (.A(x), .Y(n1));
+  sg13g2_nor2b_1 u2 (.A(n1), .B_N(x), .Y(y));
+  sg13g2_nor2b_1 u3 (.A(e), .B_N(x), .Y(z));
+  sg13g2_inv_1 u4 (.A(z), .Y(w));
+endmodule
+"""
+
+
+def timed(start, end, launch, arrival, *stages):
+    return mapping.TimedPath(start, end, launch, [mapping.PathStage(*stage, 0.0) for stage in stages], arrival)
+
+
+THROUGH_U1 = timed("x", "y", "rise", 300e-12, ("u1", "sg13g2_inv_1", "A", "Y", "fall"),
+                   ("u2", "sg13g2_nor2b_1", "A", "Y", "rise"))
+THROUGH_U2 = timed("x", "y", "rise", 250e-12, ("u2", "sg13g2_nor2b_1", "B_N", "Y", "rise"))
+THROUGH_U3 = timed("x", "z", "rise", 200e-12, ("u3", "sg13g2_nor2b_1", "B_N", "Y", "rise"))
+THROUGH_U4 = timed("x", "w", "rise", 220e-12, ("u3", "sg13g2_nor2b_1", "B_N", "Y", "rise"),
+                   ("u4", "sg13g2_inv_1", "A", "Y", "fall"))
+
+
+def test_reconvergent_path_is_not_sensitised(small):
+    design = small_design(small, RECONVERGENT)
+    with pytest.raises(mapping.NotSensitised, match=r"side input B_N \(x\) follows the launch"):
+        mapping.sensitise(design, THROUGH_U1)
+    with pytest.raises(mapping.NotSensitised, match=r"side input A \(n1\) follows the launch"):
+        mapping.sensitise(design, THROUGH_U2)
+
+
+def test_side_inputs_from_the_functions(small):
+    design = small_design(small, RECONVERGENT)
+    found = mapping.sensitise(design, THROUGH_U3)
+    assert found.inputs == {"e": 0}
+    assert found.sides == [{"A": 0}]
+    assert found.nets == ["x", "z"]
+
+
+def test_wrong_edges_are_not_sensitised(small):
+    design = small_design(small, RECONVERGENT)
+    inverted = timed("x", "z", "rise", 200e-12, ("u3", "sg13g2_nor2b_1", "B_N", "Y", "fall"))
+    with pytest.raises(mapping.NotSensitised, match="invert B_N"):
+        mapping.sensitise(design, inverted)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_longest_sensitised_path_is_chosen_in_either_order(small, order):
+    design = small_design(small, RECONVERGENT)
+    candidates = [THROUGH_U1, THROUGH_U2, THROUGH_U3, THROUGH_U4][::order]
+    found, rejected = mapping.choose(design, candidates)
+    assert found.path is THROUGH_U4
+    assert [path for path, _ in rejected] == [THROUGH_U1, THROUGH_U2]
+
+
+def test_no_sensitised_path_fails(small):
+    design = small_design(small, RECONVERGENT)
+    with pytest.raises(mapping.MappingError, match="none of the 2 longest paths"):
+        mapping.choose(design, [THROUGH_U1, THROUGH_U2])
+
+
+def nor2b_chain(count):
+    inputs = ", ".join(f"s{index}" for index in range(1, count + 1))
+    lines = [f"module chain(x, {inputs}, y);", "  input x;", *(f"  input s{index};" for index in range(1, count + 1)),
+             "  output y;"]
+    nets = ["x", *(f"n{index}" for index in range(1, count)), "y"]
+    lines += [f"  wire {net};" for net in nets[1:-1]]
+    lines += [f"  sg13g2_nor2b_1 u{index} (.A({nets[index - 1]}), .B_N(s{index}), .Y({nets[index]}));"
+              for index in range(1, count + 1)]
+    edges = ["fall" if index % 2 else "rise" for index in range(1, count + 1)]
+    path = timed("x", "y", "rise", 1e-9, *((f"u{index}", "sg13g2_nor2b_1", "A", "Y", edges[index - 1])
+                                            for index in range(1, count + 1)))
+    return "\n".join(lines + ["endmodule"]) + "\n", path
+
+
+def test_searched_inputs_at_the_limit(small):
+    text, path = nor2b_chain(mapping.SEARCHED_INPUTS)
+    found = mapping.sensitise(small_design(small, text), path)
+    assert set(found.inputs.values()) == {1}
+    text, path = nor2b_chain(mapping.SEARCHED_INPUTS + 1)
+    with pytest.raises(mapping.MappingError, match="at most 16 are searched"):
+        mapping.sensitise(small_design(small, text), path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_levels_take_the_deepest_branch_in_either_order(small, order):
+    rows = ["  sg13g2_inv_1 u1 (.A(a), .Y(n1));", "  sg13g2_inv_1 u2 (.A(n1), .Y(n2));",
+            "  sg13g2_inv_1 u3 (.A(n2), .Y(y));", "  sg13g2_inv_1 u4 (.A(b), .Y(z));"][::order]
+    text = "module two(a, b, y, z);\n  input a;\n  input b;\n  output y;\n  output z;\n  wire n1;\n  wire n2;\n"
+    design = small_design(small, text + "\n".join(rows) + "\nendmodule\n")
+    assert mapping.levels(design) == 3
+
+
+# mapped path against ngspice
+
+def test_mapped_adder_path_agrees_with_ngspice(adder, small, build):
+    _, _, netlists = small
+    gate = mapping.check_path(adder, netlists, adder.folder, build)
+    names = [stage.instance for stage in gate.sensitised.path.stages]
+    assert len(names) >= 8
+    assert [verdict.launch for verdict in gate.verdicts] == list(paths.LAUNCHES)
+    for verdict in gate.verdicts:
+        print(verdict.line())
+        assert verdict.passed, verdict.line()
+    text = "\n".join(mapping.gate_text(gate, netlists))
+    for name in names:
+        assert f"| {name} |" in text
+
+
+def test_mapped_path_without_netlists_fails(adder, build, tmp_path):
+    with pytest.raises(mapping.MappingError, match="no netlist"):
+        mapping.check_path(adder, tmp_path / "nokit", tmp_path, build)
+
+
+def test_missing_design_fails(small, tmp_path):
+    _, library, _ = small
+    with pytest.raises(mapping.MappingError, match="no design"):
+        mapping.map_design("nokit", library, CORNER, tmp_path)
+
+
+# garbled output
+
+def test_garbled_netlist_fails(adder):
+    text = adder.netlist_path.read_text()
+    cases = {
+        "truncated": text[:len(text) // 2],
+        "no endmodule": text.replace("endmodule", ""),
+        "an expression": text.replace("endmodule", "  assign cout = a[0] & b[0];\nendmodule"),
+        "an unknown statement": text.replace("endmodule", "  always @* begin end;\nendmodule"),
+        "an undeclared net": re.sub(r"\.Y\((_\d+_)\)", r".Y(\1x)", text, count=1),
+    }
+    for name, changed in cases.items():
+        assert changed != text, name
+        with pytest.raises((mapping.MappingError, mapping.MappingMiss)):
+            mapping.build_design(mapping.read_netlist(changed), adder.library)
+
+
+def test_undriven_output_fails(adder):
+    text = adder.netlist_path.read_text()
+    changed = re.sub(r"\.Y\(cout\)", ".Y(spare)", text).replace("  wire cin;", "  wire cin;\n  wire spare;")
+    assert changed != text
+    with pytest.raises(mapping.MappingMiss, match="cout has no driver"):
+        mapping.build_design(mapping.read_netlist(changed), adder.library)
+
+
+def test_yosys_messages():
+    known = "\n".join(['ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").',
+                       "ABC: Warnings: genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate.",
+                       "ABC: Some parts of the supergate-based technology mapper may not work correctly."])
+    assert len(mapping.check_messages(known, "Yosys")) == 2
+    for line in ["Warning: Wire adder4.\\z is used but has no driver.", "ERROR: Found 1 problems in 'check -assert'.",
+                 "ABC: Warning: The network is combinational."]:
+        with pytest.raises(mapping.MappingMiss, match="Yosys"):
+            mapping.check_messages(known + "\n" + line, "Yosys")
+
+
+def test_abc_counts_take_the_last_pass():
+    log = "\n".join(["ABC RESULTS:               NAND cells:       12",
+                     "ABC RESULTS:                XOR cells:        8",
+                     "ABC RESULTS:        internal signals:       18", "",
+                     "ABC RESULTS:      sg13g2_inv_1 cells:       10",
+                     "ABC RESULTS:    sg13g2_nor2b_1 cells:       12"])
+    assert mapping.abc_counts(log) == {"sg13g2_inv_1": 10, "sg13g2_nor2b_1": 12}
+    with pytest.raises(mapping.MappingError):
+        mapping.abc_counts("ABC RESULTS:        internal signals:       18")
+    with pytest.raises(mapping.MappingError):
+        mapping.abc_counts(log + "\nABC RESULTS:      sg13g2_inv_1 cells:       10")
+
+
+def test_yosys_log_that_disagrees_with_the_netlist_fails(adder, small, tmp_path, monkeypatch):
+    _, library, _ = small
+    log = (adder.folder / "yosys.log").read_text()
+    changed = re.sub(r"(sg13g2_inv_1 cells:\s+)(\d+)", lambda match: f"{match[1]}{int(match[2]) + 1}", log)
+    assert changed != log
+
+    def run(library, source, top, folder):
+        return adder.netlist_path, changed, 0
+    monkeypatch.setattr(mapping, "run_yosys", run)
+    with pytest.raises(mapping.MappingError, match="the Yosys log gives the cells"):
+        mapping.map_netlist(library, mapping.SYNTH / "adder4.v", "adder4", tmp_path)
+
+
+@pytest.fixture(scope="module")
+def sta_text(adder):
+    return (adder.folder / "sta.txt").read_text()
+
+
+def test_sta_output_reads_back(sta_text, adder):
+    longest, after, annotation, _ = mapping.timed_paths(sta_text)
+    assert [path.arrival for path in longest] == [path.arrival for path in adder.paths]
+    assert after.stages and annotation["cell arcs"][2] == 0
+
+
+GARBLED = {
+    "truncated": lambda text: text[:text.rindex("data arrival time")],
+    "without the sdf section": lambda text: text[:text.index("icwear sdf")],
+    "a section given twice": lambda text: text + text[text.index("icwear sdf"):],
+    "a number garbled": lambda text: re.sub(r"^(\s*)(\d\.\d+)(\s+\d\.\d+ [v^] _)", r"\1x\2\3", text, count=1,
+                                            flags=re.M),
+    "an output row left out": lambda text: re.sub(r"^.*/Y \(sg13g2_\w+\)\n", "", text, count=1, flags=re.M),
+    "an unknown line": lambda text: text.replace("data arrival time\n", "data arrival time\nslack (MET)\n", 1),
+    "a line outside the sections": lambda text: "Warning: nokit\n" + text,
+    "an annotation row garbled": lambda text: re.sub(r"(cell arcs\s+\d+\s+)\d+", r"\g<1>x", text, count=1),
+    "an annotation total that differs": lambda text: re.sub(r"^(\s+)(\d+)(\s+\d+\s+\d+\s*)$",
+                                                            lambda match: f"{match[1]}{int(match[2]) + 1}{match[3]}",
+                                                            text, count=1, flags=re.M),
+    "no path": lambda text: re.sub(r"(icwear paths\n)(?s:.*?)(icwear end)", r"\1No paths found.\n\2", text, count=1),
+}
+
+
+@pytest.mark.parametrize("change", list(GARBLED))
+def test_garbled_sta_output_fails(sta_text, change):
+    changed = GARBLED[change](sta_text)
+    assert changed != sta_text
+    with pytest.raises((mapping.MappingError, mapping.MappingMiss)):
+        mapping.timed_paths(changed)
+
+
+def test_command_without_libraries_exits_2(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "icwear.mapping", "--out", str(tmp_path), "--corner", CORNER,
+                           "--build", str(tmp_path / "build")], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 2, done.stdout + done.stderr
+    assert "no library" in done.stderr and f"eol_{CORNER}" in done.stderr
+    assert (tmp_path / "mapping" / f"{CORNER}.md").read_text().count("could not run") == 6
