@@ -247,3 +247,8 @@ Before design work the plan was given, with the requirements and nothing else, t
      - moderate
      - States that agree within 0.3% or 0.1 ps at every probe point, table and corner are one state, and the one that is slowest most often keeps the full grid. A state joins at a centre only when it exceeds the group's states with a full grid there by more than that share.
      - ``test_side_state_selection`` (0.03% both orders, and 0.31% kept), ``test_a_state_joins_only_past_the_agreement_share``
+   * - 48
+     - Cost: each refinement round waited for the runs of every arc before any arc could start its next, so on a trial with eight workers at most four were busy near the end of a round.
+     - moderate
+     - Every arc is a chain of its own: its probes, then its rounds, each submitted as soon as the arc's previous runs are back.
+     - ``test_run_fills_every_group_of_every_arc_in_process``; the CI wall time in the closing note

@@ -99,7 +99,7 @@ The tables of a group are the largest over the side states that it allows and th
 
 The pin capacitance is the load that a driver sees up to its own delay threshold. A driver's 50% delay ends when the pin reaches 50%, so charge drawn after that (the Miller charge of the output swing, which arrives late) does not delay it. The whole charge over the full swing (3.749 fF on sg13g2_inv_1 A for both edges) made a kit sg13g2_inv_1 driving eight sg13g2_nor2b_1 A pins 23% to 25% slower into the written capacitors than into the pins. The window to 50% gives 2.78 fF rising and 2.64 fF falling on sg13g2_nor2b_1 A and varies by less than 5% from 18.6 ps to 1 ns of slew. One value per edge cannot follow the Miller charge at every operating point. At the corners of the grid the driver check on sg13g2_nor2b_1 A misses twice: a fast driver into receivers on 300 fF is 8.4% late (10.0% aged), and a slow driver into receivers on 1 fF is 6.2% early (6.9% aged). Both stand on ``signoff/pending``. The driver's slew is not matched by one value either: on sg13g2_nor2b_1 B_N, whose internal inverter switches after the pin has crossed 50%, the driver's slew into the written capacitors is 17% to 36% shorter than into the pins, while its delay agrees within 3.5%.
 
-One index set belongs to each arc and is shared by its states and by the fresh and the aged corner, so that maxima and ratios are taken point by point. An arc that still misses after refinement stays in the report with its error, its cell is left out of both libraries, and the cell must stand on ``signoff/pending`` (``python -m icwear.pending`` fails otherwise). The six-point cap replaces the four of the first plan because sg13g2_inv_1 A to Y at typ_1p20V_25C still missed after four points per axis (rise_transition at 38.1 ps and 5.2 fF, 1.37 ps error) and passed with five.
+One index set belongs to each arc and is shared by its groups, its states and the fresh and the aged corner, so that maxima and ratios are taken point by point. Each arc moves on to its next round as soon as its own runs are back, so a slow arc does not hold the workers of the others idle. An arc that still misses after refinement stays in the report with its error, its cell is left out of both libraries, and the cell must stand on ``signoff/pending`` (``python -m icwear.pending`` fails otherwise). The six-point cap replaces the four of the first plan because sg13g2_inv_1 A to Y at typ_1p20V_25C still missed after four points per axis (rise_transition at 38.1 ps and 5.2 fF, 1.37 ps error) and passed with five.
 
 Outputs
 -------
@@ -144,9 +144,70 @@ OpenSTA applies the ``-rise`` and ``-fall`` of a ``cell_delay`` derate by the ed
 Timed paths
 -----------
 
-The timed chain runs through every cell of the CI sample: sg13g2_inv_1 (A to Y), sg13g2_nor2b_1 (A to Y with B_N high), sg13g2_nor2b_1 (B_N to Y with A low), sg13g2_buf_8 (A to X), sg13g2_a221oi_1 (C1 to Y with A1 and B1 high, and A1 to Y with A2 and B1 high) and sg13g2_xnor2_1 (A to Y with B high, then with B low). The side levels of the a221oi_1 stages leave one PMOS of each parallel pair on, the slowest pull-up. OpenSTA applies the default group of an arc beside its ``when`` group, so the default ``non_unate`` group of xnor2_1 A sets the slew after the B-high stage (179 ps against 91 ps in ngspice at the aged corner), as the kit's groups intend. Each stage drives the next stage and two more copies of it, and each copy's output carries what the stage on the path drives, taken from the library under test (three times the next cell's ``capacitance``, or 50 fF after the last stage). A copy with an open output would switch at once and draw its Miller charge early, which no fan-out of a design does. The input is a straight ramp with a 100 ps slew and the last output drives 50 fF. OpenSTA times the chain with ideal wires, and one ngspice transient of the same chain runs on the netlists that were characterised (the kit's for the fresh library, the aged ones for the aged library). Only this chain is timed today. The longest path of a mapped design joins the gate with the mapping check.
+The timed chain runs through every cell of the CI sample: sg13g2_inv_1 (A to Y), sg13g2_nor2b_1 (A to Y with B_N high), sg13g2_nor2b_1 (B_N to Y with A low), sg13g2_buf_8 (A to X), sg13g2_a221oi_1 (C1 to Y with A1 and B1 high, and A1 to Y with A2 and B1 high) and sg13g2_xnor2_1 (A to Y with B high, then with B low). The side levels of the a221oi_1 stages leave one PMOS of each parallel pair on, the slowest pull-up. OpenSTA applies the default group of an arc beside its ``when`` group, so the default ``non_unate`` group of xnor2_1 A sets the slew after the B-high stage (179 ps against 91 ps in ngspice at the aged corner), as the kit's groups intend. Each stage drives the next stage and two more copies of it, and each copy's output carries what the stage on the path drives, taken from the library under test (three times the next cell's ``capacitance``, or 50 fF after the last stage). A copy with an open output would switch at once and draw its Miller charge early, which no fan-out of a design does. The input is a straight ramp with a 100 ps slew and the last output drives 50 fF. OpenSTA times the chain with ideal wires, and one ngspice transient of the same chain runs on the netlists that were characterised (the kit's for the fresh library, the aged ones for the aged library). The longest path of the mapped ``adder4`` is timed as well (section Mapping).
 
 OpenSTA is optimistic on this chain by 4.4% to 5.0%. On its first four stages alone it was optimistic by 8.5% to 9.5%, close to the 10% bound. The written pin capacitance matches a driver's delay to 50%, but Miller charge that the receiving pin draws after 50% lengthens the driver's edge, and the slews into sg13g2_nor2b_1 B_N and sg13g2_buf_8 A pins are 16% to 35% shorter in OpenSTA than in ngspice. The error grows with fan-out. On the four-stage chain, four or five copies on every net, or copies with their outputs left open, missed the bound by up to 1.4%. A library of NLDM tables with one capacitance per edge cannot carry both the delay and the slew that such a pin causes.
+
+Mapping
+-------
+
+Two combinational designs are kept in ``synth/``. ``adder4.v`` is a 4-bit adder with carry in and carry out (inputs ``a``, ``b``, ``cin``, outputs ``sum``, ``cout``), and ``mux_tree.v`` is a 16-to-1 multiplexer built as two levels of 4-to-1 multiplexers, each a tree of 2-to-1 selections (inputs ``data``, ``select``, output ``out``). ``python -m icwear.mapping --out build/eol --corner typ_1p20V_25C`` maps both designs with the fresh and the aged library, reads every mapped netlist in OpenSTA and checks the longest mapped path of ``adder4`` against ngspice. It prints one line per check and exits 1 on a miss and 2 when a check could not run. ``make ci`` runs it after the timed chain.
+
+Yosys runs ``synth/map.tcl`` with the library under test: ``read_liberty -lib``, ``read_verilog``, ``synth -top DESIGN -flatten``, ``abc -liberty LIB``, ``opt_clean -purge``, ``check -assert`` and ``write_verilog -noattr``. Every line of the log that names a warning or an error fails the check, apart from the two ABC messages below. The mapped netlist is then read in full. Every instance must be a cell of the library with every pin connected, every net must have exactly one driver, no loop is allowed, and the cell counts must equal those that ABC reports. ``mux_tree`` must keep at least eight cell levels from an input to an output, counted on the mapped netlist.
+
+.. list-table:: Known Yosys messages
+   :header-rows: 1
+
+   * - message
+     - reason
+   * - ``ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").``
+     - ``scorr`` in the ABC script of Yosys looks for equivalent registers, and the designs are combinational
+   * - ``ABC: Warnings: genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate.``
+     - the libraries hold no plain two-input AND, NAND, OR or NOR cell, and the script maps with ``&nf``, which does not need them
+
+Yosys keeps the Liberty that it converts for ABC in a cache under ``TMPDIR``, named after the library's path, and uses it again while its time stamp is not older than the library's to the second. Each run is therefore given a ``TMPDIR`` of its own. ABC's ``&nf`` takes no library of fewer than three cell classes, so a library of sg13g2_inv_1 and sg13g2_nor2b_1 alone cannot be mapped (``test:mapping_two_cells``). With sg13g2_buf_8 beside them, ``adder4`` maps to 23 sg13g2_inv_1 and 28 sg13g2_nor2b_1.
+
+OpenSTA runs ``sta/mapping.tcl`` on the mapped netlist with the same library. Every input has a 100 ps transition and every output a 50 fF load, as in the timed chain, and wires are ideal. OpenSTA lists the longest unconstrained path of every pin sequence, writes SDF with six digits, reads it back, and reports the annotation and the longest path again. Any warning or error fails, and so does an arc that the SDF leaves without a delay. The SDF round trip loses the slower input edge of a ``non_unate`` arc: an ``IOPATH`` with no edge on its input carries one rise and one fall delay, so the longest path of ``adder4`` is 1.5% shorter after the round trip at the fresh corner and 1.7% shorter at the aged one. That figure is reported and not judged.
+
+The longest path of the mapped ``adder4`` is timed at transistor level, with the fresh library on the kit netlists and with the aged library on the aged netlists. The paths that OpenSTA lists are taken in order of arrival, and the first one that constant inputs sensitise is checked, with the inputs that reach a side input of the path searched over every combination (at most 16 inputs) and every net evaluated from the cells' Liberty ``function``. The deck holds exactly the path: every cell input of the mapped netlist on a net of the path is an instance of its real cell, the stages have their side inputs tied to the sensitising levels, and every other loading cell has its output loaded by the Liberty ``capacitance`` of the pins that it drives, plus 50 fF where that output is a port. The ramp, the step, the window, the measurement and the 10% bound are those of the timed chain. The operating point starts with gmin stepping (``.option noopiter``), because the node between the series PMOS of sg13g2_xnor2_1 floats when A and B are high.
+
+OpenSTA times the chosen path for a rising and a falling launch with the held inputs set by ``set_case_analysis``, as the timed chain ties its side inputs to constants. Without the case analysis OpenSTA takes the largest of all groups of an arc, on ``adder4`` the default ``non_unate`` group of sg13g2_xnor2_1 A at the last stage, and the falling launch then lies 11.0% (fresh) and 12.5% (aged) above ngspice. The report gives that figure beside the judged one.
+
+.. list-table:: Mapped path of adder4 (a[0] to sum[3], 12 stages, a[3:1] high, b[3:0] low, cin high)
+   :header-rows: 1
+
+   * - corner
+     - launch
+     - OpenSTA (ps)
+     - ngspice (ps)
+     - error
+     - OpenSTA without case analysis (ps)
+   * - typ_1p20V_25C
+     - rise
+     - 975.95
+     - 1019.97
+     - -4.32%
+     - 977.77 (-4.14%)
+   * - typ_1p20V_25C
+     - fall
+     - 981.41
+     - 1022.33
+     - -4.00%
+     - 1134.38 (+10.96%)
+   * - eol_typ_1p20V_25C
+     - rise
+     - 1005.04
+     - 1052.14
+     - -4.48%
+     - 1005.04 (-4.48%)
+   * - eol_typ_1p20V_25C
+     - fall
+     - 1025.22
+     - 1066.70
+     - -3.89%
+     - 1200.31 (+12.53%)
+
+The figures come from ``python -m icwear.mapping --out build/eol --corner typ_1p20V_25C`` on the libraries of ``build/eol`` built at commit cc79b72. ABC used 10 sg13g2_inv_1, 12 sg13g2_nor2b_1 and 8 sg13g2_xnor2_1 for ``adder4`` (15 levels, 1134.38 ps fresh and 1200.31 ps aged) and 3 sg13g2_a221oi_1, 18 sg13g2_inv_1 and 33 sg13g2_nor2b_1 for ``mux_tree`` (9 levels, 735.96 ps and 774.50 ps).
 
 Threshold study
 ---------------
@@ -263,7 +324,7 @@ Verification
 
 ``signoff run signoff/icwear.toml`` is the sign-off, and only SIGNOFF PASS is signed off. It reads the libraries with OpenSTA and Yosys, checks the logic of the netlists, compares the fresh tables with the kit's (median within 25% for the kit's plain netlists), and re-simulates every delay and slew table on and between grid points within 5% or 2 ps on the very netlists that were characterised. The aged corner carries ``unlike_kit``, and pin capacitance is named in ``[models] differs`` because sign-off takes the whole charge over the swing.
 
-Two of the project's accuracy gates run in ``make ci`` after the libraries are written, and a miss fails CI. They never stand on ``signoff/pending``, and ``python -m icwear.pending`` fails when one does.
+The project's accuracy gates run in ``make ci`` after the libraries are written, and a miss fails CI. They never stand on ``signoff/pending``, and ``python -m icwear.pending`` fails when one does.
 
 .. list-table::
    :header-rows: 1
@@ -279,6 +340,12 @@ Two of the project's accuracy gates run in ``make ci`` after the libraries are w
      - exact
    * - timed paths (``python -m icwear.paths``)
      - the OpenSTA path delay of the timed chain against one ngspice transient, for a rising and a falling launch, fresh and aged
+     - 10% of the ngspice delay
+   * - mapping (``python -m icwear.mapping``)
+     - both designs of ``synth/`` mapped by Yosys with both libraries and read by OpenSTA with an SDF round trip: no warning or error apart from the two listed ABC messages, every instance a library cell, every SDF arc annotated, ``mux_tree`` at least eight levels
+     - exact
+   * - mapped path (``python -m icwear.mapping``)
+     - the OpenSTA delay of the longest sensitisable path of the mapped ``adder4``, with the inputs off the path set by case analysis, against one ngspice transient of that path with every cell input on its nets, for a rising and a falling launch, fresh and aged
      - 10% of the ngspice delay
    * - derate file (``python -m icwear.paths``)
      - OpenSTA with the fresh library and ``derate/eol_BASE.tcl`` against OpenSTA with the aged library on the timed chain, both launch edges

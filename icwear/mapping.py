@@ -401,8 +401,11 @@ def run_yosys(library, source, top, folder):
     scratch = folder / "tmp"
     shutil.rmtree(scratch, ignore_errors=True)
     scratch.mkdir()
-    done = _run(["yosys", "-Q", "-T", "-c", str(wrapper.resolve())], folder, "Yosys",
-                environment={**os.environ, "TMPDIR": str(scratch.resolve())})
+    try:
+        done = _run(["yosys", "-Q", "-T", "-c", str(wrapper.resolve())], folder, "Yosys",
+                    environment={**os.environ, "TMPDIR": str(scratch.resolve())})
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
     log = done.stdout + done.stderr
     (folder / "yosys.log").write_text(log)
     return mapped, log, done.returncode

@@ -375,7 +375,7 @@ def parse_report(text, stages, signs):
             if (launch, analysis) not in sections:
                 raise PathError(f"the OpenSTA report has no {launch} {analysis} path")
             found.setdefault(launch, {})[analysis] = path_section(sections[(launch, analysis)], launch, analysis,
-                                                                   stages, edges)
+                                                                  stages, edges)
     return found
 
 

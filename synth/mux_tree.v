@@ -1,4 +1,3 @@
-// a 16-to-1 multiplexer built as two levels of 4-to-1 multiplexers, each a tree of 2-to-1 selections
 module mux_tree (data, select, out);
   input [15:0] data;
   input [3:0] select;

@@ -156,3 +156,22 @@ def test_a_state_joins_only_past_the_agreement_share(lead, joins):
     found, corner = measured(arc, {"B=1": lambda s, l, t: 10.0, "B=0": lambda s, l, t: 10.0 * lead})
     assert flow.judge(arc, found, [corner]) == joins
     assert ("B=0" in arc.selected) == joins
+
+
+def test_run_fills_every_group_of_every_arc_in_process(tmp_path, engine):
+    from icwear import kit, netlist
+    from icwear.spice.engine import InProcess
+    corner = kit.corner(CORNER)
+    plan = flow.plan_cell("sg13g2_nor2b_1", CORNER)
+    path = tmp_path / "nor2b.sp"
+    path.write_text(netlist.fresh(plan.subcircuit))
+    plan.netlists[CORNER] = path
+    for arc in plan.arcs:
+        arc.slews, arc.loads = np.array([90e-12, 100e-12]), np.array([20e-15, 22e-15])
+    lines = []
+    flow.Characteriser(InProcess(), [corner], tmp_path, lines.append).run([plan])
+    for arc in plan.arcs:
+        for group in arc.groups:
+            assert group.values[CORNER]["cell_fall"].shape == (2, 2)
+            assert np.all(group.values[CORNER]["cell_rise"] > 0)
+    assert len(lines) == len(plan.arcs) and lines[-1].startswith(f"{plan.arcs[-1].name} done after 1 rounds")

@@ -78,7 +78,8 @@ def test_adder_maps_to_inverters_and_nor2b(adder):
     assert adder.sdf_path.arrival > 0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: ABC's &nf refuses a library of fewer than three cell classes")
+# ABC's &nf takes no library of fewer than three cell classes, so this case misses (test:mapping_two_cells)
+@pytest.mark.xfail(strict=True, reason="listed miss, test:mapping_two_cells")
 def test_adder_maps_with_inverters_and_nor2b_alone(small):
     folder, _, _ = small
     two = mapping.map_design("adder4", folder / "two.lib", CORNER, folder / "two")

@@ -1,4 +1,5 @@
 import json
+from concurrent import futures
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -209,53 +210,63 @@ class Characteriser:
 
     def measure(self, requests):
         """requests: [(plan, arc, corner, state, points)] -> {(arc name, corner, state key, slew, load): values}"""
-        futures = [(request, self.executor.submit(tasks.counted, tasks.arc_points, self.specs(*request)))
-                   for request in requests]
+        return self.gather(self.submit(requests))
+
+    def submit(self, requests):
+        return [(request, self.executor.submit(tasks.counted, tasks.arc_points, self.specs(*request)))
+                for request in requests]
+
+    def gather(self, submitted):
         found = {}
-        for (plan, arc, corner, state, points), future in futures:
+        for (plan, arc, corner, state, points), future in submitted:
             for (slew, load), values in zip(points, self._collect(future)):
                 found[(arc.name, corner.name, state_key(state), float(slew), float(load))] = values
         return found
 
+    def probes(self, arc):
+        shared = {key for group in arc.groups if len(group.keys) > 1 for key in group.keys}
+        return [state for state in arc.states if state_key(state) in shared]
+
+    def round_requests(self, plan, arc):
+        grid_points = [(s, l) for s in arc.slews for l in arc.loads]
+        centre_points = [(x, y) for x, y, _, _ in grid.centres(arc.slews, arc.loads)]
+        return [(plan, arc, corner, state, (grid_points if state_key(state) in arc.selected else []) + centre_points)
+                for corner in self.corners for state in arc.states]
+
     def run(self, plans):
+        """Probe, fill and refine every arc. Each arc moves on to its next step as soon as its own runs are back,
+        so that a slow arc does not hold the workers of the others idle."""
         arcs = [(plan, arc) for plan in plans for arc in plan.arcs]
-
-        # side-state probes, for the states that share a group with others
-        shared = {(id(arc), key) for _, arc in arcs for group in arc.groups if len(group.keys) > 1
-                  for key in group.keys}
-        probes = [(plan, arc, corner, state, probe_points(arc)) for plan, arc in arcs for corner in self.corners
-                  for state in arc.states if (id(arc), state_key(state)) in shared]
-        probed = self.measure(probes)
-        if probes:
-            self._report(f"side states probed on {len({id(arc) for _, arc, *_ in probes})} arcs")
+        waiting = {}
         for plan, arc in arcs:
-            arc.selected = set()
-            for group in arc.groups:
-                if len(group.keys) == 1:
-                    arc.selected |= set(group.keys)
-                else:
-                    arc.selected |= select_states(arc, group.keys, probed, self.corners)
+            states = self.probes(arc)
+            requests = [(plan, arc, corner, state, probe_points(arc)) for corner in self.corners for state in states]
+            waiting[id(arc)] = (plan, arc, "probe", self.submit(requests), 0)
 
-        active = list(arcs)
-        rounds = 0
-        while active:
-            rounds += 1
-            requests = []
-            for plan, arc in active:
-                grid_points = [(s, l) for s in arc.slews for l in arc.loads]
-                centre_points = [(x, y) for x, y, _, _ in grid.centres(arc.slews, arc.loads)]
-                for corner in self.corners:
-                    for state in arc.states:
-                        points = (grid_points if state_key(state) in arc.selected else []) + centre_points
-                        requests.append((plan, arc, corner, state, points))
-            measured = self.measure(requests)
-            next_round = []
-            for plan, arc in active:
-                again = judge(arc, measured, self.corners)
+        done = 0
+        while waiting:
+            finished = futures.wait([future for *_, submitted, _ in waiting.values() for _, future in submitted],
+                                    return_when=futures.FIRST_COMPLETED)[0]
+            for key, (plan, arc, step, submitted, rounds) in list(waiting.items()):
+                if not all(future in finished or future.done() for _, future in submitted):
+                    continue
+                measured = self.gather(submitted)
+                del waiting[key]
+                if step == "probe":
+                    arc.selected = set()
+                    for group in arc.groups:
+                        if len(group.keys) == 1:
+                            arc.selected |= set(group.keys)
+                        else:
+                            arc.selected |= select_states(arc, group.keys, measured, self.corners)
+                    again = True
+                else:
+                    again = judge(arc, measured, self.corners)
                 if again:
-                    next_round.append((plan, arc))
-            active = next_round
-            self._report(f"round {rounds}: {len(arcs) - len(active)} of {len(arcs)} arcs done")
+                    waiting[key] = (plan, arc, "round", self.submit(self.round_requests(plan, arc)), rounds + 1)
+                else:
+                    done += 1
+                    self._report(f"{arc.name} done after {rounds} rounds, {done} of {len(arcs)} arcs")
 
     def capacitance(self, plans):
         futures = []

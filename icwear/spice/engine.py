@@ -1,7 +1,7 @@
 import multiprocessing
 import os
 import shutil
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import Future, ProcessPoolExecutor
 from pathlib import Path
 
 from .. import kit
@@ -110,16 +110,13 @@ def pool(build, workers):
                                initargs=(str(build), str(build / "cache")))
 
 
-class _Done:
-    def __init__(self, value):
-        self.value = value
-
-    def result(self):
-        return self.value
-
-
 class InProcess:
     """An executor that runs each task at once in this process, on the local engine."""
 
     def submit(self, function, *arguments):
-        return _Done(function(*arguments))
+        future = Future()
+        try:
+            future.set_result(function(*arguments))
+        except Exception as error:
+            future.set_exception(error)
+        return future
