@@ -5,7 +5,7 @@ BASE ?= typ_1p20V_25C
 CI_CELLS = sg13g2_inv_1,sg13g2_nor2b_1,sg13g2_buf_8,sg13g2_xnor2_1,sg13g2_a221oi_1
 CELLS ?= $(CI_CELLS)
 OUT ?= build/eol
-JOBS ?= $(shell nproc --all)
+JOBS ?= $(shell nproc)
 
 CORNERS = $(BASE) eol_$(BASE)
 LIBRARIES = $(foreach corner,$(CORNERS),$(OUT)/liberty/$(corner).lib)

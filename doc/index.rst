@@ -468,4 +468,4 @@ The figures below come from ``.ci/run`` on a clean clone of commit f642f32 on an
 Budget
 ------
 
-One table of sg13g2_mux4_1 (S0 to X, one side state, 49 grid points and 36 centres) was timed with ``python tools/budget_mux4.py`` in one process on one thread, from an empty cache (report ``reports/budget_mux4.md``, 2026-12-19). At typ_1p20V_25C a transient cost 1.02 s on average and 7.6 s at most (18.6 ps into 300 fF, where the step is 0.62 ps); at slow_1p08V_125C 1.01 s and 6.9 s. Other jobs ran on the host during the run, so these figures are good to a factor of about 1.5. The kit lists 14 timing groups for the cell, so one state per group costs about 20 CPU minutes a corner at typ and 22 at slow, and a full grid for every one of its 72 sensitising side states would cost about 102 and 112 CPU minutes. Full grids are therefore kept to the slowest state and those within 2% of it, as described above.
+sg13g2_mux4_1 was run whole at both corners from an empty cache on six cores (report ``reports/budget_mux4.md``, commit 2509115). Its side-state probes and first round took about 160 CPU minutes, and no arc was done after that round, so the cell does not fit the 120 CPU minutes that CI has on two cores. It stands on ``signoff/pending``. The earlier measurement of one S0 table, with the one-transient engine, gave 1.02 s a transient at typ_1p20V_25C and 1.01 s at slow_1p08V_125C.

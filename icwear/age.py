@@ -124,7 +124,7 @@ def side_state_runs(plans, corner_name):
                 for table in TABLES:
                     states = {key: [[None if np.isnan(values[table][i, j]) else float(values[table][i, j])
                                      for j in columns] for i in rows]
-                              for key, values in group.states[corner_name].items()}
+                              for key, values in group.states[corner_name].items() if key in arc.selected}
                     found.append({"cell": plan.name, "related_pin": arc.related, "pin": arc.pin, "when": "",
                                   "table": table, "states": states})
     return found

@@ -120,11 +120,11 @@ def test_side_state_runs_keep_the_kit_points_and_mark_states_not_run(tmp_path):
     rows = found[0]["states"]["B=1"]
     assert np.array(rows).shape == (len(kit_slews), len(kit_loads))
     assert rows[1][2] == pytest.approx(rising[2, 2]) and rows[0][3] == pytest.approx(rising[0, 3])
-    assert all(value is None for row in found[0]["states"]["B=0"] for value in row)
+    assert "B=0" not in found[0]["states"]
     path = tmp_path / "states.json"
     path.write_text(json.dumps(found))
     evidence = read_states(path)
-    assert np.isnan(evidence[("sg13g2_xnor2_1", "A", "Y", "", "cell_rise")]["B=0"]).all()
+    assert list(evidence[("sg13g2_xnor2_1", "A", "Y", "", "cell_rise")]) == ["B=1"]
 
 
 def test_garbled_side_state_runs_fail(tmp_path):

@@ -34,4 +34,15 @@ The kit lists 14 timing groups for sg13g2_mux4_1, all on pin X. The first estima
 
 No point failed.
 
-Made with `python tools/budget_mux4.py` on 2026-12-19.
+The tables above were made with `python tools/budget_mux4.py` on 2026-12-19, with the one-transient engine of that date.
+
+## Whole cell, one transient per edge
+
+`icwear age --cells sg13g2_mux4_1 --profile tests/cases/eol.toml --jobs 6`, held to six cores with `taskset -c 2-7`, was run from an empty cache on commit 2509115 (one transient per edge from DC, the step following the output edge, states that agree within 0.3% sharing one grid), fresh and aged. Other jobs shared the six cores during the run, so the times hold to within a factor of about 1.5. The run was stopped in its second round when the deck templates of the work tree changed under it, so no library was written.
+
+| step | points | wall time on six cores | CPU time |
+|---|---|---|---|
+| side-state probes, 6 arcs, both corners | 640 | about 9 min | about 54 min |
+| first round, full grids and centres of 6 arcs, both corners | 7,408 | about 18 min | about 108 min |
+
+No arc of the cell was done after the first round, and the other cells need two to six rounds, so one corner pair costs well over 160 CPU minutes. The whole CI run has at most 120 CPU minutes on two cores, and the five cells built so far take about half of that, so sg13g2_mux4_1 does not fit CI by a factor of more than two. The first round, with 7,408 points against 640 probes, holds most of the time measured; how those points divide between the arcs and their states was not recorded.
