@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 ICWEAR ?= $(PYTHON) -m icwear
 PROFILE ?= tests/cases/eol.toml
 BASE ?= typ_1p20V_25C
-CI_CELLS = sg13g2_inv_1,sg13g2_nor2b_1,sg13g2_buf_8,sg13g2_xnor2_1,sg13g2_a221oi_1
+CI_CELLS = sg13g2_inv_1,sg13g2_nor2b_1,sg13g2_buf_8,sg13g2_xnor2_1,sg13g2_a221oi_1,sg13g2_ebufn_2
 CELLS ?= $(CI_CELLS)
 OUT ?= build/eol
 JOBS ?= $(shell nproc)
@@ -40,12 +40,13 @@ $(OUT)/liberty/%.lib: $(OUT)/.aged $(OUT)/liberty/%/manifest.txt
 $(OUT)/report/histograms.md: $(OUT)/liberty/$(BASE).lib
 	$(ICWEAR) histograms --library $< --corner $(BASE) --out $(OUT)/report --states $(OUT)/report/states_$(BASE).json
 
-# derate playback against direct aged runs, the timed chain against ngspice, and the mapping of synth/ with its
-# longest path against ngspice
+# derate playback against direct aged runs, the timed chain against ngspice, the mapping of synth/ with its
+# longest path against ngspice, and the disable arcs against a second simulation
 checks: $(LIBRARIES)
 	$(PYTHON) -m icwear.playback --out $(OUT) --corner $(BASE)
 	$(PYTHON) -m icwear.paths --out $(OUT) --corner $(BASE)
 	$(PYTHON) -m icwear.mapping --out $(OUT) --corner $(BASE)
+	$(PYTHON) -m icwear.disable --out $(OUT) --corner $(BASE)
 
 # threshold study, the sign-off bench vth
 VTH_SIZES = 620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import derate, kit, netlist, report
-from .characterise import tasks
+from .characterise import tasks, tristate
 from .characterise.flow import THRESHOLDS, Characteriser, FlowError, Unsupported, deck, plan_cell
 from .characterise.logic import LogicError, vectors
 from .liberty import LibertyError
@@ -27,21 +27,40 @@ class AgeError(Exception):
 
 
 def operating_points(executor, plans, corner):
+    """Levels of every net at every input vector, with each three-state output held towards VSS by its keeper;
+    the vectors that disable an output are run again with the keeper at VDD (plan.pulled)."""
     futures = []
     for plan in plans:
         nets = sorted({*(pin.lower() for pin in plan.inputs + plan.outputs), *gate_nets(plan.subcircuit).values()})
+        disabled = [index for index, vector in enumerate(vectors(plan.inputs))
+                    if any(three_state(vector) for three_state in plan.three_state.values())]
+        runs = vectors(plan.inputs) + [vectors(plan.inputs)[index] for index in disabled]
+        keeps = [dict.fromkeys(plan.three_state, 0)] * len(vectors(plan.inputs))
+        keeps += [dict.fromkeys(plan.three_state, 1)] * len(disabled)
         spec = {"deck": deck("dc.sp.j2", f"{plan.name}_dc_{corner.name}", corner, plan.subcircuit,
-                             plan.netlists[corner.name], plan.inputs, plan.outputs),
-                "vdd": corner.vdd, "vectors": vectors(plan.inputs), "nets": nets}
-        futures.append((plan, executor.submit(tasks.operating_points, spec)))
-    for plan, future in futures:
-        plan.levels = future.result()
+                             plan.netlists[corner.name], plan.inputs, plan.outputs, plan.three_state),
+                "vdd": corner.vdd, "vectors": runs, "keeps": keeps, "nets": nets}
+        futures.append((plan, disabled, executor.submit(tasks.operating_points, spec)))
+    for plan, disabled, future in futures:
+        found = future.result()
+        plan.levels = found[:len(found) - len(disabled)]
+        plan.pulled = dict(zip(disabled, found[len(found) - len(disabled):]))
 
 
 def check_logic(plan, vdd):
-    for vector, levels in zip(vectors(plan.inputs), plan.levels):
+    """Every output near the rail that its function gives; a disabled three-state output must follow its keeper to
+    either rail, so that only leakage holds it."""
+    for index, (vector, levels) in enumerate(zip(vectors(plan.inputs), plan.levels)):
         for pin, function in plan.functions.items():
             volts = levels[pin.lower()]
+            three_state = plan.three_state.get(pin)
+            if three_state is not None and three_state(vector):
+                pulled = plan.pulled[index][pin.lower()]
+                if not (volts < 0.1 * vdd and pulled > 0.9 * vdd):
+                    raise AgeError(f"{plan.name}: {pin} is disabled by {three_state.text} at {vector}, and a "
+                                   f"{tristate.KEEPER / 1e6:g} MOhm keeper takes it only to {volts:.3f} V towards "
+                                   f"VSS and {pulled:.3f} V towards VDD, so it is still driven")
+                continue
             if not (volts < 0.1 * vdd or volts > 0.9 * vdd) or int(volts > vdd / 2) != function(vector):
                 raise AgeError(f"{plan.name}: {pin} is {volts:.3f} V at {vector}, and the function "
                                f"{function.text} gives {function(vector)}")
@@ -51,7 +70,8 @@ def capacitance_limit(arcs, corner_name, pin, limit, max_transition):
     """The kit's limit, or the load at which the output transition first reaches max_transition, if lower."""
     found = limit
     for arc in arcs:
-        if arc.pin != pin:
+        # the transition of a disable group is the fall time of the driver's current, not a slew of the pin
+        if arc.pin != pin or arc.kind == "three_state_disable":
             continue
         worst = np.max([group.values[corner_name][table] for group in arc.groups
                         for table in ("rise_transition", "fall_transition")], axis=(0, 1))
@@ -76,8 +96,14 @@ def liberty_cell(plan, corner_name):
     for name in plan.outputs:
         data = plan.kit_cell["pins"][name]
         limit = capacitance_limit(plan.arcs, corner_name, name, _si(data["max_capacitance"], 1e-12), max_transition)
-        pins.append(Pin(name, "output", function=data["function"], max_capacitance=limit))
-    groups = [TimingGroup(arc.related, arc.pin, group.sense, "combinational", group.when, group.sdf_cond,
+        pin = Pin(name, "output", function=data["function"], max_capacitance=limit)
+        if name in plan.three_state:
+            found = plan.capacitance[corner_name][name]
+            pin.three_state = data["three_state"]
+            pin.capacitance = (found["rise"] + found["fall"]) / 2
+            pin.rise_capacitance, pin.fall_capacitance = found["rise"], found["fall"]
+        pins.append(pin)
+    groups = [TimingGroup(arc.related, arc.pin, group.sense, arc.kind, group.when, group.sdf_cond,
                           slews=arc.slews, loads=arc.loads, tables=group.values[corner_name])
               for arc in plan.arcs for group in arc.groups]
     return Cell(plan.name, plan.kit_cell["area"], plan.kit_cell.get("cell_footprint"), pins, groups)

@@ -12,10 +12,15 @@ COLUMNS = ["cell", "related_pin", "pin", "timing_type", "timing_sense", "when", 
 
 
 def ratios(fresh, aged, floor=FLOOR):
-    """Aged over fresh, nan where the fresh value lies below floor, since a ratio of a near-zero delay means nothing."""
+    """Aged over fresh, nan where the fresh value lies below floor, since a ratio of a near-zero delay means nothing.
+
+    The ratio is also left undefined where ageing moves the delay by more than its fresh value (a ratio outside 0
+    to 2). Such a delay is set by where the output switches within a slow input ramp, so the shift of the threshold
+    adds to it: the enable of sg13g2_ebufn_2 at 2.35 ns into 7 fF goes from 11.4 ps to 120.5 ps, and the ratio of
+    10.5 beside it cannot be interpolated."""
     fresh, aged = np.asarray(fresh, float), np.asarray(aged, float)
     found = np.full(fresh.shape, np.nan)
-    defined = fresh >= floor
+    defined = (fresh >= floor) & (np.abs(aged - fresh) <= fresh)
     found[defined] = aged[defined] / fresh[defined]
     return found
 
@@ -32,7 +37,7 @@ def rows(plans, fresh_name, aged_name):
                 centre = bilinear(arc.slews, arc.loads, aged, x, y) / centre_fresh if centre_fresh >= FLOOR else np.nan
                 defined = ratio[np.isfinite(ratio)]
                 yield {
-                    "cell": plan.name, "related_pin": arc.related, "pin": arc.pin, "timing_type": "combinational",
+                    "cell": plan.name, "related_pin": arc.related, "pin": arc.pin, "timing_type": arc.kind,
                     "timing_sense": group.sense, "when": group.when or "", "table": table,
                     "slews_ns": " ".join(f"{value * 1e9:.6g}" for value in arc.slews),
                     "loads_pf": " ".join(f"{value * 1e12:.6g}" for value in arc.loads),
@@ -58,7 +63,7 @@ def write(path, plans, fresh_name, aged_name):
 
 
 def read(path):
-    """{(cell, related_pin, pin, when, table): (slews s, loads F, ratio, difference s)}"""
+    """{(cell, related_pin, pin, timing_type, when, table): (slews s, loads F, ratio, difference s)}"""
     found = {}
     with Path(path).open(newline="") as handle:
         for row in csv.DictReader(handle):
@@ -67,7 +72,8 @@ def read(path):
             shape = (len(slews), len(loads))
             ratio = np.array([np.nan if word == "undefined" else float(word) for word in row["ratio"].split()]).reshape(shape)
             difference = np.array(row["difference_ps"].split(), float).reshape(shape) * 1e-12
-            found[(row["cell"], row["related_pin"], row["pin"], row["when"], row["table"])] = (slews, loads, ratio, difference)
+            key = (row["cell"], row["related_pin"], row["pin"], row["timing_type"], row["when"], row["table"])
+            found[key] = (slews, loads, ratio, difference)
     return found
 
 
@@ -77,12 +83,23 @@ DRIVEN = {"positive_unate": {"rise": ("cell_rise",), "fall": ("cell_fall",)},
           "negative_unate": {"rise": ("cell_fall",), "fall": ("cell_rise",)},
           "non_unate": {"rise": ("cell_rise", "cell_fall"), "fall": ("cell_rise", "cell_fall")}}
 
+# a three-state group has one edge of its input, which drives both tables (0 to Z and 1 to Z, or Z to 1 and Z to 0)
+THREE_STATE_DRIVEN = {"positive_unate": {"rise": ("cell_rise", "cell_fall")},
+                      "negative_unate": {"fall": ("cell_rise", "cell_fall")}}
+
+
+def driven(row):
+    """{input edge: tables that it drives} of a derate row."""
+    if row.get("timing_type", "combinational") == "combinational":
+        return DRIVEN[row["timing_sense"]]
+    return THREE_STATE_DRIVEN[row["timing_sense"]]
+
 
 def factors(rows):
     """{cell: {(input edge, "late" or "early"): factor}} from derate rows: the largest and the smallest defined ratio."""
     found = {}
     for row in rows:
-        for edge, tables in DRIVEN[row["timing_sense"]].items():
+        for edge, tables in driven(row).items():
             if row["table"] not in tables:
                 continue
             defined = [float(word) for word in row["ratio"].split() if word != "undefined"]

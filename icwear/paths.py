@@ -32,6 +32,7 @@ STAGES = [
     Stage("sg13g2_nor2b_1", "A", "Y", {"B_N": 1}),
     Stage("sg13g2_nor2b_1", "B_N", "Y", {"A": 0}),
     Stage("sg13g2_buf_8", "A", "X", {}),
+    Stage("sg13g2_ebufn_2", "A", "Z", {"TE_B": 0}),
     Stage("sg13g2_a221oi_1", "C1", "Y", {"A1": 1, "A2": 0, "B1": 1, "B2": 0}),
     Stage("sg13g2_a221oi_1", "A1", "Y", {"A2": 1, "B1": 1, "B2": 0, "C1": 0}),
     Stage("sg13g2_xnor2_1", "A", "Y", {"B": 1}),

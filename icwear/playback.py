@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from . import derate, kit
-from .characterise import tasks
-from .characterise.flow import Characteriser, FlowError, plan_cell
+from .characterise import tristate
+from .characterise.flow import TASKS, Characteriser, FlowError, plan_cell
 from .characterise.grid import bilinear
 from .characterise.measure import MeasurementError
 from .liberty import LibertyError
@@ -39,6 +39,7 @@ class Point:
     factor: float
     predicted: float
     direct: float = float("nan")
+    timing_type: str = "combinational"
 
     @property
     def error(self):
@@ -94,27 +95,31 @@ def predict(fresh, row, slew, load):
 def plan(rows, fresh):
     """Every point to play back, with its prediction, from the derate rows and the fresh library's tables."""
     found = []
-    for (cell, related, pin, when, table), row in sorted(rows.items()):
+    for (cell, related, pin, kind, when, table), row in sorted(rows.items()):
         tables = fresh.get(cell)
         if tables is None:
             raise PlaybackError(f"the fresh library has no cell {cell}, which the derate table names")
-        if (related, pin, when, table) not in tables:
-            raise PlaybackError(f"the fresh library has no {table} of {cell} {related} to {pin} when '{when}'")
+        if (related, pin, kind, when, table) not in tables:
+            raise PlaybackError(f"the fresh library has no {table} of {cell} {related} to {pin} ({kind}) "
+                                f"when '{when}'")
         for slew, load in points(row[0], row[1], row[2]):
             try:
-                base, model, factor, predicted = predict(tables[(related, pin, when, table)], row, slew, load)
+                base, model, factor, predicted = predict(tables[(related, pin, kind, when, table)], row, slew, load)
             except PlaybackError as error:
-                raise PlaybackError(f"{cell} {related} to {pin} {table}: {error}") from None
-            found.append(Point(cell, related, pin, when, table, slew, load, base, model, factor, predicted))
+                raise PlaybackError(f"{cell} {related} to {pin} ({kind}) {table}: {error}") from None
+            found.append(Point(cell, related, pin, when, table, slew, load, base, model, factor, predicted,
+                               timing_type=kind))
     for cell, tables in fresh.items():
-        for related, pin, when, table in tables:
-            if (cell, related, pin, when, table) not in rows:
-                raise PlaybackError(f"the derate table has no row for {cell} {related} to {pin} when '{when}' {table}")
+        for related, pin, kind, when, table in tables:
+            if (cell, related, pin, kind, when, table) not in rows:
+                raise PlaybackError(f"the derate table has no row for {cell} {related} to {pin} ({kind}) when "
+                                    f"'{when}' {table}")
     return found
 
 
 def direct(found, base, out, build):
-    """Aged values at every point from the aged netlists, largest over the sensitising states of the arc."""
+    """Aged values at every point from the aged netlists, largest over the sensitising states of the arc; a
+    three-state group is run with its own enable or disable measurement."""
     aged = kit.corner(f"eol_{base}")
     local(build, Path(build) / "cache")
     characteriser = Characteriser(None, [aged], out)
@@ -124,15 +129,15 @@ def direct(found, base, out, build):
         plans[cell].netlists[aged.name] = (Path(out) / "netlists" / aged.name / f"{cell}.sp").resolve()
         if not plans[cell].netlists[aged.name].is_file():
             raise PlaybackError(f"no aged netlist {plans[cell].netlists[aged.name]}")
-    for (cell, related, pin, when), group in _by_arc(found).items():
-        arc = next((arc for arc in plans[cell].arcs if (arc.related, arc.pin) == (related, pin)), None)
+    for (cell, related, pin, kind, when), group in _by_arc(found).items():
+        arc = next((arc for arc in plans[cell].arcs if (arc.related, arc.pin, arc.kind) == (related, pin, kind)), None)
         timing = None if arc is None else next((item for item in arc.groups if (item.when or "") == when), None)
         if timing is None:
-            raise PlaybackError(f"{cell} {related} to {pin} when '{when}' is not a group of the cell")
+            raise PlaybackError(f"{cell} {related} to {pin} ({kind}) when '{when}' is not a group of the cell")
         places = sorted({(point.slew, point.load) for point in group})
         measured = {}
         for key in timing.keys:
-            values = tasks.arc_points(characteriser.specs(plans[cell], arc, aged, arc.state(key), places))
+            values = TASKS[arc.kind](characteriser.specs(plans[cell], arc, aged, arc.state(key), places))
             measured[key] = dict(zip(places, values))
         for point in group:
             point.direct = max(measured[key][(point.slew, point.load)][point.table] for key in measured)
@@ -142,7 +147,7 @@ def direct(found, base, out, build):
 def _by_arc(found):
     groups = {}
     for point in found:
-        groups.setdefault((point.cell, point.related, point.pin, point.when), []).append(point)
+        groups.setdefault((point.cell, point.related, point.pin, point.timing_type, point.when), []).append(point)
     return groups
 
 
@@ -180,12 +185,12 @@ def tcl_problems(factors, rows, senses):
                 if (cell, edge, late_early) not in factors:
                     problems.append(f"{cell}: no {late_early} factor for a {edge} at the input")
     for row in rows:
-        key = (row["cell"], row["related_pin"], row["pin"], row["when"])
+        key = (row["cell"], row["related_pin"], row["pin"], row.get("timing_type", "combinational"), row["when"])
         if senses.get(key) != row["timing_sense"]:
             problems.append(f"{' '.join(key)}: the CSV says {row['timing_sense']}, the library {senses.get(key)}")
             continue
         ratios = [float(word) for word in row["ratio"].split() if word != "undefined"]
-        for edge, tables in derate.DRIVEN[row["timing_sense"]].items():
+        for edge, tables in derate.driven(row).items():
             if row["table"] not in tables or not ratios:
                 continue
             late, early = factors.get((row["cell"], edge, "late")), factors.get((row["cell"], edge, "early"))
@@ -206,11 +211,17 @@ def report(path, found, base, sources):
              "and the smallest mean ratio. The prediction is the fresh table looked up and multiplied by the looked-up ratio, or "
              "added to the looked-up difference where a ratio nearby is undefined, against a direct ngspice run "
              f"of the aged netlist (largest over the sensitising states). Bound: {SHARE:.0%} or {FLOOR * 1e12:g} ps.",
+             "", "Three-state groups are played back in the same way. Their direct run is the aged netlist's own "
+             "measurement of the group: the enabling edge with the output held at the other rail by a "
+             f"{tristate.KEEPER / 1e6:g} MOhm keeper, or the disabling edge into a {tristate.PULL:g} Ohm resistor to "
+             "the other rail, timed where the current of the output falls to "
+             f"{tristate.RELEASE:.0%} of its enabled value.",
              "", "| cell | arc | table | slew (ps) | load (fF) | fresh (ps) | model | factor | predicted (ps) | "
              "direct (ps) | error (ps) | allowed (ps) | result |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for point in found:
         factor = f"{point.factor:.5f}" if point.model == "ratio" else f"{point.factor * 1e12:+.3f} ps"
-        lines.append(f"| {point.cell} | {point.related} to {point.pin} | {point.table} | {point.slew * 1e12:.2f} | "
+        arc = f"{point.related} to {point.pin}" + ("" if point.timing_type == "combinational" else f" ({point.timing_type})")
+        lines.append(f"| {point.cell} | {arc} | {point.table} | {point.slew * 1e12:.2f} | "
                      f"{point.load * 1e15:.2f} | {point.fresh * 1e12:.3f} | {point.model} | {factor} | "
                      f"{point.predicted * 1e12:.3f} | {point.direct * 1e12:.3f} | {point.error * 1e12:.3f} | "
                      f"{point.allowed * 1e12:.3f} | {'miss' if point.missed else 'pass'} |")
@@ -251,7 +262,8 @@ def main(argv=None):
         print(f"miss: {problem}", file=sys.stderr)
     missed = [point for point in found if point.missed]
     for point in missed:
-        print(f"miss: {point.cell} {point.related} to {point.pin} {point.table} at {point.slew * 1e12:.1f} ps, "
+        print(f"miss: {point.cell} {point.related} to {point.pin} ({point.timing_type}) {point.table} at "
+              f"{point.slew * 1e12:.1f} ps, "
               f"{point.load * 1e15:.1f} fF: predicted {point.predicted * 1e12:.3f} ps, direct "
               f"{point.direct * 1e12:.3f} ps", file=sys.stderr)
     return 1 if missed or problems else 0

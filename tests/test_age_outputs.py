@@ -104,12 +104,12 @@ def age_command(out, cells, corner=BASE, **environment):
 
 def test_every_problem_is_a_line_and_nothing_is_written(tmp_path):
     out = tmp_path / "eol"
-    done = age_command(out, "sg13g2_inv1,sg13g2_ebufn_2,sg13g2_inv_1")
+    done = age_command(out, "sg13g2_inv1,sg13g2_dfrbp_1,sg13g2_inv_1")
     assert done.returncode == 2, done.stderr
     lines = done.stderr.strip().splitlines()
     assert len(lines) == 2, lines
     assert lines[0].startswith("cell sg13g2_inv1 is not in")
-    assert lines[1].startswith("sg13g2_ebufn_2:") and "pending row icwear:liberty:sg13g2_ebufn_2/*/present" in lines[1]
+    assert lines[1].startswith("sg13g2_dfrbp_1:") and "pending row icwear:liberty:sg13g2_dfrbp_1/*/present" in lines[1]
     assert "Traceback" not in done.stderr and not out.exists()
 
 

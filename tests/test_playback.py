@@ -98,11 +98,11 @@ def test_a_transposed_row_fails():
 
 
 def tables(cells=("inv",), names=("cell_rise",)):
-    return {cell: {("A", "Y", "", name): (SLEWS, LOADS, FRESH) for name in names} for cell in cells}
+    return {cell: {("A", "Y", "combinational", "", name): (SLEWS, LOADS, FRESH) for name in names} for cell in cells}
 
 
 def test_a_missing_row_or_cell_fails():
-    rows = {("inv", "A", "Y", "", "cell_rise"): row()}
+    rows = {("inv", "A", "Y", "combinational", "", "cell_rise"): row()}
     assert len(playback.plan(rows, tables())) == 2
     with pytest.raises(PlaybackError, match="no row"):
         playback.plan(rows, tables(names=("cell_rise", "cell_fall")))
@@ -175,7 +175,7 @@ def csv_rows():
              "table": "cell_fall", "ratio": "0.71 1.002"}]
 
 
-SENSES = {("inv", "A", "Y", ""): "negative_unate"}
+SENSES = {("inv", "A", "Y", "combinational", ""): "negative_unate"}
 
 
 def written(tmp_path, lines):
@@ -211,7 +211,8 @@ def test_a_derate_file_that_is_not_a_bound_fails(tmp_path, lines):
 
 
 def test_a_sense_that_disagrees_with_the_library_fails(tmp_path):
-    assert playback.tcl_problems(written(tmp_path, GOOD), csv_rows(), {("inv", "A", "Y", ""): "positive_unate"})
+    assert playback.tcl_problems(written(tmp_path, GOOD), csv_rows(),
+                                 {("inv", "A", "Y", "combinational", ""): "positive_unate"})
 
 
 @pytest.mark.parametrize("text", ["set_timing_derate -late 1.06\n",

@@ -66,14 +66,21 @@ def test_derate_at_a_grid_point_against_direct_runs(nor2b):
     fresh = direct(folder / "fresh", plan.netlists["typ_1p20V_25C"], corners[0], slew, load)
     aged = direct(folder / "aged", plan.netlists["eol_typ_1p20V_25C"], corners[1], slew, load)
     for table in ("cell_rise", "cell_fall"):
-        slews, loads, ratio, difference = read[("sg13g2_nor2b_1", "A", "Y", "", table)]
+        slews, loads, ratio, difference = read[("sg13g2_nor2b_1", "A", "Y", "combinational", "", table)]
         assert ratio.shape == shape
         assert ratio[ROW, COLUMN] == pytest.approx(aged[table] / fresh[table], rel=0.005), table
         assert difference[ROW, COLUMN] == pytest.approx(aged[table] - fresh[table], abs=0.3e-12), table
-    assert read[("sg13g2_nor2b_1", "A", "Y", "", "cell_rise")][2][ROW, COLUMN] > 1.02
+    assert read[("sg13g2_nor2b_1", "A", "Y", "combinational", "", "cell_rise")][2][ROW, COLUMN] > 1.02
 
 
 def test_ratio_is_undefined_just_below_the_floor():
     found = derate.ratios([[2e-12, 1.999e-12]], [[3e-12, 3e-12]])
     assert found[0, 0] == pytest.approx(1.5)
     assert np.isnan(found[0, 1])
+
+
+@pytest.mark.parametrize("aged, defined", [(20.01e-12, False), (19.99e-12, True), (-0.01e-12, False),
+                                           (0.01e-12, True)])
+def test_ratio_is_undefined_just_past_a_doubling_or_a_sign_change(aged, defined):
+    found = derate.ratios([[10e-12]], [[aged]])
+    assert np.isfinite(found[0, 0]) == defined

@@ -61,3 +61,37 @@ def test_fresh_netlist_is_the_kit_subcircuit(tmp_path, engine):
     kit_text = kit.spice_netlist().read_text()
     body = re.search(r"^\.subckt sg13g2_nor2b_1 .*?^\.ends", kit_text, re.M | re.S).group(0)
     assert written.strip() == body.strip()
+
+
+# ebufn_2: XP0 is gated by A, XP1 and XP2 by TE_B, XP3 by the internal net1 = !A
+# with P(A) = 0.3 and P(TE_B) = 0.85 the gates are low with these probabilities
+EBUFN_GATE_LOW = {"XP0": 1 - 0.3, "XP1": 1 - 0.85, "XP2": 1 - 0.85, "XP3": 0.3}
+EBUFN_FACTOR = {
+    "XP0": 0.70 + (0.70 - 0.50) / 0.25 * (0.85 - 0.70),
+    "XP1": 0.00 + (0.15 - 0.00) / 0.25 * (0.55 - 0.00),
+    "XP2": 0.00 + (0.15 - 0.00) / 0.25 * (0.55 - 0.00),
+    "XP3": 0.55 + (0.30 - 0.25) / 0.25 * (0.70 - 0.55),
+}
+
+
+def test_three_state_driver_sources_match_hand_values(tmp_path, engine):
+    profile = load_profile("ebufn_unequal.toml")
+    plan, = prepared(["sg13g2_ebufn_2"], profile, "typ_1p20V_25C", tmp_path)
+    found, devices = sources(plan.netlists["eol_typ_1p20V_25C"].read_text())
+
+    assert sorted(found) == sorted(EBUFN_GATE_LOW)
+    assert plan.stress.duty == pytest.approx(EBUFN_GATE_LOW, abs=1e-9)
+    for name, (model, outer, value) in found.items():
+        assert model == "sg13_lv_pmos"
+        assert value == pytest.approx(EBUFN_FACTOR[name] * FULL, rel=1e-3), name
+    for name, device in devices.items():
+        if device[5] == "sg13_lv_nmos":
+            assert "_age_" not in device[2], f"NMOS {name} is aged"
+
+
+def test_three_state_hand_values_tell_the_inputs_apart():
+    # A and TE_B swapped, or the table read at 1 - alpha, moves every source
+    swapped = {"XP0": 0.00 + 0.15 / 0.25 * 0.55, "XP3": 0.85 + 0.10 / 0.25 * 0.15}
+    assert all(EBUFN_FACTOR[name] != pytest.approx(value, rel=0.01) for name, value in swapped.items())
+    flipped = {"XP0": 0.55 + 0.05 / 0.25 * 0.15, "XP1": 0.85 + 0.10 / 0.25 * 0.15}
+    assert all(EBUFN_FACTOR[name] != pytest.approx(value, rel=0.01) for name, value in flipped.items())

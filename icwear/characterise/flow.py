@@ -9,7 +9,7 @@ from .. import decks, kit, netlist
 from ..model import TABLES
 from ..liberty import header as liberty_header
 from ..spice.engine import Deck
-from . import grid, tasks
+from . import grid, tasks, tristate
 from .logic import Expression, condition, same_logic, side_states, vectors
 
 OPTIONS = "klu method=gear reltol=1e-4"
@@ -19,6 +19,11 @@ PROBE_MARGIN = 0.02
 EQUAL_SHARE, EQUAL_FLOOR = 0.003, 0.1e-12
 THRESHOLDS = {"delay": 50, "slew_lower": 20, "slew_upper": 80}
 SHARES = [THRESHOLDS[name] / 100 for name in ("delay", "slew_lower", "slew_upper")]
+THREE_STATE = ("three_state_enable", "three_state_disable")
+TEMPLATES = {"combinational": "arc.sp.j2", "three_state_enable": "enable.sp.j2",
+             "three_state_disable": "disable.sp.j2"}
+TASKS = {"combinational": tasks.arc_points, "three_state_enable": tristate.enable_points,
+         "three_state_disable": tristate.disable_points}
 
 
 class FlowError(Exception):
@@ -35,9 +40,12 @@ def model_files():
     return [folder / "cornerMOSlv.lib", *sorted(folder.glob("sg13g2_moslv_*.lib")), *sorted(osdi.glob("*.osdi"))]
 
 
-def deck(template, name, corner, cell, netlist_path, inputs, outputs):
+def deck(template, name, corner, cell, netlist_path, inputs, outputs, keepers=()):
+    """A deck of the cell; keepers are the three-state outputs, each held towards VSS by tristate.KEEPER so that it
+    has an operating point while disabled."""
     text = decks.render(template, title=name, models=corner.model_lines(), netlist=netlist_path, temp=corner.temp,
-                        options=OPTIONS, ports=cell.ports, cell=cell.name, vdd=corner.vdd, inputs=inputs, outputs=outputs)
+                        options=OPTIONS, ports=cell.ports, cell=cell.name, vdd=corner.vdd, inputs=inputs, outputs=outputs,
+                        keepers=list(keepers), keeper=f"{tristate.KEEPER:.6g}", pull=f"{tristate.PULL:.6g}")
     return {"name": name, "text": text, "files": [str(netlist_path), *map(str, model_files())]}
 
 
@@ -79,10 +87,14 @@ class Arc:
     added: dict = field(default_factory=lambda: {"slew": 0, "load": 0})
     missed: bool = False
     kit_index: tuple = ()
+    kind: str = "combinational"
+    edge: str = ""
+    data: dict = field(default_factory=dict)
 
     @property
     def name(self):
-        return f"{self.cell}/{self.related}->{self.pin}"
+        name = f"{self.cell}/{self.related}->{self.pin}"
+        return name if self.kind == "combinational" else f"{name} {self.kind}"
 
     def state(self, key):
         return next(state for state in self.states if state_key(state) == key)
@@ -101,12 +113,32 @@ class CellPlan:
     levels: list = field(default_factory=list)
     stress: object = None
     capacitance: dict = field(default_factory=dict)
+    three_state: dict = field(default_factory=dict)
+    pulled: dict = field(default_factory=dict)
 
 
-def plan_arc(name, function, inputs, pin, related, kit_groups):
-    """The arc from related to pin with a group for every kit timing group, each condition derived again."""
+def kit_axes(kit_groups):
+    """Slews and loads in s and F: the union of the index of every table of the groups.
+
+    The kit adds a three-state output's own rise or fall capacitance to the load axis of its rise or fall tables,
+    so the union keeps every kit point on the written grid."""
+    slews, loads = set(), set()
+    for group in kit_groups:
+        for index_1, index_2 in (group.get("indices") or {"-": (group["index_1"], group["index_2"])}).values():
+            slews |= set(index_1)
+            loads |= set(index_2)
+    return np.array(sorted(slews)) * 1e-9, np.array(sorted(loads)) * 1e-12
+
+
+def plan_arc(name, function, inputs, pin, related, kit_groups, three_state=None):
+    """The arc from related to pin with a group for every kit timing group, each condition derived again; on a
+    three-state output only the side states that keep it enabled at both levels of related count."""
     others = [other for other in inputs if other != related]
     senses = side_states(function, inputs, related)
+    if three_state is not None:
+        senses = {sense: [state for state in found if not three_state({**state, related: 0})
+                          and not three_state({**state, related: 1})] for sense, found in senses.items()}
+        senses = {sense: found for sense, found in senses.items() if found}
     if not senses:
         raise FlowError(f"{name}: {related} never switches {pin}")
     states = [state for sense in ("positive_unate", "negative_unate") for state in senses.get(sense, [])]
@@ -141,8 +173,53 @@ def plan_arc(name, function, inputs, pin, related, kit_groups):
             raise Unsupported(f"{where}: the function also gives the other sense, and a default unate group "
                               "beside it is not characterised")
         groups.append(Group(sense, when, sdf_cond, [state_key(state) for state in allowed]))
-    slews, loads = np.array(kit_groups[0]["index_1"]) * 1e-9, np.array(kit_groups[0]["index_2"]) * 1e-12
+    slews, loads = kit_axes(kit_groups)
     return Arc(name, related, pin, states, sense_of, ends, groups, slews, loads, kit_index=(slews, loads))
+
+
+def plan_three_state(name, function, three_state, inputs, pin, related, kit_group):
+    """The enable or disable arc of related to pin, with the data state that sets each output level.
+
+    The arc has one state ("-"): each point runs one edge of related per output level, and the other inputs are
+    set from data. The kit's sense must be the one that three_state gives, so an enable and a disable group that
+    trade places fail here."""
+    kind, sense = kit_group["timing_type"], kit_group["timing_sense"]
+    where = f"{name}: {related} to {pin} ({kind})"
+    if kit_group.get("when"):
+        raise Unsupported(f"{where}: a three-state group with a condition is not characterised")
+    others = [other for other in inputs if other != related]
+    levels, enabling = {}, set()
+    for state in vectors(others):
+        off_high, off_low = three_state({**state, related: 1}), three_state({**state, related: 0})
+        if off_high == off_low:
+            continue
+        enabling.add("fall" if off_high else "rise")
+        levels.setdefault(function({**state, related: 0 if off_high else 1}), []).append(state)
+    if not enabling:
+        raise FlowError(f"{where}: {related} never enables or disables {pin} (three_state {three_state.text})")
+    if len(enabling) > 1:
+        raise Unsupported(f"{where}: {related} enables {pin} on either edge, depending on the other inputs")
+    edge = enabling.pop()
+    if kind == "three_state_disable":
+        edge = "rise" if edge == "fall" else "fall"
+    expected = "positive_unate" if edge == "rise" else "negative_unate"
+    if sense != expected:
+        raise FlowError(f"{where}: the kit gives {sense}, but {related} {'rising' if edge == 'rise' else 'falling'} "
+                        f"{'disables' if kind == 'three_state_disable' else 'enables'} {pin} by three_state "
+                        f"{three_state.text}, which is {expected}")
+    if sorted(levels) != [0, 1] or any(len(states) != 1 for states in levels.values()):
+        raise Unsupported(f"{where}: one data state per output level is characterised, and the function gives "
+                          f"{ {level: len(states) for level, states in levels.items()} }")
+
+    # enable: the rise tables are Z to 1; disable: the rise tables are 0 to Z, so Z was driven low
+    if kind == "three_state_enable":
+        data = {"rise": levels[1][0], "fall": levels[0][0]}
+    else:
+        data = {"rise": levels[0][0], "fall": levels[1][0]}
+    slews, loads = kit_axes([kit_group])
+    group = Group(sense, None, None, ["-"])
+    return Arc(name, related, pin, [{}], {"-": sense}, {"-": [None, None]}, [group], slews, loads,
+               kit_index=(slews, loads), kind=kind, edge=edge, data=data)
 
 
 def plan_cell(name, base):
@@ -162,18 +239,33 @@ def plan_cell(name, base):
         if pins[pin].get("max_capacitance") is None or not pins[pin].get("timing"):
             raise FlowError(f"{name}: output {pin} has no max_capacitance or no timing group in the kit")
     functions = {pin: Expression(pins[pin]["function"]) for pin in outputs}
+    three_states = {pin: Expression(pins[pin]["three_state"]) for pin in outputs if pins[pin].get("three_state")}
+    if three_states and len(outputs) > 1:
+        raise Unsupported(f"{name}: a cell with a three-state output and other outputs is not characterised")
     arcs = []
     for pin in outputs:
-        if pins[pin].get("three_state"):
-            raise Unsupported(f"{name}: three-state output {pin} is not characterised yet")
+        three_state = three_states.get(pin)
         related_pins = list(dict.fromkeys(group["related_pin"] for group in pins[pin]["timing"]))
         for related in related_pins:
             kit_groups = [group for group in pins[pin]["timing"] if group["related_pin"] == related]
+            first = kit_axes(kit_groups[:1])
             for group in kit_groups[1:]:
-                if (group["index_1"], group["index_2"]) != (kit_groups[0]["index_1"], kit_groups[0]["index_2"]):
+                if not all(np.array_equal(mine, theirs) for mine, theirs in zip(kit_axes([group]), first)):
                     raise FlowError(f"{name}: the kit's groups of {related} to {pin} differ in their index")
-            arcs.append(plan_arc(name, functions[pin], inputs, pin, related, kit_groups))
-    return CellPlan(name, subcircuit, kit_cell, inputs, outputs, functions, arcs)
+            plain = [group for group in kit_groups if group["timing_type"] == "combinational"]
+            if plain:
+                arcs.append(plan_arc(name, functions[pin], inputs, pin, related, plain, three_state))
+            for group in kit_groups:
+                if group["timing_type"] == "combinational":
+                    continue
+                if group["timing_type"] not in THREE_STATE:
+                    raise Unsupported(f"{name}: {related} to {pin}: timing type {group['timing_type']} is not "
+                                      "characterised yet")
+                if three_state is None:
+                    raise FlowError(f"{name}: {related} to {pin} is {group['timing_type']}, and {pin} has no "
+                                    "three_state in the kit")
+                arcs.append(plan_three_state(name, functions[pin], three_state, inputs, pin, related, group))
+    return CellPlan(name, subcircuit, kit_cell, inputs, outputs, functions, arcs, three_state=three_states)
 
 
 def probe_points(arc):
@@ -198,22 +290,30 @@ class Characteriser:
 
     def specs(self, plan, arc, corner, state, points):
         key = state_key(state)
-        return {"deck": self.arc_deck(plan, arc, corner), "vdd": corner.vdd, "thresholds": SHARES,
+        spec = {"deck": self.arc_deck(plan, arc, corner), "vdd": corner.vdd, "thresholds": SHARES,
                 "related": arc.related, "pin": arc.pin, "sense": arc.senses[key], "inputs": plan.inputs,
                 "outputs": plan.outputs,
-                "points": [{"slew": float(slew), "load": float(load), "state": state, "after": arc.ends[key]}
-                           for slew, load in points]}
+                "points": [{"slew": float(slew), "load": float(load), "state": state} for slew, load in points]}
+        if arc.kind == "combinational":
+            for point in spec["points"]:
+                point["after"] = arc.ends[key]
+        else:
+            spec.update(kind=arc.kind, edge=arc.edge, data=arc.data)
+        return spec
 
     def arc_deck(self, plan, arc, corner):
-        return deck("arc.sp.j2", f"{plan.name}_{arc.related}_{arc.pin}_{corner.name}", corner, plan.subcircuit,
-                    plan.netlists[corner.name], plan.inputs, plan.outputs)
+        name = f"{plan.name}_{arc.related}_{arc.pin}_{corner.name}"
+        if arc.kind != "combinational":
+            name = f"{plan.name}_{arc.related}_{arc.pin}_{arc.kind.removeprefix('three_state_')}_{corner.name}"
+        return deck(TEMPLATES[arc.kind], name, corner, plan.subcircuit, plan.netlists[corner.name], plan.inputs,
+                    plan.outputs, plan.three_state)
 
     def measure(self, requests):
         """requests: [(plan, arc, corner, state, points)] -> {(arc name, corner, state key, slew, load): values}"""
         return self.gather(self.submit(requests))
 
     def submit(self, requests):
-        return [(request, self.executor.submit(tasks.counted, tasks.arc_points, self.specs(*request)))
+        return [(request, self.executor.submit(tasks.counted, TASKS[request[1].kind], self.specs(*request)))
                 for request in requests]
 
     def gather(self, submitted):
@@ -272,22 +372,35 @@ class Characteriser:
         futures = []
         for plan in plans:
             for corner in self.corners:
+                output = plan.outputs[0]
+                group = plan.kit_cell["pins"][output]["timing"][0]
+                slew = group["index_1"][len(group["index_1"]) // 2] * 1e-9
+                load = group["index_2"][len(group["index_2"]) // 2] * 1e-12
+                function, three_state = plan.functions[output], plan.three_state.get(output)
                 for pin in plan.inputs:
                     others = [other for other in plan.inputs if other != pin]
-                    output = plan.outputs[0]
-                    group = plan.kit_cell["pins"][output]["timing"][0]
-                    slew = group["index_1"][len(group["index_1"]) // 2] * 1e-9
-                    load = group["index_2"][len(group["index_2"]) // 2] * 1e-12
-                    function = plan.functions[output]
                     points = []
                     for state in vectors(others):
-                        after = [function({**state, pin: 1}), function({**state, pin: 0})]
+                        # an output that the edge leaves disabled has no rail to reach
+                        after = [None if three_state is not None and three_state({**state, pin: level})
+                                 else function({**state, pin: level}) for level in (1, 0)]
                         points.append({"slew": float(slew), "load": float(load), "state": state, "after": after})
                     spec = {"deck": deck("arc.sp.j2", f"{plan.name}_{pin}_capacitance_{corner.name}", corner,
-                                         plan.subcircuit, plan.netlists[corner.name], plan.inputs, plan.outputs),
+                                         plan.subcircuit, plan.netlists[corner.name], plan.inputs, plan.outputs,
+                                         plan.three_state),
                             "vdd": corner.vdd, "thresholds": SHARES, "related": pin, "pin": output,
                             "sense": "-", "inputs": plan.inputs, "outputs": plan.outputs, "points": points}
                     futures.append((plan, corner, pin, self.executor.submit(tasks.counted, tasks.capacitance, spec)))
+                for pin, disabled in plan.three_state.items():
+                    states = [state for state in vectors(plan.inputs) if disabled(state)]
+                    spec = {"deck": deck("off_capacitance.sp.j2", f"{plan.name}_{pin}_off_capacitance_{corner.name}",
+                                         corner, plan.subcircuit, plan.netlists[corner.name], plan.inputs, [pin]),
+                            "vdd": corner.vdd, "thresholds": SHARES, "related": pin, "pin": pin, "sense": "-",
+                            "inputs": [*plan.inputs, pin], "outputs": [],
+                            "points": [{"slew": float(slew), "load": 0.0, "state": state, "after": [None, None]}
+                                       for state in states]}
+                    futures.append((plan, corner, pin, self.executor.submit(tasks.counted, tristate.off_capacitance,
+                                                                            spec)))
         for plan, corner, pin, future in futures:
             values = self._collect(future)
             rise = max(value["rise"] for value in values)

@@ -4,9 +4,9 @@ from ..spice.engine import Deck, engine
 from ..spice.ngspice import SimulationError
 from .measure import MeasurementError, charge, edge, settle_time, settled
 
-RULES = ("one edge a run from its DC operating point, v5: lead 10 ps, output within 2% of its rail at the stop, "
-         "max step min(5 ps, output edge/50, input ramp/50 until the output edge is known), 4 extensions by 4x, "
-         "one retry at a 4x finer step")
+RULES = ("one edge a run from its DC operating point, v6: lead 10 ps, output within 2% of its rail at the stop "
+         "unless the edge leaves it disabled, max step min(5 ps, output edge/50, input ramp/50 until the output edge "
+         "is known), 4 extensions by 4x, one retry at a 4x finer step")
 REACH = 0.02
 LEAD = 10e-12
 EXTENSIONS = 4
@@ -37,9 +37,8 @@ class TwoEdges:
         self.deck = _deck(spec)
         self.vdd = spec["vdd"]
         self.thresholds = spec["thresholds"]
-        self.window = {True: spec.get("window", 0.5e-9), False: spec.get("window", 0.5e-9)}
+        self.window, self.output_ramp = {}, {}
         self.follow_output = follow_output
-        self.output_ramp = {True: 0.0, False: 0.0}
 
     def ramp(self, slew):
         lower, upper = self.thresholds[1], self.thresholds[2]
@@ -69,6 +68,8 @@ class TwoEdges:
                 lines.append(f"alter @{_source(pin)}[pwl] = {_constant(vdd * point['state'][pin])}")
         for pin in self.spec["outputs"]:
             lines.append(f"alter cload_{pin.lower()} = {point['load']:.9g}")
+        for source, level in point.get("levels", {}).items():
+            lines.append(f"alter {source} = {vdd * level:.9g}")
         lines.append(f"tran {step:.6g} {stop:.9g} 0 {step:.6g}")
         return lines, (start, stop, ramp)
 
@@ -76,11 +77,16 @@ class TwoEdges:
         """[(waves, (start, stop, ramp)) of the rising input, the same of the falling input]."""
         return [self.edge(point, rising, extra) for rising in (True, False)]
 
-    def edge(self, point, rising, extra):
-        window, guess = self.window[rising], self.output_ramp[rising]
+    def edge(self, point, rising, extra, label=None):
+        """One edge; label keys the window and the output edge carried to the next point (the input edge unless
+        given). An output that the edge leaves disabled (after None) is not waited for."""
+        label = rising if label is None else label
+        window = self.window.get(label, self.spec.get("window", 0.5e-9))
+        guess = self.output_ramp.get(label, 0.0)
         extensions = reruns = 0
         output = f"v({self.spec['pin']})"
-        target = self.vdd * point["after"][0 if rising else 1]
+        level = point["after"][0 if rising else 1]
+        target = None if level is None else self.vdd * level
         while True:
             waves = self.transient(point, rising, window, ["time", output, *extra], guess)
             self.sent, times = self.commands(point, rising, window, output_ramp=guess)
@@ -88,6 +94,8 @@ class TwoEdges:
             time, out = waves["time"], waves[output]
             if time[-1] < stop * (1 - 1e-6):
                 raise MeasurementError(f"transient stopped at {time[-1]:.4g} s of {stop:.4g} s")
+            if target is None:
+                return waves, times
             if settled(time, out, stop, target, self.vdd, REACH):
                 measured = self.measured_ramp(out, time, times, point, rising)
 
@@ -96,8 +104,8 @@ class TwoEdges:
                     guess, reruns = measured, reruns + 1
                     continue
                 reached = settle_time(time, out, start + ramp, stop, target, self.vdd, REACH)
-                self.window[rising] = max(0.2e-9, 2 * min(reached, window))
-                self.output_ramp[rising] = measured
+                self.window[label] = max(0.2e-9, 2 * min(reached, window))
+                self.output_ramp[label] = measured
                 return waves, times
             if extensions == EXTENSIONS:
                 raise MeasurementError(f"output {self.spec['pin']} did not come within {REACH:.0%} of its rail after "
@@ -108,7 +116,7 @@ class TwoEdges:
 
     def measured_ramp(self, out, time, times, point, rising):
         """The 0 to 100% time of the output edge, from its slew; 0 where the output does not switch."""
-        if not self.follow_output or point["after"][0] == point["after"][1]:
+        if not self.follow_output or point["after"][0] == point["after"][1] or None in point["after"]:
             return 0.0
         start, stop, ramp = times
         _, slew = edge(time, out, start, stop, bool(point["after"][0 if rising else 1]), self.vdd, self.thresholds)
@@ -138,9 +146,10 @@ def _where(spec, point):
             f"side {point['state']}")
 
 
-def _each_point(spec, kind, extra, measure, counts=None):
+def _each_point(spec, kind, extra, measure, counts=None, runner=None):
     """Measured values of every point of the spec, from the cache or from a fresh run that is then cached."""
-    runner, cache = TwoEdges(spec, follow_output=kind == "timing"), engine().cache
+    runner = runner or TwoEdges(spec, follow_output=kind == "timing")
+    cache = engine().cache
     results = []
     for point in spec["points"]:
         key = runner.key(point, kind)
@@ -208,8 +217,10 @@ def operating_points(spec):
     machine = engine()
     machine.use(deck)
     results = []
-    for vector in spec["vectors"]:
-        lines = [f"alter {_source(pin)} = {spec['vdd'] * level:.9g}" for pin, level in vector.items()] + ["op"]
+    keeps = spec.get("keeps") or [{}] * len(spec["vectors"])
+    for vector, keep in zip(spec["vectors"], keeps, strict=True):
+        lines = [f"alter {_source(pin)} = {spec['vdd'] * level:.9g}" for pin, level in vector.items()]
+        lines += [f"alter vkeep_{pin.lower()} = {spec['vdd'] * level:.9g}" for pin, level in keep.items()] + ["op"]
         waves = machine.run(lines, spec["nets"])
         results.append({net: float(values[0]) for net, values in waves.items()})
     return results

@@ -282,6 +282,14 @@ def _arc(group, source):
             index_1 = list(_index(tables[0], "index_1", where))
         if tables[0].get_attributes("index_2"):
             index_2 = list(_index(tables[0], "index_2", where))
+
+    # a three-state output's tables can each carry their own load axis
+    indices = {}
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        for table in group.get_groups(name)[:1]:
+            where = f"{source}: {name}"
+            if table.get_attributes("index_1") and table.get_attributes("index_2"):
+                indices[name] = (list(_index(table, "index_1", where)), list(_index(table, "index_2", where)))
     timing_type = _optional_text(group, "timing_type", source)
     return {
         "related_pin": _text(_single(group, "related_pin", source)),
@@ -291,6 +299,7 @@ def _arc(group, source):
         "sdf_cond": _optional_text(group, "sdf_cond", source),
         "index_1": index_1,
         "index_2": index_2,
+        "indices": indices,
     }
 
 

@@ -10,7 +10,8 @@ from .header import _text as text
 
 
 def read_tables(path):
-    """{cell: {(related_pin, pin, when, table): (index_1 s, index_2 F, values s)}} of a written library."""
+    """{cell: {(related_pin, pin, timing_type, when, table): (index_1 s, index_2 F, values s)}} of a written
+    library."""
     path = Path(path)
     header = read_header(None, path=path)
     try:
@@ -24,11 +25,12 @@ def read_tables(path):
         tables = found.setdefault(name, {})
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
-                when = timing.get("when")
-                key = (text(timing["related_pin"]), text(pin.args[0]), "" if when is None else text(when))
+                when, kind = timing.get("when"), timing.get("timing_type")
+                key = (text(timing["related_pin"]), text(pin.args[0]), "combinational" if kind is None else text(kind),
+                       "" if when is None else text(when))
                 for table in TABLES:
                     for group in timing.get_groups(table):
-                        where = f"{path.name}: cell {name}, {key[0]} to {key[1]}, {table}"
+                        where = f"{path.name}: cell {name}, {key[0]} to {key[1]} ({key[2]}), {table}"
                         try:
                             slews = np.asarray(group.get_array("index_1"), float).ravel() * header.time_scale
                             loads = np.asarray(group.get_array("index_2"), float).ravel() * header.capacitance_scale
@@ -45,7 +47,7 @@ def read_tables(path):
 
 
 def read_senses(path):
-    """{(cell, related_pin, pin, when): timing_sense} of a written library."""
+    """{(cell, related_pin, pin, timing_type, when): timing_sense} of a written library."""
     path = Path(path)
     try:
         library = parse_liberty(path.read_text())
@@ -55,9 +57,11 @@ def read_senses(path):
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
-                when = timing.get("when")
+                when, kind = timing.get("when"), timing.get("timing_type")
                 sense = timing.get("timing_sense")
                 key = (text(cell.args[0]), text(timing["related_pin"]), text(pin.args[0]),
-                       "" if when is None else text(when))
+                       "combinational" if kind is None else text(kind), "" if when is None else text(when))
+                if key in found:
+                    raise LibertyError(f"{path}: {' '.join(key)} is given twice")
                 found[key] = None if sense is None else text(sense)
     return found

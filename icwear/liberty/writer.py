@@ -144,6 +144,8 @@ def _cell(cell, header, templates):
 
         # pin capacitance is ignored on plain outputs, where the load comes from the net
         loaded = pin.direction != "output" or pin.three_state is not None
+        if pin.three_state is not None and pin.capacitance is None:
+            raise LibertyError(f"{where}: a three-state pin needs its capacitance with the driver off")
         capacitances = {}
         for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
             value = getattr(pin, name)

@@ -1,0 +1,334 @@
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+import batch
+from conftest import load_profile
+from helpers import prepared
+from icwear import derate, disable, kit
+from icwear.age import AgeError, check_logic, liberty_cell
+from icwear.characterise import flow, tasks, tristate
+from icwear.characterise.logic import Expression
+from icwear.characterise.measure import MeasurementError
+from icwear.liberty import LibertyError, read_header, write_library
+from icwear.model import Cell, Pin
+
+CELL = "sg13g2_ebufn_2"
+CORNER = "typ_1p20V_25C"
+CORNERS = (CORNER, f"eol_{CORNER}")
+
+
+# planning
+
+def test_arcs_as_the_kit_writes_them():
+    plan = flow.plan_cell(CELL, CORNER)
+    found = [(arc.related, arc.kind, arc.groups[0].sense) for arc in plan.arcs]
+    assert found == [("A", "combinational", "positive_unate"), ("TE_B", "three_state_disable", "positive_unate"),
+                     ("TE_B", "three_state_enable", "negative_unate")]
+    combinational, disabled, enabled = plan.arcs
+    assert combinational.states == [{"TE_B": 0}]
+    assert disabled.edge == "rise" and disabled.data == {"rise": {"A": 0}, "fall": {"A": 1}}
+    assert enabled.edge == "fall" and enabled.data == {"rise": {"A": 1}, "fall": {"A": 0}}
+    assert plan.three_state["Z"].text == "TE_B"
+
+
+def test_written_grid_holds_the_kit_points_of_every_table():
+    plan = flow.plan_cell(CELL, CORNER)
+    kit_groups = plan.kit_cell["pins"]["Z"]["timing"]
+    for arc in plan.arcs:
+        for group in kit_groups:
+            for index_1, index_2 in group["indices"].values():
+                assert set(np.round(np.array(index_2) * 1e3, 4)) <= set(np.round(arc.loads * 1e15, 4))
+                assert set(np.round(np.array(index_1) * 1e3, 4)) <= set(np.round(arc.slews * 1e12, 4))
+    assert len(plan.arcs[0].loads) == 14
+
+
+@pytest.mark.parametrize("kind, sense", [("three_state_disable", "negative_unate"),
+                                         ("three_state_enable", "positive_unate")])
+def test_a_swapped_enable_and_disable_fails(kind, sense):
+    group = {"timing_type": kind, "timing_sense": sense, "index_1": [0.1, 0.2], "index_2": [0.01, 0.02]}
+    with pytest.raises(flow.FlowError, match="the kit gives"):
+        flow.plan_three_state(CELL, Expression("A"), Expression("TE_B"), ["A", "TE_B"], "Z", "TE_B", group)
+
+
+def test_a_three_state_group_on_a_plain_output_fails():
+    group = {"timing_type": "three_state_enable", "timing_sense": "negative_unate", "index_1": [0.1, 0.2],
+             "index_2": [0.01, 0.02]}
+    with pytest.raises(flow.FlowError, match="never enables"):
+        flow.plan_three_state(CELL, Expression("A"), Expression("0"), ["A", "TE_B"], "Z", "TE_B", group)
+
+
+# DC logic with the output disabled
+
+class Logic:
+    name = CELL
+    inputs = ["A", "TE_B"]
+    functions = {"Z": Expression("A")}
+    three_state = {"Z": Expression("TE_B")}
+
+    def __init__(self, disabled_low, disabled_high):
+        self.levels, self.pulled = [], {}
+        for index, (a, te_b) in enumerate([(0, 0), (0, 1), (1, 0), (1, 1)]):
+            self.levels.append({"z": disabled_low if te_b else 1.2 * a})
+            if te_b:
+                self.pulled[index] = {"z": disabled_high}
+
+
+def test_a_floating_disabled_output_passes():
+    check_logic(Logic(0.001, 1.199), 1.2)
+
+
+@pytest.mark.parametrize("low, high", [(0.121, 1.199), (0.001, 1.079), (0.0, 0.0), (1.2, 1.2)])
+def test_a_disabled_output_that_is_still_driven_fails(low, high):
+    with pytest.raises(AgeError, match="still driven"):
+        check_logic(Logic(low, high), 1.2)
+
+
+# the release of the current
+
+def wave(end, fall=100e-12):
+    time = np.linspace(0, 1e-9, 2001)
+    share = np.clip(1 - (time - 200e-12) / fall, end, 1.0)
+    return time, share
+
+
+def test_a_current_at_eleven_percent_is_not_yet_disabled():
+    with pytest.raises(MeasurementError, match="not below 10%"):
+        tristate.released(*wave(0.11), 0, 1e-9)
+
+
+def test_a_current_just_below_ten_percent_is_released_where_it_crosses():
+    at, low, high = tristate.released(*wave(0.09), 0, 1e-9)
+    assert at == pytest.approx(290e-12, abs=1e-15)
+    assert (low, high) == (pytest.approx(280e-12, abs=1e-15), pytest.approx(220e-12, abs=1e-15))
+
+
+def test_a_current_that_rises_is_not_a_release():
+    time, share = wave(0.0)
+    with pytest.raises(MeasurementError):
+        tristate.released(time, 1 - share, 0, 1e-9)
+
+
+def test_gate_release_just_past_its_level():
+    time, share = wave(0.11)
+    volts = 0.1 * share
+    with pytest.raises(disable.GateError):
+        disable.released(time, volts, 0.0, 0.0, 0, 1e-9)
+    assert disable.last_fall(time, share, 0.10) is None
+    assert disable.last_fall(time, share, 0.12) == pytest.approx(288e-12, abs=1e-15)
+
+
+# the derate file of a three-state group
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_disable_edge_drives_both_tables(order):
+    rows = [{"cell": "e", "timing_type": "three_state_disable", "timing_sense": "positive_unate", "table": "cell_rise",
+             "ratio": "1.05 0.97"},
+            {"cell": "e", "timing_type": "three_state_disable", "timing_sense": "positive_unate", "table": "cell_fall",
+             "ratio": "0.4 1.01"},
+            {"cell": "e", "timing_type": "three_state_enable", "timing_sense": "negative_unate", "table": "cell_rise",
+             "ratio": "1.2 1.1"},
+            {"cell": "e", "timing_type": "three_state_enable", "timing_sense": "negative_unate", "table": "cell_fall",
+             "ratio": "1.08 undefined"}][::order]
+    found = derate.factors(rows)["e"]
+    assert found == {("rise", "late"): 1.05, ("rise", "early"): 0.4, ("fall", "late"): 1.2, ("fall", "early"): 1.08}
+
+
+# Liberty
+
+def test_a_three_state_pin_without_capacitance_fails(tmp_path):
+    cell = Cell(CELL, 1.0, None, [Pin("A", "input", capacitance=1e-15), Pin("TE_B", "input", capacitance=1e-15),
+                                  Pin("Z", "output", function="A", three_state="TE_B")], [])
+    with pytest.raises(LibertyError, match="driver off"):
+        write_library(tmp_path / "e.lib", read_header(CORNER), [cell], "x")
+
+
+# measurements on the cell
+
+SLEWS = np.array([0.1, 0.3294, 0.6]) * 1e-9
+LOADS = np.array([20.0, 134.099, 300.0]) * 1e-15
+
+
+@pytest.fixture(scope="module")
+def ebufn(tmp_path_factory, engine):
+    folder = tmp_path_factory.mktemp("ebufn")
+    plan, = prepared([CELL], load_profile("eol.toml"), CORNER, folder)
+    return plan, folder
+
+
+def measured(plan, corner, arc, points):
+    characteriser = flow.Characteriser(None, [corner], "unused")
+    return flow.TASKS[arc.kind](characteriser.specs(plan, arc, corner, arc.states[0], points))
+
+
+def filled(plan, folder, swap=False):
+    """Libraries of the cell on a 3x3 grid, each table flat at its value measured at the middle point; the
+    enable and disable groups trade tables when swap is set."""
+    for corner_name in CORNERS:
+        corner = kit.corner(corner_name)
+        for arc in plan.arcs:
+            arc.slews, arc.loads = SLEWS, LOADS
+            values, = measured(plan, corner, arc, [(SLEWS[1], LOADS[1])])
+            arc.groups[0].values[corner_name] = {table: np.full((3, 3), value) for table, value in values.items()}
+        plan.capacitance[corner_name] = {pin: {"rise": 3e-15, "fall": 3e-15} for pin in ("A", "TE_B", "Z")}
+        if swap:
+            disabled, enabled = plan.arcs[1].groups[0].values, plan.arcs[2].groups[0].values
+            disabled[corner_name], enabled[corner_name] = enabled[corner_name], disabled[corner_name]
+        write_library(folder / "liberty" / f"{corner_name}.lib", read_header(CORNER),
+                      [liberty_cell(plan, corner_name)], f"icwear_{corner_name}")
+    return folder
+
+
+def test_disable_against_the_second_simulation(ebufn, build):
+    plan, folder = ebufn
+    filled(plan, folder)
+    for corner_name in CORNERS:
+        checks = disable.check_corner(folder / "liberty" / f"{corner_name}.lib", folder / "netlists" / corner_name,
+                                      corner_name, build / "disable_test")
+        assert [check.table for check in checks] == ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+        for check in checks:
+            print(check.line())
+            assert not check.missed
+        # the two driven levels lie far apart, so a swapped edge misses
+        delays = {check.table: check.second for check in checks}
+        assert abs(delays["cell_rise"] - delays["cell_fall"]) > 0.2 * delays["cell_fall"]
+
+
+def test_swapped_enable_and_disable_tables_miss(ebufn, build):
+    plan, folder = ebufn
+    filled(plan, folder, swap=True)
+    checks = disable.check_corner(folder / "liberty" / f"{CORNER}.lib", folder / "netlists" / CORNER, CORNER,
+                                  build / "disable_swapped")
+    assert all(check.missed for check in checks if check.table.startswith("cell_"))
+
+
+def test_gate_without_a_library_cannot_run(tmp_path):
+    assert disable.main(["--out", str(tmp_path), "--build", str(tmp_path / "build")]) == 2
+    assert "could not run" in (tmp_path / "disable" / f"{CORNER}.md").read_text()
+
+
+def test_gate_on_a_garbled_library_cannot_run(tmp_path):
+    (tmp_path / "liberty").mkdir()
+    for name in CORNERS:
+        (tmp_path / "liberty" / f"{name}.lib").write_text("library (x) { cell (y) { pin (Z) {\n")
+    assert disable.main(["--out", str(tmp_path), "--build", str(tmp_path / "build")]) == 2
+
+
+@pytest.mark.parametrize("written, missed", [(100e-12 * 1.049, False), (100e-12 * 1.051, True),
+                                             (100e-12 * 0.951, False), (100e-12 * 0.949, True),
+                                             (20e-12 + 1.99e-12, False), (20e-12 + 2.01e-12, True),
+                                             (20e-12 - 1.99e-12, False), (20e-12 - 2.01e-12, True)])
+def test_gate_bound_just_past_its_limits(written, missed):
+    second = 100e-12 if written > 50e-12 else 20e-12
+    check = disable.Check(CORNER, CELL, "TE_B", "Z", "cell_rise", 0, 0, written, second)
+    assert check.missed == missed
+
+
+def test_z_that_never_releases_fails_with_the_point_named(ebufn, monkeypatch):
+    plan, _ = ebufn
+    monkeypatch.setattr(tasks, "EXTENSIONS", 0)
+    monkeypatch.setattr(tasks, "REACH", 1e-9)
+    monkeypatch.setattr(tristate, "CODE", tristate.CODE + " never")
+    arc = next(arc for arc in plan.arcs if arc.kind == "three_state_disable")
+    with pytest.raises(MeasurementError, match=r"at slew 329\.4 ps, load 134\.1 fF.*did not fall within"):
+        measured(plan, kit.corner(CORNER), arc, [(0.3294e-9, 134.099e-15)])
+
+
+def test_z_that_never_settles_when_enabled_fails_with_the_point_named(ebufn, monkeypatch):
+    plan, _ = ebufn
+    monkeypatch.setattr(tasks, "EXTENSIONS", 0)
+    monkeypatch.setattr(tristate, "CODE", tristate.CODE + " short")
+    arc = next(arc for arc in plan.arcs if arc.kind == "three_state_enable")
+    characteriser = flow.Characteriser(None, [kit.corner(CORNER)], "unused")
+    spec = characteriser.specs(plan, arc, kit.corner(CORNER), {}, [(18.6e-12, 604.499e-15)])
+    spec["window"] = 0.1e-9
+    with pytest.raises(MeasurementError, match=r"at slew 18\.6 ps, load 604\.5 fF.*did not come within 2%"):
+        tristate.enable_points(spec)
+
+
+def test_enable_starts_at_the_keeper_rail(ebufn):
+    plan, _ = ebufn
+    arc = next(arc for arc in plan.arcs if arc.kind == "three_state_enable")
+    runner = tristate.Enable(flow.Characteriser(None, [kit.corner(CORNER)], "unused").specs(
+        plan, arc, kit.corner(CORNER), {}, [(18.6e-12, 5.4993e-15)]))
+    for (waves, (start, _, _)), level in zip(runner.simulate(runner.spec["points"][0]), (1, 0)):
+        assert abs(np.interp(start, waves["time"], waves["v(Z)"]) - 1.2 * (1 - level)) < 0.002
+        assert abs(waves["v(Z)"][-1] - 1.2 * level) < 0.024
+
+
+# capacitance of Z with the driver off: a kit inverter into eight disabled pins against eight written capacitors
+
+FANOUT = 8
+DRIVER_RAMP = 100e-12
+
+
+def driver_deck(corner, inverter, ebufn_netlist, load, a_level):
+    vdd, start = corner.vdd, 10e-12
+    second = start + DRIVER_RAMP + 3e-9
+    lines = [f"* kit sg13g2_inv_1 into {load}", f".lib {kit.models()}/cornerMOSlv.lib mos_{corner.process}",
+             f'.include "{inverter}"', f'.include "{ebufn_netlist}"', f".temp {corner.temp}",
+             ".option klu method=gear reltol=1e-4", f"Vvdd VDD 0 {vdd}", "Vvss VSS 0 0",
+             f"Vin IN 0 pwl(0 0 {start} 0 {start + DRIVER_RAMP} {vdd} {second} {vdd} {second + DRIVER_RAMP} 0)",
+             "Xdriver D IN VDD VSS sg13g2_inv_1"]
+    if load == "pins":
+        lines += [f"Va A 0 {a_level * vdd}", f"Vte TE_B 0 {vdd}"]
+        lines += [f"Xload{copy} D A TE_B VDD VSS {CELL}" for copy in range(FANOUT)]
+    else:
+        lines.append(f"Cpins D 0 {FANOUT * load:.9g}")
+    half = vdd / 2
+    lines += [".control", f"tran 1p {second + DRIVER_RAMP + 4e-9:.6g} 0 1p",
+              f"meas tran fall_delay TRIG v(in) VAL={half} RISE=1 TARG v(d) VAL={half} FALL=1",
+              f"meas tran rise_delay TRIG v(in) VAL={half} FALL=1 TARG v(d) VAL={half} RISE=1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def capacitance(tmp_path_factory, engine):
+    folder = tmp_path_factory.mktemp("off")
+    plans = prepared(["sg13g2_inv_1", CELL], load_profile("eol.toml"), CORNER, folder)
+    flow.Characteriser(flow_executor(), [kit.corner(name) for name in CORNERS], folder).capacitance(plans[1:])
+    return {plan.name: plan for plan in plans}, folder
+
+
+def flow_executor():
+    from icwear.spice.engine import InProcess
+    return InProcess()
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_driver_into_disabled_z_against_written_capacitance(capacitance, corner_name):
+    plans, folder = capacitance
+    corner = kit.corner(corner_name)
+    written = plans[CELL].capacitance[corner_name]["Z"]
+    inverter, netlist = plans["sg13g2_inv_1"].netlists[CORNER], plans[CELL].netlists[corner_name]
+    place = folder / f"driver_{corner_name}"
+    real = [batch.run(place / f"pins_{level}", driver_deck(corner, inverter, netlist, "pins", level))
+            for level in (0, 1)]
+    for edge in ("rise", "fall"):
+        delay = max(found[f"{edge}_delay"] for found in real)
+        model = batch.run(place / edge, driver_deck(corner, inverter, netlist, written[edge], 0))[f"{edge}_delay"]
+        doubled = batch.run(place / f"{edge}_doubled", driver_deck(corner, inverter, netlist, 2 * written[edge],
+                                                                     0))[f"{edge}_delay"]
+        print(f"{corner_name} Z {edge}: {written[edge] * 1e15:.4f} fF, delay {delay * 1e12:.2f} ps into disabled "
+              f"pins, {model * 1e12:.2f} ps into capacitors ({model / delay - 1:+.2%}), {doubled * 1e12:.2f} ps into "
+              "twice the value")
+        assert abs(model - delay) <= max(0.05 * delay, 2e-12), (edge, delay, model)
+        assert abs(doubled - delay) > max(0.05 * delay, 2e-12), "a factor of 2 would pass"
+
+
+def test_written_z_capacitance_is_the_mean_with_three_state(capacitance, tmp_path):
+    plans, _ = capacitance
+    plan = plans[CELL]
+    for arc in plan.arcs:
+        arc.slews, arc.loads = SLEWS, LOADS
+        arc.groups[0].values[CORNER] = dict.fromkeys(("cell_rise", "cell_fall", "rise_transition",
+                                                      "fall_transition"), np.full((3, 3), 50e-12))
+    path = write_library(tmp_path / "e.lib", read_header(CORNER), [liberty_cell(plan, CORNER)], "x")
+    pin = parse_liberty(path.read_text()).get_group("cell").get_group("pin", "Z")
+    found = plan.capacitance[CORNER]["Z"]
+    assert str(pin["three_state"]).strip('"') == "TE_B"
+    assert pin["rise_capacitance"] == pytest.approx(found["rise"] * 1e12, rel=1e-5)
+    assert pin["fall_capacitance"] == pytest.approx(found["fall"] * 1e12, rel=1e-5)
+    assert pin["capacitance"] == pytest.approx((found["rise"] + found["fall"]) / 2 * 1e12, rel=1e-5)
+    types = [str(group["timing_type"]) for group in pin.get_groups("timing")]
+    assert types == ["combinational", "three_state_disable", "three_state_enable"]
