@@ -252,3 +252,28 @@ Before design work the plan was given, with the requirements and nothing else, t
      - moderate
      - Every arc is a chain of its own: its probes, then its rounds, each submitted as soon as the arc's previous runs are back.
      - ``test_run_fills_every_group_of_every_arc_in_process``; the CI wall time in the closing note
+   * - 49
+     - Three-state outputs, found while building them: the disable current sensed into a 10 kOhm pull resistor is shared with Z's own capacitance, which took half of it at 5.5 fF, so the disable delay read 157.6 ps there against 38.8 ps at 604.5 fF.
+     - serious
+     - A 100 Ohm resistor to the opposite rail, with the load moving the result by less than 0.1 ps.
+     - the disable gate (``python -m icwear.disable``); ``tests/test_three_state.py``
+   * - 50
+     - Three-state outputs, found while building them: a disabled Z floats in the DC deck, and the logic check required a rail at every vector.
+     - serious
+     - A 10 MOhm keeper on every three-state output, and every disabling vector run again with the keeper at VDD; Z must follow it.
+     - ``test_a_disabled_output_that_is_still_driven_fails``
+   * - 51
+     - Three-state outputs, found while building them: the kit's tables for Z use different load axes for rise and fall, so a grid read from cell_rise alone lacks the points of the fall tables.
+     - moderate
+     - The starting grid is the union of the axes of every kit table of the arc.
+     - ``test_written_grid_holds_the_kit_points_of_every_table``
+   * - 52
+     - Three-state outputs, found while building them: near the zero crossing of the enable delay the aged over fresh ratio reached 10.5, the playback missed by 4.46 times its bound and the Tcl late factor became 10.5.
+     - serious
+     - A ratio is undefined where ageing moves a delay by more than its fresh value.
+     - ``test_ratio_is_undefined_just_past_a_doubling_or_a_sign_change``; the playback in CI
+   * - 53
+     - Three-state outputs, found while building them: enable and disable groups swapped would be written with each other's tables.
+     - serious
+     - The sense of each group is checked against ``three_state`` when planning, and the gate misses on swapped tables.
+     - ``test_a_swapped_enable_and_disable_fails``, ``test_swapped_enable_and_disable_tables_miss``

@@ -136,6 +136,19 @@ Outputs
 
 A run writes everything into ``OUT/.staging/`` and, once it has succeeded, replaces the folders and files of its two corners with the staged ones. A failed run leaves the previous outputs untouched, and a cell dropped from the list or left out for a missed arc leaves no library behind. The staging folder keeps one path from run to run because the cache key holds the path of the included netlist. Before any simulation, ``icwear age`` checks the kit, the corner and every cell (netlist, pins and timing groups of a kind that is built) and prints each problem as one line with exit 2, naming the pending row of a cell whose kind is not built yet. During the run it prints on stderr, after each refinement round, the arcs done of those planned and the points simulated and served from the cache.
 
+Three-state outputs
+-------------------
+
+sg13g2_ebufn_2 is characterised with the kit's three groups on Z: A to Z ``combinational`` ``positive_unate``, and TE_B to Z ``three_state_disable`` ``positive_unate`` and ``three_state_enable`` ``negative_unate``. Z carries ``three_state : "TE_B"`` and its capacitance with the driver off. A to Z uses only the side states that keep Z enabled (TE_B low). Each enable or disable point runs one edge of TE_B for each output level, with A set to give that level. The sense of each kit group must match the one that ``three_state`` gives, so groups that trade places stop the run.
+
+In the DC and arc decks a 10 MOhm resistor holds every three-state output towards VSS, so that a disabled output has an operating point. The logic check runs every disabling vector a second time with the resistor at VDD, and Z must follow it to within 10% of either rail, which shows that only leakage holds it. For the enable, Z starts at the opposite rail, held there by the same keeper, and the run fails unless Z starts within 2% of that rail. The delay and transition are then measured as for any edge into the load capacitor. The keeper's 0.12 uA changes them by less than 0.2%.
+
+For the disable, Z drives the load capacitor and a 100 Ohm resistor to the opposite rail through a 0 V source that senses the pin current. The delay runs from TE_B at 50% to where that current falls for the last time through 10% of its value before the edge, and the transition written is the 80% to 20% time of the same fall. The low resistance keeps Z within 2.6% of the resistor's rail, so Z's own capacitance draws almost no current and the load moves the result by less than 0.1 ps. Into 10 kOhm, Z's own capacitance took half of the resistor's current at 5.5 fF. ``cell_rise`` of the disable group releases a Z driven low, and ``cell_fall`` one driven high.
+
+The capacitance of Z is the charge drawn from a ramp on Z, from its start to 50%, over half the swing, with TE_B high, at the middle slew of the kit index, the largest over the levels of A. The kit's tables for Z use different load axes for rise and fall, so the starting grid of each arc of Z is the union of the axes of every kit table. The three-state groups are refined like any arc. The enable needed six added slew points and five added loads, because its delay turns negative at slow slews into light loads (-43.0 ps at 2.507 ns into 5.5 fF, where XP2 turns on before TE_B reaches 50%). A ratio of the derate table is undefined where ageing moves a delay by more than its fresh value (a ratio outside 0 to 2), because such a delay is set by where the output switches within a slow ramp. A three-state group has one input edge, which drives both of its tables: the rise of TE_B for the disable and the fall for the enable.
+
+``python -m icwear.disable --out build/eol --corner typ_1p20V_25C`` is the disable gate. It checks every ``three_state_disable`` group at the middle entry of its written index, fresh and aged, delay and transition, within 5% or 2 ps, against the ngspice program in batch mode, with no sense source: the current of Z is recovered from its voltage as (V - Vpull)/R + C dV/dt. It runs in ``make ci`` after the mapping and never stands on ``signoff/pending``. The capacitance of Z is checked by ``tests/test_three_state.py``: a kit sg13g2_inv_1 drives eight disabled Z pins, against eight times the written value, within 5% or 2 ps of delay.
+
 Derate file
 -----------
 
@@ -144,9 +157,9 @@ OpenSTA applies the ``-rise`` and ``-fall`` of a ``cell_delay`` derate by the ed
 Timed paths
 -----------
 
-The timed chain runs through every cell of the CI sample: sg13g2_inv_1 (A to Y), sg13g2_nor2b_1 (A to Y with B_N high), sg13g2_nor2b_1 (B_N to Y with A low), sg13g2_buf_8 (A to X), sg13g2_a221oi_1 (C1 to Y with A1 and B1 high, and A1 to Y with A2 and B1 high) and sg13g2_xnor2_1 (A to Y with B high, then with B low). The side levels of the a221oi_1 stages leave one PMOS of each parallel pair on, the slowest pull-up. OpenSTA applies the default group of an arc beside its ``when`` group, so the default ``non_unate`` group of xnor2_1 A sets the slew after the B-high stage (179 ps against 91 ps in ngspice at the aged corner), as the kit's groups intend. Each stage drives the next stage and two more copies of it, and each copy's output carries what the stage on the path drives, taken from the library under test (three times the next cell's ``capacitance``, or 50 fF after the last stage). A copy with an open output would switch at once and draw its Miller charge early, which no fan-out of a design does. The input is a straight ramp with a 100 ps slew and the last output drives 50 fF. OpenSTA times the chain with ideal wires, and one ngspice transient of the same chain runs on the netlists that were characterised (the kit's for the fresh library, the aged ones for the aged library). The longest path of the mapped ``adder4`` is timed as well (section Mapping).
+The timed chain runs through every cell of the CI sample: sg13g2_inv_1 (A to Y), sg13g2_nor2b_1 (A to Y with B_N high), sg13g2_nor2b_1 (B_N to Y with A low), sg13g2_buf_8 (A to X), sg13g2_ebufn_2 (A to Z with TE_B low), sg13g2_a221oi_1 (C1 to Y with A1 and B1 high, and A1 to Y with A2 and B1 high) and sg13g2_xnor2_1 (A to Y with B high, then with B low). The side levels of the a221oi_1 stages leave one PMOS of each parallel pair on, the slowest pull-up. OpenSTA applies the default group of an arc beside its ``when`` group, so the default ``non_unate`` group of xnor2_1 A sets the slew after the B-high stage (179 ps against 91 ps in ngspice at the aged corner), as the kit's groups intend. Each stage drives the next stage and two more copies of it, and each copy's output carries what the stage on the path drives, taken from the library under test (three times the next cell's ``capacitance``, or 50 fF after the last stage). A copy with an open output would switch at once and draw its Miller charge early, which no fan-out of a design does. The input is a straight ramp with a 100 ps slew and the last output drives 50 fF. OpenSTA times the chain with ideal wires, and one ngspice transient of the same chain runs on the netlists that were characterised (the kit's for the fresh library, the aged ones for the aged library). The longest path of the mapped ``adder4`` is timed as well (section Mapping).
 
-OpenSTA is optimistic on this chain by 4.4% to 5.0%. On its first four stages alone it was optimistic by 8.5% to 9.5%, close to the 10% bound. The written pin capacitance matches a driver's delay to 50%, but Miller charge that the receiving pin draws after 50% lengthens the driver's edge, and the slews into sg13g2_nor2b_1 B_N and sg13g2_buf_8 A pins are 16% to 35% shorter in OpenSTA than in ngspice. The error grows with fan-out. On the four-stage chain, four or five copies on every net, or copies with their outputs left open, missed the bound by up to 1.4%. A library of NLDM tables with one capacitance per edge cannot carry both the delay and the slew that such a pin causes.
+OpenSTA is optimistic on this chain by 3.0% to 3.8% (4.4% to 5.0% before sg13g2_ebufn_2 joined it). On its first four stages alone it was optimistic by 8.5% to 9.5%, close to the 10% bound. The written pin capacitance matches a driver's delay to 50%, but Miller charge that the receiving pin draws after 50% lengthens the driver's edge, and the slews into sg13g2_nor2b_1 B_N and sg13g2_buf_8 A pins are 16% to 35% shorter in OpenSTA than in ngspice. The error grows with fan-out. On the four-stage chain, four or five copies on every net, or copies with their outputs left open, missed the bound by up to 1.4%. A library of NLDM tables with one capacitance per edge cannot carry both the delay and the slew that such a pin causes.
 
 Mapping
 -------
@@ -347,6 +360,9 @@ The project's accuracy gates run in ``make ci`` after the libraries are written,
    * - mapped path (``python -m icwear.mapping``)
      - the OpenSTA delay of the longest sensitisable path of the mapped ``adder4``, with the inputs off the path set by case analysis, against one ngspice transient of that path with every cell input on its nets, for a rising and a falling launch, fresh and aged
      - 10% of the ngspice delay
+   * - disable arcs (``python -m icwear.disable``)
+     - every ``three_state_disable`` group at the middle entry of its written index, fresh and aged, delay and transition, against a batch ngspice run that recovers the current of Z from its voltage
+     - 5% or 2 ps
    * - derate file (``python -m icwear.paths``)
      - OpenSTA with the fresh library and ``derate/eol_BASE.tcl`` against OpenSTA with the aged library on the timed chain, both launch edges
      - late no earlier, early no later
@@ -430,12 +446,12 @@ The project's other checks are tests under ``tests/``:
 Cells and corners
 -----------------
 
-CI characterises sg13g2_inv_1, sg13g2_nor2b_1, sg13g2_buf_8, sg13g2_xnor2_1 and sg13g2_a221oi_1 at ``typ_1p20V_25C`` and ``eol_typ_1p20V_25C`` from an empty cache (``make ci``). The other five cells of the request, the slow corner and the other four shipped corners are on ``signoff/pending`` with their reasons.
+CI characterises sg13g2_inv_1, sg13g2_nor2b_1, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_a221oi_1 and sg13g2_ebufn_2 at ``typ_1p20V_25C`` and ``eol_typ_1p20V_25C`` from an empty cache (``make ci``). The other five cells of the request, the slow corner and the other four shipped corners are on ``signoff/pending`` with their reasons.
 
 Results
 -------
 
-The figures below come from ``.ci/run`` on a clean clone of commit f642f32 on an 8-core machine (2026-12-19). The report of that run is ``reports/ci_typ_1p20V_25C.md``.
+The figures below come from ``.ci/run`` on a clean clone of commit 585707a with an empty HOME, held to six cores with ``taskset -c 2-7`` (2026-12-20, 25 min 43 s). The reports of that run are ``reports/ci_typ_1p20V_25C.md`` and ``reports/histograms/``.
 
 .. list-table::
    :header-rows: 1
@@ -444,26 +460,29 @@ The figures below come from ``.ci/run`` on a clean clone of commit f642f32 on an
      - value
      - bound
    * - kit median error of delays and slews, typ_1p20V_25C, plain netlists (sign-off reference)
-     - 4.32%
+     - 3.37%
      - 25%
-   * - worst delay or slew against ngspice, on and between grid points, both corners (sign-off arcs, 54 items)
-     - 1.95% (sg13g2_nor2b_1, eol, A to Y fall delay between points)
+   * - worst delay or slew against ngspice, on and between grid points, both corners (sign-off arcs, 544 items)
+     - 0.49 of the bound (sg13g2_a221oi_1 C1 to Y fall delay between points, -2.46%)
      - 5% or 2 ps
-   * - worst centre error after refinement, as a share of 3% or 1.2 ps
-     - 0.952 (sg13g2_nor2b_1 B_N to Y fall_transition, eol)
-     - 1
-   * - index sizes after refinement (inv_1 A, nor2b_1 A, nor2b_1 B_N)
-     - 12x12, 11x11, 8x8
-     - at most 13x13
-   * - aged shift at duty 0.5, invented profile (31.6 mV), change of cell_rise of sg13g2_inv_1 at 18.6 ps into 300 fF
-     - +6.9% (hand estimate 5.2%)
-     - at least half the estimate
-   * - wall time of ``icwear age`` for the two cells, fresh and aged
-     - 171 s
+   * - derate playback, 435 points
+     - 0.649 of the bound (sg13g2_ebufn_2 TE_B to Z disable cell_fall, 1.30 ps)
+     - 5% or 2 ps
+   * - timed chain, typ_1p20V_25C rise, fall; eol_typ_1p20V_25C rise, fall
+     - -3.21%, -3.59%; -3.03%, -3.84%
+     - 10%
+   * - mapped path of adder4, typ_1p20V_25C rise, fall; eol_typ_1p20V_25C rise, fall
+     - -4.40%, -4.09%; -4.55%, -3.96%
+     - 10%
+   * - disable arcs of sg13g2_ebufn_2 against the second simulation, worst
+     - 0.661 ps (fresh rise_transition)
+     - 5% or 2 ps
+   * - ``vth.shift_error_ratio``, ``vth.n_fit_error``, ``mc.shift_slope``, ``mc.fresh_slope``
+     - 0.461, 0.0061, -0.921, -0.541
+     - 1, 0.01, -1.15 to -0.85, -0.65 to -0.35 (reported)
+   * - wall time of ``icwear age`` for the six cells, fresh and aged
+     - 812 s on six cores
      -
-   * - wall time of ``.ci/run``
-     - 5 min 34 s on 8 cores; 6 min 16 s for the same script held to two cores with ``taskset -c 0,1`` (commit 3041ad4)
-     - 60 min on two cores
 
 Budget
 ------

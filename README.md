@@ -24,7 +24,7 @@ The profile in `tests/cases/` is invented for tests and holds no measured data. 
 | `icwear histograms --library LIB --corner typ_1p20V_25C --out DIR` | fresh tables against the kit's at the kit's grid points, per table and group kind |
 | `icwear vth --device sg13_lv_pmos --sizes 620n/180n,... --profile FILE --out DIR` | threshold study: constant-current Vth fresh and aged, power-law fits, the n distribution |
 | `icwear mc --device sg13_lv_pmos --sizes 620n/180n,... --profile FILE --samples 100 --seed 7 --out DIR` | variability study: sigma of the shift and of fresh mismatch against area |
-| `python -m icwear.playback`, `python -m icwear.paths`, `python -m icwear.mapping` | the derate playback, the timed chain and the mapping of `synth/` with its longest path, run by `make ci` after the libraries are written |
+| `python -m icwear.playback`, `python -m icwear.paths`, `python -m icwear.mapping`, `python -m icwear.disable` | the derate playback, the timed chain, the mapping of `synth/` with its longest path and the disable arcs, run by `make ci` after the libraries are written |
 
 ## Sign-off
 

@@ -1,8 +1,8 @@
 # Characterisation report of the CI sample
 
-Copied from `build/eol/report/typ_1p20V_25C.md`, written by `make ci` in `.ci/run` on a clean clone of commit f642f32 (2026-12-19, 8 cores). Sign-off of that run: SIGNOFF OPEN, with logic, arcs (54 of 54 items, worst 1.95% at sg13g2_nor2b_1 eol A to Y fall delay between grid points), reference (kit median error 4.32% at typ_1p20V_25C, plain netlists, bound 25%) and faults (4 of 4) passing. CI wall time 5 min 34 s.
+Copied from `build/eol/report/typ_1p20V_25C.md`, written by `make ci` in `.ci/run` on a clean clone of commit 585707a (2026-12-20, held to six cores with `taskset -c 2-7`, 25 min 43 s). Sign-off of that run: SIGNOFF OPEN, open only on sg13g2_mux4_1; logic 12 of 12, arcs 544 of 544 (worst 0.49 of the bound, sg13g2_a221oi_1 C1 to Y fall delay between grid points, -2.46%), reference (kit median error 3.37%, plain netlists, bound 25%), spec 3 of 3, faults 6 of 6.
 
-Written by `icwear age` for the cells sg13g2_inv_1, sg13g2_nor2b_1, corners typ_1p20V_25C and eol_typ_1p20V_25C, in 171 s of wall time.
+Written by `icwear age` for the cells sg13g2_inv_1, sg13g2_nor2b_1, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_a221oi_1, sg13g2_ebufn_2, corners typ_1p20V_25C and eol_typ_1p20V_25C, in 812 s of wall time.
 
 Profile tests/cases/eol.toml (sha256 7b93057f9216ee4c), lifetime 10 y (3.156e+08 s), mission 125 degC and 1.32 V.
 
@@ -15,27 +15,159 @@ Profile tests/cases/eol.toml (sha256 7b93057f9216ee4c), lifetime 10 y (3.156e+08
 | sg13g2_nor2b_1 | XP0 | 0.5000 | 31.562 |
 | sg13g2_nor2b_1 | XP1 | 0.5000 | 31.562 |
 | sg13g2_nor2b_1 | XP2 | 0.5000 | 31.562 |
+| sg13g2_buf_8 | XP1 | 0.5000 | 31.562 |
+| sg13g2_buf_8 | XP0 | 0.5000 | 31.562 |
+| sg13g2_xnor2_1 | XP4 | 0.2500 | 24.799 |
+| sg13g2_xnor2_1 | XP3 | 0.5000 | 31.562 |
+| sg13g2_xnor2_1 | XP2 | 0.5000 | 31.562 |
+| sg13g2_xnor2_1 | XP1 | 0.5000 | 31.562 |
+| sg13g2_xnor2_1 | XP0 | 0.5000 | 31.562 |
+| sg13g2_a221oi_1 | XP2 | 0.5000 | 31.562 |
+| sg13g2_a221oi_1 | XP4 | 0.5000 | 31.562 |
+| sg13g2_a221oi_1 | XP1 | 0.5000 | 31.562 |
+| sg13g2_a221oi_1 | XP3 | 0.5000 | 31.562 |
+| sg13g2_a221oi_1 | XP0 | 0.5000 | 31.562 |
+| sg13g2_ebufn_2 | XP2 | 0.5000 | 31.562 |
+| sg13g2_ebufn_2 | XP3 | 0.5000 | 31.562 |
+| sg13g2_ebufn_2 | XP1 | 0.5000 | 31.562 |
+| sg13g2_ebufn_2 | XP0 | 0.5000 | 31.562 |
 
 ## Arcs
 
 Worst error of bilinear interpolation at the cell centres, as a share of the allowance max(3%, 1.2 ps), after refinement (a figure of 1 or less passes).
 
-| arc | index | added (slew, load) | corner | worst | table | missed |
-|---|---|---|---|---|---|---|
-| sg13g2_inv_1/A->Y/negative_unate | 12x12 | 5, 5 | typ_1p20V_25C | 0.865 | cell_rise | no |
-| sg13g2_inv_1/A->Y/negative_unate | 12x12 | 5, 5 | eol_typ_1p20V_25C | 0.844 | cell_fall | no |
-| sg13g2_nor2b_1/A->Y/negative_unate | 11x11 | 4, 4 | typ_1p20V_25C | 0.898 | cell_fall | no |
-| sg13g2_nor2b_1/A->Y/negative_unate | 11x11 | 4, 4 | eol_typ_1p20V_25C | 0.935 | cell_fall | no |
-| sg13g2_nor2b_1/B_N->Y/positive_unate | 8x8 | 1, 1 | typ_1p20V_25C | 0.944 | fall_transition | no |
-| sg13g2_nor2b_1/B_N->Y/positive_unate | 8x8 | 1, 1 | eol_typ_1p20V_25C | 0.952 | fall_transition | no |
+| arc | group | index | added (slew, load) | states with a full grid | corner | worst | table | missed |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1/A->Y | negative_unate | 12x12 | 5, 5 | 1 of 1 | typ_1p20V_25C | 0.865 | cell_rise | no |
+| sg13g2_inv_1/A->Y | negative_unate | 12x12 | 5, 5 | 1 of 1 | eol_typ_1p20V_25C | 0.844 | cell_fall | no |
+| sg13g2_nor2b_1/A->Y | negative_unate | 11x11 | 4, 4 | 1 of 1 | typ_1p20V_25C | 0.897 | cell_fall | no |
+| sg13g2_nor2b_1/A->Y | negative_unate | 11x11 | 4, 4 | 1 of 1 | eol_typ_1p20V_25C | 0.932 | cell_fall | no |
+| sg13g2_nor2b_1/B_N->Y | positive_unate | 8x8 | 1, 1 | 1 of 1 | typ_1p20V_25C | 0.944 | fall_transition | no |
+| sg13g2_nor2b_1/B_N->Y | positive_unate | 8x8 | 1, 1 | 1 of 1 | eol_typ_1p20V_25C | 0.975 | fall_transition | no |
+| sg13g2_buf_8/A->X | positive_unate | 10x10 | 3, 3 | 1 of 1 | typ_1p20V_25C | 0.748 | cell_rise | no |
+| sg13g2_buf_8/A->X | positive_unate | 10x10 | 3, 3 | 1 of 1 | eol_typ_1p20V_25C | 0.767 | cell_rise | no |
+| sg13g2_xnor2_1/A->Y | positive_unate when B | 10x10 | 3, 3 | 1 of 1 | typ_1p20V_25C | 0.519 | cell_fall | no |
+| sg13g2_xnor2_1/A->Y | positive_unate when B | 10x10 | 3, 3 | 1 of 1 | eol_typ_1p20V_25C | 0.554 | cell_rise | no |
+| sg13g2_xnor2_1/A->Y | non_unate | 10x10 | 3, 3 | 2 of 2 | typ_1p20V_25C | 0.999 | fall_transition | no |
+| sg13g2_xnor2_1/A->Y | non_unate | 10x10 | 3, 3 | 2 of 2 | eol_typ_1p20V_25C | 0.984 | fall_transition | no |
+| sg13g2_xnor2_1/A->Y | negative_unate when !B | 10x10 | 3, 3 | 1 of 1 | typ_1p20V_25C | 0.999 | fall_transition | no |
+| sg13g2_xnor2_1/A->Y | negative_unate when !B | 10x10 | 3, 3 | 1 of 1 | eol_typ_1p20V_25C | 0.984 | fall_transition | no |
+| sg13g2_xnor2_1/B->Y | positive_unate when A | 12x11 | 5, 4 | 1 of 1 | typ_1p20V_25C | 0.465 | cell_rise | no |
+| sg13g2_xnor2_1/B->Y | positive_unate when A | 12x11 | 5, 4 | 1 of 1 | eol_typ_1p20V_25C | 0.503 | cell_rise | no |
+| sg13g2_xnor2_1/B->Y | non_unate | 12x11 | 5, 4 | 2 of 2 | typ_1p20V_25C | 0.838 | cell_rise | no |
+| sg13g2_xnor2_1/B->Y | non_unate | 12x11 | 5, 4 | 2 of 2 | eol_typ_1p20V_25C | 0.781 | fall_transition | no |
+| sg13g2_xnor2_1/B->Y | negative_unate when !A | 12x11 | 5, 4 | 1 of 1 | typ_1p20V_25C | 0.749 | cell_rise | no |
+| sg13g2_xnor2_1/B->Y | negative_unate when !A | 12x11 | 5, 4 | 1 of 1 | eol_typ_1p20V_25C | 0.690 | cell_rise | no |
+| sg13g2_a221oi_1/A1->Y | negative_unate when (A2 * B1 * !B2 * !C1) | 10x9 | 3, 2 | 1 of 1 | typ_1p20V_25C | 0.794 | cell_fall | no |
+| sg13g2_a221oi_1/A1->Y | negative_unate when (A2 * B1 * !B2 * !C1) | 10x9 | 3, 2 | 1 of 1 | eol_typ_1p20V_25C | 0.850 | cell_fall | no |
+| sg13g2_a221oi_1/A1->Y | negative_unate when (A2 * !B1 * B2 * !C1) | 10x9 | 3, 2 | 1 of 1 | typ_1p20V_25C | 0.814 | cell_fall | no |
+| sg13g2_a221oi_1/A1->Y | negative_unate when (A2 * !B1 * B2 * !C1) | 10x9 | 3, 2 | 1 of 1 | eol_typ_1p20V_25C | 0.868 | cell_fall | no |
+| sg13g2_a221oi_1/A1->Y | negative_unate when (A2 * !B1 * !B2 * !C1) | 10x9 | 3, 2 | 1 of 1 | typ_1p20V_25C | 0.788 | cell_rise | no |
+| sg13g2_a221oi_1/A1->Y | negative_unate when (A2 * !B1 * !B2 * !C1) | 10x9 | 3, 2 | 1 of 1 | eol_typ_1p20V_25C | 0.840 | cell_fall | no |
+| sg13g2_a221oi_1/A1->Y | negative_unate | 10x9 | 3, 2 | 3 of 3 | typ_1p20V_25C | 0.788 | cell_fall | no |
+| sg13g2_a221oi_1/A1->Y | negative_unate | 10x9 | 3, 2 | 3 of 3 | eol_typ_1p20V_25C | 0.840 | cell_fall | no |
+| sg13g2_a221oi_1/A2->Y | negative_unate when (A1 * B1 * !B2 * !C1) | 9x9 | 2, 2 | 1 of 1 | typ_1p20V_25C | 0.737 | cell_fall | no |
+| sg13g2_a221oi_1/A2->Y | negative_unate when (A1 * B1 * !B2 * !C1) | 9x9 | 2, 2 | 1 of 1 | eol_typ_1p20V_25C | 0.780 | cell_fall | no |
+| sg13g2_a221oi_1/A2->Y | negative_unate when (A1 * !B1 * B2 * !C1) | 9x9 | 2, 2 | 1 of 1 | typ_1p20V_25C | 0.753 | cell_fall | no |
+| sg13g2_a221oi_1/A2->Y | negative_unate when (A1 * !B1 * B2 * !C1) | 9x9 | 2, 2 | 1 of 1 | eol_typ_1p20V_25C | 0.797 | cell_fall | no |
+| sg13g2_a221oi_1/A2->Y | negative_unate when (A1 * !B1 * !B2 * !C1) | 9x9 | 2, 2 | 1 of 1 | typ_1p20V_25C | 0.722 | cell_fall | no |
+| sg13g2_a221oi_1/A2->Y | negative_unate when (A1 * !B1 * !B2 * !C1) | 9x9 | 2, 2 | 1 of 1 | eol_typ_1p20V_25C | 0.766 | cell_fall | no |
+| sg13g2_a221oi_1/A2->Y | negative_unate | 9x9 | 2, 2 | 3 of 3 | typ_1p20V_25C | 0.722 | cell_fall | no |
+| sg13g2_a221oi_1/A2->Y | negative_unate | 9x9 | 2, 2 | 3 of 3 | eol_typ_1p20V_25C | 0.766 | cell_fall | no |
+| sg13g2_a221oi_1/B1->Y | negative_unate when (A1 * !A2 * B2 * !C1) | 10x9 | 3, 2 | 1 of 1 | typ_1p20V_25C | 0.902 | cell_fall | no |
+| sg13g2_a221oi_1/B1->Y | negative_unate when (A1 * !A2 * B2 * !C1) | 10x9 | 3, 2 | 1 of 1 | eol_typ_1p20V_25C | 0.970 | cell_fall | no |
+| sg13g2_a221oi_1/B1->Y | negative_unate when (!A1 * A2 * B2 * !C1) | 10x9 | 3, 2 | 1 of 1 | typ_1p20V_25C | 0.931 | cell_rise | no |
+| sg13g2_a221oi_1/B1->Y | negative_unate when (!A1 * A2 * B2 * !C1) | 10x9 | 3, 2 | 1 of 1 | eol_typ_1p20V_25C | 0.993 | cell_fall | no |
+| sg13g2_a221oi_1/B1->Y | negative_unate when (!A1 * !A2 * B2 * !C1) | 10x9 | 3, 2 | 1 of 1 | typ_1p20V_25C | 0.985 | cell_rise | no |
+| sg13g2_a221oi_1/B1->Y | negative_unate when (!A1 * !A2 * B2 * !C1) | 10x9 | 3, 2 | 1 of 1 | eol_typ_1p20V_25C | 0.986 | cell_fall | no |
+| sg13g2_a221oi_1/B1->Y | negative_unate | 10x9 | 3, 2 | 3 of 3 | typ_1p20V_25C | 0.902 | cell_fall | no |
+| sg13g2_a221oi_1/B1->Y | negative_unate | 10x9 | 3, 2 | 3 of 3 | eol_typ_1p20V_25C | 0.970 | cell_fall | no |
+| sg13g2_a221oi_1/B2->Y | negative_unate when (A1 * !A2 * B1 * !C1) | 9x9 | 2, 2 | 1 of 1 | typ_1p20V_25C | 0.844 | cell_fall | no |
+| sg13g2_a221oi_1/B2->Y | negative_unate when (A1 * !A2 * B1 * !C1) | 9x9 | 2, 2 | 1 of 1 | eol_typ_1p20V_25C | 0.897 | cell_fall | no |
+| sg13g2_a221oi_1/B2->Y | negative_unate when (!A1 * A2 * B1 * !C1) | 9x9 | 2, 2 | 1 of 1 | typ_1p20V_25C | 0.862 | cell_fall | no |
+| sg13g2_a221oi_1/B2->Y | negative_unate when (!A1 * A2 * B1 * !C1) | 9x9 | 2, 2 | 1 of 1 | eol_typ_1p20V_25C | 0.915 | cell_fall | no |
+| sg13g2_a221oi_1/B2->Y | negative_unate when (!A1 * !A2 * B1 * !C1) | 9x9 | 2, 2 | 1 of 1 | typ_1p20V_25C | 0.854 | cell_fall | no |
+| sg13g2_a221oi_1/B2->Y | negative_unate when (!A1 * !A2 * B1 * !C1) | 9x9 | 2, 2 | 1 of 1 | eol_typ_1p20V_25C | 0.912 | cell_fall | no |
+| sg13g2_a221oi_1/B2->Y | negative_unate | 9x9 | 2, 2 | 3 of 3 | typ_1p20V_25C | 0.844 | cell_fall | no |
+| sg13g2_a221oi_1/B2->Y | negative_unate | 9x9 | 2, 2 | 3 of 3 | eol_typ_1p20V_25C | 0.897 | cell_fall | no |
+| sg13g2_a221oi_1/C1->Y | negative_unate when (A1 * !A2 * !B1 * !B2) | 11x10 | 4, 3 | 1 of 1 | typ_1p20V_25C | 0.873 | cell_fall | no |
+| sg13g2_a221oi_1/C1->Y | negative_unate when (A1 * !A2 * !B1 * !B2) | 11x10 | 4, 3 | 1 of 1 | eol_typ_1p20V_25C | 0.931 | cell_fall | no |
+| sg13g2_a221oi_1/C1->Y | negative_unate when (!A1 * A2 * !B1 * !B2) | 11x10 | 4, 3 | 1 of 1 | typ_1p20V_25C | 0.884 | cell_fall | no |
+| sg13g2_a221oi_1/C1->Y | negative_unate when (!A1 * A2 * !B1 * !B2) | 11x10 | 4, 3 | 1 of 1 | eol_typ_1p20V_25C | 0.965 | cell_fall | no |
+| sg13g2_a221oi_1/C1->Y | negative_unate when (!A1 * !A2 * B1 * !B2) | 11x10 | 4, 3 | 1 of 1 | typ_1p20V_25C | 0.873 | cell_fall | no |
+| sg13g2_a221oi_1/C1->Y | negative_unate when (!A1 * !A2 * B1 * !B2) | 11x10 | 4, 3 | 1 of 1 | eol_typ_1p20V_25C | 0.930 | cell_fall | no |
+| sg13g2_a221oi_1/C1->Y | negative_unate when (!A1 * !A2 * !B1 * B2) | 11x10 | 4, 3 | 1 of 1 | typ_1p20V_25C | 0.883 | cell_fall | no |
+| sg13g2_a221oi_1/C1->Y | negative_unate when (!A1 * !A2 * !B1 * B2) | 11x10 | 4, 3 | 1 of 1 | eol_typ_1p20V_25C | 0.964 | cell_fall | no |
+| sg13g2_a221oi_1/C1->Y | negative_unate when (!A1 * !A2 * !B1 * !B2) | 11x10 | 4, 3 | 1 of 1 | typ_1p20V_25C | 0.873 | cell_fall | no |
+| sg13g2_a221oi_1/C1->Y | negative_unate when (!A1 * !A2 * !B1 * !B2) | 11x10 | 4, 3 | 1 of 1 | eol_typ_1p20V_25C | 0.944 | cell_fall | no |
+| sg13g2_a221oi_1/C1->Y | negative_unate | 11x10 | 4, 3 | 8 of 9 | typ_1p20V_25C | 0.873 | cell_fall | no |
+| sg13g2_a221oi_1/C1->Y | negative_unate | 11x10 | 4, 3 | 8 of 9 | eol_typ_1p20V_25C | 0.902 | cell_fall | no |
+| sg13g2_ebufn_2/A->Z | positive_unate | 8x15 | 1, 1 | 1 of 1 | typ_1p20V_25C | 0.882 | rise_transition | no |
+| sg13g2_ebufn_2/A->Z | positive_unate | 8x15 | 1, 1 | 1 of 1 | eol_typ_1p20V_25C | 0.935 | rise_transition | no |
+| sg13g2_ebufn_2/TE_B->Z three_state_disable | positive_unate | 9x14 | 2, 0 | 1 of 1 | typ_1p20V_25C | 0.453 | cell_rise | no |
+| sg13g2_ebufn_2/TE_B->Z three_state_disable | positive_unate | 9x14 | 2, 0 | 1 of 1 | eol_typ_1p20V_25C | 0.576 | cell_rise | no |
+| sg13g2_ebufn_2/TE_B->Z three_state_enable | negative_unate | 13x19 | 6, 5 | 1 of 1 | typ_1p20V_25C | 0.912 | cell_rise | no |
+| sg13g2_ebufn_2/TE_B->Z three_state_enable | negative_unate | 13x19 | 6, 5 | 1 of 1 | eol_typ_1p20V_25C | 0.759 | cell_rise | no |
 
-## Pin capacitance (fF)
+## Pin capacitance
 
-| cell | pin | corner | rise | fall |
-|---|---|---|---|---|
-| sg13g2_inv_1 | A | typ_1p20V_25C | 3.7488 | 3.7493 |
-| sg13g2_inv_1 | A | eol_typ_1p20V_25C | 3.7293 | 3.7299 |
-| sg13g2_nor2b_1 | A | typ_1p20V_25C | 3.7488 | 3.7491 |
-| sg13g2_nor2b_1 | B_N | typ_1p20V_25C | 2.7983 | 2.7988 |
-| sg13g2_nor2b_1 | A | eol_typ_1p20V_25C | 3.7294 | 3.7295 |
-| sg13g2_nor2b_1 | B_N | eol_typ_1p20V_25C | 2.7838 | 2.7843 |
+The charge drawn from the ramp start to its 50% point, over half the swing, at the middle slew and load of the kit index, largest over the side states. The kit's value and range are those of the shipped Liberty of the base corner, which is fresh.
+
+| cell | pin | corner | edge | written (fF) | kit (fF) | written/kit | kit range (fF) | in range |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | A | typ_1p20V_25C | rise | 2.7910 | 2.9192 | 0.956 | 2.5764 to 3.2660 | yes |
+| sg13g2_inv_1 | A | typ_1p20V_25C | fall | 2.6828 | 2.8157 | 0.953 | 2.5701 to 3.2452 | yes |
+| sg13g2_inv_1 | A | eol_typ_1p20V_25C | rise | 2.7852 | 2.9192 | 0.954 | 2.5764 to 3.2660 | yes |
+| sg13g2_inv_1 | A | eol_typ_1p20V_25C | fall | 2.6568 | 2.8157 | 0.944 | 2.5701 to 3.2452 | yes |
+| sg13g2_nor2b_1 | A | typ_1p20V_25C | rise | 2.7812 | 2.9974 | 0.928 | 2.4478 to 3.4473 | yes |
+| sg13g2_nor2b_1 | A | typ_1p20V_25C | fall | 2.6382 | 2.8496 | 0.926 | 2.5833 to 3.1298 | yes |
+| sg13g2_nor2b_1 | B_N | typ_1p20V_25C | rise | 2.1441 | 2.2961 | 0.934 | 2.0774 to 2.4549 | yes |
+| sg13g2_nor2b_1 | B_N | typ_1p20V_25C | fall | 2.0691 | 2.2357 | 0.925 | 2.0452 to 2.4116 | yes |
+| sg13g2_nor2b_1 | A | eol_typ_1p20V_25C | rise | 2.7756 | 2.9974 | 0.926 | 2.4478 to 3.4473 | yes |
+| sg13g2_nor2b_1 | A | eol_typ_1p20V_25C | fall | 2.6218 | 2.8496 | 0.920 | 2.5833 to 3.1298 | yes |
+| sg13g2_nor2b_1 | B_N | eol_typ_1p20V_25C | rise | 2.1433 | 2.2961 | 0.933 | 2.0774 to 2.4549 | yes |
+| sg13g2_nor2b_1 | B_N | eol_typ_1p20V_25C | fall | 2.0268 | 2.2357 | 0.907 | 2.0452 to 2.4116 | no |
+| sg13g2_buf_8 | A | typ_1p20V_25C | rise | 7.5259 | 8.7088 | 0.864 | 8.0112 to 9.2922 | no |
+| sg13g2_buf_8 | A | typ_1p20V_25C | fall | 7.1955 | 8.4227 | 0.854 | 7.8119 to 8.9931 | no |
+| sg13g2_buf_8 | A | eol_typ_1p20V_25C | rise | 7.5172 | 8.7088 | 0.863 | 8.0112 to 9.2922 | no |
+| sg13g2_buf_8 | A | eol_typ_1p20V_25C | fall | 7.0586 | 8.4227 | 0.838 | 7.8119 to 8.9931 | no |
+| sg13g2_xnor2_1 | A | typ_1p20V_25C | rise | 5.1829 | 5.6550 | 0.917 | 4.8832 to 6.7528 | yes |
+| sg13g2_xnor2_1 | A | typ_1p20V_25C | fall | 5.1163 | 5.5886 | 0.915 | 4.8280 to 6.5056 | yes |
+| sg13g2_xnor2_1 | B | typ_1p20V_25C | rise | 4.9261 | 5.1096 | 0.964 | 4.4352 to 5.9113 | yes |
+| sg13g2_xnor2_1 | B | typ_1p20V_25C | fall | 4.9666 | 5.0670 | 0.980 | 4.4054 to 5.7088 | yes |
+| sg13g2_xnor2_1 | A | eol_typ_1p20V_25C | rise | 5.1695 | 5.6550 | 0.914 | 4.8832 to 6.7528 | yes |
+| sg13g2_xnor2_1 | A | eol_typ_1p20V_25C | fall | 4.9808 | 5.5886 | 0.891 | 4.8280 to 6.5056 | yes |
+| sg13g2_xnor2_1 | B | eol_typ_1p20V_25C | rise | 4.9167 | 5.1096 | 0.962 | 4.4352 to 5.9113 | yes |
+| sg13g2_xnor2_1 | B | eol_typ_1p20V_25C | fall | 4.8641 | 5.0670 | 0.960 | 4.4054 to 5.7088 | yes |
+| sg13g2_a221oi_1 | A1 | typ_1p20V_25C | rise | 2.8641 | 2.9412 | 0.974 | 2.7792 to 3.1476 | yes |
+| sg13g2_a221oi_1 | A1 | typ_1p20V_25C | fall | 2.7981 | 2.9918 | 0.935 | 2.6275 to 3.3724 | yes |
+| sg13g2_a221oi_1 | A2 | typ_1p20V_25C | rise | 2.9427 | 3.0508 | 0.965 | 2.6806 to 3.3637 | yes |
+| sg13g2_a221oi_1 | A2 | typ_1p20V_25C | fall | 2.8028 | 2.9542 | 0.949 | 2.6614 to 3.3031 | yes |
+| sg13g2_a221oi_1 | B1 | typ_1p20V_25C | rise | 2.8534 | 2.9162 | 0.978 | 2.5879 to 3.2176 | yes |
+| sg13g2_a221oi_1 | B1 | typ_1p20V_25C | fall | 2.7872 | 2.9328 | 0.950 | 2.5171 to 3.3298 | yes |
+| sg13g2_a221oi_1 | B2 | typ_1p20V_25C | rise | 2.9384 | 3.0852 | 0.952 | 2.6011 to 3.4711 | yes |
+| sg13g2_a221oi_1 | B2 | typ_1p20V_25C | fall | 2.7966 | 2.9559 | 0.946 | 2.6147 to 3.3126 | yes |
+| sg13g2_a221oi_1 | C1 | typ_1p20V_25C | rise | 2.7807 | 2.9334 | 0.948 | 2.4428 to 3.3805 | yes |
+| sg13g2_a221oi_1 | C1 | typ_1p20V_25C | fall | 2.6403 | 2.7784 | 0.950 | 2.5379 to 3.0361 | yes |
+| sg13g2_a221oi_1 | A1 | eol_typ_1p20V_25C | rise | 2.8573 | 2.9412 | 0.971 | 2.7792 to 3.1476 | yes |
+| sg13g2_a221oi_1 | A1 | eol_typ_1p20V_25C | fall | 2.7703 | 2.9918 | 0.926 | 2.6275 to 3.3724 | yes |
+| sg13g2_a221oi_1 | A2 | eol_typ_1p20V_25C | rise | 2.9370 | 3.0508 | 0.963 | 2.6806 to 3.3637 | yes |
+| sg13g2_a221oi_1 | A2 | eol_typ_1p20V_25C | fall | 2.7751 | 2.9542 | 0.939 | 2.6614 to 3.3031 | yes |
+| sg13g2_a221oi_1 | B1 | eol_typ_1p20V_25C | rise | 2.8459 | 2.9162 | 0.976 | 2.5879 to 3.2176 | yes |
+| sg13g2_a221oi_1 | B1 | eol_typ_1p20V_25C | fall | 2.7595 | 2.9328 | 0.941 | 2.5171 to 3.3298 | yes |
+| sg13g2_a221oi_1 | B2 | eol_typ_1p20V_25C | rise | 2.9329 | 3.0852 | 0.951 | 2.6011 to 3.4711 | yes |
+| sg13g2_a221oi_1 | B2 | eol_typ_1p20V_25C | fall | 2.7691 | 2.9559 | 0.937 | 2.6147 to 3.3126 | yes |
+| sg13g2_a221oi_1 | C1 | eol_typ_1p20V_25C | rise | 2.7750 | 2.9334 | 0.946 | 2.4428 to 3.3805 | yes |
+| sg13g2_a221oi_1 | C1 | eol_typ_1p20V_25C | fall | 2.6238 | 2.7784 | 0.944 | 2.5379 to 3.0361 | yes |
+| sg13g2_ebufn_2 | A | typ_1p20V_25C | rise | 2.5235 | 2.6555 | 0.950 | 2.3846 to 2.8577 | yes |
+| sg13g2_ebufn_2 | A | typ_1p20V_25C | fall | 2.4369 | 2.5784 | 0.945 | 2.3425 to 2.8162 | yes |
+| sg13g2_ebufn_2 | TE_B | typ_1p20V_25C | rise | 5.9410 | 6.5801 | 0.903 | 4.9607 to 7.8244 | yes |
+| sg13g2_ebufn_2 | TE_B | typ_1p20V_25C | fall | 5.1251 | 6.1814 | 0.829 | 4.6977 to 7.4452 | yes |
+| sg13g2_ebufn_2 | Z | typ_1p20V_25C | rise | 5.4976 | 4.4993 | 1.222 | 4.4993 to 4.4993 | no |
+| sg13g2_ebufn_2 | Z | typ_1p20V_25C | fall | 6.6600 | 7.4036 | 0.900 | 7.4036 to 7.4036 | no |
+| sg13g2_ebufn_2 | A | eol_typ_1p20V_25C | rise | 2.5210 | 2.6555 | 0.949 | 2.3846 to 2.8577 | yes |
+| sg13g2_ebufn_2 | A | eol_typ_1p20V_25C | fall | 2.3861 | 2.5784 | 0.925 | 2.3425 to 2.8162 | yes |
+| sg13g2_ebufn_2 | TE_B | eol_typ_1p20V_25C | rise | 5.9294 | 6.5801 | 0.901 | 4.9607 to 7.8244 | yes |
+| sg13g2_ebufn_2 | TE_B | eol_typ_1p20V_25C | fall | 4.8291 | 6.1814 | 0.781 | 4.6977 to 7.4452 | yes |
+| sg13g2_ebufn_2 | Z | eol_typ_1p20V_25C | rise | 5.4906 | 4.4993 | 1.220 | 4.4993 to 4.4993 | no |
+| sg13g2_ebufn_2 | Z | eol_typ_1p20V_25C | fall | 6.5932 | 7.4036 | 0.891 | 7.4036 to 7.4036 | no |
