@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was given, with the requirements and nothing else, to reviewers who had no part in it. Each row below is a fault that was shown with a concrete case, the change made, and the test or run that covers it. Rows 1 to 10 come from the first review of the plan. Rows 11 onwards come from later reviews of changes to the architecture and from the cases of a second review of the plan (marked "second review").
+Before design work the plan was given, with the requirements and nothing else, to reviewers who had no part in it. Each row below is a fault that was shown with a concrete case, the change made, and the test or run that covers it. Rows 1 to 10 come from the first review of the plan. Rows 11 onwards come from later reviews of changes to the architecture and from the cases of a second review of the plan (marked "second review"). Rows 54 to 62 come from the review of the plan that brings sg13g2_mux4_1 into CI, and rows that were found while building or measuring say so.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +277,53 @@ Before design work the plan was given, with the requirements and nothing else, t
      - serious
      - The sense of each group is checked against ``three_state`` when planning, and the gate misses on swapped tables.
      - ``test_a_swapped_enable_and_disable_fails``, ``test_swapped_enable_and_disable_tables_miss``
+   * - 54
+     - Engine and side-state cost (review of the plan for sg13g2_mux4_1 in CI): the plan did not bring ``.ci/run`` under 60 minutes on two cores, because the 128 probe runs of sg13g2_mux4_1 (64 states, two corners) took about 56 CPU minutes and no item of the plan touched them.
+     - serious
+     - Rows 55 to 57 and 63 cut the cost of each point, row 56 the number of points, and the whole cell was measured at both corners.
+     - ``reports/budget_mux4.md``; the two-core CI wall time in the closing note
+   * - 55
+     - Engine cost: the window and output edge of a point came from the nearest point below it at any distance, so the middle probe of mux4_1 S0 to X (1.263 ns, 150.5 fF) took the 0.2 ns window and 44 ps edge of (18.6 ps, 1 fF) and ran four transients at 0.89 ps (8.80 s against 1.31 s before); an extension kept the step that the too-short window had set.
+     - serious
+     - A point below counts only within three times in load, else the nearest point is taken; each extension raises the guessed output edge to an eighth of the new window, and the rerun on a too-coarse guess keeps the accuracy.
+     - ``test_point_far_below_in_load_is_passed_over``, ``test_point_just_within_three_times_below_is_taken``, ``test_an_extension_raises_the_step_with_the_window``
+   * - 56
+     - Side-state cost: on mux4_1 S0 to X every state comes within 1.3% of the slowest at 18.6 ps into 300 fF, where the load hides the state, so the 2% margin gave every state a full grid; in the group (A0 * !A1 * !S1) the state A2=1 A3=0 is the slowest at all 41 points and the other three never exceed it by more than 0.045%.
+     - moderate
+     - A state gets a full grid where it is the slowest at a probe point in some table and corner. A state that agrees within 0.3% or 0.1 ps with a kept state at every probe is represented by it and left out of the centre checks, as the plan proposed; every other state stays in them, and one that is the largest at a centre joins the full grid.
+     - ``test_side_state_selection`` (ten cases, both orders, just past the 0.3% share); the run of every state at every point and centre of the final index in ``reports/budget_mux4.md``
+   * - 57
+     - Engine cost: cached points were never neighbours, so the first new point of each refinement round started from the 0.5 ns default window and the ramp/50 step; mux4_1 S0 to X at 18.6 ps into 108 fF took 6.36 s and four transients alone against 0.25 s and two after a neighbour at 64.8 fF.
+     - moderate
+     - A cached point seeds the neighbours with its output edge (transition over 0.6) and a window of twice its delay and edge.
+     - ``test_cached_points_set_the_window_of_the_next``, ``test_cached_point_seeds_both_edges``, ``test_garbled_cached_point_fails``
+   * - 58
+     - Engine accuracy: the disable arc sets its step from the input ramp, so a 20 ps limit moved sg13g2_ebufn_2 TE_B to Z disable at 1.263 ns into 137 fF by +1.7% in rise_transition and +0.8% in cell_rise against a 1 ps step, where no gate looks.
+     - moderate
+     - The disable runs keep min(5 ps, ramp/50).
+     - ``test_disable_at_slow_inputs_agrees_with_a_fine_step`` (1.263 ns and 2.507 ns, 0.3%)
+   * - 59
+     - Engine accuracy: with a 20 ps limit a value depended on the point run before it by 0.26% (mux4_1 S0 to X cell_rise at 18.6 ps into 108 fF after 1 fF against after 64.8 fF), and inv_1 at 18.6 ps into 300 fF was 0.26% low against a 1 ps step.
+     - minor
+     - The limit is 5 ps while the input ramp is shorter than 250 ps, and rises with ramp/50 to 20 ps above that.
+     - ``test_heavy_point_does_not_depend_on_the_point_before`` (0.1%)
+   * - 60
+     - The architecture's confinement of centre checks to states within 10% of the slowest would drop no state of the CI sample: on mux4_1 S0 every state is within 1.3% at 18.6 ps into 300 fF.
+     - minor
+     - Not built.
+     - none needed
+   * - 61
+     - The planned evidence for row 56 could not fail on sg13g2_a221oi_1, whose only represented state mirrors its representative device for device, and it was planned on the first index only.
+     - minor
+     - The evidence runs every state of every arc of mux4_1 at every point and centre of the final refined index, at both corners.
+     - ``python tools/states_evidence.py --cells sg13g2_mux4_1``, figures in ``reports/budget_mux4.md``
+   * - 62
+     - ``flow.LIMIT_PER_AXIS`` is 6 against the four of the first plan, so the budget's "one added point per axis on half the arcs" undercounts rounds.
+     - minor
+     - The manual gives six with its reason (sg13g2_inv_1 A to Y missed after four); the budget is measured, not counted.
+     - the added points per arc in the report of ``icwear age``
+   * - 63
+     - Scheduler cost, found while measuring: the loop that moves each arc on passed runs that had already ended to ``futures.wait``, which then returned at once, so the parent process spun and took a third of a two-core run.
+     - serious
+     - The loop waits only on runs still going.
+     - ``test_run_waits_only_on_runs_still_going``

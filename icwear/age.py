@@ -1,5 +1,6 @@
 import json
 import os
+import resource
 import shutil
 import time
 from pathlib import Path
@@ -233,8 +234,14 @@ def publish(stage, out, corners, base):
     shutil.rmtree(stage)
 
 
+def _cpu_seconds():
+    """CPU time of this process and of its ended workers."""
+    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+
+
 def run(cells, profile, base, out, build="build", jobs=None, progress=None):
-    started = time.time()
+    started, cpu = time.time(), _cpu_seconds()
     out = Path(out)
     (fresh, aged), header, plans = check(list(cells), base, profile)
     jobs = jobs or os.cpu_count()
@@ -251,6 +258,7 @@ def run(cells, profile, base, out, build="build", jobs=None, progress=None):
         characteriser = Characteriser(executor, [fresh, aged], stage, progress)
         characteriser.run(plans)
         characteriser.capacitance(plans)
+    cost = {"wall": time.time() - started, "cpu": _cpu_seconds() - cpu, "jobs": jobs, **characteriser.counts}
 
     # liberty, leaving out cells with a missed arc
     written = [plan for plan in plans if not any(arc.missed for arc in plan.arcs)]
@@ -270,7 +278,7 @@ def run(cells, profile, base, out, build="build", jobs=None, progress=None):
     (stage / "missed").mkdir(parents=True, exist_ok=True)
     (stage / "missed" / f"{base}.txt").write_text("".join(f"{name}\n" for name in missed))
     derate.write(stage / "derate" / f"{aged.name}.csv", written, fresh.name, aged.name)
-    report.write(stage / "report" / f"{base}.md", plans, profile, fresh, aged, time.time() - started)
+    report.write(stage / "report" / f"{base}.md", plans, profile, fresh, aged, cost)
     (stage / "report" / f"states_{base}.json").write_text(json.dumps(side_state_runs(written, fresh.name)))
     publish(stage, out, (fresh, aged), base)
     for plan in plans:

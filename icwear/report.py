@@ -3,10 +3,19 @@ from pathlib import Path
 from .model import TABLES
 
 
-def write(path, plans, profile, fresh, aged, seconds):
+def write(path, plans, profile, fresh, aged, cost):
+    points = sum(len(arc.slews) * len(arc.loads) for plan in plans for arc in plan.arcs) * 2
     lines = [f"# icwear run at {fresh.base}", "",
              f"Written by `icwear age` for the cells {', '.join(plan.name for plan in plans)}, "
-             f"corners {fresh.name} and {aged.name}, in {seconds:.0f} s of wall time.", "",
+             f"corners {fresh.name} and {aged.name}, in {cost['wall']:.0f} s of wall time.", "",
+             "| wall (s) | CPU (s) | workers | CPU over wall times workers | transients | points simulated | "
+             "points from the cache | grid points of the final indices | transients per grid point |",
+             "|---|---|---|---|---|---|---|---|---|",
+             f"| {cost['wall']:.1f} | {cost['cpu']:.1f} | {cost['jobs']} | {cost['cpu'] / (cost['wall'] * cost['jobs']):.2f} "
+             f"| {cost['transients']} | {cost['simulated']} | {cost['cached']} | {points} "
+             f"| {cost['transients'] / points:.1f} |", "",
+             "CPU time counts this process and its workers, and includes the netlists, operating points and pin "
+             "capacitance. Grid points count each arc's final index once per corner.", "",
              f"Profile {profile.path} (sha256 {profile.sha256[:16]}), lifetime {profile.lifetime_text} "
              f"({profile.lifetime_s:.4g} s), mission {profile.temperature:g} degC and {profile.voltage:g} V.", ""]
     lines += [f"Note: {warning}." for warning in profile.warnings]
@@ -17,16 +26,18 @@ def write(path, plans, profile, fresh, aged, seconds):
     lines += ["", "## Arcs", "",
               "Worst error of bilinear interpolation at the cell centres, as a share of the allowance "
               "max(3%, 1.2 ps), after refinement (a figure of 1 or less passes).", "",
-              "| arc | group | index | added (slew, load) | states with a full grid | corner | worst | table | missed |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "| arc | group | index | added (slew, load) | states with a full grid | states at the centres | corner "
+              "| worst | table | missed |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for plan in plans:
         for arc in plan.arcs:
             for group in arc.groups:
                 full = sum(key in arc.selected for key in group.keys)
+                centred = len(arc.at_centres(group.keys))
                 for corner in (fresh, aged):
                     worst = max(((group.worst[(corner.name, table)][0], table) for table in TABLES))
                     lines.append(f"| {arc.name} | {group.label} | {len(arc.slews)}x{len(arc.loads)} "
-                                 f"| {arc.added['slew']}, {arc.added['load']} | {full} of {len(group.keys)} "
+                                 f"| {arc.added['slew']}, {arc.added['load']} | {full} of {len(group.keys)} | {centred} "
                                  f"| {corner.name} | {worst[0]:.3f} | {worst[1]} | {'yes' if arc.missed else 'no'} |")
     lines += ["", "## Pin capacitance", "",
               "The charge drawn from the ramp start to its 50% point, over half the swing, at the middle slew and load "

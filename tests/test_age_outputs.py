@@ -23,6 +23,7 @@ class Tables:
 
     def __init__(self, executor, corners, out, progress=None):
         self.corners = corners
+        self.counts = {"simulated": 12, "cached": 3, "transients": 30}
 
     def run(self, plans):
         for plan in plans:
@@ -72,6 +73,17 @@ def test_second_build_replaces_the_first(tmp_path, quick):
     aged = merged(out, f"eol_{BASE}")
     assert second.sha256 in aged and first.sha256 not in aged and "87660 h" in aged
     assert not (out / ".staging").exists()
+
+
+def test_report_gives_the_cost_of_the_run(tmp_path, quick):
+    out = tmp_path / "eol"
+    age.run(["sg13g2_inv_1"], load_profile("eol.toml"), BASE, out, tmp_path, jobs=3)
+    row = next(line for line in (out / "report" / f"{BASE}.md").read_text().splitlines()
+               if line.startswith("| ") and line.count("|") == 10 and "wall" not in line)
+    wall, cpu, jobs, share, transients, simulated, cached, points, per_point = row.strip("| ").split(" | ")
+    assert (jobs, transients, simulated, cached) == ("3", "30", "12", "3")
+    assert points == str(7 * 7 * 2) and float(per_point) == pytest.approx(30 / 98, abs=0.05)
+    assert float(wall) > 0 and float(share) == pytest.approx(float(cpu) / (float(wall) * 3), rel=0.2, abs=0.02)
 
 
 def test_failed_build_keeps_the_previous_outputs(tmp_path, quick, monkeypatch):

@@ -164,8 +164,8 @@ def test_a_coarse_guess_is_run_again_at_the_step_of_the_output(nor2b, engine, ty
     heavy_then_light = spec(*nor2b, typ, [(18.6e-12, 300e-15), (18.6e-12, 1e-15)], name="guess")
     tasks.arc_points(heavy_then_light)
     assert steps[0] == pytest.approx(18.6e-12 / 0.6 / 50)
-    assert max(steps) == pytest.approx(5e-12)
-    assert steps[-2] == pytest.approx(5e-12) and steps[-1] < 2e-12
+    assert max(steps) == pytest.approx(tasks.FAST_STEP)
+    assert steps[-2] == pytest.approx(tasks.FAST_STEP) and steps[-1] < 2e-12
 
 
 @pytest.mark.parametrize("corner_name", ["typ_1p20V_25C", "fast_1p65V_m40C"])
@@ -189,3 +189,19 @@ def test_a_fast_output_after_a_slow_input_gets_a_fine_step(nor2b, engine, monkey
     reference, = tasks.arc_points(found)
     for table, value in reference.items():
         assert coarse[table] == pytest.approx(value, rel=0.003, abs=0.05e-12), table
+
+
+def test_heavy_point_does_not_depend_on_the_point_before(nor2b, engine, typ):
+    after_light = tasks.arc_points(spec(*nor2b, typ, [(18.6e-12, 1e-15), (18.6e-12, 300e-15)], name="after_light"))
+    after_slow = tasks.arc_points(spec(*nor2b, typ, [(2.5074e-9, 300e-15), (18.6e-12, 300e-15)], name="after_slow"))
+    for table, value in after_light[-1].items():
+        assert after_slow[-1][table] == pytest.approx(value, rel=0.001), table
+
+
+def test_cached_points_set_the_window_of_the_next(nor2b, engine, typ):
+    tasks.arc_points(spec(*nor2b, typ, [(18.6e-12, 300e-15)], name="warm"))
+    before = tasks.TRANSIENTS[0]
+    counts = {"simulated": 0, "cached": 0}
+    tasks.arc_points(spec(*nor2b, typ, [(18.6e-12, 300e-15), (60e-12, 300e-15)], name="warm"), counts)
+    assert counts == {"simulated": 1, "cached": 1}
+    assert tasks.TRANSIENTS[0] - before == 2

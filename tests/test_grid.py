@@ -70,6 +70,7 @@ def test_curvature_share_picks_the_bent_axis():
 
 
 def _probed(values):
+    """values: {state key: value at every probe point, or a list of one value per probe point}."""
     from icwear.characterise import flow
     states = [{"B": 0}, {"B": 1}]
     group = flow.Group("positive_unate", None, None, ["B=0", "B=1"])
@@ -77,18 +78,27 @@ def _probed(values):
                    dict.fromkeys(group.keys, [1, 0]), [group], np.array([1.0, 2.0]), np.array([1.0, 2.0]))
     corner = type("Corner", (), {"name": "typ"})
     probed = {}
-    for slew, load in flow.probe_points(arc):
+    for index, (slew, load) in enumerate(flow.probe_points(arc)):
         for key, value in values.items():
+            value = value[index] if isinstance(value, list) else value
             probed[(arc.name, "typ", key, float(slew), float(load))] = dict.fromkeys(
                 ("cell_rise", "cell_fall", "rise_transition", "fall_transition"), value)
     return flow.select_states(arc, arc.groups[0].keys, probed, [corner])
 
 
 # values are in seconds, so the 0.1 ps floor of "agree" never applies here
-@pytest.mark.parametrize("values, expected", [({"B=0": 1.0, "B=1": 2.0}, {"B=1"}), ({"B=0": 2.0, "B=1": 1.0}, {"B=0"}),
-                                              ({"B=0": 1.99, "B=1": 2.0}, {"B=0", "B=1"}),
-                                              ({"B=0": 1.9994, "B=1": 2.0}, {"B=1"}),
-                                              ({"B=0": 2.0, "B=1": 1.9994}, {"B=0"}),
-                                              ({"B=0": 1.9938, "B=1": 2.0}, {"B=0", "B=1"})])
-def test_side_state_selection(values, expected):
-    assert _probed(values) == expected
+@pytest.mark.parametrize("values, kept, represented", [
+    ({"B=0": 1.0, "B=1": 2.0}, {"B=1"}, set()),
+    ({"B=0": 2.0, "B=1": 1.0}, {"B=0"}, set()),
+    ({"B=0": 1.99, "B=1": 2.0}, {"B=1"}, set()),
+    ({"B=0": 2.0, "B=1": 1.99}, {"B=0"}, set()),
+    ({"B=0": 1.9994, "B=1": 2.0}, {"B=1"}, {"B=0"}),
+    ({"B=0": 2.0, "B=1": 1.9994}, {"B=0"}, {"B=1"}),
+    ({"B=0": 1.9938, "B=1": 2.0}, {"B=1"}, set()),
+    ({"B=0": [2.1, 1.0, 1.0, 1.0, 1.0], "B=1": 2.0}, {"B=0", "B=1"}, set()),
+    ({"B=0": 2.0, "B=1": [2.1, 1.0, 1.0, 1.0, 1.0]}, {"B=0", "B=1"}, set()),
+    ({"B=0": [1.9, 1.9, 1.9, 1.9, 2.0061], "B=1": 2.0}, {"B=0", "B=1"}, set()),
+    ({"B=0": 2.0, "B=1": 2.0}, {"B=0"}, {"B=1"}),
+])
+def test_side_state_selection(values, kept, represented):
+    assert _probed(values) == (kept, represented)

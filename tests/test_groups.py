@@ -1,3 +1,5 @@
+import time
+
 import numpy as np
 import pytest
 
@@ -175,3 +177,51 @@ def test_run_fills_every_group_of_every_arc_in_process(tmp_path, engine):
             assert group.values[CORNER]["cell_fall"].shape == (2, 2)
             assert np.all(group.values[CORNER]["cell_rise"] > 0)
     assert len(lines) == len(plan.arcs) and lines[-1].startswith(f"{plan.arcs[-1].name} done after 1 rounds")
+
+
+def test_run_waits_only_on_runs_still_going(tmp_path, monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+    from icwear import kit
+    corners = [kit.corner(CORNER), kit.corner(f"eol_{CORNER}")]
+    plan = flow.plan_cell("sg13g2_nor2b_1", CORNER)
+    for corner in corners:
+        plan.netlists[corner.name] = tmp_path / f"nor2b_{corner.name}.sp"
+    for arc in plan.arcs:
+        arc.slews, arc.loads = np.array([90e-12, 100e-12]), np.array([20e-15, 22e-15])
+
+    # stand-in runs of the aged corner end later, so that an arc has finished runs while its others go on
+    def counted(task, spec):
+        time.sleep(0.2 if spec["deck"]["name"].endswith(f"eol_{CORNER}") else 0.01)
+        values = [{table: 1e-11 * (1 + point["slew"] / 1e-10 + point["load"] / 1e-14) for table in TABLES}
+                  for point in spec["points"]]
+        return {"values": values, "simulated": len(values), "cached": 0, "transients": 2 * len(values)}
+
+    waits = []
+    plain = flow.futures.wait
+
+    def wait(pending, **options):
+        waits.append(sum(future.done() for future in pending))
+        return plain(pending, **options)
+
+    monkeypatch.setattr(flow.tasks, "counted", counted)
+    monkeypatch.setattr(flow.futures, "wait", wait)
+    with ThreadPoolExecutor(2) as executor:
+        flow.Characteriser(executor, corners, tmp_path).run([plan])
+    assert waits and max(waits) == 0
+    assert len(waits) < 100
+
+
+def test_represented_states_are_left_out_of_the_centres():
+    states = [{"B": 0}, {"B": 1}, {"B": 2}]
+    keys = ["B=0", "B=1", "B=2"]
+    group = flow.Group("positive_unate", None, None, keys)
+    arc = flow.Arc("cell", "A", "Y", states, dict.fromkeys(keys, "positive_unate"), dict.fromkeys(keys, [1, 0]),
+                   [group], np.array([1.0, 2.0, 3.0]), np.array([1.0, 2.0]))
+    corner = type("Corner", (), {"name": "typ"})
+    characteriser = flow.Characteriser(None, [corner], "unused")
+    assert len(characteriser.round_requests(None, arc)) == 3
+
+    arc.selected, arc.checked = {"B=1"}, {"B=1", "B=2"}
+    requests = {flow.state_key(state): points for _, _, _, state, points in characteriser.round_requests(None, arc)}
+    assert sorted(requests) == ["B=1", "B=2"]
+    assert len(requests["B=1"]) == 6 + 2 and len(requests["B=2"]) == 2

@@ -332,3 +332,16 @@ def test_written_z_capacitance_is_the_mean_with_three_state(capacitance, tmp_pat
     assert pin["capacitance"] == pytest.approx((found["rise"] + found["fall"]) / 2 * 1e12, rel=1e-5)
     types = [str(group["timing_type"]) for group in pin.get_groups("timing")]
     assert types == ["combinational", "three_state_disable", "three_state_enable"]
+
+
+@pytest.mark.parametrize("slew", [1.263e-9, 2.5074e-9])
+def test_disable_at_slow_inputs_agrees_with_a_fine_step(ebufn, monkeypatch, slew):
+    plan, _ = ebufn
+    corner = kit.corner(CORNER)
+    arc = next(arc for arc in plan.arcs if arc.kind == "three_state_disable")
+    found, = measured(plan, corner, arc, [(slew, 137e-15)])
+    monkeypatch.setattr(tristate.Disable, "step", lambda self, ramp, output_ramp: 1e-12)
+    monkeypatch.setattr(tasks, "RULES", tasks.RULES + " fine")
+    reference, = measured(plan, corner, arc, [(slew, 137e-15)])
+    for table, value in reference.items():
+        assert found[table] == pytest.approx(value, rel=0.003, abs=0.1e-12), table

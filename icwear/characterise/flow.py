@@ -15,7 +15,6 @@ from .logic import Expression, condition, same_logic, side_states, vectors
 OPTIONS = "klu method=gear reltol=1e-4"
 SHARE, FLOOR = 0.03, 1.2e-12
 LIMIT_PER_AXIS = 6
-PROBE_MARGIN = 0.02
 EQUAL_SHARE, EQUAL_FLOOR = 0.003, 0.1e-12
 THRESHOLDS = {"delay": 50, "slew_lower": 20, "slew_upper": 80}
 SHARES = [THRESHOLDS[name] / 100 for name in ("delay", "slew_lower", "slew_upper")]
@@ -84,6 +83,7 @@ class Arc:
     slews: np.ndarray
     loads: np.ndarray
     selected: set = field(default_factory=set)
+    checked: set | None = None
     added: dict = field(default_factory=lambda: {"slew": 0, "load": 0})
     missed: bool = False
     kit_index: tuple = ()
@@ -98,6 +98,10 @@ class Arc:
 
     def state(self, key):
         return next(state for state in self.states if state_key(state) == key)
+
+    def at_centres(self, keys):
+        """The states of keys that the centre checks simulate: all of them until the probes have set checked."""
+        return [key for key in keys if self.checked is None or key in self.checked]
 
 
 @dataclass
@@ -277,7 +281,7 @@ class Characteriser:
     def __init__(self, executor, corners, out, progress=None):
         self.executor, self.corners, self.out = executor, corners, Path(out)
         self.progress = progress or (lambda line: None)
-        self.counts = {"simulated": 0, "cached": 0}
+        self.counts = {"simulated": 0, "cached": 0, "transients": 0}
 
     def _collect(self, future):
         done = future.result()
@@ -286,7 +290,8 @@ class Characteriser:
         return done["values"]
 
     def _report(self, what):
-        self.progress(f"{what}; points simulated {self.counts['simulated']}, from the cache {self.counts['cached']}")
+        self.progress(f"{what}; points simulated {self.counts['simulated']}, from the cache {self.counts['cached']}, "
+                      f"transients {self.counts['transients']}")
 
     def specs(self, plan, arc, corner, state, points):
         key = state_key(state)
@@ -330,8 +335,15 @@ class Characteriser:
     def round_requests(self, plan, arc):
         grid_points = [(s, l) for s in arc.slews for l in arc.loads]
         centre_points = [(x, y) for x, y, _, _ in grid.centres(arc.slews, arc.loads)]
-        return [(plan, arc, corner, state, (grid_points if state_key(state) in arc.selected else []) + centre_points)
-                for corner in self.corners for state in arc.states]
+        centred = set(arc.at_centres([state_key(state) for state in arc.states]))
+        requests = []
+        for corner in self.corners:
+            for state in arc.states:
+                key = state_key(state)
+                points = (grid_points if key in arc.selected else []) + (centre_points if key in centred else [])
+                if points:
+                    requests.append((plan, arc, corner, state, points))
+        return requests
 
     def run(self, plans):
         """Probe, fill and refine every arc. Each arc moves on to its next step as soon as its own runs are back,
@@ -345,20 +357,23 @@ class Characteriser:
 
         done = 0
         while waiting:
-            finished = futures.wait([future for *_, submitted, _ in waiting.values() for _, future in submitted],
-                                    return_when=futures.FIRST_COMPLETED)[0]
+            # only runs still going: a finished one would end the wait at once and spin this loop
+            going = [future for *_, submitted, _ in waiting.values() for _, future in submitted if not future.done()]
+            if going:
+                futures.wait(going, return_when=futures.FIRST_COMPLETED)
             for key, (plan, arc, step, submitted, rounds) in list(waiting.items()):
-                if not all(future in finished or future.done() for _, future in submitted):
+                if not all(future.done() for _, future in submitted):
                     continue
                 measured = self.gather(submitted)
                 del waiting[key]
                 if step == "probe":
-                    arc.selected = set()
+                    arc.selected, arc.checked = set(), set()
                     for group in arc.groups:
-                        if len(group.keys) == 1:
-                            arc.selected |= set(group.keys)
-                        else:
-                            arc.selected |= select_states(arc, group.keys, measured, self.corners)
+                        kept, represented = set(group.keys), set()
+                        if len(group.keys) > 1:
+                            kept, represented = select_states(arc, group.keys, measured, self.corners)
+                        arc.selected |= kept
+                        arc.checked |= set(group.keys) - represented
                     again = True
                 else:
                     again = judge(arc, measured, self.corners)
@@ -415,27 +430,31 @@ def same(first, second):
 
 
 def select_states(arc, keys, probed, corners):
-    """The states of keys that get a full grid: the slowest at any probe point and table, and every state within
-    PROBE_MARGIN of it there, less any state that agrees within EQUAL_SHARE with one already kept at every probe."""
-    chosen, wins = set(), {key: 0 for key in keys}
+    """(kept, represented): the states of keys that get a full grid, and those that a kept state stands for.
+
+    A state is kept where it is the slowest at a probe point in some table, unless it agrees within EQUAL_SHARE with
+    a state already kept at every probe; the state that is slowest most often is kept first. A state that agrees so
+    with a kept state is represented by it and is not simulated at the centres. Every other state is simulated at
+    the centres, where one that is the slowest joins the kept states."""
+    wins = {key: 0 for key in keys}
     values = {key: [] for key in keys}
     for corner in corners:
         for slew, load in probe_points(arc):
             for table in TABLES:
                 found = {key: probed[(arc.name, corner.name, key, float(slew), float(load))][table] for key in keys}
-                top = max(found.values())
                 wins[grid.worst(found)] += 1
-                chosen.add(grid.worst(found))
-                chosen |= {key for key, value in found.items() if value >= top - PROBE_MARGIN * abs(top)}
                 for key in keys:
                     values[key].append(found[key])
 
-    # states that agree everywhere are one state: the one that is slowest most often keeps the grid
+    def agree(first, second):
+        return all(same(mine, theirs) for mine, theirs in zip(values[first], values[second]))
+
     kept = []
-    for key in sorted(chosen, key=lambda key: (-wins[key], keys.index(key))):
-        if not any(all(same(mine, theirs) for mine, theirs in zip(values[key], values[other])) for other in kept):
+    for key in sorted((key for key in keys if wins[key]), key=lambda key: (-wins[key], keys.index(key))):
+        if not any(agree(key, other) for other in kept):
             kept.append(key)
-    return set(kept)
+    represented = {key for key in keys if key not in kept and any(agree(key, other) for other in kept)}
+    return set(kept), represented
 
 
 def state_tables(arc, keys, measured, corner):
@@ -474,7 +493,8 @@ def judge(arc, measured, corners):
                 values = tables[table]
                 worst = (0.0, None)
                 for x, y, i, j in grid.centres(arc.slews, arc.loads):
-                    at = {key: measured[(arc.name, corner.name, key, float(x), float(y))][table] for key in group.keys}
+                    at = {key: measured[(arc.name, corner.name, key, float(x), float(y))][table]
+                          for key in arc.at_centres(group.keys)}
                     top = grid.worst(at)
                     held = max(at[key] for key in group.keys if key in arc.selected)
                     if top not in arc.selected and not same(at[top], held):

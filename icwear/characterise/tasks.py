@@ -1,16 +1,25 @@
 import json
+import math
 
 from ..spice.engine import Deck, engine
 from ..spice.ngspice import SimulationError
 from .measure import MeasurementError, charge, edge, settle_time, settled
 
-RULES = ("one edge a run from its DC operating point, v6: lead 10 ps, output within 2% of its rail at the stop "
-         "unless the edge leaves it disabled, max step min(5 ps, output edge/50, input ramp/50 until the output edge "
-         "is known), 4 extensions by 4x, one retry at a 4x finer step")
+RULES = ("one edge a run from its DC operating point, v7: lead 10 ps, output within 2% of its rail at the stop "
+         "unless the edge leaves it disabled, max step min(20 ps, output edge/50, max(5 ps, input ramp/50)), the "
+         "input ramp standing in for the output edge until it is known, window and output edge from the nearest "
+         "point run or cached, one at or below the slew and within 3x below the load first, 4 extensions by 4x "
+         "with the output edge raised to window/8, one retry at a 4x finer step")
 REACH = 0.02
 LEAD = 10e-12
 EXTENSIONS = 4
 RETRY_FINER = 4
+MAX_STEP = 20e-12
+FAST_STEP = 5e-12
+NEAR = 3.0
+
+# transients run in this process, for the cost lines of the report
+TRANSIENTS = [0]
 
 
 def _deck(spec):
@@ -37,22 +46,58 @@ class TwoEdges:
         self.deck = _deck(spec)
         self.vdd = spec["vdd"]
         self.thresholds = spec["thresholds"]
-        self.window, self.output_ramp = {}, {}
+        self.settled = {}
         self.follow_output = follow_output
+
+    def recall(self, label, point):
+        """(window, output edge) of the nearest point run before on this edge, by load and then by slew.
+
+        A point at or below this one's slew and no more than NEAR times below its load is taken where there is one,
+        because its output edge is no slower, so the step that it sets is not too coarse. A point far below in load
+        would leave a heavy load a step far too fine."""
+        done = self.settled.get(label, [])
+        if not done:
+            return self.spec.get("window", 0.5e-9), 0.0
+
+        def apart(first, second):
+            return abs(math.log(max(first, 1e-18) / max(second, 1e-18)))
+
+        def distance(entry):
+            return apart(entry[1], point["load"]), apart(entry[0], point["slew"])
+
+        below = [entry for entry in done if entry[0] <= point["slew"] * (1 + 1e-9)
+                 and point["load"] / NEAR * (1 - 1e-9) <= entry[1] <= point["load"] * (1 + 1e-9)]
+        return min(below or done, key=distance)[2:]
+
+    def remember(self, label, point, window, output_ramp=0.0):
+        self.settled.setdefault(label, []).append((point["slew"], point["load"], window, output_ramp))
+
+    def seed(self, point, values):
+        """A cached point as a neighbour: its output edge from its transition, and a window of twice its delay and
+        edge, which is longer than it needed."""
+        if point["after"][0] == point["after"][1] or None in point["after"]:
+            return
+        lower, upper = self.thresholds[1], self.thresholds[2]
+        for rising, level in zip((True, False), point["after"]):
+            name = "rise" if level else "fall"
+            output_ramp = values[f"{name}_transition"] * self.spec.get("derate", 1.0) / (upper - lower)
+            window = max(0.2e-9, 2 * (values[f"cell_{name}"] + output_ramp))
+            self.remember(rising, point, window, output_ramp if self.follow_output else 0.0)
 
     def ramp(self, slew):
         lower, upper = self.thresholds[1], self.thresholds[2]
         return slew * self.spec.get("derate", 1.0) / (upper - lower)
 
     def step(self, ramp, output_ramp):
-        """The largest step: 5 ps, or a fiftieth of the output edge if smaller, and of the input ramp until the output
-        edge is known.
+        """The largest step: a fiftieth of the output edge, and of the input ramp until the output edge is known,
+        at most 20 ps, and at most 5 ps where the input ramp is shorter than 250 ps.
 
         The input is straight between the corners of its ramp, where ngspice breaks on its own, so only the output
         needs the fine step: a fast input into a heavy load leaves a slow output edge, and a slow input into a light
-        load on a cell of two stages a fast one."""
+        load on a cell of two stages a fast one. A fast input into a heavy load at 20 ps moved values by 0.26%
+        with the point run before it, so fast inputs keep 5 ps."""
         basis = output_ramp if self.follow_output and output_ramp > 0 else ramp
-        return min(5e-12, basis / 50)
+        return min(MAX_STEP, max(FAST_STEP, ramp / 50), basis / 50)
 
     def commands(self, point, rising, window, finer=1, output_ramp=0.0):
         ramp = self.ramp(point["slew"])
@@ -81,8 +126,7 @@ class TwoEdges:
         """One edge; label keys the window and the output edge carried to the next point (the input edge unless
         given). An output that the edge leaves disabled (after None) is not waited for."""
         label = rising if label is None else label
-        window = self.window.get(label, self.spec.get("window", 0.5e-9))
-        guess = self.output_ramp.get(label, 0.0)
+        window, guess = self.recall(label, point)
         extensions = reruns = 0
         output = f"v({self.spec['pin']})"
         level = point["after"][0 if rising else 1]
@@ -104,15 +148,16 @@ class TwoEdges:
                     guess, reruns = measured, reruns + 1
                     continue
                 reached = settle_time(time, out, start + ramp, stop, target, self.vdd, REACH)
-                self.window[label] = max(0.2e-9, 2 * min(reached, window))
-                self.output_ramp[label] = measured
+                self.remember(label, point, max(0.2e-9, 2 * min(reached, window)), measured)
                 return waves, times
             if extensions == EXTENSIONS:
                 raise MeasurementError(f"output {self.spec['pin']} did not come within {REACH:.0%} of its rail after "
                                        f"{EXTENSIONS} extensions, window {window:.4g} s after the "
                                        f"{'rising' if rising else 'falling'} input, at slew {point['slew']:.4g} s, "
                                        f"load {point['load']:.4g} F")
+            # a longer window means a slower output than guessed, so the step may grow with it
             extensions, window = extensions + 1, window * 4
+            guess = max(guess, window / 8) if self.follow_output else guess
 
     def measured_ramp(self, out, time, times, point, rising):
         """The 0 to 100% time of the output edge, from its slew; 0 where the output does not switch."""
@@ -128,6 +173,7 @@ class TwoEdges:
         for finer in (1, RETRY_FINER):
             lines, _ = self.commands(point, rising, window, finer, output_ramp)
             engine().use(self.deck)
+            TRANSIENTS[0] += 1
             try:
                 return engine().run(lines, vectors)
             except SimulationError as error:
@@ -164,16 +210,22 @@ def _each_point(spec, kind, extra, measure, counts=None, runner=None):
             cache.put(key, found)
             if counts is not None:
                 counts["simulated"] += 1
-        elif counts is not None:
-            counts["cached"] += 1
+        else:
+            if kind == "timing":
+                runner.seed(point, found)
+            if counts is not None:
+                counts["cached"] += 1
         results.append(found)
     return results
 
 
 def counted(task, spec):
-    """task's values with the number of points simulated and served from the cache, for progress lines."""
+    """task's values with the number of points simulated and served from the cache and of transients run, for
+    progress lines."""
     counts = {"simulated": 0, "cached": 0}
-    return {"values": task(spec, counts), **counts}
+    before = TRANSIENTS[0]
+    values = task(spec, counts)
+    return {"values": values, **counts, "transients": TRANSIENTS[0] - before}
 
 
 def arc_points(spec, counts=None):

@@ -112,6 +112,11 @@ class Disable(ThreeState):
         super().__init__(spec, follow_output=False)
         self.current = f"vsense_{spec['pin'].lower()}#branch"
 
+    def step(self, ramp, output_ramp):
+        """At most 5 ps: the sensed current has no edge to follow, and 20 ps on a slow input moved the transition
+        by 1.7% (1.263 ns into 137 fF)."""
+        return min(tasks.FAST_STEP, ramp / 50)
+
     def simulate(self, point, extra=()):
         found = []
         for name, driven in ((name, 1 - level) for name, level in OUTPUT.items()):
@@ -121,7 +126,7 @@ class Disable(ThreeState):
         return found
 
     def release(self, point, label, driven):
-        window = self.window.get(label, self.spec.get("window", 0.5e-9))
+        window, _ = self.recall(label, point)
         extensions = 0
         while True:
             waves = self.transient(point, self.rising, window, ["time", self.current])
@@ -140,7 +145,7 @@ class Disable(ThreeState):
             if abs(share[-1]) <= tasks.REACH:
                 above = np.nonzero(np.abs(share) > tasks.REACH)[0]
                 reached = time[above[-1] + 1] - start - ramp if len(above) else 0.0
-                self.window[label] = max(0.2e-9, 2 * min(max(reached, 0.0), window))
+                self.remember(label, point, max(0.2e-9, 2 * min(max(reached, 0.0), window)))
                 return waves, times
             if extensions == tasks.EXTENSIONS:
                 raise MeasurementError(f"the current of {self.spec['pin']} did not fall within {tasks.REACH:.0%} of "
