@@ -19,12 +19,14 @@ The profile in `tests/cases/` is invented for tests and holds no measured data. 
 | command | purpose |
 |---|---|
 | `icwear profile check FILE` | validates a mission profile; exit 2 with one line per error |
-| `icwear age --cells A,B --profile FILE --corner typ_1p20V_25C --out build/eol` | aged and fresh netlists, Liberty per cell, derate table, report; every problem with the cells, the corner or the kit is printed as one line before any simulation, with exit 2 |
+| `icwear age --cells A,B --profile FILE --corner typ_1p20V_25C --out build/eol` | aged and fresh netlists, Liberty per cell, derate table, report with the cost of the run (wall and CPU time, transients); every problem with the cells, the corner or the kit is printed as one line before any simulation, with exit 2 |
 | `icwear merge OUT --manifest liberty/CORNER/manifest.txt` | merges the per-cell libraries of a manifest; fails when their headers differ |
 | `icwear histograms --library LIB --corner typ_1p20V_25C --out DIR` | fresh tables against the kit's at the kit's grid points, per table and group kind |
 | `icwear vth --device sg13_lv_pmos --sizes 620n/180n,... --profile FILE --out DIR` | threshold study: constant-current Vth fresh and aged, power-law fits, the n distribution |
 | `icwear mc --device sg13_lv_pmos --sizes 620n/180n,... --profile FILE --samples 100 --seed 7 --out DIR` | variability study: sigma of the shift and of fresh mismatch against area |
 | `python -m icwear.playback`, `python -m icwear.paths`, `python -m icwear.mapping`, `python -m icwear.disable` | the derate playback, the timed chain, the mapping of `synth/` with its longest path and the disable arcs, run by `make ci` after the libraries are written |
+
+Three scripts in `tools/` make the measurements that the budget report and the manual quote: `budget_mux4.py` (one table of sg13g2_mux4_1), `engine_probe.py` (one table under variants of the step and window rules) and `states_evidence.py` (the cost of characterising cells, and every side state against its groups' tables on the final index).
 
 ## Sign-off
 
