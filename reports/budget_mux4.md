@@ -46,3 +46,16 @@ The tables above were made with `python tools/budget_mux4.py` on 2026-12-19, wit
 | first round, full grids and centres of 6 arcs, both corners | 7,408 | about 18 min | about 108 min |
 
 No arc of the cell was done after the first round, and the other cells need two to six rounds, so one corner pair costs well over 160 CPU minutes. The whole CI run has at most 120 CPU minutes on two cores, and the five cells built so far take about half of that, so sg13g2_mux4_1 does not fit CI by a factor of more than two. The first round, with 7,408 points against 640 probes, holds most of the time measured; how those points divide between the arcs and their states was not recorded.
+
+## Whole cell, engine of 2026-12-20
+
+`python tools/states_evidence.py --cells sg13g2_mux4_1 --jobs 4` was run from an empty cache at commit b1012ce, fresh and aged at typ_1p20V_25C, on four cores that other runs shared. It characterises the cell as `icwear age` does, with the nearest-point windows, the 20 ps step limit for slow inputs, full grids only for states that are the slowest at a probe and represented states left out of the centre checks. Every arc passed after three or four rounds. In the same hour, `icwear age` on the six CI cells ran on the four other cores of the machine.
+
+| run | wall time on four workers | transients | points simulated | grid points of the final indices |
+|---|---|---|---|---|
+| sg13g2_mux4_1, both corners | 2584 s | 19,248 | 8,428 | 974 |
+| the six CI cells, both corners | 1204 s | 30,073 | 14,374 | 3,232 |
+
+sg13g2_mux4_1 thus costs about 2.1 times the six CI cells together. It runs 0.64 times as many transients, and each of its transients, with 26 devices, costs about 3.4 times one of the smaller cells (wall time times workers over transients, 0.54 s against 0.16 s). Of its 64 states, 14 of the 16 states of S0 to X lead at some probe point and get a full grid, and 12 of the 16 states of S1 to X are represented, as are 7 of the 8 states of each data input. The select arcs take most of the time. The two-core CI run of the same code, which gives the six cells' share of the budget, is in the manual (section Results).
+
+Every state was then simulated at every point and cell centre of the final index (reports/states_evidence/sg13g2_mux4_1.md). No state exceeds its group's table at an index point by more than 0.057% (A1 to X cell_rise at 18.6 ps into 23.4 fF, a represented state), and no state exceeds the interpolated table at a centre by more than 2.5%.
