@@ -291,7 +291,7 @@ Before design work the plan was given, with the requirements and nothing else, t
      - Side-state cost: on mux4_1 S0 to X every state comes within 1.3% of the slowest at 18.6 ps into 300 fF, where the load hides the state, so the 2% margin gave every state a full grid; in the group (A0 * !A1 * !S1) the state A2=1 A3=0 is the slowest at all 41 points and the other three never exceed it by more than 0.045%.
      - moderate
      - A state gets a full grid where it is the slowest at a probe point in some table and corner. A state that agrees within 0.3% or 0.1 ps with a kept state at every probe is represented by it and left out of the centre checks, as the plan proposed; every other state stays in them, and one that is the largest at a centre joins the full grid.
-     - ``test_side_state_selection`` (ten cases, both orders, just past the 0.3% share); the run of every state at every point and centre of the final index in ``reports/budget_mux4.md``
+     - ``test_side_state_selection`` (eleven cases, both orders, just past the 0.3% share); the run of every state at every point and centre of the final index in ``reports/budget_mux4.md``
    * - 57
      - Engine cost: cached points were never neighbours, so the first new point of each refinement round started from the 0.5 ns default window and the ramp/50 step; mux4_1 S0 to X at 18.6 ps into 108 fF took 6.36 s and four transients alone against 0.25 s and two after a neighbour at 64.8 fF.
      - moderate
