@@ -300,7 +300,7 @@ Before design work the plan was given, with the requirements and nothing else, t
    * - 58
      - Engine accuracy: the disable arc sets its step from the input ramp, so a 20 ps limit moved sg13g2_ebufn_2 TE_B to Z disable at 1.263 ns into 137 fF by +1.7% in rise_transition and +0.8% in cell_rise against a 1 ps step, where no gate looks.
      - moderate
-     - The disable runs keep min(5 ps, ramp/50).
+     - Runs that follow no output edge (the disable and the pin capacitance) keep min(5 ps, ramp/50).
      - ``test_disable_at_slow_inputs_agrees_with_a_fine_step`` (1.263 ns and 2.507 ns, 0.3%)
    * - 59
      - Engine accuracy: with a 20 ps limit a value depended on the point run before it by 0.26% (mux4_1 S0 to X cell_rise at 18.6 ps into 108 fF after 1 fF against after 64.8 fF), and inv_1 at 18.6 ps into 300 fF was 0.26% low against a 1 ps step.

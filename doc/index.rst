@@ -60,7 +60,7 @@ ngspice runs as libngspice through ctypes. Each worker process owns a run folder
 
 Each input edge of a point runs in a transient of its own, which starts from the DC operating point with the input at its starting rail. The run stops once the output is within 2% of its final rail, so the far slew threshold has been passed, and no run waits for a slow output to settle before the next edge. The window after the input ramp is taken from the nearest point already run on the same edge, by load and then by slew, and is extended by four times, at most four times, until the output reaches that band. A point at or below the slew and no more than three times below the load is preferred where there is one, and a point served from the cache counts as run, with its output edge taken from its transition and a window of twice its delay and edge. Each extension raises the guessed output edge to an eighth of the new window, so a long window is not run at the step of a short one. Taken from the previous point in order, as in the first design, the window after a 300 fF point left the 1 fF point that follows it several nanoseconds at a sub-picosecond step, and the 7x7 grid of sg13g2_mux4_1 S0 to X (one state, typ_1p20V_25C) took 94.7 s of CPU time against 59.2 s with the same values (``python tools/engine_probe.py``, run on 2026-12-20). The first design ran both edges in one transient and had to wait for the output to settle within 0.1% of the supply before the second edge, which took more than 12.8 ns on sg13g2_a221oi_1 C1 to Y at the aged corner (2.507 ns into 300 fF, three PMOS in series) and made the side-state probes of that cell cost about 8 s a point.
 
-The maximum step is a fiftieth of the output edge (its 0 to 100% time), at most 20 ps, and at most 5 ps where the input ramp is shorter than 250 ps. The input is straight between the corners of its ramp, where ngspice breaks on its own, so only the output needs the fine step. The output edge of a point is guessed from the same nearest point as the window, a fiftieth of the input ramp stands in for the first point, and a run whose guess set a coarser step than its measured output edge asks for is run once more at that step. On the grid above, in the same run, a 20 ps limit everywhere took 42.6 s against 59.2 s at 5 ps, and the largest difference from a run at a step four times finer grew from 0.12% to 0.24% (cell_rise at 18.6 ps into 108 fF). At fast inputs the 20 ps limit made a value depend on the point run before it by up to 0.26%, so fast inputs keep 5 ps (``test_heavy_point_does_not_depend_on_the_point_before``). The disable runs of a three-state output sense a current with no edge to follow and keep min(5 ps, ramp/50). A fast input into a heavy load thus keeps a coarse step over a long output edge, where a fiftieth of the input ramp (0.62 ps at 18.6 ps) cost a factor of four in time for no change beyond 0.1%, and a slow input into a light load on a cell of two stages gets the fine step that its fast output needs.
+The maximum step is a fiftieth of the output edge (its 0 to 100% time), at most 20 ps, and at most 5 ps where the input ramp is shorter than 250 ps. The input is straight between the corners of its ramp, where ngspice breaks on its own, so only the output needs the fine step. The output edge of a point is guessed from the same nearest point as the window, a fiftieth of the input ramp stands in for the first point, and a run whose guess set a coarser step than its measured output edge asks for is run once more at that step. On the grid above, in the same run, a 20 ps limit everywhere took 42.6 s against 59.2 s at 5 ps, and the largest difference from a run at a step four times finer grew from 0.12% to 0.24% (cell_rise at 18.6 ps into 108 fF). At fast inputs the 20 ps limit made a value depend on the point run before it by up to 0.26%, so fast inputs keep 5 ps (``test_heavy_point_does_not_depend_on_the_point_before``). Runs that follow no output edge, the pin capacitance and the disable of a three-state output, keep min(5 ps, ramp/50), because a 20 ps step moved a disable transition by 1.7% at 1.263 ns into 137 fF. A fast input into a heavy load thus keeps a coarse step over a long output edge, where a fiftieth of the input ramp (0.62 ps at 18.6 ps) cost a factor of four in time for no change beyond 0.1%, and a slow input into a light load on a cell of two stages gets the fine step that its fast output needs.
 
 Every edge starts from the DC operating point with the other inputs at their side levels. The inner nodes of a PMOS stack then sit at the balance of their leakage, not where a real opposite edge would leave them, and the first edge of a cell after a long rest is the one measured. On sg13g2_a221oi_1 A1 to Y with A2 high and B1, B2 and C1 low, at 1 fF, the rise is 9.5% (18.6 ps) and 10.4% (329.4 ps) later from DC than 3 ns after a falling edge of A1. The kit's table agrees with the DC start there (82.9 ps against 83.42 ps). The case stands on ``signoff/pending``. Pin capacitance integrates the input current over the ramp, so its runs keep a fiftieth of the input ramp. When ngspice stops with a time step too small, the transient is run once more with a step four times finer, because a long flat stretch can leave the gear method with no step that it accepts. A second failure raises an error that names the deck, the point and the window.
 

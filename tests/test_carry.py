@@ -21,32 +21,18 @@ def test_first_point_takes_the_default_window():
     assert runner().recall(True, point(1e-10, 1e-14)) == (0.5e-9, 0.0)
 
 
-def test_same_load_wins_over_same_slew_in_both_orders():
-    same_load = (50e-12, 20e-15, 1e-9, 2e-10)
-    same_slew = (100e-12, 10e-15, 2e-9, 1e-10)
-    for entries in ((same_load, same_slew), (same_slew, same_load)):
-        assert runner(*entries).recall(True, point(100e-12, 20e-15)) == (1e-9, 2e-10)
-
-
-def test_point_above_is_passed_over_for_one_below():
-    lighter = (20e-12, 10e-15, 1e-9, 1e-10)
-    heavier = (20e-12, 21e-15, 3e-9, 3e-10)
-    for entries in ((lighter, heavier), (heavier, lighter)):
-        assert runner(*entries).recall(True, point(20e-12, 20e-15)) == (1e-9, 1e-10)
-
-
-def test_nearest_above_when_none_is_below():
-    near = (20e-12, 30e-15, 1e-9, 1e-10)
-    far = (20e-12, 300e-15, 4e-9, 9e-10)
-    for entries in ((near, far), (far, near)):
-        assert runner(*entries).recall(True, point(20e-12, 20e-15)) == (1e-9, 1e-10)
-
-
-def test_slew_decides_between_equal_loads():
-    slower = (200e-12, 10e-15, 2e-9, 2e-10)
-    faster = (50e-12, 10e-15, 1e-9, 1e-10)
-    for entries in ((slower, faster), (faster, slower)):
-        assert runner(*entries).recall(True, point(210e-12, 10e-15)) == (2e-9, 2e-10)
+# (chosen, other, query): the chosen point wins whichever was run first
+@pytest.mark.parametrize("chosen, other, query", [
+    ((50e-12, 20e-15, 1e-9, 2e-10), (100e-12, 10e-15, 2e-9, 1e-10), (100e-12, 20e-15)),
+    ((20e-12, 10e-15, 1e-9, 1e-10), (20e-12, 21e-15, 3e-9, 3e-10), (20e-12, 20e-15)),
+    ((20e-12, 30e-15, 1e-9, 1e-10), (20e-12, 300e-15, 4e-9, 9e-10), (20e-12, 20e-15)),
+    ((200e-12, 10e-15, 2e-9, 2e-10), (50e-12, 10e-15, 1e-9, 1e-10), (210e-12, 10e-15)),
+    ((20e-12, 400e-15, 6e-9, 2e-9), (20e-12, 1e-15, 0.2e-9, 4e-11), (20e-12, 300e-15)),
+], ids=["same load over same slew", "below over above", "nearest above when none is below",
+        "slew between equal loads", "far below in load passed over"])
+def test_nearest_point_in_both_orders(chosen, other, query):
+    for entries in ((chosen, other), (other, chosen)):
+        assert runner(*entries).recall(True, point(*query)) == chosen[2:]
 
 
 def test_edges_keep_their_own_points():
@@ -62,13 +48,6 @@ def test_zero_load_is_a_point_like_any_other():
 def test_missing_slew_fails():
     with pytest.raises(KeyError):
         runner((20e-12, 10e-15, 1e-9, 1e-10)).recall(True, {"load": 10e-15})
-
-
-def test_point_far_below_in_load_is_passed_over():
-    far_below = (20e-12, 1e-15, 0.2e-9, 4e-11)
-    above = (20e-12, 400e-15, 6e-9, 2e-9)
-    for entries in ((far_below, above), (above, far_below)):
-        assert runner(*entries).recall(True, point(20e-12, 300e-15)) == (6e-9, 2e-9)
 
 
 def test_point_just_within_three_times_below_is_taken():

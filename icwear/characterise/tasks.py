@@ -7,7 +7,8 @@ from .measure import MeasurementError, charge, edge, settle_time, settled
 
 RULES = ("one edge a run from its DC operating point, v7: lead 10 ps, output within 2% of its rail at the stop "
          "unless the edge leaves it disabled, max step min(20 ps, output edge/50, max(5 ps, input ramp/50)), the "
-         "input ramp standing in for the output edge until it is known, window and output edge from the nearest "
+         "input ramp standing in for the output edge until it is known, min(5 ps, input ramp/50) for a run that "
+         "follows no output edge, window and output edge from the nearest "
          "point run or cached, one at or below the slew and within 3x below the load first, 4 extensions by 4x "
          "with the output edge raised to window/8, one retry at a 4x finer step")
 REACH = 0.02
@@ -77,10 +78,9 @@ class TwoEdges:
         edge, which is longer than it needed."""
         if point["after"][0] == point["after"][1] or None in point["after"]:
             return
-        lower, upper = self.thresholds[1], self.thresholds[2]
         for rising, level in zip((True, False), point["after"]):
             name = "rise" if level else "fall"
-            output_ramp = values[f"{name}_transition"] * self.spec.get("derate", 1.0) / (upper - lower)
+            output_ramp = self.ramp(values[f"{name}_transition"])
             window = max(0.2e-9, 2 * (values[f"cell_{name}"] + output_ramp))
             self.remember(rising, point, window, output_ramp if self.follow_output else 0.0)
 
@@ -90,13 +90,17 @@ class TwoEdges:
 
     def step(self, ramp, output_ramp):
         """The largest step: a fiftieth of the output edge, and of the input ramp until the output edge is known,
-        at most 20 ps, and at most 5 ps where the input ramp is shorter than 250 ps.
+        at most 20 ps, and at most 5 ps where the input ramp is shorter than 250 ps. A run that follows no output
+        edge (pin capacitance, a three-state disable) keeps min(5 ps, input ramp/50).
 
         The input is straight between the corners of its ramp, where ngspice breaks on its own, so only the output
         needs the fine step: a fast input into a heavy load leaves a slow output edge, and a slow input into a light
         load on a cell of two stages a fast one. A fast input into a heavy load at 20 ps moved values by 0.26%
-        with the point run before it, so fast inputs keep 5 ps."""
-        basis = output_ramp if self.follow_output and output_ramp > 0 else ramp
+        with the point run before it, so fast inputs keep 5 ps. A disable at 20 ps moved its transition by 1.7%
+        (1.263 ns into 137 fF), because the sensed current has no edge to set the step."""
+        if not self.follow_output:
+            return min(FAST_STEP, ramp / 50)
+        basis = output_ramp if output_ramp > 0 else ramp
         return min(MAX_STEP, max(FAST_STEP, ramp / 50), basis / 50)
 
     def commands(self, point, rising, window, finer=1, output_ramp=0.0):

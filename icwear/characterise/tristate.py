@@ -112,11 +112,6 @@ class Disable(ThreeState):
         super().__init__(spec, follow_output=False)
         self.current = f"vsense_{spec['pin'].lower()}#branch"
 
-    def step(self, ramp, output_ramp):
-        """At most 5 ps: the sensed current has no edge to follow, and 20 ps on a slow input moved the transition
-        by 1.7% (1.263 ns into 137 fF)."""
-        return min(tasks.FAST_STEP, ramp / 50)
-
     def simulate(self, point, extra=()):
         found = []
         for name, driven in ((name, 1 - level) for name, level in OUTPUT.items()):
