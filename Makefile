@@ -6,17 +6,20 @@ CI_CELLS = sg13g2_inv_1,sg13g2_nor2b_1,sg13g2_buf_8,sg13g2_xnor2_1,sg13g2_a221oi
 CELLS ?= $(CI_CELLS)
 OUT ?= build/eol
 JOBS ?= $(shell nproc)
+CHECKS = playback paths mapping disable
 
 CORNERS = $(BASE) eol_$(BASE)
 LIBRARIES = $(foreach corner,$(CORNERS),$(OUT)/liberty/$(corner).lib)
 SOURCES = $(shell find icwear -name '*.py' -o -name '*.j2')
 
-.PHONY: eol ci checks vth mc test clean FORCE
+.PHONY: eol ci checks $(CHECKS) vth mc test clean FORCE
 
 eol: $(LIBRARIES) $(OUT)/report/histograms.md
 
+# the checks keep going past a miss, so that every gate reports; each one's output is printed whole as it ends
 ci:
-	$(MAKE) eol checks CELLS=$(CI_CELLS)
+	$(MAKE) eol CELLS=$(CI_CELLS)
+	$(MAKE) --output-sync=target --keep-going checks CELLS=$(CI_CELLS)
 
 # rewritten only when one of these settings changes, so that the stamp below follows them
 INPUTS = $(CELLS) $(BASE) $(abspath $(PROFILE)) $(PDK_ROOT)
@@ -41,12 +44,11 @@ $(OUT)/report/histograms.md: $(OUT)/liberty/$(BASE).lib
 	$(ICWEAR) histograms --library $< --corner $(BASE) --out $(OUT)/report --states $(OUT)/report/states_$(BASE).json
 
 # derate playback against direct aged runs, the timed chain against ngspice, the mapping of synth/ with its
-# longest path against ngspice, and the disable arcs against a second simulation
-checks: $(LIBRARIES)
-	$(PYTHON) -m icwear.playback --out $(OUT) --corner $(BASE)
-	$(PYTHON) -m icwear.paths --out $(OUT) --corner $(BASE)
-	$(PYTHON) -m icwear.mapping --out $(OUT) --corner $(BASE)
-	$(PYTHON) -m icwear.disable --out $(OUT) --corner $(BASE)
+# longest path against ngspice, and the disable arcs against a second simulation; each runs in its own process
+# and run folder, so make -j runs them side by side
+checks: $(CHECKS)
+$(CHECKS): $(LIBRARIES)
+	$(PYTHON) -m icwear.$@ --out $(OUT) --corner $(BASE)
 
 # threshold study, the sign-off bench vth
 VTH_SIZES = 620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was given, with the requirements and nothing else, to reviewers who had no part in it. Each row below is a fault that was shown with a concrete case, the change made, and the test or run that covers it. Rows 1 to 10 come from the first review of the plan. Rows 11 onwards come from later reviews of changes to the architecture and from the cases of a second review of the plan (marked "second review"). Rows 54 to 62 come from the review of the plan that brings sg13g2_mux4_1 into CI, and rows that were found while building or measuring say so.
+Before design work the plan was given, with the requirements and nothing else, to reviewers who had no part in it. Each row below is a fault that was shown with a concrete case, the change made, and the test or run that covers it. Rows 1 to 10 come from the first review of the plan. Rows 11 onwards come from later reviews of changes to the architecture and from the cases of a second review of the plan (marked "second review"). Rows 54 to 62 come from the review of the plan that brings sg13g2_mux4_1 into CI, rows 64 to 70 from the review of the engine rules v8, and rows that were found while building or measuring say so.
 
 .. list-table::
    :header-rows: 1
@@ -327,3 +327,38 @@ Before design work the plan was given, with the requirements and nothing else, t
      - serious
      - The loop waits only on runs still going.
      - ``test_run_waits_only_on_runs_still_going``
+   * - 64
+     - Budget (review of the plan for engine rules v8): with the stop at the band and the trapezoidal step, sg13g2_mux4_1 still costs about 4,100 CPU seconds and the whole run about 6,750, so ``.ci/run`` with sg13g2_mux4_1 needs at least 62 minutes on two cores. Confining the centre checks to states within 10% of the slowest drops no state of the CI cells or of sg13g2_mux4_1.
+     - serious
+     - sg13g2_mux4_1 joins CI only with a measured two-core wall time under 60 minutes. The cost table of the report of ``icwear age`` gives the CPU time of every arc's probes and rounds.
+     - the cost table; the two-core wall time of ``.ci/run`` in the closing note
+   * - 65
+     - InSpice takes the lines of a transient that a ``stop when`` condition ended for errors, so ``tests/test_runner_peer.py`` failed, and the runner took any early end of a run as a stop at the band.
+     - moderate
+     - The peer accepts exactly those lines after a ``tran``. The runner accepts an early end only where ngspice said that a stop condition was met.
+     - ``test_runner_agrees_with_inspice``; ``test_a_run_that_ends_early_without_its_stop_condition_fails``
+   * - 66
+     - The step tests compared values in seconds with ``pytest.approx``, whose default absolute bound is 1e-12, so a step of a twenty-fifth passed where a fiftieth was asserted.
+     - moderate
+     - The step tests compare with a relative bound alone and assert the new values.
+     - ``test_a_coarse_guess_is_run_again_at_the_step_of_the_output``; ``test_an_extension_raises_the_step_with_the_window``
+   * - 67
+     - Every accuracy test compared the trapezoidal rules with themselves at a finer step, and no test said which decks keep gear, so a swap of the two option strings would have put the charge and disable runs on the trapezoidal method unseen.
+     - moderate
+     - The references run gear at a two-hundredth of the output edge and at most 5 ps. A test reads the option line of every deck of sg13g2_ebufn_2.
+     - ``test_step_that_follows_the_output_agrees_with_a_fine_step``; ``test_fastest_point_agrees_with_a_finer_step``; ``test_enable_agrees_with_gear_at_a_fine_step``; ``test_charge_and_disable_decks_keep_gear``
+   * - 68
+     - A stop condition on an output that starts inside its band ends the run at once (sg13g2_nor2b_1 A with B_N low stopped at 0 s with one time point).
+     - minor
+     - The condition is set only where the output switches between rails, and a run that ends before the input moves fails.
+     - ``test_a_side_state_that_does_not_switch_the_output_fails``; ``test_charge_of_a_state_that_does_not_switch_runs_to_the_end_of_the_ramp``
+   * - 69
+     - With the stop at the band, nothing would see an output that enters its band and leaves it again. No such edge was found in 942 edges of six cells run with gear, no stop and the long window.
+     - minor
+     - At the five probe points of each arc the run is taken on for half its length past the stop, and an output that leaves its band fails.
+     - ``test_an_output_that_leaves_its_band_fails`` (2.1% and 1.9% of the supply); ``test_a_watched_point_runs_past_its_stop``
+   * - 70
+     - Output sync held back the log of ``icwear age`` for its whole run, and one failing check stopped the others from starting.
+     - minor
+     - Only the checks run with output sync, and they keep going past a miss.
+     - the log of ``.ci/run``

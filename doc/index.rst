@@ -58,11 +58,13 @@ Simulation engine
 
 ngspice runs as libngspice through ctypes. Each worker process owns a run folder under ``build/run/`` with a copy of the kit's ``.spiceinit``, runs with ``PDK=ihp-sg13g2`` and one thread, and loads libngspice once. All points of one arc at one corner share one deck, and a point is set by ``alter`` of the input sources and the load with its own ``tran`` line. ``reset`` is never used, because ngspice then sources the stored deck again and drops every ``alter``.
 
-Each input edge of a point runs in a transient of its own, which starts from the DC operating point with the input at its starting rail. The run stops once the output is within 2% of its final rail, so the far slew threshold has been passed, and no run waits for a slow output to settle before the next edge. The window after the input ramp is taken from the nearest point already run on the same edge, by load and then by slew, and is extended by four times, at most four times, until the output reaches that band. A point at or below the slew and no more than three times below the load is preferred where there is one, and a point served from the cache counts as run, with its output edge taken from its transition and a window of twice its delay and edge. Each extension raises the guessed output edge to an eighth of the new window, so a long window is not run at the step of a short one. Taken from the previous point in order, as in the first design, the window after a 300 fF point left the 1 fF point that follows it several nanoseconds at a sub-picosecond step, and the 7x7 grid of sg13g2_mux4_1 S0 to X (one state, typ_1p20V_25C) took 94.7 s of CPU time against 59.2 s with the same values (``python tools/engine_probe.py``, run on 2026-12-20). The first design ran both edges in one transient and had to wait for the output to settle within 0.1% of the supply before the second edge, which took more than 12.8 ns on sg13g2_a221oi_1 C1 to Y at the aged corner (2.507 ns into 300 fF, three PMOS in series) and made the side-state probes of that cell cost about 8 s a point.
+Each input edge of a point runs in a transient of its own, which starts from the DC operating point with the input at its starting rail. A ``stop when`` condition on the output ends the run at the first time point where the output is within 2% of its final rail, so the far slew threshold has been passed, and the run goes no further. A run that ends early without that condition fails, and so does one whose output is in its band before the input moves. The window after the input ramp is only a bound on the run. It is taken from the nearest point already run on the same edge, by load and then by slew, as four times that point's window, and is extended by four times, at most four times, until the output reaches its band. A point at or below the slew and no more than three times below the load is preferred where there is one, and a point served from the cache counts as run, with its output edge taken from its transition and a window of twice its delay and edge. Each extension raises the guessed output edge to an eighth of the new window, so a long window is not run at the step of a short one. At the five probe points of each arc (the corners and the centre of the kit's index) the run is taken on past the stop for half its length again, and a point whose output leaves its band after entering it fails.
 
-The maximum step is a fiftieth of the output edge (its 0 to 100% time), at most 20 ps, and at most 5 ps where the input ramp is shorter than 250 ps. The input is straight between the corners of its ramp, where ngspice breaks on its own, so only the output needs the fine step. The output edge of a point is guessed from the same nearest point as the window, a fiftieth of the input ramp stands in for the first point, and a run whose guess set a coarser step than its measured output edge asks for is run once more at that step. On the grid above, in the same run, a 20 ps limit everywhere took 42.6 s against 59.2 s at 5 ps, and the largest difference from a run at a step four times finer grew from 0.12% to 0.24% (cell_rise at 18.6 ps into 108 fF). At fast inputs the 20 ps limit made a value depend on the point run before it by up to 0.26%, so fast inputs keep 5 ps (``test_heavy_point_does_not_depend_on_the_point_before``). Runs that follow no output edge, the pin capacitance and the disable of a three-state output, keep min(5 ps, ramp/50), because a 20 ps step moved a disable transition by 1.7% at 1.263 ns into 137 fF. A fast input into a heavy load thus keeps a coarse step over a long output edge, where a fiftieth of the input ramp (0.62 ps at 18.6 ps) cost a factor of four in time for no change beyond 0.1%, and a slow input into a light load on a cell of two stages gets the fine step that its fast output needs.
+Timing and enable decks use the trapezoidal method (``klu reltol=1e-4``). The maximum step is a twenty-fifth of the output edge (its 0 to 100% time), at most 40 ps, and at most 10 ps where the input ramp is shorter than 500 ps. This step alone sets the time points, because ``trtol=1`` and ``newtrunc`` left them unchanged on the 7x7 grid of sg13g2_mux4_1 S0 to X, so ngspice's truncation error does not refine an output edge, and a step that ignored the output edge erred by up to 20% in transition. The input is straight between the corners of its ramp, where ngspice breaks on its own, so only the output needs the fine step. The output edge of a point is guessed from the same nearest point as the window, a twenty-fifth of the input ramp stands in for the first point, and a run whose guess set a coarser step than its measured output edge asks for is run once more at that step. Pin capacitance, the disable of a three-state output and the capacitance of a disabled output keep the gear method and min(5 ps, ramp/50), because a trapezoidal capacitor current can ring and these runs integrate or sense a current. A pin capacitance run ends at the end of the input ramp, because the charge is integrated only to the delay threshold of the input.
 
-Every edge starts from the DC operating point with the other inputs at their side levels. The inner nodes of a PMOS stack then sit at the balance of their leakage, not where a real opposite edge would leave them, and the first edge of a cell after a long rest is the one measured. On sg13g2_a221oi_1 A1 to Y with A2 high and B1, B2 and C1 low, at 1 fF, the rise is 9.5% (18.6 ps) and 10.4% (329.4 ps) later from DC than 3 ns after a falling edge of A1. The kit's table agrees with the DC start there (82.9 ps against 83.42 ps). The case stands on ``signoff/pending``. Pin capacitance integrates the input current over the ramp, so its runs keep a fiftieth of the input ramp. When ngspice stops with a time step too small, the transient is run once more with a step four times finer, because a long flat stretch can leave the gear method with no step that it accepts. A second failure raises an error that names the deck, the point and the window.
+On the 7x7 kit grid of one side state at ``typ_1p20V_25C``, each cell and rule set run in a process of its own from an empty cache (``python tools/engine_probe.py``, run on 2026-12-20), sg13g2_mux4_1 S0 to X took 18,013 time points and 20.3 s of CPU time against 50,972 and 49.1 s with the gear rules before (a step of at most 20 ps, a fiftieth of the output edge and no stop), and sg13g2_nor2b_1 A to Y 16,949 and 5.2 s against 48,868 and 10.3 s. Against gear at a two-hundredth of the output edge and at most 5 ps, the largest difference grew from 0.12% to 0.19% on sg13g2_mux4_1 and from 0.23% to 0.24% on sg13g2_nor2b_1. ``test_step_that_follows_the_output_agrees_with_a_fine_step``, ``test_fastest_point_agrees_with_a_finer_step`` and ``test_enable_agrees_with_gear_at_a_fine_step`` hold the rules within 0.3% (1% for the fastest point) of gear at a fine step.
+
+Every edge starts from the DC operating point with the other inputs at their side levels. The inner nodes of a PMOS stack then sit at the balance of their leakage, not where a real opposite edge would leave them, and the first edge of a cell after a long rest is the one measured. On sg13g2_a221oi_1 A1 to Y with A2 high and B1, B2 and C1 low, at 1 fF, the rise is 9.5% (18.6 ps) and 10.4% (329.4 ps) later from DC than 3 ns after a falling edge of A1. The kit's table agrees with the DC start there (82.9 ps against 83.42 ps). The case stands on ``signoff/pending``. When ngspice stops with a time step too small, the transient is run once more with a step four times finer, because a long flat stretch can leave the integration with no step that it accepts. A second failure raises an error that names the deck, the point and the window.
 
 Results are cached in ``build/cache/`` under the SHA-256 of the deck text, the bytes of every file it includes (netlist, model and OSDI files), the kit's ``.spiceinit``, the measurement code, the ngspice version and a canonical description of the point (slew, load, side-input levels, edge order, thresholds, supply and the version of the stop-time and step rules). The window and the guessed output edge are not in the key, because every run starts from DC and stops past the band, and a guess only changes the step within the rule above (``test_step_that_follows_the_output_agrees_with_a_fine_step`` bounds the effect to 0.3%). A failed simulation or measurement raises an error naming the deck and the point, and nothing is cached for it.
 
@@ -164,7 +166,7 @@ OpenSTA is optimistic on this chain by 3.0% to 3.8% (4.4% to 5.0% before sg13g2_
 Mapping
 -------
 
-Two combinational designs are kept in ``synth/``. ``adder4.v`` is a 4-bit adder with carry in and carry out (inputs ``a``, ``b``, ``cin``, outputs ``sum``, ``cout``), and ``mux_tree.v`` is a 16-to-1 multiplexer built as two levels of 4-to-1 multiplexers, each a tree of 2-to-1 selections (inputs ``data``, ``select``, output ``out``). ``python -m icwear.mapping --out build/eol --corner typ_1p20V_25C`` maps both designs with the fresh and the aged library, reads every mapped netlist in OpenSTA and checks the longest mapped path of ``adder4`` against ngspice. It prints one line per check and exits 1 on a miss and 2 when a check could not run. ``make ci`` runs it after the timed chain.
+Two combinational designs are kept in ``synth/``. ``adder4.v`` is a 4-bit adder with carry in and carry out (inputs ``a``, ``b``, ``cin``, outputs ``sum``, ``cout``), and ``mux_tree.v`` is a chain of eight 4-to-1 multiplexers, each a tree of 2-to-1 selections, in which every stage passes the one before it as its first data input (inputs ``data``, ``select``, output ``out``). The chain keeps more than eight levels when ABC may use sg13g2_mux4_1, which takes a 16-to-1 tree of 4-to-1 multiplexers in two levels. ``python -m icwear.mapping --out build/eol --corner typ_1p20V_25C`` maps both designs with the fresh and the aged library, reads every mapped netlist in OpenSTA and checks the longest mapped path of ``adder4`` against ngspice. It prints one line per check and exits 1 on a miss and 2 when a check could not run. ``make ci`` runs it after the timed chain.
 
 Yosys runs ``synth/map.tcl`` with the library under test: ``read_liberty -lib``, ``read_verilog``, ``synth -top DESIGN -flatten``, ``abc -liberty LIB``, ``opt_clean -purge``, ``check -assert`` and ``write_verilog -noattr``. Every line of the log that names a warning or an error fails the check, apart from the two ABC messages below. The mapped netlist is then read in full. Every instance must be a cell of the library with every pin connected, every net must have exactly one driver, no loop is allowed, and the cell counts must equal those that ABC reports. ``mux_tree`` must keep at least eight cell levels from an input to an output, counted on the mapped netlist.
 

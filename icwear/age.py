@@ -258,7 +258,8 @@ def run(cells, profile, base, out, build="build", jobs=None, progress=None):
         characteriser = Characteriser(executor, [fresh, aged], stage, progress)
         characteriser.run(plans)
         characteriser.capacitance(plans)
-    cost = {"wall": time.time() - started, "cpu": _cpu_seconds() - cpu, "jobs": jobs, **characteriser.counts}
+    cost = {"wall": time.time() - started, "cpu": _cpu_seconds() - cpu, "jobs": jobs, **characteriser.counts,
+            "parts": characteriser.costs}
 
     # liberty, leaving out cells with a missed arc
     written = [plan for plan in plans if not any(arc.missed for arc in plan.arcs)]

@@ -16,6 +16,12 @@ def write(path, plans, profile, fresh, aged, cost):
              f"| {cost['transients'] / points:.1f} |", "",
              "CPU time counts this process and its workers, and includes the netlists, operating points and pin "
              "capacitance. Grid points count each arc's final index once per corner.", "",
+             "| arc or cell | phase | CPU in the workers (s) | transients | points simulated |", "|---|---|---|---|---|"]
+    for (name, phase), spent in sorted(cost["parts"].items(), key=lambda item: (-item[1]["cpu"], item[0])):
+        lines.append(f"| {name} | {phase} | {spent['cpu']:.1f} | {spent['transients']} | {spent['simulated']} |")
+    lines += ["", "Phases: the side-state probes and the rounds of full grids and centre checks of each arc, and the pin "
+              "capacitance of each cell. "
+              "The worker time of the netlists and operating points is left out of this table.", "",
              f"Profile {profile.path} (sha256 {profile.sha256[:16]}), lifetime {profile.lifetime_text} "
              f"({profile.lifetime_s:.4g} s), mission {profile.temperature:g} degC and {profile.voltage:g} V.", ""]
     lines += [f"Note: {warning}." for warning in profile.warnings]

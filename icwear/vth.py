@@ -184,6 +184,7 @@ def measure(deck, subcircuit, points):
     if found is not None:
         return np.array(found), False
 
+    machine.use(deck)
     readings = []
     for (label, _), lines in zip(points, commands):
         try:

@@ -1,15 +1,19 @@
 module mux_tree (data, select, out);
-  input [15:0] data;
-  input [3:0] select;
+  input [24:0] data;
+  input [15:0] select;
   output out;
 
-  wire [3:0] leaf;
+  wire [7:0] stage;
 
-  mux4 first (.data(data[3:0]), .select(select[1:0]), .out(leaf[0]));
-  mux4 second (.data(data[7:4]), .select(select[1:0]), .out(leaf[1]));
-  mux4 third (.data(data[11:8]), .select(select[1:0]), .out(leaf[2]));
-  mux4 fourth (.data(data[15:12]), .select(select[1:0]), .out(leaf[3]));
-  mux4 root (.data(leaf), .select(select[3:2]), .out(out));
+  mux4 first (.data(data[3:0]), .select(select[1:0]), .out(stage[0]));
+  genvar k;
+  generate
+    for (k = 1; k < 8; k = k + 1) begin : chain
+      mux4 next (.data({data[3 * k + 3:3 * k + 1], stage[k - 1]}), .select(select[2 * k + 1:2 * k]), .out(stage[k]));
+    end
+  endgenerate
+
+  assign out = stage[7];
 endmodule
 
 module mux4 (data, select, out);

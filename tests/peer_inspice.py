@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from InSpice.Spice.NgSpice.Shared import NgSpiceShared
+from InSpice.Spice.NgSpice.Shared import NgSpiceCommandError, NgSpiceShared
 
 from icwear import kit
 
@@ -19,6 +19,19 @@ def find(plot, name):
     if node and node.group(1).lower() in plot:
         return plot[node.group(1).lower()]
     return None
+
+
+# the lines of a transient that a stop condition ended, which InSpice takes for errors
+STOPPED = re.compile(r"^(\d+ : condition met: stop\s+when .*|tran simulation interrupted|doAnalyses: pause requested)$")
+
+
+def run(ngspice, command):
+    try:
+        ngspice.exec_command(command)
+    except NgSpiceCommandError:
+        said = [line.strip() for line in ngspice.stderr.splitlines() if line.strip()]
+        if not command.startswith("tran") or not said or not all(STOPPED.match(line) for line in said):
+            raise
 
 
 def main(request_path, answer_path):
@@ -41,7 +54,7 @@ def main(request_path, answer_path):
         sys.exit("InSpice could not load the deck: " + " | ".join(errors[:4]))
 
     for command in request["commands"]:
-        ngspice.exec_command(command)
+        run(ngspice, command)
 
     # vectors
     plot = ngspice.plot(None, ngspice.last_plot)

@@ -24,6 +24,7 @@ class Tables:
     def __init__(self, executor, corners, out, progress=None):
         self.corners = corners
         self.counts = {"simulated": 12, "cached": 3, "transients": 30}
+        self.costs = {("sg13g2_nor2b_1", "rounds"): {"cpu": 2.5, "transients": 30, "simulated": 12}}
 
     def run(self, plans):
         for plan in plans:

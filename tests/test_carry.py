@@ -63,9 +63,11 @@ def test_cached_point_seeds_both_edges():
     cached = {"cell_fall": 100e-12, "fall_transition": 60e-12, "cell_rise": 300e-12, "rise_transition": 120e-12}
     found.seed({"slew": 50e-12, "load": 10e-15, "after": [0, 1]}, cached)
     window, ramp = found.recall(True, point(50e-12, 10e-15))
-    assert ramp == pytest.approx(100e-12) and window == pytest.approx(2 * (100e-12 + 100e-12))
+    assert ramp == pytest.approx(100e-12, rel=1e-9, abs=0)
+    assert window == pytest.approx(2 * (100e-12 + 100e-12), rel=1e-9, abs=0)
     window, ramp = found.recall(False, point(50e-12, 10e-15))
-    assert ramp == pytest.approx(200e-12) and window == pytest.approx(2 * (300e-12 + 200e-12))
+    assert ramp == pytest.approx(200e-12, rel=1e-9, abs=0)
+    assert window == pytest.approx(2 * (300e-12 + 200e-12), rel=1e-9, abs=0)
 
 
 def test_garbled_cached_point_fails():
@@ -90,10 +92,11 @@ def test_an_extension_raises_the_step_with_the_window(monkeypatch):
     def transient(self, point, rising, window, vectors, output_ramp=0.0):
         runs.append((window, self.step(self.ramp(point["slew"]), output_ramp)))
         _, (start, stop, ramp) = self.commands(point, rising, window, output_ramp=output_ramp)
-        return ramp_waves(20e-9, stop)
+        return ramp_waves(60e-9, stop)
 
     monkeypatch.setattr(tasks.TwoEdges, "transient", transient)
     found.edge({"slew": 2e-9, "load": 300e-15, "state": {}, "after": [0, 1]}, True, ())
-    assert len(runs) == 5 and runs[0] == (0.2e-9, pytest.approx(40e-12 / 50))
+    assert len(runs) == 5 and runs[0][0] == tasks.SPARE * 0.2e-9
+    assert runs[0][1] == pytest.approx(40e-12 / tasks.EDGE_SHARE, rel=1e-9, abs=0)
     for window, step in runs[1:]:
-        assert step == pytest.approx(min(tasks.MAX_STEP, window / 400))
+        assert step == pytest.approx(min(tasks.MAX_STEP, window / 8 / tasks.EDGE_SHARE), rel=1e-9, abs=0)

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from icwear import kit, netlist
@@ -15,8 +16,9 @@ def nor2b(tmp_path):
     return subcircuit, path
 
 
-def spec(subcircuit, path, corner, points, name="engine"):
-    return {"deck": flow.deck("arc.sp.j2", f"{name}_{corner.name}", corner, subcircuit, path, ["A", "B_N"], ["Y"]),
+def spec(subcircuit, path, corner, points, name="engine", options=flow.TIMING_OPTIONS):
+    return {"deck": flow.deck("arc.sp.j2", f"{name}_{corner.name}", corner, subcircuit, path, ["A", "B_N"], ["Y"],
+                              options=options),
             "vdd": corner.vdd, "thresholds": [0.5, 0.2, 0.8], "related": "A", "pin": "Y", "sense": "negative_unate",
             "inputs": ["A", "B_N"], "outputs": ["Y"],
             "points": [{"slew": slew, "load": load, "state": {"B_N": 1}, "after": [0, 1]} for slew, load in points]}
@@ -79,7 +81,7 @@ def test_fastest_point_agrees_with_a_finer_step(nor2b, engine, typ, monkeypatch)
 
     monkeypatch.setattr(tasks.TwoEdges, "commands", finer)
     monkeypatch.setattr(tasks, "RULES", tasks.RULES + " finer")
-    fine, = tasks.arc_points(spec(*nor2b, typ, point, name="step"))
+    fine, = tasks.arc_points(spec(*nor2b, typ, point, name="step_gear", options=flow.OPTIONS))
     for table, value in fine.items():
         assert normal[table] == pytest.approx(value, rel=0.01, abs=0.1e-12), table
 
@@ -108,11 +110,11 @@ def test_a_step_too_small_is_tried_once_at_a_finer_step(nor2b, engine, typ, monk
     seen = []
     run = engine.run
 
-    def stubborn(commands, vectors):
+    def stubborn(commands, vectors, then=None):
         seen.append(commands[-1])
         if len(seen) == 1:
             raise SimulationError("deck retry: doAnalyses: TRAN:  Timestep too small; time = 3e-08")
-        return run(commands, vectors)
+        return run(commands, vectors, then)
 
     monkeypatch.setattr(engine, "run", stubborn)
     monkeypatch.setattr(tasks, "RULES", tasks.RULES + " retry")
@@ -123,7 +125,7 @@ def test_a_step_too_small_is_tried_once_at_a_finer_step(nor2b, engine, typ, monk
 
 
 def test_a_step_too_small_twice_fails(nor2b, engine, typ, monkeypatch):
-    def failing(commands, vectors):
+    def failing(commands, vectors, then=None):
         raise SimulationError("deck retry: doAnalyses: TRAN:  Timestep too small; time = 3e-08")
 
     monkeypatch.setattr(engine, "run", failing)
@@ -132,21 +134,18 @@ def test_a_step_too_small_twice_fails(nor2b, engine, typ, monkeypatch):
         tasks.arc_points(spec(*nor2b, typ, [(96.6e-12, 23.4e-15)], name="retry"))
 
 
+def gear_step(self, ramp, output_ramp):
+    """The reference step: a two-hundredth of the output edge, or of the input ramp until it is known, at most
+    5 ps."""
+    return min(5e-12, (output_ramp if output_ramp > 0 else ramp) / 200)
+
+
 @pytest.mark.parametrize("point", [(18.6e-12, 300e-15), (18.6e-12, 1e-15), (2.5074e-9, 1e-15)])
 def test_step_that_follows_the_output_agrees_with_a_fine_step(nor2b, engine, typ, monkeypatch, point):
     found, = tasks.arc_points(spec(*nor2b, typ, [point], name="follow"))
-    commands = tasks.TwoEdges.commands
-
-    def fine(self, point, rising, window, finer=1, output_ramp=0.0):
-        lines, times = commands(self, point, rising, window, finer, output_ramp)
-        words = lines[-1].split()
-        step = self.step(times[2], output_ramp) / 10
-        words[1] = words[4] = f"{step:.6g}"
-        return lines[:-1] + [" ".join(words)], times
-
-    monkeypatch.setattr(tasks.TwoEdges, "commands", fine)
+    monkeypatch.setattr(tasks.TwoEdges, "step", gear_step)
     monkeypatch.setattr(tasks, "RULES", tasks.RULES + " fine")
-    reference, = tasks.arc_points(spec(*nor2b, typ, [point], name="follow"))
+    reference, = tasks.arc_points(spec(*nor2b, typ, [point], name="follow_gear", options=flow.OPTIONS))
     for table, value in reference.items():
         assert found[table] == pytest.approx(value, rel=0.003, abs=0.1e-12), table
 
@@ -163,9 +162,9 @@ def test_a_coarse_guess_is_run_again_at_the_step_of_the_output(nor2b, engine, ty
     monkeypatch.setattr(tasks, "RULES", tasks.RULES + " guess")
     heavy_then_light = spec(*nor2b, typ, [(18.6e-12, 300e-15), (18.6e-12, 1e-15)], name="guess")
     tasks.arc_points(heavy_then_light)
-    assert steps[0] == pytest.approx(18.6e-12 / 0.6 / 50)
-    assert max(steps) == pytest.approx(tasks.FAST_STEP)
-    assert steps[-2] == pytest.approx(tasks.FAST_STEP) and steps[-1] < 2e-12
+    assert steps[0] == pytest.approx(18.6e-12 / 0.6 / tasks.EDGE_SHARE, rel=1e-9, abs=0)
+    assert max(steps) == pytest.approx(tasks.FAST_STEP, rel=1e-9, abs=0)
+    assert steps[-2] == pytest.approx(tasks.FAST_STEP, rel=1e-9, abs=0) and steps[-1] < 2e-12
 
 
 @pytest.mark.parametrize("corner_name", ["typ_1p20V_25C", "fast_1p65V_m40C"])
@@ -186,7 +185,8 @@ def test_a_fast_output_after_a_slow_input_gets_a_fine_step(nor2b, engine, monkey
 
     monkeypatch.setattr(tasks.TwoEdges, "commands", fine)
     monkeypatch.setattr(tasks, "RULES", tasks.RULES + " fine")
-    reference, = tasks.arc_points(found)
+    reference, = tasks.arc_points({**found, "deck": spec(subcircuit, path, corner, [], name="slow_in_fast_out_gear",
+                                                         options=flow.OPTIONS)["deck"]})
     for table, value in reference.items():
         assert coarse[table] == pytest.approx(value, rel=0.003, abs=0.05e-12), table
 
@@ -205,3 +205,67 @@ def test_cached_points_set_the_window_of_the_next(nor2b, engine, typ):
     tasks.arc_points(spec(*nor2b, typ, [(18.6e-12, 300e-15), (60e-12, 300e-15)], name="warm"), counts)
     assert counts == {"simulated": 1, "cached": 1}
     assert tasks.TRANSIENTS[0] - before == 2
+
+
+def test_a_side_state_that_does_not_switch_the_output_fails(nor2b, engine, typ):
+    still = spec(*nor2b, typ, [(96.6e-12, 23.4e-15)], name="still")
+    still["points"][0].update(state={"B_N": 0}, after=[0, 0])
+    with pytest.raises(MeasurementError, match="never falls"):
+        tasks.arc_points(still)
+
+
+def test_charge_of_a_state_that_does_not_switch_runs_to_the_end_of_the_ramp(nor2b, engine, typ):
+    still = spec(*nor2b, typ, [(96.6e-12, 23.4e-15)], name="still_charge")
+    still["points"][0].update(state={"B_N": 0}, after=[0, 0])
+    found, = tasks.capacitance(still)
+    assert 1e-15 < found["rise"] < 5e-15 and 1e-15 < found["fall"] < 5e-15
+
+
+def test_a_run_that_ends_early_without_its_stop_condition_fails(nor2b, engine, typ, monkeypatch):
+    run = engine.run
+
+    def unexplained(commands, vectors, then=None):
+        waves = run(commands, vectors, then)
+        engine.stopped = False
+        return waves
+
+    monkeypatch.setattr(engine, "run", unexplained)
+    monkeypatch.setattr(tasks, "RULES", tasks.RULES + " unexplained")
+    with pytest.raises(MeasurementError, match="transient stopped at"):
+        tasks.arc_points(spec(*nor2b, typ, [(96.6e-12, 23.4e-15)], name="unexplained"))
+
+
+@pytest.mark.parametrize("peak, fails", [(0.021, True), (0.019, False)])
+def test_an_output_that_leaves_its_band_fails(peak, fails):
+    time = np.linspace(0, 1e-9, 101)
+    out = np.clip(1.2 * (1 - time / 0.4e-9), 0, None)
+    out[70] = peak * 1.2
+    if fails:
+        with pytest.raises(MeasurementError, match="left it"):
+            tasks.left(time, out, 0.0, 0.0, 1.2, 0.02)
+    else:
+        tasks.left(time, out, 0.0, 0.0, 1.2, 0.02)
+
+
+def test_an_output_that_never_enters_its_band_is_not_a_glitch():
+    time = np.linspace(0, 1e-9, 101)
+    tasks.left(time, np.full(101, 0.6), 0.0, 0.0, 1.2, 0.02)
+
+
+def test_a_watched_point_runs_past_its_stop(nor2b, engine, typ):
+    watched = spec(*nor2b, typ, [(96.6e-12, 23.4e-15)], name="watched")
+    watched["points"][0]["watch"] = True
+    runner = tasks.TwoEdges(watched, follow_output=True)
+    waves, (start, _, ramp) = runner.edge(watched["points"][0], True, ())
+    entered = waves["time"][np.nonzero(waves["v(Y)"] <= 0.024)[0][0]]
+    assert waves["time"][-1] == pytest.approx(entered + tasks.WATCH * (entered - tasks.LEAD), rel=0.05)
+
+
+def test_a_point_served_from_the_cache_loads_no_deck(nor2b, engine, typ):
+    first = spec(*nor2b, typ, [(96.6e-12, 23.4e-15)], name="warm_first")
+    tasks.arc_points(first)
+    tasks.arc_points(spec(*nor2b, typ, [(96.6e-12, 23.4e-15)], name="warm_second"))
+    loaded = engine.loaded
+    counts = {"simulated": 0, "cached": 0}
+    tasks.arc_points(first, counts)
+    assert counts["cached"] == 1 and engine.loaded == loaded

@@ -194,7 +194,7 @@ def test_run_waits_only_on_runs_still_going(tmp_path, monkeypatch):
         time.sleep(0.2 if spec["deck"]["name"].endswith(f"eol_{CORNER}") else 0.01)
         values = [{table: 1e-11 * (1 + point["slew"] / 1e-10 + point["load"] / 1e-14) for table in TABLES}
                   for point in spec["points"]]
-        return {"values": values, "simulated": len(values), "cached": 0, "transients": 2 * len(values)}
+        return {"values": values, "simulated": len(values), "cached": 0, "transients": 2 * len(values), "cpu": 0.0}
 
     waits = []
     plain = flow.futures.wait

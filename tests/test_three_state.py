@@ -345,3 +345,46 @@ def test_disable_at_slow_inputs_agrees_with_a_fine_step(ebufn, monkeypatch, slew
     reference, = measured(plan, corner, arc, [(slew, 137e-15)])
     for table, value in reference.items():
         assert found[table] == pytest.approx(value, rel=0.003, abs=0.1e-12), table
+
+
+def test_enable_agrees_with_gear_at_a_fine_step(ebufn, monkeypatch):
+    plan, _ = ebufn
+    corner = kit.corner(CORNER)
+    arc = next(arc for arc in plan.arcs if arc.kind == "three_state_enable")
+    found, = measured(plan, corner, arc, [(18.6e-12, 604.499e-15)])
+    monkeypatch.setattr(flow, "TIMING_OPTIONS", flow.OPTIONS)
+    monkeypatch.setattr(tristate.Enable, "step",
+                        lambda self, ramp, output_ramp: min(5e-12, (output_ramp if output_ramp > 0 else ramp) / 200))
+    monkeypatch.setattr(tasks, "RULES", tasks.RULES + " gear")
+    reference, = measured(plan, corner, arc, [(18.6e-12, 604.499e-15)])
+    for table, value in reference.items():
+        assert found[table] == pytest.approx(value, rel=0.003, abs=0.1e-12), table
+
+
+class Recorder:
+    """Stands in for the workers: keeps each deck and answers every point with 3 fF."""
+
+    def __init__(self):
+        self.decks = {}
+
+    def submit(self, function, task, spec):
+        from concurrent.futures import Future
+        self.decks[spec["deck"]["name"]] = spec["deck"]["text"]
+        future = Future()
+        future.set_result({"values": [{"rise": 3e-15, "fall": 3e-15}] * len(spec["points"]), "simulated": 0,
+                           "cached": 0, "transients": 0, "cpu": 0.0})
+        return future
+
+
+def test_charge_and_disable_decks_keep_gear(tmp_path):
+    plan = flow.plan_cell(CELL, CORNER)
+    corner = kit.corner(CORNER)
+    plan.netlists[CORNER] = tmp_path / f"{CELL}.sp"
+    recorder = Recorder()
+    flow.Characteriser(recorder, [corner], tmp_path).capacitance([plan])
+    for arc in plan.arcs:
+        recorder.decks[arc.name] = flow.Characteriser(recorder, [corner], tmp_path).arc_deck(plan, arc, corner)["text"]
+    gear = {name for name, text in recorder.decks.items() if "method=gear" in text}
+    assert gear == {f"{CELL}_{pin}_capacitance_{CORNER}" for pin in ("A", "TE_B")} | {
+        f"{CELL}_Z_off_capacitance_{CORNER}", f"{CELL}/TE_B->Z three_state_disable"}
+    assert len(recorder.decks) == 6

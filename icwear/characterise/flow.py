@@ -13,6 +13,7 @@ from . import grid, tasks, tristate
 from .logic import Expression, condition, same_logic, side_states, vectors
 
 OPTIONS = "klu method=gear reltol=1e-4"
+TIMING_OPTIONS = "klu reltol=1e-4"
 SHARE, FLOOR = 0.03, 1.2e-12
 LIMIT_PER_AXIS = 6
 EQUAL_SHARE, EQUAL_FLOOR = 0.003, 0.1e-12
@@ -39,11 +40,11 @@ def model_files():
     return [folder / "cornerMOSlv.lib", *sorted(folder.glob("sg13g2_moslv_*.lib")), *sorted(osdi.glob("*.osdi"))]
 
 
-def deck(template, name, corner, cell, netlist_path, inputs, outputs, keepers=()):
+def deck(template, name, corner, cell, netlist_path, inputs, outputs, keepers=(), options=TIMING_OPTIONS):
     """A deck of the cell; keepers are the three-state outputs, each held towards VSS by tristate.KEEPER so that it
     has an operating point while disabled."""
     text = decks.render(template, title=name, models=corner.model_lines(), netlist=netlist_path, temp=corner.temp,
-                        options=OPTIONS, ports=cell.ports, cell=cell.name, vdd=corner.vdd, inputs=inputs, outputs=outputs,
+                        options=options, ports=cell.ports, cell=cell.name, vdd=corner.vdd, inputs=inputs, outputs=outputs,
                         keepers=list(keepers), keeper=f"{tristate.KEEPER:.6g}", pull=f"{tristate.PULL:.6g}")
     return {"name": name, "text": text, "files": [str(netlist_path), *map(str, model_files())]}
 
@@ -273,7 +274,8 @@ def plan_cell(name, base):
 
 
 def probe_points(arc):
-    s, l = arc.slews, arc.loads
+    """The four corners and the centre of the kit's index (of the arc's own where it has none)."""
+    s, l = arc.kit_index or (arc.slews, arc.loads)
     return [(s[0], l[0]), (s[0], l[-1]), (s[-1], l[0]), (s[-1], l[-1]), ((s[0] + s[-1]) / 2, (l[0] + l[-1]) / 2)]
 
 
@@ -282,11 +284,15 @@ class Characteriser:
         self.executor, self.corners, self.out = executor, corners, Path(out)
         self.progress = progress or (lambda line: None)
         self.counts = {"simulated": 0, "cached": 0, "transients": 0}
+        self.costs = {}
 
-    def _collect(self, future):
+    def _collect(self, future, cell, phase):
         done = future.result()
         for name in self.counts:
             self.counts[name] += done[name]
+        cost = self.costs.setdefault((cell, phase), {"cpu": 0.0, "transients": 0, "simulated": 0})
+        for name in cost:
+            cost[name] += done[name]
         return done["values"]
 
     def _report(self, what):
@@ -299,6 +305,10 @@ class Characteriser:
                 "related": arc.related, "pin": arc.pin, "sense": arc.senses[key], "inputs": plan.inputs,
                 "outputs": plan.outputs,
                 "points": [{"slew": float(slew), "load": float(load), "state": state} for slew, load in points]}
+        watched = {(float(slew), float(load)) for slew, load in probe_points(arc)}
+        for point in spec["points"]:
+            if (point["slew"], point["load"]) in watched:
+                point["watch"] = True
         if arc.kind == "combinational":
             for point in spec["points"]:
                 point["after"] = arc.ends[key]
@@ -311,20 +321,20 @@ class Characteriser:
         if arc.kind != "combinational":
             name = f"{plan.name}_{arc.related}_{arc.pin}_{arc.kind.removeprefix('three_state_')}_{corner.name}"
         return deck(TEMPLATES[arc.kind], name, corner, plan.subcircuit, plan.netlists[corner.name], plan.inputs,
-                    plan.outputs, plan.three_state)
+                    plan.outputs, plan.three_state, OPTIONS if arc.kind == "three_state_disable" else TIMING_OPTIONS)
 
-    def measure(self, requests):
+    def measure(self, requests, phase="rounds"):
         """requests: [(plan, arc, corner, state, points)] -> {(arc name, corner, state key, slew, load): values}"""
-        return self.gather(self.submit(requests))
+        return self.gather(self.submit(requests), phase)
 
     def submit(self, requests):
         return [(request, self.executor.submit(tasks.counted, TASKS[request[1].kind], self.specs(*request)))
                 for request in requests]
 
-    def gather(self, submitted):
+    def gather(self, submitted, phase):
         found = {}
         for (plan, arc, corner, state, points), future in submitted:
-            for (slew, load), values in zip(points, self._collect(future)):
+            for (slew, load), values in zip(points, self._collect(future, arc.name, phase)):
                 found[(arc.name, corner.name, state_key(state), float(slew), float(load))] = values
         return found
 
@@ -364,7 +374,7 @@ class Characteriser:
             for key, (plan, arc, step, submitted, rounds) in list(waiting.items()):
                 if not all(future.done() for _, future in submitted):
                     continue
-                measured = self.gather(submitted)
+                measured = self.gather(submitted, "probes" if step == "probe" else "rounds")
                 del waiting[key]
                 if step == "probe":
                     arc.selected, arc.checked = set(), set()
@@ -402,14 +412,15 @@ class Characteriser:
                         points.append({"slew": float(slew), "load": float(load), "state": state, "after": after})
                     spec = {"deck": deck("arc.sp.j2", f"{plan.name}_{pin}_capacitance_{corner.name}", corner,
                                          plan.subcircuit, plan.netlists[corner.name], plan.inputs, plan.outputs,
-                                         plan.three_state),
+                                         plan.three_state, OPTIONS),
                             "vdd": corner.vdd, "thresholds": SHARES, "related": pin, "pin": output,
                             "sense": "-", "inputs": plan.inputs, "outputs": plan.outputs, "points": points}
                     futures.append((plan, corner, pin, self.executor.submit(tasks.counted, tasks.capacitance, spec)))
                 for pin, disabled in plan.three_state.items():
                     states = [state for state in vectors(plan.inputs) if disabled(state)]
                     spec = {"deck": deck("off_capacitance.sp.j2", f"{plan.name}_{pin}_off_capacitance_{corner.name}",
-                                         corner, plan.subcircuit, plan.netlists[corner.name], plan.inputs, [pin]),
+                                         corner, plan.subcircuit, plan.netlists[corner.name], plan.inputs, [pin],
+                                         options=OPTIONS),
                             "vdd": corner.vdd, "thresholds": SHARES, "related": pin, "pin": pin, "sense": "-",
                             "inputs": [*plan.inputs, pin], "outputs": [],
                             "points": [{"slew": float(slew), "load": 0.0, "state": state, "after": [None, None]}
@@ -417,7 +428,7 @@ class Characteriser:
                     futures.append((plan, corner, pin, self.executor.submit(tasks.counted, tristate.off_capacitance,
                                                                             spec)))
         for plan, corner, pin, future in futures:
-            values = self._collect(future)
+            values = self._collect(future, plan.name, "capacitance")
             rise = max(value["rise"] for value in values)
             fall = max(value["fall"] for value in values)
             plan.capacitance.setdefault(corner.name, {})[pin] = {"rise": rise, "fall": fall}

@@ -1,22 +1,30 @@
 import json
 import math
+import time
+
+import numpy as np
 
 from ..spice.engine import Deck, engine
 from ..spice.ngspice import SimulationError
 from .measure import MeasurementError, charge, edge, settle_time, settled
 
-RULES = ("one edge a run from its DC operating point, v7: lead 10 ps, output within 2% of its rail at the stop "
-         "unless the edge leaves it disabled, max step min(20 ps, output edge/50, max(5 ps, input ramp/50)), the "
-         "input ramp standing in for the output edge until it is known, min(5 ps, input ramp/50) for a run that "
-         "follows no output edge, window and output edge from the nearest "
-         "point run or cached, one at or below the slew and within 3x below the load first, 4 extensions by 4x "
-         "with the output edge raised to window/8, one retry at a 4x finer step")
+RULES = ("one edge a run from its DC operating point, v8: lead 10 ps, the run stopped where the output comes within 2%"
+         " of its rail unless the edge leaves it disabled, max step min(40 ps, output edge/25, max(10 ps, input "
+         "ramp/50)), the input ramp standing in for the output edge until it is known, min(5 ps, input ramp/50) for a "
+         "run that follows no output edge, the input charge run to the end of the input ramp, window and output edge "
+         "from the nearest point run or cached, one at or below the slew and within 3x below the load first, the "
+         "window 4x that point's, 4 extensions by 4x with the output edge raised to window/8, one retry at a 4x finer "
+         "step")
 REACH = 0.02
 LEAD = 10e-12
 EXTENSIONS = 4
 RETRY_FINER = 4
-MAX_STEP = 20e-12
-FAST_STEP = 5e-12
+MAX_STEP = 40e-12
+FAST_STEP = 10e-12
+EDGE_SHARE = 25
+STILL_STEP = 5e-12
+SPARE = 4
+WATCH = 0.5
 NEAR = 3.0
 
 # transients run in this process, for the cost lines of the report
@@ -49,6 +57,7 @@ class TwoEdges:
         self.thresholds = spec["thresholds"]
         self.settled = {}
         self.follow_output = follow_output
+        self.stopped = False
 
     def recall(self, label, point):
         """(window, output edge) of the nearest point run before on this edge, by load and then by slew.
@@ -89,19 +98,20 @@ class TwoEdges:
         return slew * self.spec.get("derate", 1.0) / (upper - lower)
 
     def step(self, ramp, output_ramp):
-        """The largest step: a fiftieth of the output edge, and of the input ramp until the output edge is known,
-        at most 20 ps, and at most 5 ps where the input ramp is shorter than 250 ps. A run that follows no output
-        edge (pin capacitance, a three-state disable) keeps min(5 ps, input ramp/50).
+        """The largest step: a twenty-fifth of the output edge, and of the input ramp until the output edge is
+        known, at most 40 ps, and at most 10 ps where the input ramp is shorter than 500 ps. A run that follows no
+        output edge (a three-state disable) keeps min(5 ps, input ramp/50).
 
-        The input is straight between the corners of its ramp, where ngspice breaks on its own, so only the output
-        needs the fine step: a fast input into a heavy load leaves a slow output edge, and a slow input into a light
-        load on a cell of two stages a fast one. A fast input into a heavy load at 20 ps moved values by 0.26%
-        with the point run before it, so fast inputs keep 5 ps. A disable at 20 ps moved its transition by 1.7%
-        (1.263 ns into 137 fF), because the sensed current has no edge to set the step."""
+        This value alone sets the time points of these decks: trtol=1 and newtrunc left them unchanged on the
+        7x7 grid of sg13g2_mux4_1 S0 to X, so ngspice's truncation error does not refine an output edge. The input is straight between the corners of its
+        ramp, where ngspice breaks on its own, so only the output needs the fine step. A fast input into a heavy
+        load leaves a slow output edge, and a slow input into a light load on a cell of two stages a fast one. A
+        disable at 20 ps moved its transition by 1.7% (1.263 ns into 137 fF), because the sensed current has no
+        edge to set the step."""
         if not self.follow_output:
-            return min(FAST_STEP, ramp / 50)
+            return min(STILL_STEP, ramp / 50)
         basis = output_ramp if output_ramp > 0 else ramp
-        return min(MAX_STEP, max(FAST_STEP, ramp / 50), basis / 50)
+        return min(MAX_STEP, max(FAST_STEP, ramp / 50), basis / EDGE_SHARE)
 
     def commands(self, point, rising, window, finer=1, output_ramp=0.0):
         ramp = self.ramp(point["slew"])
@@ -119,8 +129,18 @@ class TwoEdges:
             lines.append(f"alter cload_{pin.lower()} = {point['load']:.9g}")
         for source, level in point.get("levels", {}).items():
             lines.append(f"alter {source} = {vdd * level:.9g}")
+        if self.stops(point):
+            target = point["after"][0 if rising else 1]
+            band = vdd * (1 - REACH) if target else vdd * REACH
+            lines.append(f"stop when v({self.spec['pin'].lower()}) {'>' if target else '<'} {band:.9g}")
         lines.append(f"tran {step:.6g} {stop:.9g} 0 {step:.6g}")
         return lines, (start, stop, ramp)
+
+    def stops(self, point):
+        """Whether the runs of the point stop where the output reaches its band: only where it follows an output edge
+        that switches between rails, because an output that starts in its band would stop the run at once."""
+        after = point.get("after") or [None, None]
+        return self.follow_output and None not in after and after[0] != after[1]
 
     def simulate(self, point, extra=()):
         """[(waves, (start, stop, ramp)) of the rising input, the same of the falling input]."""
@@ -131,27 +151,33 @@ class TwoEdges:
         given). An output that the edge leaves disabled (after None) is not waited for."""
         label = rising if label is None else label
         window, guess = self.recall(label, point)
+        window *= SPARE if self.follow_output else 1
         extensions = reruns = 0
         output = f"v({self.spec['pin']})"
         level = point["after"][0 if rising else 1]
         target = None if level is None else self.vdd * level
         while True:
             waves = self.transient(point, rising, window, ["time", output, *extra], guess)
+            stopped = self.stopped
             self.sent, times = self.commands(point, rising, window, output_ramp=guess)
             start, stop, ramp = times
             time, out = waves["time"], waves[output]
-            if time[-1] < stop * (1 - 1e-6):
+            if not stopped and time[-1] < stop * (1 - 1e-6):
                 raise MeasurementError(f"transient stopped at {time[-1]:.4g} s of {stop:.4g} s")
+            if time[-1] <= start:
+                raise MeasurementError(f"output {self.spec['pin']} was in its final band before the input moved")
             if target is None:
                 return waves, times
-            if settled(time, out, stop, target, self.vdd, REACH):
+            if point.get("watch") and stopped:
+                left(time, out, start, target, self.vdd, REACH)
+            if settled(time, out, time[-1], target, self.vdd, REACH):
                 measured = self.measured_ramp(out, time, times, point, rising)
 
                 # a guess that set too coarse a step is run once more at the step that the output asks for
                 if reruns < 1 and self.step(ramp, guess) > self.step(ramp, measured) * (1 + 1e-9):
                     guess, reruns = measured, reruns + 1
                     continue
-                reached = settle_time(time, out, start + ramp, stop, target, self.vdd, REACH)
+                reached = settle_time(time, out, start + ramp, time[-1], target, self.vdd, REACH)
                 self.remember(label, point, max(0.2e-9, 2 * min(reached, window)), measured)
                 return waves, times
             if extensions == EXTENSIONS:
@@ -173,22 +199,43 @@ class TwoEdges:
 
     def transient(self, point, rising, window, vectors, output_ramp=0.0):
         """One transient of the edge; a step too small for ngspice is tried once more with a step four times
-        finer, because a long flat stretch can leave the gear method with no step it accepts."""
+        finer, because a long flat stretch can leave the integration with no step that it accepts."""
         for finer in (1, RETRY_FINER):
             lines, _ = self.commands(point, rising, window, finer, output_ramp)
             engine().use(self.deck)
             TRANSIENTS[0] += 1
+            then = self.watch if point.get("watch") and self.stops(point) else None
             try:
-                return engine().run(lines, vectors)
+                waves = engine().run(lines, vectors, then)
+                self.stopped = engine().stopped
+                return waves
             except SimulationError as error:
                 if "timestep too small" not in str(error).lower() or finer != 1:
                     raise SimulationError(f"{error} (window {window:.4g} s, step divided by {finer})") from None
+
+    def watch(self, waves, stopped):
+        """The run taken on past the band for WATCH times its length from the input's start, so that an output that
+        leaves the band again is seen."""
+        if not stopped:
+            return None
+        reached = waves["time"][-1]
+        return ["delete all", f"stop when time > {reached + WATCH * (reached - LEAD):.9g}", "resume"]
 
     def key(self, point, kind):
         semantic = json.dumps({"kind": kind, "rules": RULES, "related": self.spec["related"], "pin": self.spec["pin"],
                                "sense": self.spec["sense"], "thresholds": self.thresholds, "vdd": self.vdd,
                                "point": point}, sort_keys=True)
         return engine().point_key(self.deck, semantic)
+
+
+def left(time, out, start, target, vdd, share):
+    """Fails where the output leaves the band about target after it first entered it."""
+    inside = np.abs(out - target) <= share * vdd
+    entered = np.nonzero(inside & (time > start))[0]
+    if len(entered) and not inside[entered[0]:].all():
+        gone = time[entered[0] + np.nonzero(~inside[entered[0]:])[0][0]]
+        raise MeasurementError(f"output entered its final band at {time[entered[0]]:.4g} s and left it at "
+                               f"{gone:.4g} s")
 
 
 def _where(spec, point):
@@ -224,12 +271,12 @@ def _each_point(spec, kind, extra, measure, counts=None, runner=None):
 
 
 def counted(task, spec):
-    """task's values with the number of points simulated and served from the cache and of transients run, for
-    progress lines."""
+    """task's values with the number of points simulated and served from the cache, of transients run and the CPU
+    time of this process, for progress lines and the cost table."""
     counts = {"simulated": 0, "cached": 0}
-    before = TRANSIENTS[0]
+    before, began = TRANSIENTS[0], time.process_time()
     values = task(spec, counts)
-    return {"values": values, **counts, "transients": TRANSIENTS[0] - before}
+    return {"values": values, **counts, "transients": TRANSIENTS[0] - before, "cpu": time.process_time() - began}
 
 
 def arc_points(spec, counts=None):
@@ -250,6 +297,18 @@ def _timing(spec, point, edges):
     return found
 
 
+class Ramp(TwoEdges):
+    """Each input edge run to the end of its ramp and no further, for the input charge, which is integrated only up to
+    the delay threshold of the input."""
+
+    def edge(self, point, rising, extra, label=None):
+        waves = self.transient(point, rising, 0.0, ["time", *extra])
+        self.sent, times = self.commands(point, rising, 0.0)
+        if waves["time"][-1] < times[1] * (1 - 1e-6):
+            raise MeasurementError(f"transient stopped at {waves['time'][-1]:.4g} s of {times[1]:.4g} s")
+        return waves, times
+
+
 def capacitance(spec, counts=None):
     """Load that the pin puts on its driver, per input edge, for every side state.
 
@@ -264,7 +323,7 @@ def capacitance(spec, counts=None):
         return {"rise": -charge(rise["time"], rise[current], start, start + delay * ramp) / (delay * vdd),
                 "fall": charge(fall["time"], fall[current], start, start + (1 - delay) * ramp) / ((1 - delay) * vdd)}
 
-    return _each_point(spec, "capacitance", [current], measure, counts)
+    return _each_point(spec, "capacitance", [current], measure, counts, Ramp(spec))
 
 
 def operating_points(spec):

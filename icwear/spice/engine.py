@@ -52,6 +52,7 @@ class Engine:
         self.ngspice.command("set num_threads=1")
         self.loaded = None
         self.deck = None
+        self.stopped = False
 
     def use(self, deck):
         key = deck.key(self.ngspice.version)
@@ -66,18 +67,36 @@ class Engine:
             self.loaded = key
         return key
 
-    def point_key(self, deck, point):
-        return digest(self.use(deck), point)
+    def _commands(self, commands):
+        stopped = False
+        for command in commands:
+            stopped |= _said_stop(self.ngspice.command(command))
+        return stopped
 
-    def run(self, commands, vectors):
+    def point_key(self, deck, point):
+        """The cache key of a point, without loading its deck, so that a rerun served from the cache loads none."""
+        return digest(deck.key(self.ngspice.version), point)
+
+    def run(self, commands, vectors, then=None):
+        """The vectors after commands; then(vectors, stopped) may return commands that take a run on from where a
+        stop condition paused it. stopped tells afterwards whether a stop condition ended the run."""
         try:
-            for command in commands:
-                self.ngspice.command(command)
-            return {name: self.ngspice.vector(name) for name in vectors}
+            self.stopped = self._commands(commands)
+            found = {name: self.ngspice.vector(name) for name in vectors}
+            more = then(found, self.stopped) if then else None
+            if more:
+                self.stopped = self._commands(more)
+                found = {name: self.ngspice.vector(name) for name in vectors}
+            return found
         except SimulationError as error:
             raise SimulationError(f"deck {self.deck.name}: {error}") from None
         finally:
+            self.ngspice.command("delete all")
             self.ngspice.command("destroy all")
+
+
+def _said_stop(lines):
+    return any("condition met: stop" in line for line in lines)
 
 
 def _start(build, cache):

@@ -26,13 +26,13 @@ The profile in `tests/cases/` is invented for tests and holds no measured data. 
 | `icwear mc --device sg13_lv_pmos --sizes 620n/180n,... --profile FILE --samples 100 --seed 7 --out DIR` | variability study: sigma of the shift and of fresh mismatch against area |
 | `python -m icwear.playback`, `python -m icwear.paths`, `python -m icwear.mapping`, `python -m icwear.disable` | the derate playback, the timed chain, the mapping of `synth/` with its longest path and the disable arcs, run by `make ci` after the libraries are written |
 
-Three scripts in `tools/` make the measurements that the budget report and the manual quote: `budget_mux4.py` (one table of sg13g2_mux4_1), `engine_probe.py` (one table under variants of the step and window rules) and `states_evidence.py` (the cost of characterising cells, and every side state against its groups' tables on the final index).
+Three scripts in `tools/` make the measurements that the budget report and the manual quote: `budget_mux4.py` (one table of sg13g2_mux4_1), `engine_probe.py` (time points and values of one grid of two cells under the engine's rules and the gear rules before them) and `states_evidence.py` (the cost of characterising cells, and every side state against its groups' tables on the final index).
 
 ## Sign-off
 
 The project needs the sign-off command `signoff`, installed and tested on the machine. CI runs `signoff run signoff/icwear.toml` on what it has just built. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the list of what is not met yet.
 
-`.ci/run` installs the Python packages into `.venv`, runs the tests, builds the CI sample (`make ci`) from an empty cache and runs the project's accuracy gates on it (derate playback, timed chain, derate file), checks the pending list, runs sign-off and prints the pending list.
+`.ci/run` installs the Python packages into `.venv`, runs the tests beside `make ci`, which builds the CI sample from an empty cache and then runs the project's accuracy gates on it (derate playback, timed chain, mapping, disable arcs) side by side, checks the pending list, runs sign-off and prints the pending list.
 
 ## Packages
 
