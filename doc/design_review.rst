@@ -362,3 +362,8 @@ Before design work the plan was given, with the requirements and nothing else, t
      - minor
      - Only the checks run with output sync, and they keep going past a miss.
      - the log of ``.ci/run``
+   * - 71
+     - Batch ngspice, found while measuring: the disable gate and the tests' second simulations ran ngspice in batch mode with the two OpenMP threads that it starts whatever OMP_NUM_THREADS says. With the tests beside ``make ci`` on two cores, a disable deck of sg13g2_ebufn_2 ran for more than 7 minutes against 40 s alone, and a driver deck of the tests ran into its 300 s limit. The same stall ended a trial of the tests under pytest-xdist.
+     - serious
+     - Every batch run folder gets the kit's ``.spiceinit`` with ``set num_threads=1`` added.
+     - ``test_batch_runs_keep_one_thread``; the two-core wall time of ``.ci/run``

@@ -1,7 +1,6 @@
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -178,7 +177,7 @@ def deck(group, corner, netlist, state, before, driven, slew, load):
 def run(folder, text_of_deck):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+    kit.batch_spiceinit(folder)
     (folder / "check.sp").write_text(text_of_deck)
     try:
         done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True,

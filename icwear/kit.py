@@ -46,6 +46,14 @@ def spiceinit():
     return root() / "libs.tech" / "ngspice" / ".spiceinit"
 
 
+def batch_spiceinit(folder):
+    """The kit's .spiceinit in folder for a batch ngspice, held to one thread. ngspice starts two OpenMP threads
+    whatever OMP_NUM_THREADS says, and two threads on cores that other runs keep busy wait on each other for
+    minutes (a disable deck of sg13g2_ebufn_2 ran over 7 minutes for 40 s alone)."""
+    text = spiceinit().read_text()
+    (Path(folder) / ".spiceinit").write_text(text + ("" if text.endswith("\n") else "\n") + "set num_threads=1\n")
+
+
 def environment():
     return {"PDK_ROOT": str(root().parent), "PDK": KIT, "OMP_NUM_THREADS": "1"}
 

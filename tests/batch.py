@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -13,7 +12,7 @@ def run(folder, text):
     """Run a deck through the ngspice program in batch mode, apart from the project's libngspice runner."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+    kit.batch_spiceinit(folder)
     (folder / "check.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
                           env={**os.environ, **kit.environment()})

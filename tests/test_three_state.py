@@ -388,3 +388,10 @@ def test_charge_and_disable_decks_keep_gear(tmp_path):
     assert gear == {f"{CELL}_{pin}_capacitance_{CORNER}" for pin in ("A", "TE_B")} | {
         f"{CELL}_Z_off_capacitance_{CORNER}", f"{CELL}/TE_B->Z three_state_disable"}
     assert len(recorder.decks) == 6
+
+
+def test_batch_runs_keep_one_thread(tmp_path):
+    kit.batch_spiceinit(tmp_path)
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert lines[-1] == "set num_threads=1"
+    assert lines[:-1] == kit.spiceinit().read_text().splitlines()
