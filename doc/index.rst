@@ -453,7 +453,7 @@ CI characterises sg13g2_inv_1, sg13g2_nor2b_1, sg13g2_buf_8, sg13g2_xnor2_1, sg1
 Results
 -------
 
-The figures below come from ``.ci/run`` on a clean clone of commit c441eeb with an empty HOME, held to two cores with ``taskset -c 0,1`` (2026-12-20, "CI3" in the closing note of that day). The reports of that run are ``reports/ci_typ_1p20V_25C.md`` and ``reports/histograms/``.
+The figures below come from ``.ci/run`` on a clean clone of commit b74df8e with an empty HOME, held to two cores with ``taskset -c 0,1`` (2026-12-20, "CI-C" in the closing note of that day). The reports of that run are ``reports/ci_typ_1p20V_25C.md`` and ``reports/histograms/``.
 
 .. list-table::
    :header-rows: 1
@@ -467,14 +467,14 @@ The figures below come from ``.ci/run`` on a clean clone of commit c441eeb with 
    * - worst delay or slew against ngspice, on and between grid points, both corners (sign-off arcs, 544 items)
      - 0.49 of the bound (sg13g2_a221oi_1 C1 to Y fall delay between points, -2.46%)
      - 5% or 2 ps
-   * - derate playback, 439 points
+   * - derate playback, 452 points
      - 0.649 of the bound (sg13g2_ebufn_2 TE_B to Z disable cell_fall, 1.30 ps)
      - 5% or 2 ps
    * - timed chain, typ_1p20V_25C rise, fall; eol_typ_1p20V_25C rise, fall
-     - -3.21%, -3.59%; -3.04%, -3.84%
+     - -3.19%, -3.58%; -3.02%, -3.83%
      - 10%
    * - mapped path of adder4, typ_1p20V_25C rise, fall; eol_typ_1p20V_25C rise, fall
-     - -4.34%, -4.04%; -4.50%, -3.92%
+     - -4.34%, -4.02%; -4.49%, -3.91%
      - 10%
    * - disable arcs of sg13g2_ebufn_2 against the second simulation, worst
      - 0.661 ps (fresh rise_transition)
@@ -482,13 +482,13 @@ The figures below come from ``.ci/run`` on a clean clone of commit c441eeb with 
    * - ``vth.shift_error_ratio``, ``vth.n_fit_error``, ``mc.shift_slope``, ``mc.fresh_slope``
      - 0.461, 0.0061, -0.921, -0.541
      - 1, 0.01, -1.15 to -0.85, -0.65 to -0.35 (reported)
-   * - ``icwear age`` for the six cells, fresh and aged, on two workers
-     - 2413 s of wall time, 4789 s of CPU time, 30,073 transients, 9.3 transients per grid point
+   * - ``icwear age`` for the six cells, fresh and aged, on two workers beside the tests
+     - 1499 s of wall time, 2157 s of CPU time, 29,597 transients, 9.2 transients per grid point
      -
 
 Budget
 ------
 
-The phases of the two-core run above took, in order: installation 71 s, the tests 747 s, ``icwear age`` 2415 s, histograms 6 s, derate playback 174 s, timed chain 138 s, mapping 33 s, disable arcs 19 s and sign-off 256 s, in all 64 min 18 s, above the 60 minutes that CI may take on two cores. The tests and the checks each run on one core. A run of the tests in parallel on two other cores shared the machine for 26 minutes of the characterisation, which took 4789 s of CPU time against 4706 s in a run on four workers of the same code, so the sharing changed little.
+The two-core run above took 33 min 58 s, within the 60 minutes that CI may take on two cores. The tests run beside ``make ci`` and took 18 min 22 s there. Installation took about 1 minute, ``icwear age`` 1499 s (2157 s of CPU time, against 4789 s with the engine rules before, in run CI3 of commit c441eeb, which took 64 min 18 s in all), the histograms 7 s, the four checks side by side 154 s and sign-off 316 s. Every batch ngspice run holds to one thread, because two OpenMP threads on cores that other runs keep busy stalled the disable gate for minutes.
 
 sg13g2_mux4_1 was characterised whole at both corners with the same code (``reports/budget_mux4.md``). It ran 19,248 transients, 0.64 times the 30,073 of the six CI cells, at about 3.4 times their cost per transient, so it would add about twice the six cells' 40 minutes of characterisation on two cores. It stands on ``signoff/pending``.
