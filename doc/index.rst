@@ -222,7 +222,7 @@ OpenSTA times the chosen path for a rising and a falling launch with the held in
      - -3.89%
      - 1200.31 (+12.53%)
 
-The figures come from ``python -m icwear.mapping --out build/eol --corner typ_1p20V_25C`` on the libraries of ``build/eol`` built at commit cc79b72. ABC used 10 sg13g2_inv_1, 12 sg13g2_nor2b_1 and 8 sg13g2_xnor2_1 for ``adder4`` (15 levels, 1134.38 ps fresh and 1200.31 ps aged) and 3 sg13g2_a221oi_1, 18 sg13g2_inv_1 and 33 sg13g2_nor2b_1 for ``mux_tree`` (9 levels, 735.96 ps and 774.50 ps).
+The figures come from ``python -m icwear.mapping --out build/eol --corner typ_1p20V_25C`` on the libraries of ``build/eol`` built at commit cc79b72. ABC used 10 sg13g2_inv_1, 12 sg13g2_nor2b_1 and 8 sg13g2_xnor2_1 for ``adder4`` (15 levels, 1134.38 ps fresh and 1200.31 ps aged). The chain of ``mux_tree`` mapped in run CI-C of commit b74df8e (section Results) to 6 sg13g2_a221oi_1, 32 sg13g2_inv_1 and 48 sg13g2_nor2b_1 (22 levels, 1801.45 ps fresh and 1892.83 ps aged). With sg13g2_mux4_1 in the libraries (run CI-D of the same commit, in ``reports/budget_mux4.md``) it mapped to 75 cells, one of them sg13g2_mux4_1, in 18 levels (1680.81 ps fresh and 1769.64 ps aged).
 
 Threshold study
 ---------------
@@ -491,4 +491,4 @@ Budget
 
 The two-core run above took 33 min 58 s, within the 60 minutes that CI may take on two cores. The tests run beside ``make ci`` and took 18 min 22 s there. Installation took about 1 minute, ``icwear age`` 1499 s (2157 s of CPU time, against 4789 s with the engine rules before, in run CI3 of commit c441eeb, which took 64 min 18 s in all), the histograms 7 s, the four checks side by side 154 s and sign-off 316 s. Every batch ngspice run holds to one thread, because two OpenMP threads on cores that other runs keep busy stalled the disable gate for minutes.
 
-sg13g2_mux4_1 was characterised whole at both corners with the same code (``reports/budget_mux4.md``). It ran 19,248 transients, 0.64 times the 30,073 of the six CI cells, at about 3.4 times their cost per transient, so it would add about twice the six cells' 40 minutes of characterisation on two cores. It stands on ``signoff/pending``.
+With sg13g2_mux4_1 added to the CI sample, the same commit held to two other cores was still in ``icwear age`` at 63 min 55 s, before its checks and sign-off, so the cell does not fit CI (``reports/budget_mux4.md``). It takes 4468 s of CPU time against 2157 s for the six CI cells together, half of it in S0 to X, whose 16 states differ by up to 20%. It stands on ``signoff/pending``.

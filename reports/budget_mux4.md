@@ -59,3 +59,22 @@ No arc of the cell was done after the first round, and the other cells need two 
 sg13g2_mux4_1 thus costs about 2.1 times the six CI cells together. It runs 0.64 times as many transients, and each of its transients, with 26 devices, costs about 3.4 times one of the smaller cells (wall time times workers over transients, 0.54 s against 0.16 s). Of its 64 states, 14 of the 16 states of S0 to X lead at some probe point and get a full grid, and 12 of the 16 states of S1 to X are represented, as are 7 of the 8 states of each data input. The select arcs take most of the time. The two-core CI run of the same code, which gives the six cells' share of the budget, is in the manual (section Results).
 
 Every state was then simulated at every point and cell centre of the final index (reports/states_evidence/sg13g2_mux4_1.md). No state exceeds its group's table at an index point by more than 0.057% (A1 to X cell_rise at 18.6 ps into 23.4 fF, a represented state), and no state exceeds the interpolated table at a centre by more than 2.5%.
+
+## Whole cell in CI, engine rules v8
+
+`.ci/run` was run on a clean clone of commit b74df8e with sg13g2_mux4_1 added to `CI_CELLS` and its pending row removed, with an empty HOME, held to two cores (`taskset -c 2,3`), from 16:37 on 2026-12-20 ("CI-D"). The six-cell run of the same commit ran at the same time on two other cores. The tests ran beside `make ci`, as `.ci/run` does.
+
+`icwear age` for the seven cells took 3767 s of wall time and 6641 s of CPU time (48,426 transients, 22,890 points, 11.5 transients per grid point), and it ended 63 min 55 s into the run, before the histograms, the four checks and sign-off. The run is thus over the 60 minutes that CI may take on two cores by more than 4 minutes before its checks start. The six cells alone took 2157 s of CPU time for `icwear age` in the same hour, and their whole run 33 min 58 s.
+
+| part of sg13g2_mux4_1 | CPU in the workers (s) | transients | points simulated |
+|---|---|---|---|
+| S0 to X, rounds | 2105.0 | 10,152 | 4,592 |
+| S1 to X, rounds | 772.7 | 3,765 | 1,688 |
+| S0 to X, probes | 242.4 | 416 | 160 |
+| S1 to X, probes | 215.7 | 416 | 160 |
+| A0 to A3 to X, rounds | 532.4 | 2,480 | 1,212 |
+| A0 to A3 to X, probes | 463.3 | 832 | 320 |
+| pin capacitance | 136.9 | 768 | 384 |
+| all | 4468.4 | 18,829 | 8,516 |
+
+S0 to X takes half of the cell. Its 16 states are not alike: the two data inputs that S1 leaves unselected switch with S0 in the other half of the cell, so the four states of each `when` group differ by up to 20% at the probe points, and 14 of the 16 states need a full grid. Confining the centre checks to the states within 10% of the slowest at some probe point drops none of them. The four data arcs spend half of their time in probes that show their eight states equal within 0.03%.
