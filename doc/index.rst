@@ -491,4 +491,4 @@ Budget
 
 The two-core run above took 33 min 58 s, within the 60 minutes that CI may take on two cores. The tests run beside ``make ci`` and took 18 min 22 s there. Installation took about 1 minute, ``icwear age`` 1499 s (2157 s of CPU time, against 4789 s with the engine rules before, in run CI3 of commit c441eeb, which took 64 min 18 s in all), the histograms 7 s, the four checks side by side 154 s and sign-off 316 s. Every batch ngspice run holds to one thread, because two OpenMP threads on cores that other runs keep busy stalled the disable gate for minutes.
 
-With sg13g2_mux4_1 added to the CI sample, the same commit held to two other cores was still in ``icwear age`` at 63 min 55 s, before its checks and sign-off, so the cell does not fit CI (``reports/budget_mux4.md``). It takes 4468 s of CPU time against 2157 s for the six CI cells together, half of it in S0 to X, whose 16 states differ by up to 20%. It stands on ``signoff/pending``.
+With sg13g2_mux4_1 added to the CI sample, the same commit held to two other cores took 78 min 9 s, 63 min 55 s of it up to the end of ``icwear age``, so the cell does not fit CI, although its sign-off passed the cell at both corners (``reports/budget_mux4.md``). It takes 4468 s of CPU time against 2157 s for the six CI cells together, half of it in S0 to X, whose 16 states differ by up to 20%. It stands on ``signoff/pending``.

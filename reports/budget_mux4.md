@@ -64,7 +64,7 @@ Every state was then simulated at every point and cell centre of the final index
 
 `.ci/run` was run on a clean clone of commit b74df8e with sg13g2_mux4_1 added to `CI_CELLS` and its pending row removed, with an empty HOME, held to two cores (`taskset -c 2,3`), from 16:37 on 2026-12-20 ("CI-D"). The six-cell run of the same commit ran at the same time on two other cores. The tests ran beside `make ci`, as `.ci/run` does.
 
-`icwear age` for the seven cells took 3767 s of wall time and 6641 s of CPU time (48,426 transients, 22,890 points, 11.5 transients per grid point), and it ended 63 min 55 s into the run, before the histograms, the four checks and sign-off. The run is thus over the 60 minutes that CI may take on two cores by more than 4 minutes before its checks start. The six cells alone took 2157 s of CPU time for `icwear age` in the same hour, and their whole run 33 min 58 s.
+`icwear age` for the seven cells took 3767 s of wall time and 6641 s of CPU time (48,426 transients, 22,890 points, 11.5 transients per grid point), and it ended 63 min 55 s into the run, before the histograms, the four checks and sign-off. The whole run ended with exit 0 after 78 min 9 s, 18 minutes over the 60 minutes that CI may take on two cores. Its sign-off passed with sg13g2_mux4_1 in both libraries (SIGNOFF PASS: liberty 50 of 50, logic 14 of 14, arcs 768 of 768, worst 0.75 of the bound at sg13g2_mux4_1 S0 to X rise delay, +3.76%; kit median error 2.43%), and so did the derate playback (616 points, worst 0.649 of the bound) and the mapping of both designs. The six cells alone took 2157 s of CPU time for `icwear age` in the same hour, and their whole run 33 min 58 s.
 
 | part of sg13g2_mux4_1 | CPU in the workers (s) | transients | points simulated |
 |---|---|---|---|
