@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -30,6 +31,8 @@ LEAST_LEVELS = {"mux_tree": 8}
 PATH_COUNT = 1000
 SEARCHED_INPUTS = 16
 TIMEOUT = 300
+ROUND_TRIP = 0.5e-12
+SCRATCH_LENGTH = 32
 
 # ABC messages that the mapping of these designs always gives; any other warning fails the check
 KNOWN = {
@@ -338,7 +341,8 @@ def side_states(function, inputs, pin, sense):
 
 # yosys
 
-def _run(command, folder, what, timeout=TIMEOUT, environment=None):
+def _run(command, folder, what, timeout=None, environment=None):
+    timeout = timeout or TIMEOUT
     try:
         return subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout, env=environment)
     except FileNotFoundError:
@@ -397,13 +401,17 @@ def run_yosys(library, source, top, folder):
     wrapper.write_text("".join(f"set {name} {paths.tcl_word(value)}\n" for name, value in settings.items())
                        + f"source {paths.tcl_word(YOSYS_SCRIPT)}\n")
     # Yosys keeps the Liberty it converts for ABC under TMPDIR, keyed by path and checked by a time stamp in whole
-    # seconds, so each run is given its own folder and never reads a library written earlier at the same path
-    scratch = folder / "tmp"
-    shutil.rmtree(scratch, ignore_errors=True)
-    scratch.mkdir()
+    # seconds, so each run is given its own folder and never reads a library written earlier at the same path.
+    # The folder is made under the system's temporary folder, because Yosys 0.69 and yosys-abc deadlock on their
+    # pipe when TERM is unset or dumb and TMPDIR is 36 characters or longer.
+    scratch = tempfile.mkdtemp(prefix="icwear_abc_")
     try:
+        if len(scratch) > SCRATCH_LENGTH:
+            raise MappingError(f"the scratch folder for Yosys {scratch} is {len(scratch)} characters long, over "
+                               f"{SCRATCH_LENGTH}, where yosys-abc can hang without a terminal type; set TMPDIR to "
+                               "a shorter folder")
         done = _run(["yosys", "-Q", "-T", "-c", str(wrapper.resolve())], folder, "Yosys",
-                    environment={**os.environ, "TMPDIR": str(scratch.resolve())})
+                    environment={**os.environ, "TMPDIR": scratch})
     finally:
         shutil.rmtree(scratch, ignore_errors=True)
     log = done.stdout + done.stderr
@@ -585,6 +593,71 @@ def read_annotation(lines):
     return found
 
 
+class Arc(NamedTuple):
+    source: str
+    target: str
+    sense: str
+    launch: str
+    edge: str
+    when: str
+
+    def collapsed(self):
+        """An arc of a non_unate group without a condition: an IOPATH with no input edge carries one delay per
+        output edge, and OpenSTA writes the delay of the inverting arc there, so the other input edge takes it."""
+        return self.sense == "non_unate" and not self.when
+
+    def name(self):
+        condition = f" when {self.when}" if self.when else ""
+        return f"{self.source} to {self.target}{condition}, {self.launch} to {self.edge}"
+
+
+@dataclass
+class RoundTrip:
+    arc: Arc
+    before: tuple
+    after: tuple
+
+    def change(self):
+        """The early or late change through the SDF, whichever is larger, with its sign."""
+        return max((after - before for before, after in zip(self.before, self.after)), key=abs)
+
+
+def read_arcs(lines, where):
+    """{Arc: (early, late)} in seconds from report_arcs of sta/mapping.tcl."""
+    found = {}
+    for line in lines:
+        if not line.strip():
+            continue
+        row = re.fullmatch(r"(\S+) (\S+) (positive_unate|negative_unate|non_unate) (rise|fall) (rise|fall) "
+                           r"(-?\d+\.\d+) (-?\d+\.\d+) \{(.*)\}", line.strip())
+        if row is None:
+            raise MappingError(f"{where}: cannot read {line.strip()!r}")
+        arc = Arc(*row.group(1, 2, 3, 4, 5), row[8].strip())
+        if arc in found:
+            raise MappingError(f"{where}: the arc {arc.name()} is given twice")
+        found[arc] = (float(row[6]) * 1e-9, float(row[7]) * 1e-9)
+    if not found:
+        raise MappingError(f"{where}: no cell arcs")
+    return found
+
+
+def round_trip(before, after):
+    """[RoundTrip] of every cell arc, in the order of before; both must hold the same arcs."""
+    if set(before) != set(after):
+        changed = sorted(arc.name() for arc in set(before) ^ set(after))
+        raise MappingError(f"the SDF read back changes the cell arcs: {', '.join(changed[:4])}")
+    return [RoundTrip(arc, before[arc], after[arc]) for arc in before]
+
+
+def check_round_trip(rows):
+    """Every arc but those that an IOPATH without an input edge cannot carry keeps its delay within ROUND_TRIP."""
+    missed = [row for row in rows if not row.arc.collapsed() and abs(row.change()) > ROUND_TRIP]
+    if missed:
+        worst = max(missed, key=lambda row: abs(row.change()))
+        raise MappingMiss(f"the SDF round trip moves {len(missed)} arcs by more than {ROUND_TRIP * 1e12:g} ps, the "
+                          f"most {worst.arc.name()} by {worst.change() * 1e12:+.3f} ps")
+
+
 @dataclass
 class Mapped:
     design: str
@@ -598,6 +671,7 @@ class Mapped:
     sdf_path: TimedPath
     annotation: dict
     folder: Path
+    arcs: list
 
     def cells(self):
         return Counter(instance.cell for instance in self.netlist.netlist.instances.values())
@@ -638,11 +712,17 @@ def map_design(design, library, corner, folder):
     netlist_design, known = map_netlist(library, SYNTH / f"{design}.v", design, folder)
     depth = levels(netlist_design)
     check_levels(design, depth)
-    longest, after, annotation, _ = timed_paths(run_sta(library, folder / f"{design}.v", design, folder))
+    longest, after, annotation, found = timed_paths(run_sta(library, folder / f"{design}.v", design, folder))
     check_annotation(annotation)
+    for name in ("arcs", "arcs sdf"):
+        if name not in found:
+            raise MappingError(f"the OpenSTA output has no {name} section")
+    arcs = round_trip(read_arcs(found["arcs"], "OpenSTA arcs"),
+                      read_arcs(found["arcs sdf"], "OpenSTA arcs after the SDF round trip"))
+    check_round_trip(arcs)
     ordered = sorted(longest, key=lambda path: -path.arrival)
     return Mapped(design, corner, Path(library), folder / f"{design}.v", netlist_design, known, depth, ordered,
-                  after, annotation, folder)
+                  after, annotation, folder, arcs)
 
 
 # sensitisation of a mapped path
@@ -983,11 +1063,49 @@ def _side_text(sides):
     return ", ".join(f"{pin} {'high' if level else 'low'}" for pin, level in sides.items()) or "-"
 
 
+def _largest(rows):
+    return max((row.change() for row in rows), key=abs, default=0.0)
+
+
+def round_trip_summary(mapped):
+    kept = [row for row in mapped.arcs if not row.arc.collapsed()]
+    collapsed = [row for row in mapped.arcs if row.arc.collapsed()]
+    return (f"{len(kept)} arcs kept within {ROUND_TRIP * 1e12:g} ps (largest change {_largest(kept) * 1e12:+.3f} ps), "
+            f"{len(collapsed)} arcs of non_unate groups without a condition changed by up to "
+            f"{_largest(collapsed) * 1e12:+.3f} ps")
+
+
 def mapping_line(mapped):
     longest = mapped.paths[0]
     return (f"{mapped.design} {mapped.corner}: {sum(mapped.cells().values())} cells ({_cells(mapped.cells())}), "
             f"{mapped.levels} levels, OpenSTA {_ps(longest.arrival)} ps {longest.name()}, after the SDF round trip "
-            f"{_ps(mapped.sdf_path.arrival)} ps, pass")
+            f"{_ps(mapped.sdf_path.arrival)} ps; {round_trip_summary(mapped)}; pass")
+
+
+def round_trip_text(mappings):
+    lines = ["## SDF round trip", "",
+             "Every cell arc is read from OpenSTA before the SDF is written and after it is read back. An arc must keep "
+             f"its early and late delay within {ROUND_TRIP * 1e12:g} ps, apart from the arcs of a `non_unate` group "
+             "without a condition: an `IOPATH` with no edge on its input carries one delay for each output edge, and "
+             "OpenSTA writes the delay of the inverting arc there, so the other input edge takes it too. The rows list "
+             f"every arc that changed by more than {ROUND_TRIP * 1e12:g} ps.", "",
+             "| design | library | arcs | kept | largest change of the kept arcs (ps) | collapsed | largest change of "
+             "the collapsed arcs (ps) |", "|---|---|---|---|---|---|---|"]
+    for mapped in mappings:
+        kept = [row for row in mapped.arcs if not row.arc.collapsed()]
+        collapsed = [row for row in mapped.arcs if row.arc.collapsed()]
+        lines.append(f"| {mapped.design} | {mapped.corner} | {len(mapped.arcs)} | {len(kept)} "
+                     f"| {_largest(kept) * 1e12:+.3f} | {len(collapsed)} | {_largest(collapsed) * 1e12:+.3f} |")
+    moved = [(mapped, row) for mapped in mappings for row in mapped.arcs if abs(row.change()) > ROUND_TRIP]
+    if moved:
+        lines += ["", "| design | library | cell | arc | late before (ps) | late after (ps) | change (ps) |",
+                  "|---|---|---|---|---|---|---|"]
+        for mapped, row in moved:
+            instance = row.arc.source.split("/")[0]
+            cell = mapped.netlist.netlist.instances[instance].cell
+            lines.append(f"| {mapped.design} | {mapped.corner} | {cell} | {row.arc.name()} | {_ps(row.before[1])} "
+                         f"| {_ps(row.after[1])} | {row.change() * 1e12:+.3f} |")
+    return lines
 
 
 def gate_text(gate, netlists):
@@ -1064,6 +1182,8 @@ def report_text(base, command, mappings, gates, failures):
     if seen:
         lines += ["", "Known messages in the Yosys logs:", ""]
         lines += [f"- `{message}` ({KNOWN[message]})" for message in seen]
+    if mappings:
+        lines += [""] + round_trip_text(mappings)
     if failures:
         lines += ["", "## Failures", ""] + [f"- {line}" for line in failures]
     for gate, netlists in gates:

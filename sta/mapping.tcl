@@ -36,10 +36,28 @@ foreach {port level} $held {
 }
 report_chosen held
 
+# every cell arc with its early and late delay, the condition last because it may hold spaces
+proc report_arcs {marker} {
+  puts "icwear $marker"
+  foreach instance [get_cells *] {
+    foreach edge [join [get_timing_edges -of_objects $instance]] {
+      set from [get_full_name [$edge from_pin]]
+      set to [get_full_name [$edge to_pin]]
+      foreach arc [$edge timing_arcs] {
+        puts "$from $to [$edge sense] [$arc from_edge_name] [$arc to_edge_name]\
+          [$edge arc_delay_strings $arc 0 6] {[$edge cond]}"
+      }
+    }
+  }
+  puts "icwear end"
+}
+
 # sdf round trip
 if {$sdf ne ""} {
+  report_arcs arcs
   write_sdf -digits 6 -no_timestamp -no_version $sdf
   read_sdf $sdf_in
+  report_arcs "arcs sdf"
   puts "icwear annotated"
   report_annotated_delay
   puts "icwear end"

@@ -190,3 +190,23 @@ def test_activity_keys_just_wrong_are_refused(tmp_path, key, message):
     done = icwear("age", "--cells", "sg13g2_nor2b_1", "--profile", str(profile), "--out", str(out))
     assert done.returncode == 2 and done.stderr.strip() == message, done.stderr
     assert not out.exists()
+
+
+def test_make_builds_the_environment_when_missing_or_older_than_pyproject(tmp_path):
+    environment = tmp_path / "venv"
+
+    def planned():
+        done = subprocess.run(["make", "-C", str(ROOT), "-n", "test", f"VENV={environment}"], capture_output=True,
+                              text=True, timeout=60)
+        assert done.returncode == 0, done.stderr
+        return f"python3.13 -m venv {environment}" in done.stdout
+
+    assert planned()
+    environment.mkdir()
+    stamp = environment / ".installed"
+    stamp.touch()
+    newer = (ROOT / "pyproject.toml").stat().st_mtime + 10
+    os.utime(stamp, (newer, newer))
+    assert not planned()
+    os.utime(stamp, (newer - 20, newer - 20))
+    assert planned()

@@ -1,7 +1,9 @@
+import os
 import re
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -103,6 +105,53 @@ def test_annotation_at_the_limit():
     mapping.check_annotation({"cell arcs": (82, 82, 0), "internal net arcs": (37, 37, 0)})
     with pytest.raises(mapping.MappingMiss, match="without a delay"):
         mapping.check_annotation({"cell arcs": (82, 81, 1), "internal net arcs": (37, 37, 0)})
+
+
+
+# yosys without a terminal type
+
+@pytest.mark.parametrize("term", [None, "", "dumb"])
+def test_mapping_without_a_terminal_from_a_deep_folder(small, tmp_path, monkeypatch, term):
+    _, library, _ = small
+    if term is None:
+        monkeypatch.delenv("TERM", raising=False)
+    else:
+        monkeypatch.setenv("TERM", term)
+    deep = tmp_path / ("nested_run_folder_" * 6) / "adder4"
+    assert len(str(deep.resolve())) > 100
+    mapped = mapping.map_design("adder4", library, CORNER, deep)
+    assert set(mapped.cells()) == {"sg13g2_inv_1", "sg13g2_nor2b_1"}
+
+
+@pytest.mark.parametrize("over", [0, 1])
+def test_scratch_folder_at_the_limit(small, tmp_path, monkeypatch, over):
+    _, library, _ = small
+    monkeypatch.delenv("TERM", raising=False)
+    stem = f"/tmp/icwear{os.getpid()}_"
+    scratch = stem + "x" * (mapping.SCRATCH_LENGTH + over - len(stem))
+    assert len(scratch) == mapping.SCRATCH_LENGTH + over
+    Path(scratch).mkdir()
+    monkeypatch.setattr(mapping.tempfile, "mkdtemp", lambda prefix: scratch)
+    if over:
+        with pytest.raises(mapping.MappingError, match=f"{len(scratch)} characters long"):
+            mapping.run_yosys(library, mapping.SYNTH / "adder4.v", "adder4", tmp_path / "run")
+    else:
+        _, log, status = mapping.run_yosys(library, mapping.SYNTH / "adder4.v", "adder4", tmp_path / "run")
+        assert status == 0, log
+    assert not Path(scratch).exists()
+
+
+def test_yosys_that_does_not_finish_could_not_run(small, tmp_path, monkeypatch):
+    _, library, _ = small
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    stand_in = tools / "yosys"
+    stand_in.write_text("#!/bin/sh\nexec sleep 60\n")
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(mapping, "TIMEOUT", 2)
+    with pytest.raises(mapping.MappingError, match="Yosys did not finish within 2 s"):
+        mapping.map_design("adder4", library, CORNER, tmp_path / "run")
 
 
 # missing cell and SDF warning

@@ -172,12 +172,24 @@ def _cell(cell, header, templates):
             raise LibertyError(f"{where}: related pin {group.related_pin} is not a pin of the cell")
         by_name[group.pin]["timing"].append(_arc(cell, group, header, templates))
 
+    for pin in pins:
+        pin["timing"] = sdf_order(pin["timing"])
+
     return {
         "name": cell.name,
         "area": cell.area,
         "footprint": _quoted(cell.footprint, f"cell {cell.name}"),
         "pins": pins,
     }
+
+
+def sdf_order(groups):
+    """The groups of one pin with each related pin's group without a condition after its when groups.
+
+    OpenSTA writes the groups of a pin to SDF in reverse, and an IOPATH without COND overrides the conditional
+    IOPATHs read before it, so a default group written first would take the place of its when groups."""
+    related = list(dict.fromkeys(group["related_pin"] for group in groups))
+    return sorted(groups, key=lambda group: (related.index(group["related_pin"]), group["when"] is None))
 
 
 def render_library(header, cells, library_name, comment_lines=()):
