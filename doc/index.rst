@@ -161,7 +161,55 @@ Timed paths
 
 The timed chain runs through every cell of the CI sample: sg13g2_inv_1 (A to Y), sg13g2_nor2b_1 (A to Y with B_N high), sg13g2_nor2b_1 (B_N to Y with A low), sg13g2_buf_8 (A to X), sg13g2_ebufn_2 (A to Z with TE_B low), sg13g2_a221oi_1 (C1 to Y with A1 and B1 high, and A1 to Y with A2 and B1 high) and sg13g2_xnor2_1 (A to Y with B high, then with B low). The side levels of the a221oi_1 stages leave one PMOS of each parallel pair on, the slowest pull-up. OpenSTA applies the default group of an arc beside its ``when`` group, so the default ``non_unate`` group of xnor2_1 A sets the slew after the B-high stage (179 ps against 91 ps in ngspice at the aged corner), as the kit's groups intend. Each stage drives the next stage and two more copies of it, and each copy's output carries what the stage on the path drives, taken from the library under test (three times the next cell's ``capacitance``, or 50 fF after the last stage). A copy with an open output would switch at once and draw its Miller charge early, which no fan-out of a design does. The input is a straight ramp with a 100 ps slew and the last output drives 50 fF. OpenSTA times the chain with ideal wires, and one ngspice transient of the same chain runs on the netlists that were characterised (the kit's for the fresh library, the aged ones for the aged library). The longest path of the mapped ``adder4`` is timed as well (section Mapping).
 
-OpenSTA is optimistic on this chain by 3.0% to 3.8% (4.4% to 5.0% before sg13g2_ebufn_2 joined it). On its first four stages alone it was optimistic by 8.5% to 9.5%, close to the 10% bound. The written pin capacitance matches a driver's delay to 50%, but Miller charge that the receiving pin draws after 50% lengthens the driver's edge, and the slews into sg13g2_nor2b_1 B_N and sg13g2_buf_8 A pins are 16% to 35% shorter in OpenSTA than in ngspice. The error grows with fan-out. On the four-stage chain, four or five copies on every net, or copies with their outputs left open, missed the bound by up to 1.4%. A library of NLDM tables with one capacitance per edge cannot carry both the delay and the slew that such a pin causes.
+OpenSTA is optimistic on this chain by 3.0% to 3.8%, and on the mapped path of ``adder4`` by 3.9% to 4.5%, in every run so far. ``tools/chain_bias.py`` takes the chain apart. Each stage runs alone in ngspice with its three receivers, first on the waveform that the chain gave its input, then with one part changed at a time, and OpenSTA times the stage alone at the ngspice input slew. The differences of these runs add up, stage by stage, to OpenSTA's error on the path. The figures below come from run CB-1, on the libraries and netlists that ``make ci`` wrote at commit 5fb1087 (``reports/chain_bias/``).
+
+.. list-table:: Parts of the chain's error, summed over the nine stages (ps)
+   :header-rows: 1
+
+   * - part
+     - what is changed
+     - typ rise
+     - typ fall
+     - eol rise
+     - eol fall
+   * - waveform
+     - a straight ramp of the same 20% to 80% slew in place of the chain's own input waveform
+     - -48.85
+     - -54.87
+     - -51.21
+     - -58.49
+   * - slew
+     - OpenSTA's own input slew in place of the ngspice slew
+     - -20.02
+     - -22.10
+     - -18.59
+     - -22.35
+   * - load
+     - ideal capacitors of the written pin capacitance in place of the receiving pins
+     - +12.39
+     - +14.53
+     - +12.56
+     - +12.70
+   * - table
+     - OpenSTA's table lookup in place of ngspice on the same ramp and load
+     - +20.77
+     - +13.44
+     - +23.97
+     - +13.69
+   * - isolation
+     - the stage alone on its chain waveform in place of the chain
+     - -9.77
+     - +0.94
+     - -11.59
+     - +0.68
+   * - total
+     - OpenSTA against the ngspice chain
+     - -45.49
+     - -48.05
+     - -44.86
+     - -53.77
+
+The bias comes from the input waveform. A real edge is not a straight line, and with the same 20% to 80% slew the next stage switches later on it than on a ramp, by up to 18.8 ps at one stage. The tables are characterised with a ramp, as the kit's are, and OpenSTA assumes one, so every stage is timed a little early. The second part is the slew that OpenSTA carries from stage to stage. The written pin capacitance matches the driver's delay (the load part is 0.3 ps to 3.4 ps per stage), but the Miller charge that a receiving pin draws after the driver's 50% point lengthens the real edge, which an ideal capacitor does not (312 ps against 202 ps from sg13g2_nor2b_1 B_N into three sg13g2_buf_8 A pins), and OpenSTA times the next stage 25 ps early at the shorter slew. The load and table parts go the other way. Most of the table part is the capacitance of sg13g2_ebufn_2 Z (5.5 fF rise and 6.7 fF fall, measured with the driver off), which OpenSTA adds to the load of the enabled driver itself. Its stage is 16.3 ps (rise) and 14.4 ps (fall) slower in OpenSTA than in ngspice, and 85.8 ps instead of 102.2 ps with that capacitance taken out of a copy of the library. The isolation part of stage 7 (-9.8 ps) is the start state of sg13g2_a221oi_1 (``test:history_start_state``), because a falling A1 follows a rising one in the stage's own run and starts from the operating point in the chain. Ideal loads of the kit's pin capacitance would add 41 ps to 61 ps to the path, and ideal loads of the total charge over the swing, which is how sign-off measures pin capacitance, 89 ps to 110 ps.
 
 Mapping
 -------
@@ -180,9 +228,11 @@ Yosys runs ``synth/map.tcl`` with the library under test: ``read_liberty -lib``,
    * - ``ABC: Warnings: genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate.``
      - the libraries hold no plain two-input AND, NAND, OR or NOR cell, and the script maps with ``&nf``, which does not need them
 
-Yosys keeps the Liberty that it converts for ABC in a cache under ``TMPDIR``, named after the library's path, and uses it again while its time stamp is not older than the library's to the second. Each run is therefore given a ``TMPDIR`` of its own. ABC's ``&nf`` takes no library of fewer than three cell classes, so a library of sg13g2_inv_1 and sg13g2_nor2b_1 alone cannot be mapped (``test:mapping_two_cells``). With sg13g2_buf_8 beside them, ``adder4`` maps to 23 sg13g2_inv_1 and 28 sg13g2_nor2b_1.
+Yosys keeps the Liberty that it converts for ABC in a cache under ``TMPDIR``, named after the library's path, and uses it again while its time stamp is not older than the library's to the second. Each run is therefore given a ``TMPDIR`` of its own, a fresh folder under the system's temporary folder that is removed afterwards. It is kept short because Yosys 0.69 and ``yosys-abc`` deadlock on the pipe between them when ``TERM`` is unset, empty or ``dumb`` and ``TMPDIR`` is 36 characters or longer (measured on this machine), and a folder inside the checkout was always that long. A scratch path over 32 characters fails the check before Yosys starts, and a Yosys run that has not ended after 300 s is a check that could not run. ABC's ``&nf`` takes no library of fewer than three cell classes, so a library of sg13g2_inv_1 and sg13g2_nor2b_1 alone cannot be mapped (``test:mapping_two_cells``). With sg13g2_buf_8 beside them, ``adder4`` maps to 23 sg13g2_inv_1 and 28 sg13g2_nor2b_1.
 
-OpenSTA runs ``sta/mapping.tcl`` on the mapped netlist with the same library. Every input has a 100 ps transition and every output a 50 fF load, as in the timed chain, and wires are ideal. OpenSTA lists the longest unconstrained path of every pin sequence, writes SDF with six digits, reads it back, and reports the annotation and the longest path again. Any warning or error fails, and so does an arc that the SDF leaves without a delay. The SDF round trip loses the slower input edge of a ``non_unate`` arc: an ``IOPATH`` with no edge on its input carries one rise and one fall delay, so the longest path of ``adder4`` is 1.5% shorter after the round trip at the fresh corner and 1.7% shorter at the aged one. That figure is reported and not judged.
+OpenSTA runs ``sta/mapping.tcl`` on the mapped netlist with the same library. Every input has a 100 ps transition and every output a 50 fF load, as in the timed chain, and wires are ideal. OpenSTA lists the longest unconstrained path of every pin sequence, writes SDF with six digits, reads it back, and reports the annotation and the longest path again. Any warning or error fails, and so does an arc that the SDF leaves without a delay. Every cell arc is read from OpenSTA before the SDF is written and after it is read back, and each must keep its early and late delay within 0.5 ps, apart from the arcs of a ``non_unate`` group without a condition. The mapping report lists every arc that moved by more than 0.5 ps.
+
+Two properties of OpenSTA 3.1.0 set what survives the round trip. It writes the timing groups of a pin to SDF in the reverse of their Liberty order, and an ``IOPATH`` without ``COND`` that it reads overrides every conditional ``IOPATH`` of the same pins read before it. With the default group between the two ``when`` groups of sg13g2_xnor2_1 A, as the kit orders them, the ``!B`` group took the default group's delays (+33.1 ps on ``adder4`` at the fresh corner). The writer therefore places each related pin's group without a condition after its ``when`` groups, and every conditional arc then keeps its delay exactly. An ``IOPATH`` with no edge on its input carries one delay for each output edge, and OpenSTA writes there the delay of the inverting arc of a ``non_unate`` group (the falling input for a rising output and the rising input for a falling one), so the other input edge takes that delay. On ``adder4`` the default groups of sg13g2_xnor2_1 move by up to +22.9 ps (fresh) and +26.4 ps (aged), and the longest path (a[0] to sum[3], through such an arc at the last stage) is 16.7 ps shorter after the round trip at the fresh corner (1134.19 ps against 1117.47 ps) and 20.2 ps shorter at the aged one. OpenSTA reads an ``IOPATH`` with ``(posedge A)`` and ``(negedge A)`` back exactly (a probe on this machine), but its ``write_sdf`` writes no edge there, and the project writes no SDF of its own. These figures come from ``python -m icwear.mapping`` on the libraries of ``make ci`` at commit 5fb1087, reordered as the writer now orders them.
 
 The longest path of the mapped ``adder4`` is timed at transistor level, with the fresh library on the kit netlists and with the aged library on the aged netlists. The paths that OpenSTA lists are taken in order of arrival, and the first one that constant inputs sensitise is checked, with the inputs that reach a side input of the path searched over every combination (at most 16 inputs) and every net evaluated from the cells' Liberty ``function``. The deck holds exactly the path: every cell input of the mapped netlist on a net of the path is an instance of its real cell, the stages have their side inputs tied to the sensitising levels, and every other loading cell has its output loaded by the Liberty ``capacitance`` of the pins that it drives, plus 50 fF where that output is a port. The ramp, the step, the window, the measurement and the 10% bound are those of the timed chain. The operating point starts with gmin stepping (``.option noopiter``), because the node between the series PMOS of sg13g2_xnor2_1 floats when A and B are high.
 
@@ -357,8 +407,8 @@ The project's accuracy gates run in ``make ci`` after the libraries are written,
      - the OpenSTA path delay of the timed chain against one ngspice transient, for a rising and a falling launch, fresh and aged
      - 10% of the ngspice delay
    * - mapping (``python -m icwear.mapping``)
-     - both designs of ``synth/`` mapped by Yosys with both libraries and read by OpenSTA with an SDF round trip: no warning or error apart from the two listed ABC messages, every instance a library cell, every SDF arc annotated, ``mux_tree`` at least eight levels
-     - exact
+     - both designs of ``synth/`` mapped by Yosys with both libraries and read by OpenSTA with an SDF round trip: no warning or error apart from the two listed ABC messages, every instance a library cell, every SDF arc annotated, every arc but those of ``non_unate`` groups without a condition kept through the round trip, ``mux_tree`` at least eight levels
+     - exact; 0.5 ps per arc
    * - mapped path (``python -m icwear.mapping``)
      - the OpenSTA delay of the longest sensitisable path of the mapped ``adder4``, with the inputs off the path set by case analysis, against one ngspice transient of that path with every cell input on its nets, for a rising and a falling launch, fresh and aged
      - 10% of the ngspice delay

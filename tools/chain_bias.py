@@ -123,7 +123,8 @@ def replay_wave(segments):
 
 
 def run_stage(machine, corner, subcircuits, index, sign, wave, real, load, sides, files):
-    """{input edge: (delay, output slew, total charge per pin, charge per pin up to the output's 50%)}."""
+    """{input edge: (delay, output slew, capacitance per receiving pin from its total charge, and from its charge
+    up to the output's 50% over half the swing)}."""
     deck = Deck(f"chain_stage{index + 1}_{corner.name}", stage_deck(corner, subcircuits, index, wave, real, load,
                                                                     sides), files)
     machine.use(deck)
@@ -144,7 +145,7 @@ def run_stage(machine, corner, subcircuits, index, sign, wave, real, load, sides
         total = charge(time, waves["vsense#branch"], start, stop)
         half = charge(time, waves["vsense#branch"], start, at)
         count = max(len(real), 1)
-        found[direction] = (at - marks[0], slew, abs(total) / count, abs(half) / count)
+        found[direction] = (at - marks[0], slew, abs(total) / count / corner.vdd, abs(half) / count / (corner.vdd / 2))
     return found
 
 
@@ -282,7 +283,7 @@ def study(out, name, base, build, folder):
                 if last:
                     load = paths.LOAD
                 elif kind == "total":
-                    load = paths.FANOUT * straight[direction][2] / corner.vdd
+                    load = paths.FANOUT * straight[direction][2]
                 else:
                     following = STAGES[index + 1]
                     pins = (read_cell(None, following.cell, path=library) if kind == "written"
@@ -352,8 +353,8 @@ def report(name, found, command):
     for launch, (stages, sums, _, _) in found.items():
         lines += ["", f"## {launch.capitalize()} at the input", "",
                   "| stage | arc | input | OpenSTA stage (ps) | ngspice stage (ps) | "
-                  + " | ".join(PARTS) + " | kit load | total-charge load | total charge per pin (fF) "
-                  "| charge to 50% per pin (fF) | slew OpenSTA, chain, ramp, ideal load (ps) |",
+                  + " | ".join(PARTS) + " | kit load | total-charge load | total charge over the swing per pin (fF) "
+                  "| charge to 50% over half the swing per pin (fF) | slew OpenSTA, chain, ramp, ideal load (ps) |",
                   "|---" * (8 + len(PARTS)) + "|"]
         for stage in stages:
             total, half = stage["capacitances"]

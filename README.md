@@ -6,9 +6,10 @@ icwear turns a stated NBTI threshold-shift model into an aged, end-of-life Liber
 
 The kit ihp-sg13g2 must be installed under `$PDK_ROOT` (default `/opt/pdk`). ngspice with libngspice, OpenSTA (`sta`), Yosys and the sign-off command `signoff` must be on the path. The tool always runs ngspice with `PDK=ihp-sg13g2`, whatever `PDK` says in the shell, because the kit's `.spiceinit` finds its OSDI models through that variable and the machine's default names another kit.
 
-    python3.13 -m venv .venv && .venv/bin/pip install -e ".[test]"
     make eol PROFILE=tests/cases/eol.toml        # the main job on the invented profile
     make test                                    # the tests
+
+Either command first builds the Python environment in `.venv` (Python 3.13 and the packages of `pyproject.toml`) when it is missing or older than `pyproject.toml`. `make venv` builds it alone.
 
 `make eol` runs `icwear age` and merges the per-cell libraries into `build/eol/liberty/typ_1p20V_25C.lib` and `build/eol/liberty/eol_typ_1p20V_25C.lib`. `icwear age` alone writes only the per-cell libraries (`liberty/CORNER/CELL.lib`, each complete) with a `manifest.txt` of the cells written. Each run replaces the netlists and libraries of its corners once it has succeeded, so no file of an earlier run is left, and a failed run leaves the previous outputs as they were. `make` runs `icwear age` again when the profile, the cell list, the corner or a source of the package has changed.
 
@@ -26,13 +27,13 @@ The profile in `tests/cases/` is invented for tests and holds no measured data. 
 | `icwear mc --device sg13_lv_pmos --sizes 620n/180n,... --profile FILE --samples 100 --seed 7 --out DIR` | variability study: sigma of the shift and of fresh mismatch against area |
 | `python -m icwear.playback`, `python -m icwear.paths`, `python -m icwear.mapping`, `python -m icwear.disable` | the derate playback, the timed chain, the mapping of `synth/` with its longest path and the disable arcs, run by `make ci` after the libraries are written |
 
-Three scripts in `tools/` make the measurements that the budget report and the manual quote: `budget_mux4.py` (one table of sg13g2_mux4_1), `engine_probe.py` (time points and values of one grid of two cells under the engine's rules and the gear rules before them) and `states_evidence.py` (the cost of characterising cells, and every side state against its groups' tables on the final index).
+Four scripts in `tools/` make the measurements that the budget report and the manual quote: `budget_mux4.py` (one table of sg13g2_mux4_1), `engine_probe.py` (time points and values of one grid of two cells under the engine's rules and the gear rules before them), `states_evidence.py` (the cost of characterising cells, and every side state against its groups' tables on the final index) and `chain_bias.py` (the timed chain's error against ngspice taken apart stage by stage, run after `make ci`).
 
 ## Sign-off
 
 The project needs the sign-off command `signoff`, installed and tested on the machine. CI runs `signoff run signoff/icwear.toml` on what it has just built. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the list of what is not met yet.
 
-`.ci/run` installs the Python packages into `.venv`, runs the tests beside `make ci`, which builds the CI sample from an empty cache and then runs the project's accuracy gates on it (derate playback, timed chain, mapping, disable arcs) side by side, checks the pending list, runs sign-off and prints the pending list.
+`.ci/run` installs the Python packages into `.venv` (`make venv`) and runs the tests beside `make ci`, both with `TERM` removed from the environment as a service without a terminal would run them. `make ci` builds the CI sample from an empty cache and then runs the project's accuracy gates on it (derate playback, timed chain, mapping, disable arcs) side by side. The script then checks the pending list, runs sign-off and prints the pending list.
 
 ## Packages
 
