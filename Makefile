@@ -3,19 +3,34 @@ PYTHON ?= $(VENV)/bin/python
 ICWEAR ?= $(PYTHON) -m icwear
 PROFILE ?= tests/cases/eol.toml
 BASE ?= typ_1p20V_25C
-CI_CELLS = sg13g2_inv_1,sg13g2_nor2b_1,sg13g2_buf_8,sg13g2_xnor2_1,sg13g2_a221oi_1,sg13g2_ebufn_2
-CELLS ?= $(CI_CELLS)
-OUT ?= build/eol
 JOBS ?= $(shell nproc)
 CHECKS = playback paths mapping disable
+
+# cells and corners of the two builds; the CI sample's slow pair holds the smaller set, chosen by cost
+REQUEST_CELLS = sg13g2_a221oi_1,sg13g2_mux4_1,sg13g2_xnor2_1,sg13g2_ebufn_2,sg13g2_buf_8,sg13g2_nor2b_1
+RELEASE_CELLS = sg13g2_inv_1,$(REQUEST_CELLS)
+CI_CELLS = sg13g2_inv_1,sg13g2_nor2b_1,sg13g2_buf_8,sg13g2_xnor2_1,sg13g2_a221oi_1,sg13g2_ebufn_2
+CI_SMALL_CELLS = sg13g2_inv_1,sg13g2_nor2b_1,sg13g2_buf_8,sg13g2_xnor2_1
+RELEASE_BASES = typ_1p20V_25C slow_1p08V_125C
+CELLS ?= $(CI_CELLS)
+OUT ?= build/eol
+BASES ?= $(BASE)
+
+# the release runs its corner pairs side by side, each on a share of the cores
+RELEASE_OUT = build/release
+RELEASE_JOBS ?= $(shell echo $$(( ($(JOBS) + 1) / 2 )))
+RUN ?= make release-signoff of commit $(shell git rev-parse --short HEAD 2>/dev/null)
 
 CORNERS = $(BASE) eol_$(BASE)
 LIBRARIES = $(foreach corner,$(CORNERS),$(OUT)/liberty/$(corner).lib)
 SOURCES = $(shell find icwear -name '*.py' -o -name '*.j2')
 
-.PHONY: eol ci checks $(CHECKS) vth mc test venv clean FORCE
+.PHONY: eol pair ci checks vth mc test venv release release-signoff clean FORCE
 
-eol: $(LIBRARIES) $(OUT)/report/histograms.md
+eol: pair
+
+# one corner pair of one build: both merged libraries and the histograms of the fresh corner
+pair: $(LIBRARIES) $(OUT)/report/$(BASE)/histograms.md
 
 # python environment, made again when pyproject.toml changes
 venv: $(VENV)/.installed
@@ -27,37 +42,63 @@ $(VENV)/.installed: pyproject.toml
 
 # the checks keep going past a miss, so that every gate reports; each one's output is printed whole as it ends
 ci:
-	$(MAKE) eol CELLS=$(CI_CELLS)
-	$(MAKE) --output-sync=target --keep-going checks CELLS=$(CI_CELLS)
+	$(MAKE) pair BASE=typ_1p20V_25C CELLS=$(CI_CELLS)
+	$(MAKE) pair BASE=slow_1p08V_125C CELLS=$(CI_SMALL_CELLS)
+	$(MAKE) --output-sync=target --keep-going checks BASES="typ_1p20V_25C slow_1p08V_125C"
 
 # rewritten only when one of these settings changes, so that the stamp below follows them
 INPUTS = $(CELLS) $(BASE) $(abspath $(PROFILE)) $(PDK_ROOT)
-$(OUT)/.inputs: FORCE
+$(OUT)/.inputs_$(BASE): FORCE
 	@mkdir -p $(OUT)
 	@echo '$(INPUTS)' | cmp -s - $@ || echo '$(INPUTS)' > $@
 
-$(OUT)/.aged: $(PROFILE) $(SOURCES) $(OUT)/.inputs | $(VENV)/.installed
+$(OUT)/.aged_$(BASE): $(PROFILE) $(SOURCES) $(OUT)/.inputs_$(BASE) | $(VENV)/.installed
 	$(ICWEAR) age --cells $(CELLS) --profile $(PROFILE) --corner $(BASE) --out $(OUT) --jobs $(JOBS)
 	touch $@
 
 # the manifest is written by icwear age, and a run of icwear age outside make also renews the merge;
 # it is precious because make deletes a file that only a pattern rule names once the merge is done
 .PRECIOUS: $(OUT)/liberty/%/manifest.txt
-$(OUT)/liberty/%/manifest.txt: $(OUT)/.aged ;
+$(OUT)/liberty/%/manifest.txt: $(OUT)/.aged_$(BASE) ;
 
-$(OUT)/liberty/%.lib: $(OUT)/.aged $(OUT)/liberty/%/manifest.txt | $(VENV)/.installed
+$(OUT)/liberty/%.lib: $(OUT)/.aged_$(BASE) $(OUT)/liberty/%/manifest.txt | $(VENV)/.installed
 	$(ICWEAR) merge $@ --manifest $(OUT)/liberty/$*/manifest.txt
 
-# fresh tables against the kit's, with the side-state runs that show where the kit lies below a state
-$(OUT)/report/histograms.md: $(OUT)/liberty/$(BASE).lib | $(VENV)/.installed
-	$(ICWEAR) histograms --library $< --corner $(BASE) --out $(OUT)/report --states $(OUT)/report/states_$(BASE).json
+# fresh tables against the kit's of the same corner, with the side-state runs that show where the kit lies below
+# a state
+$(OUT)/report/$(BASE)/histograms.md: $(OUT)/liberty/$(BASE).lib | $(VENV)/.installed
+	$(ICWEAR) histograms --library $< --corner $(BASE) --out $(OUT)/report/$(BASE) \
+	  --states $(OUT)/report/states_$(BASE).json
 
 # derate playback against direct aged runs, the timed chain against ngspice, the mapping of synth/ with its
-# longest path against ngspice, and the disable arcs against a second simulation; each runs in its own process
-# and run folder, so make -j runs them side by side
-checks: $(CHECKS)
-$(CHECKS): $(LIBRARIES) | $(VENV)/.installed
-	$(PYTHON) -m icwear.$@ --out $(OUT) --corner $(BASE)
+# longest path against ngspice, and the disable arcs against a second simulation, at every base corner of BASES;
+# each runs in its own process and run folder on the libraries already built, so make -j runs them side by side
+CHECK_RUNS = $(foreach base,$(BASES),$(foreach check,$(CHECKS),$(check).$(base)))
+.PHONY: $(CHECK_RUNS)
+checks: $(CHECK_RUNS)
+$(CHECK_RUNS): | $(VENV)/.installed
+	$(PYTHON) -m icwear.$(basename $@) --out $(OUT) --corner $(patsubst .%,%,$(suffix $@))
+
+# release: every cell of the request and sg13g2_inv_1 at every landed corner pair, one restartable target a pair
+# on one point cache, then the gates on every pair
+RELEASE_PAIRS = $(foreach base,$(RELEASE_BASES),release-pair.$(base))
+.PHONY: $(RELEASE_PAIRS)
+release: $(RELEASE_PAIRS)
+	$(MAKE) --output-sync=target --keep-going checks OUT=$(RELEASE_OUT) BASES="$(RELEASE_BASES)"
+	$(PYTHON) -m icwear.release digest --out $(RELEASE_OUT) $(RELEASE_BASES)
+
+$(RELEASE_PAIRS): | $(VENV)/.installed
+	$(MAKE) pair OUT=$(RELEASE_OUT) BASE=$(patsubst .%,%,$(suffix $@)) CELLS=$(RELEASE_CELLS) JOBS=$(RELEASE_JOBS)
+
+# the release sign-off starts only on libraries that one set of inputs made, and its report names the rows that
+# keep the release from being cut
+release-signoff: | $(VENV)/.installed
+	$(PYTHON) -m icwear.release digest --out $(RELEASE_OUT) $(RELEASE_BASES)
+	signoff run signoff/icwear.toml -D build=release --release > $(RELEASE_OUT)/signoff.txt 2>&1; \
+	  status=$$?; cat $(RELEASE_OUT)/signoff.txt; \
+	  $(PYTHON) -m icwear.release report --out $(RELEASE_OUT) --signoff $(RELEASE_OUT)/signoff.txt \
+	    --report build/signoff/icwear-release/report.json --to reports/release.md --run "$(RUN)" \
+	    $(RELEASE_BASES) && exit $$status
 
 # threshold study, the sign-off bench vth
 VTH_SIZES = 620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n

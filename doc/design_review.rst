@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was given, with the requirements and nothing else, to reviewers who had no part in it. Each row below is a fault that was shown with a concrete case, the change made, and the test or run that covers it. Rows 1 to 10 come from the first review of the plan. Rows 11 onwards come from later reviews of changes to the architecture and from the cases of a second review of the plan (marked "second review"). Rows 54 to 62 come from the review of the plan that brings sg13g2_mux4_1 into CI, rows 64 to 70 from the review of the engine rules v8, and rows that were found while building or measuring say so.
+Before design work the plan was given, with the requirements and nothing else, to reviewers who had no part in it. Each row below is a fault that was shown with a concrete case, the change made, and the test or run that covers it. Rows 1 to 10 come from the first review of the plan. Rows 11 onwards come from later reviews of changes to the architecture and from the cases of a second review of the plan (marked "second review"). Rows 54 to 62 come from the review of the plan that brings sg13g2_mux4_1 into CI, rows 64 to 70 from the review of the engine rules v8, rows 72 to 76 from the review of the release build and its fixed CI sample, and rows that were found while building or measuring say so.
 
 .. list-table::
    :header-rows: 1
@@ -367,3 +367,48 @@ Before design work the plan was given, with the requirements and nothing else, t
      - serious
      - Every batch run folder gets the kit's ``.spiceinit`` with ``set num_threads=1`` added.
      - ``test_batch_runs_keep_one_thread``; the two-core wall time of ``.ci/run``
+   * - 72
+     - With the CI configuration still listing sg13g2_mux4_1 and its row removed once the release passes it, CI's sign-off fails ``liberty:sg13g2_mux4_1/typ_1p20V_25C/present`` on every landing. With the cell dropped from CI's list instead, a miss that only the release finds cannot be listed under the CI configuration's name.
+     - serious
+     - Both builds are variants of ``signoff/icwear.toml`` (``name = "icwear-$build"``) that list all seven cells and every landed corner. What CI leaves out stands as an ``icwear-eol:liberty:CELL/CORNER/present`` row, a miss of the release alone as an ``icwear-release:`` row, and the pending check takes both prefixes and still refuses every gate.
+     - ``test_a_missed_cell_must_be_listed_for_its_variant_at_both_corners``; ``test_both_variant_prefixes_are_accepted``; ``test_gates_cannot_stand_under_either_variant``; CI's sign-off with ``-D build=eol``
+   * - 73
+     - A second configuration such as ``signoff/release.toml`` must include a locked limits file of its own name, and the lock holds only ``icwear.limits.toml``, so its ``lock`` check fails and the release never reaches SIGNOFF PASS.
+     - serious
+     - The release is a variant of ``signoff/icwear.toml``, which includes the one locked file.
+     - ``signoff run signoff/icwear.toml --only lock`` with ``-D build=eol`` and ``-D build=release``, 2 of 2 items each; ``test_variants_list_the_cells_of_the_request``
+   * - 74
+     - With listed test misses that the method does not mend (the DC start state, ABC on two cells), the rule that no release is cut while the pending list holds a row means that no release is ever cut.
+     - moderate
+     - Not eased. The release report says that the build is signed off but not cut and names the rows of the pending list of its commit, and ``python -m icwear.release check`` fails a report that does not.
+     - ``test_committed_release_report_holds``; ``test_garbled_release_report_fails``
+   * - 75
+     - The timed chain named nine stages of the six CI cells, so it never timed sg13g2_mux4_1 on a release library, and on a smaller sample it names absent cells and cannot run.
+     - serious
+     - The chain is built from the cells of the library being judged, each once on its slowest arc with a fan-out of three. The mapping runs on a library that ABC can map, and the disable check judges the three-state cells present and says so where there are none.
+     - ``test_chain_of_a_three_cell_library`` and the other chain tests of ``tests/test_paths.py``; ``test_a_library_without_three_state_cells_is_not_judged``; the chain at both CI corner pairs
+   * - 76
+     - The release was budgeted from ``icwear age`` alone at full worker use, and a run resumed in a later session can leave libraries of two commits that sign-off passes together.
+     - serious
+     - One restartable make target per corner pair on one point cache, each with its own run folders and staging folder. Each library's comment carries a digest of its inputs (the package's sources, the profile, the kit netlist and models), and the release sign-off does not start unless every library carries the same one.
+     - ``test_one_library_of_other_inputs_stops_the_release``; ``test_pools_of_two_labels_keep_each_others_run_folders``; the cost table of ``reports/release.md``
+   * - 77
+     - Found while building: the plan let the mapping run on any library of three cell classes with an inverter. ABC stopped with status B on sg13g2_inv_1, sg13g2_nor2b_1 and sg13g2_xnor2_1, the slow CI set first chosen, and with status B or 6 on every other set of the CI cells that lacked a buffer or a two-input gate of the AND class.
+     - serious
+     - The mapping runs on a library with an inverter, a buffer and a two-input gate of the AND class, and the slow CI set holds sg13g2_buf_8.
+     - ``test_mapping_needs_an_inverter_a_buffer_and_an_and_gate``; the mapping at ``slow_1p08V_125C`` in ``make ci``
+   * - 78
+     - Found by a run as a new user: with ``TERM`` unset, empty or ``dumb``, Yosys 0.69 and ``yosys-abc`` deadlock on their pipe once ``TMPDIR`` is 36 characters or longer, and the scratch folder inside the checkout always was, so every mapping ran into its 300 s limit.
+     - serious
+     - Yosys gets a fresh scratch folder under the system's temporary folder, and one over 32 characters fails before Yosys starts. ``.ci/run`` runs the tests and ``make ci`` without ``TERM``.
+     - ``test_mapping_without_a_terminal_from_a_deep_folder``; ``test_scratch_folder_at_the_limit``; ``.ci/run`` from a checkout path of 121 characters
+   * - 79
+     - Found while measuring: OpenSTA writes the timing groups of a pin to SDF in reverse order, and an ``IOPATH`` without ``COND`` overrides the conditional ones read before it, so with the kit's order of groups the round trip gave the ``!B`` group of sg13g2_xnor2_1 the default group's delays (+33.1 ps).
+     - moderate
+     - The writer places each default group after its ``when`` groups, and every arc is compared before and after the round trip. The arcs of a ``non_unate`` default group, which an ``IOPATH`` without an input edge cannot carry, are listed and not judged.
+     - ``test_conditional_arcs_survive_the_round_trip``; ``test_default_group_before_its_conditions_loses_them``; ``test_default_non_unate_group_takes_the_inverting_arc``
+   * - 80
+     - Found while measuring (run CB-1): OpenSTA adds the capacitance of the three-state output sg13g2_ebufn_2 Z, measured with the driver off as the request asks, to the load of the enabled driver, so A to Z is 14 ps to 16 ps slower in OpenSTA than in ngspice at 13 fF of receivers.
+     - moderate
+     - None yet. The tables hold what ngspice gives at the stated load, as sign-off requires, and the pin capacitance is the request's. The figure is in the manual (section Timed paths).
+     - ``reports/chain_bias/``

@@ -159,9 +159,43 @@ OpenSTA applies the ``-rise`` and ``-fall`` of a ``cell_delay`` derate by the ed
 Timed paths
 -----------
 
-The timed chain runs through every cell of the CI sample: sg13g2_inv_1 (A to Y), sg13g2_nor2b_1 (A to Y with B_N high), sg13g2_nor2b_1 (B_N to Y with A low), sg13g2_buf_8 (A to X), sg13g2_ebufn_2 (A to Z with TE_B low), sg13g2_a221oi_1 (C1 to Y with A1 and B1 high, and A1 to Y with A2 and B1 high) and sg13g2_xnor2_1 (A to Y with B high, then with B low). The side levels of the a221oi_1 stages leave one PMOS of each parallel pair on, the slowest pull-up. OpenSTA applies the default group of an arc beside its ``when`` group, so the default ``non_unate`` group of xnor2_1 A sets the slew after the B-high stage (179 ps against 91 ps in ngspice at the aged corner), as the kit's groups intend. Each stage drives the next stage and two more copies of it, and each copy's output carries what the stage on the path drives, taken from the library under test (three times the next cell's ``capacitance``, or 50 fF after the last stage). A copy with an open output would switch at once and draw its Miller charge early, which no fan-out of a design does. The input is a straight ramp with a 100 ps slew and the last output drives 50 fF. OpenSTA times the chain with ideal wires, and one ngspice transient of the same chain runs on the netlists that were characterised (the kit's for the fresh library, the aged ones for the aged library). The longest path of the mapped ``adder4`` is timed as well (section Mapping).
+The timed chain is built from the fresh library of the base corner, with one stage for each cell that has a combinational arc, in the library's cell order. The ``eol_`` library must hold the same cells, and it is timed on the same stages, as is the derate file. Each stage is placed on the slowest arc of its cell. An arc runs from a related input to an output with every other input held at a constant level under which the output follows the input. On a three-state output these levels must also enable the driver (TE_B low on sg13g2_ebufn_2). Only groups with ``timing_type : combinational`` are considered. The delay of an arc is the mean of ``cell_rise`` and ``cell_fall`` of its own tables, interpolated at a 100 ps input slew (the chain's own) and 10 fF (about the three receiving pins of an inner stage). Its own tables are the ``when`` groups whose condition holds under its side levels, the largest of them, or the group without a condition where none holds. The group without a condition takes every state, so ranking by it would hide which state is slowest. On an exact tie the first related pin in the cell's pin order is taken, and then the first side state, counted as a binary number from all low with the first other input as the most significant bit. A library without any combinational arc, or one that is missing or cannot be read, fails the check with exit 2.
 
-OpenSTA is optimistic on this chain by 3.0% to 3.8%, and on the mapped path of ``adder4`` by 3.9% to 4.5%, in every run so far. ``tools/chain_bias.py`` takes the chain apart. Each stage runs alone in ngspice with its three receivers, first on the waveform that the chain gave its input, then with one part changed at a time, and OpenSTA times the stage alone at the ngspice input slew. The differences of these runs add up, stage by stage, to OpenSTA's error on the path. The figures below come from run CB-1, on the libraries and netlists that ``make ci`` wrote at commit 5fb1087 (``reports/chain_bias/``).
+.. list-table:: Stages of the timed chain on the CI sample at typ_1p20V_25C
+   :header-rows: 1
+
+   * - stage
+     - cell
+     - arc
+     - side levels
+   * - 1
+     - sg13g2_inv_1
+     - A to Y
+     -
+   * - 2
+     - sg13g2_nor2b_1
+     - B_N to Y
+     - A low
+   * - 3
+     - sg13g2_buf_8
+     - A to X
+     -
+   * - 4
+     - sg13g2_xnor2_1
+     - A to Y
+     - B high
+   * - 5
+     - sg13g2_a221oi_1
+     - A2 to Y
+     - A1 and B1 high, B2 and C1 low
+   * - 6
+     - sg13g2_ebufn_2
+     - A to Z
+     - TE_B low
+
+At the slow corner the CI sample holds the first four cells, and the chain is their first four stages. On a release library that holds sg13g2_mux4_1 the rule places it on S0 to X. The side levels of the sg13g2_a221oi_1 stage leave one PMOS of the B pair on, the slowest pull-up. Under constant inputs OpenSTA applies every ``when`` group that holds and, beside it, the group without a condition, and takes the larger, so a stage whose default group is larger than its state's own tables is timed pessimistically. Each stage drives the next stage and two more copies of it, and each copy's output carries what the stage on the path drives, taken from the library under test (three times the next cell's ``capacitance``, or 50 fF after the last stage). A copy with an open output would switch at once and draw its Miller charge early, which no fan-out of a design does. The input is a straight ramp with a 100 ps slew and the last output drives 50 fF. OpenSTA times the chain with ideal wires, and one ngspice transient of the same chain runs on the netlists that were characterised (the kit's for the fresh library, the aged ones for the aged library). The longest path of the mapped ``adder4`` is timed as well (section Mapping).
+
+OpenSTA was optimistic on the chain by 3.0% to 3.8%, and on the mapped path of ``adder4`` by 3.9% to 4.5%, in every run up to commit 5fb1087, when the chain held nine hand-picked stages of the six CI cells. ``tools/chain_bias.py`` takes the chain apart. Each stage runs alone in ngspice with its three receivers, first on the waveform that the chain gave its input, then with one part changed at a time, and OpenSTA times the stage alone at the ngspice input slew. The differences of these runs add up, stage by stage, to OpenSTA's error on the path. The figures below come from run CB-1 on that nine-stage chain, with the libraries and netlists that ``make ci`` wrote at commit 5fb1087 (``reports/chain_bias/``).
 
 .. list-table:: Parts of the chain's error, summed over the nine stages (ps)
    :header-rows: 1
@@ -209,7 +243,7 @@ OpenSTA is optimistic on this chain by 3.0% to 3.8%, and on the mapped path of `
      - -44.86
      - -53.77
 
-The bias comes from the input waveform. A real edge is not a straight line, and with the same 20% to 80% slew the next stage switches later on it than on a ramp, by up to 18.8 ps at one stage. The tables are characterised with a ramp, as the kit's are, and OpenSTA assumes one, so every stage is timed a little early. The second part is the slew that OpenSTA carries from stage to stage. The written pin capacitance matches the driver's delay (the load part is 0.3 ps to 3.4 ps per stage), but the Miller charge that a receiving pin draws after the driver's 50% point lengthens the real edge, which an ideal capacitor does not (312 ps against 202 ps from sg13g2_nor2b_1 B_N into three sg13g2_buf_8 A pins), and OpenSTA times the next stage 25 ps early at the shorter slew. The load and table parts go the other way. Most of the table part is the capacitance of sg13g2_ebufn_2 Z (5.5 fF rise and 6.7 fF fall, measured with the driver off), which OpenSTA adds to the load of the enabled driver itself. Its stage is 16.3 ps (rise) and 14.4 ps (fall) slower in OpenSTA than in ngspice, and 85.8 ps instead of 102.2 ps with that capacitance taken out of a copy of the library. The isolation part of stage 7 (-9.8 ps) is the start state of sg13g2_a221oi_1 (``test:history_start_state``), because a falling A1 follows a rising one in the stage's own run and starts from the operating point in the chain. Ideal loads of the kit's pin capacitance would add 41 ps to 61 ps to the path, and ideal loads of the total charge over the swing, which is how sign-off measures pin capacitance, 89 ps to 110 ps.
+The bias comes from the input waveform. A real edge is not a straight line, and with the same 20% to 80% slew the next stage switches later on it than on a ramp, by up to 18.8 ps at one stage. The tables are characterised with a ramp, as the kit's are, and OpenSTA assumes one, so every stage is timed a little early. The second part is the slew that OpenSTA carries from stage to stage. The written pin capacitance matches the driver's delay (the load part is at most 3.4 ps per stage), but the Miller charge that a receiving pin draws after the driver's 50% point lengthens the real edge, which an ideal capacitor does not (312 ps against 202 ps from sg13g2_nor2b_1 B_N into three sg13g2_buf_8 A pins), and OpenSTA times the next stage 25 ps early at the shorter slew. The load and table parts go the other way. Most of the table part is the capacitance of sg13g2_ebufn_2 Z (5.5 fF rise and 6.7 fF fall, measured with the driver off), which OpenSTA adds to the load of the enabled driver itself. Its stage is 16.3 ps (rise) and 14.4 ps (fall) slower in OpenSTA than in ngspice, and 85.8 ps instead of 102.2 ps with that capacitance taken out of a copy of the library. The isolation part of stage 7 (-9.8 ps) is the start state of sg13g2_a221oi_1 (``test:history_start_state``), because a falling A1 follows a rising one in the stage's own run and starts from the operating point in the chain. Ideal loads of the kit's pin capacitance would add 41 ps to 61 ps to the path, and ideal loads of the total charge over the swing, which is how sign-off measures pin capacitance, 89 ps to 110 ps.
 
 Mapping
 -------
@@ -228,7 +262,7 @@ Yosys runs ``synth/map.tcl`` with the library under test: ``read_liberty -lib``,
    * - ``ABC: Warnings: genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate.``
      - the libraries hold no plain two-input AND, NAND, OR or NOR cell, and the script maps with ``&nf``, which does not need them
 
-Yosys keeps the Liberty that it converts for ABC in a cache under ``TMPDIR``, named after the library's path, and uses it again while its time stamp is not older than the library's to the second. Each run is therefore given a ``TMPDIR`` of its own, a fresh folder under the system's temporary folder that is removed afterwards. It is kept short because Yosys 0.69 and ``yosys-abc`` deadlock on the pipe between them when ``TERM`` is unset, empty or ``dumb`` and ``TMPDIR`` is 36 characters or longer (measured on this machine), and a folder inside the checkout was always that long. A scratch path over 32 characters fails the check before Yosys starts, and a Yosys run that has not ended after 300 s is a check that could not run. ABC's ``&nf`` takes no library of fewer than three cell classes, so a library of sg13g2_inv_1 and sg13g2_nor2b_1 alone cannot be mapped (``test:mapping_two_cells``). With sg13g2_buf_8 beside them, ``adder4`` maps to 23 sg13g2_inv_1 and 28 sg13g2_nor2b_1.
+Yosys keeps the Liberty that it converts for ABC in a cache under ``TMPDIR``, named after the library's path, and uses it again while its time stamp is not older than the library's to the second. Each run is therefore given a ``TMPDIR`` of its own, a fresh folder under the system's temporary folder that is removed afterwards. It is kept short because Yosys 0.69 and ``yosys-abc`` deadlock on the pipe between them when ``TERM`` is unset, empty or ``dumb`` and ``TMPDIR`` is 36 characters or longer (measured on this machine), and a folder inside the checkout was always that long. A scratch path over 32 characters fails the check before Yosys starts, and a Yosys run that has not ended after 300 s is a check that could not run. ABC's ``&nf`` mapped both designs with every library that held an inverter, a buffer and a two-input gate of the AND class (AND, NAND, OR or NOR, either input inverted), and stopped with status B or 6 on every library that lacked one of them, in a probe of eight sets of the CI cells on this machine. sg13g2_inv_1 with sg13g2_nor2b_1 and sg13g2_xnor2_1 cannot be mapped, nor sg13g2_inv_1 and sg13g2_nor2b_1 alone (``test:mapping_two_cells``). With sg13g2_buf_8 beside them, ``adder4`` maps to 23 sg13g2_inv_1 and 28 sg13g2_nor2b_1. The check is not run, and says so in its output and report, on a library that lacks one of the three.
 
 OpenSTA runs ``sta/mapping.tcl`` on the mapped netlist with the same library. Every input has a 100 ps transition and every output a 50 fF load, as in the timed chain, and wires are ideal. OpenSTA lists the longest unconstrained path of every pin sequence, writes SDF with six digits, reads it back, and reports the annotation and the longest path again. Any warning or error fails, and so does an arc that the SDF leaves without a delay. Every cell arc is read from OpenSTA before the SDF is written and after it is read back, and each must keep its early and late delay within 0.5 ps, apart from the arcs of a ``non_unate`` group without a condition. The mapping report lists every arc that moved by more than 0.5 ps.
 
@@ -498,7 +532,35 @@ The project's other checks are tests under ``tests/``:
 Cells and corners
 -----------------
 
-CI characterises sg13g2_inv_1, sg13g2_nor2b_1, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_a221oi_1 and sg13g2_ebufn_2 at ``typ_1p20V_25C`` and ``eol_typ_1p20V_25C`` from an empty cache (``make ci``). The other five cells of the request, the slow corner and the other four shipped corners are on ``signoff/pending`` with their reasons.
+The same code makes two builds. The CI sample is characterised from an empty cache on every landing, and the release holds every cell of the request with sg13g2_inv_1 at every corner that has landed. A corner is a base corner of the kit and its ``eol_`` twin, each with the kit's models, supply, temperature, header and index axes of that corner. The twin carries the same profile shifts at every corner, because the profile's temperature and voltage set the shift and the corner sets the operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - build
+     - corner pair
+     - cells
+     - command
+     - sign-off
+   * - CI sample (``build/eol``)
+     - ``typ_1p20V_25C``
+     - sg13g2_inv_1, sg13g2_nor2b_1, sg13g2_buf_8, sg13g2_xnor2_1, sg13g2_a221oi_1, sg13g2_ebufn_2
+     - ``make ci``
+     - ``signoff run signoff/icwear.toml -D build=eol``
+   * - CI sample (``build/eol``)
+     - ``slow_1p08V_125C``
+     - sg13g2_inv_1, sg13g2_nor2b_1, sg13g2_buf_8, sg13g2_xnor2_1
+     - ``make ci``
+     - as above
+   * - release (``build/release``)
+     - ``typ_1p20V_25C``, ``slow_1p08V_125C``
+     - the six cells of the request and sg13g2_inv_1
+     - ``make -j release release-signoff``
+     - ``signoff run signoff/icwear.toml -D build=release --release``
+
+The slow set of the CI sample was chosen from the measured cost of each cell. It holds an inverter, a buffer and an AND-class gate, so that ABC can map ``synth/``, and sg13g2_xnor2_1, whose ``when`` groups and ``non_unate`` default groups run at the slow corner on every landing. Both sign-off variants list all seven cells and both corner pairs. What the CI sample leaves out stands on ``signoff/pending`` as ``icwear-eol:liberty:CELL/CORNER/present`` rows, and a miss that only the release finds would stand as an ``icwear-release:`` row. ``python -m icwear.pending --variant eol`` checks the list against the cells that a build left out for a missed arc.
+
+``make release`` runs one target for each corner pair (``release-pair.typ_1p20V_25C``, ``release-pair.slow_1p08V_125C``). ``make -j`` runs them side by side on half of the cores each, on one point cache, and a stopped build is resumed by running it again, when the points already simulated are read from the cache. Each pair writes its merged libraries, the derate CSV and Tcl of its ``eol_`` corner, the histograms of its fresh corner against the kit's Liberty of that corner and a cost file, and then the project's four gates run at both pairs. Every library's comment carries ``inputs sha256`` of the package's sources, the profile, the kit netlist, the kit's ``.spiceinit`` and its model files. ``make release-signoff`` first checks with ``python -m icwear.release digest`` that the four libraries carry one digest, runs sign-off and writes ``reports/release.md`` with the commit, the digest, the verdict line and, per corner, the arcs judged, the worst arc, the kit median and the cost of the pair. While ``signoff/pending`` holds a row the report says that the build is signed off but not cut and names the rows, and ``python -m icwear.release check`` fails a report that does not, reading the pending list of the commit that the report names. The other four shipped corners stand on ``signoff/pending`` as ``corner:others``.
 
 Results
 -------

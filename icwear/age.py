@@ -18,6 +18,7 @@ from .model import TABLES, Cell, Pin, TimingGroup
 from .spice.engine import pool
 from .spice.ngspice import SimulationError, library_path
 from .netlist import NetlistError
+from .release import inputs_digest
 from .stress import gate_nets, stress
 
 
@@ -227,7 +228,7 @@ def publish(stage, out, corners, base):
             target.parent.mkdir(parents=True, exist_ok=True)
             (stage / kind / corner.name).rename(target)
     for name in (f"derate/eol_{base}.csv", f"derate/eol_{base}.tcl", f"report/{base}.md", f"report/states_{base}.json",
-                 f"missed/{base}.txt"):
+                 f"report/cost_{base}.json", f"missed/{base}.txt"):
         target = out / name
         target.parent.mkdir(parents=True, exist_ok=True)
         (stage / name).replace(target)
@@ -246,12 +247,13 @@ def run(cells, profile, base, out, build="build", jobs=None, progress=None):
     (fresh, aged), header, plans = check(list(cells), base, profile)
     jobs = jobs or os.cpu_count()
 
-    # the staging folder keeps one path from run to run, because cache keys hold the included netlist's path
-    stage = out / ".staging"
+    # the staging folder keeps one path from run to run, because cache keys hold the included netlist's path,
+    # and has the base corner in its name, so that the corner pairs of one output folder can run side by side
+    stage = out / f".staging_{base}"
     if stage.exists():
         shutil.rmtree(stage)
 
-    with pool(build, jobs) as executor:
+    with pool(build, jobs, f"age_{base}") as executor:
         prepare(executor, plans, profile, fresh, aged, stage)
 
         # tables and capacitance
@@ -263,10 +265,12 @@ def run(cells, profile, base, out, build="build", jobs=None, progress=None):
 
     # liberty, leaving out cells with a missed arc
     written = [plan for plan in plans if not any(arc.missed for arc in plan.arcs)]
-    comments = {fresh.name: [f"icwear fresh corner {fresh.name}, characterised in ngspice from the kit netlists"],
+    inputs = f"inputs sha256 {inputs_digest(profile.path)}"
+    comments = {fresh.name: [f"icwear fresh corner {fresh.name}, characterised in ngspice from the kit netlists,",
+                             inputs],
                 aged.name: [f"icwear end-of-life corner {aged.name}, NBTI shift from profile {Path(profile.path).name} "
                             f"sha256 {profile.sha256}, lifetime {profile.lifetime_text}, mission "
-                            f"{profile.temperature:g} degC {profile.voltage:g} V"] + list(profile.warnings)}
+                            f"{profile.temperature:g} degC {profile.voltage:g} V,", inputs] + list(profile.warnings)}
     for corner in (fresh, aged):
         folder = stage / "liberty" / corner.name
         folder.mkdir(parents=True, exist_ok=True)
@@ -280,6 +284,10 @@ def run(cells, profile, base, out, build="build", jobs=None, progress=None):
     (stage / "missed" / f"{base}.txt").write_text("".join(f"{name}\n" for name in missed))
     derate.write(stage / "derate" / f"{aged.name}.csv", written, fresh.name, aged.name)
     report.write(stage / "report" / f"{base}.md", plans, profile, fresh, aged, cost)
+    points = sum(len(arc.slews) * len(arc.loads) for plan in plans for arc in plan.arcs) * 2
+    (stage / "report" / f"cost_{base}.json").write_text(json.dumps(
+        {key: cost[key] for key in ("wall", "cpu", "jobs", "transients", "simulated", "cached")} | {"points": points},
+        indent=1))
     (stage / "report" / f"states_{base}.json").write_text(json.dumps(side_state_runs(written, fresh.name)))
     publish(stage, out, (fresh, aged), base)
     for plan in plans:

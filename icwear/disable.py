@@ -244,7 +244,9 @@ def check_corner(library, netlists, corner_name, folder):
     corner = kit.corner(corner_name)
     groups = disable_groups(library)
     if not groups:
-        raise GateError(f"{library} holds no three_state_disable group")
+        if re.search(r"^\s*three_state\s*:", Path(library).read_text(), re.M):
+            raise GateError(f"{library} holds a three-state output and no three_state_disable group")
+        return []
     checks = []
     for group in groups:
         netlist = Path(netlists) / f"{group.cell}.sp"
@@ -273,6 +275,8 @@ def report(path, checks, errors, base, sources):
                      f"{check.slew * 1e12:.2f} | {check.load * 1e15:.3f} | {check.written * 1e12:.3f} | "
                      f"{check.second * 1e12:.3f} | {check.error * 1e12:.3f} | {check.allowed * 1e12:.3f} | "
                      f"{'MISS' if check.missed else 'pass'} |")
+    if not checks and not errors:
+        lines += ["", "Neither library holds a three-state cell, so nothing was judged."]
     if errors:
         lines += ["", "The check could not run for:", ""] + [f"- {error}" for error in errors]
     path = Path(path)
@@ -303,6 +307,8 @@ def main(argv=None):
     report(out / "disable" / f"{base}.md", checks, errors, base, sources)
     for check in checks:
         print(check.line())
+    if not checks and not errors:
+        print(f"disable check at {base}: not run, because neither library holds a three-state cell")
     for error in errors:
         print(f"the disable check could not run: {error}", file=sys.stderr)
     if errors:

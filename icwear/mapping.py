@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import itertools
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -27,6 +28,7 @@ STA_SCRIPT = ROOT / "sta" / "mapping.tcl"
 DESIGNS = ("adder4", "mux_tree")
 GATED = "adder4"
 LEAST_LEVELS = {"mux_tree": 8}
+INVERTER, BUFFER = (1, (1, 0)), (1, (0, 1))
 
 PATH_COUNT = 1000
 SEARCHED_INPUTS = 16
@@ -203,6 +205,44 @@ class LibraryCell:
 def library_cells(path):
     """Names of every cell in a Liberty file."""
     return re.findall(r"^[ \t]*cell[ \t]*\(\s*\"?([\w$]+)\"?\s*\)", Path(path).read_text(), re.M)
+
+
+def mapping_classes(path):
+    """{(inputs, truth table): cells} of the library's cells with one output that is not three-state."""
+    if not Path(path).is_file():
+        raise MappingError(f"no library {path}")
+    found = {}
+    for name in library_cells(path):
+        pins = read_cell(None, name, path=Path(path))["pins"]
+        outputs = [pin for pin, data in pins.items() if data["direction"] != "input"]
+        if len(outputs) != 1 or pins[outputs[0]]["three_state"] or not pins[outputs[0]]["function"]:
+            continue
+        inputs = sorted(pin for pin, data in pins.items() if data["direction"] == "input")
+        function = Expression(pins[outputs[0]]["function"])
+        table = tuple(function(dict(zip(inputs, levels))) for levels in itertools.product((0, 1), repeat=len(inputs)))
+        found.setdefault((len(inputs), table), []).append(name)
+    return found
+
+
+def unmappable(path):
+    """Why ABC cannot map with the library, or None. Its &nf mapped adder4 and mux_tree with an inverter, a buffer
+    and a two-input gate of the AND class in the library, and stopped (status B or 6) on every library that
+    lacked one of them."""
+    classes = mapping_classes(path)
+    missing = [name for name, found in (("an inverter", INVERTER in classes), ("a buffer", BUFFER in classes),
+                                        ("a two-input gate of the AND class", any(and_class(key) for key in classes)))
+               if not found]
+    if not missing:
+        return None
+    named = "; ".join(", ".join(cells) for cells in classes.values()) or "none"
+    return f"the library ({named}) holds no {' and no '.join(name.split(' ', 1)[1] for name in missing)}, and ABC " \
+           "maps only with an inverter, a buffer and a two-input gate of the AND class"
+
+
+def and_class(key):
+    """AND, NAND, OR or NOR of two inputs, either of them inverted: one or three of the four rows are 1."""
+    inputs, table = key
+    return inputs == 2 and sum(table) in (1, 3)
 
 
 def read_library_cell(path, name):
@@ -1162,7 +1202,7 @@ def gate_text(gate, netlists):
     return lines
 
 
-def report_text(base, command, mappings, gates, failures):
+def report_text(base, command, mappings, gates, failures, skipped=()):
     lines = [f"# Mapping at {base}", "",
              f"{_version(['yosys', '-V'])} maps each design of `synth/` with each library (`synth -flatten`, "
              f"`abc -liberty`), and OpenSTA {paths._tool_version()} reads the mapped netlist with the same library, "
@@ -1182,6 +1222,8 @@ def report_text(base, command, mappings, gates, failures):
     if seen:
         lines += ["", "Known messages in the Yosys logs:", ""]
         lines += [f"- `{message}` ({KNOWN[message]})" for message in seen]
+    if skipped:
+        lines += ["", "## Not run", ""] + [f"- {line}" for line in skipped]
     if mappings:
         lines += [""] + round_trip_text(mappings)
     if failures:
@@ -1204,12 +1246,12 @@ def main(argv=None):
               file=sys.stderr)
         return 2
     out = Path(arguments.out)
-    folder = out / "mapping"
+    folder = out / "mapping" / arguments.corner
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     command = "python -m icwear.mapping " + " ".join(argv if argv is not None else sys.argv[1:])
 
-    outcomes, mappings, gates, failures = [], [], [], []
+    outcomes, mappings, gates, failures, skipped = [], [], [], [], []
 
     def failed(line, outcome):
         failures.append(line)
@@ -1218,6 +1260,16 @@ def main(argv=None):
 
     for corner in (arguments.corner, f"eol_{arguments.corner}"):
         library = out / "liberty" / f"{corner}.lib"
+        try:
+            reason = unmappable(library)
+        except FAILURES as error:
+            failed(f"{corner}: the mapping check could not run: {error}", "error")
+            continue
+        if reason:
+            line = f"{corner}: mapping not run, because {reason}"
+            skipped.append(line)
+            print(line)
+            continue
         for design in DESIGNS:
             mapped = None
             try:
@@ -1251,8 +1303,9 @@ def main(argv=None):
                     print(f"{design} mapped path {verdict.line()}")
                     outcomes.append("pass" if verdict.passed else "miss")
 
-    (folder / f"{arguments.corner}.md").write_text(report_text(arguments.corner, command, mappings, gates, failures))
-    return paths.exit_status(outcomes)
+    (folder.parent / f"{arguments.corner}.md").write_text(report_text(arguments.corner, command, mappings, gates,
+                                                                      failures, skipped))
+    return paths.exit_status(outcomes) if outcomes else 0
 
 
 if __name__ == "__main__":

@@ -11,9 +11,11 @@ import numpy as np
 
 from . import decks, kit, netlist
 from .characterise.flow import OPTIONS, SHARES, model_files
-from .characterise.logic import Expression, LogicError
+from .characterise.grid import bilinear
+from .characterise.logic import Expression, LogicError, vectors
 from .characterise.measure import MeasurementError, crossings, edge, settled
 from .liberty import LibertyError, read_cell, read_header
+from .liberty.tables import read_tables
 from .spice import engine as engine_module
 from .spice.engine import Deck
 from .spice.ngspice import SimulationError
@@ -26,23 +28,18 @@ class Stage(NamedTuple):
     side: dict
 
 
-# every cell of the CI sample, each arc sensitised by constant side inputs
-STAGES = [
-    Stage("sg13g2_inv_1", "A", "Y", {}),
-    Stage("sg13g2_nor2b_1", "A", "Y", {"B_N": 1}),
-    Stage("sg13g2_nor2b_1", "B_N", "Y", {"A": 0}),
-    Stage("sg13g2_buf_8", "A", "X", {}),
-    Stage("sg13g2_ebufn_2", "A", "Z", {"TE_B": 0}),
-    Stage("sg13g2_a221oi_1", "C1", "Y", {"A1": 1, "A2": 0, "B1": 1, "B2": 0}),
-    Stage("sg13g2_a221oi_1", "A1", "Y", {"A2": 1, "B1": 1, "B2": 0, "C1": 0}),
-    Stage("sg13g2_xnor2_1", "A", "Y", {"B": 1}),
-    Stage("sg13g2_xnor2_1", "A", "Y", {"B": 0}),
-]
+class Candidate(NamedTuple):
+    stage: Stage
+    delay: float
+
 
 FANOUT = 3
 INPUT_SLEW = 100e-12
 LOAD = 50e-15
 BOUND = 0.10
+
+# arcs are ranked at the chain's input slew and near the load of three receiving pins
+RANKING_SLEW, RANKING_LOAD = INPUT_SLEW, 10e-15
 INPUT, OUTPUT, MODULE = "in", "out", "timed_path"
 LAUNCHES = ("rise", "fall")
 ANALYSES = {"late": "max", "early": "min"}
@@ -110,6 +107,110 @@ def check_stages(stages):
         for pin, level in stage.side.items():
             if level not in (0, 1):
                 raise PathError(f"stage {number} ({arc_name(stage)}): side input {pin} is {level!r}, not 0 or 1")
+
+
+# chain from the library
+
+def read_library(library):
+    """[(cell, pins, tables)] in the library's cell order, pins as read_cell gives them and tables with their values
+    as read_tables gives them."""
+    library = Path(library)
+    if not library.is_file():
+        raise PathError(f"no library {library}")
+    try:
+        tables = read_tables(library)
+        return [(cell, read_cell(None, cell, path=library)["pins"], found) for cell, found in tables.items()]
+    except (LibertyError, UnicodeDecodeError) as error:
+        raise PathError(f"cannot read {library}: {error}") from None
+
+
+def group_delay(tables, where):
+    """Mean of cell_rise and cell_fall of one timing group at the ranking point."""
+    missing = [table for table in ("cell_rise", "cell_fall") if table not in tables]
+    if missing:
+        raise PathError(f"{where} has no {' or '.join(missing)}")
+    delay = sum(bilinear(*tables[table], RANKING_SLEW, RANKING_LOAD) for table in ("cell_rise", "cell_fall")) / 2
+    if not np.isfinite(delay):
+        raise PathError(f"{where} gives a delay of {delay} at the ranking point")
+    return delay
+
+
+def candidates(cell, pins, tables):
+    """[Candidate] of every input, output and side state that sensitises the output, in pin and then state order.
+
+    A three-state output must also be enabled by the state. The delay is that of the state's own tables, the
+    largest of the when groups that hold, or the group without a condition where none holds. The group without a
+    condition takes every state, so ranking by it would pick the first state of a cell such as sg13g2_a221oi_1 and
+    not its slowest."""
+    inputs = [name for name, pin in pins.items() if pin["direction"] == "input"]
+    found = []
+    for output, pin in pins.items():
+        if pin["direction"] != "output" or not pin["function"]:
+            continue
+        function = Expression(pin["function"])
+        disabled = Expression(pin["three_state"]) if pin["three_state"] else None
+        for related in inputs:
+            groups = {}
+            for (source, target, kind, when, table), values in tables.items():
+                if (source, target, kind) == (related, output, "combinational"):
+                    groups.setdefault(when, {})[table] = values
+            if not groups:
+                continue
+            for state in vectors([name for name in inputs if name != related]):
+                levels = [{**state, related: level} for level in (0, 1)]
+                if function(levels[0]) == function(levels[1]):
+                    continue
+                if disabled is not None and any(disabled(level) for level in levels):
+                    continue
+                applied = [when for when in groups if when and Expression(when)(state)] or \
+                    [when for when in groups if not when]
+                if applied:
+                    delay = max(group_delay(groups[when], f"{cell} {related} to {output}"
+                                                          + (f" when '{when}'" if when else ""))
+                                for when in applied)
+                    found.append(Candidate(Stage(cell, related, output, state), delay))
+    return found
+
+
+def slowest(found):
+    """The candidate of the largest delay, the first of them on a tie."""
+    return max(found, key=lambda candidate: candidate.delay)
+
+
+def library_chain(library):
+    """One stage per cell of the library in its cell order, each on the cell's slowest arc. A cell without a
+    combinational arc has no stage."""
+    stages = []
+    for cell, pins, tables in read_library(library):
+        try:
+            found = candidates(cell, pins, tables)
+        except LogicError as error:
+            raise PathError(f"{Path(library).name}, cell {cell}: {error}") from None
+        if found:
+            stages.append(slowest(found).stage)
+    if not stages:
+        raise PathError(f"{Path(library).name} holds no cell with a combinational arc")
+    return stages
+
+
+def cell_names(library):
+    library = Path(library)
+    if not library.is_file():
+        raise PathError(f"no library {library}")
+    try:
+        text = library.read_text()
+    except UnicodeDecodeError as error:
+        raise PathError(f"cannot read {library}: {error}") from None
+    return re.findall(r"^[ \t]*cell[ \t]*\(\s*\"?([\w$]+)\"?\s*\)", text, re.M)
+
+
+def check_cells(library, reference):
+    """The library must hold the cells of the reference library that the chain was built from."""
+    held, expected = set(cell_names(library)), set(cell_names(reference))
+    if held != expected:
+        raise PathError(f"the cells of {Path(library).name} differ from those of {Path(reference).name}, which make "
+                        f"the chain: {sorted(held - expected)} only in the first, {sorted(expected - held)} only in "
+                        "the second")
 
 
 # chain topology, shared by the Verilog and the deck
@@ -380,7 +481,7 @@ def parse_report(text, stages, signs):
     return found
 
 
-def sta_arrivals(library, corner_name, derate_tcl=None, folder=None, stages=STAGES):
+def sta_arrivals(library, corner_name, derate_tcl=None, folder=None, stages=None):
     """OpenSTA timing of the chain as {launch: {analysis: Timing}}, launch rise or fall and analysis late or early.
 
     Timing.arrivals holds the arrival at every stage output in seconds and Timing.delay the arrival at the output,
@@ -499,7 +600,7 @@ def _measure(time, waves, vdd, chain, stages, window=WINDOW):
     return found
 
 
-def spice_arrivals(corner_name, netlists, sides, build="build", stages=STAGES):
+def spice_arrivals(corner_name, netlists, sides, build="build", stages=None):
     """ngspice timing of the chain at transistor level as {launch: Timing}, from one transient on the project's
     libngspice runner; netlists is a folder of CELL.sp and sides the loads of the copies' outputs (side_loads).
 
@@ -564,7 +665,7 @@ def _share(error, reference):
     return f"{error / reference:+.2%}" if reference > 0 else "-"
 
 
-def report_text(corner_name, library, netlists, stages, sta, spice, verdicts, derate_tcl=None):
+def report_text(corner_name, library, netlists, stages, sta, spice, verdicts, derate_tcl=None, reference=None):
     cells = list(dict.fromkeys(stage.cell for stage in stages))
     files = ", ".join(f"`{Path(netlists) / cell}.sp`" for cell in cells)
     derated = f" with the derate file `{derate_tcl}`" if derate_tcl else ""
@@ -572,6 +673,10 @@ def report_text(corner_name, library, netlists, stages, sta, spice, verdicts, de
     lines = [f"# Timed path at {corner_name}", "",
              f"OpenSTA {_tool_version()} times the chain with `{library}`{derated}. ngspice ({version}) runs one "
              f"transient of the same chain on {files}.", "",
+             *([f"The chain holds one stage for each cell of `{reference}` that has a combinational arc, each on "
+                f"the arc and side state of the largest mean of cell_rise and cell_fall at "
+                f"{RANKING_SLEW * 1e12:g} ps and {RANKING_LOAD * 1e15:g} fF in that library.", ""]
+               if reference is not None else []),
              f"Every stage drives the next stage and {FANOUT - 1} copies of it, each copy's output carries what its "
              f"stage on the path drives as the library states it, the last output drives {LOAD * 1e15:g} fF, and the "
              f"input ramp has a 20% to 80% slew of {INPUT_SLEW * 1e12:g} ps. Arrivals are "
@@ -604,13 +709,22 @@ def report_text(corner_name, library, netlists, stages, sta, spice, verdicts, de
     return "\n".join(lines) + "\n"
 
 
-def check_corner(library, netlists, corner_name, folder, build="build", stages=STAGES, derate_tcl=None):
+def failure_text(corner_name, library, netlists, error):
+    return (f"# Timed path at {corner_name}\n\nThe check could not run with `{library}` and the netlists in "
+            f"`{netlists}`: {error}\n")
+
+
+def check_corner(library, netlists, corner_name, folder, build="build", stages=None, derate_tcl=None,
+                 reference=None):
     """Verdicts of the rise and fall launch for one library against the netlists it was made from, with the report
-    written to folder/CORNER.md and OpenSTA's files to folder/CORNER/."""
+    written to folder/CORNER.md and OpenSTA's files to folder/CORNER/. reference is the library that the stages were
+    built from, and the library must hold the same cells."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     report = folder / f"{corner_name}.md"
     try:
+        if reference is not None:
+            check_cells(library, reference)
         sta = sta_arrivals(library, corner_name, derate_tcl, folder / corner_name, stages)
         spice = spice_arrivals(corner_name, netlists, side_loads(library, stages), build, stages)
         verdicts = []
@@ -622,10 +736,10 @@ def check_corner(library, netlists, corner_name, folder, build="build", stages=S
             error, share, passed = judge(late.delay, spice[launch].delay)
             verdicts.append(Verdict(corner_name, launch, late.delay, spice[launch].delay, error, share, passed))
     except FAILURES as error:
-        report.write_text(f"# Timed path at {corner_name}\n\nThe check could not run with `{library}` and the "
-                          f"netlists in `{netlists}`: {error}\n")
+        report.write_text(failure_text(corner_name, library, netlists, error))
         raise
-    report.write_text(report_text(corner_name, library, netlists, stages, sta, spice, verdicts, derate_tcl))
+    report.write_text(report_text(corner_name, library, netlists, stages, sta, spice, verdicts, derate_tcl,
+                                  reference))
     return verdicts
 
 
@@ -641,11 +755,12 @@ def bounds(derated, aged):
     return found
 
 
-def check_derate(fresh_library, aged_library, derate_tcl, base, folder):
+def check_derate(fresh_library, aged_library, derate_tcl, base, folder, stages):
     """Verdicts of the derate file played back on the chain, with the report written to folder."""
     folder = Path(folder)
-    derated = sta_arrivals(fresh_library, base, derate_tcl, folder / f"derate_{base}")
-    aged = sta_arrivals(aged_library, f"eol_{base}", None, folder / f"aged_{base}")
+    check_cells(aged_library, fresh_library)
+    derated = sta_arrivals(fresh_library, base, derate_tcl, folder / f"derate_{base}", stages)
+    aged = sta_arrivals(aged_library, f"eol_{base}", None, folder / f"aged_{base}", stages)
     found = bounds(derated, aged)
     lines = [f"# Derate file played back at {base}", "",
              f"OpenSTA times the chain with `{fresh_library}` and `{derate_tcl}`, and again with `{aged_library}`. "
@@ -678,11 +793,26 @@ def main(argv=None):
               file=sys.stderr)
         return 2
 
+    # one chain from the fresh library for both corners and the derate file
+    base = arguments.corner
+    names = (base, f"eol_{base}")
+    fresh = out / "liberty" / f"{base}.lib"
+    try:
+        stages = library_chain(fresh)
+    except FAILURES as error:
+        (out / "paths").mkdir(parents=True, exist_ok=True)
+        for name in names:
+            (out / "paths" / f"{name}.md").write_text(failure_text(name, out / "liberty" / f"{name}.lib",
+                                                                   out / "netlists" / name, error))
+        print(f"{' and '.join(names)}: the timed chain cannot be built from {fresh}, so neither the timed-path check "
+              f"nor the derate playback could run: {error}", file=sys.stderr)
+        return exit_status(["error"])
+
     outcomes = []
-    for name in (arguments.corner, f"eol_{arguments.corner}"):
+    for name in names:
         try:
             verdicts = check_corner(out / "liberty" / f"{name}.lib", out / "netlists" / name, name, out / "paths",
-                                    arguments.build)
+                                    arguments.build, stages, reference=fresh)
         except FAILURES as error:
             print(f"{name}: the timed-path check could not run: {error}", file=sys.stderr)
             outcomes.append("error")
@@ -692,10 +822,9 @@ def main(argv=None):
             outcomes.append("pass" if verdict.passed else "miss")
 
     # derate file on the same chain
-    base = arguments.corner
     try:
-        found = check_derate(out / "liberty" / f"{base}.lib", out / "liberty" / f"eol_{base}.lib",
-                             out / "derate" / f"eol_{base}.tcl", base, out / "paths")
+        found = check_derate(fresh, out / "liberty" / f"eol_{base}.lib", out / "derate" / f"eol_{base}.tcl", base,
+                             out / "paths", stages)
     except FAILURES as error:
         print(f"eol_{base}: the derate playback could not run: {error}", file=sys.stderr)
         outcomes.append("error")

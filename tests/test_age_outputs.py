@@ -49,7 +49,7 @@ class Broken(Tables):
 
 @pytest.fixture
 def quick(monkeypatch, engine):
-    monkeypatch.setattr(age, "pool", lambda build, jobs: contextlib.nullcontext(InProcess()))
+    monkeypatch.setattr(age, "pool", lambda build, jobs, label: contextlib.nullcontext(InProcess()))
     monkeypatch.setattr(age, "Characteriser", Tables)
 
 
@@ -73,7 +73,7 @@ def test_second_build_replaces_the_first(tmp_path, quick):
         assert sorted(path.name for path in (out / "liberty" / corner).glob("*.lib")) == ["sg13g2_inv_1.lib"]
     aged = merged(out, f"eol_{BASE}")
     assert second.sha256 in aged and first.sha256 not in aged and "87660 h" in aged
-    assert not (out / ".staging").exists()
+    assert not (out / f".staging_{BASE}").exists()
 
 
 def test_report_gives_the_cost_of_the_run(tmp_path, quick):
@@ -94,7 +94,7 @@ def test_failed_build_keeps_the_previous_outputs(tmp_path, quick, monkeypatch):
     monkeypatch.setattr(age, "Characteriser", Broken)
     with pytest.raises(SimulationError):
         age.run(["sg13g2_nor2b_1"], load_profile("nor2b_unequal.toml"), BASE, out, tmp_path)
-    after = {path: path.read_bytes() for path in out.rglob("*") if path.is_file() and ".staging" not in path.parts}
+    after = {path: path.read_bytes() for path in out.rglob("*") if path.is_file() and f".staging_{BASE}" not in path.parts}
     assert after == before
 
 
@@ -166,7 +166,7 @@ def test_a_run_outside_make_renews_the_merge(tmp_path):
     profile.write_text((CASES / "eol.toml").read_text())
     out = tmp_path / "eol"
     assert make(out, "sg13g2_inv_1", profile) == (1, 2)
-    stamp = (out / ".aged").stat().st_mtime
+    stamp = (out / f".aged_{BASE}").stat().st_mtime
     for corner in (BASE, f"eol_{BASE}"):
         os.utime(out / "liberty" / corner / "manifest.txt", (stamp + 10,) * 2)
     assert make(out, "sg13g2_inv_1", profile) == (0, 2)

@@ -1,9 +1,13 @@
+import os
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from icwear import kit, netlist
 from icwear.characterise import flow, tasks
 from icwear.characterise.measure import MeasurementError
+from icwear.spice import engine as engine_module
 from icwear.spice.engine import Deck
 from icwear.spice.ngspice import SimulationError
 
@@ -269,3 +273,17 @@ def test_a_point_served_from_the_cache_loads_no_deck(nor2b, engine, typ):
     counts = {"simulated": 0, "cached": 0}
     tasks.arc_points(first, counts)
     assert counts["cached"] == 1 and engine.loaded == loaded
+
+
+def _run_folder():
+    return os.getcwd()
+
+
+def test_pools_of_two_labels_keep_each_others_run_folders(tmp_path):
+    with engine_module.pool(tmp_path, 1, "age_typ_1p20V_25C") as first:
+        folder = Path(first.submit(_run_folder).result())
+        with engine_module.pool(tmp_path, 1, "age_slow_1p08V_125C") as second:
+            other = Path(second.submit(_run_folder).result())
+            assert folder.is_dir() and other.is_dir()
+    assert folder.parent == tmp_path.resolve() / "run" / "age_typ_1p20V_25C"
+    assert other.parent == tmp_path.resolve() / "run" / "age_slow_1p08V_125C"

@@ -85,6 +85,29 @@ def test_header_matches_shipped_library():
     assert delay.indices[1][-1] == 0.3
 
 
+
+def test_slow_header_matches_the_kit_slow_library(tmp_path):
+    kit_text = header_text(kit.liberty("slow_1p08V_125C").read_text())
+    header = read_header("slow_1p08V_125C", MEASURED)
+    assert (header.nom_process, header.nom_temperature, header.nom_voltage) == (1, 125, 1.08)
+    assert "nom_voltage : 1.08;" in kit_text and "nom_temperature : 125;" in kit_text
+    conditions = header.operating_conditions
+    assert conditions.name == "sg13g2_stdcell_slow_1p08V_125C" == header.default_operating_conditions
+    assert (conditions.voltage, conditions.temperature) == (1.08, 125)
+    assert f"operating_conditions ({conditions.name})" in kit_text
+    assert header.time_unit == "1ns" and header.capacitance_scale == 1e-12
+    assert all(header.thresholds[name] == read_header("typ_1p20V_25C", MEASURED).thresholds[name]
+               for name in header.thresholds)
+
+    # the written library repeats the slow header, and not the typical one
+    written = write_library(tmp_path / "slow.lib", header, [inverter()], "icwear_slow_1p08V_125C")
+    again = read_header(None, MEASURED, path=written)
+    for field in ("time_unit", "voltage_unit", "current_unit", "capacitive_load_unit", "leakage_power_unit",
+                  "pulling_resistance_unit", "thresholds", "slew_derate_from_library", "nom_process",
+                  "nom_temperature", "nom_voltage", "operating_conditions", "default_operating_conditions"):
+        assert getattr(again, field) == getattr(header, field), field
+    assert again.operating_conditions != read_header("typ_1p20V_25C", MEASURED).operating_conditions
+
 def test_threshold_mismatch_is_an_error():
     with pytest.raises(LibertyError, match="input_threshold_pct_rise is 50.*40"):
         read_header(CORNER, {"delay": 40, "slew_lower": 20, "slew_upper": 80})

@@ -13,6 +13,7 @@ from icwear.age import liberty_cell
 from icwear.characterise.flow import Characteriser, plan_cell
 from icwear.characterise.logic import Expression
 from icwear.liberty import read_header, write_library
+from icwear.liberty.header import cell_text
 from icwear.model import TABLES
 from icwear.spice.engine import InProcess
 
@@ -80,7 +81,7 @@ def test_adder_maps_to_inverters_and_nor2b(adder):
     assert adder.sdf_path.arrival > 0
 
 
-# ABC's &nf takes no library of fewer than three cell classes, so this case misses (test:mapping_two_cells)
+# ABC's &nf needs a buffer beside the inverter and the AND-class gate, so this case misses (test:mapping_two_cells)
 @pytest.mark.xfail(strict=True, reason="listed miss, test:mapping_two_cells")
 def test_adder_maps_with_inverters_and_nor2b_alone(small):
     folder, _, _ = small
@@ -106,6 +107,50 @@ def test_annotation_at_the_limit():
     with pytest.raises(mapping.MappingMiss, match="without a delay"):
         mapping.check_annotation({"cell arcs": (82, 81, 1), "internal net arcs": (37, 37, 0)})
 
+
+
+
+# libraries that ABC can map
+
+@pytest.mark.parametrize("cells, missing", [
+    (CELLS, None),
+    (["sg13g2_inv_1", "sg13g2_nor2b_1"], "buffer"),
+    (["sg13g2_nor2b_1", "sg13g2_buf_8"], "inverter"),
+    (["sg13g2_inv_1", "sg13g2_buf_8"], "two-input gate of the AND class"),
+    (["sg13g2_buf_8"], "inverter and no two-input gate"),
+])
+def test_mapping_needs_an_inverter_a_buffer_and_an_and_gate(small, tmp_path, cells, missing):
+    _, library, _ = small
+    text = library.read_text()
+    for cell in CELLS:
+        if cell not in cells:
+            text = text.replace(cell_text(text, cell), "")
+    subset = tmp_path / "subset.lib"
+    subset.write_text(text)
+    reason = mapping.unmappable(subset)
+    assert (reason is None) if missing is None else (f"no {missing}" in reason), reason
+
+
+def test_and_class():
+    assert mapping.and_class((2, (0, 1, 0, 0))) and mapping.and_class((2, (1, 1, 1, 0)))
+    assert not mapping.and_class((2, (1, 0, 0, 1))) and not mapping.and_class((3, (0,) * 7 + (1,)))
+
+
+def test_unmappable_without_a_library_fails(tmp_path):
+    with pytest.raises(mapping.MappingError, match="no library"):
+        mapping.unmappable(tmp_path / "nokit.lib")
+
+
+def test_command_on_a_library_of_two_classes_is_not_run(small, tmp_path):
+    folder, _, _ = small
+    for corner in (CORNER, f"eol_{CORNER}"):
+        (tmp_path / "liberty").mkdir(exist_ok=True)
+        shutil.copy(folder / "two.lib", tmp_path / "liberty" / f"{corner}.lib")
+    done = subprocess.run([sys.executable, "-m", "icwear.mapping", "--out", str(tmp_path), "--corner", CORNER,
+                           "--build", str(tmp_path / "build")], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout.count("mapping not run, because the library") == 2 and "no buffer" in done.stdout
+    assert "## Not run" in (tmp_path / "mapping" / f"{CORNER}.md").read_text()
 
 
 # yosys without a terminal type
@@ -445,4 +490,5 @@ def test_command_without_libraries_exits_2(tmp_path):
                            "--build", str(tmp_path / "build")], capture_output=True, text=True, timeout=120)
     assert done.returncode == 2, done.stdout + done.stderr
     assert "no library" in done.stderr and f"eol_{CORNER}" in done.stderr
-    assert (tmp_path / "mapping" / f"{CORNER}.md").read_text().count("could not run") == 6
+    report = (tmp_path / "mapping" / f"{CORNER}.md").read_text()
+    assert report.count("could not run") == 2 and f"- eol_{CORNER}: the mapping check could not run" in report

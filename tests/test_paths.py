@@ -10,12 +10,22 @@ from icwear.age import liberty_cell
 from icwear.characterise.flow import Characteriser, plan_cell, state_key
 from icwear.liberty import read_cell, read_header, write_library
 from icwear.liberty.header import cell_text
-from icwear.model import TABLES
+from icwear.model import TABLES, Cell, Pin, TimingGroup
 from icwear.spice.engine import InProcess
 
 CORNER = "typ_1p20V_25C"
 INVERTERS = [paths.Stage("sg13g2_inv_1", "A", "Y", {})] * 2
 SIGNS = [-1, -1]
+
+# one stage of each cell of the CI sample
+SAMPLE = [
+    paths.Stage("sg13g2_inv_1", "A", "Y", {}),
+    paths.Stage("sg13g2_nor2b_1", "B_N", "Y", {"A": 0}),
+    paths.Stage("sg13g2_buf_8", "A", "X", {}),
+    paths.Stage("sg13g2_xnor2_1", "A", "Y", {"B": 0}),
+    paths.Stage("sg13g2_a221oi_1", "A2", "Y", {"A1": 1, "B1": 0, "B2": 0, "C1": 0}),
+    paths.Stage("sg13g2_ebufn_2", "A", "Z", {"TE_B": 0}),
+]
 
 # a small grid around the slews and loads of the inverter chain keeps the library quick to build
 SLEWS = np.array([0.03, 0.05, 0.075, 0.1, 0.13]) * 1e-9
@@ -84,9 +94,9 @@ def connections(text):
 
 
 def test_verilog_has_a_fanout_of_three():
-    instances = connections(paths.verilog(paths.STAGES))
-    chain = paths.nets(paths.STAGES)
-    for index, stage in enumerate(paths.STAGES):
+    instances = connections(paths.verilog(SAMPLE))
+    chain = paths.nets(SAMPLE)
+    for index, stage in enumerate(SAMPLE):
         net = chain[index]
         loads = [(cell, pins) for cell, _, pins in instances if pins.get(stage.pin) == net]
         assert len(loads) == (1 if index == 0 else paths.FANOUT), net
@@ -96,21 +106,20 @@ def test_verilog_has_a_fanout_of_three():
         drivers = [name for _, name, pins in instances if pins.get(stage.output) == chain[index + 1]]
         assert drivers == [f"stage{index + 1}"]
     copies = [name for _, name, _ in instances if "_copy" in name]
-    assert len(copies) == (paths.FANOUT - 1) * (len(paths.STAGES) - 1)
+    assert len(copies) == (paths.FANOUT - 1) * (len(SAMPLE) - 1)
     assert "" not in {value for _, _, pins in instances for value in pins.values()}
 
 
 def test_deck_has_a_fanout_of_three(tmp_path):
-    for cell in dict.fromkeys(stage.cell for stage in paths.STAGES):
+    for cell in dict.fromkeys(stage.cell for stage in SAMPLE):
         (tmp_path / f"{cell}.sp").write_text(netlist.fresh(netlist.read(cell)))
-    sides = {instance.output: 7e-15 for instance in paths.instances(paths.STAGES) if "_copy" in instance.name}
-    text = paths.path_deck(kit.corner(CORNER), paths.read_netlists(tmp_path, paths.STAGES), paths.STAGES, "fanout",
-                           sides)
+    sides = {instance.output: 7e-15 for instance in paths.instances(SAMPLE) if "_copy" in instance.name}
+    text = paths.path_deck(kit.corner(CORNER), paths.read_netlists(tmp_path, SAMPLE), SAMPLE, "fanout", sides)
     for net in sides:
         assert re.search(rf"^Cside_{net} {net} 0 7e-15$", text, re.M), net
     assert text.startswith("* icwear fanout\n")
     rows = [line.split() for line in text.splitlines() if line.startswith("X")]
-    chain = paths.nets(paths.STAGES)
+    chain = paths.nets(SAMPLE)
     for net in chain[1:-1]:
         assert sum(net in row[1:-1] for row in rows) == 1 + paths.FANOUT, net
     assert re.search(rf"^Cload {paths.OUTPUT} 0 5e-14$", text, re.M)
@@ -159,10 +168,15 @@ def test_derate_file_scales_late_and_early(inverter, tmp_path):
         assert len(derated[launch]["late"].arrivals) == len(INVERTERS)
 
 
-def test_library_without_a_chain_cell_fails(inverter):
-    _, library, _ = inverter
-    with pytest.raises(paths.PathError, match="sg13g2_nor2b_1"):
-        paths.sta_arrivals(library, CORNER)
+def test_aged_library_with_other_cells_fails(inverter, tmp_path):
+    _, library, netlists = inverter
+    reference = three_cells(tmp_path / "three.lib")
+    with pytest.raises(paths.PathError, match="sg13g2_mux4_1"):
+        paths.check_cells(library, reference)
+    with pytest.raises(paths.PathError, match="sg13g2_mux4_1"):
+        paths.check_corner(library, netlists, CORNER, tmp_path / "check", stages=INVERTERS, reference=reference)
+    assert "could not run" in (tmp_path / "check" / f"{CORNER}.md").read_text()
+    paths.check_cells(library, library)
 
 
 def test_library_without_the_arc_fails(inverter, tmp_path):
@@ -247,3 +261,119 @@ def test_derate_bounds_in_both_directions(derated, aged, holds):
     assert [row[5] for row in found] == holds * len(paths.LAUNCHES)
     late = found[0]
     assert late[4] == pytest.approx(derated[0] - aged[0])
+
+
+# invented libraries: every delay table is a plane in slew and load that passes through the given delay at the
+# ranking point, so that a lookup there is exact and a lookup elsewhere is not
+GRID_SLEWS = np.array([0.02, 0.2, 1.0]) * 1e-9
+GRID_LOADS = np.array([0.002, 0.2]) * 1e-12
+
+
+def plane(delay):
+    return (delay + 0.5 * (GRID_SLEWS[:, None] - paths.RANKING_SLEW)
+            + 2e3 * (GRID_LOADS[None, :] - paths.RANKING_LOAD))
+
+
+def group(related, pin, delay, sense="positive_unate", when=None, kind="combinational"):
+    """cell_rise 10 ps below and cell_fall 10 ps above delay at the ranking point."""
+    tables = {"cell_rise": plane(delay - 10e-12), "cell_fall": plane(delay + 10e-12),
+              "rise_transition": np.full((3, 2), 40e-12), "fall_transition": np.full((3, 2), 40e-12)}
+    return TimingGroup(related, pin, sense, kind, when, None, GRID_SLEWS, GRID_LOADS, tables)
+
+
+def cell(name, inputs, output, function, groups, three_state=None):
+    pins = [Pin(pin, "input", capacitance=3e-15) for pin in inputs]
+    pins.append(Pin(output, "output", function=function, three_state=three_state,
+                    capacitance=6e-15 if three_state else None, max_capacitance=0.3e-12))
+    return Cell(name, 10.0, name.removeprefix("sg13g2_"), pins, groups)
+
+
+def written(path, *cells):
+    return write_library(path, read_header(CORNER), list(cells), "icwear_test", ["Invented tables."])
+
+
+def three_cells(path):
+    """sg13g2_inv_1, sg13g2_mux4_1 and sg13g2_ebufn_2; the when group of S0 and the TE_B-high group of A are the
+    slowest of their cells, and only the first may be chosen."""
+    inverter = cell("sg13g2_inv_1", ["A"], "Y", "!A", [group("A", "Y", 100e-12, "negative_unate")])
+    mux = cell("sg13g2_mux4_1", ["A0", "A1", "A2", "A3", "S0", "S1"], "X",
+               "(A0*(!S0*!S1))+(A1*(S0*!S1))+(A2*(!S0*S1))+(A3*(S0*S1))",
+               [*(group(pin, "X", 150e-12) for pin in ("A0", "A1", "A2", "A3")),
+                group("S0", "X", 260e-12, when="(!A0 * A1 * !S1)"), group("S0", "X", 180e-12, "non_unate"),
+                group("S1", "X", 200e-12, "non_unate")])
+    buffer = cell("sg13g2_ebufn_2", ["A", "TE_B"], "Z", "A",
+                  [group("A", "Z", 400e-12, when="TE_B"), group("A", "Z", 120e-12),
+                   group("TE_B", "Z", 500e-12, "negative_unate", kind="three_state_enable"),
+                   group("TE_B", "Z", 500e-12, kind="three_state_disable")], three_state="TE_B")
+    return written(path, inverter, mux, buffer)
+
+
+@pytest.mark.parametrize("order", [("A", "B_N"), ("B_N", "A")])
+@pytest.mark.parametrize("delays, picked", [((150e-12, 120e-12), "A"), ((120e-12, 150e-12), "B_N"),
+                                            ((150e-12, 150e-12), None)])
+def test_slowest_arc_wins_and_a_tie_goes_to_the_first_pin(tmp_path, order, delays, picked):
+    delay = dict(zip(("A", "B_N"), delays))
+    nor = cell("sg13g2_nor2b_1", list(order), "Y", "!(A+!B_N)",
+               [group(pin, "Y", delay[pin], "negative_unate" if pin == "A" else "positive_unate") for pin in order])
+    stage, = paths.library_chain(written(tmp_path / "nor.lib", nor))
+    expected = picked or order[0]
+    assert stage == paths.Stage("sg13g2_nor2b_1", expected, "Y", {"A": 0} if expected == "B_N" else {"B_N": 1})
+
+
+def test_pick_of_the_slowest_candidate():
+    first = paths.Stage("sg13g2_xnor2_1", "A", "Y", {"B": 0})
+    second = paths.Stage("sg13g2_xnor2_1", "B", "Y", {"A": 1})
+    for slow, fast in ((first, second), (second, first)):
+        for found in ([(slow, 2.0), (fast, 1.0)], [(fast, 1.0), (slow, 2.0)]):
+            assert paths.slowest([paths.Candidate(*item) for item in found]).stage == slow
+    assert paths.slowest([paths.Candidate(first, 1.0), paths.Candidate(second, 1.0)]).stage == first
+    assert paths.slowest([paths.Candidate(second, 1.0), paths.Candidate(first, 1.0)]).stage == second
+
+
+@pytest.mark.parametrize("default, low, delays, side", [(300e-12, True, (150e-12, 250e-12), 1),
+                                                         (120e-12, True, (150e-12, 250e-12), 1),
+                                                         (300e-12, False, (300e-12, 250e-12), 0)])
+def test_default_group_beside_the_when_group(tmp_path, default, low, delays, side):
+    # the when groups rank a state whatever the default group holds; a state without one takes the default
+    groups = [group("A", "Y", 250e-12, when="B"), group("A", "Y", default, "non_unate"),
+              group("B", "Y", 100e-12, "non_unate")]
+    if low:
+        groups.insert(1, group("A", "Y", 150e-12, "negative_unate", when="!B"))
+    xnor = cell("sg13g2_xnor2_1", ["A", "B"], "Y", "!(A^B)", groups)
+    library = written(tmp_path / "xnor.lib", xnor)
+    (name, pins, tables), = paths.read_library(library)
+    found = {(candidate.stage.pin, candidate.stage.side[next(iter(candidate.stage.side))]): candidate.delay
+             for candidate in paths.candidates(name, pins, tables)}
+    assert found == {("A", 0): pytest.approx(delays[0], abs=1e-15), ("A", 1): pytest.approx(delays[1], abs=1e-15),
+                     ("B", 0): pytest.approx(100e-12, abs=1e-15), ("B", 1): pytest.approx(100e-12, abs=1e-15)}
+    assert paths.library_chain(library) == [paths.Stage("sg13g2_xnor2_1", "A", "Y", {"B": side})]
+
+
+def test_chain_of_a_three_cell_library(tmp_path):
+    library = three_cells(tmp_path / "three.lib")
+    stages = paths.library_chain(library)
+    assert stages == [paths.Stage("sg13g2_inv_1", "A", "Y", {}),
+                      paths.Stage("sg13g2_mux4_1", "S0", "X", {"A0": 0, "A1": 1, "A2": 0, "A3": 0, "S1": 0}),
+                      paths.Stage("sg13g2_ebufn_2", "A", "Z", {"TE_B": 0})]
+    timing = paths.sta_arrivals(library, CORNER, folder=tmp_path / "sta", stages=stages)
+    assert [len(timing[launch]["late"].arrivals) for launch in paths.LAUNCHES] == [3, 3]
+
+
+def test_library_without_a_combinational_arc_fails(tmp_path):
+    buffer = cell("sg13g2_ebufn_2", ["A", "TE_B"], "Z", "A",
+                  [group("TE_B", "Z", 500e-12, "negative_unate", kind="three_state_enable"),
+                   group("TE_B", "Z", 500e-12, kind="three_state_disable")], three_state="TE_B")
+    with pytest.raises(paths.PathError, match="no cell with a combinational arc"):
+        paths.library_chain(written(tmp_path / "enable.lib", buffer))
+
+
+@pytest.mark.parametrize("change", ["missing", "truncated", "function"])
+def test_missing_or_garbled_library_fails(tmp_path, change):
+    text = three_cells(tmp_path / "three.lib").read_text()
+    broken = tmp_path / "nokit.lib"
+    if change == "truncated":
+        broken.write_text(text[:text.index("cell (sg13g2_mux4_1)") + 400])
+    elif change == "function":
+        broken.write_text(text.replace('function : "!A"', 'function : "!(A"'))
+    with pytest.raises(paths.PathError):
+        paths.library_chain(broken)

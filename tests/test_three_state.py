@@ -11,7 +11,7 @@ from icwear.characterise import flow, tasks, tristate
 from icwear.characterise.logic import Expression
 from icwear.characterise.measure import MeasurementError
 from icwear.liberty import LibertyError, read_header, write_library
-from icwear.model import Cell, Pin
+from icwear.model import TABLES, Cell, Pin, TimingGroup
 
 CELL = "sg13g2_ebufn_2"
 CORNER = "typ_1p20V_25C"
@@ -395,3 +395,30 @@ def test_batch_runs_keep_one_thread(tmp_path):
     lines = (tmp_path / ".spiceinit").read_text().splitlines()
     assert lines[-1] == "set num_threads=1"
     assert lines[:-1] == kit.spiceinit().read_text().splitlines()
+
+
+# libraries without a three-state cell
+
+def inverter_library(path, three_state=None):
+    """An inverter on invented tables, with its output three-state when asked."""
+    slews, loads = np.array([0.02, 0.2]) * 1e-9, np.array([0.002, 0.2]) * 1e-12
+    tables = {name: (np.arange(4).reshape(2, 2) + 10 + number) * 1e-11 for number, name in enumerate(TABLES)}
+    pins = [Pin("Y", "output", function="!A", three_state=three_state, capacitance=2e-15, max_capacitance=0.3e-12),
+            Pin("A", "input", capacitance=3e-15)]
+    cell = Cell("sg13g2_inv_1", 5.4432, "inv", pins, [TimingGroup("A", "Y", "negative_unate", slews=slews,
+                                                                   loads=loads, tables=tables)])
+    for corner in ("typ_1p20V_25C", "eol_typ_1p20V_25C"):
+        write_library(path / "liberty" / f"{corner}.lib", read_header("typ_1p20V_25C"), [cell], f"icwear_{corner}")
+
+
+def test_a_library_without_three_state_cells_is_not_judged(tmp_path, capsys):
+    inverter_library(tmp_path)
+    assert disable.main(["--out", str(tmp_path), "--build", str(tmp_path / "build")]) == 0
+    assert "not run, because neither library holds a three-state cell" in capsys.readouterr().out
+    assert "nothing was judged" in (tmp_path / "disable" / "typ_1p20V_25C.md").read_text()
+
+
+def test_a_three_state_output_without_a_disable_group_fails(tmp_path, capsys):
+    inverter_library(tmp_path, three_state="A")
+    assert disable.main(["--out", str(tmp_path), "--build", str(tmp_path / "build")]) == 2
+    assert "no three_state_disable group" in capsys.readouterr().err

@@ -22,7 +22,8 @@ from icwear.liberty import read_cell, read_header
 from icwear.spice import engine as engine_module
 from icwear.spice.engine import Deck
 
-STAGES = paths.STAGES
+# the chain of the base corner's library, set by main
+STAGES = []
 CROSSINGS = {"rise": 1.5e-9, "fall": 5.5e-9}
 STOP = 9.5e-9
 BEFORE, AFTER = 1.0e-9, 2.9e-9
@@ -110,15 +111,20 @@ def thin(time, volts):
 
 def replay_wave(segments):
     """A PWL of the chain's own edges: {direction: (time, volts, crossing)}, each shifted onto CROSSINGS."""
-    points = []
+    times, levels = [], []
     for direction in ("rise", "fall"):
         time, volts, crossing = segments[direction]
         keep = (time >= crossing - BEFORE) & (time <= crossing + AFTER)
-        shifted, values = thin(time[keep] - crossing + CROSSINGS[direction], volts[keep])
-        points += list(zip(shifted, values))
-    points = [(0.0, points[0][1])] + points
-    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        times.append(time[keep] - crossing + CROSSINGS[direction])
+        levels.append(volts[keep])
+    time, volts = np.concatenate(times), np.concatenate(levels)
+    if time[0] <= 0 or np.any(np.diff(time) <= 0):
         raise StudyError("the replayed waveform does not run forward in time")
+
+    # both edges are thinned as one wave, so that no flat point is left where they meet, because ngspice stopped
+    # with timestep too small on such a point after the rise into stage 1 of the sample chain
+    shifted, values = thin(time, volts)
+    points = [(0.0, values[0]), *zip(shifted, values)]
     return [value for point in points for value in point]
 
 
@@ -250,12 +256,13 @@ def study(out, name, base, build, folder):
     netlists = out / "netlists" / name
     scale = read_header(None, path=library).capacitance_scale
     kit_scale = read_header(base).capacitance_scale
+    paths.check_cells(library, out / "liberty" / f"{base}.lib")
     senses = paths.senses(library, STAGES)
     subcircuits = paths.read_netlists(netlists, STAGES)
     files = [path for _, path in subcircuits.values()] + model_files()
     machine = engine_module.local(build, Path(build) / "cache")
 
-    sta = paths.sta_arrivals(library, name)
+    sta = paths.sta_arrivals(library, name, stages=STAGES)
     time, volts, spice, window = chain_run(machine, corner, subcircuits, library, files)
 
     rows = []
@@ -367,6 +374,7 @@ def report(name, found, command):
 
 
 def main(argv=None):
+    global STAGES
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default="build/eol")
     parser.add_argument("--corner", default="typ_1p20V_25C")
@@ -376,6 +384,7 @@ def main(argv=None):
     folder = build / "report"
     folder.mkdir(parents=True, exist_ok=True)
     command = "python tools/chain_bias.py " + " ".join(argv if argv is not None else sys.argv[1:])
+    STAGES = paths.library_chain(out / "liberty" / f"{arguments.corner}.lib")
     for name in (arguments.corner, f"eol_{arguments.corner}"):
         sta, spice, rows = study(out, name, arguments.corner, build, folder)
         found = attribute(sta, spice, rows)

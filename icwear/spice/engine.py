@@ -99,10 +99,10 @@ def _said_stop(lines):
     return any("condition met: stop" in line for line in lines)
 
 
-def _start(build, cache):
+def _start(runs, cache):
     global _engine
     name = multiprocessing.current_process().name.replace("-", "_")
-    _engine = Engine(Path(build) / "run" / f"{name}_{os.getpid()}", cache)
+    _engine = Engine(Path(runs) / f"{name}_{os.getpid()}", cache)
 
 
 def engine():
@@ -116,17 +116,20 @@ def local(build, cache):
     global _engine
     if _engine is None:
         here = os.getcwd()
-        _start(build, cache)
+        _start(Path(build) / "run", cache)
         os.chdir(here)
     return _engine
 
 
-def pool(build, workers):
+def pool(build, workers, label="pool"):
+    """Workers with run folders under build/run/label, which is emptied first, so that two pools of one build
+    with different labels can run side by side on one cache."""
     build = Path(build).resolve()
-    shutil.rmtree(build / "run", ignore_errors=True)
+    runs = build / "run" / label
+    shutil.rmtree(runs, ignore_errors=True)
     context = multiprocessing.get_context("spawn")
     return ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=_start,
-                               initargs=(str(build), str(build / "cache")))
+                               initargs=(str(runs), str(build / "cache")))
 
 
 class InProcess:

@@ -1,0 +1,231 @@
+import argparse
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import kit
+from .spice.cache import digest
+
+PACKAGE = Path(__file__).resolve().parent
+DIGEST = re.compile(r"inputs sha256 ([0-9a-f]{64})")
+VERDICT = re.compile(r"SIGNOFF (PASS|OPEN|FAIL|PARTIAL|ERROR) icwear-release\b.*")
+COMMIT = re.compile(r"^Commit: `([0-9a-f]{40})`$", re.M)
+NOT_CUT = "signed off but not cut"
+
+
+# the cells of the request, and the inverter without which ABC cannot map
+REQUEST = ("sg13g2_a221oi_1", "sg13g2_mux4_1", "sg13g2_xnor2_1", "sg13g2_ebufn_2", "sg13g2_buf_8", "sg13g2_nor2b_1")
+RELEASE = ("sg13g2_inv_1", *REQUEST)
+
+
+class ReleaseError(Exception):
+    pass
+
+
+def cell_problems(cells):
+    """Problems with the cells that a sign-off variant or a release build lists: every cell of RELEASE, once."""
+    problems = [f"{cell} is missing" for cell in RELEASE if cell not in cells]
+    problems += [f"{cell} is not a cell of the release" for cell in dict.fromkeys(cells) if cell not in RELEASE]
+    problems += [f"{cell} is listed twice" for cell in dict.fromkeys(cells) if list(cells).count(cell) > 1]
+    return problems
+
+
+# input digest
+
+def input_files(profile_path):
+    """The files that a library is made from: the package's sources, the profile, the kit netlist and models."""
+    from .characterise.flow import model_files
+
+    sources = sorted(path for path in PACKAGE.rglob("*")
+                     if path.suffix in (".py", ".j2") and "__pycache__" not in path.parts)
+    return [*sources, Path(profile_path), kit.spice_netlist(), kit.spiceinit(), *model_files()]
+
+
+def inputs_digest(profile_path):
+    parts = []
+    for path in input_files(profile_path):
+        name = path.relative_to(PACKAGE) if path.is_relative_to(PACKAGE) else path.name
+        parts += [str(name), digest(path.read_bytes())]
+    return digest(*parts)
+
+
+def library_digest(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReleaseError(f"no library {path}")
+    text = path.read_text()
+    head = text[:text.find("\n  cell (")] if "\n  cell (" in text else text
+    comment = re.search(r'^\s*comment\s*:\s*"([^"]*)"\s*;', head, re.M)
+    if comment is None:
+        raise ReleaseError(f"{path}: the library has no comment")
+    found = DIGEST.findall(comment[1])
+    if len(found) != 1:
+        raise ReleaseError(f"{path}: the comment holds {len(found)} input digests, not one")
+    return found[0]
+
+
+def check_digests(out, bases):
+    """The one input digest that the libraries of every base corner and its eol_ twin carry."""
+    if not bases:
+        raise ReleaseError("no corners given")
+    found = {name: library_digest(Path(out) / "liberty" / f"{name}.lib")
+             for base in bases for name in (base, f"eol_{base}")}
+    if len(set(found.values())) != 1:
+        listed = ", ".join(f"{name} {value[:12]}" for name, value in found.items())
+        raise ReleaseError(f"the libraries were made from different inputs: {listed}")
+    return next(iter(found.values()))
+
+
+# release report
+
+def pending_keys(text):
+    return [line.split()[0] for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")]
+
+
+def arc_ratio(item, share=0.05, floor=2.0):
+    """How far the table of one arcs item lies from ngspice, over its bound max(share, floor ps): a delay against
+    the slowest state, a slew against the range of the states."""
+    table, (low, high) = item["table_ps"], item["ngspice_ps"]
+    kind = item["name"].split("/")[2]
+    if kind == "delay":
+        return abs(table - high) / max(share * abs(high), floor)
+    outside = max(table - high, low - table, 0.0)
+    return outside / max(share * abs(high if table > high else low), floor)
+
+
+def summarise(report):
+    """{corner: {"arcs": items judged, "worst": (ratio, item), "median": kit median or None}} of a sign-off
+    report.json."""
+    checks = report.get("checks", {})
+    if "arcs" not in checks:
+        raise ReleaseError("the sign-off report has no arcs check")
+    found = {}
+    for item in checks["arcs"].get("items", []):
+        parts = item["name"].split("/")
+        if len(parts) < 3 or not item.get("gate"):
+            continue
+        corner = found.setdefault(parts[1], {"arcs": 0, "worst": None, "median": None})
+        corner["arcs"] += 1
+        ratio = arc_ratio(item)
+        if corner["worst"] is None or ratio > corner["worst"][0]:
+            corner["worst"] = (ratio, item["name"])
+    for name, figure in report.get("figures", {}).items():
+        median = re.fullmatch(r"kit_median_error_(.+)_(plain|extracted)_pct", name)
+        if median:
+            found.setdefault(median[1], {"arcs": 0, "worst": None, "median": None})["median"] = figure["value"]
+    return found
+
+
+def report_text(corners, costs, bases, digest_value, commit, command, run, verdict, pending):
+    lines = ["# Release build", "",
+             f"Commit: `{commit}`", "", f"Input digest: `{digest_value}`", "", f"Command: `{command}`", "",
+             f"Run: {run}", "", "Verdict of the release sign-off:", "", f"    {verdict}", ""]
+    if pending:
+        lines += [f"The build is {NOT_CUT}, because `signoff/pending` holds these rows at this commit:", ""]
+        lines += [f"- `{key}`" for key in pending]
+        lines.append("")
+    lines += ["A corner's worst arc is the delay or slew item of the sign-off arcs check whose table lies furthest from "
+              "ngspice over its bound of 5% or 2 ps (a delay against the slowest side state, a slew outside the "
+              "range of the states). Wall and CPU time are those of `icwear age` for the corner pair.", "",
+              "| corner | arcs judged | worst arc (share of the bound) | kit median error (%) | pair wall (s) "
+              "| pair CPU (s) |", "|---|---|---|---|---|---|"]
+    for base in bases:
+        cost = costs[base]
+        for name in (base, f"eol_{base}"):
+            corner = corners.get(name, {"arcs": 0, "worst": None, "median": None})
+            worst = f"{corner['worst'][0]:.2f} ({corner['worst'][1]})" if corner["worst"] else "-"
+            median = f"{corner['median']:.2f}" if corner["median"] is not None else "-"
+            lines.append(f"| {name} | {corner['arcs']} | {worst} | {median} | {cost['wall']:.0f} | {cost['cpu']:.0f} |")
+    return "\n".join(lines) + "\n"
+
+
+def git(*arguments):
+    done = subprocess.run(["git", *arguments], capture_output=True, text=True, timeout=60)
+    if done.returncode:
+        raise ReleaseError(f"git {' '.join(arguments)}: {done.stderr.strip()}")
+    return done.stdout
+
+
+def verdict_line(path):
+    lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines or not VERDICT.fullmatch(lines[-1]):
+        raise ReleaseError(f"{path}: the last line is not a verdict of icwear-release: {lines[-1] if lines else ''!r}")
+    return lines[-1]
+
+
+def check_report(text, pending_at_commit):
+    """Problems with a release report: a verdict line, a commit and a digest, and the rows of the pending list of
+    its commit named with the words that it is not cut."""
+    problems = []
+    verdicts = [line.strip() for line in text.splitlines() if line.strip().startswith("SIGNOFF")]
+    if len(verdicts) != 1:
+        problems.append(f"the report holds {len(verdicts)} verdict lines, not one")
+    elif not VERDICT.fullmatch(verdicts[0]):
+        problems.append(f"cannot read the verdict line {verdicts[0]!r}")
+    if not COMMIT.search(text):
+        problems.append("the report names no commit")
+    if not re.search(r"^Input digest: `[0-9a-f]{64}`$", text, re.M):
+        problems.append("the report gives no input digest")
+    if pending_at_commit:
+        if NOT_CUT not in text:
+            problems.append(f"the pending list holds rows, and the report does not say that the build is {NOT_CUT}")
+        missing = [key for key in pending_at_commit if f"- `{key}`" not in text]
+        if missing:
+            problems.append(f"the report does not name the pending rows {', '.join(missing)}")
+    return problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m icwear.release")
+    commands = parser.add_subparsers(dest="command", required=True)
+    digest_command = commands.add_parser("digest", help="the libraries of every pair carry one input digest")
+    digest_command.add_argument("--out", default="build/release")
+    digest_command.add_argument("bases", nargs="+")
+    report_command = commands.add_parser("report", help="reports/release.md from a release sign-off")
+    report_command.add_argument("--out", default="build/release")
+    report_command.add_argument("--signoff", required=True, help="the printed output of signoff run")
+    report_command.add_argument("--report", required=True, help="its report.json")
+    report_command.add_argument("--to", default="reports/release.md")
+    report_command.add_argument("--run", default="", help="the name of the run")
+    report_command.add_argument("bases", nargs="+")
+    check_command = commands.add_parser("check", help="a release report against the pending list of its commit")
+    check_command.add_argument("path", nargs="?", default="reports/release.md")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "digest":
+            value = check_digests(arguments.out, arguments.bases)
+            print(f"every library of {', '.join(arguments.bases)} and its eol_ twin carries inputs sha256 {value}")
+            return 0
+        if arguments.command == "report":
+            value = check_digests(arguments.out, arguments.bases)
+            verdict = verdict_line(arguments.signoff)
+            corners = summarise(json.loads(Path(arguments.report).read_text()))
+            costs = {base: json.loads((Path(arguments.out) / "report" / f"cost_{base}.json").read_text())
+                     for base in arguments.bases}
+            commit = git("rev-parse", "HEAD").strip()
+            if git("status", "--porcelain", "--untracked-files=no").strip():
+                commit += " with uncommitted changes"
+            pending = pending_keys(Path("signoff/pending").read_text())
+            command = f"make release release-signoff RELEASE_BASES=\"{' '.join(arguments.bases)}\""
+            text = report_text(corners, costs, arguments.bases, value, commit, command, arguments.run, verdict,
+                               pending)
+            Path(arguments.to).write_text(text)
+            print(f"wrote {arguments.to}")
+            return 0
+        text = Path(arguments.path).read_text()
+        commit = COMMIT.search(text)
+        pending = pending_keys(git("show", f"{commit[1]}:signoff/pending")) if commit else []
+        problems = check_report(text, pending)
+    except (ReleaseError, OSError, ValueError, KeyError) as error:
+        print(f"release: {error}", file=sys.stderr)
+        return 2
+    for problem in problems:
+        print(f"{arguments.path}: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

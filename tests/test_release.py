@@ -1,0 +1,177 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from icwear import release
+
+ROOT = Path(__file__).parent.parent
+BASES = ["typ_1p20V_25C", "slow_1p08V_125C"]
+ONE, TWO = "a" * 64, "b" * 64
+
+
+def library(path, comment):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f'library (icwear_test) {{\n  comment : "{comment}";\n  delay_model : table_lookup;\n'
+                    '  cell (sg13g2_inv_1) {\n    area : 5.4432;\n  }\n}\n')
+    return path
+
+
+def libraries(out, digests):
+    for (base, aged), value in zip([(base, aged) for base in BASES for aged in (False, True)], digests):
+        library(out / "liberty" / f"{'eol_' if aged else ''}{base}.lib", f"icwear corner, inputs sha256 {value}")
+
+
+# input digest
+
+def test_libraries_of_one_digest_pass(tmp_path):
+    libraries(tmp_path, [ONE] * 4)
+    assert release.check_digests(tmp_path, BASES) == ONE
+
+
+@pytest.mark.parametrize("position", range(4))
+def test_one_library_of_other_inputs_stops_the_release(tmp_path, position):
+    digests = [ONE] * 4
+    digests[position] = TWO
+    libraries(tmp_path, digests)
+    with pytest.raises(release.ReleaseError, match="different inputs"):
+        release.check_digests(tmp_path, BASES)
+
+
+def test_missing_library_or_digest_fails(tmp_path):
+    libraries(tmp_path, [ONE] * 4)
+    (tmp_path / "liberty" / "eol_slow_1p08V_125C.lib").unlink()
+    with pytest.raises(release.ReleaseError, match="no library"):
+        release.check_digests(tmp_path, BASES)
+    library(tmp_path / "liberty" / "eol_slow_1p08V_125C.lib", "icwear corner, inputs sha256 abc")
+    with pytest.raises(release.ReleaseError, match="0 input digests"):
+        release.check_digests(tmp_path, BASES)
+    library(tmp_path / "liberty" / "eol_slow_1p08V_125C.lib", f"inputs sha256 {ONE} inputs sha256 {ONE}")
+    with pytest.raises(release.ReleaseError, match="2 input digests"):
+        release.check_digests(tmp_path, BASES)
+    with pytest.raises(release.ReleaseError, match="no corners"):
+        release.check_digests(tmp_path, [])
+
+
+def test_digest_command_exits_1_on_two_digests(tmp_path):
+    libraries(tmp_path, [ONE, ONE, ONE, TWO])
+    done = subprocess.run([sys.executable, "-m", "icwear.release", "digest", "--out", str(tmp_path), *BASES],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 2 and "different inputs" in done.stderr
+
+
+def test_digest_follows_the_profile(tmp_path):
+    profile = tmp_path / "profile.toml"
+    profile.write_text((ROOT / "tests" / "cases" / "eol.toml").read_text())
+    first = release.inputs_digest(profile)
+    assert release.inputs_digest(profile) == first
+    profile.write_text(profile.read_text() + "\n")
+    assert release.inputs_digest(profile) != first
+
+
+# worst arc
+
+def item(name, table, low, high):
+    return {"name": name, "status": "pass", "gate": True, "table_ps": table, "ngspice_ps": [low, high]}
+
+
+def test_arc_ratio_by_hand():
+    # delay against the slowest state: |102 - 100| over max(5% of 100, 2) ps
+    assert release.arc_ratio(item("c/typ/delay/A->Y/rise", 102.0, 95.0, 100.0)) == pytest.approx(0.4)
+    # a slew inside the range of the states is at 0, outside it by its distance over max(5%, 2 ps)
+    assert release.arc_ratio(item("c/typ/slew/A->Y/rise", 50.0, 48.0, 52.0)) == 0.0
+    assert release.arc_ratio(item("c/typ/slew/A->Y/rise", 50.0, 20.0, 49.0)) == pytest.approx(1 / 2.45)
+    assert release.arc_ratio(item("c/typ/slew/A->Y/rise", 18.0, 20.0, 49.0)) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_arc_in_either_order(reverse):
+    items = [item("c/typ/delay/A->Y/rise", 102.0, 95.0, 100.0), item("c/typ/delay/B->Y/fall", 97.0, 99.0, 100.0),
+             {"name": "c/typ/capacitance/A", "status": "pass", "text": ""}]
+    report = {"checks": {"arcs": {"items": items[::-1] if reverse else items}},
+              "figures": {"kit_median_error_typ_plain_pct": {"value": 3.3}}}
+    found = release.summarise(report)["typ"]
+    assert found["arcs"] == 2 and found["median"] == 3.3
+    assert found["worst"] == (pytest.approx(0.6), "c/typ/delay/B->Y/fall")
+
+
+def test_report_without_arcs_fails():
+    with pytest.raises(release.ReleaseError, match="no arcs check"):
+        release.summarise({"checks": {}})
+
+
+# release report
+
+def report(verdict="SIGNOFF PASS icwear-release: every check passed", pending=("test:history_start_state",)):
+    corners = {"typ_1p20V_25C": {"arcs": 2, "worst": (0.6, "c/typ_1p20V_25C/delay/B->Y/fall"), "median": 3.3}}
+    costs = {base: {"wall": 100.0, "cpu": 700.0} for base in BASES}
+    return release.report_text(corners, costs, BASES, ONE, "0123456789abcdef0123456789abcdef01234567",
+                               "make release release-signoff", "R-1", verdict, list(pending))
+
+
+def test_release_report_reads_back():
+    text = report()
+    assert release.check_report(text, ["test:history_start_state"]) == []
+    assert "| eol_slow_1p08V_125C | 0 | - | - | 100 | 700 |" in text
+    assert release.check_report(report(pending=()), []) == []
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("    SIGNOFF PASS icwear-release: every check passed\n", ""), "0 verdict lines"),
+    (lambda text: text.replace("SIGNOFF PASS icwear-release", "SIGNOFF PASSED icwear-release"), "cannot read"),
+    (lambda text: text.replace("SIGNOFF PASS icwear-release", "SIGNOFF PASS icwear-eol"), "cannot read"),
+    (lambda text: text + "SIGNOFF FAIL icwear-release\n", "2 verdict lines"),
+    (lambda text: text.replace("Commit: `0123", "Commit: `x123"), "no commit"),
+    (lambda text: text.replace(f"`{ONE}`", "`abc`"), "no input digest"),
+    (lambda text: text.replace("signed off but not cut", "released"), "not cut"),
+    (lambda text: text.replace("- `test:history_start_state`", ""), "does not name the pending rows"),
+])
+def test_garbled_release_report_fails(change, message):
+    text = change(report())
+    problems = release.check_report(text, ["test:history_start_state"])
+    assert any(message in problem for problem in problems), problems
+
+
+def test_a_row_added_at_the_commit_must_be_named():
+    problems = release.check_report(report(), ["test:history_start_state", "corner:others"])
+    assert any("corner:others" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("text", ["", "some words\n", "SIGNOFF NOKIT icwear-release\n"])
+def test_missing_or_garbled_verdict_of_the_run_fails(tmp_path, text):
+    printed = tmp_path / "signoff.txt"
+    printed.write_text(text)
+    with pytest.raises(release.ReleaseError, match="not a verdict"):
+        release.verdict_line(printed)
+
+
+def test_committed_release_report_holds():
+    path = ROOT / "reports" / "release.md"
+    assert path.is_file(), "no release report"
+    done = subprocess.run([sys.executable, "-m", "icwear.release", "check", str(path)], capture_output=True,
+                          text=True, timeout=60, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+
+
+# cells of the variants
+
+def test_variants_list_the_cells_of_the_request():
+    import tomllib
+    configuration = tomllib.loads((ROOT / "signoff" / "icwear.toml").read_text())
+    assert release.cell_problems(configuration["library"]["cells"]) == []
+    makefile = (ROOT / "Makefile").read_text()
+    request = makefile.split("REQUEST_CELLS = ", 1)[1].split("\n", 1)[0].split(",")
+    assert release.cell_problems(["sg13g2_inv_1", *request]) == []
+    corners = {corner["name"] for corner in configuration["corner"]}
+    bases = makefile.split("RELEASE_BASES = ", 1)[1].split("\n", 1)[0].split()
+    assert corners == {name for base in bases for name in (base, f"eol_{base}")}
+
+
+@pytest.mark.parametrize("cells, problem", [
+    (release.RELEASE[1:], "sg13g2_inv_1 is missing"),
+    ((*release.RELEASE, "nokit_inv_1"), "nokit_inv_1 is not a cell of the release"),
+    ((*release.RELEASE, "sg13g2_buf_8"), "sg13g2_buf_8 is listed twice"),
+])
+def test_a_cell_missing_or_extra_fails(cells, problem):
+    assert release.cell_problems(cells) == [problem]
