@@ -111,10 +111,12 @@ def summarise(report):
         ratio = arc_ratio(item)
         if corner["worst"] is None or ratio > corner["worst"][0]:
             corner["worst"] = (ratio, item["name"])
-    for name, figure in report.get("figures", {}).items():
+    for name, value in report.get("figures", {}).items():
         median = re.fullmatch(r"kit_median_error_(.+)_(plain|extracted)_pct", name)
         if median:
-            found.setdefault(median[1], {"arcs": 0, "worst": None, "median": None})["median"] = figure["value"]
+            if not isinstance(value, (int, float)):
+                raise ReleaseError(f"the sign-off figure {name} is {value!r}, not a number")
+            found.setdefault(median[1], {"arcs": 0, "worst": None, "median": None})["median"] = float(value)
     return found
 
 

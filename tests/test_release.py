@@ -90,15 +90,30 @@ def test_worst_arc_in_either_order(reverse):
     items = [item("c/typ/delay/A->Y/rise", 102.0, 95.0, 100.0), item("c/typ/delay/B->Y/fall", 97.0, 99.0, 100.0),
              {"name": "c/typ/capacitance/A", "status": "pass", "text": ""}]
     report = {"checks": {"arcs": {"items": items[::-1] if reverse else items}},
-              "figures": {"kit_median_error_typ_plain_pct": {"value": 3.3}}}
+              "figures": {"kit_median_error_typ_plain_pct": 3.3}}
     found = release.summarise(report)["typ"]
     assert found["arcs"] == 2 and found["median"] == 3.3
     assert found["worst"] == (pytest.approx(0.6), "c/typ/delay/B->Y/fall")
 
 
-def test_report_without_arcs_fails():
+def test_report_without_arcs_or_with_a_garbled_median_fails():
     with pytest.raises(release.ReleaseError, match="no arcs check"):
         release.summarise({"checks": {}})
+    with pytest.raises(release.ReleaseError, match="not a number"):
+        release.summarise({"checks": {"arcs": {"items": []}}, "figures": {"kit_median_error_typ_plain_pct": "3%"}})
+
+
+def test_report_of_the_release_sign_off_reads_back():
+    # the shape of report.json that signoff 1.6c wrote for the release sign-off of commit ecbfcad, cut to two items
+    report = {"verdict": "PASS", "figures": {"kit_median_error_typ_1p20V_25C_plain_pct": 2.4250368392089663},
+              "checks": {"arcs": {"items": [
+                  {"name": "sg13g2_inv_1/typ_1p20V_25C/delay/A-Y/fall", "status": "pass", "gate": True,
+                   "text": "the table gives 1245 ps at slew 1263 ps (a straight ramp), load 300 fF; ngspice 1243 ps",
+                   "table_ps": 1244.93, "ngspice_ps": [1242.9865000672435, 1242.9865000672435]},
+                  {"name": "sg13g2_inv_1/typ_1p20V_25C/capacitance/A", "status": "pass", "text": ""}]}}}
+    found = release.summarise(report)["typ_1p20V_25C"]
+    assert found["arcs"] == 1 and found["median"] == pytest.approx(2.4250368)
+    assert found["worst"][0] == pytest.approx((1244.93 - 1242.9865) / max(0.05 * 1242.9865, 2.0))
 
 
 # release report
