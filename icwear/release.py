@@ -130,16 +130,24 @@ def report_text(corners, costs, bases, digest_value, commit, command, run, verdi
         lines.append("")
     lines += ["A corner's worst arc is the delay or slew item of the sign-off arcs check whose table lies furthest from "
               "ngspice over its bound of 5% or 2 ps (a delay against the slowest side state, a slew outside the "
-              "range of the states). Wall and CPU time are those of `icwear age` for the corner pair.", "",
-              "| corner | arcs judged | worst arc (share of the bound) | kit median error (%) | pair wall (s) "
-              "| pair CPU (s) |", "|---|---|---|---|---|---|"]
+              "range of the states).", "",
+              "| corner | arcs judged | worst arc (share of the bound) | kit median error (%) |", "|---|---|---|---|"]
     for base in bases:
-        cost = costs[base]
         for name in (base, f"eol_{base}"):
             corner = corners.get(name, {"arcs": 0, "worst": None, "median": None})
             worst = f"{corner['worst'][0]:.2f} ({corner['worst'][1]})" if corner["worst"] else "-"
             median = f"{corner['median']:.2f}" if corner["median"] is not None else "-"
-            lines.append(f"| {name} | {corner['arcs']} | {worst} | {median} | {cost['wall']:.0f} | {cost['cpu']:.0f} |")
+            lines.append(f"| {name} | {corner['arcs']} | {worst} | {median} |")
+    lines += ["", "The cost is that of `icwear age` for each corner pair, fresh and end of life, in this run. CPU time counts "
+              "the process and its workers, and grid points count each arc's final index once per corner.", "",
+              "| corner pair | wall (s) | CPU (s) | workers | CPU over wall times workers | transients "
+              "| points simulated | points from the cache | grid points | transients per grid point |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for base in bases:
+        cost = costs[base]
+        lines.append(f"| {base} | {cost['wall']:.0f} | {cost['cpu']:.0f} | {cost['jobs']} "
+                     f"| {cost['cpu'] / (cost['wall'] * cost['jobs']):.2f} | {cost['transients']} | {cost['simulated']} "
+                     f"| {cost['cached']} | {cost['points']} | {cost['transients'] / cost['points']:.1f} |")
     return "\n".join(lines) + "\n"
 
 

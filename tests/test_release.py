@@ -120,7 +120,8 @@ def test_report_of_the_release_sign_off_reads_back():
 
 def report(verdict="SIGNOFF PASS icwear-release: every check passed", pending=("test:history_start_state",)):
     corners = {"typ_1p20V_25C": {"arcs": 2, "worst": (0.6, "c/typ_1p20V_25C/delay/B->Y/fall"), "median": 3.3}}
-    costs = {base: {"wall": 100.0, "cpu": 700.0} for base in BASES}
+    costs = {base: {"wall": 100.0, "cpu": 700.0, "jobs": 8, "transients": 4400, "simulated": 2100, "cached": 30,
+                    "points": 400} for base in BASES}
     return release.report_text(corners, costs, BASES, ONE, "0123456789abcdef0123456789abcdef01234567",
                                "make release release-signoff", "R-1", verdict, list(pending))
 
@@ -128,7 +129,8 @@ def report(verdict="SIGNOFF PASS icwear-release: every check passed", pending=("
 def test_release_report_reads_back():
     text = report()
     assert release.check_report(text, ["test:history_start_state"]) == []
-    assert "| eol_slow_1p08V_125C | 0 | - | - | 100 | 700 |" in text
+    assert "| eol_slow_1p08V_125C | 0 | - | - |" in text
+    assert "| slow_1p08V_125C | 100 | 700 | 8 | 0.88 | 4400 | 2100 | 30 | 400 | 11.0 |" in text
     assert release.check_report(report(pending=()), []) == []
 
 

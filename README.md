@@ -15,6 +15,12 @@ Either command first builds the Python environment in `.venv` (Python 3.13 and t
 
 The profile in `tests/cases/` is invented for tests and holds no measured data. The tool ships no profile values. The keys, their units and their rules are listed in the manual (`doc/index.rst`, section "Mission profile"), and `icwear profile check FILE` prints every error as one line naming the key, the value and the rule.
 
+## Release build
+
+    make -j2 release release-signoff
+
+builds every cell of the request and sg13g2_inv_1 at `typ_1p20V_25C` and `slow_1p08V_125C`, fresh and end of life, into `build/release`, with one make target for each corner pair on one point cache. It then runs the project's gates at both pairs, checks that every library carries the same input digest, runs `signoff run signoff/icwear.toml -D build=release --release` and writes `reports/release.md`. On eight cores from an empty cache `make -j2 release` took 35 min 30 s and `make release-signoff` 5 min (run R-1 of commit ecbfcad, 2026-12-20). A stopped build resumes where it stopped when it is run again, because every point already simulated is read from the cache. `make ci` builds the fixed CI sample into `build/eol` (see the manual, section "Cells and corners").
+
 ## Commands
 
 | command | purpose |
