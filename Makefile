@@ -6,17 +6,18 @@ BASE ?= typ_1p20V_25C
 JOBS ?= $(shell nproc)
 CHECKS = playback paths mapping disable
 
-# cells and corners of the two builds; the CI sample's slow pair holds the smaller set, chosen by cost
+# cells and corners of the two builds; the CI sample's slow and fast pairs hold the smaller set, chosen by cost
 REQUEST_CELLS = sg13g2_a221oi_1,sg13g2_mux4_1,sg13g2_xnor2_1,sg13g2_ebufn_2,sg13g2_buf_8,sg13g2_nor2b_1
 RELEASE_CELLS = sg13g2_inv_1,$(REQUEST_CELLS)
 CI_CELLS = sg13g2_inv_1,sg13g2_nor2b_1,sg13g2_buf_8,sg13g2_xnor2_1,sg13g2_a221oi_1,sg13g2_ebufn_2
 CI_SMALL_CELLS = sg13g2_inv_1,sg13g2_nor2b_1,sg13g2_buf_8,sg13g2_xnor2_1
-RELEASE_BASES = typ_1p20V_25C slow_1p08V_125C
+RELEASE_BASES = typ_1p20V_25C slow_1p08V_125C typ_1p50V_25C slow_1p35V_125C fast_1p32V_m40C fast_1p65V_m40C
+CI_SMALL_BASES = slow_1p08V_125C fast_1p32V_m40C
 CELLS ?= $(CI_CELLS)
 OUT ?= build/eol
 BASES ?= $(BASE)
 
-# the release runs its corner pairs side by side, each on a share of the cores
+# the release runs two corner pairs side by side (make -j2), each on half of the cores
 RELEASE_OUT = build/release
 RELEASE_JOBS ?= $(shell echo $$(( ($(JOBS) + 1) / 2 )))
 RUN ?= make release-signoff of commit $(shell git rev-parse --short HEAD 2>/dev/null)
@@ -43,8 +44,8 @@ $(VENV)/.installed: pyproject.toml
 # the checks keep going past a miss, so that every gate reports; each one's output is printed whole as it ends
 ci:
 	$(MAKE) pair BASE=typ_1p20V_25C CELLS=$(CI_CELLS)
-	$(MAKE) pair BASE=slow_1p08V_125C CELLS=$(CI_SMALL_CELLS)
-	$(MAKE) --output-sync=target --keep-going checks BASES="typ_1p20V_25C slow_1p08V_125C"
+	$(foreach base,$(CI_SMALL_BASES),$(MAKE) pair BASE=$(base) CELLS=$(CI_SMALL_CELLS) &&) true
+	$(MAKE) --output-sync=target --keep-going checks BASES="typ_1p20V_25C $(CI_SMALL_BASES)"
 
 # rewritten only when one of these settings changes, so that the stamp below follows them
 INPUTS = $(CELLS) $(BASE) $(abspath $(PROFILE)) $(PDK_ROOT)

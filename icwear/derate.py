@@ -121,3 +121,40 @@ def write_tcl(path, rows, library):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+class DerateError(Exception):
+    pass
+
+
+def centre_ratio(path, key):
+    """ratio_centre of the row of key (cell, related_pin, pin, timing_type, when, table) in a derate file."""
+    rows = []
+    with Path(path).open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != COLUMNS:
+            raise DerateError(f"{path}: the columns are not those of a derate file")
+        for row in reader:
+            if (row["cell"], row["related_pin"], row["pin"], row["timing_type"], row["when"], row["table"]) == key:
+                rows.append(row)
+    if len(rows) != 1:
+        raise DerateError(f"{path}: {len(rows)} rows for {' '.join(key)}")
+    try:
+        return float(rows[0]["ratio_centre"])
+    except ValueError:
+        raise DerateError(f"{path}: the centre ratio of {' '.join(key)} is {rows[0]['ratio_centre']!r}") from None
+
+
+def voltage_order(folder, lower, higher, key):
+    """(ratio at the lower supply, ratio at the higher): at one process and temperature the aged-over-fresh ratio
+    must grow as the supply falls, because a fixed threshold shift takes a larger share of a smaller overdrive."""
+    from . import kit
+
+    low, high = kit.corner(lower), kit.corner(higher)
+    if (low.process, low.temp) != (high.process, high.temp) or not low.vdd < high.vdd:
+        raise DerateError(f"{lower} and {higher} are not one process and temperature at a lower and a higher supply")
+    found = [centre_ratio(Path(folder) / f"eol_{name}.csv", key) for name in (lower, higher)]
+    if not found[0] > found[1]:
+        raise DerateError(f"{' '.join(key)}: the ratio is {found[0]:.6g} at {lower} and {found[1]:.6g} at {higher}, "
+                          "and it must be larger at the lower supply")
+    return tuple(found)

@@ -1,4 +1,5 @@
 import argparse
+import csv
 import json
 import re
 import subprocess
@@ -120,7 +121,47 @@ def summarise(report):
     return found
 
 
-def report_text(corners, costs, bases, digest_value, commit, command, run, verdict, pending):
+def derate_range(path):
+    """{edge: (smallest, largest)} of the defined aged-over-fresh ratios of the cell_rise and cell_fall tables of a
+    derate file, by the output edge."""
+    found = {}
+    with Path(path).open(newline="") as handle:
+        for row in csv.DictReader(handle):
+            edge = {"cell_rise": "rise", "cell_fall": "fall"}.get(row["table"])
+            if edge is None or row["ratio_min"] == "undefined":
+                continue
+            low, high = float(row["ratio_min"]), float(row["ratio_max"])
+            if edge in found:
+                low, high = min(low, found[edge][0]), max(high, found[edge][1])
+            found[edge] = (low, high)
+    if set(found) != {"rise", "fall"}:
+        raise ReleaseError(f"{path}: no defined ratio of {' and '.join(sorted({'rise', 'fall'} - set(found)))} delays")
+    return found
+
+
+def histogram_rows(path):
+    """The rows, head and rule included, of the table of fresh tables against the kit in a histograms.md."""
+    lines = Path(path).read_text().splitlines()
+    if "## Fresh tables against the kit" not in lines:
+        raise ReleaseError(f"{path}: no section of fresh tables against the kit")
+    after = lines[lines.index("## Fresh tables against the kit"):]
+    rows = []
+    for line in after:
+        if line.startswith("|"):
+            rows.append(line)
+        elif rows:
+            break
+    if len(rows) < 3 or not rows[0].startswith("| table | kind |"):
+        raise ReleaseError(f"{path}: cannot read the table of fresh tables against the kit")
+    # table, kind, points, median, 90th percentile, worst and where
+    cells = [[cell.strip() for cell in row.strip().strip("|").split("|")][:7] for row in rows]
+    if any(len(row) < 7 for row in cells):
+        raise ReleaseError(f"{path}: a row of the table of fresh tables against the kit is short")
+    return ["| " + " | ".join(row) + " |" for row in cells]
+
+
+def report_text(corners, costs, bases, digest_value, commit, command, run, verdict, pending, derates=None,
+                histograms=None):
     lines = ["# Release build", "",
              f"Commit: `{commit}`", "", f"Input digest: `{digest_value}`", "", f"Command: `{command}`", "",
              f"Run: {run}", "", "Verdict of the release sign-off:", "", f"    {verdict}", ""]
@@ -131,13 +172,18 @@ def report_text(corners, costs, bases, digest_value, commit, command, run, verdi
     lines += ["A corner's worst arc is the delay or slew item of the sign-off arcs check whose table lies furthest from "
               "ngspice over its bound of 5% or 2 ps (a delay against the slowest side state, a slew outside the "
               "range of the states).", "",
-              "| corner | arcs judged | worst arc (share of the bound) | kit median error (%) |", "|---|---|---|---|"]
+              "range of the states). The derate range is the smallest and the largest aged-over-fresh ratio of the "
+              "delays of each output edge in the derate file of the end-of-life corner.", "",
+              "| corner | arcs judged | worst arc (share of the bound) | kit median error (%) | derate range, rise "
+              "| derate range, fall |", "|---|---|---|---|---|---|"]
     for base in bases:
         for name in (base, f"eol_{base}"):
             corner = corners.get(name, {"arcs": 0, "worst": None, "median": None})
             worst = f"{corner['worst'][0]:.2f} ({corner['worst'][1]})" if corner["worst"] else "-"
             median = f"{corner['median']:.2f}" if corner["median"] is not None else "-"
-            lines.append(f"| {name} | {corner['arcs']} | {worst} | {median} |")
+            ranges = (derates or {}).get(base) if name.startswith("eol_") else None
+            spans = [f"{ranges[edge][0]:.3f} to {ranges[edge][1]:.3f}" if ranges else "-" for edge in ("rise", "fall")]
+            lines.append(f"| {name} | {corner['arcs']} | {worst} | {median} | {spans[0]} | {spans[1]} |")
     lines += ["", "The cost is that of `icwear age` for each corner pair, fresh and end of life, in this run. CPU time counts "
               "the process and its workers, and grid points count each arc's final index once per corner.", "",
               "| corner pair | wall (s) | CPU (s) | workers | CPU over wall times workers | transients "
@@ -148,6 +194,10 @@ def report_text(corners, costs, bases, digest_value, commit, command, run, verdi
         lines.append(f"| {base} | {cost['wall']:.0f} | {cost['cpu']:.0f} | {cost['jobs']} "
                      f"| {cost['cpu'] / (cost['wall'] * cost['jobs']):.2f} | {cost['transients']} | {cost['simulated']} "
                      f"| {cost['cached']} | {cost['points']} | {cost['transients'] / cost['points']:.1f} |")
+    for base, rows in (histograms or {}).items():
+        lines += ["", f"## Fresh tables against the kit at {base}", "",
+                  f"From `build/release/report/{base}/histograms.md`, which holds the histograms, the bins and the "
+                  "worst point of each class. The error is (written - kit) / kit at the kit's grid points.", "", *rows]
     return "\n".join(lines) + "\n"
 
 
@@ -220,8 +270,12 @@ def main(argv=None):
                 commit += " with uncommitted changes"
             pending = pending_keys(Path("signoff/pending").read_text())
             command = f"make release release-signoff RELEASE_BASES=\"{' '.join(arguments.bases)}\""
+            derates = {base: derate_range(Path(arguments.out) / "derate" / f"eol_{base}.csv")
+                       for base in arguments.bases}
+            histograms = {base: histogram_rows(Path(arguments.out) / "report" / base / "histograms.md")
+                          for base in arguments.bases}
             text = report_text(corners, costs, arguments.bases, value, commit, command, arguments.run, verdict,
-                               pending)
+                               pending, derates, histograms)
             Path(arguments.to).write_text(text)
             print(f"wrote {arguments.to}")
             return 0

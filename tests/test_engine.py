@@ -72,7 +72,10 @@ def test_slowest_point_at_the_slow_corner_settles(nor2b, engine):
     assert 1e-9 < found["cell_rise"] < 10e-9 and 0.5e-9 < found["cell_fall"] < 10e-9
 
 
-def test_fastest_point_agrees_with_a_finer_step(nor2b, engine, typ, monkeypatch):
+@pytest.mark.parametrize("corner_name", ["typ_1p20V_25C", "fast_1p65V_m40C"])
+def test_fastest_point_agrees_with_a_finer_step(nor2b, engine, monkeypatch, corner_name):
+    # fast_1p65V_m40C gives the shortest edges of the kit
+    typ = kit.corner(corner_name)
     point = [(18.6e-12, 1e-15)]
     normal, = tasks.arc_points(spec(*nor2b, typ, point, name="step"))
     commands = tasks.TwoEdges.commands

@@ -86,27 +86,31 @@ def test_header_matches_shipped_library():
 
 
 
-def test_slow_header_matches_the_kit_slow_library(tmp_path):
-    kit_text = header_text(kit.liberty("slow_1p08V_125C").read_text())
-    header = read_header("slow_1p08V_125C", MEASURED)
-    assert (header.nom_process, header.nom_temperature, header.nom_voltage) == (1, 125, 1.08)
-    assert "nom_voltage : 1.08;" in kit_text and "nom_temperature : 125;" in kit_text
+@pytest.mark.parametrize("corner, voltage, temperature", [
+    ("typ_1p20V_25C", 1.2, 25), ("slow_1p08V_125C", 1.08, 125), ("typ_1p50V_25C", 1.5, 25),
+    ("slow_1p35V_125C", 1.35, 125), ("fast_1p32V_m40C", 1.32, -40), ("fast_1p65V_m40C", 1.65, -40)])
+def test_header_matches_the_kit_library_of_its_corner(tmp_path, corner, voltage, temperature):
+    kit_text = header_text(kit.liberty(corner).read_text())
+    header = read_header(corner, MEASURED)
+    assert (header.nom_process, header.nom_temperature, header.nom_voltage) == (1, temperature, voltage)
+    assert f"nom_voltage : {voltage:g};" in kit_text and f"nom_temperature : {temperature};" in kit_text
     conditions = header.operating_conditions
-    assert conditions.name == "sg13g2_stdcell_slow_1p08V_125C" == header.default_operating_conditions
-    assert (conditions.voltage, conditions.temperature) == (1.08, 125)
+    assert conditions.name == f"sg13g2_stdcell_{corner}" == header.default_operating_conditions
+    assert (conditions.voltage, conditions.temperature) == (voltage, temperature)
     assert f"operating_conditions ({conditions.name})" in kit_text
     assert header.time_unit == "1ns" and header.capacitance_scale == 1e-12
-    assert all(header.thresholds[name] == read_header("typ_1p20V_25C", MEASURED).thresholds[name]
-               for name in header.thresholds)
+    assert header.thresholds == read_header("typ_1p20V_25C", MEASURED).thresholds
+    assert kit.corner(corner).vdd == voltage and kit.corner(corner).temp == temperature
 
-    # the written library repeats the slow header, and not the typical one
-    written = write_library(tmp_path / "slow.lib", header, [inverter()], "icwear_slow_1p08V_125C")
+    # the written library repeats the header of its corner, and not the typical one
+    written = write_library(tmp_path / "corner.lib", header, [inverter()], f"icwear_{corner}")
     again = read_header(None, MEASURED, path=written)
     for field in ("time_unit", "voltage_unit", "current_unit", "capacitive_load_unit", "leakage_power_unit",
                   "pulling_resistance_unit", "thresholds", "slew_derate_from_library", "nom_process",
                   "nom_temperature", "nom_voltage", "operating_conditions", "default_operating_conditions"):
         assert getattr(again, field) == getattr(header, field), field
-    assert again.operating_conditions != read_header("typ_1p20V_25C", MEASURED).operating_conditions
+    if corner != "typ_1p20V_25C":
+        assert again.operating_conditions != read_header("typ_1p20V_25C", MEASURED).operating_conditions
 
 def test_threshold_mismatch_is_an_error():
     with pytest.raises(LibertyError, match="input_threshold_pct_rise is 50.*40"):

@@ -180,9 +180,14 @@ def test_variants_list_the_cells_of_the_request():
     makefile = (ROOT / "Makefile").read_text()
     request = makefile.split("REQUEST_CELLS = ", 1)[1].split("\n", 1)[0].split(",")
     assert release.cell_problems(["sg13g2_inv_1", *request]) == []
-    corners = {corner["name"] for corner in configuration["corner"]}
     bases = makefile.split("RELEASE_BASES = ", 1)[1].split("\n", 1)[0].split()
-    assert corners == {name for base in bases for name in (base, f"eol_{base}")}
+    built = ["typ_1p20V_25C", *makefile.split("CI_SMALL_BASES = ", 1)[1].split("\n", 1)[0].split()]
+    assert configuration["include"][1] == "signoff/icwear-$build.corners.toml"
+    for variant, libraries in (("eol", built), ("release", bases)):
+        corners = tomllib.loads((ROOT / "signoff" / f"icwear-{variant}.corners.toml").read_text())["corner"]
+        assert {corner["name"] for corner in corners} == {name for base in bases for name in (base, f"eol_{base}")}
+        assert {corner["name"] for corner in corners if corner.get("lib")} == \
+            {name for base in libraries for name in (base, f"eol_{base}")}
 
 
 @pytest.mark.parametrize("cells, problem", [
@@ -192,3 +197,37 @@ def test_variants_list_the_cells_of_the_request():
 ])
 def test_a_cell_missing_or_extra_fails(cells, problem):
     assert release.cell_problems(cells) == [problem]
+
+
+# histograms per fresh corner
+
+HISTOGRAMS = """# Fresh tables against the kit at typ_1p20V_25C
+
+## Fresh tables against the kit
+
+Some words.
+
+| table | kind | points | median (%) | 90th percentile (%) | worst (%) | worst at | slew (ps) |
+|---|---|---|---|---|---|---|---|
+| cell_rise | when | 196 | 1.38 | 4.32 | +7.92 | sg13g2_xnor2_1 A to Y when !B | 2507.4 |
+
+### Kit below its own side states
+"""
+
+
+def test_histogram_rows_read_back(tmp_path):
+    path = tmp_path / "histograms.md"
+    path.write_text(HISTOGRAMS)
+    rows = release.histogram_rows(path)
+    assert rows[2] == "| cell_rise | when | 196 | 1.38 | 4.32 | +7.92 | sg13g2_xnor2_1 A to Y when !B |"
+    assert len(rows) == 3
+
+
+@pytest.mark.parametrize("change", [lambda text: text.replace("## Fresh tables against the kit\n", "## Other\n"),
+                                    lambda text: text.replace("| table | kind |", "| kind | table |"),
+                                    lambda text: text.replace(" | sg13g2_xnor2_1 A to Y when !B | 2507.4 |", " |")])
+def test_garbled_histograms_fail(tmp_path, change):
+    path = tmp_path / "histograms.md"
+    path.write_text(change(HISTOGRAMS))
+    with pytest.raises(release.ReleaseError):
+        release.histogram_rows(path)
