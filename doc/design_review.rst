@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was given, with the requirements and nothing else, to reviewers who had no part in it. Each row below is a fault that was shown with a concrete case, the change made, and the test or run that covers it. Rows 1 to 10 come from the first review of the plan. Rows 11 onwards come from later reviews of changes to the architecture and from the cases of a second review of the plan (marked "second review"). Rows 54 to 62 come from the review of the plan that brings sg13g2_mux4_1 into CI, rows 64 to 70 from the review of the engine rules v8, rows 72 to 76 from the review of the release build and its fixed CI sample, and rows that were found while building or measuring say so.
+Before design work the plan was given, with the requirements and nothing else, to reviewers who had no part in it. Each row below is a fault that was shown with a concrete case, the change made, and the test or run that covers it. Rows 1 to 10 come from the first review of the plan. Rows 11 onwards come from later reviews of changes to the architecture and from the cases of a second review of the plan (marked "second review"). Rows 54 to 62 come from the review of the plan that brings sg13g2_mux4_1 into CI, rows 64 to 70 from the review of the engine rules v8, rows 72 to 76 from the review of the release build and its fixed CI sample, rows 81 to 88 from the review of the PBTI plan, and rows that were found while building or measuring say so.
 
 .. list-table::
    :header-rows: 1
@@ -412,3 +412,43 @@ Before design work the plan was given, with the requirements and nothing else, t
      - moderate
      - None yet. The tables hold what ngspice gives at the stated load, as sign-off requires, and the pin capacitance is the request's. The figure is in the manual (section Timed paths).
      - ``reports/chain_bias/``
+   * - 81
+     - The plan moved the stress hand check and the faults onto the PBTI variant of ``tests/cases/eol.toml``, where every input probability is 0.5 and the lifetime is ``"10 y"``. On sg13g2_nor2b_1 every PMOS then has alpha 0.5 and every NMOS a high-gate probability of 0.5, so the duty fault (1 - alpha), the hours fault and the NMOS duty fault leave every source at 31.562 mV and pass.
+     - serious
+     - PBTI variants of the unequal profiles (A 0.2, B_N 0.7, ``"87660 h"``) carry the hand check, with a PBTI duty table other than the NBTI one, so that a swap of the two tables shows. ``eol_pbti.toml`` serves the build and the edge-sense test only.
+     - ``tests/test_stress_hand.py`` on the unequal PBTI profile; the ``duty_one_minus_alpha``, ``lifetime_hours_as_seconds`` and NMOS duty faults
+   * - 82
+     - With ``[model]``, ``[variability]`` and ``[duty]`` required and k above 0, no profile states PBTI alone, so the edge-sense case of PBTI alone and the share table (NBTI alone, PBTI alone, both) cannot be built from profiles.
+     - serious
+     - The cases of one mechanism alone are made on the aged netlist by setting the other mechanism's sources to 0 V, with no profile of their own.
+     - the edge-sense tests of the three cases; the share table in the age report
+   * - 83
+     - The threshold study builds its synthetic fit sets from the profile's n. With a PBTI n of 0.3 the judged set's 3-sigma error of n is 0.0115, so ``vth.n_fit_error`` cannot be set and the NMOS bench fails; with n of 0.16 the set meant to lie just past the limit resolves n after all.
+     - moderate
+     - The fit of n is judged once, on the PMOS bench, and the invented PBTI n is stated inside the range where the fixed sets hold (0.18 to 0.25).
+     - ``vth_nmos_shift_recovery``; the synthetic-set tests of ``tests/test_vth.py``
+   * - 84
+     - Sign-off runs the benches with the Makefile's default profile, which has no ``[pbti]``, so an NMOS bench gets no PBTI model and the PBTI sign fault is never judged on values.
+     - moderate
+     - The NMOS bench commands name the PBTI profile.
+     - the ``vth_nmos`` and ``mc_nmos`` benches and the PBTI sign fault
+   * - 85
+     - ``shift_on_nmos.patch`` removes the line that refuses an aged NMOS, and ``shift_sign_inverted.patch`` holds the ``Vnbti`` line, both of which the PBTI writer changes, so the patches would not apply and the faults would error instead of failing on values. Their ``says`` name a test of rises alone, which cannot hold with both mechanisms.
+     - moderate
+     - Both patches are cut again against the new writer, with the NBTI shift written on the NMOS and the PMOS left fresh as the first fault, and the names of the tests they fail.
+     - the faults ``shift_on_nmos`` and ``shift_sign_inverted`` in sign-off
+   * - 86
+     - The CI budget was last measured before the slow and fast pairs joined CI, and a recount from the cost tables leaves about 4 minutes of the 60 before any PBTI work.
+     - moderate
+     - ``.ci/run`` is measured on two cores on the commit that lands, and every addition is budgeted from that run.
+     - the two-core wall time in the closing note
+   * - 87
+     - Every library comment carries the input digest of the package's sources, so a byte-for-byte comparison of whole libraries fails on any change of code.
+     - minor
+     - The comparison of a profile without ``[pbti]`` is made on the netlists and the cell groups.
+     - the byte-for-byte test of one cell
+   * - 88
+     - The ``unlike_kit`` reason of the aged corners, the Liberty comment and the hand estimate of the edge-sense test name the PMOS alone.
+     - minor
+     - The wording and the hand estimate name the mechanism of each edge.
+     - the edge-sense test
