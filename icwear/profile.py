@@ -20,6 +20,10 @@ SECTIONS = {
     "duty": ("alpha", "factor"),
     "activity": ("probability", "pins"),
 }
+OPTIONAL_SECTIONS = {
+    "pbti": ("k", "n", "n_mu", "n_sigma", "sigma_ref", "area_ref", "alpha", "factor"),
+}
+KNOWN = {**SECTIONS, **OPTIONAL_SECTIONS}
 OPTIONAL = {"activity.pins"}
 
 LIFETIME = re.compile(r"\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)\s*([A-Za-z]*)\s*")
@@ -31,6 +35,39 @@ class ProfileError(Exception):
     def __init__(self, errors):
         self.errors = [errors] if isinstance(errors, str) else list(errors)
         super().__init__("\n".join(self.errors))
+
+
+def interpolate(alphas, factors, alpha):
+    if not 0.0 <= alpha <= 1.0:
+        raise ValueError(f"alpha = {alpha}: must lie in [0, 1]")
+    upper = bisect_right(alphas, alpha)
+    if upper == len(alphas):
+        return factors[-1]
+    lower = upper - 1
+    weight = (alpha - alphas[lower]) / (alphas[upper] - alphas[lower])
+    return factors[lower] + weight * (factors[upper] - factors[lower])
+
+
+@dataclass(frozen=True)
+class Mechanism:
+    """One threshold-shift law with its variability and duty table: NBTI on the PMOS, PBTI on the NMOS."""
+
+    name: str
+    k: float
+    n: float
+    n_mu: float
+    n_sigma: float
+    sigma_ref_mv: float
+    area_ref_um2: float
+    alpha: tuple
+    factor: tuple
+    lifetime_s: float
+
+    def duty_factor(self, alpha):
+        return interpolate(self.alpha, self.factor, alpha)
+
+    def shift(self, alpha):
+        return self.duty_factor(alpha) * self.k * self.lifetime_s**self.n
 
 
 @dataclass(frozen=True)
@@ -52,16 +89,19 @@ class Profile:
     probability: float
     pins: dict
     warnings: tuple
+    pbti: Mechanism | None = None
+
+    @property
+    def nbti(self):
+        return Mechanism("nbti", self.k, self.n, self.n_mu, self.n_sigma, self.sigma_ref_mv, self.area_ref_um2,
+                         self.alpha, self.factor, self.lifetime_s)
+
+    @property
+    def mechanisms(self):
+        return ("nbti", "pbti") if self.pbti is not None else ("nbti",)
 
     def duty_factor(self, alpha):
-        if not 0.0 <= alpha <= 1.0:
-            raise ValueError(f"alpha = {alpha}: must lie in [0, 1]")
-        upper = bisect_right(self.alpha, alpha)
-        if upper == len(self.alpha):
-            return self.factor[-1]
-        lower = upper - 1
-        weight = (alpha - self.alpha[lower]) / (self.alpha[upper] - self.alpha[lower])
-        return self.factor[lower] + weight * (self.factor[upper] - self.factor[lower])
+        return interpolate(self.alpha, self.factor, alpha)
 
     def pin_probability(self, cell, pin):
         return self.pins.get(f"{cell}/{pin}", self.probability)
@@ -122,8 +162,8 @@ class Checker:
             self.fail(f"{section} = {show(table)}: must be a table")
             return None
         for key, value in table.items():
-            if key not in SECTIONS[section]:
-                expected = ", ".join(SECTIONS[section])
+            if key not in KNOWN[section]:
+                expected = ", ".join(KNOWN[section])
                 self.fail(f"{section}.{key} = {show(value)}: unknown key (expected {expected})")
         return table
 
@@ -170,9 +210,9 @@ class Checker:
         return None if None in numbers else numbers
 
     def read(self, document):
-        expected = ", ".join(SECTIONS)
+        expected = ", ".join(KNOWN)
         for section, value in document.items():
-            if section in SECTIONS:
+            if section in KNOWN:
                 continue
             if isinstance(value, dict):
                 self.fail(f"[{section}]: unknown table (expected {expected})")
@@ -180,24 +220,8 @@ class Checker:
                 self.fail(f"{section} = {show(value)}: unknown key (expected the tables {expected})")
         model, variability, mission, duty, activity = (self.section(document, name) for name in SECTIONS)
 
-        # threshold shift law
-        k = self.number(model, "model", "k", lambda x: x > 0, "must be > 0")
-        n = self.number(model, "model", "n", lambda x: 0 < x < 1, "must lie in (0, 1)")
-
-        # variability
-        n_mu = self.number(
-            variability, "variability", "n_mu",
-            lambda x: x < 0 and math.exp(x) > 0,
-            "the lognormal median exp(n_mu) must lie in (0, 1)",
-        )
-        n_sigma = self.number(variability, "variability", "n_sigma", lambda x: x > 0, "must be > 0")
-        sigma_ref = self.number(variability, "variability", "sigma_ref", lambda x: x > 0, "must be > 0 mV")
-        area_ref = self.number(variability, "variability", "area_ref", lambda x: x > 0, "must be > 0 um2")
-        if n is not None and n_mu is not None and abs(math.exp(n_mu) - n) > N_MEDIAN_SHARE * n:
-            self.warnings.append(
-                f"variability.n_mu = {show(n_mu)} gives a median exponent exp(n_mu) = {math.exp(n_mu):.4g}, "
-                f"which differs from model.n = {show(n)} by more than {N_MEDIAN_SHARE:.0%}"
-            )
+        # NBTI law and variability
+        k, n, n_mu, n_sigma, sigma_ref, area_ref = self.law(model, "model", variability, "variability")
 
         # mission
         lifetime_text = self.value(mission, "mission", "lifetime")
@@ -216,13 +240,22 @@ class Checker:
         voltage = self.number(mission, "mission", "voltage", lambda x: x > 0, "must be > 0 V")
         self.extrapolation(temperature, voltage)
 
-        alpha, factor = self.duty(duty)
+        alpha, factor = self.duty(duty, "duty")
 
         # activity
         probability = self.number(
             activity, "activity", "probability", lambda x: 0 <= x <= 1, "must lie in [0, 1]"
         )
         pins = self.pins(self.value(activity, "activity", "pins"))
+
+        # PBTI, when stated
+        pbti = None
+        if "pbti" in document:
+            table = self.section(document, "pbti")
+            law = self.law(table, "pbti", table, "pbti")
+            duty_table = self.duty(table, "pbti")
+            if table is not None and None not in law and None not in duty_table and lifetime is not None:
+                pbti = Mechanism("pbti", *law, *duty_table, lifetime)
 
         return dict(
             k=k, n=n,
@@ -232,7 +265,28 @@ class Checker:
             alpha=alpha, factor=factor,
             probability=probability, pins=pins,
             warnings=tuple(self.warnings),
+            pbti=pbti,
         )
+
+    def law(self, model, model_section, variability, variability_section):
+        """k, n, n_mu, n_sigma, sigma_ref and area_ref of one mechanism, each read from its own table."""
+        k = self.number(model, model_section, "k", lambda x: x > 0, "must be > 0")
+        n = self.number(model, model_section, "n", lambda x: 0 < x < 1, "must lie in (0, 1)")
+        n_mu = self.number(
+            variability, variability_section, "n_mu",
+            lambda x: x < 0 and math.exp(x) > 0,
+            "the lognormal median exp(n_mu) must lie in (0, 1)",
+        )
+        n_sigma = self.number(variability, variability_section, "n_sigma", lambda x: x > 0, "must be > 0")
+        sigma_ref = self.number(variability, variability_section, "sigma_ref", lambda x: x > 0, "must be > 0 mV")
+        area_ref = self.number(variability, variability_section, "area_ref", lambda x: x > 0, "must be > 0 um2")
+        if n is not None and n_mu is not None and abs(math.exp(n_mu) - n) > N_MEDIAN_SHARE * n:
+            self.warnings.append(
+                f"{variability_section}.n_mu = {show(n_mu)} gives a median exponent exp(n_mu) = "
+                f"{math.exp(n_mu):.4g}, which differs from {model_section}.n = {show(n)} by more than "
+                f"{N_MEDIAN_SHARE:.0%}"
+            )
+        return k, n, n_mu, n_sigma, sigma_ref, area_ref
 
     def extrapolation(self, temperature, voltage):
         if temperature is not None and temperature > TEMPERATURE_MODELLED:
@@ -246,17 +300,18 @@ class Checker:
                 "the highest supply of the kit's lv Liberty corners: the shift is a model extrapolation"
             )
 
-    def duty(self, table):
-        alpha = self.series(table, "duty", "alpha")
-        factor = self.series(table, "duty", "factor")
+    def duty(self, table, section):
+        alpha = self.series(table, section, "alpha")
+        factor = self.series(table, section, "factor")
+        alphas, factors = f"{section}.alpha", f"{section}.factor"
 
         # table shape
         if alpha is not None and len(alpha) < 2:
-            self.fail(f"duty.alpha = {show(alpha)}: must hold at least 2 points")
+            self.fail(f"{alphas} = {show(alpha)}: must hold at least 2 points")
             alpha = None
         if alpha is not None and factor is not None and len(factor) != len(alpha):
             self.fail(
-                f"duty.factor = {show(factor)}: holds {len(factor)} points but duty.alpha holds {len(alpha)}"
+                f"{factors} = {show(factor)}: holds {len(factor)} points but {alphas} holds {len(alpha)}"
             )
             factor = None
 
@@ -264,32 +319,32 @@ class Checker:
         if alpha is not None:
             last = len(alpha) - 1
             if alpha[0] != 0:
-                self.fail(f"duty.alpha[0] = {show(alpha[0])}: the table must start at exactly 0")
+                self.fail(f"{alphas}[0] = {show(alpha[0])}: the table must start at exactly 0")
             if alpha[last] != 1:
-                self.fail(f"duty.alpha[{last}] = {show(alpha[last])}: the table must end at exactly 1")
+                self.fail(f"{alphas}[{last}] = {show(alpha[last])}: the table must end at exactly 1")
             for index in range(1, len(alpha)):
                 if alpha[index] <= alpha[index - 1]:
                     self.fail(
-                        f"duty.alpha[{index}] = {show(alpha[index])}: must be greater than "
-                        f"duty.alpha[{index - 1}] = {show(alpha[index - 1])} (strictly increasing)"
+                        f"{alphas}[{index}] = {show(alpha[index])}: must be greater than "
+                        f"{alphas}[{index - 1}] = {show(alpha[index - 1])} (strictly increasing)"
                     )
 
         # factors
         if factor is not None:
             for index, value in enumerate(factor):
                 if not 0 <= value <= 1:
-                    self.fail(f"duty.factor[{index}] = {show(value)}: must lie in [0, 1]")
+                    self.fail(f"{factors}[{index}] = {show(value)}: must lie in [0, 1]")
             for index in range(1, len(factor)):
                 if factor[index] < factor[index - 1]:
                     self.fail(
-                        f"duty.factor[{index}] = {show(factor[index])}: must not be less than "
-                        f"duty.factor[{index - 1}] = {show(factor[index - 1])}, since more time under stress "
+                        f"{factors}[{index}] = {show(factor[index])}: must not be less than "
+                        f"{factors}[{index - 1}] = {show(factor[index - 1])}, since more time under stress "
                         "never gives less shift"
                     )
             last = len(factor) - 1
             if alpha is not None and 0 <= factor[last] < 1:
                 self.fail(
-                    f"duty.factor[{last}] = {show(factor[last])}: the factor at alpha = 1 must be exactly 1"
+                    f"{factors}[{last}] = {show(factor[last])}: the factor at alpha = 1 must be exactly 1"
                 )
 
         if alpha is None or factor is None:

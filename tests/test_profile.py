@@ -9,6 +9,7 @@ import pytest
 from icwear.profile import ProfileError, check_command, lifetime_seconds, load
 
 BASE = Path(__file__).parent / "cases" / "eol.toml"
+PBTI = Path(__file__).parent / "cases" / "eol_pbti.toml"
 MISSING = object()
 YEAR = 365.25 * 86400
 
@@ -25,10 +26,13 @@ def toml(value):
     return repr(value)
 
 
-def variant(tmp_path, changes):
-    document = tomllib.loads(BASE.read_text())
+def variant(tmp_path, changes, base=BASE):
+    document = tomllib.loads(base.read_text())
     for name, value in changes.items():
-        section, key = name.split(".", 1)
+        section, _, key = name.partition(".")
+        if not key:
+            document[section] = value
+            continue
         table = document.setdefault(section, {})
         if value is MISSING:
             del table[key]
@@ -37,6 +41,9 @@ def variant(tmp_path, changes):
 
     text = ""
     for section, table in document.items():
+        if not isinstance(table, dict):
+            text = f"{section} = {toml(table)}\n" + text
+            continue
         text += f"[{section}]\n" + "".join(f"{key} = {toml(value)}\n" for key, value in table.items()) + "\n"
     path = tmp_path / "variant.toml"
     path.write_text(text)
@@ -197,3 +204,78 @@ def test_check_command(tmp_path, capsys):
 
     assert check_command(variant(tmp_path, {"model.n": 1.2})) == 2
     assert capsys.readouterr().err == "model.n = 1.2: must lie in (0, 1)\n"
+
+
+# PBTI
+
+def test_pbti_profile(tmp_path):
+    profile = load(PBTI)
+    assert profile.mechanisms == ("nbti", "pbti") and profile.warnings == ()
+    assert profile.pbti.name == "pbti" and profile.nbti.name == "nbti"
+
+    # ln t = 19.56991 as above, t ** 0.25 = exp(4.892478) = 133.282
+    # k * t ** 0.25 = 4.5e-4 * 133.282 = 59.98 mV, times the factor 0.3 + 0.05 / 0.25 * 0.2 = 0.34 at alpha 0.3
+    # (the NMOS gated by the internal B of sg13g2_nor2b_1 when B_N is high 70% of the time) = 20.39 mV
+    assert profile.pbti.shift(1.0) == pytest.approx(59.98e-3, rel=1e-3)
+    assert profile.pbti.shift(0.3) == pytest.approx(20.39e-3, rel=1e-3)
+
+    # the NBTI law is that of the profile without [pbti], and the two laws differ in k, n and the duty table
+    plain = load(BASE)
+    assert profile.nbti == plain.nbti and profile.shift(0.3) == plain.shift(0.3)
+    assert profile.pbti.shift(0.3) != pytest.approx(profile.nbti.shift(0.3), rel=0.05)
+    assert load(variant(tmp_path, {}, PBTI)).pbti == profile.pbti
+
+
+def test_a_profile_without_pbti_ages_by_nbti_alone():
+    profile = load(BASE)
+    assert profile.pbti is None and profile.mechanisms == ("nbti",)
+    assert profile.nbti.shift(0.5) == profile.shift(0.5)
+
+
+PBTI_LIMITS = [
+    ({"pbti.k": MISSING}, "pbti.k: missing"),
+    ({"pbti.k": -1e-12}, "pbti.k = -1e-12: must be > 0"),
+    ({"pbti.k": 0}, "pbti.k = 0:"),
+    ({"pbti.factor": [0.0, 0.61, 0.42, 0.75, 1.0]}, "pbti.factor[2] = 0.42: must not be less than pbti.factor[1] = 0.61"),
+    ({"pbti.factor": [0.0, 0.3, 0.2999, 0.75, 1.0]}, "pbti.factor[2] = 0.2999:"),
+    ({"pbti.factor": [0.0, 0.3, 0.5, 0.75, 0.99]}, "pbti.factor[4] = 0.99:"),
+    ({"pbti.factor": [0.0, 0.3, 0.5, 1.0]}, "pbti.factor = [0, 0.3, 0.5, 1]: holds 4 points but pbti.alpha holds 5"),
+    ({"pbti.alpha": [0.05, 0.25, 0.5, 0.75, 1.0]}, "pbti.alpha[0] = 0.05:"),
+    ({"pbti.alpha": [0.0, 0.25, 0.25, 0.75, 1.0]}, "pbti.alpha[2] = 0.25:"),
+    ({"pbti.alpha": MISSING}, "pbti.alpha: missing"),
+    ({"pbti.n": 1}, "pbti.n = 1:"),
+    ({"pbti.n": "0.25"}, 'pbti.n = "0.25": must be a real number'),
+    ({"pbti.n_mu": 0}, "pbti.n_mu = 0:"),
+    ({"pbti.n_sigma": 0}, "pbti.n_sigma = 0:"),
+    ({"pbti.sigma_ref": -4.0}, "pbti.sigma_ref = -4:"),
+    ({"pbti.area_ref": 0}, "pbti.area_ref = 0:"),
+    ({"pbti.m": 3}, "pbti.m = 3: unknown key"),
+    ({"pbti": 3}, "pbti = 3: must be a table"),
+]
+
+
+@pytest.mark.parametrize("changes, message", PBTI_LIMITS, ids=[message for _, message in PBTI_LIMITS])
+def test_pbti_limit(tmp_path, changes, message):
+    with pytest.raises(ProfileError) as caught:
+        load(variant(tmp_path, changes, PBTI))
+    assert len(caught.value.errors) == 1
+    assert caught.value.errors[0].startswith(message)
+
+
+def test_pbti_errors_are_one_line_each_on_the_command(tmp_path, capsys):
+    path = variant(tmp_path, {"pbti.k": -1e-12, "pbti.factor": [0.0, 0.61, 0.42, 0.75, 1.0]}, PBTI)
+    assert check_command(path) == 2
+    assert capsys.readouterr().err.splitlines() == [
+        "pbti.k = -1e-12: must be > 0",
+        "pbti.factor[2] = 0.42: must not be less than pbti.factor[1] = 0.61, since more time under stress never "
+        "gives less shift",
+    ]
+
+
+# pbti.n is 0.25 in the case; its own median is judged against it, not against model.n
+@pytest.mark.parametrize("median, warned", [(0.25 * 1.0999, False), (0.25 * 1.1001, True),
+                                            (0.25 * 0.9001, False), (0.25 * 0.8999, True)])
+def test_pbti_n_median_against_pbti_n(tmp_path, median, warned):
+    warnings = load(variant(tmp_path, {"pbti.n_mu": math.log(median)}, PBTI)).warnings
+    assert len(warnings) == warned
+    assert all(warning.startswith("pbti.n_mu = ") and "pbti.n = 0.25" in warning for warning in warnings)
