@@ -115,8 +115,9 @@ def _si(value, scale):
     return None if value is None else value * scale
 
 
-def prepare(executor, plans, profile, fresh, aged, out):
-    """Fresh netlists, the stress of every PMOS from the fresh operating points, and the aged netlists."""
+def prepare(executor, plans, profile, fresh, aged, out, alone=None):
+    """Fresh netlists, the stress of every aged device from the fresh operating points, and the aged netlists;
+    alone applies one mechanism by itself (see stress.stress)."""
     out = Path(out)
     for plan in plans:
         path = out / "netlists" / fresh.name / f"{plan.name}.sp"
@@ -127,15 +128,27 @@ def prepare(executor, plans, profile, fresh, aged, out):
     operating_points(executor, plans, fresh)
     for plan in plans:
         check_logic(plan, fresh.vdd)
-        probabilities = {pin: profile.pin_probability(plan.name, pin) for pin in plan.inputs}
-        plan.stress = stress(plan.subcircuit, plan.levels, probabilities, fresh.vdd, profile)
-        comments = [f"aged by icwear from profile {profile.path} (sha256 {profile.sha256})",
-                    f"lifetime {profile.lifetime_text}, mission {profile.temperature:g} degC {profile.voltage:g} V",
-                    "input probabilities " + " ".join(f"{pin}={p:g}" for pin, p in probabilities.items())]
         path = out / "netlists" / aged.name / f"{plan.name}.sp"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(netlist.aged(plan.subcircuit, plan.stress.shift, plan.stress.duty, comments))
+        plan.stress = write_aged(plan, profile, fresh.vdd, path, alone)
         plan.netlists[aged.name] = path.resolve()
+
+
+def write_aged(plan, profile, vdd, path, alone=None):
+    """The aged netlist of a planned cell whose operating points are known, and its stress."""
+    probabilities = {pin: profile.pin_probability(plan.name, pin) for pin in plan.inputs}
+    found = stress(plan.subcircuit, plan.levels, probabilities, vdd, profile, alone)
+    comments = [f"aged by icwear from profile {profile.path} (sha256 {profile.sha256})",
+                f"lifetime {profile.lifetime_text}, mission {profile.temperature:g} degC {profile.voltage:g} V",
+                "input probabilities " + " ".join(f"{pin}={p:g}" for pin, p in probabilities.items())]
+    if profile.pbti is not None:
+        comments.append("NBTI on every PMOS, duty the probability of a low gate; PBTI on every NMOS, duty the "
+                        "probability of a high gate")
+    if alone is not None:
+        comments.append(f"{alone.upper()} alone: the sources of the other mechanism are held at 0 V")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist.aged(plan.subcircuit, found.shift, found.duty, comments))
+    return found
 
 
 def side_state_runs(plans, corner_name):
@@ -266,9 +279,10 @@ def run(cells, profile, base, out, build="build", jobs=None, progress=None):
     # liberty, leaving out cells with a missed arc
     written = [plan for plan in plans if not any(arc.missed for arc in plan.arcs)]
     inputs = f"inputs sha256 {inputs_digest(profile.path)}"
+    shifts = "NBTI shift" if profile.pbti is None else "NBTI and PBTI shifts"
     comments = {fresh.name: [f"icwear fresh corner {fresh.name}, characterised in ngspice from the kit netlists,",
                              inputs],
-                aged.name: [f"icwear end-of-life corner {aged.name}, NBTI shift from profile {Path(profile.path).name} "
+                aged.name: [f"icwear end-of-life corner {aged.name}, {shifts} from profile {Path(profile.path).name} "
                             f"sha256 {profile.sha256}, lifetime {profile.lifetime_text}, mission "
                             f"{profile.temperature:g} degC {profile.voltage:g} V,", inputs] + list(profile.warnings)}
     for corner in (fresh, aged):

@@ -8,6 +8,13 @@ SUPPLIES = ("VDD", "VSS")
 PMOS = "sg13_lv_pmos"
 NMOS = "sg13_lv_nmos"
 
+# gate source of each aged device type: its name prefix and the sign of its value against the shift. The internal
+# gate of a PMOS sits the shift above the driven net and that of an NMOS below it, so that |Vth| rises on both.
+GATE_SOURCES = {
+    PMOS: ("Vnbti", 1.0),
+    NMOS: ("Vpbti", -1.0),
+}
+
 
 class NetlistError(Exception):
     pass
@@ -76,20 +83,27 @@ def read(cell, path=None):
     return Subcircuit(cell, ports, body, devices)
 
 
+def gate_source(device, shift):
+    """(name, value in volts) of the source in series with the gate of an aged device."""
+    prefix, sign = GATE_SOURCES[device.model]
+    # adding 0.0 turns -0.0 into 0.0, so a zero shift of an NMOS is written as 0
+    return f"{prefix}_{device.name}", sign * shift + 0.0
+
+
 def aged(subcircuit, shifts, duties, comment_lines=()):
-    """The subcircuit with a DC source in series with the gate of each PMOS named in shifts (volts)."""
+    """The subcircuit with a DC source in series with the gate of each device named in shifts (volts). Every PMOS
+    must be named; an NMOS is aged only where it is named."""
     lines = list(subcircuit.lines)
     extra = []
     for device in subcircuit.devices:
         if device.name not in shifts:
             continue
-        if device.model != PMOS:
-            raise NetlistError(f"{subcircuit.name}: {device.name} is {device.model}, and only {PMOS} is aged")
+        source, value = gate_source(device, shifts[device.name])
         inner = f"{device.gate}_age_{device.name}"
         words = lines[device.line].split()
         words[2] = inner
         lines[device.line] = " ".join(words)
-        extra.append(f"Vnbti_{device.name} {inner} {device.gate} DC {shifts[device.name]:.9g}")
+        extra.append(f"{source} {inner} {device.gate} DC {value:.9g}")
     missing = [device.name for device in subcircuit.devices if device.model == PMOS and device.name not in shifts]
     if missing:
         raise NetlistError(f"{subcircuit.name}: no shift for {missing}")

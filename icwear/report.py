@@ -25,7 +25,11 @@ def write(path, plans, profile, fresh, aged, cost):
              f"Profile {profile.path} (sha256 {profile.sha256[:16]}), lifetime {profile.lifetime_text} "
              f"({profile.lifetime_s:.4g} s), mission {profile.temperature:g} degC and {profile.voltage:g} V.", ""]
     lines += [f"Note: {warning}." for warning in profile.warnings]
-    lines += ["", "## Stress", "", "| cell | device | duty | shift (mV) |", "|---|---|---|---|"]
+    lines += ["", "## Stress", ""]
+    if profile.pbti is not None:
+        lines += ["The duty of a PMOS is the probability that its gate is low (NBTI), and that of an NMOS the "
+                  "probability that its gate is high (PBTI).", ""]
+    lines += ["| cell | device | duty | shift (mV) |", "|---|---|---|---|"]
     for plan in plans:
         for device, duty in plan.stress.duty.items():
             lines.append(f"| {plan.name} | {device} | {duty:.4f} | {plan.stress.shift[device] * 1e3:.3f} |")

@@ -1,5 +1,6 @@
 import contextlib
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -96,6 +97,26 @@ def test_failed_build_keeps_the_previous_outputs(tmp_path, quick, monkeypatch):
         age.run(["sg13g2_nor2b_1"], load_profile("nor2b_unequal.toml"), BASE, out, tmp_path)
     after = {path: path.read_bytes() for path in out.rglob("*") if path.is_file() and f".staging_{BASE}" not in path.parts}
     assert after == before
+
+
+def masked(path, profile):
+    text = path.read_text().replace(f"from profile {profile.path} (", "from profile PROFILE (")
+    return re.sub(r"inputs sha256 [0-9a-f]{64}", "inputs sha256 DIGEST", text)
+
+
+def test_a_profile_without_pbti_gives_the_outputs_of_nbti_alone(tmp_path):
+    # tests/cases/nbti_only holds the outputs of icwear age at commit 4e3e99d, before PBTI, with the profile path
+    # and the input digest masked
+    reference = CASES / "nbti_only"
+    profile = load_profile("eol.toml")
+    out = tmp_path / "eol"
+    age.run(["sg13g2_inv_1"], profile, BASE, out, tmp_path / "build", jobs=2)
+    names = sorted(path.relative_to(reference) for path in reference.rglob("*") if path.is_file())
+    assert len(names) == 4
+    for name in names:
+        assert masked(out / name, profile) == (reference / name).read_text(), name
+    assert "Vpbti" not in (out / "netlists" / f"eol_{BASE}" / "sg13g2_inv_1.sp").read_text()
+    assert "## Mechanisms" not in (out / "report" / f"{BASE}.md").read_text()
 
 
 def test_manifest_naming_a_missing_library_fails(tmp_path):

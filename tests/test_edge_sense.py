@@ -4,10 +4,22 @@ from conftest import load_profile
 from helpers import prepared
 from icwear import kit
 from icwear.characterise import flow, tasks
+from icwear.stress import stress
 
-# alpha-power law: t ~ C V / (VDD - |Vth|)^a, so a shift dV slows the pull-up by about a dV / (VDD - |Vth|)
+# alpha-power law: t ~ C V / (VDD - |Vth|)^a, so a shift dV slows the pull-up or pull-down by about
+# a dV / (VDD - |Vth|)
 ALPHA = 1.3
-VTH = 0.415  # |Vth| of sg13_lv_pmos 1.12u/0.13u at typ, 25 degC, constant current 0.1 W/L uA
+VDD = 1.2
+# |Vth| at typ, 25 degC, constant current 0.1 W/L uA, of sg13_lv_pmos 1.12u/0.13u and sg13_lv_nmos 740n/130n
+VTH = {"sg13_lv_pmos": 0.415, "sg13_lv_nmos": 0.416}
+
+# (profile, mechanism applied alone) and the output edges that each slows
+PROFILES = {
+    "nbti": (("eol.toml", None), {"rise"}),
+    "pbti": (("eol_pbti.toml", "pbti"), {"fall"}),
+    "both": (("eol_pbti.toml", None), {"rise", "fall"}),
+}
+PULLS = {"rise": "sg13_lv_pmos", "fall": "sg13_lv_nmos"}
 
 
 def point(plan, corner, arc):
@@ -20,19 +32,29 @@ def point(plan, corner, arc):
     return tasks.arc_points(spec)[0]
 
 
-@pytest.mark.parametrize("cell", ["sg13g2_inv_1", "sg13g2_nor2b_1"])
-def test_only_the_rise_slows(cell, tmp_path, engine):
-    profile = load_profile("eol.toml")
-    plan, = prepared([cell], profile, "typ_1p20V_25C", tmp_path)
-    arc = next(arc for arc in plan.arcs if arc.related == "A")
+def estimate(plan, related, model, shifts):
+    """The slow-down of the edge that the devices of model gated by related drive, from the least of their shifts."""
+    devices = [device.name for device in plan.subcircuit.devices if device.gate == related and device.model == model]
+    return ALPHA * min(shifts.get(name, 0.0) for name in devices) / (VDD - VTH[model])
+
+
+@pytest.mark.parametrize("mechanism", sorted(PROFILES))
+@pytest.mark.parametrize("cell, related", [("sg13g2_inv_1", "A"), ("sg13g2_nor2b_1", "A"), ("sg13g2_a221oi_1", "A1")])
+def test_each_mechanism_slows_its_own_output_edge(cell, related, mechanism, tmp_path, engine):
+    (name, alone), slowed = PROFILES[mechanism]
+    profile = load_profile(name)
+    plan, = prepared([cell], profile, "typ_1p20V_25C", tmp_path, alone)
+    arc = next(arc for arc in plan.arcs if arc.related == related)
     fresh, aged = (point(plan, kit.corner(name), arc) for name in ("typ_1p20V_25C", "eol_typ_1p20V_25C"))
 
-    pull_up = [device.name for device in plan.subcircuit.devices if device.gate in ("A", "B")
-               and device.model == "sg13_lv_pmos"]
-    shift = min(plan.stress.shift[name] for name in pull_up)
-    estimate = ALPHA * shift / (1.2 - VTH)
-
-    rise = aged["cell_rise"] / fresh["cell_rise"] - 1
-    fall = aged["cell_fall"] / fresh["cell_fall"] - 1
-    assert rise >= estimate / 2, f"rise changed {rise:.4f}, hand estimate {estimate:.4f}"
-    assert abs(fall) < estimate / 5, f"fall changed {fall:.4f}, hand estimate {estimate:.4f}"
+    # the full shift of each device type, whether or not the profile applies it here
+    both = load_profile("eol_pbti.toml")
+    probabilities = {pin: both.pin_probability(cell, pin) for pin in plan.inputs}
+    full = stress(plan.subcircuit, plan.levels, probabilities, VDD, both).shift
+    for edge, model in PULLS.items():
+        change = aged[f"cell_{edge}"] / fresh[f"cell_{edge}"] - 1
+        expected = estimate(plan, related, model, full)
+        if edge in slowed:
+            assert change >= expected / 2, f"{edge} changed {change:.4f}, hand estimate {expected:.4f}"
+        else:
+            assert abs(change) < expected / 5, f"{edge} changed {change:.4f}, a fifth of {expected:.4f} allowed"

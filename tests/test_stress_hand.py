@@ -20,12 +20,12 @@ FACTOR = {
 FULL = 9.0e-4 * 315576000.0 ** 0.2
 
 
-def sources(text):
+def sources(text, prefix="Vnbti_"):
     lines = [line.split() for line in text.splitlines() if line and not line.startswith("*")]
     devices = {words[0]: words for words in lines if words[0].upper().startswith("X")}
     found = {}
     for words in lines:
-        if words[0].startswith("Vnbti_"):
+        if words[0].startswith(prefix):
             inner, outer, value = words[1], words[2], float(words[4])
             driven = [name for name, device in devices.items() if device[2] == inner]
             assert len(driven) == 1, f"{words[0]} drives {driven}"
@@ -46,6 +46,53 @@ def test_vnbti_sources_match_hand_values(tmp_path, engine):
     for name, device in devices.items():
         if device[5] == "sg13_lv_nmos":
             assert "_age_" not in device[2], f"NMOS {name} is aged"
+
+
+# the NMOS of nor2b_1: XN0 is gated by B_N, XN1 by A and XN2 by the internal B = !B_N; each is stressed while its
+# gate is high, so with P(A) = 0.2 and P(B_N) = 0.7
+GATE_HIGH = {"XN0": 0.7, "XN1": 0.2, "XN2": 1 - 0.7}
+
+# PBTI duty table of the case: alpha 0 0.25 0.5 0.75 1, factor 0 0.3 0.5 0.75 1
+PBTI_FACTOR = {
+    "XN0": 0.50 + (0.70 - 0.50) / 0.25 * (0.75 - 0.50),
+    "XN1": 0.00 + (0.20 - 0.00) / 0.25 * (0.30 - 0.00),
+    "XN2": 0.30 + (0.30 - 0.25) / 0.25 * (0.50 - 0.30),
+}
+
+# PBTI k * T^n with k = 4.5e-4 and n = 0.25
+PBTI_FULL = 4.5e-4 * 315576000.0 ** 0.25
+
+
+def test_vpbti_sources_match_hand_values(tmp_path, engine):
+    profile = load_profile("nor2b_unequal_pbti.toml")
+    plan, = prepared(["sg13g2_nor2b_1"], profile, "typ_1p20V_25C", tmp_path)
+    text = plan.netlists["eol_typ_1p20V_25C"].read_text()
+    found, devices = sources(text, "Vpbti_")
+
+    # XN1 worked by hand: alpha 0.2 gives the factor 0.2 / 0.25 * 0.3 = 0.24, and 0.24 * 59.977 mV = 14.395 mV,
+    # written with the sign that lowers the internal gate
+    assert PBTI_FULL * PBTI_FACTOR["XN1"] == pytest.approx(14.395e-3, rel=1e-4)
+    assert found["XN1"][2] == pytest.approx(-14.395e-3, rel=1e-3)
+
+    assert sorted(found) == sorted(GATE_HIGH)
+    assert plan.stress.duty == pytest.approx({**GATE_LOW, **GATE_HIGH}, abs=1e-9)
+    for name, (model, outer, value) in found.items():
+        assert model == "sg13_lv_nmos"
+        assert outer == devices[name][2].split("_age_")[0]
+        assert value == pytest.approx(-PBTI_FACTOR[name] * PBTI_FULL, rel=1e-3), name
+
+    # the PMOS sources are those of the profile without [pbti]
+    for name, (model, outer, value) in sources(text)[0].items():
+        assert value == pytest.approx(FACTOR[name] * FULL, rel=1e-3), name
+
+
+def test_pbti_hand_values_tell_the_laws_and_levels_apart():
+    # the NBTI law at the same duty, or the duty of a low gate, moves every NMOS source by more than 10%
+    nbti = {"XN0": 0.82, "XN1": 0.44, "XN2": 0.58}
+    low = {"XN0": 0.30 + 0.05 / 0.25 * 0.20, "XN1": 0.75 + 0.05 / 0.25 * 0.25, "XN2": 0.50 + 0.20 / 0.25 * 0.25}
+    for name, factor in PBTI_FACTOR.items():
+        assert nbti[name] * FULL != pytest.approx(factor * PBTI_FULL, rel=0.1), name
+        assert low[name] * PBTI_FULL != pytest.approx(factor * PBTI_FULL, rel=0.1), name
 
 
 def test_hand_values_are_distinct():
