@@ -9,7 +9,7 @@ import numpy as np
 
 from . import derate, kit, netlist, report
 from .characterise import tasks, tristate
-from .characterise.flow import THRESHOLDS, Characteriser, FlowError, Unsupported, deck, plan_cell
+from .characterise.flow import SHARES, THRESHOLDS, Characteriser, FlowError, Unsupported, deck, plan_cell
 from .characterise.logic import LogicError, vectors
 from .liberty import LibertyError
 from .liberty import header as liberty_header
@@ -151,6 +151,46 @@ def write_aged(plan, profile, vdd, path, alone=None):
     return found
 
 
+def share_arc(plans):
+    """The arc on which each mechanism's share is taken: the first combinational arc of the first cell that has
+    one, in its first state with a full grid."""
+    for plan in plans:
+        for arc in plan.arcs:
+            if arc.kind == "combinational":
+                return plan, arc, next(key for key in arc.groups[0].keys if key in arc.selected)
+    raise AgeError("no cell of the run has a combinational arc, so the share of each mechanism has no arc")
+
+
+def mechanism_shares(characteriser, plans, profile, fresh, aged, out):
+    """Delays of one arc at the middle of the kit's index fresh, with NBTI alone, PBTI alone and both, each on
+    the same state and point (report.Shares)."""
+    plan, arc, key = share_arc(plans)
+    slews, loads = arc.kit_index
+    slew, load = float(slews[len(slews) // 2]), float(loads[len(loads) // 2])
+    netlists = {"fresh": (fresh, plan.netlists[fresh.name]), "both": (aged, plan.netlists[aged.name])}
+    for alone in profile.mechanisms:
+        path = Path(out) / "mechanisms" / alone / f"{plan.name}.sp"
+        write_aged(plan, profile, fresh.vdd, path, alone)
+        netlists[alone] = (aged, path.resolve())
+
+    submitted = {}
+    for label, (corner, path) in netlists.items():
+        name = f"{plan.name}_{arc.related}_{arc.pin}_{corner.name}"
+        if label in profile.mechanisms:
+            name += f"_{label}"
+        spec = {"deck": deck("arc.sp.j2", name, corner, plan.subcircuit, path, plan.inputs, plan.outputs,
+                             plan.three_state),
+                "vdd": corner.vdd, "thresholds": SHARES, "related": arc.related, "pin": arc.pin,
+                "sense": arc.senses[key], "inputs": plan.inputs, "outputs": plan.outputs,
+                "points": [{"slew": slew, "load": load, "state": arc.state(key), "after": arc.ends[key]}]}
+        submitted[label] = characteriser.executor.submit(tasks.counted, tasks.arc_points, spec)
+    delays = {label: characteriser._collect(future, arc.name, "mechanisms")[0]
+              for label, future in submitted.items()}
+    return report.Shares(arc.name, key, slew, load, **{label: {edge: delays[label][f"cell_{edge}"]
+                                                               for edge in ("rise", "fall")}
+                                                       for label in delays})
+
+
 def side_state_runs(plans, corner_name):
     """Every default group of more than one state at its kit grid points, one table per state, for the histograms."""
     found = []
@@ -273,6 +313,9 @@ def run(cells, profile, base, out, build="build", jobs=None, progress=None):
         characteriser = Characteriser(executor, [fresh, aged], stage, progress)
         characteriser.run(plans)
         characteriser.capacitance(plans)
+        shares = None
+        if profile.pbti is not None:
+            shares = mechanism_shares(characteriser, plans, profile, fresh, aged, stage)
     cost = {"wall": time.time() - started, "cpu": _cpu_seconds() - cpu, "jobs": jobs, **characteriser.counts,
             "parts": characteriser.costs}
 
@@ -297,7 +340,7 @@ def run(cells, profile, base, out, build="build", jobs=None, progress=None):
     (stage / "missed").mkdir(parents=True, exist_ok=True)
     (stage / "missed" / f"{base}.txt").write_text("".join(f"{name}\n" for name in missed))
     derate.write(stage / "derate" / f"{aged.name}.csv", written, fresh.name, aged.name)
-    report.write(stage / "report" / f"{base}.md", plans, profile, fresh, aged, cost)
+    report.write(stage / "report" / f"{base}.md", plans, profile, fresh, aged, cost, shares)
     points = sum(len(arc.slews) * len(arc.loads) for plan in plans for arc in plan.arcs) * 2
     (stage / "report" / f"cost_{base}.json").write_text(json.dumps(
         {key: cost[key] for key in ("wall", "cpu", "jobs", "transients", "simulated", "cached")} | {"points": points},

@@ -1,9 +1,72 @@
+import math
+from dataclasses import dataclass
 from pathlib import Path
 
 from .model import TABLES
 
+EDGES = ("rise", "fall")
 
-def write(path, plans, profile, fresh, aged, cost):
+
+@dataclass
+class Shares:
+    """Delays in seconds of one arc at one point, {output edge: delay} fresh, with each mechanism alone and with
+    both."""
+
+    arc: str
+    state: str
+    slew: float
+    load: float
+    fresh: dict
+    nbti: dict
+    pbti: dict
+    both: dict
+
+
+def mechanism_shares(fresh, nbti, pbti, both):
+    """Aged minus fresh delay of one output edge with NBTI alone, PBTI alone and both, the sum of the two alone,
+    each one's share of that sum, and both over the sum; a share is nan where the sum is 0."""
+    given = {"fresh": fresh, "nbti": nbti, "pbti": pbti, "both": both}
+    for name, value in given.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} delay {value!r}: must be a finite number")
+    alone = {"nbti": nbti - fresh, "pbti": pbti - fresh}
+    total = alone["nbti"] + alone["pbti"]
+
+    def share(value):
+        return value / total if total else math.nan
+
+    return {**alone, "both": both - fresh, "sum": total, "nbti_share": share(alone["nbti"]),
+            "pbti_share": share(alone["pbti"]), "both_over_sum": share(both - fresh)}
+
+
+def share_rows(shares):
+    for edge in EDGES:
+        found = mechanism_shares(*(getattr(shares, name)[edge] for name in ("fresh", "nbti", "pbti", "both")))
+        yield edge, shares.fresh[edge], found
+
+
+def share_row(edge, fresh, found):
+    def ratio(value):
+        return "-" if math.isnan(value) else f"{value:.3f}"
+
+    return (f"| {edge} | {fresh * 1e12:.3f} | {found['nbti'] * 1e12:.3f} | {found['pbti'] * 1e12:.3f} "
+            f"| {found['both'] * 1e12:.3f} | {found['sum'] * 1e12:.3f} | {ratio(found['nbti_share'])} "
+            f"| {ratio(found['pbti_share'])} | {ratio(found['both_over_sum'])} |")
+
+
+def share_lines(shares):
+    lines = ["", "## Mechanisms", "",
+             f"Aged minus fresh delay of {shares.arc} (state {shares.state}) at the middle of the kit's index, "
+             f"{shares.slew * 1e9:.6g} ns and {shares.load * 1e12:.6g} pF, with NBTI alone, PBTI alone and both. "
+             "Each mechanism alone is run on a netlist whose sources of the other mechanism are held at 0 V. A share "
+             "is the mechanism's delay over the sum of the two alone.", "",
+             "| output edge | fresh (ps) | NBTI alone (ps) | PBTI alone (ps) | both (ps) | sum of the two alone (ps) "
+             "| NBTI share | PBTI share | both over the sum |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    return lines + [share_row(*row) for row in share_rows(shares)]
+
+
+def write(path, plans, profile, fresh, aged, cost, shares=None):
     points = sum(len(arc.slews) * len(arc.loads) for plan in plans for arc in plan.arcs) * 2
     lines = [f"# icwear run at {fresh.base}", "",
              f"Written by `icwear age` for the cells {', '.join(plan.name for plan in plans)}, "
@@ -19,8 +82,12 @@ def write(path, plans, profile, fresh, aged, cost):
              "| arc or cell | phase | CPU in the workers (s) | transients | points simulated |", "|---|---|---|---|---|"]
     for (name, phase), spent in sorted(cost["parts"].items(), key=lambda item: (-item[1]["cpu"], item[0])):
         lines.append(f"| {name} | {phase} | {spent['cpu']:.1f} | {spent['transients']} | {spent['simulated']} |")
-    lines += ["", "Phases: the side-state probes and the rounds of full grids and centre checks of each arc, and the pin "
-              "capacitance of each cell. "
+    phases = ("the side-state probes and the rounds of full grids and centre checks of each arc, and the pin "
+              "capacitance of each cell")
+    if shares is not None:
+        phases = ("the side-state probes and the rounds of full grids and centre checks of each arc, the pin "
+                  "capacitance of each cell, and the runs of one arc with each mechanism alone")
+    lines += ["", f"Phases: {phases}. "
               "The worker time of the netlists and operating points is left out of this table.", "",
              f"Profile {profile.path} (sha256 {profile.sha256[:16]}), lifetime {profile.lifetime_text} "
              f"({profile.lifetime_s:.4g} s), mission {profile.temperature:g} degC and {profile.voltage:g} V.", ""]
@@ -33,6 +100,8 @@ def write(path, plans, profile, fresh, aged, cost):
     for plan in plans:
         for device, duty in plan.stress.duty.items():
             lines.append(f"| {plan.name} | {device} | {duty:.4f} | {plan.stress.shift[device] * 1e3:.3f} |")
+    if shares is not None:
+        lines += share_lines(shares)
     lines += ["", "## Arcs", "",
               "Worst error of bilinear interpolation at the cell centres, as a share of the allowance "
               "max(3%, 1.2 ps), after refinement (a figure of 1 or less passes).", "",
