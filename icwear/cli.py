@@ -59,8 +59,20 @@ def age(cells, profile_path, corner, out, build, jobs):
     click.echo(f"wrote {out}")
 
 
+def law_problems(loaded, device):
+    """The profile's missing law for a device that the aged netlist writer ages, as a problem line."""
+    from . import vth as vth_module
+    if loaded is None or device not in vth_module.MECHANISMS:
+        return []
+    try:
+        vth_module.mechanism(loaded, device)
+    except vth_module.VthError as error:
+        return error.problems
+    return []
+
+
 @main.command()
-@click.option("--device", required=True, help="a PMOS of the kit, such as sg13_lv_pmos")
+@click.option("--device", required=True, help="sg13_lv_pmos (NBTI) or sg13_lv_nmos (PBTI)")
 @click.option("--sizes", required=True, help="comma-separated W/L, such as 620n/180n,2480n/360n")
 @click.option("--profile", "profile_path", required=True)
 @click.option("--samples", type=int, default=50, show_default=True)
@@ -73,6 +85,7 @@ def vth(device, sizes, profile_path, samples, seed, out, build):
     from .spice.ngspice import SimulationError
 
     problems = []
+    loaded = None
     try:
         loaded = profile_module.load(profile_path)
     except profile_module.ProfileError as error:
@@ -81,6 +94,7 @@ def vth(device, sizes, profile_path, samples, seed, out, build):
         vth_module.check(device, sizes, samples, seed)
     except vth_module.VthError as error:
         problems += error.problems
+    problems += law_problems(loaded, device)
     if problems:
         for line in problems:
             click.echo(line, err=True)
@@ -100,7 +114,7 @@ def vth(device, sizes, profile_path, samples, seed, out, build):
 
 
 @main.command()
-@click.option("--device", required=True, help="a PMOS of the kit, such as sg13_lv_pmos")
+@click.option("--device", required=True, help="sg13_lv_pmos (NBTI) or sg13_lv_nmos (PBTI)")
 @click.option("--sizes", required=True, help="comma-separated W/L, such as 620n/180n,2480n/360n")
 @click.option("--profile", "profile_path", required=True)
 @click.option("--samples", type=int, default=100, show_default=True)
@@ -112,6 +126,7 @@ def mc(device, sizes, profile_path, samples, seed, out, build):
     from .spice.ngspice import SimulationError
 
     problems = []
+    loaded = None
     try:
         loaded = profile_module.load(profile_path)
     except profile_module.ProfileError as error:
@@ -120,6 +135,7 @@ def mc(device, sizes, profile_path, samples, seed, out, build):
         mc_module.check(device, sizes, samples, seed)
     except mc_module.McError as error:
         problems += error.problems
+    problems += law_problems(loaded, device)
     if problems:
         for line in problems:
             click.echo(line, err=True)

@@ -12,7 +12,8 @@ from .decks import render
 from .spice.cache import digest
 from .spice.engine import Deck, engine, local
 from .spice.ngspice import SimulationError
-from .vth import OPTIONS, TEMPERATURE, VthError, check_device, parse_sizes, planted, save_png, write_csv
+from .vth import (OPTIONS, POLARITY, TEMPERATURE, VthError, check_device, extractor, force, mechanism, parse_sizes,
+                  planted, save_png, write_csv)
 
 LIBRARY = "mos_tt_mismatch"
 MIN_SAMPLES = 2
@@ -55,14 +56,15 @@ def streams(seed, sample):
     return 1 + int(spice.generate_state(1)[0]) % SPICE_SEEDS, np.random.default_rng(shifts)
 
 
-def shift_sigma(profile, size):
-    """Standard deviation of the planted shift in volts, inversely proportional to W * L."""
-    return profile.sigma_ref_mv * 1e-3 * profile.area_ref_um2 / size.area_um2
+def shift_sigma(law, size):
+    """Standard deviation of the planted shift in volts, inversely proportional to W * L; law is the profile's
+    mechanism of the device (or the profile itself for NBTI)."""
+    return law.sigma_ref_mv * 1e-3 * law.area_ref_um2 / size.area_um2
 
 
-def draw_shifts(profile, sizes, generator):
-    sigmas = np.array([shift_sigma(profile, size) for size in sizes])
-    return profile.shift(DUTY) + sigmas * generator.standard_normal(len(sizes))
+def draw_shifts(law, sizes, generator):
+    sigmas = np.array([shift_sigma(law, size) for size in sizes])
+    return law.shift(DUTY) + sigmas * generator.standard_normal(len(sizes))
 
 
 def log_fit(areas, sigmas):
@@ -111,6 +113,10 @@ class Dut:
     def current(self):
         return f"{self.size.current:.9g}"
 
+    @property
+    def force(self):
+        return force(self.subcircuit.devices[0].model, self.source)
+
     def fresh_text(self):
         name = self.subcircuit.devices[0].name
         return netlist.aged(self.subcircuit, {name: 0.0}, {name: 1.0})
@@ -133,7 +139,9 @@ def deck(device, duts, sample, spice_seed):
 
 
 def measure(deck, duts, shifts):
-    """Vth of every device fresh, with its shift, and fresh again, each point set by alter of the Vnbti sources."""
+    """Vth of every device fresh, with its shift, and fresh again, each point set by alter of the gate sources;
+    Vth is the source voltage of a PMOS and minus that of an NMOS."""
+    polarity = POLARITY[duts[0].subcircuit.devices[0].model]
     zero = [0.0] * len(duts)
     commands = [[dut.alter(shift) for dut, shift in zip(duts, values)] + ["op"]
                 for values in (zero, shifts, zero)]
@@ -145,7 +153,7 @@ def measure(deck, duts, shifts):
     key = digest(deck.key(machine.ngspice.version), point)
     found = machine.cache.get(key)
     if found is not None:
-        return np.array(found), False
+        return polarity * np.array(found), False
 
     machine.use(deck)
     readings = []
@@ -161,7 +169,7 @@ def measure(deck, duts, shifts):
                                   f"at the {label} point")
         readings.append(values)
     machine.cache.put(key, readings)
-    return np.array(readings), True
+    return polarity * np.array(readings), True
 
 
 @dataclass
@@ -181,7 +189,7 @@ class Sample:
 
 def study_sample(device, duts, profile, seed, index):
     spice_seed, generator = streams(seed, index)
-    shifts = draw_shifts(profile, [dut.size for dut in duts], generator)
+    shifts = draw_shifts(mechanism(profile, device), [dut.size for dut in duts], generator)
     readings, simulated = measure(deck(device, duts, index, spice_seed), duts, shifts)
     return Sample(index, spice_seed, shifts, *readings, simulated)
 
@@ -214,6 +222,10 @@ class Study:
     seconds: float
     command: str
 
+    @property
+    def law(self):
+        return mechanism(self.profile, self.device)
+
     def matrix(self, name):
         return np.array([getattr(sample, name) for sample in self.samples])
 
@@ -235,7 +247,7 @@ class Study:
 
     @property
     def target_sigma(self):
-        return np.array([shift_sigma(self.profile, size) for size in self.sizes])
+        return np.array([shift_sigma(self.law, size) for size in self.sizes])
 
     @property
     def correlation(self):
@@ -270,6 +282,10 @@ class Study:
 def run(device, sizes_text, profile, samples=100, seed=7, out="build/mc", build="build", command=None):
     started = time.time()
     sizes = check(device, sizes_text, samples, seed)
+    try:
+        mechanism(profile, device)
+    except VthError as error:
+        raise McError(error.problems) from None
     out = Path(out)
     build = Path(build).resolve()
     local(build, build / "cache")
@@ -328,7 +344,7 @@ def plot(study, out):
         axis.set_xlabel("W * L (um2)")
         axis.set_ylabel("standard deviation (mV)")
         axis.set_title(f"{title}, {len(study.samples)} samples", fontsize=10)
-    axes[0].loglog(grid, study.profile.sigma_ref_mv * study.profile.area_ref_um2 / grid, "b--", linewidth=0.8,
+    axes[0].loglog(grid, study.law.sigma_ref_mv * study.law.area_ref_um2 / grid, "b--", linewidth=0.8,
                    label="target, slope -1")
     for axis in axes:
         for scale in (axis.xaxis, axis.yaxis):
@@ -342,7 +358,8 @@ def plot(study, out):
 
 
 def markdown(study, out):
-    profile = study.profile
+    profile, law = study.profile, study.law
+    held, source = extractor(study.device)
     shift_slope, _ = study.shift_fit
     fresh_slope, _ = study.fresh_fit
     planted_slope, _ = study.planted_fit
@@ -354,15 +371,15 @@ def markdown(study, out):
         f"{study.readings} readings, with {cached} of {len(study.samples)} samples served from the cache. "
         "The CSV and PNG files beside this report come from the same run.", "",
         f"One deck per sample holds one {study.device} of every size, measured as in the threshold study "
-        f"(0.1 * W/L uA forced into the source, gate and drain at 0 V), on the kit's {LIBRARY} models at "
+        f"(gate and drain at 0 V, {held}), on the kit's {LIBRARY} models at "
         f"{TEMPERATURE:g} degC. The deck carries its own ngspice seed, derived from seed {study.seed} and the "
-        "sample index. Each sample is read fresh, then with the drawn shifts set by alter of the Vnbti sources, "
+        f"sample index. Each sample is read fresh, then with the drawn shifts set by alter of the {source} sources, "
         "then fresh again. The shift is the aged minus the fresh Vth of the same device and sample, so that the "
         "kit's mismatch cancels out of it.", "",
-        f"Profile {profile.path} (sha256 {profile.sha256[:16]}). The shift of each device is drawn from a normal "
-        f"distribution with the mean k * T^n at full duty ({profile.shift(DUTY) * 1e3:.3f} mV, lifetime "
-        f"{profile.lifetime_text}) and the standard deviation {profile.sigma_ref_mv:g} mV * "
-        f"{profile.area_ref_um2:g} um2 / (W * L).", "",
+        f"Profile {profile.path} (sha256 {profile.sha256[:16]}), {law.name.upper()} law. The shift of each device "
+        f"is drawn from a normal distribution with the mean k * T^n at full duty ({law.shift(DUTY) * 1e3:.3f} mV, "
+        f"lifetime {profile.lifetime_text}) and the standard deviation {law.sigma_ref_mv:g} mV * "
+        f"{law.area_ref_um2:g} um2 / (W * L).", "",
         *[f"Note: {warning}.\n" for warning in profile.warnings],
         "## Figures", "",
         "| figure | value | limit |", "|---|---|---|",

@@ -38,6 +38,12 @@ SYNTHETIC_SERIES = 100
 SYNTHETIC_SEED = 1
 SYNTHETIC_VTH0 = 0.4
 
+# the mechanism that ages each device type, and the sign that turns its source voltage into a positive Vth: the
+# current is forced into the source of a PMOS, which then sits above ground, and drawn out of the source of an
+# NMOS, which sits below it
+MECHANISMS = {netlist.PMOS: "nbti", netlist.NMOS: "pbti"}
+POLARITY = {netlist.PMOS: 1.0, netlist.NMOS: -1.0}
+
 SIZE = re.compile(r"(\d+(?:\.\d+)?)([nu])/(\d+(?:\.\d+)?)([nu])")
 SCALE = {"n": 1e-9, "u": 1e-6}
 
@@ -107,9 +113,22 @@ def check_device(device):
         raise VthError(str(error)) from None
     if device not in devices:
         return [f"device {device}: not a device of the kit {kit.KIT}"]
-    if device != netlist.PMOS:
-        return [f"device {device}: the aged netlist plants its shift on {netlist.PMOS} alone"]
+    if device not in MECHANISMS:
+        return [f"device {device}: the aged netlist plants its shift on {' and '.join(MECHANISMS)} alone"]
     return []
+
+
+def mechanism(profile, device):
+    """The shift law of the profile that ages device: NBTI for the PMOS, PBTI for the NMOS."""
+    found = getattr(profile, MECHANISMS[device])
+    if found is None:
+        raise VthError(f"profile {profile.path}: has no [pbti] table, and {device} is aged by PBTI")
+    return found
+
+
+def force(device, node):
+    """The nodes of the current source on a device's source node, from ground into a PMOS and out of an NMOS."""
+    return f"0 {node}" if POLARITY[device] > 0 else f"{node} 0"
 
 
 def check(device, sizes_text, samples, seed):
@@ -154,10 +173,11 @@ def dut(device, size, folder):
 
 
 def planted(subcircuit, shift):
-    """The Vnbti source and its value exactly as the aged netlist writer places the shift."""
+    """The gate source (Vnbti or Vpbti) and its value exactly as the aged netlist writer places the shift."""
     device, = subcircuit.devices
+    prefix, _ = netlist.GATE_SOURCES[device.model]
     text = netlist.aged(subcircuit, {device.name: shift}, {device.name: 1.0})
-    words = next(line.split() for line in text.splitlines() if line.startswith("Vnbti_"))
+    words = next(line.split() for line in text.splitlines() if line.startswith(f"{prefix}_"))
     return words[0], float(words[4])
 
 
@@ -166,12 +186,15 @@ def deck(device, size, subcircuit):
     text = render("vth_cc.sp.j2", title=f"vth_cc {device} {size.name}",
                   models=[f".lib {kit.models()}/cornerMOSlv.lib mos_{PROCESS}"],
                   subcircuit=netlist.aged(subcircuit, {device_name: 0.0}, {device_name: 1.0}),
-                  temp=f"{TEMPERATURE:g}", options=OPTIONS, cell=subcircuit.name, current=f"{size.current:.9g}")
+                  temp=f"{TEMPERATURE:g}", options=OPTIONS, cell=subcircuit.name, current=f"{size.current:.9g}",
+                  force=force(device, "S"))
     return Deck(f"vth_cc_{size.label}", text, model_files())
 
 
 def measure(deck, subcircuit, points):
-    """Source voltage at the operating point for each (label, shift), every shift set by alter of one deck."""
+    """Vth at the operating point for each (label, shift), every shift set by alter of one deck: the source voltage
+    of a PMOS and minus that of an NMOS."""
+    polarity = POLARITY[subcircuit.devices[0].model]
     commands = []
     for _, shift in points:
         source, value = planted(subcircuit, shift)
@@ -182,7 +205,7 @@ def measure(deck, subcircuit, points):
                                               "code": digest(Path(__file__).read_bytes())}))
     found = machine.cache.get(key)
     if found is not None:
-        return np.array(found), False
+        return polarity * np.array(found), False
 
     machine.use(deck)
     readings = []
@@ -195,7 +218,7 @@ def measure(deck, subcircuit, points):
             raise SimulationError(f"deck {deck.name}: the source voltage is {value} at {label}")
         readings.append(value)
     machine.cache.put(key, readings)
-    return np.array(readings), True
+    return polarity * np.array(readings), True
 
 
 @dataclass
@@ -236,14 +259,15 @@ class SizeResult:
 
 
 def study_size(device, size, index, profile, samples, seed, folder):
+    law = mechanism(profile, device)
     subcircuit = dut(device, size, folder)
     spice = deck(device, size, subcircuit)
 
     # n of each sample from the profile's lognormal, one stream per size
-    exponents = np.random.default_rng([seed, index]).lognormal(profile.n_mu, profile.n_sigma, samples)
+    exponents = np.random.default_rng([seed, index]).lognormal(law.n_mu, law.n_sigma, samples)
     times = np.array(STRESS_TIMES)
-    planted_shifts = profile.k * np.power(times[None, :], exponents[:, None])
-    eol_planted = profile.shift(1.0)
+    planted_shifts = law.k * np.power(times[None, :], exponents[:, None])
+    eol_planted = law.shift(1.0)
 
     points = [("fresh", 0.0)]
     points += [(f"sample {sample} at {time:g} s", shift)
@@ -328,13 +352,14 @@ class Study:
 def run(device, sizes_text, profile, samples=50, seed=7, out="build/vth", build="build", command=None):
     started = time.time()
     sizes = check(device, sizes_text, samples, seed)
+    law = mechanism(profile, device)
     out = Path(out)
     build = Path(build).resolve()
     local(build, build / "cache")
 
     results = [study_size(device, size, index, profile, samples, seed, out / "netlists")
                for index, size in enumerate(sizes)]
-    sets = synthetic(profile.n)
+    sets = synthetic(law.n)
     command = command or (f"icwear vth --device {device} --sizes {sizes_text} --profile {profile.path} "
                           f"--samples {samples} --seed {seed} --out {out}")
     study = Study(device, profile, samples, seed, results, sets, shift_error_ratio(results), n_fit_error(sets),
@@ -474,8 +499,20 @@ def plots(study, out):
     pyplot.close(figure)
 
 
+def extractor(device):
+    """How the constant-current extractor holds a device and reads Vth, and the gate source that plants the shift,
+    for the reports."""
+    if POLARITY[device] > 0:
+        held = "0.1 * W/L uA is forced into the source, and Vth is the source voltage"
+    else:
+        held = "0.1 * W/L uA is drawn out of the source, and Vth is minus the source voltage"
+    return held, netlist.GATE_SOURCES[device][0]
+
+
 def markdown(study, out):
     profile = study.profile
+    law = mechanism(profile, study.device)
+    held, source = extractor(study.device)
     ratio, worst_size = study.shift_error_ratio
     n_error_value, n_error_shift = study.n_fit_error
     cached = sum(not result.simulated for result in study.results)
@@ -484,15 +521,15 @@ def markdown(study, out):
         f"Written by `{study.command}`, in {study.seconds:.1f} s of wall time on one ngspice thread for "
         f"{study.points} operating points and the fits, with {cached} of {len(study.results)} sizes served from "
         "the cache. The CSV and PNG files beside this report come from the same run.", "",
-        f"Each {study.device} is held with gate and drain at 0 V and its bulk on its source, 0.1 * W/L uA is forced "
-        "into the source, and Vth is the source voltage at the operating point, as in the NBTI array paper "
+        f"Each {study.device} is held with gate and drain at 0 V and its bulk on its source, {held} at the "
+        "operating point, as in the NBTI array paper "
         f"(section 4.1). The kit's typical models (mos_{PROCESS}) are used at {TEMPERATURE:g} degC. The shift is "
-        "planted by the Vnbti source of the aged netlist writer and set by alter, one deck per size.", "",
-        f"Profile {profile.path} (sha256 {profile.sha256[:16]}): k = {profile.k:g} V/s^n, "
-        f"n drawn per sample from the lognormal with mu = {profile.n_mu:.5g} and sigma = {profile.n_sigma:g}, "
+        f"planted by the {source} source of the aged netlist writer and set by alter, one deck per size.", "",
+        f"Profile {profile.path} (sha256 {profile.sha256[:16]}), {law.name.upper()} law: k = {law.k:g} V/s^n, "
+        f"n drawn per sample from the lognormal with mu = {law.n_mu:.5g} and sigma = {law.n_sigma:g}, "
         f"{study.samples} samples per size, seed {study.seed}. Each series is read at the paper's stress times "
         "(section 4.2, 0 s to 20 ks). The end-of-life point plants k * T^n with the profile's n and lifetime "
-        f"({profile.lifetime_text}) under DC stress, {profile.shift(1.0) * 1e3:.3f} mV.", "",
+        f"({profile.lifetime_text}) under DC stress, {law.shift(1.0) * 1e3:.3f} mV.", "",
         *[f"Note: {warning}.\n" for warning in profile.warnings],
         "## Figures", "",
         "| figure | value | limit |", "|---|---|---|",
@@ -517,7 +554,7 @@ def markdown(study, out):
         f"with the paper's precision ({NOISE * 1e6:g} uV rms on every reading), and a fit counts as resolved "
         f"when three standard errors lie below {RESOLUTION:g}.", "",
         "## Synthetic series", "",
-        f"Series of the profile's n = {profile.n:g} at the paper's stress times, with {NOISE * 1e6:g} uV rms "
+        f"Series of the profile's n = {law.n:g} at the paper's stress times, with {NOISE * 1e6:g} uV rms "
         f"noise on every reading including the fresh one, {SYNTHETIC_SERIES} series per shift, seed "
         f"{SYNTHETIC_SEED}. The fit takes the raw readings with the fresh value as a third parameter. The sets of "
         f"{' mV and '.join(f'{shift * 1e3:g}' for shift in JUDGED_SHIFTS)} mV are judged, and each must have a "

@@ -13,10 +13,12 @@ from icwear.spice.engine import Deck
 
 SIZES = "620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n"
 
-# sigma_ref 5 mV at area_ref 0.112 um2, and k * T^n at 10 y and full duty, of the invented profile
+# sigma_ref 5 mV at area_ref 0.112 um2, and k * T^n at 10 y and full duty, of the invented profile, NBTI and PBTI
 SIGMA_REF = 5e-3
 AREA_REF = 0.112
 MEAN = 9.0e-4 * 315576000.0 ** 0.2
+PBTI_SIGMA_REF = 4e-3
+PBTI_MEAN = 4.5e-4 * 315576000.0 ** 0.25
 
 
 def icwear(*arguments):
@@ -85,6 +87,18 @@ def test_drawn_shifts_take_the_mean_at_full_duty():
     assert shifts == pytest.approx([MEAN + 5.01792e-3, MEAN - 2 * 0.627240e-3], rel=1e-5)
 
 
+def test_pbti_shifts_take_the_pbti_law():
+    law = load_profile("eol_pbti.toml").pbti
+    small, _, _, _, _, large = vth.parse_sizes(SIZES)[0]
+    # 4 mV * 0.112 / (0.62 * 0.18) = 4.01434 mV and 4 mV * 0.112 / (2.48 * 0.36) = 0.501792 mV
+    assert mc.shift_sigma(law, small) == pytest.approx(4.01434e-3, rel=1e-5)
+    assert mc.shift_sigma(law, large) == pytest.approx(0.501792e-3, rel=1e-5)
+    fixed = SimpleNamespace(standard_normal=lambda count: np.array([1.0, -2.0])[:count])
+    assert PBTI_MEAN == pytest.approx(59.9775e-3, rel=1e-5)
+    assert mc.draw_shifts(law, [small, large], fixed) == pytest.approx(
+        [PBTI_MEAN + 4.01434e-3, PBTI_MEAN - 2 * 0.501792e-3], rel=1e-5)
+
+
 def test_streams_follow_the_seed_and_the_sample():
     seeds = {}
     for seed in (0, 7, 8):
@@ -136,6 +150,30 @@ def test_fresh_vth_repeated_after_the_aged_point_agrees_within_1_uV(engine, duts
     measured = mc.study_sample("sg13_lv_pmos", duts, load_profile("eol.toml"), 7, 0)
     assert np.max(np.abs(measured.repeat - measured.fresh)) < 1e-6
     assert np.all(vth.error_ratio(measured.shift, measured.planted) < 1)
+
+
+@pytest.fixture(scope="module")
+def nmos_duts(tmp_path_factory):
+    return mc.build_duts("sg13_lv_nmos", vth.parse_sizes(SIZES)[0], tmp_path_factory.mktemp("mc_nmos"))
+
+
+def test_an_nmos_sample_reads_its_pbti_shift(engine, nmos_duts):
+    measured = mc.study_sample("sg13_lv_nmos", nmos_duts, load_profile("eol_pbti.toml"), 7, 0)
+    assert np.max(np.abs(measured.repeat - measured.fresh)) < 1e-6
+    assert np.all((0.2 < measured.fresh) & (measured.fresh < 0.7))
+
+    # the drawn shifts lie about the PBTI mean, and the extractor reads each a few percent short (see test_vth)
+    assert np.all(np.abs(measured.planted - PBTI_MEAN) < 5 * 4.1e-3)
+    assert np.all((0.9 < measured.shift / measured.planted) & (measured.shift / measured.planted < 1.0))
+
+
+def test_the_nmos_deck_draws_the_current_out_of_each_source(nmos_duts):
+    spice_seed, _ = mc.streams(7, 3)
+    text = mc.deck("sg13_lv_nmos", nmos_duts, 3, spice_seed).text
+    assert text.count("Vpbti_XM1 ") == 6 and "Vnbti" not in text
+    assert "\nXdut5 D G s5 vth_dut_2480n_360n\nIdut5 s5 0 DC 6.88888889e-07\n" in text
+    source, value = vth.planted(nmos_duts[0].subcircuit, 0.03)
+    assert nmos_duts[0].alter(0.03) == f"alter @v.xdut0.{source.lower()}[dc] = {value:.12g}" and value < 0
 
 
 def test_a_reset_without_the_seed_draws_the_mismatch_again(engine, duts):
@@ -201,13 +239,26 @@ def test_two_seeds_differ_and_one_seed_twice_gives_equal_files(tmp_path):
             assert row[column] != other_row[column], (row, other_row)
 
 
+def test_a_small_nmos_run_prints_both_slopes(tmp_path):
+    out = tmp_path / "mc"
+    done = icwear("mc", "--device", "sg13_lv_nmos", "--sizes", "620n/180n,2480n/360n", "--profile",
+                  str(CASES / "eol_pbti.toml"), "--samples", "3", "--out", str(out), "--build", str(tmp_path / "build"))
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert set(figures) == {"shift_slope", "fresh_slope"}
+    report = (out / "mc.md").read_text()
+    assert "PBTI law" in report and "Vpbti sources" in report and "drawn out of the source" in report
+    assert f"({PBTI_MEAN * 1e3:.3f} mV" in report
+
+
 @pytest.mark.parametrize("change, message", [
     ({"--profile": "nokit.toml"}, "cannot read the profile"),
     ({"--profile": "garbled.toml"}, "TOML syntax error"),
     ({"--sizes": "620n/180n,620n-180n"}, "size '620n-180n': must be W/L"),
     ({"--sizes": "1240n/180n,620n/360n"}, "at least two different areas"),
     ({"--device": "nokit_pmos"}, "device nokit_pmos: not a device of the kit ihp-sg13g2"),
-    ({"--device": "sg13_lv_nmos"}, "plants its shift on sg13_lv_pmos alone"),
+    ({"--device": "sg13_hv_pmos"}, "plants its shift on sg13_lv_pmos and sg13_lv_nmos alone"),
+    ({"--device": "sg13_lv_nmos"}, "has no [pbti] table, and sg13_lv_nmos is aged by PBTI"),
     ({"--samples": "1"}, "needs at least 2"),
     ({"--seed": "-1"}, "--seed -1: must be 0 or above"),
 ])

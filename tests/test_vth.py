@@ -18,8 +18,9 @@ SET_N = 0.2
 SET_SHIFTS = (20e-3, 30e-3, 50e-3)
 SET_JUDGED = (30e-3, 50e-3)
 
-# k * T^n of the invented profile at 10 y and full duty
+# k * T^n of the invented profile at 10 y and full duty, NBTI and PBTI
 END_OF_LIFE = 9.0e-4 * 315576000.0 ** 0.2
+PBTI_END_OF_LIFE = 4.5e-4 * 315576000.0 ** 0.25
 
 
 def icwear(*arguments):
@@ -207,6 +208,21 @@ def sweep_deck(shift):
         ".end", ""])
 
 
+def nmos_sweep_deck(shift):
+    # the source sits below ground and the drawn current enters Vsource at S, so i(vsource) is positive
+    return "\n".join([
+        "* icwear vth second method, NMOS source voltage swept",
+        f".lib {kit.models()}/cornerMOSlv.lib mos_tt",
+        ".temp 25",
+        ".option reltol=1e-6 vntol=1e-9 abstol=1e-15",
+        "XM1 0 Ginner S S sg13_lv_nmos w=620n l=180n ng=1 m=1",
+        f"Vshift Ginner 0 DC {-shift:.9g}",
+        "Vsource S 0 DC -0.4",
+        ".dc Vsource -0.6 -0.2 0.0002",
+        f".meas dc vs find v(s) when i(vsource)={0.1e-6 * 620 / 180:.9g}",
+        ".end", ""])
+
+
 def test_fresh_and_aged_vth_against_a_swept_source(measured, tmp_path):
     # here the internal gate is placed 45.09 mV above the grounded gate by hand, not by the writer
     fresh = batch.run(tmp_path / "fresh", sweep_deck(0.0))["vth"]
@@ -214,6 +230,40 @@ def test_fresh_and_aged_vth_against_a_swept_source(measured, tmp_path):
     assert measured.eol_planted == pytest.approx(END_OF_LIFE, rel=1e-9)
     assert measured.fresh == pytest.approx(fresh, abs=20e-6)
     assert measured.aged - measured.fresh == pytest.approx(aged - fresh, abs=20e-6)
+
+
+@pytest.fixture(scope="module")
+def measured_nmos(engine, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("vth_nmos")
+    return vth.study_size("sg13_lv_nmos", vth.Size(620e-9, 180e-9), 0, load_profile("eol_pbti.toml"), 3, 7, folder)
+
+
+def test_the_nmos_shift_is_planted_below_the_driven_gate(tmp_path):
+    subcircuit = vth.dut("sg13_lv_nmos", vth.Size(620e-9, 180e-9), tmp_path)
+    assert vth.planted(subcircuit, 0.03) == ("Vpbti_XM1", pytest.approx(-0.03, abs=1e-12))
+    text = vth.deck("sg13_lv_nmos", vth.Size(620e-9, 180e-9), subcircuit).text
+    assert "\nIforce S 0 DC 3.44444444e-07\n" in text and "Vpbti_XM1 G_age_XM1 G DC 0\n" in text
+
+
+def test_nmos_vth_against_a_swept_source(measured_nmos, tmp_path):
+    # Vth of the NMOS is minus its source voltage, and the internal gate is placed the shift below the grounded
+    # gate by hand here
+    fresh = -batch.run(tmp_path / "fresh", nmos_sweep_deck(0.0))["vs"]
+    aged = -batch.run(tmp_path / "aged", nmos_sweep_deck(PBTI_END_OF_LIFE))["vs"]
+    assert measured_nmos.eol_planted == pytest.approx(PBTI_END_OF_LIFE, rel=1e-9)
+    assert 0.2 < fresh < 0.6
+    assert measured_nmos.fresh == pytest.approx(fresh, abs=20e-6)
+    assert measured_nmos.aged - measured_nmos.fresh == pytest.approx(aged - fresh, abs=20e-6)
+
+    # the drain stays on the driven gate while the internal gate moves, so the extractor reads the shift a few
+    # percent short, as for the PMOS; a swapped sign or a factor of 2 lies far outside
+    assert 0.9 < (aged - fresh) / PBTI_END_OF_LIFE < 1.0
+
+
+def test_the_nmos_series_rises_with_its_own_exponents(measured_nmos):
+    assert np.all(np.diff(measured_nmos.measured, axis=1) > 0)
+    assert measured_nmos.fits[1].n == pytest.approx(measured_nmos.exponents[1], abs=1e-3)
+    assert np.median(measured_nmos.exponents) == pytest.approx(0.25, rel=0.3)
 
 
 def test_fitted_n_of_a_measured_series_against_two_points(measured):
@@ -231,10 +281,11 @@ def test_every_point_of_the_series_is_measured(measured):
 
 # command line
 
-def test_a_small_run_prints_both_figures(tmp_path):
+@pytest.mark.parametrize("device, profile", [("sg13_lv_pmos", "eol.toml"), ("sg13_lv_nmos", "eol_pbti.toml")])
+def test_a_small_run_prints_both_figures(tmp_path, device, profile):
     out = tmp_path / "vth"
-    done = icwear("vth", "--device", "sg13_lv_pmos", "--sizes", "620n/180n,2480n/360n", "--profile",
-                  str(CASES / "eol.toml"), "--samples", "4", "--out", str(out), "--build", str(tmp_path / "build"))
+    done = icwear("vth", "--device", device, "--sizes", "620n/180n,2480n/360n", "--profile",
+                  str(CASES / profile), "--samples", "4", "--out", str(out), "--build", str(tmp_path / "build"))
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     assert set(figures) == {"shift_error_ratio", "n_fit_error"}
@@ -242,6 +293,9 @@ def test_a_small_run_prints_both_figures(tmp_path):
     for name in ("sizes.csv", "series.csv", "fits.csv", "qq.csv", "synthetic.csv", "series.png", "n.png", "qq.png",
                  "vth.md"):
         assert (out / name).stat().st_size > 0, name
+    report = (out / "vth.md").read_text()
+    assert f"planted by the {vth.netlist.GATE_SOURCES[device][0]} source" in report
+    assert ("drawn out of" if device == "sg13_lv_nmos" else "forced into") in report
 
 
 @pytest.mark.parametrize("change, message", [
@@ -250,7 +304,8 @@ def test_a_small_run_prints_both_figures(tmp_path):
     ({"--sizes": "620n/180n,620/180"}, "size '620/180': must be W/L"),
     ({"--sizes": "620n/180n,0.62u/0.18u"}, "given twice"),
     ({"--device": "nokit_pmos"}, "device nokit_pmos: not a device of the kit ihp-sg13g2"),
-    ({"--device": "sg13_lv_nmos"}, "plants its shift on sg13_lv_pmos alone"),
+    ({"--device": "sg13_hv_pmos"}, "plants its shift on sg13_lv_pmos and sg13_lv_nmos alone"),
+    ({"--device": "sg13_lv_nmos"}, "has no [pbti] table, and sg13_lv_nmos is aged by PBTI"),
     ({"--samples": "2"}, "needs at least 3"),
 ])
 def test_bad_input_fails_with_its_message(tmp_path, change, message):

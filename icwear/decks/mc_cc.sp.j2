@@ -6,5 +6,5 @@
 Vdrain D 0 0
 Vgate G 0 0
 {% for dut in duts %}X{{ dut.instance }} D G {{ dut.source }} {{ dut.cell }}
-I{{ dut.instance }} 0 {{ dut.source }} DC {{ dut.current }}
+I{{ dut.instance }} {{ dut.force }} DC {{ dut.current }}
 {% endfor %}.end

@@ -5,5 +5,5 @@
 Xdut D G S {{ cell }}
 Vdrain D 0 0
 Vgate G 0 0
-Iforce 0 S DC {{ current }}
+Iforce {{ force }} DC {{ current }}
 .end
