@@ -1,7 +1,9 @@
 VENV = .venv
 PYTHON ?= $(VENV)/bin/python
 ICWEAR ?= $(PYTHON) -m icwear
-PROFILE ?= tests/cases/eol.toml
+# the invented profile with NBTI and PBTI, so that every edge of the aged corner ages; tests/cases/eol.toml is the
+# NBTI-only case
+PROFILE ?= tests/cases/eol_pbti.toml
 BASE ?= typ_1p20V_25C
 JOBS ?= $(shell nproc)
 CHECKS = playback paths mapping disable
@@ -101,16 +103,17 @@ release-signoff: | $(VENV)/.installed
 	    --report build/signoff/icwear-release/report.json --to reports/release.md --run "$(RUN)" \
 	    $(RELEASE_BASES) && exit $$status
 
-# threshold study, the sign-off bench vth
+# threshold study, the sign-off benches vth and, with DEVICE=sg13_lv_nmos, vth_nmos
+DEVICE ?= sg13_lv_pmos
 VTH_SIZES = 620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n
 VTH_OUT ?= build/vth
 vth: | $(VENV)/.installed
-	$(ICWEAR) vth --device sg13_lv_pmos --sizes $(VTH_SIZES) --profile $(PROFILE) --out $(VTH_OUT)
+	$(ICWEAR) vth --device $(DEVICE) --sizes $(VTH_SIZES) --profile $(PROFILE) --out $(VTH_OUT)
 
-# variability study, the sign-off bench mc
+# variability study, the sign-off benches mc and, with DEVICE=sg13_lv_nmos, mc_nmos
 MC_OUT ?= build/mc
 mc: | $(VENV)/.installed
-	$(ICWEAR) mc --device sg13_lv_pmos --sizes $(VTH_SIZES) --profile $(PROFILE) --samples 100 --seed 7 --out $(MC_OUT)
+	$(ICWEAR) mc --device $(DEVICE) --sizes $(VTH_SIZES) --profile $(PROFILE) --samples 100 --seed 7 --out $(MC_OUT)
 
 test: | $(VENV)/.installed
 	$(PYTHON) -m pytest -q
