@@ -4,13 +4,39 @@ icwear reference manual
 Method
 ------
 
-icwear turns a stated NBTI threshold-shift model into an end-of-life (EOL) corner of sg13g2_stdcell. The shift of each PMOS after the mission lifetime T (in seconds) is
+icwear turns stated threshold-shift models into an end-of-life (EOL) corner of sg13g2_stdcell: NBTI on every PMOS and, when the profile holds a ``[pbti]`` table, PBTI on every NMOS. The shift of each aged device after the mission lifetime T (in seconds) is
 
 .. math:: \Delta V_{th,i} = f(\alpha_i)\, k\, T^{n}
 
-where the constants k and n come from the mission profile, alpha_i is the probability that the device's gate is low and f is linear interpolation in the profile's duty table. The gate level of every PMOS is read from a DC operating point of the fresh kit netlist for every input vector, so gates driven by internal inverters are handled without a logic model. The input signal probabilities are taken as independent. The stack effect on the source of series PMOS is ignored, which overstates their stress.
+where the constants k and n come from the mission profile, alpha_i is the probability that the device's gate is at its stress level and f is linear interpolation in the profile's duty table. Each mechanism has its own k, n and duty table. A PMOS is stressed while its gate is low (NBTI) and an NMOS while its gate is high (PBTI). The gate level of every device is read from a DC operating point of the fresh kit netlist for every input vector, so gates driven by internal inverters are handled without a logic model. The input signal probabilities are taken as independent. The stack effect on the source of series devices is ignored, which overstates their stress.
 
-The shift is inserted as a DC source ``Vnbti_INST`` between the driven gate net and the device's gate (``G_age_INST``), so the gate sits the shift above the driven net and |Vth| rises by it. NMOS devices are not touched. The fresh netlist is the kit's subcircuit copied unchanged.
+The shift is inserted as a DC source in series with the gate, between the driven gate net and the device's gate (``G_age_INST``). For a PMOS the source is ``Vnbti_INST`` with the value dV, so the gate sits the shift above the driven net. For an NMOS it is ``Vpbti_INST`` with the value -dV, so the gate sits the shift below the driven net. In both cases the magnitude of Vth rises by the shift. Without ``[pbti]`` no NMOS is touched, and the aged netlists, the Liberty files and the derate table are those of NBTI alone byte for byte. The fresh netlist is the kit's subcircuit copied unchanged.
+
+Which mechanism dominates depends on the device structure. The FDSOI ring-oscillator paper (section 4) found PBTI on the NMOS larger than NBTI on the PMOS, while conventional structures show the reverse, so the profile states both and the age report gives each one's share of the aged delay on one arc. The arc is the first combinational arc of the first cell of the run, in its first state with a full grid, at the middle entry of the kit's index. It is run fresh, with NBTI alone, with PBTI alone and with both. A mechanism alone is applied to a netlist whose sources of the other mechanism are held at 0 V. The report lists, for each output edge, the aged-minus-fresh delay of each run, the sum of the two alone, each one's share of that sum and both over the sum.
+
+.. list-table:: Shares on sg13g2_inv_1 A to Y at 329.4 ps and 64.8 fF, ``tests/cases/eol_pbti.toml`` (ps)
+   :header-rows: 1
+
+   * - output edge
+     - fresh
+     - NBTI alone
+     - PBTI alone
+     - both
+     - sum of the two alone
+   * - rise
+     - 331.767
+     - 18.512
+     - -0.082
+     - 18.472
+     - 18.430
+   * - fall
+     - 301.105
+     - -0.077
+     - 15.866
+     - 15.818
+     - 15.789
+
+The table comes from the age report of ``make pair BASE=typ_1p20V_25C CELLS=sg13g2_inv_1,sg13g2_nor2b_1,sg13g2_buf_8 OUT=build/eol_try JOBS=1``. On the inverter each mechanism slows the edge that its own device drives, and the two add within 0.3%. Over the whole grid they need not add: the largest ``cell_rise`` ratio of sg13g2_inv_1 is 1.614 with NBTI alone (``tests/cases/nbti_only``) and 1.202 with both.
 
 Both netlists are characterised at the base corner's process, supply and temperature. The profile's temperature and voltage are the stress conditions under which its constants hold, so they set the shift and not the operating point. The fresh corner keeps the kit's name (``typ_1p20V_25C``) and the aged corner takes the prefix ``eol_``.
 
@@ -52,6 +78,15 @@ The profile is TOML and the tool ships no values. Every rule below is checked by
    * - ``activity.probability``, ``activity.pins``
      - 1
      - in [0, 1]; ``"CELL/PIN" = p`` overrides the default
+   * - ``pbti.k``, ``pbti.n``
+     - V/s^n, 1
+     - as ``model.k`` and ``model.n``; the ``[pbti]`` table is optional, and when it is present every key of this and the next two rows is required
+   * - ``pbti.n_mu``, ``pbti.n_sigma``, ``pbti.sigma_ref``, ``pbti.area_ref``
+     - ln-space, mV, um2
+     - as the ``variability`` keys; the warning compares exp(``pbti.n_mu``) with ``pbti.n``
+   * - ``pbti.alpha``, ``pbti.factor``
+     - 1
+     - as ``duty.alpha`` and ``duty.factor``; alpha is the probability that the NMOS gate is high
 
 Simulation engine
 -----------------
@@ -112,7 +147,7 @@ Outputs
    * - file
      - contents
    * - ``netlists/CORNER/CELL.sp``
-     - the fresh or aged subcircuit; the aged one lists the duty and shift of each PMOS in comment lines
+     - the fresh or aged subcircuit; the aged one lists the duty and shift of each aged device in comment lines
    * - ``liberty/CORNER/CELL.lib``
      - one complete library per cell, named ``icwear_CORNER``, with the shipped header's units, thresholds and operating conditions
    * - ``liberty/CORNER/manifest.txt``
@@ -128,7 +163,7 @@ Outputs
    * - ``paths/CORNER.md``, ``paths/derate_BASE.md``
      - the timed chain per stage from OpenSTA and ngspice, and the derate file played back on it, written by ``python -m icwear.paths``
    * - ``report/BASE.md``
-     - shifts and duties, index sizes, worst centre error per arc and corner, pin capacitances against the kit's with their ratio and the kit's range, wall time
+     - shifts and duties, each mechanism's share on one arc (with ``[pbti]``), index sizes, worst centre error per arc and corner, pin capacitances against the kit's with their ratio and the kit's range, wall time
    * - ``missed/BASE.txt``
      - cells left out for a missed arc
    * - ``report/states_BASE.json``
@@ -154,7 +189,7 @@ The capacitance of Z is the charge drawn from a ramp on Z, from its start to 50%
 Derate file
 -----------
 
-OpenSTA applies the ``-rise`` and ``-fall`` of a ``cell_delay`` derate by the edge at the input of an arc, not at its output (a probe with OpenSTA 3.1.0 on two inverters in series scaled only the arc whose input rose). Each factor of ``derate/eol_BASE.tcl`` is therefore taken from the tables that this input edge drives: ``cell_rise`` for a rising input of a ``positive_unate`` arc, ``cell_fall`` for a ``negative_unate`` one, and both for a ``non_unate`` arc. The late factor is the largest defined ratio of these tables over every arc of the cell and the early factor the smallest, because ageing can make an edge faster. The derate changes delays only, so the longer aged slews reach the next stage through the factors of the stages after it.
+OpenSTA applies the ``-rise`` and ``-fall`` of a ``cell_delay`` derate by the edge at the input of an arc, not at its output (a probe with OpenSTA 3.1.0 on two inverters in series scaled only the arc whose input rose). Each factor of ``derate/eol_BASE.tcl`` is therefore taken from the tables that this input edge drives: ``cell_rise`` for a rising input of a ``positive_unate`` arc, ``cell_fall`` for a ``negative_unate`` one, and both for a ``non_unate`` arc. The late factor is the largest defined ratio of these tables over every arc of the cell and the early factor the smallest, because ageing can make an edge faster. The derate changes delays only, so the longer aged slews reach the next stage through the factors of the stages after it. With NBTI alone a rising input, which gives a falling output, hardly ages (a late ``-rise`` factor of 1.003 on sg13g2_inv_1, ``tests/cases/nbti_only``). With PBTI it ages as the other edge does (1.168 in the run of the table of shares above).
 
 Timed paths
 -----------
@@ -311,9 +346,9 @@ The figures come from ``python -m icwear.mapping --out build/eol --corner typ_1p
 Threshold study
 ---------------
 
-``icwear vth`` measures the threshold voltage of single PMOS devices, fresh and with a planted shift, by the constant-current method of the NBTI array paper (section 4.1). In the deck ``vth_cc.sp.j2`` the device has its gate and drain at 0 V and its bulk tied to its source, 0.1 * W/L uA is forced into the source, and Vth is the source voltage at the DC operating point. The shift is planted by the ``Vnbti`` source that the aged netlist writer places in series with the gate, and every value set by ``alter`` is taken from the writer, so the study sees the same convention as the aged cells. Because the internal gate then also sits above the drain, the measured shift is about 2% below the planted one at L = 180 nm (44.13 mV for 45.09 mV at 620n/180n) and under 1% at L = 360 nm. All points of one size share one deck, and its readings are cached as one entry. The study runs on the kit's typical models (``mos_tt``) at 25 degC whatever the library corner, with ``reltol=1e-6``, because the operating point converges only to the relative tolerance of the node voltage (40 uV at 1e-4).
+``icwear vth`` measures the threshold voltage of single devices, fresh and with a planted shift, by the constant-current method of the NBTI array paper (section 4.1). In the deck ``vth_cc.sp.j2`` the device has its gate and drain at 0 V and its bulk tied to its source, and 0.1 * W/L uA flows through it. The current is forced into the source of sg13_lv_pmos and drawn out of the source of sg13_lv_nmos, so the PMOS source sits above ground and the NMOS source below it. Vth is the source voltage of a PMOS and minus the source voltage of an NMOS, so both read positive and a shift that raises the magnitude of Vth is positive. The shift is planted by the ``Vnbti`` or ``Vpbti`` source that the aged netlist writer places in series with the gate, and every value set by ``alter`` is taken from the writer, so the study sees the same convention as the aged cells. The law is the profile's NBTI one for the PMOS and its ``[pbti]`` table for the NMOS, and an NMOS study on a profile without that table stops with exit 2. Because the internal gate then moves away from the drain, the measured shift lies below the planted one: for the PMOS about 2% at L = 180 nm (44.13 mV for 45.09 mV at 620n/180n) and under 1% at L = 360 nm, and for the NMOS 4.8% to 6.2% (see below). All points of one size share one deck, and its readings are cached as one entry. The study runs on the kit's typical models (``mos_tt``) at 25 degC whatever the library corner, with ``reltol=1e-6``, because the operating point converges only to the relative tolerance of the node voltage (40 uV at 1e-4).
 
-Each of ``--samples`` devices per size (default 50) draws its exponent n from the profile's lognormal (``variability.n_mu``, ``variability.n_sigma``), seeded by ``--seed`` (default 7) and the index of the size. The shift k t^n is planted at the paper's stress times (0, 1, 2, 5, 10, 20, 50, 100, 200, 500, 1k, 2k, 5k, 10k, 12k, 18k and 20k s, section 4.2). One more point per size plants the profile's end-of-life shift k T^n at full duty.
+Each of ``--samples`` devices per size (default 50) draws its exponent n from the profile's lognormal (``variability.n_mu`` and ``variability.n_sigma``, or ``pbti.n_mu`` and ``pbti.n_sigma`` for the NMOS), seeded by ``--seed`` (default 7) and the index of the size. The shift k t^n is planted at the paper's stress times (0, 1, 2, 5, 10, 20, 50, 100, 200, 500, 1k, 2k, 5k, 10k, 12k, 18k and 20k s, section 4.2). One more point per size plants the profile's end-of-life shift k T^n at full duty.
 
 Each series is fitted with lmfit as Vth(t) = Vth0 + k t^n with Vth0, k and n free, because every shift is taken against one noisy fresh reading. The standard error of n assumes the paper's precision of 179 uV rms on every reading (section 4.1) rather than the scatter of the residuals, which is nil on a simulated series. A fit counts as resolved when three standard errors lie below 0.01. k may come out negative, so a falling series is still fitted and judged on its values. The fitted n of each size are fitted with a lognormal by scipy (location held at 0), and QQ data against that lognormal and against the fitted normal are written with their correlation coefficients.
 
@@ -325,7 +360,7 @@ The fit is judged on synthetic series of known n:
    * - item
      - value
    * - n
-     - the profile's ``model.n`` (0.2 in ``tests/cases/eol.toml``)
+     - the profile's ``model.n`` (0.2 in ``tests/cases/eol.toml``), or ``pbti.n`` for the NMOS (0.25 in ``tests/cases/eol_pbti.toml``)
    * - readings
      - the paper's stress times, 179 uV rms noise on every reading including the fresh one
    * - shifts at 20 ks
@@ -333,7 +368,7 @@ The fit is judged on synthetic series of known n:
    * - judged
      - 30 mV and 50 mV
 
-A judged set must have a 3-sigma error of n from the Jacobian below 0.01, or the command fails. At n = 0.2 these are 0.0077 and 0.0046. The 20 mV set (0.0115) is the case just past that limit, and every one of its 100 fits reports n as unresolved.
+A judged set must have a 3-sigma error of n from the Jacobian below 0.01, or the command fails. At n = 0.2 these are 0.0077 and 0.0046. The 20 mV set (0.0115) is the case just past that limit, and every one of its 100 fits reports n as unresolved. At n = 0.25 they are 0.0097 and 0.0058, and 0.0145 for the 20 mV set.
 
 .. list-table::
    :header-rows: 1
@@ -371,14 +406,34 @@ A judged set must have a 3-sigma error of n from the Jacobian below 0.01, or the
      - 0.0061 (30 mV set)
      - 0.01
 
-The figures come from ``make vth`` (``icwear vth --device sg13_lv_pmos --sizes 620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n --profile tests/cases/eol.toml --samples 50 --seed 7 --out build/vth``), and the report is ``reports/vth/vth.md``. The run held 5,112 operating points and took 9.5 s of wall time on one core from an empty cache, of which 5.1 s was simulation and fits. The fitted n agree with the drawn n within 5.3e-5 on every size. On the invented profile no simulated series resolves n to 0.01 at the paper's precision (the shift at 20 ks is 3 mV to 17 mV). The QQ correlation is higher against the lognormal than the normal on three of the six sizes, because with n_sigma = 0.15 and 50 samples the two families barely differ. The sign-off bench ``vth`` runs ``make -s vth`` into its own folder under ``build/signoff``. Sign-off runs it once for each library corner although no corner bears on it, and the two runs give the same figures.
+The figures come from ``make vth`` (``icwear vth --device sg13_lv_pmos --sizes 620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n --profile tests/cases/eol.toml --samples 50 --seed 7 --out build/vth``), and the report is ``reports/vth/vth.md``. The run held 5,112 operating points and took 9.5 s of wall time on one core from an empty cache, of which 5.1 s was simulation and fits. The fitted n agree with the drawn n within 5.3e-5 on every size. On the invented profile no simulated series resolves n to 0.01 at the paper's precision (the shift at 20 ks is 3 mV to 17 mV). The QQ correlation is higher against the lognormal than the normal on three of the six sizes, because with n_sigma = 0.15 and 50 samples the two families barely differ. The sign-off bench ``vth`` runs ``make -s vth`` into its own folder under ``build/signoff``. Sign-off runs it once for each library corner although no corner bears on it, and the two runs give the same figures. ``PROFILE`` is now ``tests/cases/eol_pbti.toml``, whose NBTI law is that of ``tests/cases/eol.toml``, and ``make vth`` and ``make mc`` on it wrote the same ``sizes.csv`` and ``samples.csv`` as the reports above.
+
+The NMOS study (``make vth DEVICE=sg13_lv_nmos``, the sign-off bench ``vth_nmos``) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - value
+     - limit
+   * - ``vth_nmos.shift_error_ratio``
+     - as ``vth.shift_error_ratio``, on sg13_lv_nmos with the PBTI law
+     - 1.238 (2480n/180n, end-of-life point)
+     - 1, missed, on ``signoff/pending``
+   * - ``vth_nmos.n_fit_error``
+     - as ``vth.n_fit_error``, at n = 0.25
+     - 0.0084 (30 mV set)
+     - reported
+
+The figures come from ``make vth DEVICE=sg13_lv_nmos VTH_OUT=build/vth_nmos`` on ``tests/cases/eol_pbti.toml``, and the report is ``reports/vth_nmos/vth.md``. The run took 10.4 s of wall time in the tool and 17.8 s for the make target, on one core from an empty cache while other jobs loaded the host. The fitted n agree with the drawn n within 1.9e-4 on every size. The extractor reads 93.8% to 95.2% of the planted end-of-life shift of 59.98 mV (56.27 mV at 2480n/180n, 57.13 mV at 620n/360n). Its drain stays on the driven gate while the ``Vpbti`` source lowers the internal gate, so the drain-source voltage grows by the shift and the device carries its current at a lower gate-source voltage. A batch DC sweep of 620n/180n with the drain on the internal gate reads the planted shift exactly, so the shortfall belongs to the extractor and not to the writer. The bound max(2 mV, 5%) therefore holds for NMOS shifts up to about 32 mV, and the row ``vth_nmos_shift_recovery`` misses on the invented profile.
 
 Variability study
 -----------------
 
-``icwear mc`` compares the spread of the NBTI shift with the fresh mismatch of the same devices, as the NBTI array paper does in section 4.2. One deck per Monte Carlo sample (``mc_cc.sp.j2``) holds one sg13_lv_pmos of every size. Each device is measured by the constant-current method of the threshold study with its own current source, on the kit's mismatch models (``mos_tt_mismatch``) at 25 degC with ``reltol=1e-6``. The kit draws ``delvto`` and ``factuo`` of every device with a standard deviation inversely proportional to the square root of W * L, and W and L with 4 nm and 2 nm whatever the size. The draw is switched by the instance parameter ``mm_ok`` of the kit's device subcircuit, which is 1 by default. A top-level ``.param mm_ok``, as in the kit's own Monte Carlo example, does not reach it (a probe with ``.param mm_ok=0`` gave the same draw), so the deck does not set ``mm_ok``.
+``icwear mc`` compares the spread of the NBTI shift (or, on sg13_lv_nmos, the PBTI shift) with the fresh mismatch of the same devices, as the NBTI array paper does in section 4.2. One deck per Monte Carlo sample (``mc_cc.sp.j2``) holds one device of every size. Each device is measured by the constant-current method of the threshold study with its own current source, on the kit's mismatch models (``mos_tt_mismatch``) at 25 degC with ``reltol=1e-6``. The kit draws ``delvto`` and ``factuo`` of every device with a standard deviation inversely proportional to the square root of W * L, and W and L with 4 nm and 2 nm whatever the size. The draw is switched by the instance parameter ``mm_ok`` of the kit's device subcircuit, which is 1 by default. A top-level ``.param mm_ok``, as in the kit's own Monte Carlo example, does not reach it (a probe with ``.param mm_ok=0`` gave the same draw), so the deck does not set ``mm_ok``.
 
-Each sample is read three times at the operating point, and each point is set by ``alter`` of the ``Vnbti`` sources with no ``reset``: fresh, with the drawn shifts, and fresh again. Every value is taken from the aged netlist writer, as in the threshold study. The measured shift of a device is its aged minus its fresh Vth in the same sample, so the kit's mismatch cancels out of it. The run fails when the repeated fresh reading of any device differs from the first by more than 1 uV.
+Each sample is read three times at the operating point, and each point is set by ``alter`` of the ``Vnbti`` (or ``Vpbti``) sources with no ``reset``: fresh, with the drawn shifts, and fresh again. Every value is taken from the aged netlist writer, as in the threshold study. The measured shift of a device is its aged minus its fresh Vth in the same sample, so the kit's mismatch cancels out of it. The run fails when the repeated fresh reading of any device differs from the first by more than 1 uV.
 
 The shift of each device is drawn in the tool from a normal distribution. Its mean is k T^n at full duty (45.09 mV on the invented profile), because the paper's devices are held under DC stress, and its standard deviation is sigma_ref * area_ref / (W * L). Each sample has a numpy seed sequence made of ``--seed`` and the sample index, split into one stream for the shifts and one for the ngspice seed, which the deck carries as ``.option seed``. ngspice takes a seed from 1 to 2^31 - 1 and skips any other with only a warning, so the ngspice seed is 1 plus a 32-bit draw modulo 2^31 - 1. The seed is not ``--seed`` plus the sample index, because seeds 7 and 8 would then share 99 of 100 mismatch draws. With the seed in its text, a deck loaded again in the same or another process draws the same mismatch. A ``reset`` seeds the draw again too, but drops every ``alter``.
 
@@ -417,6 +472,26 @@ For each size the standard deviation (with N - 1) of the fresh Vth and of the me
 The figures come from ``make mc`` (``icwear mc --device sg13_lv_pmos --sizes 620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n --profile tests/cases/eol.toml --samples 100 --seed 7 --out build/mc``), and the report is ``reports/mc/mc.md``. The run held 100 decks and 1,800 readings (600 fresh, 600 aged and 600 repeated) and took 21.9 s of wall time in the tool and 25.4 s for the make target, on one core from an empty cache while other jobs loaded the host. A run served from the cache takes 0.1 s. The repeated fresh reading agreed exactly (0 uV) on every device of every sample.
 
 The drawn shifts themselves give a slope of -0.926, so the distance of the measured slope from -1 is the sampling error of seed 7 (1.8 standard errors), and the measurement moves it by 0.005. The measured shift lies 2.1% to 2.3% below the planted one at L = 180 nm and 0.8% to 0.9% at L = 360 nm, as in the threshold study. The fresh slope lies 0.9 standard errors from -0.5. The correlation of fresh Vth and shift lies between -0.10 and 0.14 at every size. The sign-off bench ``mc`` runs ``make -s mc`` into its own folder under ``build/signoff``, once for each library corner, with the same figures.
+
+The NMOS study (``make mc DEVICE=sg13_lv_nmos``, the sign-off bench ``mc_nmos``) draws each shift from the PBTI law, with the mean k T^n of ``[pbti]`` at full duty (59.98 mV on the invented profile) and the standard deviation ``pbti.sigma_ref`` * ``pbti.area_ref`` / (W * L), and reads it with the NMOS extractor of the threshold study.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - value
+     - limit
+   * - ``mc_nmos.shift_slope``
+     - as ``mc.shift_slope``, on sg13_lv_nmos
+     - -0.927
+     - -1.15 to -0.85
+   * - ``mc_nmos.fresh_slope``
+     - as ``mc.fresh_slope``, on sg13_lv_nmos
+     - -0.541
+     - reported
+
+The figures come from ``make mc DEVICE=sg13_lv_nmos MC_OUT=build/mc_nmos`` on ``tests/cases/eol_pbti.toml``, and the report is ``reports/mc_nmos/mc.md``. The run took 57.1 s of wall time in the tool and 61.8 s for the make target, on one core from an empty cache while other jobs loaded the host. The measured shift has a mean of 56.2 mV to 57.0 mV for drawn means of 59.9 mV to 60.1 mV, the shortfall of the threshold study, which scales the standard deviation by about the same share, so the measured slope lies within 0.002 of the slope of the drawn shifts (-0.926). That slope is the PMOS study's, because both draw the same normals from seed 7. The repeated fresh reading agreed exactly (0 uV) on every device of every sample.
 
 Verification
 ------------
@@ -462,11 +537,20 @@ The project's other checks are tests under ``tests/``:
      - what is compared
      - bound
    * - stress hand check
-     - every ``Vnbti`` source of the aged sg13g2_nor2b_1 (A 0.2, B_N 0.7, lifetime in hours) and the device it drives, against k T^n f(alpha) worked in the test
-     - 0.1%, PMOS only
+     - every ``Vnbti`` source of the aged sg13g2_nor2b_1 (A 0.2, B_N 0.7, lifetime in hours) and the device it drives, against k T^n f(alpha) worked in the test, with no NMOS aged; with the PBTI variant every ``Vpbti`` source too, alpha being the probability of a high gate (XN1 worked by hand, -14.395 mV)
+     - 0.1%
    * - edge sense
-     - 18.6 ps into the largest load on sg13g2_inv_1 and sg13g2_nor2b_1 A to Y: rise slows by at least half of an alpha-power estimate, fall moves by less than a fifth of it
+     - 18.6 ps into the largest load on sg13g2_inv_1 A to Y, sg13g2_nor2b_1 A to Y and sg13g2_a221oi_1 A1 to Y, with NBTI alone (``tests/cases/eol.toml``), PBTI alone and both: each output edge that the profile ages slows by at least half of an alpha-power estimate, the other edge moves by less than a fifth of it
      - hand estimate
+   * - NBTI-only outputs
+     - ``icwear age`` on sg13g2_inv_1 with ``tests/cases/eol.toml`` against the outputs of commit 4e3e99d, before PBTI (``tests/cases/nbti_only``): the aged netlist, both Liberty files and the derate CSV
+     - byte for byte, with the profile path and the input digest masked
+   * - PBTI profile
+     - a ``[pbti]`` table with a missing key, a negative k, a falling duty table and each limit of the NBTI keys gives one line naming the key; the PBTI shift at alpha 0.3 against a hand calculation
+     - 0.1%
+   * - mechanism shares
+     - the share arithmetic on invented delays with unequal shares in both orders, a zero sum and missing or garbled delays; the table of a run on sg13g2_inv_1 against batch ngspice runs of the fresh, NBTI-alone, PBTI-alone and aged netlists, the alone ones edited by hand
+     - 1e-12; 0.3 ps
    * - derate
      - ratio and difference at one grid point against two direct runs of the ngspice program
      - 0.5% and 0.3 ps
@@ -480,7 +564,7 @@ The project's other checks are tests under ``tests/``:
      - points differ, changed netlist or code misses the cache, failures cache nothing, slowest slow-corner point settles, fastest point against a 0.2 ps step
      - see the tests
    * - threshold second run
-     - fresh Vth and the 45.09 mV end-of-life shift at 620n/180n against a batch ngspice DC sweep of the source voltage with the gate source written by hand
+     - fresh Vth and the 45.09 mV end-of-life shift at 620n/180n against a batch ngspice DC sweep of the source voltage with the gate source written by hand; the same for sg13_lv_nmos and its 59.98 mV PBTI shift, with the source swept below ground
      - 20 uV
    * - power-law fit
      - fitted n against the two-point slope ln(dV2/dV1)/ln(t2/t1) on an invented noiseless series and on a measured one; the Jacobian error against lmfit's; the spread of n over 100 series against the Jacobian
@@ -504,7 +588,7 @@ The project's other checks are tests under ``tests/``:
      - sigma_ref * area_ref / (W * L) at 620n/180n and 2480n/360n worked by hand (5.01792 mV and 0.627240 mV), and two shifts drawn with fixed normals at full duty
      - 1e-5
    * - variability input
-     - missing and garbled profile, garbled size, sizes of a single area, a nokit device, an NMOS device, 1 sample, seed -1: exit 2 with the message and no output folder
+     - missing and garbled profile, garbled size, sizes of a single area, a nokit device, a device that is not aged (sg13_hv_pmos), an NMOS on a profile without ``[pbti]``, 1 sample, seed -1: exit 2 with the message and no output folder
      - message
    * - runner peer
      - one characterisation point of sg13g2_nor2b_1 A to Y run through InSpice (in a process of its own, because it loads libngspice itself) and through the project's runner, both measured by the project's code
@@ -528,6 +612,10 @@ The project's other checks are tests under ``tests/``:
      - stress hand check
    * - sigma scaled by 1/sqrt(area)
      - ``mc_shift_slope`` (fault ``sigma_over_sqrt_area``, -0.421 under the fault)
+   * - PBTI shift written with the NBTI sign, so that ageing makes the NMOS faster
+     - edge sense and the stress hand check (fault ``pbti_shift_nbti_sign``)
+   * - NMOS duty taken as the probability of a low gate
+     - stress hand check (fault ``nmos_duty_gate_low``)
 
 Cells and corners
 -----------------
@@ -565,7 +653,7 @@ The small set of the CI sample was chosen from the measured cost of each cell. I
 Results
 -------
 
-The figures below come from ``.ci/run`` on a clean clone of commit b74df8e with an empty HOME, held to two cores with ``taskset -c 0,1`` (2026-12-20, "CI-C" in the closing note of that day). The reports of that run are ``reports/ci_typ_1p20V_25C.md`` and ``reports/histograms/``.
+The figures below come from ``.ci/run`` on a clean clone of commit b74df8e with an empty HOME, held to two cores with ``taskset -c 0,1`` (2026-12-20, "CI-C" in the closing note of that day). The reports of that run are ``reports/ci_typ_1p20V_25C.md`` and ``reports/histograms/``. That run aged with NBTI alone (``tests/cases/eol.toml``), and CI has not yet run on ``tests/cases/eol_pbti.toml``. On a partial build with it (sg13g2_inv_1, sg13g2_nor2b_1 and sg13g2_buf_8 at typ_1p20V_25C, the command of the table of shares), the derate playback held 54 points within 0.353 of its bound (sg13g2_nor2b_1 B_N to Y fall_transition) and the derate file bounded every defined ratio.
 
 .. list-table::
    :header-rows: 1
