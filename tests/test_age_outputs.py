@@ -110,7 +110,7 @@ def test_a_profile_without_pbti_gives_the_outputs_of_nbti_alone(tmp_path):
     reference = CASES / "nbti_only"
     profile = load_profile("eol.toml")
     out = tmp_path / "eol"
-    age.run(["sg13g2_inv_1"], profile, BASE, out, tmp_path / "build", jobs=2)
+    age.run(["sg13g2_inv_1"], profile, BASE, out, tmp_path / "build", jobs=1)
     names = sorted(path.relative_to(reference) for path in reference.rglob("*") if path.is_file())
     assert len(names) == 4
     for name in names:

@@ -109,7 +109,7 @@ def held_at_zero(text, prefix):
 def test_share_table_of_a_run_against_direct_runs(tmp_path):
     profile = load_profile("eol_pbti.toml")
     out = tmp_path / "eol"
-    plan, = age.run(["sg13g2_inv_1"], profile, BASE, out, tmp_path / "build", jobs=2)
+    plan, = age.run(["sg13g2_inv_1"], profile, BASE, out, tmp_path / "build", jobs=1)
     text = (out / "report" / f"{BASE}.md").read_text()
     rows = {line.split(" | ")[0].strip("| "): [float(word) for word in line.strip("| ").split(" | ")[1:6]]
             for line in text.split("## Mechanisms")[1].split("## Arcs")[0].splitlines()
