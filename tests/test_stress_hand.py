@@ -4,6 +4,8 @@ import pytest
 
 from conftest import load_profile
 from helpers import prepared
+from icwear import netlist
+from icwear.stress import stress
 
 # nor2b_1: XP0 drives the internal B = !B_N from B_N, XP1 is gated by B, XP2 by A
 # with P(A) = 0.2 and P(B_N) = 0.7 the gates are low with these probabilities
@@ -142,3 +144,26 @@ def test_three_state_hand_values_tell_the_inputs_apart():
     assert all(EBUFN_FACTOR[name] != pytest.approx(value, rel=0.01) for name, value in swapped.items())
     flipped = {"XP0": 0.55 + 0.05 / 0.25 * 0.15, "XP1": 0.85 + 0.10 / 0.25 * 0.15}
     assert all(EBUFN_FACTOR[name] != pytest.approx(value, rel=0.01) for name, value in flipped.items())
+
+
+# inv_1 with A high half of the time: both gates see duty 0.5, so XP0 takes the NBTI factor 0.7 and XN0 the PBTI
+# factor 0.5
+INV_LEVELS = [{"a": 0.0, "y": 1.2}, {"a": 1.2, "y": 0.0}]
+
+
+@pytest.mark.parametrize("alone, expected", [
+    (None, {"XP0": 0.7 * FULL, "XN0": 0.5 * PBTI_FULL}),
+    ("nbti", {"XP0": 0.7 * FULL, "XN0": 0.0}),
+    ("pbti", {"XP0": 0.0, "XN0": 0.5 * PBTI_FULL}),
+])
+def test_one_mechanism_alone_holds_the_other_at_zero(alone, expected):
+    profile = load_profile("eol_pbti.toml")
+    found = stress(netlist.read("sg13g2_inv_1"), INV_LEVELS, {"A": 0.5}, 1.2, profile, alone)
+    assert found.duty == {"XN0": 0.5, "XP0": 0.5}
+    assert found.shift == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("profile, alone", [("eol.toml", "pbti"), ("eol_pbti.toml", "nokit")])
+def test_a_mechanism_that_the_profile_lacks_is_refused(profile, alone):
+    with pytest.raises(ValueError, match=f"{alone}: not a mechanism of profile"):
+        stress(netlist.read("sg13g2_inv_1"), INV_LEVELS, {"A": 0.5}, 1.2, load_profile(profile), alone)
