@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import pytest
 
@@ -64,6 +65,17 @@ def test_share_rows_put_each_mechanism_in_its_column(rise, fall):
         assert float(nbti_share) == pytest.approx(nbti / (nbti + pbti), abs=1e-3)
         assert float(pbti_share) == pytest.approx(pbti / (nbti + pbti), abs=1e-3)
         assert float(both_over_sum) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_the_share_arc_is_the_first_combinational_arc_in_its_first_full_state():
+    group = SimpleNamespace(keys=["A=0", "A=1"])
+    disable = SimpleNamespace(kind="three_state_disable", groups=[group], selected={"A=0"})
+    first = SimpleNamespace(kind="combinational", groups=[group], selected={"A=1"})
+    second = SimpleNamespace(kind="combinational", groups=[group], selected={"A=0", "A=1"})
+    plans = [SimpleNamespace(arcs=[disable]), SimpleNamespace(arcs=[first, second])]
+    assert age.share_arc(plans) == (plans[1], first, "A=1")
+    with pytest.raises(age.AgeError, match="no cell of the run has a combinational arc"):
+        age.share_arc(plans[:1])
 
 
 # the share table of a run against direct runs of the ngspice program
