@@ -10,15 +10,17 @@ icwear turns stated threshold-shift models into an end-of-life (EOL) corner of s
 
 where the constants k and n come from the mission profile, alpha_i is the probability that the device's gate is at its stress level and f is linear interpolation in the profile's duty table. Each mechanism has its own k, n and duty table. A PMOS is stressed while its gate is low (NBTI) and an NMOS while its gate is high (PBTI). The gate level of every device is read from a DC operating point of the fresh kit netlist for every input vector, so gates driven by internal inverters are handled without a logic model. The input signal probabilities are taken as independent. The stack effect on the source of series devices is ignored, which overstates their stress.
 
-The shift is inserted as a DC source in series with the gate, between the driven gate net and the device's gate (``G_age_INST``). For a PMOS the source is ``Vnbti_INST`` with the value dV, so the gate sits the shift above the driven net. For an NMOS it is ``Vpbti_INST`` with the value -dV, so the gate sits the shift below the driven net. In both cases the magnitude of Vth rises by the shift. Without ``[pbti]`` no NMOS is touched, and the aged netlists, the Liberty files and the derate table are those of NBTI alone byte for byte. The fresh netlist is the kit's subcircuit copied unchanged.
+The shift is inserted as a DC source in series with the gate, between the driven gate net and the device's gate (``G_age_INST``). For a PMOS the source is ``Vnbti_INST`` and holds the shift, so the gate sits the shift above the driven net. For an NMOS it is ``Vpbti_INST`` and holds minus the shift, so the gate sits the shift below the driven net. In both cases the magnitude of Vth rises by the shift. Without ``[pbti]`` no NMOS is touched, and the aged netlists, the Liberty files and the derate table are those of NBTI alone byte for byte. The fresh netlist is the kit's subcircuit copied unchanged.
+
+Both netlists are characterised at the base corner's process, supply and temperature. The profile's temperature and voltage are the stress conditions under which its constants hold, so they set the shift and not the operating point. The fresh corner keeps the kit's name (``typ_1p20V_25C``) and the aged corner takes the prefix ``eol_``.
 
 Which mechanism dominates depends on the device structure. The FDSOI ring-oscillator paper (section 4) found PBTI on the NMOS larger than NBTI on the PMOS, while conventional structures show the reverse, so the profile states both and the age report gives each one's share of the aged delay on one arc. The arc is the first combinational arc of the first cell of the run, in its first state with a full grid, at the middle entry of the kit's index. It is run fresh, with NBTI alone, with PBTI alone and with both. A mechanism alone is applied to a netlist whose sources of the other mechanism are held at 0 V. The report lists, for each output edge, the aged-minus-fresh delay of each run, the sum of the two alone, each one's share of that sum and both over the sum.
 
-.. list-table:: Shares on sg13g2_inv_1 A to Y at 329.4 ps and 64.8 fF, ``tests/cases/eol_pbti.toml`` (ps)
+.. list-table:: Aged minus fresh delay of sg13g2_inv_1 A to Y at 329.4 ps and 64.8 fF, ``tests/cases/eol_pbti.toml`` (ps)
    :header-rows: 1
 
    * - output edge
-     - fresh
+     - fresh delay
      - NBTI alone
      - PBTI alone
      - both
@@ -37,8 +39,6 @@ Which mechanism dominates depends on the device structure. The FDSOI ring-oscill
      - 15.789
 
 The table comes from the age report of ``make pair BASE=typ_1p20V_25C CELLS=sg13g2_inv_1,sg13g2_nor2b_1,sg13g2_buf_8 OUT=build/eol_try JOBS=1``. On the inverter each mechanism slows the edge that its own device drives, and the two add within 0.3%. Over the whole grid they need not add: the largest ``cell_rise`` ratio of sg13g2_inv_1 is 1.614 with NBTI alone (``tests/cases/nbti_only``) and 1.202 with both.
-
-Both netlists are characterised at the base corner's process, supply and temperature. The profile's temperature and voltage are the stress conditions under which its constants hold, so they set the shift and not the operating point. The fresh corner keeps the kit's name (``typ_1p20V_25C``) and the aged corner takes the prefix ``eol_``.
 
 Mission profile
 ---------------
