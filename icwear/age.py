@@ -9,7 +9,7 @@ import numpy as np
 
 from . import derate, kit, netlist, report
 from .characterise import tasks, tristate
-from .characterise.flow import THRESHOLDS, Characteriser, FlowError, Unsupported, deck, plan_cell
+from .characterise.flow import SHARES, THRESHOLDS, Characteriser, FlowError, Unsupported, deck, plan_cell
 from .characterise.logic import LogicError, vectors
 from .liberty import LibertyError
 from .liberty import header as liberty_header
@@ -115,8 +115,9 @@ def _si(value, scale):
     return None if value is None else value * scale
 
 
-def prepare(executor, plans, profile, fresh, aged, out):
-    """Fresh netlists, the stress of every PMOS from the fresh operating points, and the aged netlists."""
+def prepare(executor, plans, profile, fresh, aged, out, alone=None):
+    """Fresh netlists, the stress of every aged device from the fresh operating points, and the aged netlists;
+    alone applies one mechanism by itself (see stress.stress)."""
     out = Path(out)
     for plan in plans:
         path = out / "netlists" / fresh.name / f"{plan.name}.sp"
@@ -127,15 +128,67 @@ def prepare(executor, plans, profile, fresh, aged, out):
     operating_points(executor, plans, fresh)
     for plan in plans:
         check_logic(plan, fresh.vdd)
-        probabilities = {pin: profile.pin_probability(plan.name, pin) for pin in plan.inputs}
-        plan.stress = stress(plan.subcircuit, plan.levels, probabilities, fresh.vdd, profile)
-        comments = [f"aged by icwear from profile {profile.path} (sha256 {profile.sha256})",
-                    f"lifetime {profile.lifetime_text}, mission {profile.temperature:g} degC {profile.voltage:g} V",
-                    "input probabilities " + " ".join(f"{pin}={p:g}" for pin, p in probabilities.items())]
         path = out / "netlists" / aged.name / f"{plan.name}.sp"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(netlist.aged(plan.subcircuit, plan.stress.shift, plan.stress.duty, comments))
+        plan.stress = write_aged(plan, profile, fresh.vdd, path, alone)
         plan.netlists[aged.name] = path.resolve()
+
+
+def write_aged(plan, profile, vdd, path, alone=None):
+    """The aged netlist of a planned cell whose operating points are known, and its stress."""
+    probabilities = {pin: profile.pin_probability(plan.name, pin) for pin in plan.inputs}
+    found = stress(plan.subcircuit, plan.levels, probabilities, vdd, profile, alone)
+    comments = [f"aged by icwear from profile {profile.path} (sha256 {profile.sha256})",
+                f"lifetime {profile.lifetime_text}, mission {profile.temperature:g} degC {profile.voltage:g} V",
+                "input probabilities " + " ".join(f"{pin}={p:g}" for pin, p in probabilities.items())]
+    if profile.pbti is not None:
+        comments.append("NBTI on every PMOS, duty the probability of a low gate; PBTI on every NMOS, duty the "
+                        "probability of a high gate")
+    if alone is not None:
+        comments.append(f"{alone.upper()} alone: the sources of the other mechanism are held at 0 V")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist.aged(plan.subcircuit, found.shift, found.duty, comments))
+    return found
+
+
+def share_arc(plans):
+    """The arc on which each mechanism's share is taken: the first combinational arc of the first cell that has
+    one, in its first state with a full grid."""
+    for plan in plans:
+        for arc in plan.arcs:
+            if arc.kind == "combinational":
+                return plan, arc, next(key for key in arc.groups[0].keys if key in arc.selected)
+    raise AgeError("no cell of the run has a combinational arc, so the share of each mechanism has no arc")
+
+
+def mechanism_shares(characteriser, plans, profile, fresh, aged, out):
+    """Delays of one arc at the middle of the kit's index fresh, with NBTI alone, PBTI alone and both, each on
+    the same state and point (report.Shares)."""
+    plan, arc, key = share_arc(plans)
+    slews, loads = arc.kit_index
+    slew, load = float(slews[len(slews) // 2]), float(loads[len(loads) // 2])
+    netlists = {"fresh": (fresh, plan.netlists[fresh.name]), "both": (aged, plan.netlists[aged.name])}
+    for alone in profile.mechanisms:
+        path = Path(out) / "mechanisms" / alone / f"{plan.name}.sp"
+        write_aged(plan, profile, fresh.vdd, path, alone)
+        netlists[alone] = (aged, path.resolve())
+
+    submitted = {}
+    for label, (corner, path) in netlists.items():
+        name = f"{plan.name}_{arc.related}_{arc.pin}_{corner.name}"
+        if label in profile.mechanisms:
+            name += f"_{label}"
+        spec = {"deck": deck("arc.sp.j2", name, corner, plan.subcircuit, path, plan.inputs, plan.outputs,
+                             plan.three_state),
+                "vdd": corner.vdd, "thresholds": SHARES, "related": arc.related, "pin": arc.pin,
+                "sense": arc.senses[key], "inputs": plan.inputs, "outputs": plan.outputs,
+                "points": [{"slew": slew, "load": load, "state": arc.state(key), "after": arc.ends[key]}]}
+        submitted[label] = characteriser.executor.submit(tasks.counted, tasks.arc_points, spec)
+    delays = {label: characteriser._collect(future, arc.name, "mechanisms")[0]
+              for label, future in submitted.items()}
+    return report.Shares(arc.name, key, slew, load, **{label: {edge: delays[label][f"cell_{edge}"]
+                                                               for edge in ("rise", "fall")}
+                                                       for label in delays})
 
 
 def side_state_runs(plans, corner_name):
@@ -260,15 +313,19 @@ def run(cells, profile, base, out, build="build", jobs=None, progress=None):
         characteriser = Characteriser(executor, [fresh, aged], stage, progress)
         characteriser.run(plans)
         characteriser.capacitance(plans)
+        shares = None
+        if profile.pbti is not None:
+            shares = mechanism_shares(characteriser, plans, profile, fresh, aged, stage)
     cost = {"wall": time.time() - started, "cpu": _cpu_seconds() - cpu, "jobs": jobs, **characteriser.counts,
             "parts": characteriser.costs}
 
     # liberty, leaving out cells with a missed arc
     written = [plan for plan in plans if not any(arc.missed for arc in plan.arcs)]
     inputs = f"inputs sha256 {inputs_digest(profile.path)}"
+    shifts = "NBTI shift" if profile.pbti is None else "NBTI and PBTI shifts"
     comments = {fresh.name: [f"icwear fresh corner {fresh.name}, characterised in ngspice from the kit netlists,",
                              inputs],
-                aged.name: [f"icwear end-of-life corner {aged.name}, NBTI shift from profile {Path(profile.path).name} "
+                aged.name: [f"icwear end-of-life corner {aged.name}, {shifts} from profile {Path(profile.path).name} "
                             f"sha256 {profile.sha256}, lifetime {profile.lifetime_text}, mission "
                             f"{profile.temperature:g} degC {profile.voltage:g} V,", inputs] + list(profile.warnings)}
     for corner in (fresh, aged):
@@ -283,7 +340,7 @@ def run(cells, profile, base, out, build="build", jobs=None, progress=None):
     (stage / "missed").mkdir(parents=True, exist_ok=True)
     (stage / "missed" / f"{base}.txt").write_text("".join(f"{name}\n" for name in missed))
     derate.write(stage / "derate" / f"{aged.name}.csv", written, fresh.name, aged.name)
-    report.write(stage / "report" / f"{base}.md", plans, profile, fresh, aged, cost)
+    report.write(stage / "report" / f"{base}.md", plans, profile, fresh, aged, cost, shares)
     points = sum(len(arc.slews) * len(arc.loads) for plan in plans for arc in plan.arcs) * 2
     (stage / "report" / f"cost_{base}.json").write_text(json.dumps(
         {key: cost[key] for key in ("wall", "cpu", "jobs", "transients", "simulated", "cached")} | {"points": points},
