@@ -452,3 +452,8 @@ Before design work the plan was given, with the requirements and nothing else, t
      - minor
      - The wording and the hand estimate name the mechanism of each edge.
      - the edge-sense test
+   * - 89
+     - Found while building the release with PBTI: a stop condition met at the last time point of a run leaves ngspice's pause pending, and the next analysis of the deck ends at once at 0 s. The fall edge of the aged sg13g2_ebufn_2 enable at 364.5 fF reached its band at the end of its window, and the rise edge at 2.196 ns into 367.4 fF then failed the run.
+     - serious
+     - The engine sends a point's commands once more, after ``delete all``, when ngspice says that a pause was requested and no stop condition was met.
+     - ``test_a_stop_met_at_the_last_time_point_leaves_no_pause_behind``; the enable arc of sg13g2_ebufn_2 at ``eol_typ_1p20V_25C`` with ``tests/cases/eol_pbti.toml``

@@ -290,3 +290,17 @@ def test_pools_of_two_labels_keep_each_others_run_folders(tmp_path):
             assert folder.is_dir() and other.is_dir()
     assert folder.parent == tmp_path.resolve() / "run" / "age_typ_1p20V_25C"
     assert other.parent == tmp_path.resolve() / "run" / "age_slow_1p08V_125C"
+
+
+@pytest.mark.parametrize("second", ["stop when v(n) > 0.5", None])
+def test_a_stop_met_at_the_last_time_point_leaves_no_pause_behind(engine, second):
+    # ngspice leaves the pause of a stop condition met at the last time point pending, and without the engine's
+    # second sending the next analysis ends at 0 s (a three-state enable at 2.196 ns into 367.4 fF did so)
+    engine.use(Deck("pause_left", "* pause left behind\nV1 n 0 pwl(0 0 1n 1)\nR1 n m 1k\nC1 m 0 1f\n.end\n"))
+    engine.run(["stop when v(n) > 0.9999", "tran 10p 1n 0 10p"], ["time"])
+    assert engine.stopped
+    found = engine.run(([second] if second else []) + ["tran 10p 1n 0 10p"], ["time", "v(n)"])
+    if second:
+        assert engine.stopped and 0.5e-9 <= found["time"][-1] < 0.52e-9
+    else:
+        assert not engine.stopped and found["time"][-1] == pytest.approx(1e-9)

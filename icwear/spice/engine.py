@@ -68,10 +68,16 @@ class Engine:
         return key
 
     def _commands(self, commands):
-        stopped = False
-        for command in commands:
-            stopped |= _said_stop(self.ngspice.command(command))
-        return stopped
+        lines = self._send(commands)
+        if _stale_pause(lines):
+            # A stop condition met at the last time point of a run leaves its pause pending, and the next analysis
+            # ends at once at 0 s, so the commands are sent once more.
+            self.ngspice.command("delete all")
+            lines = self._send(commands)
+        return _said_stop(lines)
+
+    def _send(self, commands):
+        return [line for command in commands for line in self.ngspice.command(command)]
 
     def point_key(self, deck, point):
         """The cache key of a point, without loading its deck, so that a rerun served from the cache loads none."""
@@ -97,6 +103,10 @@ class Engine:
 
 def _said_stop(lines):
     return any("condition met: stop" in line for line in lines)
+
+
+def _stale_pause(lines):
+    return any("pause requested" in line for line in lines) and not _said_stop(lines)
 
 
 def _start(runs, cache):
