@@ -97,6 +97,7 @@ $(RELEASE_PAIRS): | $(VENV)/.installed
 # keep the release from being cut
 release-signoff: | $(VENV)/.installed
 	$(PYTHON) -m icwear.release digest --out $(RELEASE_OUT) $(RELEASE_BASES)
+	$(PYTHON) -m icwear.pending signoff/pending --variant release $(RELEASE_OUT)/missed/*.txt
 	signoff run signoff/icwear.toml -D build=release --release > $(RELEASE_OUT)/signoff.txt 2>&1; \
 	  status=$$?; cat $(RELEASE_OUT)/signoff.txt; \
 	  $(PYTHON) -m icwear.release report --out $(RELEASE_OUT) --signoff $(RELEASE_OUT)/signoff.txt \

@@ -278,8 +278,13 @@ def side_states(points, evidence, inputs):
             if values.shape != (len(slews), len(loads)):
                 raise HistogramError(f"{where}: state {key} has shape {values.shape}, the kit table "
                                      f"{len(slews)}x{len(loads)}")
-            if np.any(np.isinf(values)) or np.any(values[np.isfinite(values)] <= 0) or np.all(np.isnan(values)):
-                raise HistogramError(f"{where}: state {key} holds no measured value, or one that is not above zero")
+            # a delay may be negative where the output switches before a slow input reaches 50% (-8.3 ps on
+            # sg13g2_a221oi_1 C1 to Y at typ_1p50V_25C); a transition may not
+            positive = table.endswith("_transition")
+            if np.any(np.isinf(values)) or np.all(np.isnan(values)) or \
+                    (positive and np.any(values[np.isfinite(values)] <= 0)):
+                raise HistogramError(f"{where}: state {key} holds no measured value, or a transition that is not "
+                                     "above zero")
             tables[key] = values
 
         below = []

@@ -241,7 +241,8 @@ def test_kit_just_above_and_just_below_a_state(tmp_path, share, below):
     ({(CELL, "B", "Y", "", "cell_fall"): {"A=0": KIT}}, "no compared group"),
     (evidence(KIT[:2], KIT), "has shape"),
     (evidence(np.full(KIT.shape, np.nan), KIT), "holds no measured value"),
-    (evidence(-KIT, KIT), "not above zero"),
+    ({(CELL, "A", "Y", "", "fall_transition"): {"B=0": np.zeros(KIT.shape), "B=1": KIT}},
+     "transition that is not above zero"),
     ({(CELL, "A", "Y", "", "cell_fall"): {}}, "no state is given"),
 ])
 def test_garbled_side_state_runs_fail(tmp_path, runs, message):
@@ -249,6 +250,19 @@ def test_garbled_side_state_runs_fail(tmp_path, runs, message):
     written = library(tmp_path / "written.lib", [group()])
     with pytest.raises(HistogramError, match=message):
         histograms.write(tmp_path / "report", written, kit_path, [CELL], runs)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_a_negative_delay_of_a_state_is_a_measured_value(tmp_path, swap):
+    # a slow input ramp lets the output switch before the input's 50% point, so a delay may be negative
+    kit_path = library(tmp_path / "kit.lib", [group()])
+    written = library(tmp_path / "written.lib", [group()])
+    negative = -KIT * 0.1
+    higher = KIT * 1.1 * 1.2
+    runs = {(CELL, "A", "Y", "", "cell_fall"): {"B=0": negative, "B=1": higher} if not swap
+            else {"B=1": higher, "B=0": negative}}
+    text = histograms.write(tmp_path / "report", written, kit_path, [CELL], runs)
+    assert "cell_fall: below at 9 points" in text and "the slowest state (B=1)" in text
 
 
 # the kit cell
