@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was given, with the requirements and nothing else, to reviewers who had no part in it. Each row below is a fault that was shown with a concrete case, the change made, and the test or run that covers it. Rows 1 to 10 come from the first review of the plan. Rows 11 onwards come from later reviews of changes to the architecture and from the cases of a second review of the plan (marked "second review"). Rows 54 to 62 come from the review of the plan that brings sg13g2_mux4_1 into CI, rows 64 to 70 from the review of the engine rules v8, rows 72 to 76 from the review of the release build and its fixed CI sample, rows 81 to 88 from the review of the PBTI plan, and rows that were found while building or measuring say so.
+Before design work the plan was given, with the requirements and nothing else, to reviewers who had no part in it. Each row below is a fault that was shown with a concrete case, the change made, and the test or run that covers it. Rows 1 to 10 come from the first review of the plan. Rows 11 onwards come from later reviews of changes to the architecture and from the cases of a second review of the plan (marked "second review"). Rows 54 to 62 come from the review of the plan that brings sg13g2_mux4_1 into CI, rows 64 to 70 from the review of the engine rules v8, rows 72 to 76 from the review of the release build and its fixed CI sample, rows 81 to 88 from the review of the PBTI plan, rows 90 to 95 from the review of a side-state rule that was tried against the release's transients per grid point and not landed, and rows that were found while building or measuring say so.
 
 .. list-table::
    :header-rows: 1
@@ -457,3 +457,33 @@ Before design work the plan was given, with the requirements and nothing else, t
      - serious
      - The engine sends a point's commands once more, after ``delete all``, when ngspice says that a pause was requested and no stop condition was met.
      - ``test_a_stop_met_at_the_last_time_point_leaves_no_pause_behind``; the enable arc of sg13g2_ebufn_2 at ``eol_typ_1p20V_25C`` with ``tests/cases/eol_pbti.toml``
+   * - 90
+     - The rule under review keeps a state only where it exceeds the states already kept by more than 0.3% at some probe (R1), and leaves the states without a full grid out of the centres once points are added (R2). Replayed on the point cache of release run R-4 at the typical pair, it left the rise_transition of sg13g2_mux4_1 S0 to X when (!A2 * A3 * S1) 0.40% below a side state at 2.507 ns and 23.4 fF (``eol_typ_1p20V_25C``), a kit point that is no probe, beyond the share that the rule allows. The arc is the one whose 0.75 of the bound is the typical pair's worst in sign-off.
+     - serious
+     - The rule was not landed. A state that is the slowest at a probe keeps its full grid unless it agrees with a kept state from above and from below.
+     - the replay of ``icwear age`` on the seven release cells at ``typ_1p20V_25C`` over the cache of R-4, with every table compared at its grid points against the library of the engine as it is
+   * - 91
+     - With R2, a state that trails the kept state by 0.1% at every centre of the kit's index and leads by 0.5% at a centre made by an added slew point is never simulated there, so it never joins the full grid. The widest slew interval, where refinement lands first, is also where the states spread most.
+     - serious
+     - Not landed. Every state that is not represented stays in the centre checks of every round.
+     - ``test_a_state_joins_only_past_the_agreement_share``, ``test_a_state_that_wins_a_centre_joins_the_full_grid``
+   * - 92
+     - Covering a state by the largest of several kept states at five probes bounds nothing between them: a state under one kept state at one corner and under another at the next can lead both at the middle of an edge of the index, where only grid points are simulated.
+     - moderate
+     - Not landed. A one-sided cover by a single kept state, without R2, was replayed on the same cache and requested 0.5% more points at ``typ_1p20V_25C`` (a round of joins) and 4.0% fewer at ``slow_1p08V_125C``.
+     - the replay above at both corner pairs
+   * - 93
+     - With win counts tied, R1 keeps the state that comes first in the group's order, so one set of values gives two or three kept states depending on the names of the states.
+     - minor
+     - Not landed.
+     - none
+   * - 94
+     - The report's column of states at the centres and the side-state runs of the histograms would change meaning under R2, counting checked states on an unrefined index and full grids on a refined one.
+     - minor
+     - Not landed.
+     - none
+   * - 95
+     - The target of 6 transients per grid point lies below what the ``when`` groups force. On the final indices of the typical pair each group of one state and each ``when`` group of several needs a full grid and its centres, 3.45 points per grid point, which at one transient for each input edge is 6.9 transients, with no probe and no centre of an earlier index. The engine as it is requests 5.40 points per grid point there (2.42 on grids, 2.12 at centres, 0.86 in probes and in centres of earlier indices).
+     - moderate
+     - The target stands on ``signoff/pending`` with these figures. Reaching it needs fewer centre checks or both edges of a point in one transient, either of which changes what the engine measures and needs its own accuracy test.
+     - the replay above, counting the distinct points that each arc requests
