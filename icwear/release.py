@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import kit
+from . import derate, kit
 from .spice.cache import digest
 
 PACKAGE = Path(__file__).resolve().parent
@@ -19,6 +19,7 @@ NOT_CUT = "signed off but not cut"
 # the cells of the request, and the inverter without which ABC cannot map
 REQUEST = ("sg13g2_a221oi_1", "sg13g2_mux4_1", "sg13g2_xnor2_1", "sg13g2_ebufn_2", "sg13g2_buf_8", "sg13g2_nor2b_1")
 RELEASE = ("sg13g2_inv_1", *REQUEST)
+ORDER_ARC = ("sg13g2_inv_1", "A", "Y", "combinational", "")
 
 
 class ReleaseError(Exception):
@@ -160,8 +161,30 @@ def histogram_rows(path):
     return ["| " + " | ".join(row) + " |" for row in cells]
 
 
+def supply_pairs(bases):
+    """(lower, higher) of every two corners of one process and temperature, lower supply first."""
+    found = []
+    for index, first in enumerate(bases):
+        for second in bases[index + 1:]:
+            one, two = kit.corner(first), kit.corner(second)
+            if (one.process, one.temp) == (two.process, two.temp) and one.vdd != two.vdd:
+                found.append((first, second) if one.vdd < two.vdd else (second, first))
+    return found
+
+
+def supply_order(folder, bases):
+    """[(lower, higher, table, ratio at lower, ratio at higher)] of ORDER_ARC at the centre of its index, for every
+    pair of supply_pairs; derate.DerateError where a ratio does not grow as the supply falls."""
+    rows = []
+    for lower, higher in supply_pairs(bases):
+        for table in ("cell_rise", "cell_fall"):
+            low, high = derate.voltage_order(folder, lower, higher, (*ORDER_ARC, table))
+            rows.append((lower, higher, table, low, high))
+    return rows
+
+
 def report_text(corners, costs, bases, digest_value, commit, command, run, verdict, pending, derates=None,
-                histograms=None):
+                histograms=None, supply=None):
     lines = ["# Release build", "",
              f"Commit: `{commit}`", "", f"Input digest: `{digest_value}`", "", f"Command: `{command}`", "",
              f"Run: {run}", "", "Verdict of the release sign-off:", "", f"    {verdict}", ""]
@@ -171,7 +194,6 @@ def report_text(corners, costs, bases, digest_value, commit, command, run, verdi
         lines.append("")
     lines += ["A corner's worst arc is the delay or slew item of the sign-off arcs check whose table lies furthest from "
               "ngspice over its bound of 5% or 2 ps (a delay against the slowest side state, a slew outside the "
-              "range of the states).", "",
               "range of the states). The derate range is the smallest and the largest aged-over-fresh ratio of the "
               "delays of each output edge in the derate file of the end-of-life corner.", "",
               "| corner | arcs judged | worst arc (share of the bound) | kit median error (%) | derate range, rise "
@@ -194,6 +216,16 @@ def report_text(corners, costs, bases, digest_value, commit, command, run, verdi
         lines.append(f"| {base} | {cost['wall']:.0f} | {cost['cpu']:.0f} | {cost['jobs']} "
                      f"| {cost['cpu'] / (cost['wall'] * cost['jobs']):.2f} | {cost['transients']} | {cost['simulated']} "
                      f"| {cost['cached']} | {cost['points']} | {cost['transients'] / cost['points']:.1f} |")
+    if supply:
+        lines += ["", "## Ageing against the supply", "",
+                  f"The aged-over-fresh ratio of {ORDER_ARC[0]} {ORDER_ARC[1]} to {ORDER_ARC[2]} at the centre of its "
+                  "index, from the derate files of two corners of one process and temperature. A threshold shift "
+                  "takes a larger share of a smaller overdrive, so the ratio must be larger at the lower supply, and "
+                  "the report is not written where it is not.", "",
+                  "| lower supply | higher supply | table | ratio at the lower | ratio at the higher |",
+                  "|---|---|---|---|---|"]
+        lines += [f"| eol_{lower} | eol_{higher} | {table} | {low:.5f} | {high:.5f} |"
+                  for lower, higher, table, low, high in supply]
     for base, rows in (histograms or {}).items():
         lines += ["", f"## Fresh tables against the kit at {base}", "",
                   f"From `build/release/report/{base}/histograms.md`, which holds the histograms, the bins and the "
@@ -274,8 +306,9 @@ def main(argv=None):
                        for base in arguments.bases}
             histograms = {base: histogram_rows(Path(arguments.out) / "report" / base / "histograms.md")
                           for base in arguments.bases}
+            supply = supply_order(Path(arguments.out) / "derate", arguments.bases)
             text = report_text(corners, costs, arguments.bases, value, commit, command, arguments.run, verdict,
-                               pending, derates, histograms)
+                               pending, derates, histograms, supply)
             Path(arguments.to).write_text(text)
             print(f"wrote {arguments.to}")
             return 0
@@ -283,7 +316,7 @@ def main(argv=None):
         commit = COMMIT.search(text)
         pending = pending_keys(git("show", f"{commit[1]}:signoff/pending")) if commit else []
         problems = check_report(text, pending)
-    except (ReleaseError, OSError, ValueError, KeyError) as error:
+    except (ReleaseError, derate.DerateError, OSError, ValueError, KeyError) as error:
         print(f"release: {error}", file=sys.stderr)
         return 2
     for problem in problems:

@@ -82,3 +82,56 @@ def test_derate_range_without_an_edge_fails(tmp_path):
     path = derate_file(tmp_path / "eol.csv", [{"table": "cell_rise"}])
     with pytest.raises(release.ReleaseError, match="fall"):
         release.derate_range(path)
+
+
+# the supply order in the release report
+
+SIX = ["typ_1p20V_25C", "slow_1p08V_125C", "typ_1p50V_25C", "slow_1p35V_125C", "fast_1p32V_m40C", "fast_1p65V_m40C"]
+
+
+@pytest.mark.parametrize("bases", [SIX, SIX[::-1]])
+def test_supply_pairs_of_the_six_corners_in_either_order(bases):
+    assert sorted(release.supply_pairs(bases)) == [("fast_1p32V_m40C", "fast_1p65V_m40C"),
+                                                   ("slow_1p08V_125C", "slow_1p35V_125C"),
+                                                   ("typ_1p20V_25C", "typ_1p50V_25C")]
+    assert release.supply_pairs(["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]) == []
+
+
+def supply_files(folder, ratios):
+    """ratios: {base: (cell_rise centre ratio, cell_fall centre ratio)} of sg13g2_inv_1 A to Y."""
+    for base, (rise, fall) in ratios.items():
+        derate_file(folder / f"eol_{base}.csv", [{"table": "cell_rise", "ratio_centre": rise},
+                                                {"table": "cell_fall", "ratio_centre": fall}])
+    return folder
+
+
+def test_supply_order_reads_both_edges_of_each_pair(tmp_path):
+    folder = supply_files(tmp_path, {"typ_1p20V_25C": ("1.0567", "1.0569"), "typ_1p50V_25C": ("1.0498", "1.0544"),
+                                     "slow_1p08V_125C": ("1.08", "1.07")})
+    rows = release.supply_order(folder, ["typ_1p50V_25C", "slow_1p08V_125C", "typ_1p20V_25C"])
+    assert rows == [("typ_1p20V_25C", "typ_1p50V_25C", "cell_rise", 1.0567, 1.0498),
+                    ("typ_1p20V_25C", "typ_1p50V_25C", "cell_fall", 1.0569, 1.0544)]
+
+
+@pytest.mark.parametrize("rise, fall", [(("1.0498", "1.0567"), ("1.0569", "1.0544")),
+                                        (("1.0567", "1.0498"), ("1.0544", "1.0544"))])
+def test_supply_order_fails_on_either_edge(tmp_path, rise, fall):
+    folder = supply_files(tmp_path, {"typ_1p20V_25C": (rise[0], fall[0]), "typ_1p50V_25C": (rise[1], fall[1])})
+    with pytest.raises(derate.DerateError, match="must be larger at the lower supply"):
+        release.supply_order(folder, ["typ_1p20V_25C", "typ_1p50V_25C"])
+
+
+def test_supply_order_without_a_derate_file_fails(tmp_path):
+    supply_files(tmp_path, {"typ_1p20V_25C": ("1.06", "1.06")})
+    with pytest.raises(OSError):
+        release.supply_order(tmp_path, ["typ_1p20V_25C", "typ_1p50V_25C"])
+
+
+def test_release_report_gives_the_supply_order():
+    costs = {"typ_1p20V_25C": {"wall": 1.0, "cpu": 1.0, "jobs": 1, "transients": 1, "simulated": 1, "cached": 0,
+                               "points": 1}}
+    text = release.report_text({}, costs, ["typ_1p20V_25C"], "0" * 64, "0" * 40, "make release", "R-0",
+                               "SIGNOFF PASS icwear-release: 7 passed", [],
+                               supply=[("typ_1p20V_25C", "typ_1p50V_25C", "cell_rise", 1.0567, 1.0498)])
+    assert "| eol_typ_1p20V_25C | eol_typ_1p50V_25C | cell_rise | 1.05670 | 1.04980 |" in text
+    assert text.count("range of the states)") == 1
