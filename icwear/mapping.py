@@ -1005,6 +1005,12 @@ def deck_parts(design, sensitised):
     return rows, sides, cells
 
 
+# the node between the series PMOS of sg13g2_xnor2_1 floats when A and B are high, and the first Newton step of the
+# operating point then reports a singular matrix, so the operating point starts with gmin stepping. With KLU that
+# took 444,296 iterations (566 s) on the aged adder4 path at eol_fast_1p32V_m40C, and 203 with Sparse 1.3.
+PATH_OPTIONS = OPTIONS.replace("klu", "sparse") + " noopiter"
+
+
 def spice_timing(design, sensitised, corner_name, netlists, build, title, folder):
     """{launch: Timing} of the mapped path from one ngspice transient; the last deck is kept in folder."""
     corner = kit.corner(corner_name)
@@ -1014,12 +1020,10 @@ def spice_timing(design, sensitised, corner_name, netlists, build, title, folder
                   "nets": [connections[port] for port in subcircuits[cell][0]]} for name, cell, connections in rows]
     nets = [node(net) for net in sensitised.nets]
 
-    # the node between the series PMOS of sg13g2_xnor2_1 floats when A and B are high, and the first Newton step
-    # of the operating point then reports a singular matrix, so the operating point starts with gmin stepping
     def render(window):
         text = decks.render("path.sp.j2", title=title, models=corner.model_lines(),
                             netlists=[path for _, path in subcircuits.values()], temp=corner.temp,
-                            options=f"{OPTIONS} noopiter",
+                            options=PATH_OPTIONS,
                             vdd=corner.vdd, input=nets[0], wave=paths.input_wave(corner.vdd, window),
                             instances=instances, output=nets[-1], load=f"{paths.LOAD:.9g}",
                             sides={net: f"{value:.9g}" for net, value in sides.items()})

@@ -492,3 +492,29 @@ def test_command_without_libraries_exits_2(tmp_path):
     assert "no library" in done.stderr and f"eol_{CORNER}" in done.stderr
     report = (tmp_path / "mapping" / f"{CORNER}.md").read_text()
     assert report.count("could not run") == 2 and f"- eol_{CORNER}: the mapping check could not run" in report
+
+
+def test_operating_point_of_the_aged_fast_adder_path(engine):
+    folder = Path(__file__).parent / "cases" / "path_eol_fast"
+    corner = kit.corner("eol_fast_1p32V_m40C")
+    lines = []
+    for line in (folder / "deck.sp").read_text().splitlines():
+        if line.startswith(".lib"):
+            line = corner.model_lines()[0]
+        elif line.startswith(".include"):
+            line = f'.include "{folder / line.split()[1].strip(chr(34))}"'
+        elif line.startswith(".option"):
+            line = f".option {mapping.PATH_OPTIONS}"
+        lines.append(line)
+    engine.ngspice.load("\n".join(lines))
+    try:
+        engine.ngspice.command("op")
+        said = engine.ngspice.command("rusage totiter")
+        found = [line for line in said if "Total iterations" in line]
+        assert len(found) == 1, said
+        iterations = int(found[0].split("=")[1])
+        assert 0 < iterations <= 2000, found[0]
+        assert engine.ngspice.vector("n_sum_3_")[0] > 0.99 * corner.vdd
+    finally:
+        engine.ngspice.command("remcirc")
+        engine.loaded = None
