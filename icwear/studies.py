@@ -1,0 +1,65 @@
+import hashlib
+import json
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from .release import inputs_digest
+from .spice.cache import digest
+from .spice.ngspice import library_path
+
+
+def library_file():
+    """The file of the ngspice library that the engine loads."""
+    name = library_path()
+    if Path(name).is_file():
+        return Path(name)
+    listed = subprocess.run(["ldconfig", "-p"], capture_output=True, text=True, timeout=30).stdout
+    for line in listed.splitlines():
+        if line.strip().startswith(f"{name} ") and "=>" in line:
+            return Path(line.split("=>")[1].strip())
+    raise OSError(f"cannot find the file of {name}")
+
+
+def key(name, options, profile_path):
+    """The study's key: its command and options, the bytes of the profile, the package's sources, the kit's netlist
+    and models, and the ngspice library."""
+    engine = hashlib.sha256(library_file().read_bytes()).hexdigest()
+    return digest(name, json.dumps(options, sort_keys=True), inputs_digest(profile_path), engine)
+
+
+def folder(build, study_key):
+    return Path(build) / "cache" / "studies" / study_key
+
+
+def recall(build, study_key, out):
+    """The printed lines of a study kept under study_key, with its files copied into out, or None. An entry without
+    its lines or files is taken as missing."""
+    kept = folder(build, study_key)
+    try:
+        printed = json.loads((kept / "printed.json").read_text())
+        files = sorted(path for path in (kept / "files").iterdir())
+    except (OSError, ValueError):
+        return None
+    if not isinstance(printed, list) or not all(isinstance(line, str) for line in printed) or not files:
+        return None
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    for path in files:
+        if path.is_dir():
+            shutil.copytree(path, out / path.name, dirs_exist_ok=True)
+        else:
+            shutil.copy2(path, out / path.name)
+    return printed
+
+
+def keep(build, study_key, out, printed):
+    """Keeps the files of out and the printed lines under study_key."""
+    kept = folder(build, study_key)
+    staging = kept.with_name(f"{kept.name}.{os.getpid()}.tmp")
+    shutil.rmtree(staging, ignore_errors=True)
+    shutil.copytree(out, staging / "files")
+    (staging / "printed.json").write_text(json.dumps(list(printed)))
+    shutil.rmtree(kept, ignore_errors=True)
+    staging.replace(kept)

@@ -1,0 +1,90 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from icwear import studies
+
+CASES = Path(__file__).parent / "cases"
+
+
+def written(folder, text="values\n"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sizes.csv").write_text(text)
+    (folder / "plots").mkdir(exist_ok=True)
+    (folder / "plots" / "n.png").write_bytes(b"png")
+    return folder
+
+
+def test_a_kept_study_is_recalled_with_its_files_and_lines(tmp_path):
+    assert studies.recall(tmp_path / "build", "k", tmp_path / "out") is None
+    studies.keep(tmp_path / "build", "k", written(tmp_path / "first"), ["a = 1", "summary"])
+    assert studies.recall(tmp_path / "build", "k", tmp_path / "second") == ["a = 1", "summary"]
+    assert (tmp_path / "second" / "sizes.csv").read_text() == "values\n"
+    assert (tmp_path / "second" / "plots" / "n.png").read_bytes() == b"png"
+    assert studies.recall(tmp_path / "build", "other", tmp_path / "third") is None
+
+
+def test_keeping_again_replaces_the_entry(tmp_path):
+    studies.keep(tmp_path / "build", "k", written(tmp_path / "first"), ["a = 1"])
+    studies.keep(tmp_path / "build", "k", written(tmp_path / "again", "other\n"), ["a = 2"])
+    assert studies.recall(tmp_path / "build", "k", tmp_path / "out") == ["a = 2"]
+    assert (tmp_path / "out" / "sizes.csv").read_text() == "other\n"
+
+
+@pytest.mark.parametrize("damage", ["no lines", "garbled lines", "lines of numbers", "no files", "empty files"])
+def test_a_damaged_entry_is_missing(tmp_path, damage):
+    studies.keep(tmp_path / "build", "k", written(tmp_path / "first"), ["a = 1"])
+    kept = studies.folder(tmp_path / "build", "k")
+    if damage == "no lines":
+        (kept / "printed.json").unlink()
+    elif damage == "garbled lines":
+        (kept / "printed.json").write_text('["a = 1"')
+    elif damage == "lines of numbers":
+        (kept / "printed.json").write_text(json.dumps([1, 2]))
+    elif damage == "no files":
+        for path in (kept / "files").rglob("*"):
+            if path.is_file():
+                path.unlink()
+        for path in sorted((kept / "files").rglob("*"), reverse=True):
+            path.rmdir()
+        (kept / "files").rmdir()
+    else:
+        (kept / "files" / "sizes.csv").unlink()
+        for path in sorted((kept / "files").rglob("*"), reverse=True):
+            path.unlink() if path.is_file() else path.rmdir()
+    assert studies.recall(tmp_path / "build", "k", tmp_path / "out") is None
+
+
+def test_the_key_follows_the_options_and_the_profile(tmp_path):
+    profile = tmp_path / "profile.toml"
+    profile.write_text((CASES / "eol_pbti.toml").read_text())
+    options = {"device": "sg13_lv_pmos", "sizes": "620n/180n", "samples": 50, "seed": 7}
+    first = studies.key("vth", options, profile)
+    assert studies.key("vth", options, profile) == first
+    assert studies.key("mc", options, profile) != first
+    assert studies.key("vth", {**options, "seed": 8}, profile) != first
+    profile.write_text(profile.read_text() + "\n")
+    assert studies.key("vth", options, profile) != first
+
+
+def test_the_key_follows_the_package_sources(tmp_path, monkeypatch):
+    profile = CASES / "eol_pbti.toml"
+    first = studies.key("vth", {}, profile)
+    monkeypatch.setattr(studies, "inputs_digest", lambda path: "0" * 64)
+    assert studies.key("vth", {}, profile) != first
+
+
+def test_a_second_threshold_study_prints_the_same_figures_from_the_cache(tmp_path):
+    command = [sys.executable, "-m", "icwear", "vth", "--device", "sg13_lv_pmos", "--sizes", "620n/180n,2480n/360n",
+               "--profile", str(CASES / "eol_pbti.toml"), "--samples", "20", "--build", str(tmp_path / "build")]
+    first = subprocess.run([*command, "--out", str(tmp_path / "one")], capture_output=True, text=True, timeout=600)
+    second = subprocess.run([*command, "--out", str(tmp_path / "two")], capture_output=True, text=True, timeout=600)
+    assert first.returncode == 0 and second.returncode == 0, first.stderr + second.stderr
+    figures = [line for line in first.stdout.splitlines() if " = " in line]
+    assert len(figures) == 2 and figures == [line for line in second.stdout.splitlines() if " = " in line]
+    assert "from the study cache" in second.stdout and "from the study cache" not in first.stdout
+    assert sorted(path.name for path in (tmp_path / "one").iterdir()) == sorted(
+        path.name for path in (tmp_path / "two").iterdir())
