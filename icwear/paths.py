@@ -48,6 +48,10 @@ LEAD = 50e-12
 WINDOW = 2e-9
 EXTENSIONS = 3
 STEP = 1e-12
+# inner nodes of series stacks float at some side levels (sg13g2_xnor2_1, sg13g2_mux4_1), where KLU's operating point
+# failed on a singular matrix for the aged chain of the release at eol_slow_1p35V_125C and at both -40 degC corners;
+# Sparse 1.3 with gmin stepping from the start solves them
+CHAIN_OPTIONS = OPTIONS.replace("klu", "sparse") + " noopiter"
 SETTLE = 0.001
 
 SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "timed_path.tcl"
@@ -561,7 +565,7 @@ def path_deck(corner, subcircuits, stages, title, sides, window=WINDOW):
         rows.append({"name": instance.name, "nets": [connections[port] for port in ports],
                      "cell": stage.cell})
     return decks.render("path.sp.j2", title=title, models=corner.model_lines(),
-                        netlists=[path for _, path in subcircuits.values()], temp=corner.temp, options=OPTIONS,
+                        netlists=[path for _, path in subcircuits.values()], temp=corner.temp, options=CHAIN_OPTIONS,
                         vdd=vdd, input=INPUT, wave=input_wave(vdd, window), instances=rows, output=OUTPUT,
                         load=f"{LOAD:.9g}", sides={net: f"{value:.9g}" for net, value in sides.items()})
 

@@ -1,6 +1,7 @@
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -377,3 +378,28 @@ def test_missing_or_garbled_library_fails(tmp_path, change):
         broken.write_text(text.replace('function : "!A"', 'function : "!(A"'))
     with pytest.raises(paths.PathError):
         paths.library_chain(broken)
+
+
+def test_operating_point_of_the_aged_fast_release_chain(engine):
+    folder = Path(__file__).parent / "cases" / "chain_eol_fast"
+    corner = kit.corner("eol_fast_1p32V_m40C")
+    lines = []
+    for line in (folder / "deck.sp").read_text().splitlines():
+        if line.startswith(".lib"):
+            line = corner.model_lines()[0]
+        elif line.startswith(".include"):
+            line = f'.include "{folder / line.split()[1].strip(chr(34))}"'
+        elif line.startswith(".option"):
+            line = f".option {paths.CHAIN_OPTIONS}"
+        lines.append(line)
+    engine.ngspice.load("\n".join(lines))
+    try:
+        engine.ngspice.command("op")
+        said = engine.ngspice.command("rusage totiter")
+        found = [line for line in said if "Total iterations" in line]
+        assert len(found) == 1, said
+        assert 0 < int(found[0].split("=")[1]) <= 2000, found[0]
+        assert engine.ngspice.vector("out")[0] < 0.01 * corner.vdd or engine.ngspice.vector("out")[0] > 0.99 * corner.vdd
+    finally:
+        engine.ngspice.command("remcirc")
+        engine.loaded = None
