@@ -14,6 +14,7 @@ DIGEST = re.compile(r"inputs sha256 ([0-9a-f]{64})")
 VERDICT = re.compile(r"SIGNOFF (PASS|OPEN|FAIL|PARTIAL|ERROR) icwear-release\b.*")
 COMMIT = re.compile(r"^Commit: `([0-9a-f]{40})`$", re.M)
 NOT_CUT = "signed off but not cut"
+NOT_SIGNED = "not signed off"
 
 
 # the cells of the request, and the inverter without which ABC cannot map
@@ -188,8 +189,12 @@ def report_text(corners, costs, bases, digest_value, commit, command, run, verdi
     lines = ["# Release build", "",
              f"Commit: `{commit}`", "", f"Input digest: `{digest_value}`", "", f"Command: `{command}`", "",
              f"Run: {run}", "", "Verdict of the release sign-off:", "", f"    {verdict}", ""]
-    if pending:
+    if not verdict.startswith("SIGNOFF PASS "):
+        lines += [f"The build is {NOT_SIGNED}, because the verdict of its sign-off is not SIGNOFF PASS."
+                  + (" `signoff/pending` holds these rows at this commit:" if pending else ""), ""]
+    elif pending:
         lines += [f"The build is {NOT_CUT}, because `signoff/pending` holds these rows at this commit:", ""]
+    if pending:
         lines += [f"- `{key}`" for key in pending]
         lines.append("")
     lines += ["A corner's worst arc is the delay or slew item of the sign-off arcs check whose table lies furthest from "
@@ -260,8 +265,13 @@ def check_report(text, pending_at_commit):
         problems.append("the report names no commit")
     if not re.search(r"^Input digest: `[0-9a-f]{64}`$", text, re.M):
         problems.append("the report gives no input digest")
+    passed = len(verdicts) == 1 and verdicts[0].startswith("SIGNOFF PASS ")
+    if not passed and f"The build is {NOT_SIGNED}" not in text:
+        problems.append(f"the verdict is not SIGNOFF PASS, and the report does not say that the build is {NOT_SIGNED}")
+    if passed and NOT_SIGNED in text:
+        problems.append(f"the verdict is SIGNOFF PASS, and the report says that the build is {NOT_SIGNED}")
     if pending_at_commit:
-        if NOT_CUT not in text:
+        if passed and NOT_CUT not in text:
             problems.append(f"the pending list holds rows, and the report does not say that the build is {NOT_CUT}")
         missing = [key for key in pending_at_commit if f"- `{key}`" not in text]
         if missing:

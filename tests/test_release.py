@@ -231,3 +231,20 @@ def test_garbled_histograms_fail(tmp_path, change):
     path.write_text(change(HISTOGRAMS))
     with pytest.raises(release.ReleaseError):
         release.histogram_rows(path)
+
+
+def test_release_report_of_a_sign_off_that_did_not_pass_says_so():
+    verdict = "SIGNOFF FAIL icwear-release (not signed off): 5 passed; failed: spec"
+    text = report(verdict=verdict)
+    assert "The build is not signed off" in text and "signed off but not cut" not in text
+    assert "- `test:history_start_state`" in text
+    assert release.check_report(text, ["test:history_start_state"]) == []
+    assert release.check_report(report(verdict=verdict, pending=()), []) == []
+    # a failed verdict reported as signed off, and a passed one reported as not signed off
+    claimed = text.replace("The build is not signed off, because the verdict of its sign-off is not SIGNOFF PASS.",
+                           "The build is signed off but not cut, because")
+    assert any("does not say that the build is not signed off" in problem
+               for problem in release.check_report(claimed, ["test:history_start_state"]))
+    passed = report().replace("The build is signed off but not cut", "The build is not signed off")
+    assert any("says that the build is not signed off" in problem
+               for problem in release.check_report(passed, ["test:history_start_state"]))
