@@ -487,3 +487,18 @@ Before design work the plan was given, with the requirements and nothing else, t
      - moderate
      - The target stands on ``signoff/pending`` with these figures. Reaching it needs fewer centre checks or both edges of a point in one transient, either of which changes what the engine measures and needs its own accuracy test.
      - the replay above, counting the distinct points that each arc requests
+   * - 96
+     - Found while building release run R-5: the timed chain of the release libraries could not run at ``eol_slow_1p35V_125C`` (KLU reported a singular matrix at an inner node of a stage copy) and at ``eol_fast_1p32V_m40C`` and ``eol_fast_1p65V_m40C`` (the operating point failed with a time step too small), so ``make release`` stopped with exit 2 after every library was written.
+     - serious
+     - The chain's deck is solved with Sparse 1.3 and gmin stepping from the start. The fresh chains give the same delays to 0.01 ps, and the three aged chains pass on the libraries of R-5 (+0.05% to +2.75%).
+     - ``test_operating_point_of_the_aged_fast_release_chain`` on the deck of R-5 at ``eol_fast_1p32V_m40C``
+   * - 97
+     - Found while measuring CI run CI-B: the operating point of the aged ``adder4`` path at ``eol_fast_1p32V_m40C`` took 444,296 KLU iterations and 566 s, ten minutes of a CI run that took 69 minutes against 60.
+     - moderate
+     - The mapped path's deck is solved with Sparse 1.3 (203 iterations), and its delays agree within 0.1 ps.
+     - ``test_operating_point_of_the_aged_fast_adder_path``; CI-C
+   * - 98
+     - Found in release run R-5: the release report said that the build was signed off but not cut whenever the pending list held rows, also under the verdict SIGNOFF FAIL.
+     - serious
+     - A verdict other than SIGNOFF PASS is reported as not signed off, and the report check refuses either verdict worded as the other.
+     - ``test_release_report_of_a_sign_off_that_did_not_pass_says_so``; ``reports/release.md`` of R-5

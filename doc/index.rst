@@ -182,7 +182,7 @@ In the DC and arc decks a 10 MOhm resistor holds every three-state output toward
 
 For the disable, Z drives the load capacitor and a 100 Ohm resistor to the opposite rail through a 0 V source that senses the pin current. The delay runs from TE_B at 50% to where that current falls for the last time through 10% of its value before the edge, and the transition written is the 80% to 20% time of the same fall. The low resistance keeps Z within 2.6% of the resistor's rail, so Z's own capacitance draws almost no current and the load moves the result by less than 0.1 ps. Into 10 kOhm, Z's own capacitance took half of the resistor's current at 5.5 fF. ``cell_rise`` of the disable group releases a Z driven low, and ``cell_fall`` one driven high.
 
-The capacitance of Z is the charge drawn from a ramp on Z, from its start to 50%, over half the swing, with TE_B high, at the middle slew of the kit index, the largest over the levels of A. The kit's tables for Z use different load axes for rise and fall, so the starting grid of each arc of Z is the union of the axes of every kit table. The three-state groups are refined like any arc. The enable needed six added slew points and five added loads, because its delay turns negative at slow slews into light loads (-43.0 ps at 2.507 ns into 5.5 fF, where XP2 turns on before TE_B reaches 50%). A ratio of the derate table is undefined where ageing moves a delay by more than its fresh value (a ratio outside 0 to 2), because such a delay is set by where the output switches within a slow ramp. A three-state group has one input edge, which drives both of its tables: the rise of TE_B for the disable and the fall for the enable.
+The capacitance of Z is the charge drawn from a ramp on Z, from its start to 50%, over half the swing, with TE_B high, at the middle slew of the kit index, the largest over the levels of A. The kit's tables for Z use different load axes for rise and fall, so the starting grid of each arc of Z is the union of the axes of every kit table. The three-state groups are refined like any arc. The enable needed six added slew points and five added loads, because its delay turns negative at slow slews into light loads (-43.0 ps at 2.507 ns into 5.5 fF, where XP2 turns on before TE_B reaches 50%). At four of the six release corners the enable still misses after six added points on each axis, on ``cell_rise`` at typ_1p50V_25C (2.104 of the allowance), fast_1p32V_m40C (1.573) and fast_1p65V_m40C (1.884) and on ``rise_transition`` at slow_1p35V_125C (1.293), fresh, in release run R-5. The release leaves sg13g2_ebufn_2 out of those corners, and the rows stand on ``signoff/pending``. A ratio of the derate table is undefined where ageing moves a delay by more than its fresh value (a ratio outside 0 to 2), because such a delay is set by where the output switches within a slow ramp. A three-state group has one input edge, which drives both of its tables: the rise of TE_B for the disable and the fall for the enable.
 
 ``python -m icwear.disable --out build/eol --corner typ_1p20V_25C`` is the disable gate. It checks every ``three_state_disable`` group at the middle entry of its written index, fresh and aged, delay and transition, within 5% or 2 ps, against the ngspice program in batch mode, with no sense source: the current of Z is recovered from its voltage as (V - Vpull)/R + C dV/dt. It runs in ``make ci`` after the mapping and never stands on ``signoff/pending``. The capacitance of Z is checked by ``tests/test_three_state.py``: a kit sg13g2_inv_1 drives eight disabled Z pins, against eight times the written value, within 5% or 2 ps of delay.
 
@@ -194,7 +194,7 @@ OpenSTA applies the ``-rise`` and ``-fall`` of a ``cell_delay`` derate by the ed
 Timed paths
 -----------
 
-The timed chain is built from the fresh library of the base corner, with one stage for each cell that has a combinational arc, in the library's cell order. The ``eol_`` library must hold the same cells, and it is timed on the same stages, as is the derate file. Each stage is placed on the slowest arc of its cell. An arc runs from a related input to an output with every other input held at a constant level under which the output follows the input. On a three-state output these levels must also enable the driver (TE_B low on sg13g2_ebufn_2). Only groups with ``timing_type : combinational`` are considered. The delay of an arc is the mean of ``cell_rise`` and ``cell_fall`` of its own tables, interpolated at a 100 ps input slew (the chain's own) and 10 fF (about the three receiving pins of an inner stage). Its own tables are the ``when`` groups whose condition holds under its side levels, the largest of them, or the group without a condition where none holds. The group without a condition takes every state, so ranking by it would hide which state is slowest. On an exact tie the first related pin in the cell's pin order is taken, and then the first side state, counted as a binary number from all low with the first other input as the most significant bit. A library without any combinational arc, or one that is missing or cannot be read, fails the check with exit 2.
+The timed chain is built from the fresh library of the base corner, with one stage for each cell that has a combinational arc, in the library's cell order. The ``eol_`` library must hold the same cells, and it is timed on the same stages, as is the derate file. Each stage is placed on the slowest arc of its cell. An arc runs from a related input to an output with every other input held at a constant level under which the output follows the input. On a three-state output these levels must also enable the driver (TE_B low on sg13g2_ebufn_2). Only groups with ``timing_type : combinational`` are considered. The delay of an arc is the mean of ``cell_rise`` and ``cell_fall`` of its own tables, interpolated at a 100 ps input slew (the chain's own) and 10 fF (about the three receiving pins of an inner stage). Its own tables are the ``when`` groups whose condition holds under its side levels, the largest of them, or the group without a condition where none holds. The group without a condition takes every state, so ranking by it would hide which state is slowest. On an exact tie the first related pin in the cell's pin order is taken, and then the first side state, counted as a binary number from all low with the first other input as the most significant bit. A library without any combinational arc, or one that is missing or cannot be read, fails the check with exit 2. The chain's deck is solved with Sparse 1.3 and gmin stepping from the start (``.option sparse noopiter``). With KLU the operating point of the aged chain of the release libraries failed at ``eol_slow_1p35V_125C`` (a singular matrix at an inner node of a stage copy) and at both -40 degC corners (a time step too small), in release run R-5, while the fresh chains gave the same delays with either solver to 0.01 ps.
 
 .. list-table:: Stages of the timed chain on the CI sample at typ_1p20V_25C
    :header-rows: 1
@@ -303,7 +303,7 @@ OpenSTA runs ``sta/mapping.tcl`` on the mapped netlist with the same library. Ev
 
 Two properties of OpenSTA 3.1.0 set what survives the round trip. It writes the timing groups of a pin to SDF in the reverse of their Liberty order, and an ``IOPATH`` without ``COND`` that it reads overrides every conditional ``IOPATH`` of the same pins read before it. With the default group between the two ``when`` groups of sg13g2_xnor2_1 A, as the kit orders them, the ``!B`` group took the default group's delays (+33.1 ps on ``adder4`` at the fresh corner). The writer therefore places each related pin's group without a condition after its ``when`` groups, and every conditional arc then keeps its delay exactly. An ``IOPATH`` with no edge on its input carries one delay for each output edge, and OpenSTA writes there the delay of the inverting arc of a ``non_unate`` group (the falling input for a rising output and the rising input for a falling one), so the other input edge takes that delay. On ``adder4`` the default groups of sg13g2_xnor2_1 move by up to +22.9 ps (fresh) and +26.4 ps (aged), and the longest path (a[0] to sum[3], through such an arc at the last stage) is 16.7 ps shorter after the round trip at the fresh corner (1134.19 ps against 1117.47 ps) and 20.2 ps shorter at the aged one. OpenSTA reads an ``IOPATH`` with ``(posedge A)`` and ``(negedge A)`` back exactly (a probe on this machine), but its ``write_sdf`` writes no edge there, and the project writes no SDF of its own. These figures come from ``python -m icwear.mapping`` on the libraries of ``make ci`` at commit 5fb1087, reordered as the writer now orders them.
 
-The longest path of the mapped ``adder4`` is timed at transistor level, with the fresh library on the kit netlists and with the aged library on the aged netlists. The paths that OpenSTA lists are taken in order of arrival, and the first one that constant inputs sensitise is checked, with the inputs that reach a side input of the path searched over every combination (at most 16 inputs) and every net evaluated from the cells' Liberty ``function``. The deck holds exactly the path: every cell input of the mapped netlist on a net of the path is an instance of its real cell, the stages have their side inputs tied to the sensitising levels, and every other loading cell has its output loaded by the Liberty ``capacitance`` of the pins that it drives, plus 50 fF where that output is a port. The ramp, the step, the window, the measurement and the 10% bound are those of the timed chain. The operating point starts with gmin stepping (``.option noopiter``), because the node between the series PMOS of sg13g2_xnor2_1 floats when A and B are high.
+The longest path of the mapped ``adder4`` is timed at transistor level, with the fresh library on the kit netlists and with the aged library on the aged netlists. The paths that OpenSTA lists are taken in order of arrival, and the first one that constant inputs sensitise is checked, with the inputs that reach a side input of the path searched over every combination (at most 16 inputs) and every net evaluated from the cells' Liberty ``function``. The deck holds exactly the path: every cell input of the mapped netlist on a net of the path is an instance of its real cell, the stages have their side inputs tied to the sensitising levels, and every other loading cell has its output loaded by the Liberty ``capacitance`` of the pins that it drives, plus 50 fF where that output is a port. The ramp, the step, the window, the measurement and the 10% bound are those of the timed chain. The operating point starts with gmin stepping (``.option noopiter``), because the node between the series PMOS of sg13g2_xnor2_1 floats when A and B are high, and the deck is solved with Sparse 1.3, as the timed chain's is. With KLU the operating point of the aged path at ``eol_fast_1p32V_m40C`` took 444,296 iterations and 566 s, against 203 with Sparse, and the delays agree within 0.1 ps.
 
 OpenSTA times the chosen path for a rising and a falling launch with the held inputs set by ``set_case_analysis``, as the timed chain ties its side inputs to constants. Without the case analysis OpenSTA takes the largest of all groups of an arc, on ``adder4`` the default ``non_unate`` group of sg13g2_xnor2_1 A at the last stage, and the falling launch then lies 11.0% (fresh) and 12.5% (aged) above ngspice. The report gives that figure beside the judged one.
 
@@ -646,14 +646,14 @@ The same code makes two builds. The CI sample is characterised from an empty cac
      - ``make -j2 release release-signoff``
      - ``signoff run signoff/icwear.toml -D build=release --release``
 
-The small set of the CI sample was chosen from the measured cost of each cell. It holds an inverter, a buffer and an AND-class gate, so that ABC can map ``synth/``, and sg13g2_xnor2_1, whose ``when`` groups and ``non_unate`` default groups run at the slow and the -40 degC corner on every landing. Both sign-off variants list all seven cells and every corner of the kit. Each includes its own corner file (``signoff/icwear-eol.corners.toml`` and ``signoff/icwear-release.corners.toml``), and the CI variant gives no library for the corners that only the release builds, which sign-off then notes and does not judge. What the CI sample leaves out stands on ``signoff/pending`` as ``icwear-eol:liberty:CELL/CORNER/present`` rows, and a miss that only the release finds would stand as an ``icwear-release:`` row. ``python -m icwear.pending --variant eol`` checks the list against the cells that a build left out for a missed arc.
+The small set of the CI sample was chosen from the measured cost of each cell. It holds an inverter, a buffer and an AND-class gate, so that ABC can map ``synth/``, and sg13g2_xnor2_1, whose ``when`` groups and ``non_unate`` default groups run at the slow and the -40 degC corner on every landing. Both sign-off variants list all seven cells and every corner of the kit. Each includes its own corner file (``signoff/icwear-eol.corners.toml`` and ``signoff/icwear-release.corners.toml``), and the CI variant gives no library for the corners that only the release builds, which sign-off then notes and does not judge. What the CI sample leaves out stands on ``signoff/pending`` as ``icwear-eol:liberty:CELL/CORNER/present`` rows, and a miss that only the release finds would stand as an ``icwear-release:`` row. ``python -m icwear.pending --variant eol`` checks the list against the cells that a build left out for a missed arc. Release run R-5 (``reports/release.md``) judged 4,480 arc items over the twelve libraries, the worst at 0.85 of the bound (sg13g2_a221oi_1 C1 to Y fall slew at slow_1p35V_125C), with kit medians of 2.03% to 2.60%, and its sign-off failed only on the spec row ``vth_nmos_shift_recovery``, which stands on ``signoff/pending`` and which the release bars do not accept.
 
 ``make release`` runs one target for each corner pair (``release-pair.typ_1p20V_25C`` and so on). ``make -j2`` runs two of them side by side on half of the cores each, on one point cache, and a stopped build is resumed by running it again, when the points already simulated are read from the cache. Each pair writes its merged libraries, the derate CSV and Tcl of its ``eol_`` corner, the histograms of its fresh corner against the kit's Liberty of that corner and a cost file, and then the project's four gates run at both pairs. Every library's comment carries ``inputs sha256`` of the package's sources, the profile, the kit netlist, the kit's ``.spiceinit`` and its model files. ``make release-signoff`` first checks with ``python -m icwear.release digest`` that every library carries one digest, runs sign-off and writes ``reports/release.md`` with the commit, the digest, the verdict line and, per corner, the arcs judged, the worst arc, the kit median and the cost of the pair. While ``signoff/pending`` holds a row the report says that the build is signed off but not cut and names the rows, and ``python -m icwear.release check`` fails a report that does not, reading the pending list of the commit that the report names.
 
 Results
 -------
 
-The figures below come from ``.ci/run`` on a clean clone of commit b74df8e with an empty HOME, held to two cores with ``taskset -c 0,1`` (2026-12-20, "CI-C" in the closing note of that day). The reports of that run are ``reports/ci_typ_1p20V_25C.md`` and ``reports/histograms/``. That run aged with NBTI alone (``tests/cases/eol.toml``), and CI has not yet run on ``tests/cases/eol_pbti.toml``. On a partial build with it (sg13g2_inv_1, sg13g2_nor2b_1 and sg13g2_buf_8 at typ_1p20V_25C, the command of the table of shares), the derate playback held 54 points within 0.353 of its bound (sg13g2_nor2b_1 B_N to Y fall_transition) and the derate file bounded every defined ratio.
+The figures below come from ``.ci/run`` on clean clones with an empty HOME and ``TERM`` removed, held to two cores with ``taskset -c 0,1`` while the release build R-5 held the six other cores (2026-12-21, runs CI-B of commit ae3080e, CI-C of 0e8818b and CI-D of 3e61131 in the closing note of that day). The three runs gave the same figures, apart from the mapped path at ``eol_fast_1p32V_m40C``, which moved by 0.09 ps when its deck changed from KLU to Sparse 1.3. The EOL corners are aged with NBTI and PBTI (``tests/cases/eol_pbti.toml``). The age report of the typical pair is ``reports/ci_typ_1p20V_25C.md``. The histograms of the fresh tables against the kit's in ``reports/histograms/`` come from run CI-C of commit b74df8e (2026-12-20), before the profile gained PBTI, which leaves the fresh corner unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -661,20 +661,20 @@ The figures below come from ``.ci/run`` on a clean clone of commit b74df8e with 
    * - figure
      - value
      - bound
-   * - kit median error of delays and slews, typ_1p20V_25C, plain netlists (sign-off reference)
-     - 3.32%
+   * - kit median error of delays and slews, plain netlists (sign-off reference), typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C
+     - 3.34%, 2.52%, 3.02%
      - 25%
-   * - worst delay or slew against ngspice, on and between grid points, both corners (sign-off arcs, 544 items)
-     - 0.49 of the bound (sg13g2_a221oi_1 C1 to Y fall delay between points, -2.46%)
+   * - worst delay or slew against ngspice, on and between grid points (sign-off arcs, 864 items over six corners)
+     - 0.52 of the bound (sg13g2_ebufn_2 TE_B to Z enable fall delay between points at ``eol_typ_1p20V_25C``); 0.49 fresh at typ_1p20V_25C, 0.36 and 0.41 at the slow pair, 0.50 and 0.35 at the fast pair
      - 5% or 2 ps
-   * - derate playback, 452 points
-     - 0.649 of the bound (sg13g2_ebufn_2 TE_B to Z disable cell_fall, 1.30 ps)
+   * - derate playback, typ_1p20V_25C (472 points), slow_1p08V_125C (133), fast_1p32V_m40C (132)
+     - 0.649, 0.319, 0.489 of the bound
      - 5% or 2 ps
-   * - timed chain, typ_1p20V_25C rise, fall; eol_typ_1p20V_25C rise, fall
-     - -3.19%, -3.58%; -3.02%, -3.83%
+   * - timed chain, rise and fall, fresh; aged
+     - typ -3.06%, -2.75%; -3.36%, -3.24%. slow -4.39%, -7.03%; -4.77%, -7.55%. fast -3.04%, -5.01%; -3.34%, -5.35%
      - 10%
-   * - mapped path of adder4, typ_1p20V_25C rise, fall; eol_typ_1p20V_25C rise, fall
-     - -4.34%, -4.02%; -4.49%, -3.91%
+   * - mapped path of adder4, rise and fall, fresh; aged
+     - typ -4.34%, -4.02%; -4.75%, -4.38%. slow -5.16%, -5.36%; -5.54%, -5.70%. fast -3.14%, -2.41%; -3.54%, -2.87%
      - 10%
    * - disable arcs of sg13g2_ebufn_2 against the second simulation, worst
      - 0.661 ps (fresh rise_transition)
@@ -682,13 +682,18 @@ The figures below come from ``.ci/run`` on a clean clone of commit b74df8e with 
    * - ``vth.shift_error_ratio``, ``vth.n_fit_error``, ``mc.shift_slope``, ``mc.fresh_slope``
      - 0.461, 0.0061, -0.921, -0.541
      - 1, 0.01, -1.15 to -0.85, -0.65 to -0.35 (reported)
-   * - ``icwear age`` for the six cells, fresh and aged, on two workers beside the tests
-     - 1499 s of wall time, 2157 s of CPU time, 29,597 transients, 9.2 transients per grid point
+   * - ``vth_nmos.shift_error_ratio``, ``mc_nmos.shift_slope``
+     - 1.238 (on ``signoff/pending``), -0.927
+     - 1, -1.15 to -0.85
+   * - ``icwear age`` at typ_1p20V_25C for the six cells, fresh and aged, on two workers beside the tests (CI-C)
+     - 1734 s of wall time, 2273 s of CPU time, 29,303 transients, 9.1 transients per grid point
      -
+
+Each mechanism's share of the aged delay on sg13g2_inv_1 A to Y at 329.4 ps and 64.8 fF (the age report of the typical pair in the same runs): the output rise is 18.512 ps later with NBTI alone, -0.082 ps with PBTI alone and 18.472 ps with both, against 18.430 ps for the sum of the two alone; the fall is -0.077 ps, 15.866 ps and 15.818 ps, against 15.789 ps.
 
 Budget
 ------
 
-The two-core run above took 33 min 58 s, within the 60 minutes that CI may take on two cores. The tests run beside ``make ci`` and took 18 min 22 s there. Installation took about 1 minute, ``icwear age`` 1499 s (2157 s of CPU time, against 4789 s with the engine rules before, in run CI3 of commit c441eeb, which took 64 min 18 s in all), the histograms 7 s, the four checks side by side 154 s and sign-off 316 s. Every batch ngspice run holds to one thread, because two OpenMP threads on cores that other runs keep busy stalled the disable gate for minutes.
+CI may take 60 minutes on two cores. The runs of the table above took 69 min 13 s (CI-B), 61 min 43 s (CI-C) and 56 min 43 s (CI-D), each beside the release build on the six other cores of the machine for most of its length. In CI-B the checks spent 10 minutes on one operating point (the aged ``adder4`` path at ``eol_fast_1p32V_m40C`` with KLU), which CI-C solved with Sparse 1.3, so that its checks took 4 min 19 s instead of 14 minutes. Sign-off runs each of the four threshold and variability benches once for each of the twelve library corners, which took 7 min 16 s of CI-B's sign-off and 472 s of CI-C's. CI-D serves the eleven repeats of each bench from the study cache (section Threshold study), and its spec check took 310 s and its faults 435 s, against 472 s and 648 s in CI-C. In CI-C the tests took 27 min 45 s beside ``make ci``, installation about 1 minute, ``icwear age`` 1734 s for the typical pair (2273 s of CPU time), 240 s for the slow pair and 258 s for the fast pair, and sign-off about 19 minutes, of which the faults took 648 s. Every batch ngspice run holds to one thread, because two OpenMP threads on cores that other runs keep busy stalled the disable gate for minutes.
 
-With sg13g2_mux4_1 added to the CI sample, the same commit held to two other cores took 78 min 9 s, 63 min 55 s of it up to the end of ``icwear age``, so the cell does not fit CI, although its sign-off passed the cell at both corners (``reports/budget_mux4.md``). It takes 4468 s of CPU time against 2157 s for the six CI cells together, half of it in S0 to X, whose 16 states differ by up to 20%. It stands on ``signoff/pending``.
+With sg13g2_mux4_1 added to the CI sample, commit b74df8e held to two cores took 78 min 9 s, 63 min 55 s of it up to the end of ``icwear age``, so the cell does not fit CI, although its sign-off passed the cell at both corners (``reports/budget_mux4.md``). It takes 4468 s of CPU time against 2157 s for the six CI cells together, half of it in S0 to X, whose 16 states differ by up to 20%. It stands on ``signoff/pending``.

@@ -1,39 +1,185 @@
 # Release build
 
-Commit: `cdadca81b85829dcc54fdc513beb44e3058a80a3`
+Commit: `72461d9954d3987cee1fc41690d0e88911f1d690`
 
-Input digest: `ab5e55456c971ed012b3b1d563b2fc5acca0b1e46e28b7d457d70705bd0f3a48`
+Input digest: `45a75ee9b3448394a20f233360fc9f56928ea2f091cd0ddb927457b58943c2db`
 
-Command: `make release release-signoff RELEASE_BASES="typ_1p20V_25C slow_1p08V_125C"`
+Command: `make release release-signoff RELEASE_BASES="typ_1p20V_25C slow_1p08V_125C typ_1p50V_25C slow_1p35V_125C fast_1p32V_m40C fast_1p65V_m40C"`
 
-Run: R-3, make -j2 release release-signoff on a clean clone of commit cdadca8 from an empty cache, eight cores, 2026-12-20
+Run: R-5. make -j2 release on a clean clone of commit e00f625 from an empty cache took 10,252 s (2 h 50 min 52 s) on six cores (taskset -c 2-7, two pairs at a time, three workers each) beside CI runs on the two other cores, and stopped with exit 2 after every library was written, because the timed-chain check could not run at eol_slow_1p35V_125C, eol_fast_1p32V_m40C and eol_fast_1p65V_m40C (KLU operating point; fixed in be4e963, whose chain passes at all three on these libraries). make release-signoff then ran on commit 72461d9 (e00f625 with the pending rows that R-5 found) and took 1572 s. This file was written again from that run's outputs by python -m icwear.release report of commit 2bff76a, which words a sign-off that did not pass as such, 2026-12-21
 
 Verdict of the release sign-off:
 
-    SIGNOFF PASS icwear-release: 7 passed; not applicable: rebuilt, goals
+    SIGNOFF FAIL icwear-release (not signed off): 5 passed; failed: spec; open: liberty; not applicable: rebuilt, goals
 
-The build is signed off but not cut, because `signoff/pending` holds these rows at this commit:
+The build is not signed off, because the verdict of its sign-off is not SIGNOFF PASS. `signoff/pending` holds these rows at this commit:
 
 - `icwear-eol:liberty:sg13g2_mux4_1/*/present`
 - `icwear-eol:liberty:sg13g2_a221oi_1/*slow_1p08V_125C/present`
+- `icwear-eol:liberty:sg13g2_a221oi_1/*fast_1p32V_m40C/present`
 - `icwear-eol:liberty:sg13g2_ebufn_2/*slow_1p08V_125C/present`
-- `corner:others`
+- `icwear-eol:liberty:sg13g2_ebufn_2/*fast_1p32V_m40C/present`
 - `test:pin_capacitance_grid_corners`
 - `test:history_start_state`
 - `test:mapping_two_cells`
+- `icwear:spec:vth_nmos_shift_recovery`
+- `output:release_transients_per_point`
+- `icwear-release:liberty:sg13g2_ebufn_2/*typ_1p50V_25C/present`
+- `icwear-release:liberty:sg13g2_ebufn_2/*slow_1p35V_125C/present`
+- `icwear-release:liberty:sg13g2_ebufn_2/*fast_1p32V_m40C/present`
+- `icwear-release:liberty:sg13g2_ebufn_2/*fast_1p65V_m40C/present`
 
-A corner's worst arc is the delay or slew item of the sign-off arcs check whose table lies furthest from ngspice over its bound of 5% or 2 ps (a delay against the slowest side state, a slew outside the range of the states).
+A corner's worst arc is the delay or slew item of the sign-off arcs check whose table lies furthest from ngspice over its bound of 5% or 2 ps (a delay against the slowest side state, a slew outside the range of the states). The derate range is the smallest and the largest aged-over-fresh ratio of the delays of each output edge in the derate file of the end-of-life corner.
 
-| corner | arcs judged | worst arc (share of the bound) | kit median error (%) |
-|---|---|---|---|
-| typ_1p20V_25C | 384 | 0.75 (sg13g2_mux4_1/typ_1p20V_25C/delay/S0-X/rise) | 2.43 |
-| eol_typ_1p20V_25C | 384 | 0.55 (sg13g2_mux4_1/eol_typ_1p20V_25C/slew/A3-X/rise/between) | - |
-| slow_1p08V_125C | 384 | 0.42 (sg13g2_a221oi_1/slow_1p08V_125C/delay/B1-Y@(!A1&A2&B2&!C1)/rise/between) | 2.13 |
-| eol_slow_1p08V_125C | 384 | 0.47 (sg13g2_a221oi_1/eol_slow_1p08V_125C/slew/C1-Y/fall) | - |
+| corner | arcs judged | worst arc (share of the bound) | kit median error (%) | derate range, rise | derate range, fall |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 384 | 0.75 (sg13g2_mux4_1/typ_1p20V_25C/delay/S0-X/rise) | 2.44 | - | - |
+| eol_typ_1p20V_25C | 384 | 0.52 (sg13g2_ebufn_2/eol_typ_1p20V_25C/delay/TE_B-Z~neg/fall/between) | - | 1.048 to 2.000 | 0.152 to 1.275 |
+| slow_1p08V_125C | 384 | 0.42 (sg13g2_a221oi_1/slow_1p08V_125C/delay/B1-Y@(!A1&A2&B2&!C1)/rise/between) | 2.10 | - | - |
+| eol_slow_1p08V_125C | 384 | 0.66 (sg13g2_mux4_1/eol_slow_1p08V_125C/delay/S0-X/fall) | - | 1.057 to 1.918 | 0.269 to 1.227 |
+| typ_1p50V_25C | 368 | 0.82 (sg13g2_a221oi_1/typ_1p50V_25C/slew/C1-Y/fall/between) | 2.46 | - | - |
+| eol_typ_1p50V_25C | 368 | 0.58 (sg13g2_a221oi_1/eol_typ_1p50V_25C/slew/C1-Y/fall/between) | - | 0.960 to 1.124 | 1.026 to 2.000 |
+| slow_1p35V_125C | 368 | 0.85 (sg13g2_a221oi_1/slow_1p35V_125C/slew/C1-Y/fall) | 2.03 | - | - |
+| eol_slow_1p35V_125C | 368 | 0.83 (sg13g2_a221oi_1/eol_slow_1p35V_125C/slew/C1-Y/fall) | - | 1.001 to 1.145 | 1.040 to 1.508 |
+| fast_1p32V_m40C | 368 | 0.69 (sg13g2_a221oi_1/fast_1p32V_m40C/slew/C1-Y/fall/between) | 2.59 | - | - |
+| eol_fast_1p32V_m40C | 368 | 0.84 (sg13g2_mux4_1/eol_fast_1p32V_m40C/delay/S0-X/rise) | - | 0.989 to 1.186 | 1.041 to 1.464 |
+| fast_1p65V_m40C | 368 | 0.43 (sg13g2_mux4_1/fast_1p65V_m40C/slew/S1-X@(!A0&A2&!S0)/fall/between) | 2.60 | - | - |
+| eol_fast_1p65V_m40C | 368 | 0.81 (sg13g2_a221oi_1/eol_fast_1p65V_m40C/delay/C1-Y/rise) | - | 0.938 to 1.137 | 1.012 to 1.930 |
 
 The cost is that of `icwear age` for each corner pair, fresh and end of life, in this run. CPU time counts the process and its workers, and grid points count each arc's final index once per corner.
 
 | corner pair | wall (s) | CPU (s) | workers | CPU over wall times workers | transients | points simulated | points from the cache | grid points | transients per grid point |
 |---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 1650 | 6191 | 4 | 0.94 | 48426 | 22890 | 33914 | 4206 | 11.5 |
-| slow_1p08V_125C | 1538 | 5745 | 4 | 0.93 | 44055 | 20840 | 26700 | 3870 | 11.4 |
+| typ_1p20V_25C | 2448 | 7202 | 3 | 0.98 | 49204 | 23180 | 33704 | 4188 | 11.7 |
+| slow_1p08V_125C | 2089 | 6172 | 3 | 0.98 | 43043 | 20402 | 26060 | 3810 | 11.3 |
+| typ_1p50V_25C | 2744 | 8021 | 3 | 0.97 | 53841 | 25480 | 38442 | 4364 | 12.3 |
+| slow_1p35V_125C | 2400 | 7024 | 3 | 0.98 | 48794 | 23004 | 32710 | 4062 | 12.0 |
+| fast_1p32V_m40C | 2653 | 7712 | 3 | 0.97 | 51055 | 24128 | 35170 | 4312 | 11.8 |
+| fast_1p65V_m40C | 2973 | 8684 | 3 | 0.97 | 58411 | 27642 | 45036 | 4598 | 12.7 |
+
+## Ageing against the supply
+
+The aged-over-fresh ratio of sg13g2_inv_1 A to Y at the centre of its index, from the derate files of two corners of one process and temperature. A threshold shift takes a larger share of a smaller overdrive, so the ratio must be larger at the lower supply, and the report is not written where it is not.
+
+| lower supply | higher supply | table | ratio at the lower | ratio at the higher |
+|---|---|---|---|---|
+| eol_typ_1p20V_25C | eol_typ_1p50V_25C | cell_rise | 1.05668 | 1.04979 |
+| eol_typ_1p20V_25C | eol_typ_1p50V_25C | cell_fall | 1.05688 | 1.05438 |
+| eol_slow_1p08V_125C | eol_slow_1p35V_125C | cell_rise | 1.06387 | 1.04844 |
+| eol_slow_1p08V_125C | eol_slow_1p35V_125C | cell_fall | 1.06039 | 1.04933 |
+| eol_fast_1p32V_m40C | eol_fast_1p65V_m40C | cell_rise | 1.06136 | 1.04827 |
+| eol_fast_1p32V_m40C | eol_fast_1p65V_m40C | cell_fall | 1.06173 | 1.05328 |
+
+## Fresh tables against the kit at typ_1p20V_25C
+
+From `build/release/report/typ_1p20V_25C/histograms.md`, which holds the histograms, the bins and the worst point of each class. The error is (written - kit) / kit at the kit's grid points.
+
+| table | kind | points | median (%) | 90th percentile (%) | worst (%) | worst at |
+| --- | --- | --- | --- | --- | --- | --- |
+| cell_rise | default unate | 784 | 1.85 | 8.28 | -154.18 | sg13g2_ebufn_2 TE_B to Z |
+| cell_rise | when | 1421 | 1.74 | 4.86 | -9.47 | sg13g2_mux4_1 S0 to X when (!A2 * A3 * S1) |
+| cell_rise | default non_unate | 196 | 2.98 | 18.88 | +49.14 | sg13g2_xnor2_1 A to Y |
+| cell_fall | default unate | 784 | 2.79 | 10.92 | -40.98 | sg13g2_ebufn_2 TE_B to Z |
+| cell_fall | when | 1421 | 2.58 | 8.24 | -12.93 | sg13g2_a221oi_1 C1 to Y when (!A1 * !A2 * !B1 * B2) |
+| cell_fall | default non_unate | 196 | 4.48 | 16.87 | +72.40 | sg13g2_xnor2_1 B to Y |
+| rise_transition | default unate | 784 | 1.57 | 20.17 | -73.90 | sg13g2_ebufn_2 TE_B to Z |
+| rise_transition | when | 1421 | 1.19 | 5.96 | -12.02 | sg13g2_a221oi_1 B1 to Y when (!A1 * !A2 * B2 * !C1) |
+| rise_transition | default non_unate | 196 | 1.05 | 5.81 | -9.93 | sg13g2_xnor2_1 B to Y |
+| fall_transition | default unate | 784 | 2.60 | 18.43 | +1169.07 | sg13g2_ebufn_2 TE_B to Z |
+| fall_transition | when | 1421 | 1.70 | 11.57 | -19.66 | sg13g2_a221oi_1 C1 to Y when (!A1 * !A2 * !B1 * !B2) |
+| fall_transition | default non_unate | 196 | 1.56 | 8.55 | +46.39 | sg13g2_xnor2_1 B to Y |
+
+## Fresh tables against the kit at slow_1p08V_125C
+
+From `build/release/report/slow_1p08V_125C/histograms.md`, which holds the histograms, the bins and the worst point of each class. The error is (written - kit) / kit at the kit's grid points.
+
+| table | kind | points | median (%) | 90th percentile (%) | worst (%) | worst at |
+| --- | --- | --- | --- | --- | --- | --- |
+| cell_rise | default unate | 784 | 1.78 | 9.41 | +37.44 | sg13g2_a221oi_1 C1 to Y |
+| cell_rise | when | 1421 | 1.41 | 4.45 | -9.94 | sg13g2_a221oi_1 C1 to Y when (!A1 * A2 * !B1 * !B2) |
+| cell_rise | default non_unate | 196 | 3.24 | 20.82 | +49.14 | sg13g2_xnor2_1 B to Y |
+| cell_fall | default unate | 784 | 3.07 | 17.98 | -47.85 | sg13g2_ebufn_2 TE_B to Z |
+| cell_fall | when | 1421 | 2.45 | 8.04 | -12.37 | sg13g2_a221oi_1 C1 to Y when (!A1 * !A2 * B1 * !B2) |
+| cell_fall | default non_unate | 196 | 2.98 | 16.01 | +74.86 | sg13g2_xnor2_1 B to Y |
+| rise_transition | default unate | 784 | 1.00 | 21.02 | -72.36 | sg13g2_ebufn_2 TE_B to Z |
+| rise_transition | when | 1421 | 0.82 | 5.73 | -13.63 | sg13g2_a221oi_1 C1 to Y when (!A1 * !A2 * !B1 * !B2) |
+| rise_transition | default non_unate | 196 | 0.68 | 5.68 | -10.44 | sg13g2_xnor2_1 B to Y |
+| fall_transition | default unate | 784 | 1.72 | 18.97 | +2866.56 | sg13g2_ebufn_2 TE_B to Z |
+| fall_transition | when | 1421 | 0.99 | 11.45 | -21.35 | sg13g2_a221oi_1 C1 to Y when (!A1 * !A2 * B1 * !B2) |
+| fall_transition | default non_unate | 196 | 1.00 | 9.77 | +134.68 | sg13g2_mux4_1 S1 to X |
+
+## Fresh tables against the kit at typ_1p50V_25C
+
+From `build/release/report/typ_1p50V_25C/histograms.md`, which holds the histograms, the bins and the worst point of each class. The error is (written - kit) / kit at the kit's grid points.
+
+| table | kind | points | median (%) | 90th percentile (%) | worst (%) | worst at |
+| --- | --- | --- | --- | --- | --- | --- |
+| cell_rise | default unate | 637 | 1.78 | 7.26 | +35.37 | sg13g2_a221oi_1 C1 to Y |
+| cell_rise | when | 1421 | 1.65 | 4.55 | -10.11 | sg13g2_a221oi_1 C1 to Y when (!A1 * A2 * !B1 * !B2) |
+| cell_rise | default non_unate | 196 | 3.03 | 18.53 | +38.86 | sg13g2_mux4_1 S0 to X |
+| cell_fall | default unate | 637 | 2.42 | 7.95 | -91.84 | sg13g2_nor2b_1 A to Y |
+| cell_fall | when | 1421 | 2.24 | 7.48 | -118.47 | sg13g2_a221oi_1 C1 to Y when (!A1 * !A2 * !B1 * B2) |
+| cell_fall | default non_unate | 196 | 2.99 | 16.00 | +228.76 | sg13g2_xnor2_1 B to Y |
+| rise_transition | default unate | 637 | 1.48 | 7.55 | +48.92 | sg13g2_a221oi_1 C1 to Y |
+| rise_transition | when | 1421 | 1.42 | 5.16 | -9.11 | sg13g2_a221oi_1 C1 to Y when (!A1 * !A2 * !B1 * !B2) |
+| rise_transition | default non_unate | 196 | 1.25 | 5.99 | -8.14 | sg13g2_xnor2_1 B to Y |
+| fall_transition | default unate | 637 | 1.80 | 11.27 | +30.15 | sg13g2_a221oi_1 C1 to Y |
+| fall_transition | when | 1421 | 1.96 | 9.55 | -19.47 | sg13g2_a221oi_1 C1 to Y when (!A1 * A2 * !B1 * !B2) |
+| fall_transition | default non_unate | 196 | 1.59 | 7.30 | +52.32 | sg13g2_xnor2_1 B to Y |
+
+## Fresh tables against the kit at slow_1p35V_125C
+
+From `build/release/report/slow_1p35V_125C/histograms.md`, which holds the histograms, the bins and the worst point of each class. The error is (written - kit) / kit at the kit's grid points.
+
+| table | kind | points | median (%) | 90th percentile (%) | worst (%) | worst at |
+| --- | --- | --- | --- | --- | --- | --- |
+| cell_rise | default unate | 637 | 1.57 | 7.60 | +38.28 | sg13g2_a221oi_1 C1 to Y |
+| cell_rise | when | 1421 | 1.48 | 4.35 | -9.10 | sg13g2_a221oi_1 C1 to Y when (!A1 * A2 * !B1 * !B2) |
+| cell_rise | default non_unate | 196 | 2.92 | 17.99 | +40.32 | sg13g2_xnor2_1 B to Y |
+| cell_fall | default unate | 637 | 2.26 | 8.16 | +18.44 | sg13g2_a221oi_1 C1 to Y |
+| cell_fall | when | 1421 | 2.09 | 7.16 | -20.41 | sg13g2_a221oi_1 C1 to Y when (!A1 * !A2 * !B1 * B2) |
+| cell_fall | default non_unate | 196 | 3.41 | 17.21 | +127.74 | sg13g2_xnor2_1 B to Y |
+| rise_transition | default unate | 637 | 0.98 | 7.83 | +48.53 | sg13g2_a221oi_1 C1 to Y |
+| rise_transition | when | 1421 | 1.06 | 4.83 | -9.86 | sg13g2_a221oi_1 B1 to Y when (!A1 * !A2 * B2 * !C1) |
+| rise_transition | default non_unate | 196 | 0.86 | 4.65 | +9.12 | sg13g2_xnor2_1 A to Y |
+| fall_transition | default unate | 637 | 1.38 | 11.47 | +28.80 | sg13g2_a221oi_1 C1 to Y |
+| fall_transition | when | 1421 | 1.31 | 9.61 | -16.68 | sg13g2_a221oi_1 C1 to Y when (!A1 * !A2 * !B1 * !B2) |
+| fall_transition | default non_unate | 196 | 1.18 | 7.56 | +52.35 | sg13g2_xnor2_1 B to Y |
+
+## Fresh tables against the kit at fast_1p32V_m40C
+
+From `build/release/report/fast_1p32V_m40C/histograms.md`, which holds the histograms, the bins and the worst point of each class. The error is (written - kit) / kit at the kit's grid points.
+
+| table | kind | points | median (%) | 90th percentile (%) | worst (%) | worst at |
+| --- | --- | --- | --- | --- | --- | --- |
+| cell_rise | default unate | 637 | 2.06 | 7.76 | +36.41 | sg13g2_a221oi_1 C1 to Y |
+| cell_rise | when | 1421 | 1.94 | 4.94 | -10.93 | sg13g2_a221oi_1 C1 to Y when (!A1 * A2 * !B1 * !B2) |
+| cell_rise | default non_unate | 196 | 2.57 | 16.15 | +66.52 | sg13g2_xnor2_1 A to Y |
+| cell_fall | default unate | 637 | 2.62 | 8.69 | +20.13 | sg13g2_a221oi_1 C1 to Y |
+| cell_fall | when | 1421 | 2.54 | 7.91 | -11.97 | sg13g2_a221oi_1 C1 to Y when (!A1 * !A2 * B1 * !B2) |
+| cell_fall | default non_unate | 196 | 3.65 | 18.22 | +69.47 | sg13g2_xnor2_1 B to Y |
+| rise_transition | default unate | 637 | 1.67 | 8.39 | +46.87 | sg13g2_a221oi_1 C1 to Y |
+| rise_transition | when | 1421 | 1.72 | 6.01 | -11.04 | sg13g2_a221oi_1 A1 to Y when (A2 * !B1 * !B2 * !C1) |
+| rise_transition | default non_unate | 196 | 1.34 | 6.19 | -9.77 | sg13g2_xnor2_1 B to Y |
+| fall_transition | default unate | 637 | 2.34 | 12.19 | +24.61 | sg13g2_a221oi_1 A2 to Y |
+| fall_transition | when | 1421 | 2.12 | 10.70 | -21.14 | sg13g2_a221oi_1 C1 to Y when (!A1 * !A2 * !B1 * B2) |
+| fall_transition | default non_unate | 196 | 1.87 | 7.34 | +46.89 | sg13g2_xnor2_1 B to Y |
+
+## Fresh tables against the kit at fast_1p65V_m40C
+
+From `build/release/report/fast_1p65V_m40C/histograms.md`, which holds the histograms, the bins and the worst point of each class. The error is (written - kit) / kit at the kit's grid points.
+
+| table | kind | points | median (%) | 90th percentile (%) | worst (%) | worst at |
+| --- | --- | --- | --- | --- | --- | --- |
+| cell_rise | default unate | 637 | 1.93 | 8.09 | +61.18 | sg13g2_a221oi_1 C1 to Y |
+| cell_rise | when | 1421 | 1.82 | 4.55 | -10.69 | sg13g2_a221oi_1 C1 to Y when (!A1 * A2 * !B1 * !B2) |
+| cell_rise | default non_unate | 196 | 2.36 | 12.49 | +36.27 | sg13g2_xnor2_1 B to Y |
+| cell_fall | default unate | 637 | 2.25 | 7.50 | -299.17 | sg13g2_nor2b_1 A to Y |
+| cell_fall | when | 1421 | 2.40 | 7.54 | -361.06 | sg13g2_a221oi_1 C1 to Y when (!A1 * !A2 * !B1 * B2) |
+| cell_fall | default non_unate | 196 | 2.48 | 15.35 | +247.14 | sg13g2_xnor2_1 B to Y |
+| rise_transition | default unate | 637 | 1.86 | 7.44 | +77.91 | sg13g2_a221oi_1 C1 to Y |
+| rise_transition | when | 1421 | 1.91 | 5.33 | -12.03 | sg13g2_a221oi_1 C1 to Y when (!A1 * !A2 * !B1 * !B2) |
+| rise_transition | default non_unate | 196 | 1.62 | 5.68 | -8.00 | sg13g2_xnor2_1 B to Y |
+| fall_transition | default unate | 637 | 1.93 | 10.95 | +53.23 | sg13g2_a221oi_1 C1 to Y |
+| fall_transition | when | 1421 | 1.86 | 8.20 | -14.58 | sg13g2_a221oi_1 C1 to Y when (!A1 * A2 * !B1 * !B2) |
+| fall_transition | default non_unate | 196 | 1.57 | 5.92 | +48.16 | sg13g2_xnor2_1 B to Y |
