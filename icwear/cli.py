@@ -100,10 +100,7 @@ def vth(device, sizes, profile_path, samples, seed, out, build):
             click.echo(line, err=True)
         sys.exit(2)
 
-    options = {"device": device, "sizes": sizes, "samples": samples, "seed": seed}
-    study_key = studies.key("vth", options, profile_path)
-    printed = studies.recall(build, study_key, out)
-    if printed is None:
+    def compute():
         try:
             study = vth_module.run(device, sizes, loaded, samples, seed, out, build)
         except (SimulationError, FitError, vth_module.VthError, OSError) as error:
@@ -111,12 +108,15 @@ def vth(device, sizes, profile_path, samples, seed, out, build):
             sys.exit(1)
         ratio, worst_size = study.shift_error_ratio
         n_error, n_shift = study.n_fit_error
-        printed = [f"shift_error_ratio = {ratio:.6g}", f"n_fit_error = {n_error:.6g}",
-                   f"worst shift error at {worst_size}, worst n error in the {n_shift * 1e3:g} mV set; "
-                   f"{study.points} operating points in {study.seconds:.1f} s"]
-        studies.keep(build, study_key, out, printed)
-    else:
-        printed[-1] += ", from the study cache"
+        return [f"shift_error_ratio = {ratio:.6g}", f"n_fit_error = {n_error:.6g}",
+                f"worst shift error at {worst_size}, worst n error in the {n_shift * 1e3:g} mV set; "
+                f"{study.points} operating points in {study.seconds:.1f} s"]
+
+    options = {"device": device, "sizes": sizes, "samples": samples, "seed": seed}
+    echo_study(studies.run(build, "vth", options, profile_path, out, compute), out)
+
+
+def echo_study(printed, out):
     for line in printed[:-1]:
         click.echo(line)
     click.echo(f"{printed[-1]}; wrote {out}")
@@ -150,25 +150,19 @@ def mc(device, sizes, profile_path, samples, seed, out, build):
             click.echo(line, err=True)
         sys.exit(2)
 
-    options = {"device": device, "sizes": sizes, "samples": samples, "seed": seed}
-    study_key = studies.key("mc", options, profile_path)
-    printed = studies.recall(build, study_key, out)
-    if printed is None:
+    def compute():
         try:
             study = mc_module.run(device, sizes, loaded, samples, seed, out, build)
         except (SimulationError, mc_module.McError, OSError) as error:
             click.echo(f"icwear mc failed: {error}", err=True)
             sys.exit(1)
         repeat, _, _ = study.repeat
-        printed = [f"shift_slope = {study.shift_fit[0]:.6g}", f"fresh_slope = {study.fresh_fit[0]:.6g}",
-                   f"{len(study.sizes)} sizes, {len(study.samples)} samples, {study.readings} readings in "
-                   f"{study.seconds:.1f} s; fresh Vth repeated within {repeat * 1e6:.3g} uV"]
-        studies.keep(build, study_key, out, printed)
-    else:
-        printed[-1] += ", from the study cache"
-    for line in printed[:-1]:
-        click.echo(line)
-    click.echo(f"{printed[-1]}; wrote {out}")
+        return [f"shift_slope = {study.shift_fit[0]:.6g}", f"fresh_slope = {study.fresh_fit[0]:.6g}",
+                f"{len(study.sizes)} sizes, {len(study.samples)} samples, {study.readings} readings in "
+                f"{study.seconds:.1f} s; fresh Vth repeated within {repeat * 1e6:.3g} uV"]
+
+    options = {"device": device, "sizes": sizes, "samples": samples, "seed": seed}
+    echo_study(studies.run(build, "mc", options, profile_path, out, compute), out)
 
 
 @main.command(context_settings={"ignore_unknown_options": True})

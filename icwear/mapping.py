@@ -14,7 +14,6 @@ from typing import NamedTuple
 import numpy as np
 
 from . import decks, kit, netlist as netlist_module, paths
-from .characterise.flow import OPTIONS
 from .characterise.logic import Expression, LogicError
 from .characterise.measure import MeasurementError
 from .liberty import LibertyError, read_cell, read_header
@@ -1005,12 +1004,6 @@ def deck_parts(design, sensitised):
     return rows, sides, cells
 
 
-# the node between the series PMOS of sg13g2_xnor2_1 floats when A and B are high, and the first Newton step of the
-# operating point then reports a singular matrix, so the operating point starts with gmin stepping. With KLU that
-# took 444,296 iterations (566 s) on the aged adder4 path at eol_fast_1p32V_m40C, and 203 with Sparse 1.3.
-PATH_OPTIONS = OPTIONS.replace("klu", "sparse") + " noopiter"
-
-
 def spice_timing(design, sensitised, corner_name, netlists, build, title, folder):
     """{launch: Timing} of the mapped path from one ngspice transient; the last deck is kept in folder."""
     corner = kit.corner(corner_name)
@@ -1023,7 +1016,7 @@ def spice_timing(design, sensitised, corner_name, netlists, build, title, folder
     def render(window):
         text = decks.render("path.sp.j2", title=title, models=corner.model_lines(),
                             netlists=[path for _, path in subcircuits.values()], temp=corner.temp,
-                            options=PATH_OPTIONS,
+                            options=paths.CHAIN_OPTIONS,
                             vdd=corner.vdd, input=nets[0], wave=paths.input_wave(corner.vdd, window),
                             instances=instances, output=nets[-1], load=f"{paths.LOAD:.9g}",
                             sides={net: f"{value:.9g}" for net, value in sides.items()})

@@ -48,9 +48,10 @@ LEAD = 50e-12
 WINDOW = 2e-9
 EXTENSIONS = 3
 STEP = 1e-12
-# inner nodes of series stacks float at some side levels (sg13g2_xnor2_1, sg13g2_mux4_1), where KLU's operating point
-# failed on a singular matrix for the aged chain of the release at eol_slow_1p35V_125C and at both -40 degC corners;
-# Sparse 1.3 with gmin stepping from the start solves them
+# timed chain and mapped path: inner nodes of series stacks float at some side levels (sg13g2_xnor2_1,
+# sg13g2_mux4_1). KLU's operating point failed on the aged release chain at eol_slow_1p35V_125C and at both -40 degC
+# corners, and took 444,296 iterations on the aged adder4 path at eol_fast_1p32V_m40C; Sparse 1.3 with gmin stepping
+# from the start solves them
 CHAIN_OPTIONS = OPTIONS.replace("klu", "sparse") + " noopiter"
 SETTLE = 0.001
 

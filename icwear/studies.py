@@ -63,3 +63,15 @@ def keep(build, study_key, out, printed):
     (staging / "printed.json").write_text(json.dumps(list(printed)))
     shutil.rmtree(kept, ignore_errors=True)
     staging.replace(kept)
+
+
+def run(build, name, options, profile_path, out, compute):
+    """The printed lines of a study: those of compute(), which runs it into out, or, where an earlier run had the same
+    key, those of that run with its files copied into out."""
+    study_key = key(name, options, profile_path)
+    printed = recall(build, study_key, out)
+    if printed is not None:
+        return [*printed[:-1], f"{printed[-1]}, from the study cache"]
+    printed = compute()
+    keep(build, study_key, out, printed)
+    return printed

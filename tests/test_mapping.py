@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from helpers import case_operating_point
 from icwear import kit, mapping, netlist, paths
 from icwear.age import liberty_cell
 from icwear.characterise.flow import Characteriser, plan_cell
@@ -495,26 +496,7 @@ def test_command_without_libraries_exits_2(tmp_path):
 
 
 def test_operating_point_of_the_aged_fast_adder_path(engine):
-    folder = Path(__file__).parent / "cases" / "path_eol_fast"
-    corner = kit.corner("eol_fast_1p32V_m40C")
-    lines = []
-    for line in (folder / "deck.sp").read_text().splitlines():
-        if line.startswith(".lib"):
-            line = corner.model_lines()[0]
-        elif line.startswith(".include"):
-            line = f'.include "{folder / line.split()[1].strip(chr(34))}"'
-        elif line.startswith(".option"):
-            line = f".option {mapping.PATH_OPTIONS}"
-        lines.append(line)
-    engine.ngspice.load("\n".join(lines))
-    try:
-        engine.ngspice.command("op")
-        said = engine.ngspice.command("rusage totiter")
-        found = [line for line in said if "Total iterations" in line]
-        assert len(found) == 1, said
-        iterations = int(found[0].split("=")[1])
-        assert 0 < iterations <= 2000, found[0]
-        assert engine.ngspice.vector("n_sum_3_")[0] > 0.99 * corner.vdd
-    finally:
-        engine.ngspice.command("remcirc")
-        engine.loaded = None
+    iterations, voltage = case_operating_point(engine, Path(__file__).parent / "cases" / "path_eol_fast",
+                                               "eol_fast_1p32V_m40C", paths.CHAIN_OPTIONS, "n_sum_3_")
+    assert 0 < iterations <= 2000
+    assert voltage > 0.99 * kit.corner("eol_fast_1p32V_m40C").vdd

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from helpers import case_operating_point
 from icwear import kit, netlist, paths
 from icwear.age import liberty_cell
 from icwear.characterise.flow import Characteriser, plan_cell, state_key
@@ -381,25 +382,8 @@ def test_missing_or_garbled_library_fails(tmp_path, change):
 
 
 def test_operating_point_of_the_aged_fast_release_chain(engine):
-    folder = Path(__file__).parent / "cases" / "chain_eol_fast"
-    corner = kit.corner("eol_fast_1p32V_m40C")
-    lines = []
-    for line in (folder / "deck.sp").read_text().splitlines():
-        if line.startswith(".lib"):
-            line = corner.model_lines()[0]
-        elif line.startswith(".include"):
-            line = f'.include "{folder / line.split()[1].strip(chr(34))}"'
-        elif line.startswith(".option"):
-            line = f".option {paths.CHAIN_OPTIONS}"
-        lines.append(line)
-    engine.ngspice.load("\n".join(lines))
-    try:
-        engine.ngspice.command("op")
-        said = engine.ngspice.command("rusage totiter")
-        found = [line for line in said if "Total iterations" in line]
-        assert len(found) == 1, said
-        assert 0 < int(found[0].split("=")[1]) <= 2000, found[0]
-        assert engine.ngspice.vector("out")[0] < 0.01 * corner.vdd or engine.ngspice.vector("out")[0] > 0.99 * corner.vdd
-    finally:
-        engine.ngspice.command("remcirc")
-        engine.loaded = None
+    iterations, voltage = case_operating_point(engine, Path(__file__).parent / "cases" / "chain_eol_fast",
+                                               "eol_fast_1p32V_m40C", paths.CHAIN_OPTIONS, "out")
+    assert 0 < iterations <= 2000
+    vdd = kit.corner("eol_fast_1p32V_m40C").vdd
+    assert voltage < 0.01 * vdd or voltage > 0.99 * vdd

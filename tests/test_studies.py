@@ -1,4 +1,5 @@
 import json
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -44,18 +45,30 @@ def test_a_damaged_entry_is_missing(tmp_path, damage):
         (kept / "printed.json").write_text('["a = 1"')
     elif damage == "lines of numbers":
         (kept / "printed.json").write_text(json.dumps([1, 2]))
-    elif damage == "no files":
-        for path in (kept / "files").rglob("*"):
-            if path.is_file():
-                path.unlink()
-        for path in sorted((kept / "files").rglob("*"), reverse=True):
-            path.rmdir()
-        (kept / "files").rmdir()
     else:
-        (kept / "files" / "sizes.csv").unlink()
-        for path in sorted((kept / "files").rglob("*"), reverse=True):
-            path.unlink() if path.is_file() else path.rmdir()
+        shutil.rmtree(kept / "files")
+        if damage == "empty files":
+            (kept / "files").mkdir()
     assert studies.recall(tmp_path / "build", "k", tmp_path / "out") is None
+
+
+def test_run_computes_once_and_then_recalls(tmp_path, monkeypatch):
+    monkeypatch.setattr(studies, "key", lambda name, options, profile_path: f"{name}-{options['seed']}")
+    runs = []
+
+    def compute(out):
+        runs.append(out)
+        written(out)
+        return ["a = 1", "1 size in 2.0 s"]
+
+    build = tmp_path / "build"
+    first = studies.run(build, "vth", {"seed": 7}, None, tmp_path / "one", lambda: compute(tmp_path / "one"))
+    second = studies.run(build, "vth", {"seed": 7}, None, tmp_path / "two", lambda: compute(tmp_path / "two"))
+    other = studies.run(build, "vth", {"seed": 8}, None, tmp_path / "three", lambda: compute(tmp_path / "three"))
+    assert first == other == ["a = 1", "1 size in 2.0 s"]
+    assert second == ["a = 1", "1 size in 2.0 s, from the study cache"]
+    assert runs == [tmp_path / "one", tmp_path / "three"]
+    assert (tmp_path / "two" / "sizes.csv").read_text() == "values\n"
 
 
 def test_the_key_follows_the_options_and_the_profile(tmp_path):
