@@ -33,10 +33,8 @@ def folder(build, study_key):
     return Path(build) / "cache" / "studies" / study_key
 
 
-def recall(build, study_key, out):
-    """The printed lines of a study kept under study_key, with its files copied into out, or None. An entry without
-    its lines or files is taken as missing."""
-    kept = folder(build, study_key)
+def complete(kept):
+    """The printed lines and the files of a complete entry, or None."""
     try:
         printed = json.loads((kept / "printed.json").read_text())
         files = sorted(path for path in (kept / "files").iterdir())
@@ -44,25 +42,51 @@ def recall(build, study_key, out):
         return None
     if not isinstance(printed, list) or not all(isinstance(line, str) for line in printed) or not files:
         return None
+    return printed, files
+
+
+def recall(build, study_key, out):
+    """The printed lines of a study kept under study_key, with its files copied into out, or None. An entry without
+    its lines or files, or one that cannot be copied, is taken as missing."""
+    entry = complete(folder(build, study_key))
+    if entry is None:
+        return None
+    printed, files = entry
     out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    for path in files:
-        if path.is_dir():
-            shutil.copytree(path, out / path.name, dirs_exist_ok=True)
-        else:
-            shutil.copy2(path, out / path.name)
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+        for path in files:
+            if path.is_dir():
+                shutil.copytree(path, out / path.name, dirs_exist_ok=True)
+            else:
+                shutil.copy2(path, out / path.name)
+    except OSError:
+        return None
     return printed
 
 
 def keep(build, study_key, out, printed):
-    """Keeps the files of out and the printed lines under study_key."""
+    """Keeps the files of out and the printed lines under study_key. A complete entry is never changed: where a run
+    of the same study in another process kept one first, that one stays; a damaged one is moved aside and removed."""
     kept = folder(build, study_key)
     staging = kept.with_name(f"{kept.name}.{os.getpid()}.tmp")
     shutil.rmtree(staging, ignore_errors=True)
     shutil.copytree(out, staging / "files")
     (staging / "printed.json").write_text(json.dumps(list(printed)))
-    shutil.rmtree(kept, ignore_errors=True)
-    staging.replace(kept)
+    if kept.exists() and complete(kept) is None:
+        aside = kept.with_name(f"{kept.name}.{os.getpid()}.old")
+        try:
+            kept.rename(aside)
+        except OSError:
+            pass
+        shutil.rmtree(aside, ignore_errors=True)
+    try:
+        staging.rename(kept)
+    except OSError:
+        if complete(kept) is None:
+            raise
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
 
 
 def run(build, name, options, profile_path, out, compute):

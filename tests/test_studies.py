@@ -1,4 +1,5 @@
 import json
+import multiprocessing
 import shutil
 import subprocess
 import sys
@@ -28,11 +29,36 @@ def test_a_kept_study_is_recalled_with_its_files_and_lines(tmp_path):
     assert studies.recall(tmp_path / "build", "other", tmp_path / "third") is None
 
 
-def test_keeping_again_replaces_the_entry(tmp_path):
+def test_keeping_again_leaves_the_complete_entry(tmp_path):
     studies.keep(tmp_path / "build", "k", written(tmp_path / "first"), ["a = 1"])
+    studies.keep(tmp_path / "build", "k", written(tmp_path / "again", "other\n"), ["a = 2"])
+    assert studies.recall(tmp_path / "build", "k", tmp_path / "out") == ["a = 1"]
+    assert (tmp_path / "out" / "sizes.csv").read_text() == "values\n"
+    assert sorted(path.name for path in studies.folder(tmp_path / "build", "k").parent.iterdir()) == ["k"]
+
+
+def test_keeping_over_a_damaged_entry_replaces_it(tmp_path):
+    studies.keep(tmp_path / "build", "k", written(tmp_path / "first"), ["a = 1"])
+    (studies.folder(tmp_path / "build", "k") / "printed.json").unlink()
     studies.keep(tmp_path / "build", "k", written(tmp_path / "again", "other\n"), ["a = 2"])
     assert studies.recall(tmp_path / "build", "k", tmp_path / "out") == ["a = 2"]
     assert (tmp_path / "out" / "sizes.csv").read_text() == "other\n"
+    assert sorted(path.name for path in studies.folder(tmp_path / "build", "k").parent.iterdir()) == ["k"]
+
+
+def keep_and_recall(root, index):
+    source = written(Path(root) / f"source{index}")
+    for _ in range(20):
+        studies.keep(Path(root) / "build", "k", source, ["a = 1"])
+        if studies.recall(Path(root) / "build", "k", Path(root) / f"out{index}") != ["a = 1"]:
+            return False
+    return True
+
+
+def test_runs_in_eight_processes_keep_and_recall_one_entry(tmp_path):
+    # the spec benches of one study run at twelve corners at once; keeping removed the entry before its rename
+    with multiprocessing.get_context("fork").Pool(8) as pool:
+        assert pool.starmap(keep_and_recall, [(str(tmp_path), index) for index in range(8)]) == [True] * 8
 
 
 @pytest.mark.parametrize("damage", ["no lines", "garbled lines", "lines of numbers", "no files", "empty files"])
