@@ -94,8 +94,8 @@ $(RELEASE_PAIRS): | $(VENV)/.installed
 	$(MAKE) pair OUT=$(RELEASE_OUT) BASE=$(patsubst .%,%,$(suffix $@)) CELLS=$(RELEASE_CELLS) JOBS=$(RELEASE_JOBS)
 
 # the release sign-off starts only on libraries that one set of inputs made, and its report names the rows that
-# keep the release from being cut
-release-signoff: | $(VENV)/.installed
+# keep the release from being cut; given with release, it waits for it
+release-signoff: | $(VENV)/.installed $(filter release,$(MAKECMDGOALS))
 	$(PYTHON) -m icwear.release digest --out $(RELEASE_OUT) $(RELEASE_BASES)
 	$(PYTHON) -m icwear.pending signoff/pending --variant release $(RELEASE_OUT)/missed/*.txt
 	signoff run signoff/icwear.toml -D build=release --release > $(RELEASE_OUT)/signoff.txt 2>&1; \
