@@ -502,3 +502,13 @@ Before design work the plan was given, with the requirements and nothing else, t
      - serious
      - A verdict other than SIGNOFF PASS is reported as not signed off, and the report check refuses either verdict worded as the other.
      - ``test_release_report_of_a_sign_off_that_did_not_pass_says_so``; ``reports/release.md`` of R-5
+   * - 99
+     - Found by the project's CI of a34d927: the spec bench ``mc_nmos`` failed at ``slow_1p35V_125C`` with exit 2 of make. Sign-off starts the twelve runs of a bench together, and the study cache removed an entry and renamed its own in its place, so a run that kept after another could rename onto a folder that was no longer empty.
+     - serious
+     - A complete entry is never changed: a run that finds one leaves it, a damaged entry is moved aside first, and a copy that fails is a miss.
+     - ``test_runs_in_eight_processes_keep_and_recall_one_entry``, which fails on the earlier code
+   * - 100
+     - Found while starting release run R-6: ``make -j2 release release-signoff``, the README's command, started the sign-off beside the release, where it fails on libraries not yet written.
+     - moderate
+     - ``release-signoff`` waits for ``release`` when both are goals.
+     - none in the suite; a scratch Makefile with the same rule, run once under ``make -j2``, ran the second goal after the first
