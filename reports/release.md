@@ -1,12 +1,12 @@
 # Release build
 
-Commit: `72461d9954d3987cee1fc41690d0e88911f1d690`
+Commit: `d67b56a3ba861b9cf825dd417493b193c50472ab`
 
-Input digest: `45a75ee9b3448394a20f233360fc9f56928ea2f091cd0ddb927457b58943c2db`
+Input digest: `fa2c32a00566afa6ac6de8bf2fa831c0cbde3a035a02a42c8cb24808f530b3f1`
 
 Command: `make release release-signoff RELEASE_BASES="typ_1p20V_25C slow_1p08V_125C typ_1p50V_25C slow_1p35V_125C fast_1p32V_m40C fast_1p65V_m40C"`
 
-Run: R-5. make -j2 release on a clean clone of commit e00f625 from an empty cache took 10,252 s (2 h 50 min 52 s) on six cores (taskset -c 2-7, two pairs at a time, three workers each) beside CI runs on the two other cores, and stopped with exit 2 after every library was written, because the timed-chain check could not run at eol_slow_1p35V_125C, eol_fast_1p32V_m40C and eol_fast_1p65V_m40C (KLU operating point; fixed in be4e963, whose chain passes at all three on these libraries). make release-signoff then ran on commit 72461d9 (e00f625 with the pending rows that R-5 found) and took 1572 s. This file was written again from that run's outputs by python -m icwear.release report of commit 2bff76a, which words a sign-off that did not pass as such, 2026-12-21
+Run: R-6. make -j2 release on a clean clone of commit d67b56a from an empty cache took 7,973 s (2 h 12 min 53 s) on eight cores, two pairs at a time with four workers each, and passed every gate at every pair; icwear age took 1681 s to 2198 s of wall time per pair and the gates the last 32 minutes, two at a time; a CI run held two of the cores for the last 12 minutes. make release-signoff then ran on the same clone, beside that CI run, and took 1585 s, 2026-12-21
 
 Verdict of the release sign-off:
 
@@ -50,12 +50,12 @@ The cost is that of `icwear age` for each corner pair, fresh and end of life, in
 
 | corner pair | wall (s) | CPU (s) | workers | CPU over wall times workers | transients | points simulated | points from the cache | grid points | transients per grid point |
 |---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 2448 | 7202 | 3 | 0.98 | 49204 | 23180 | 33704 | 4188 | 11.7 |
-| slow_1p08V_125C | 2089 | 6172 | 3 | 0.98 | 43043 | 20402 | 26060 | 3810 | 11.3 |
-| typ_1p50V_25C | 2744 | 8021 | 3 | 0.97 | 53841 | 25480 | 38442 | 4364 | 12.3 |
-| slow_1p35V_125C | 2400 | 7024 | 3 | 0.98 | 48794 | 23004 | 32710 | 4062 | 12.0 |
-| fast_1p32V_m40C | 2653 | 7712 | 3 | 0.97 | 51055 | 24128 | 35170 | 4312 | 11.8 |
-| fast_1p65V_m40C | 2973 | 8684 | 3 | 0.97 | 58411 | 27642 | 45036 | 4598 | 12.7 |
+| typ_1p20V_25C | 1908 | 7080 | 4 | 0.93 | 49204 | 23180 | 33704 | 4188 | 11.7 |
+| slow_1p08V_125C | 1681 | 6184 | 4 | 0.92 | 43043 | 20402 | 26060 | 3810 | 11.3 |
+| typ_1p50V_25C | 2024 | 7683 | 4 | 0.95 | 53841 | 25480 | 38442 | 4364 | 12.3 |
+| slow_1p35V_125C | 1818 | 6878 | 4 | 0.95 | 48794 | 23004 | 32710 | 4062 | 12.0 |
+| fast_1p32V_m40C | 1973 | 7645 | 4 | 0.97 | 51055 | 24128 | 35170 | 4312 | 11.8 |
+| fast_1p65V_m40C | 2198 | 8604 | 4 | 0.98 | 58411 | 27642 | 45036 | 4598 | 12.7 |
 
 ## Ageing against the supply
 
