@@ -406,7 +406,7 @@ A judged set must have a 3-sigma error of n from the Jacobian below 0.01, or the
      - 0.0061 (30 mV set)
      - 0.01
 
-The figures come from ``make vth`` (``icwear vth --device sg13_lv_pmos --sizes 620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n --profile tests/cases/eol.toml --samples 50 --seed 7 --out build/vth``), and the report is ``reports/vth/vth.md``. The run held 5,112 operating points and took 9.5 s of wall time on one core from an empty cache, of which 5.1 s was simulation and fits. The fitted n agree with the drawn n within 5.3e-5 on every size. On the invented profile no simulated series resolves n to 0.01 at the paper's precision (the shift at 20 ks is 3 mV to 17 mV). The QQ correlation is higher against the lognormal than the normal on three of the six sizes, because with n_sigma = 0.15 and 50 samples the two families barely differ. The sign-off bench ``vth`` runs ``make -s vth`` into its own folder under ``build/signoff``. Sign-off runs it once for each library corner although no corner bears on it. A run whose options, profile, package sources, kit netlist and models and ngspice library are those of an earlier run copies that run's files and printed figures from ``build/cache/studies/`` and says so on its last line. Runs of one study that start before the first of them has kept its entry simulate as well; an entry once complete is never changed, so the first stays and the later ones leave it, and a damaged entry is moved aside and replaced (``tests/test_studies.py``, eight processes keeping and recalling one entry, which the earlier removal and rename failed with a non-empty folder). ``icwear mc`` keeps its results the same way. ``PROFILE`` is now ``tests/cases/eol_pbti.toml``, whose NBTI law is that of ``tests/cases/eol.toml``, and ``make vth`` and ``make mc`` on it wrote the same ``sizes.csv`` and ``samples.csv`` as the reports above.
+The figures come from ``make vth`` (``icwear vth --device sg13_lv_pmos --sizes 620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n --profile tests/cases/eol.toml --samples 50 --seed 7 --out build/vth``), and the report is ``reports/vth/vth.md``. The run held 5,112 operating points and took 9.5 s of wall time on one core from an empty cache, of which 5.1 s was simulation and fits. The fitted n agree with the drawn n within 5.3e-5 on every size. On the invented profile no simulated series resolves n to 0.01 at the paper's precision (the shift at 20 ks is 3 mV to 17 mV). The QQ correlation is higher against the lognormal than the normal on three of the six sizes, because with n_sigma = 0.15 and 50 samples the two families barely differ. The sign-off bench ``vth`` runs ``make -s vth`` into its own folder under ``build/signoff``. Sign-off runs it once for each library corner although no corner bears on it. A run whose options, profile, package sources, kit netlist and models and ngspice library are those of an earlier run copies that run's files and printed figures from ``build/cache/studies/`` and says so on its last line. Runs of one study that start before the first of them has kept its entry simulate as well. A complete entry is never changed: the first one kept stays, and a damaged one is moved aside and replaced (``tests/test_studies.py``, eight processes keeping and recalling one entry). ``icwear mc`` keeps its results the same way. ``PROFILE`` is now ``tests/cases/eol_pbti.toml``, whose NBTI law is that of ``tests/cases/eol.toml``, and ``make vth`` and ``make mc`` on it wrote the same ``sizes.csv`` and ``samples.csv`` as the reports above.
 
 The NMOS study (``make vth DEVICE=sg13_lv_nmos``, the sign-off bench ``vth_nmos``) gives:
 

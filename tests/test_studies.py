@@ -56,7 +56,7 @@ def keep_and_recall(root, index):
 
 
 def test_runs_in_eight_processes_keep_and_recall_one_entry(tmp_path):
-    # the spec benches of one study run at twelve corners at once; keeping removed the entry before its rename
+    # sign-off runs a bench at twelve corners at once
     with multiprocessing.get_context("fork").Pool(8) as pool:
         assert pool.starmap(keep_and_recall, [(str(tmp_path), index) for index in range(8)]) == [True] * 8
 
