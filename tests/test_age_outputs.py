@@ -1,4 +1,5 @@
 import contextlib
+import json
 import os
 import re
 import subprocess
@@ -85,7 +86,11 @@ def test_report_gives_the_cost_of_the_run(tmp_path, quick):
     wall, cpu, jobs, share, transients, simulated, cached, points, per_point = row.strip("| ").split(" | ")
     assert (jobs, transients, simulated, cached) == ("3", "30", "12", "3")
     assert points == str(7 * 7 * 2) and float(per_point) == pytest.approx(30 / 98, abs=0.05)
-    assert float(wall) > 0 and float(share) == pytest.approx(float(cpu) / (float(wall) * 3), rel=0.2, abs=0.02)
+    # against the unrounded figures of the cost file
+    cost = json.loads((out / "report" / f"cost_{BASE}.json").read_text())
+    assert cost["wall"] > 0 and cost["jobs"] == 3
+    assert (wall, cpu) == (f"{cost['wall']:.1f}", f"{cost['cpu']:.1f}")
+    assert share == f"{cost['cpu'] / (cost['wall'] * 3):.2f}"
 
 
 def test_failed_build_keeps_the_previous_outputs(tmp_path, quick, monkeypatch):
