@@ -128,7 +128,7 @@ The tables of a group are the largest over the side states that it allows and th
    * - refinement
      - delay and slew at the centre of every grid cell, every state that is not represented, fresh and aged, against bilinear interpolation of the maximum table; a miss is above 3% or 1.2 ps
    * - added points
-     - one per axis per round, at the midpoint of the interval with the largest miss, on the axis that the table's second differences blame; at most six per axis
+     - one per axis per round, at the midpoint of the interval with the largest miss, on the axis that the table's second differences blame; at most sixteen per axis
    * - pin capacitance
      - charge drawn from the input source from the start of the ramp to its 50% point, over half the swing, for each edge, largest over the side states, at the middle slew and middle load of the kit index; ``capacitance`` is the mean of ``rise_capacitance`` and ``fall_capacitance``, as in the kit
    * - max_capacitance
@@ -136,7 +136,7 @@ The tables of a group are the largest over the side states that it allows and th
 
 The pin capacitance is the load that a driver sees up to its own delay threshold. A driver's 50% delay ends when the pin reaches 50%, so charge drawn after that (the Miller charge of the output swing, which arrives late) does not delay it. The whole charge over the full swing (3.749 fF on sg13g2_inv_1 A for both edges) made a kit sg13g2_inv_1 driving eight sg13g2_nor2b_1 A pins 23% to 25% slower into the written capacitors than into the pins. The window to 50% gives 2.78 fF rising and 2.64 fF falling on sg13g2_nor2b_1 A and varies by less than 5% from 18.6 ps to 1 ns of slew. One value per edge cannot follow the Miller charge at every operating point. At the corners of the grid the driver check on sg13g2_nor2b_1 A misses twice: a fast driver into receivers on 300 fF is 8.4% late (10.0% aged), and a slow driver into receivers on 1 fF is 6.2% early (6.9% aged). Both stand on ``signoff/pending``. The driver's slew is not matched by one value either: on sg13g2_nor2b_1 B_N, whose internal inverter switches after the pin has crossed 50%, the driver's slew into the written capacitors is 17% to 36% shorter than into the pins, while its delay agrees within 3.5%.
 
-One index set belongs to each arc and is shared by its groups, its states and the fresh and the aged corner, so that maxima and ratios are taken point by point. Each arc moves on to its next round as soon as its own runs are back, so a slow arc does not hold the workers of the others idle. An arc that still misses after refinement stays in the report with its error, its cell is left out of both libraries, and the cell must stand on ``signoff/pending`` (``python -m icwear.pending`` fails otherwise). The six-point cap replaces the four of the first plan because sg13g2_inv_1 A to Y at typ_1p20V_25C still missed after four points per axis (rise_transition at 38.1 ps and 5.2 fF, 1.37 ps error) and passed with five.
+One index set belongs to each arc and is shared by its groups, its states and the fresh and the aged corner, so that maxima and ratios are taken point by point. Each arc moves on to its next round as soon as its own runs are back, so a slow arc does not hold the workers of the others idle. An arc that still misses after refinement stays in the report with its error, its cell is left out of both libraries, and the cell must stand on ``signoff/pending`` (``python -m icwear.pending`` fails otherwise). The six-point cap replaces the four of the first plan because sg13g2_inv_1 A to Y at typ_1p20V_25C still missed after four points per axis (rise_transition at 38.1 ps and 5.2 fF, 1.37 ps error) and passed with five. The cap of sixteen replaces six because the enable of sg13g2_ebufn_2 still missed after six points per axis at four release corners and passed with eight to twelve (section Three-state outputs); every other arc of release run R-6 passed within six, so its index is the same under either cap.
 
 Outputs
 -------
