@@ -136,7 +136,7 @@ The tables of a group are the largest over the side states that it allows and th
 
 The pin capacitance is the load that a driver sees up to its own delay threshold. A driver's 50% delay ends when the pin reaches 50%, so charge drawn after that (the Miller charge of the output swing, which arrives late) does not delay it. The whole charge over the full swing (3.749 fF on sg13g2_inv_1 A for both edges) made a kit sg13g2_inv_1 driving eight sg13g2_nor2b_1 A pins 23% to 25% slower into the written capacitors than into the pins. The window to 50% gives 2.78 fF rising and 2.64 fF falling on sg13g2_nor2b_1 A and varies by less than 5% from 18.6 ps to 1 ns of slew. One value per edge cannot follow the Miller charge at every operating point. At the corners of the grid the driver check on sg13g2_nor2b_1 A misses twice: a fast driver into receivers on 300 fF is 8.4% late (10.0% aged), and a slow driver into receivers on 1 fF is 6.2% early (6.9% aged). Both stand on ``signoff/pending``. The driver's slew is not matched by one value either: on sg13g2_nor2b_1 B_N, whose internal inverter switches after the pin has crossed 50%, the driver's slew into the written capacitors is 17% to 36% shorter than into the pins, while its delay agrees within 3.5%.
 
-One index set belongs to each arc and is shared by its groups, its states and the fresh and the aged corner, so that maxima and ratios are taken point by point. Each arc moves on to its next round as soon as its own runs are back, so a slow arc does not hold the workers of the others idle. An arc that still misses after refinement stays in the report with its error, its cell is left out of both libraries, and the cell must stand on ``signoff/pending`` (``python -m icwear.pending`` fails otherwise). The six-point cap replaces the four of the first plan because sg13g2_inv_1 A to Y at typ_1p20V_25C still missed after four points per axis (rise_transition at 38.1 ps and 5.2 fF, 1.37 ps error) and passed with five. The cap of sixteen replaces six because the enable of sg13g2_ebufn_2 still missed after six points per axis at four release corners and passed with eight to twelve (section Three-state outputs); every other arc of release run R-6 passed within six, so its index is the same under either cap.
+One index set belongs to each arc and is shared by its groups, its states and the fresh and the aged corner, so that maxima and ratios are taken point by point. Each arc moves on to its next round as soon as its own runs are back, so a slow arc does not hold the workers of the others idle. An arc that still misses after refinement stays in the report with its error, its cell is left out of both libraries, and the cell must stand on ``signoff/pending`` (``python -m icwear.pending`` fails otherwise). The six-point cap replaces the four of the first plan because sg13g2_inv_1 A to Y at typ_1p20V_25C still missed after four points per axis (rise_transition at 38.1 ps and 5.2 fF, 1.37 ps error) and passed with five. The cap of sixteen replaces six because the enable of sg13g2_ebufn_2 still missed after six points per axis at four release corners and passed with eight to twelve (section Three-state outputs); every other arc of release run R-6 passed within six, and those that reached six on an axis passed in the round after their sixth point, so the cap of six held no point back and each of their indices is the same under either cap.
 
 Outputs
 -------
@@ -189,7 +189,7 @@ The capacitance of Z is the charge drawn from a ramp on Z, from its start to 50%
 Derate file
 -----------
 
-OpenSTA applies the ``-rise`` and ``-fall`` of a ``cell_delay`` derate by the edge at the input of an arc, not at its output (a probe with OpenSTA 3.1.0 on two inverters in series scaled only the arc whose input rose). Each factor of ``derate/eol_BASE.tcl`` is therefore taken from the tables that this input edge drives: ``cell_rise`` for a rising input of a ``positive_unate`` arc, ``cell_fall`` for a ``negative_unate`` one, and both for a ``non_unate`` arc. The late factor is the largest defined ratio of these tables over every arc of the cell and the early factor the smallest, because ageing can make an edge faster. The derate changes delays only, so the longer aged slews reach the next stage through the factors of the stages after it. With NBTI alone a rising input, which gives a falling output, hardly ages (a late ``-rise`` factor of 1.003 on sg13g2_inv_1, ``tests/cases/nbti_only``). With PBTI it ages as the other edge does (1.168 in the run of the table of shares above).
+OpenSTA applies the ``-rise`` and ``-fall`` of a ``cell_delay`` derate by the edge at the input of an arc, not at its output (a probe with OpenSTA 3.1.0 on two inverters in series scaled only the arc whose input rose). Each factor of ``derate/eol_BASE.tcl`` is therefore taken from the tables that this input edge drives: ``cell_rise`` for a rising input of a ``positive_unate`` arc, ``cell_fall`` for a ``negative_unate`` one, and both for a ``non_unate`` arc. The late factor is the largest defined ratio of these tables over every arc of the cell and the early factor the smallest, because ageing can make an edge faster. The derate changes delays only, so the longer aged slews reach the next stage through the factors of the stages after it. With NBTI alone a rising input, which gives a falling output, hardly ages (a late ``-rise`` factor of 1.003 on sg13g2_inv_1, ``tests/cases/nbti_only``). With PBTI it ages as the other edge does (1.168 in the run of the table of shares above). One factor stands for every arc of a cell, so it bounds the arc that ages most and is pessimistic for the others. In release run R-6 the late ``-fall`` factor of sg13g2_ebufn_2 at eol_typ_1p20V_25C is 1.99984, set by the enable's ``cell_rise`` at slow slews into light loads, and the early ``-rise`` factor is 0.152, set by the disable's ``cell_fall``, while the ratios of A to Z lie between 1.065 and 1.146. OpenSTA applies both factors to A to Z as well. The derate CSV and the aged library give each arc its own values.
 
 Timed paths
 -----------
