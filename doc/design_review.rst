@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was given, with the requirements and nothing else, to reviewers who had no part in it. Each row below is a fault that was shown with a concrete case, the change made, and the test or run that covers it. Rows 1 to 10 come from the first review of the plan. Rows 11 onwards come from later reviews of changes to the architecture and from the cases of a second review of the plan (marked "second review"). Rows 54 to 62 come from the review of the plan that brings sg13g2_mux4_1 into CI, rows 64 to 70 from the review of the engine rules v8, rows 72 to 76 from the review of the release build and its fixed CI sample, rows 81 to 88 from the review of the PBTI plan, rows 90 to 95 from the review of a side-state rule that was tried against the release's transients per grid point and not landed, rows 101 to 105 from the review of the refinement cap of sixteen, and rows that were found while building or measuring say so.
+Before design work the plan was given, with the requirements and nothing else, to reviewers who had no part in it. Each row below is a fault that was shown with a concrete case, the change made, and the test or run that covers it. Rows 1 to 10 come from the first review of the plan. Rows 11 onwards come from later reviews of changes to the architecture and from the cases of a second review of the plan (marked "second review"). Rows 54 to 62 come from the review of the plan that brings sg13g2_mux4_1 into CI, rows 64 to 70 from the review of the engine rules v8, rows 72 to 76 from the review of the release build and its fixed CI sample, rows 81 to 88 from the review of the PBTI plan, rows 90 to 95 from the review of a side-state rule that was tried against the release's transients per grid point and not landed, rows 101 to 104 from the review of a refinement cap of sixteen, which release run R-7 tried and which was not kept, and rows that were found while building or measuring say so.
 
 .. list-table::
    :header-rows: 1
@@ -513,27 +513,22 @@ Before design work the plan was given, with the requirements and nothing else, t
      - ``release-signoff`` waits for ``release`` when both are goals.
      - none in the suite; a scratch Makefile with the same rule, run once under ``make -j2``, ran the second goal after the first
    * - 101
-     - The manual's section on three-state outputs and the README still said that the enable of sg13g2_ebufn_2 misses after six points per axis at four release corners and that its rows stand on ``signoff/pending``, after the cap was raised and the rows were removed.
-     - moderate
-     - Both give the figures of release run R-7, which built the cell at every corner with the cap of sixteen.
-     - ``reports/release.md`` of R-7 and ``python -m icwear.release check``
+     - Found by release run R-7 of 15c6637: with the cap at sixteen the enable of sg13g2_ebufn_2 passed the centre check at every corner and entered the libraries of four more pairs, where sign-off's direct runs lay below its ``cell_rise`` tables at slow slews on four items, up to +22.2% (eol_typ_1p50V_25C, 1.030 ns into 9.8 fF, 27.53 against 22.52 ps) and 5.4 ps at a grid point of fast_1p32V_m40C (39.03 against 33.59 ps). The project's deck gives the table's value with gear at a 1 ps step, and a keeper of 100 MOhm moves it by 1 ps, so the set-up differs in a part not yet found, which a centre check on the same deck cannot see.
+     - serious
+     - The cap is six again, so the cell stays out of those four pairs, and their rows on ``signoff/pending`` give these figures.
+     - release run R-7, ``reports/release_cap16.md``; the ``icwear-release:liberty:sg13g2_ebufn_2`` rows
    * - 102
-     - The derate Tcl has one factor for each cell and input edge. The late ``-fall`` factor of sg13g2_ebufn_2 is set by the enable's ``cell_rise`` ratio at slow slews into light loads (1.99984 at eol_typ_1p20V_25C in R-6, 1.91 to 1.99 at the four added pairs in the run of the cell alone), and OpenSTA applies it to A to Z with a falling A as well, whose own ratio is at most 1.146, so an aged path through A is timed at almost twice its fresh delay. The early ``-rise`` factor of 0.152, from the disable's ``cell_fall``, is as optimistic for A rising.
+     - The derate Tcl has one factor for each cell and input edge. The late ``-fall`` factor of sg13g2_ebufn_2 is set by the enable's ``cell_rise`` ratio at slow slews into light loads (1.99984 at eol_typ_1p20V_25C in R-6), and OpenSTA applies it to A to Z with a falling A as well, whose own ratio is at most 1.146, so an aged path through A is timed at almost twice its fresh delay. The early ``-rise`` factor of 0.152, from the disable's ``cell_fall``, is as optimistic for A rising.
      - moderate
      - Not changed, because ``set_timing_derate -cell_delay`` takes no arc. The manual's section on the derate file states the pessimism with these figures, and the derate CSV and the aged library give each arc its own values.
      - the Tcl check of the playback gate, which requires that each factor bound every defined ratio that its input edge drives
    * - 103
-     - The claim that every other index is unchanged by the cap assumes that no arc passed at six on an axis after the cap had held a point back on that axis.
-     - minor
-     - The three arcs of R-6 that reached six on an axis (sg13g2_nor2b_1 A to Y and sg13g2_a221oi_1 C1 to Y at fast_1p65V_m40C, the enable at typ_1p20V_25C) ended after seven rounds, six that added a point to that axis and the one that passed, so no point was held back. The manual says so.
-     - the round counts in the log of R-6
-   * - 104
      - No test drove ``judge`` into the cap: none showed that an arc is marked missed when neither axis can grow, or that refinement goes on along the axis that still has room.
      - minor
-     - Tests with the cap patched to one and two on a table whose centres miss on both axes, with either axis capped first, and one with the cap of sixteen on which the table converges.
+     - Tests with the cap patched to one and two on a table whose centres miss on both axes, with either axis capped first, and one with a cap of sixteen on which the table converges.
      - ``test_an_arc_that_misses_at_the_cap_is_marked_missed``, ``test_refinement_goes_on_along_the_axis_that_has_room``, ``test_an_arc_within_the_bound_stops_before_the_cap``
-   * - 105
-     - The cap is global. An arc of the CI sample that never converges would take seventeen rounds instead of seven before it is reported, and CI-D of 3e61131 left 3 min 17 s of the 60 minutes. The rows also left ``signoff/pending`` before the release gates had run on sg13g2_ebufn_2 at the four pairs.
+   * - 104
+     - Under a global cap of sixteen an arc of the CI sample that never converges would take seventeen rounds instead of seven before it is reported (CI-D of 3e61131 left 3 min 17 s of the 60 minutes), and the claim that every other index is unchanged rested on no arc having been held back at six.
      - minor
-     - The age report gives the added points of every arc. Every arc of the CI sample passes within six, so its indices and time are unchanged. Release run R-7 on the commit that removed the rows is the evidence for the rows, and a miss there fails ``make release-signoff`` through ``python -m icwear.pending``.
-     - CI-M of the final commit; release run R-7
+     - Not needed with the cap at six. In R-6 the three arcs that reached six on an axis ended in the round after their sixth point, so none was held back.
+     - the round counts in the log of R-6

@@ -15,7 +15,7 @@ from .logic import Expression, condition, same_logic, side_states, vectors
 OPTIONS = "klu method=gear reltol=1e-4"
 TIMING_OPTIONS = "klu reltol=1e-4"
 SHARE, FLOOR = 0.03, 1.2e-12
-LIMIT_PER_AXIS = 16
+LIMIT_PER_AXIS = 6
 EQUAL_SHARE, EQUAL_FLOOR = 0.003, 0.1e-12
 THRESHOLDS = {"delay": 50, "slew_lower": 20, "slew_upper": 80}
 SHARES = [THRESHOLDS[name] / 100 for name in ("delay", "slew_lower", "slew_upper")]
