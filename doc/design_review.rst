@@ -513,7 +513,7 @@ Before design work the plan was given, with the requirements and nothing else, t
      - ``release-signoff`` waits for ``release`` when both are goals.
      - none in the suite; a scratch Makefile with the same rule, run once under ``make -j2``, ran the second goal after the first
    * - 101
-     - Found by release run R-7 of 15c6637: with the cap at sixteen the enable of sg13g2_ebufn_2 passed the centre check at every corner and entered the libraries of four more pairs, where sign-off's direct runs lay below its ``cell_rise`` tables at slow slews on four items, up to +22.2% (eol_typ_1p50V_25C, 1.030 ns into 9.8 fF, 27.53 against 22.52 ps) and 5.4 ps at a grid point of fast_1p32V_m40C (39.03 against 33.59 ps). The project's deck gives the table's value with gear at a 1 ps step, and a keeper of 100 MOhm moves it by 1 ps, so the set-up differs in a part not yet found, which a centre check on the same deck cannot see.
+     - Found by release run R-7 of 15c6637: with the cap at sixteen the enable of sg13g2_ebufn_2 passed the centre check at every corner and entered the libraries of four more pairs, where sign-off's direct runs lay below its ``cell_rise`` tables at slow slews on four items, up to +22.2% (eol_typ_1p50V_25C, 1.030 ns into 9.8 fF, 27.53 against 22.52 ps) and 5.4 ps at a grid point of fast_1p32V_m40C (39.03 against 33.59 ps). The cause is the start state: sign-off enables the driver after a disable edge, which leaves the node between XP2 and XP3 at 0.385 V against 0.205 V from the DC operating point, and a probe deck gives 33.86 ps against 39.10 ps at that grid point. A centre check on the project's own deck cannot see it.
      - serious
      - The cap is six again, so the cell stays out of those four pairs, and their rows on ``signoff/pending`` give these figures.
      - release run R-7, ``reports/release_cap16.md``; the ``icwear-release:liberty:sg13g2_ebufn_2`` rows
