@@ -525,7 +525,7 @@ Before design work the plan was given, with the requirements and nothing else, t
    * - 103
      - No test drove ``judge`` into the cap: none showed that an arc is marked missed when neither axis can grow, or that refinement goes on along the axis that still has room.
      - minor
-     - Tests with the cap patched to one and two on a table whose centres miss on both axes, with either axis capped first, and one with a cap of sixteen on which the table converges.
+     - Tests with the cap patched to one and two on a table whose centres miss on both axes, with either axis capped first, and one on which the table converges under the cap of six.
      - ``test_an_arc_that_misses_at_the_cap_is_marked_missed``, ``test_refinement_goes_on_along_the_axis_that_has_room``, ``test_an_arc_within_the_bound_stops_before_the_cap``
    * - 104
      - Under a global cap of sixteen an arc of the CI sample that never converges would take seventeen rounds instead of seven before it is reported (CI-D of 3e61131 left 3 min 17 s of the 60 minutes), and the claim that every other index is unchanged rested on no arc having been held back at six.

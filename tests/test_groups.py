@@ -106,6 +106,13 @@ def bowl(s, l, t):
     return 100.0 * s * s + 100.0 * l * l
 
 
+def bowl_arc():
+    arc = shared_arc()
+    arc.slews, arc.loads = np.array([1.0, 2.0, 3.0]), np.array([1.0, 2.0, 3.0])
+    arc.selected = {"B=0", "B=1"}
+    return arc
+
+
 def refine_until_done(arc):
     rounds = 0
     found, corner = measured(arc, {"B=0": bowl, "B=1": bowl})
@@ -118,9 +125,7 @@ def refine_until_done(arc):
 @pytest.mark.parametrize("limit", [1, 2])
 def test_an_arc_that_misses_at_the_cap_is_marked_missed(monkeypatch, limit):
     monkeypatch.setattr(flow, "LIMIT_PER_AXIS", limit)
-    arc = shared_arc()
-    arc.slews, arc.loads = np.array([1.0, 2.0, 3.0]), np.array([1.0, 2.0, 3.0])
-    arc.selected = {"B=0", "B=1"}
+    arc = bowl_arc()
     assert refine_until_done(arc) == limit
     assert arc.missed and arc.added == {"slew": limit, "load": limit}
     assert len(arc.slews) == len(arc.loads) == 3 + limit
@@ -129,9 +134,7 @@ def test_an_arc_that_misses_at_the_cap_is_marked_missed(monkeypatch, limit):
 @pytest.mark.parametrize("capped", ["slew", "load"])
 def test_refinement_goes_on_along_the_axis_that_has_room(monkeypatch, capped):
     monkeypatch.setattr(flow, "LIMIT_PER_AXIS", 2)
-    arc = shared_arc()
-    arc.slews, arc.loads = np.array([1.0, 2.0, 3.0]), np.array([1.0, 2.0, 3.0])
-    arc.selected = {"B=0", "B=1"}
+    arc = bowl_arc()
     arc.added[capped] = 2
     free = "load" if capped == "slew" else "slew"
     assert refine_until_done(arc) == 2
@@ -139,13 +142,11 @@ def test_refinement_goes_on_along_the_axis_that_has_room(monkeypatch, capped):
     assert len(getattr(arc, capped + "s")) == 3 and len(getattr(arc, free + "s")) == 5
 
 
-def test_an_arc_within_the_bound_stops_before_the_cap(monkeypatch):
-    monkeypatch.setattr(flow, "LIMIT_PER_AXIS", 16)
-    arc = shared_arc()
-    arc.slews, arc.loads = np.array([1.0, 2.0, 3.0]), np.array([1.0, 2.0, 3.0])
-    arc.selected = {"B=0", "B=1"}
+def test_an_arc_within_the_bound_stops_before_the_cap():
+    arc = bowl_arc()
     rounds = refine_until_done(arc)
-    assert not arc.missed and 0 < rounds < 16 and max(arc.added.values()) < 16
+    assert not arc.missed and 0 < rounds < flow.LIMIT_PER_AXIS
+    assert max(arc.added.values()) < flow.LIMIT_PER_AXIS
 
 
 def test_side_state_runs_keep_the_kit_points_and_mark_states_not_run(tmp_path):
