@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was given, with the requirements and nothing else, to reviewers who had no part in it. Each row below is a fault that was shown with a concrete case, the change made, and the test or run that covers it. Rows 1 to 10 come from the first review of the plan. Rows 11 onwards come from later reviews of changes to the architecture and from the cases of a second review of the plan (marked "second review"). Rows 54 to 62 come from the review of the plan that brings sg13g2_mux4_1 into CI, rows 64 to 70 from the review of the engine rules v8, rows 72 to 76 from the review of the release build and its fixed CI sample, rows 81 to 88 from the review of the PBTI plan, rows 90 to 95 from the review of a side-state rule that was tried against the release's transients per grid point and not landed, rows 101 to 104 from the review of a refinement cap of sixteen, which release run R-7 tried and which was not kept, and rows that were found while building or measuring say so.
+Before design work the plan was given, with the requirements and nothing else, to reviewers who had no part in it. Each row below is a fault that was shown with a concrete case, the change made, and the test or run that covers it. Rows 1 to 10 come from the first review of the plan. Rows 11 onwards come from later reviews of changes to the architecture and from the cases of a second review of the plan (marked "second review"). Rows 54 to 62 come from the review of the plan that brings sg13g2_mux4_1 into CI, rows 64 to 70 from the review of the engine rules v8, rows 72 to 76 from the review of the release build and its fixed CI sample, rows 81 to 88 from the review of the PBTI plan, rows 90 to 95 from the review of a side-state rule that was tried against the release's transients per grid point and not landed, rows 101 to 104 from the review of a refinement cap of sixteen, which release run R-7 tried and which was not kept, rows 105 to 109 from the review of the next release's plan (the enable's start state, the cost measure, the flip-flops and the IO pads), and rows that were found while building or measuring say so.
 
 .. list-table::
    :header-rows: 1
@@ -532,3 +532,33 @@ Before design work the plan was given, with the requirements and nothing else, t
      - minor
      - Not needed with the cap at six. In R-6 the three arcs that reached six on an axis ended in the round after their sixth point, so none was held back.
      - the round counts in the log of R-6
+   * - 105
+     - Review of the next release's plan (its row 21): the plan conditioned every edge by an opposite edge. Sign-off's direct runs of combinational arcs start from DC, as the kit's tables do, and sg13g2_a221oi_1 A1 to Y is 8.7% faster after a real edge, so the new tables would have missed sign-off's 5% bound.
+     - serious
+     - Combinational arcs and the disable keep the DC start, and only the three-state enable is conditioned, as sign-off drives it. ``test:history_start_state`` stays listed.
+     - sign-off's arcs check on the CI sample; the listed strict xfail ``test_rise_after_an_earlier_edge_agrees_with_the_dc_start``
+   * - 106
+     - Review of the next release's plan (its row 22): the budget counted transients. Three edges in one transient, each run to 2% of its rail, are three edge segments against two today, about 1.5 times the CPU time.
+     - serious
+     - The budget is worker CPU time per grid point of the final indices. ``tools/bench_cost.py`` measures it per cell before and after an engine change, in one run on one machine, and the release report gives it per pair.
+     - the cost table of ``reports/release.md``; the row ``output:release_cpu_per_grid_point``
+   * - 107
+     - Review of the next release's plan (its row 23): after a conditioning disable, the 10 MOhm keeper alone would have to carry Z of sg13g2_ebufn_2 across the swing into 613 fF, a time constant of 6.1 us.
+     - serious
+     - A 100 Ohm pull takes Z to the opposite rail while the driver is disabled and is released 1 ns before the enabling edge. The keeper only holds the level after it, a release under 1 ns before the edge is refused, and Z must lie within 2% of its rail at the release.
+     - ``test_enable_starts_after_a_disable_edge``, ``test_a_pull_released_under_1_ns_before_the_enable_is_refused``, ``test_z_short_of_its_pulled_rail_at_the_release_fails_and_caches_nothing``, ``test_enable_against_a_second_simulation``
+   * - 108
+     - Review of the next release's plan (its row 24): removal and the RESET_B pulse width of a flip-flop had no clock-to-Q delay to grow by 10%, because a clock edge under an asserted reset moves nothing, so both bisections would stay undecided. Q_N's reset arc is ``preset``, not ``clear``.
+     - serious
+     - Removal is the release offset at which Q stays within 10% of its reset rail through the clock edge. The RESET_B pulse is the width at which the RESET_B to Q delay grows by 10%. Q_N takes ``preset``.
+     - none yet, because no flip-flop is built. Bisection tests out of the bracket at both ends for each definition come with sg13g2_dfrbp_1.
+   * - 109
+     - Review of the next release's plan (its row 25): the IO pads' transistors sit one and two subcircuit levels down, so a rule that ages the devices of the cell's own subcircuit ages nothing, and sg13g2_LevelUp is called twice in sg13g2_GateDecode with opposite input probabilities. An unaged IO library would pass every gate.
+     - serious
+     - IO cells are flattened to instance paths with a shift source per device path and a duty from its own gate, and each device is stressed at the voltage of its own rail.
+     - none yet, because no IO cell is built. The stress hand check on sg13g2_IOPadTriOut4mA and a test that the aged pad differs from the fresh one come with the pads.
+   * - 110
+     - Found while building the enable's sequence: after the pull is released, XP3 still leaks the charge of the node between XP2 and XP3 into Z, which moves 1 fF by 3.0% of the swing at typ_1p20V_25C and 4.6% at slow_1p08V_125C in the 1 ns before the enabling edge. The check that Z starts within 2% of its rail failed a correct run at 18.6 ps into 1 fF.
+     - moderate
+     - Z must lie within 2% of its rail at the release, where the pull holds it, and short of the first slew threshold of its edge when the enabling edge starts, which a driver that is not disabled would pass.
+     - ``test_z_short_of_its_pulled_rail_at_the_release_fails_and_caches_nothing``; the enable arcs of every corner in the release run

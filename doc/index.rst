@@ -178,11 +178,34 @@ Three-state outputs
 
 sg13g2_ebufn_2 is characterised with the kit's three groups on Z: A to Z ``combinational`` ``positive_unate``, and TE_B to Z ``three_state_disable`` ``positive_unate`` and ``three_state_enable`` ``negative_unate``. Z carries ``three_state : "TE_B"`` and its capacitance with the driver off. A to Z uses only the side states that keep Z enabled (TE_B low). Each enable or disable point runs one edge of TE_B for each output level, with A set to give that level. The sense of each kit group must match the one that ``three_state`` gives, so groups that trade places stop the run.
 
-In the DC and arc decks a 10 MOhm resistor holds every three-state output towards VSS, so that a disabled output has an operating point. The logic check runs every disabling vector a second time with the resistor at VDD, and Z must follow it to within 10% of either rail, which shows that only leakage holds it. For the enable, Z starts at the opposite rail, held there by the same keeper, and the run fails unless Z starts within 2% of that rail. The delay and transition are then measured as for any edge into the load capacitor. The keeper's 0.12 uA changes them by less than 0.2%.
+In the DC and arc decks a 10 MOhm resistor holds every three-state output towards VSS, so that a disabled output has an operating point. The logic check runs every disabling vector a second time with the resistor at VDD, and Z must follow it to within 10% of either rail, which shows that only leakage holds it.
+
+The enable is measured after the sequence that a bus gives the driver, which is also how sign-off drives it. The combinational arcs and the disable keep their start from the DC operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50
+
+   * - time
+     - event
+   * - 0
+     - operating point: driver enabled (TE_B low), A at the level that drives Z to the rail opposite to the one that the enable drives, the pull on
+   * - 10 ps
+     - TE_B disables the driver (50 ps ramp)
+   * - 410 ps
+     - A moves to the level of the measured edge (50 ps ramp)
+   * - 810 ps
+     - the pull is released (its conductance falls to zero over the last 20 ps)
+   * - 1.81 ns
+     - the enabling edge of TE_B starts, at the slew of the point
+
+The pull is a 100 Ohm conductance to the keeper's rail (a behavioural source in ``enable.sp.j2``), so it takes Z to that rail within a few time constants at the heaviest load. After the release only the keeper holds Z. The run fails, naming the point, unless Z lies within 2% of the rail at the release, and unless it is still short of the first slew threshold of its edge when the enabling edge starts. The 2% band is checked at the release and not at the edge, because XP3 still leaks the charge of the node between XP2 and XP3 into Z after the release, which moves a light load by up to 4.6% of the swing in 1 ns (into 1 fF at slow_1p08V_125C). A sequence that releases the pull less than 1 ns before the enabling edge is refused.
+
+From the DC operating point of the disabled driver, the node between XP2 and XP3 sits at 0.205 V, its leakage balance. After the disable it falls only to about 0.4 V, where XP3 stops conducting, and the enable is faster: at fast_1p32V_m40C, 1.419 ns into 16.57 fF, ``cell_rise`` is 32.63 ps after the disable against 39.03 ps from the DC start, and sign-off's direct run gave 33.59 ps there in release run R-7. ``test_enable_against_a_second_simulation`` runs the same sequence in a deck of its own (gear at a 1 ps step, ngspice in batch mode, its own measure statements) and holds all four values within 0.5% or 0.2 ps at that point and at 18.6 ps into 5.5 fF at typ_1p20V_25C. The largest difference there is 0.34% (``cell_rise`` at the fast point).
 
 For the disable, Z drives the load capacitor and a 100 Ohm resistor to the opposite rail through a 0 V source that senses the pin current. The delay runs from TE_B at 50% to where that current falls for the last time through 10% of its value before the edge, and the transition written is the 80% to 20% time of the same fall. The low resistance keeps Z within 2.6% of the resistor's rail, so Z's own capacitance draws almost no current and the load moves the result by less than 0.1 ps. Into 10 kOhm, Z's own capacitance took half of the resistor's current at 5.5 fF. ``cell_rise`` of the disable group releases a Z driven low, and ``cell_fall`` one driven high.
 
-The capacitance of Z is the charge drawn from a ramp on Z, from its start to 50%, over half the swing, with TE_B high, at the middle slew of the kit index, the largest over the levels of A. The kit's tables for Z use different load axes for rise and fall, so the starting grid of each arc of Z is the union of the axes of every kit table. The three-state groups are refined like any arc. The enable needed six added slew points and five added loads, because its delay turns negative at slow slews into light loads (-43.0 ps at 2.507 ns into 5.5 fF, where XP2 turns on before TE_B reaches 50%). At four of the six release corners the enable still misses after six added points on each axis, on ``cell_rise`` at typ_1p50V_25C (2.104 of the allowance), fast_1p32V_m40C (1.573) and fast_1p65V_m40C (1.884) and on ``rise_transition`` at slow_1p35V_125C (1.293), fresh, in release runs R-5 and R-6. At typ_1p50V_25C the worst centre lies at a 2.352 ns slew into 35.5 fF, 24.67 ps in the table against 27.20 ps in ngspice, a delay that is a small difference between two 50% points on a 2.35 ns ramp, and at fast_1p65V_m40C at 1.107 ns into 35.6 fF (15.56 ps against 17.82 ps); at both corners the other tables miss as well, at a 57.6 ps slew into 7 fF to 17 fF (cell_fall 1.27 and 1.29, rise_transition 1.44 and 1.34 of the allowance). These places were read from a run of ``icwear age`` on sg13g2_ebufn_2 alone at the two corner pairs, in a copy of the code of R-6 that printed the worst centre of each table, and its worst figures equal those of R-6. The release leaves sg13g2_ebufn_2 out of those corners, and the rows stand on ``signoff/pending``. A cap of sixteen points per axis was tried in release run R-7 of commit 15c6637 (``reports/release_cap16.md``). The enable then passed the centre check at every corner with eight to twelve added points per axis, and at slow_1p35V_125C it passed sign-off as well. At the three other pairs sign-off's direct runs lay up to 5.4 ps below its tables on ``cell_rise`` at slow slews (39.03 ps against 33.59 ps at a grid point of fast_1p32V_m40C, 1.419 ns into 16.57 fF). The project's deck gives the table's value there with gear at a 1 ps step (39.03 ps), and a keeper of 100 MOhm instead of 10 MOhm lowers it by 1 ps only. The difference is the start state. Sign-off enables the driver 1.2 ns after it has pulled Z low behind a disable edge, while the project starts from the DC operating point with TE_B high. The node between XP2 and XP3 then starts at 0.385 V instead of 0.205 V, because XP3 stops conducting as it falls, and the enable is 5.2 ps faster (33.86 ps against 39.10 ps in a probe deck of the cell at that point, one run from each start state, gear with a 1 ps step). This is the effect that the row ``test:history_start_state`` lists for sg13g2_a221oi_1. The centre check cannot see it, because it runs the same deck as the table, so the cap was set back to six. A ratio of the derate table is undefined where ageing moves a delay by more than its fresh value (a ratio outside 0 to 2), because such a delay is set by where the output switches within a slow ramp. A three-state group has one input edge, which drives both of its tables: the rise of TE_B for the disable and the fall for the enable.
+The capacitance of Z is the charge drawn from a ramp on Z, from its start to 50%, over half the swing, with TE_B high, at the middle slew of the kit index, the largest over the levels of A. The kit's tables for Z use different load axes for rise and fall, so the starting grid of each arc of Z is the union of the axes of every kit table. The three-state groups are refined like any arc, except that an enable arc may take up to sixteen added points on each axis where other arcs take six. Its delay turns negative at slow slews into light loads (-43.0 ps at 2.507 ns into 5.5 fF, where XP2 turns on before TE_B reaches 50%), so it is a small difference between two 50% points on a slow ramp, and it bends where the driver turns on within the ramp. With the start after a disable and a cap of six, the enable still missed the centre check at four release pairs, on ``cell_rise`` in every case but one: 2.148 of the allowance at typ_1p50V_25C (2.35 ns into 35.5 fF, 19.64 ps interpolated against 22.21 ps), 1.770 at eol_fast_1p32V_m40C (2.35 ns into 16.6 fF, -6.32 against -4.19 ps), 1.284 at eol_slow_1p35V_125C (2.35 ns into 9.8 fF, -2.10 against -0.56 ps), and 1.311 on ``rise_transition`` at slow_1p35V_125C (57.6 ps into 6.5 fF). These come from ``icwear age`` on sg13g2_ebufn_2 alone at each pair (run EB-2), which prints the place of the worst centre of each arc in its report. With the cap of sixteen the same run converged with 8 to 13 added points per axis at those pairs (indices 16x22 to 20x27, worst centre 0.70 to 0.95 of the allowance), and with 5 at typ_1p20V_25C (12x19). Release run R-7 had shown that a cap of sixteen alone is not enough, because the tables then followed the DC start and sign-off's direct runs lay up to 5.4 ps below them (``reports/release_cap16.md``). From the start after a disable, the enable measurement run at the same points (run EP-1) lies within 1 ps of sign-off's values of R-7: 32.63 ps against 33.59 ps at fast_1p32V_m40C (1.419 ns into 16.57 fF), 21.78 ps against 22.52 ps at eol_typ_1p50V_25C (1.030 ns into 9.8 fF) and -52.79 ps against -52.42 ps at eol_fast_1p65V_m40C (0.796 ns into 8.4 fF). A ratio of the derate table is undefined where ageing moves a delay by more than its fresh value (a ratio outside 0 to 2), because such a delay is set by where the output switches within a slow ramp. A three-state group has one input edge, which drives both of its tables: the rise of TE_B for the disable and the fall for the enable.
 
 ``python -m icwear.disable --out build/eol --corner typ_1p20V_25C`` is the disable gate. It checks every ``three_state_disable`` group at the middle entry of its written index, fresh and aged, delay and transition, within 5% or 2 ps, against the ngspice program in batch mode, with no sense source: the current of Z is recovered from its voltage as (V - Vpull)/R + C dV/dt. It runs in ``make ci`` after the mapping and never stands on ``signoff/pending``. The capacitance of Z is checked by ``tests/test_three_state.py``: a kit sg13g2_inv_1 drives eight disabled Z pins, against eight times the written value, within 5% or 2 ps of delay.
 

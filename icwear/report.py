@@ -106,8 +106,8 @@ def write(path, plans, profile, fresh, aged, cost, shares=None):
               "Worst error of bilinear interpolation at the cell centres, as a share of the allowance "
               "max(3%, 1.2 ps), after refinement (a figure of 1 or less passes).", "",
               "| arc | group | index | added (slew, load) | states with a full grid | states at the centres | corner "
-              "| worst | table | missed |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "| worst | table | at slew (ps), load (fF) | table, ngspice (ps) | missed |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for plan in plans:
         for arc in plan.arcs:
             for group in arc.groups:
@@ -115,9 +115,13 @@ def write(path, plans, profile, fresh, aged, cost, shares=None):
                 centred = len(arc.at_centres(group.keys))
                 for corner in (fresh, aged):
                     worst = max(((group.worst[(corner.name, table)][0], table) for table in TABLES))
+                    place = group.worst[(corner.name, worst[1])][1]
+                    at = "-" if place is None else f"{place['slew'] * 1e12:.1f}, {place['load'] * 1e15:.2f}"
+                    values = "-" if place is None else f"{place['table_s'] * 1e12:.2f}, {place['ngspice_s'] * 1e12:.2f}"
                     lines.append(f"| {arc.name} | {group.label} | {len(arc.slews)}x{len(arc.loads)} "
                                  f"| {arc.added['slew']}, {arc.added['load']} | {full} of {len(group.keys)} | {centred} "
-                                 f"| {corner.name} | {worst[0]:.3f} | {worst[1]} | {'yes' if arc.missed else 'no'} |")
+                                 f"| {corner.name} | {worst[0]:.3f} | {worst[1]} | {at} | {values} "
+                                 f"| {'yes' if arc.missed else 'no'} |")
     lines += ["", "## Pin capacitance", "",
               "The charge drawn from the ramp start to its 50% point, over half the swing, at the middle slew and load "
               "of the kit index, largest over the side states. The kit's value and range are those of the shipped "

@@ -272,3 +272,13 @@ def test_represented_states_are_left_out_of_the_centres():
     requests = {flow.state_key(state): points for _, _, _, state, points in characteriser.round_requests(None, arc)}
     assert sorted(requests) == ["B=1", "B=2"]
     assert len(requests["B=1"]) == 6 + 2 and len(requests["B=2"]) == 2
+
+
+@pytest.mark.parametrize("kind, cap", [("combinational", 1), ("three_state_enable", 2)])
+def test_only_an_enable_arc_takes_the_enable_cap(monkeypatch, kind, cap):
+    monkeypatch.setattr(flow, "LIMIT_PER_AXIS", 1)
+    monkeypatch.setattr(flow, "ENABLE_LIMIT_PER_AXIS", 2)
+    arc = bowl_arc()
+    arc.kind = kind
+    assert refine_until_done(arc) == cap
+    assert arc.missed and arc.added == {"slew": cap, "load": cap}

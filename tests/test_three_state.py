@@ -246,14 +246,112 @@ def test_z_that_never_settles_when_enabled_fails_with_the_point_named(ebufn, mon
         tristate.enable_points(spec)
 
 
-def test_enable_starts_at_the_keeper_rail(ebufn):
-    plan, _ = ebufn
+def enable_runner(plan, corner_name, slew, load, **options):
     arc = next(arc for arc in plan.arcs if arc.kind == "three_state_enable")
-    runner = tristate.Enable(flow.Characteriser(None, [kit.corner(CORNER)], "unused").specs(
-        plan, arc, kit.corner(CORNER), {}, [(18.6e-12, 5.4993e-15)]))
-    for (waves, (start, _, _)), level in zip(runner.simulate(runner.spec["points"][0]), (1, 0)):
-        assert abs(np.interp(start, waves["time"], waves["v(Z)"]) - 1.2 * (1 - level)) < 0.002
-        assert abs(waves["v(Z)"][-1] - 1.2 * level) < 0.024
+    corner = kit.corner(corner_name)
+    return tristate.Enable(flow.Characteriser(None, [corner], "unused").specs(plan, arc, corner, {}, [(slew, load)]),
+                           **options)
+
+
+def test_enable_starts_after_a_disable_edge(ebufn):
+    plan, _ = ebufn
+    runner = enable_runner(plan, CORNER, 18.6e-12, 5.4993e-15)
+    release = runner.times["release"]
+    edges = runner.simulate(runner.spec["points"][0], ["v(xdut.net2)", "v(xdut.net4)"])
+    for (waves, (start, _, _)), level in zip(edges, (1, 0)):
+        time, z = waves["time"], waves["v(Z)"]
+        assert start - release == pytest.approx(1e-9)
+        assert abs(z[0] - 1.2 * (1 - level)) < 0.002
+        assert abs(np.interp(release, time, z) - 1.2 * (1 - level)) < 0.0024
+        assert abs(z[-1] - 1.2 * level) < 0.024
+
+    # the node between XP2 and XP3 lies at 0.205 V at the operating point of the disabled driver, and about 0.4 V
+    # where the discharge through XP3 stops after a disable
+    (rising, (start, _, _)), _ = edges
+    assert 0.3 < np.interp(start, rising["time"], rising["v(xdut.net2)"]) < 0.5
+
+
+@pytest.mark.parametrize("gap", [1e-9 * (1 - 1e-6), 0.5e-9])
+def test_a_pull_released_under_1_ns_before_the_enable_is_refused(ebufn, gap):
+    plan, _ = ebufn
+    with pytest.raises(MeasurementError, match="less than 1 ns"):
+        tristate.sequence(gap)
+    with pytest.raises(MeasurementError, match="less than 1 ns"):
+        enable_runner(plan, CORNER, 18.6e-12, 5.4993e-15, gap=gap)
+
+
+def test_a_pull_released_1_ns_before_the_enable_is_taken():
+    times = tristate.sequence(1e-9)
+    assert times["enable"] - times["release"] == pytest.approx(1e-9)
+    assert times["disable"] < times["data"] < times["release"] < times["enable"]
+
+
+def test_z_short_of_its_pulled_rail_at_the_release_fails_and_caches_nothing(ebufn, monkeypatch):
+    plan, _ = ebufn
+    monkeypatch.setattr(tristate, "PULL", 1e6)
+    arc = next(arc for arc in plan.arcs if arc.kind == "three_state_enable")
+    corner = kit.corner(CORNER)
+    spec = flow.Characteriser(None, [corner], "unused").specs(plan, arc, corner, {}, [(18.6e-12, 5.4993e-15)])
+    key = tristate.Enable(spec).key(spec["points"][0], "enable")
+    with pytest.raises(MeasurementError, match=r"at slew 18\.6 ps, load 5\.499 fF.*at the release of the pull"):
+        tristate.enable_points(spec)
+    assert engine_cache().get(key) is None
+
+
+def engine_cache():
+    from icwear.spice.engine import engine
+    return engine().cache
+
+
+# second simulation of the enable: the same sequence in a deck of its own, gear at a 1 ps step, ngspice in batch
+# mode and its own measure statements
+
+SECOND_DECK = """* enable of sg13g2_ebufn_2 after a disable edge, gear at 1 ps
+{models}
+.include "{netlist}"
+.temp {temp}
+.option method=gear reltol=1e-4
+Vvdd VDD 0 {vdd}
+Vvss VSS 0 0
+Vte_b TE_B 0 pwl(0 0 10p 0 60p {vdd} {enable} {vdd} {enabled} 0)
+Va_rise A_RISE 0 pwl(0 0 410p 0 460p {vdd})
+Va_fall A_FALL 0 pwl(0 {vdd} 410p {vdd} 460p 0)
+Vpull PULL 0 pwl(0 10m 790p 10m 810p 0)
+Xrise Z_RISE A_RISE TE_B VDD VSS sg13g2_ebufn_2
+Xfall Z_FALL A_FALL TE_B VDD VSS sg13g2_ebufn_2
+Crise Z_RISE 0 {load}
+Cfall Z_FALL 0 {load}
+Rkeep_rise Z_RISE 0 10meg
+Rkeep_fall Z_FALL VDD 10meg
+Bpull_rise Z_RISE 0 i=v(PULL)*v(Z_RISE)
+Bpull_fall Z_FALL 0 i=v(PULL)*(v(Z_FALL)-v(VDD))
+.tran 1p {stop} 0 1p
+.meas tran cell_rise trig v(te_b) val={half} fall=1 targ v(z_rise) val={half} rise=1
+.meas tran cell_fall trig v(te_b) val={half} fall=1 targ v(z_fall) val={half} fall=1
+.meas tran rise_transition trig v(z_rise) val={low} rise=1 td=1.8n targ v(z_rise) val={high} rise=1 td=1.8n
+.meas tran fall_transition trig v(z_fall) val={high} fall=1 td=1.8n targ v(z_fall) val={low} fall=1 td=1.8n
+.end
+"""
+
+
+@pytest.mark.parametrize("corner_name, slew, load", [("fast_1p32V_m40C", 1.419e-9, 16.57e-15),
+                                                     (CORNER, 18.6e-12, 5.4993e-15)])
+def test_enable_against_a_second_simulation(ebufn, tmp_path, corner_name, slew, load):
+    plan, folder = ebufn
+    if corner_name != CORNER:
+        plan, = prepared([CELL], load_profile("eol.toml"), corner_name, tmp_path / "plan")
+    corner = kit.corner(corner_name)
+    runner = enable_runner(plan, corner_name, slew, load)
+    found, = tristate.enable_points(runner.spec)
+
+    vdd, ramp = corner.vdd, slew / 0.6
+    text = SECOND_DECK.format(models="\n".join(corner.model_lines()), netlist=kit.spice_netlist(), temp=corner.temp,
+                              vdd=vdd, enable="1.81n", enabled=f"{1.81e-9 + ramp:.6g}", load=f"{load:.6g}",
+                              stop=f"{1.81e-9 + ramp + 3e-9:.6g}", half=vdd / 2, low=0.2 * vdd, high=0.8 * vdd)
+    second = batch.run(tmp_path / "second", text)
+    for table, value in found.items():
+        print(table, value, second[table])
+        assert abs(value - second[table]) <= max(0.005 * abs(second[table]), 0.2e-12), table
 
 
 # capacitance of Z with the driver off: a kit inverter into eight disabled pins against eight written capacitors

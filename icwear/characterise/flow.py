@@ -16,6 +16,10 @@ OPTIONS = "klu method=gear reltol=1e-4"
 TIMING_OPTIONS = "klu reltol=1e-4"
 SHARE, FLOOR = 0.03, 1.2e-12
 LIMIT_PER_AXIS = 6
+
+# the enable's delay is a small difference of two 50% points on a slow ramp and bends where the driver turns on
+# within it, so its arcs may take more points (8 to 12 per axis at four release pairs)
+ENABLE_LIMIT_PER_AXIS = 16
 EQUAL_SHARE, EQUAL_FLOOR = 0.003, 0.1e-12
 THRESHOLDS = {"delay": 50, "slew_lower": 20, "slew_upper": 80}
 SHARES = [THRESHOLDS[name] / 100 for name in ("delay", "slew_lower", "slew_upper")]
@@ -530,10 +534,11 @@ def judge(arc, measured, corners):
         arc.missed = False
         return False
     size = len(arc.slews) + len(arc.loads)
+    limit = ENABLE_LIMIT_PER_AXIS if arc.kind == "three_state_enable" else LIMIT_PER_AXIS
     if misses["slew"]:
-        arc.slews, arc.added["slew"] = grid.refine(arc.slews, [grid.worst(misses["slew"])], arc.added["slew"], LIMIT_PER_AXIS)
+        arc.slews, arc.added["slew"] = grid.refine(arc.slews, [grid.worst(misses["slew"])], arc.added["slew"], limit)
     if misses["load"]:
-        arc.loads, arc.added["load"] = grid.refine(arc.loads, [grid.worst(misses["load"])], arc.added["load"], LIMIT_PER_AXIS)
+        arc.loads, arc.added["load"] = grid.refine(arc.loads, [grid.worst(misses["load"])], arc.added["load"], limit)
     if len(arc.slews) + len(arc.loads) == size:
         arc.missed = True
         return False

@@ -58,6 +58,7 @@ class TwoEdges:
         self.settled = {}
         self.follow_output = follow_output
         self.stopped = False
+        self.lead = LEAD
 
     def recall(self, label, point):
         """(window, output edge) of the nearest point run before on this edge, by load and then by slew.
@@ -115,16 +116,11 @@ class TwoEdges:
 
     def commands(self, point, rising, window, finer=1, output_ramp=0.0):
         ramp = self.ramp(point["slew"])
-        start = LEAD
+        start = self.lead
         stop = start + ramp + window
         step = self.step(ramp, output_ramp) / finer
-        vdd, related = self.vdd, self.spec["related"]
-        low, high = (0.0, vdd) if rising else (vdd, 0.0)
-        pulse = f"[ 0 {low:.9g} {start:.9g} {low:.9g} {start + ramp:.9g} {high:.9g} ]"
-        lines = [f"alter @{_source(related)}[pwl] = {pulse}"]
-        for pin in self.spec["inputs"]:
-            if pin != related:
-                lines.append(f"alter @{_source(pin)}[pwl] = {_constant(vdd * point['state'][pin])}")
+        vdd = self.vdd
+        lines = self.drive(point, rising, start, ramp)
         for pin in self.spec["outputs"]:
             lines.append(f"alter cload_{pin.lower()} = {point['load']:.9g}")
         for source, level in point.get("levels", {}).items():
@@ -135,6 +131,17 @@ class TwoEdges:
             lines.append(f"stop when v({self.spec['pin'].lower()}) {'>' if target else '<'} {band:.9g}")
         lines.append(f"tran {step:.6g} {stop:.9g} 0 {step:.6g}")
         return lines, (start, stop, ramp)
+
+    def drive(self, point, rising, start, ramp):
+        """The input sources of one edge: the related pin's ramp from start, every other input held at its level."""
+        vdd, related = self.vdd, self.spec["related"]
+        low, high = (0.0, vdd) if rising else (vdd, 0.0)
+        pulse = f"[ 0 {low:.9g} {start:.9g} {low:.9g} {start + ramp:.9g} {high:.9g} ]"
+        lines = [f"alter @{_source(related)}[pwl] = {pulse}"]
+        for pin in self.spec["inputs"]:
+            if pin != related:
+                lines.append(f"alter @{_source(pin)}[pwl] = {_constant(vdd * point['state'][pin])}")
+        return lines
 
     def stops(self, point):
         """Whether the runs of the point stop where the output reaches its band: only where it follows an output edge
@@ -219,7 +226,7 @@ class TwoEdges:
         if not stopped:
             return None
         reached = waves["time"][-1]
-        return ["delete all", f"stop when time > {reached + WATCH * (reached - LEAD):.9g}", "resume"]
+        return ["delete all", f"stop when time > {reached + WATCH * (reached - self.lead):.9g}", "resume"]
 
     def key(self, point, kind):
         semantic = json.dumps({"kind": kind, "rules": RULES, "related": self.spec["related"], "pin": self.spec["pin"],

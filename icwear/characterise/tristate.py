@@ -16,6 +16,29 @@ CODE = hashlib.sha256(Path(__file__).read_bytes()).hexdigest()
 
 # the output edge of each table: enable drives Z to the level, disable releases Z from the opposite level
 OUTPUT = {"rise": 1, "fall": 0}
+OTHER = {"rise": "fall", "fall": "rise"}
+
+# enable sequence: disable, data, release of the pull, enabling edge
+SEQUENCE_RAMP = 50e-12
+SETTLE = 0.4e-9
+GAP = 1e-9
+MINIMUM_GAP = 1e-9
+PULL_FADE = 20e-12
+ENABLE_RULE = ("enable after a disable: driver enabled at the operating point with the opposite data, disabled at "
+               "the lead, data moved, output held by the pull, the pull released at least 1 ns before the enabling "
+               "edge, the keeper alone after it")
+
+
+def sequence(gap=GAP):
+    """Start times of the enable's sequence: the disabling edge, the data edge, the end of the pull and the
+    enabling edge."""
+    if not gap >= MINIMUM_GAP * (1 - 1e-9):
+        raise MeasurementError(f"the pull is released {gap * 1e9:.4g} ns before the enabling edge, less than "
+                               f"{MINIMUM_GAP * 1e9:.4g} ns, so the output is not left to the keeper alone")
+    disable = tasks.LEAD
+    data = disable + SETTLE
+    release = data + SETTLE
+    return {"disable": disable, "data": data, "release": release, "enable": release + gap}
 
 
 def _point(point, spec, name):
@@ -37,25 +60,67 @@ class ThreeState(tasks.TwoEdges):
 
 
 class Enable(ThreeState):
-    """The enabling edge of the related pin for each output level, with the output held at the other rail by the
-    keeper until the driver takes it."""
+    """The enabling edge of the related pin for each output level, after the sequence that a bus gives the driver.
 
-    def __init__(self, spec):
+    At the operating point the driver is enabled, with the data that drives the output to the rail opposite to the
+    one that the enable drives. The related pin then disables the driver, the data moves to the level of the
+    measured edge, and a pull of PULL ohms holds the output at its rail until it is released, at least MINIMUM_GAP
+    before the enabling edge, after which only the keeper holds it. The inner nodes of the driver then start where a
+    disable edge left them: from the DC operating point of the disabled driver the node between XP2 and XP3 of
+    sg13g2_ebufn_2 sits at 0.205 V instead of 0.385 V, and the enable is 5.2 ps slower at fast_1p32V_m40C."""
+
+    def __init__(self, spec, gap=GAP):
         super().__init__(spec, follow_output=True)
+        self.times = sequence(gap)
+        self.lead = self.times["enable"]
+
+    def key(self, point, kind):
+        return super().key({**point, "sequence": {**self.times, "ramp": SEQUENCE_RAMP, "fade": PULL_FADE,
+                                                  "rule": ENABLE_RULE}}, kind)
+
+    def drive(self, point, rising, start, ramp):
+        vdd, related, times = self.vdd, self.spec["related"], self.times
+        on, off = (vdd, 0.0) if rising else (0.0, vdd)
+        disable, settle = times["disable"], times["disable"] + SEQUENCE_RAMP
+        lines = [f"alter @v{related.lower()}[pwl] = [ 0 {on:.9g} {disable:.9g} {on:.9g} {settle:.9g} {off:.9g} "
+                 f"{start:.9g} {off:.9g} {start + ramp:.9g} {on:.9g} ]"]
+        data, moved = times["data"], times["data"] + SEQUENCE_RAMP
+        for pin in self.spec["inputs"]:
+            if pin == related:
+                continue
+            before, after = (vdd * point[when].get(pin, point["state"][pin]) for when in ("before", "state"))
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ 0 {before:.9g} {data:.9g} {before:.9g} {moved:.9g} "
+                         f"{after:.9g} ]")
+        release, fade = times["release"], times["release"] - PULL_FADE
+        lines.append(f"alter @vgpull_{self.spec['pin'].lower()}[pwl] = [ 0 {1 / PULL:.9g} {fade:.9g} "
+                     f"{1 / PULL:.9g} {release:.9g} 0 ]")
+        return lines
 
     def simulate(self, point, extra=()):
         found = []
         pin = self.spec["pin"]
         for name, level in OUTPUT.items():
             edge_point = _point(point, self.spec, name)
+            edge_point["before"] = self.spec["data"][OTHER[name]]
             edge_point["after"] = [level, 1 - level] if self.rising else [1 - level, level]
             edge_point["levels"] = {f"vkeep_{pin.lower()}": 1 - level}
             waves, times = self.edge(edge_point, self.rising, extra, label=name)
-            start = times[0]
-            held = np.interp(start, waves["time"], waves[f"v({pin})"])
-            if abs(held - (1 - level) * self.vdd) > tasks.REACH * self.vdd:
-                raise MeasurementError(f"{pin} starts at {held:.4g} V, not within {tasks.REACH:.0%} of the rail "
-                                       "that the keeper holds, so the driver is not disabled before the edge")
+            rail = (1 - level) * self.vdd
+            held = np.interp(self.times["release"], waves["time"], waves[f"v({pin})"])
+            if abs(held - rail) > tasks.REACH * self.vdd:
+                raise MeasurementError(f"{pin} is at {held:.4g} V at the release of the pull "
+                                       f"({self.times['release']:.4g} s), not within {tasks.REACH:.0%} of the "
+                                       f"{rail:.4g} V rail that the pull takes it to")
+
+            # the inner node of the disabled driver still leaks into the output after the release (Z of
+            # sg13g2_ebufn_2 into 1 fF moves 4.6% of the swing in 1 ns at slow_1p08V_125C), so the edge start is
+            # judged against the first slew threshold that the output edge crosses
+            first = min(self.thresholds[1], 1 - self.thresholds[2])
+            held = np.interp(times[0], waves["time"], waves[f"v({pin})"])
+            if abs(held - rail) >= first * self.vdd:
+                raise MeasurementError(f"{pin} is at {held:.4g} V when the enable starts ({times[0]:.4g} s), "
+                                       f"{first:.0%} of the swing or more from the {rail:.4g} V rail, so the driver "
+                                       "is not disabled before the edge")
             found.append((waves, times))
         return found
 
