@@ -7,6 +7,9 @@ import sys
 from pathlib import Path
 
 from . import derate, kit
+from .liberty import LibertyError
+from .liberty.header import group_end
+from .liberty.merge import CELL_NAME
 from .spice.cache import digest
 
 PACKAGE = Path(__file__).resolve().parent
@@ -79,6 +82,36 @@ def check_digests(out, bases):
         listed = ", ".join(f"{name} {value[:12]}" for name, value in found.items())
         raise ReleaseError(f"the libraries were made from different inputs: {listed}")
     return next(iter(found.values()))
+
+
+# cells of the merged libraries
+
+def library_cells(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReleaseError(f"no library {path}")
+    text = path.read_text()
+    if not re.match(r"library\s*\(", text):
+        raise ReleaseError(f"{path}: the file does not start with a library group")
+    try:
+        end = group_end(text, 0)
+    except LibertyError as error:
+        raise ReleaseError(f"{path}: {error}") from None
+    if text[end:].strip():
+        raise ReleaseError(f"{path}: text follows the library group")
+    cells = CELL_NAME.findall(text)
+    if not cells:
+        raise ReleaseError(f"{path}: the library holds no cell")
+    foreign = [cell for cell in cells if cell not in RELEASE]
+    if foreign:
+        raise ReleaseError(f"{path}: {', '.join(foreign)} is not a cell of the release")
+    return set(cells)
+
+
+def release_libraries(out, bases):
+    """{library: the cells that it holds} for the merged library of every base corner and its eol_ twin."""
+    return {name: library_cells(Path(out) / "liberty" / f"{name}.lib")
+            for base in bases for name in (base, f"eol_{base}")}
 
 
 # release report
@@ -185,7 +218,7 @@ def supply_order(folder, bases):
 
 
 def report_text(corners, costs, bases, digest_value, commit, command, run, verdict, pending, derates=None,
-                histograms=None, supply=None):
+                histograms=None, supply=None, libraries=None):
     lines = ["# Release build", "",
              f"Commit: `{commit}`", "", f"Input digest: `{digest_value}`", "", f"Command: `{command}`", "",
              f"Run: {run}", "", "Verdict of the release sign-off:", "", f"    {verdict}", ""]
@@ -214,13 +247,24 @@ def report_text(corners, costs, bases, digest_value, commit, command, run, verdi
     lines += ["", "The cost is that of `icwear age` for each corner pair, fresh and end of life, in this run. CPU time counts "
               "the process and its workers, and grid points count each arc's final index once per corner.", "",
               "| corner pair | wall (s) | CPU (s) | workers | CPU over wall times workers | transients "
-              "| points simulated | points from the cache | grid points | transients per grid point |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "| points simulated | points from the cache | grid points | transients per grid point "
+              "| CPU per grid point (s) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for base in bases:
         cost = costs[base]
         lines.append(f"| {base} | {cost['wall']:.0f} | {cost['cpu']:.0f} | {cost['jobs']} "
                      f"| {cost['cpu'] / (cost['wall'] * cost['jobs']):.2f} | {cost['transients']} | {cost['simulated']} "
-                     f"| {cost['cached']} | {cost['points']} | {cost['transients'] / cost['points']:.1f} |")
+                     f"| {cost['cached']} | {cost['points']} | {cost['transients'] / cost['points']:.1f} "
+                     f"| {cost['cpu'] / cost['points']:.2f} |")
+    if libraries is not None:
+        lines += ["", "## Cells of each library", "",
+                  "Read from the merged library of each corner in `build/release/liberty/`. A cell marked x is held "
+                  "by the library, and a dash marks one that the library lacks.", "",
+                  "| library | " + " | ".join(RELEASE) + " |", "|---|" + "---|" * len(RELEASE)]
+        for base in bases:
+            for name in (base, f"eol_{base}"):
+                held = libraries[name]
+                lines.append(f"| {name} | " + " | ".join("x" if cell in held else "-" for cell in RELEASE) + " |")
     if supply:
         lines += ["", "## Ageing against the supply", "",
                   f"The aged-over-fresh ratio of {ORDER_ARC[0]} {ORDER_ARC[1]} to {ORDER_ARC[2]} at the centre of its "
@@ -317,8 +361,9 @@ def main(argv=None):
             histograms = {base: histogram_rows(Path(arguments.out) / "report" / base / "histograms.md")
                           for base in arguments.bases}
             supply = supply_order(Path(arguments.out) / "derate", arguments.bases)
+            libraries = release_libraries(arguments.out, arguments.bases)
             text = report_text(corners, costs, arguments.bases, value, commit, command, arguments.run, verdict,
-                               pending, derates, histograms, supply)
+                               pending, derates, histograms, supply, libraries)
             Path(arguments.to).write_text(text)
             print(f"wrote {arguments.to}")
             return 0

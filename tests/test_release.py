@@ -130,7 +130,8 @@ def test_release_report_reads_back():
     text = report()
     assert release.check_report(text, ["test:history_start_state"]) == []
     assert "| eol_slow_1p08V_125C | 0 | - | - |" in text
-    assert "| slow_1p08V_125C | 100 | 700 | 8 | 0.88 | 4400 | 2100 | 30 | 400 | 11.0 |" in text
+    assert "| slow_1p08V_125C | 100 | 700 | 8 | 0.88 | 4400 | 2100 | 30 | 400 | 11.0 | 1.75 |" in text
+    assert "Cells of each library" not in text
     assert release.check_report(report(pending=()), []) == []
 
 
@@ -197,6 +198,65 @@ def test_variants_list_the_cells_of_the_request():
 ])
 def test_a_cell_missing_or_extra_fails(cells, problem):
     assert release.cell_problems(cells) == [problem]
+
+
+# cells of each library
+
+def merged(path, cells):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    body = "".join(f"  cell ({cell}) {{\n    area : 5.4432;\n  }}\n" for cell in cells)
+    path.write_text(f'library (icwear_test) {{\n  comment : "inputs sha256 {ONE}";\n{body}}}\n')
+    return path
+
+
+def cell_table(tmp_path, lacking):
+    for base in BASES:
+        for name in (base, f"eol_{base}"):
+            merged(tmp_path / "liberty" / f"{name}.lib", [cell for cell in release.RELEASE
+                                                         if cell not in lacking.get(name, ())])
+    libraries = release.release_libraries(tmp_path, BASES)
+    text = release.report_text({}, {base: {"wall": 100.0, "cpu": 700.0, "jobs": 8, "transients": 4400,
+                                           "simulated": 2100, "cached": 30, "points": 400} for base in BASES},
+                               BASES, ONE, "0" * 40, "make release", "R-1", "SIGNOFF PASS icwear-release", [],
+                               libraries=libraries)
+    return text.split("## Cells of each library", 1)[1].splitlines()
+
+
+def test_a_library_lacking_one_cell(tmp_path):
+    rows = cell_table(tmp_path, {"eol_slow_1p08V_125C": ["sg13g2_ebufn_2"]})
+    assert "| library | sg13g2_inv_1 | sg13g2_a221oi_1 | sg13g2_mux4_1 | sg13g2_xnor2_1 | sg13g2_ebufn_2 " \
+           "| sg13g2_buf_8 | sg13g2_nor2b_1 |" in rows
+    assert "| eol_slow_1p08V_125C | x | x | x | x | - | x | x |" in rows
+    assert "| slow_1p08V_125C | x | x | x | x | x | x | x |" in rows
+
+
+def test_two_libraries_lacking_different_cells(tmp_path):
+    rows = cell_table(tmp_path, {"typ_1p20V_25C": ["sg13g2_mux4_1"], "eol_slow_1p08V_125C": ["sg13g2_a221oi_1"]})
+    assert "| typ_1p20V_25C | x | x | - | x | x | x | x |" in rows
+    assert "| eol_typ_1p20V_25C | x | x | x | x | x | x | x |" in rows
+    assert "| eol_slow_1p08V_125C | x | - | x | x | x | x | x |" in rows
+
+
+def test_a_missing_library_fails_the_cell_table(tmp_path):
+    for base in BASES:
+        merged(tmp_path / "liberty" / f"{base}.lib", release.RELEASE)
+    with pytest.raises(release.ReleaseError, match="no library .*eol_typ_1p20V_25C.lib"):
+        release.release_libraries(tmp_path, BASES)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "does not start with a library group"),
+    ("cell (sg13g2_inv_1) {\n}\n", "does not start with a library group"),
+    ("library (icwear_test) {\n  cell (sg13g2_inv_1) {\n  }\n", "unbalanced braces"),
+    ("library (icwear_test) {\n  cell (sg13g2_inv_1) {\n  }\n}\n}\n", "text follows"),
+    ("library (icwear_test) {\n  delay_model : table_lookup;\n}\n", "holds no cell"),
+    ("library (icwear_test) {\n  cell (nokit_inv_1) {\n  }\n}\n", "not a cell of the release"),
+])
+def test_an_unreadable_library_fails_the_cell_table(tmp_path, text, message):
+    path = tmp_path / "typ_1p20V_25C.lib"
+    path.write_text(text)
+    with pytest.raises(release.ReleaseError, match=message):
+        release.library_cells(path)
 
 
 # histograms per fresh corner
