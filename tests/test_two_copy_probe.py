@@ -96,11 +96,47 @@ def test_saving_fails_on_garbled_times(probe, times):
         probe.saving(*times)
 
 
+def result(cpu=1.0, points=1):
+    return {"cpu": cpu, "points": points, "transients": 1, "dc_iterations": 1, "transient_iterations": 1,
+            "longer_edge": 1, "values": values(p1=(1.0, 1.0))}
+
+
 def test_summary_fails_without_both_variants(probe):
-    result = {"cpu": 1.0, "points": 1, "transients": 1, "dc_iterations": 1, "transient_iterations": 1,
-              "longer_edge": 1, "values": values(p1=(1.0, 1.0))}
     with pytest.raises(probe.ProbeError, match="variants"):
-        probe.summary({cell: {probe.ENGINE: result} for cell in probe.ARCS})
+        probe.summary({cell: {probe.ENGINE: probe.merged([result()])} for cell in probe.ARCS})
+
+
+@pytest.mark.parametrize("shares", [(1.001, 1.003, 1.002), (1.003, 1.002, 1.001)])
+def test_summary_total_keeps_the_largest_difference_of_any_arc(probe, shares):
+    found = {}
+    for cell, share in zip(probe.ARCS, shares):
+        copies = {**result(1.2), "values": {"p1": {"cell_rise": share, "cell_fall": 1.0, "rise_transition": 1.0,
+                                                   "fall_transition": 1.0}}}
+        engine = {**result(1.0), "values": {"p1": {"cell_rise": 1.0, "cell_fall": 1.0, "rise_transition": 1.0,
+                                                   "fall_transition": 1.0}}}
+        found[cell] = {probe.ENGINE: probe.merged([engine]), probe.COPIES: probe.merged([copies])}
+    rows = probe.summary(found)
+    assert rows[-1]["delay"][0] == pytest.approx(0.003)
+    assert rows[-1]["saving"] == pytest.approx(-0.2) and rows[-1]["savings"] == [pytest.approx(-0.2)]
+    assert "| no |" in probe.table(rows, "a test", 1)
+
+
+# repeats
+@pytest.mark.parametrize("times", [(2.0, 1.5), (1.5, 2.0)])
+def test_repeats_keep_the_least_cpu_time_in_either_order(probe, times):
+    found = probe.merged([result(cpu) for cpu in times])
+    assert found["cpu"] == 1.5 and found["cpu_runs"] == list(times)
+
+
+def test_repeats_that_differ_in_a_count_fail(probe):
+    with pytest.raises(probe.ProbeError, match="points"):
+        probe.merged([result(points=12320), result(points=12321)])
+
+
+@pytest.mark.parametrize("repeats", [[], [result(0.0)], [result("1.5 s")], [result(1.0), result(math.nan)]])
+def test_repeats_missing_or_garbled_fail(probe, repeats):
+    with pytest.raises(probe.ProbeError):
+        probe.merged(repeats)
 
 
 # ngspice counts

@@ -231,6 +231,22 @@ def iterations(said):
     return {"dc_iterations": total - transient, "transient_iterations": transient}
 
 
+def merged(repeats):
+    """One variant's repeats as one result with the least CPU time, because every other count and value of a run
+    must repeat exactly and only the CPU time is disturbed by the rest of the machine."""
+    if not repeats:
+        raise ProbeError("no run of the variant")
+    first = repeats[0]
+    for other in repeats[1:]:
+        changed = sorted(name for name in set(first) | set(other) if name != "cpu" and first.get(name) != other.get(name))
+        if changed:
+            raise ProbeError(f"repeats of one variant differ in {', '.join(changed)}")
+    times = [result["cpu"] for result in repeats]
+    if not all(isinstance(cpu, float) and cpu > 0 and math.isfinite(cpu) for cpu in times):
+        raise ProbeError(f"CPU times {times}")
+    return {**first, "cpu": min(times), "cpu_runs": times}
+
+
 def largest_difference(reference, other, tables):
     """(|other/reference - 1|, table, point) of the largest difference over every point and the tables named; both
     variants must hold the same points and a finite, nonzero value of each table."""
@@ -274,6 +290,7 @@ def summary(found):
         row = {"arc": f"{cell} {related} to {pin}", "state": state, "longer_edge": results[0]["longer_edge"],
                **{name: [result[name] for result in results] for name in counted}}
         row["saving"] = saving(*row["cpu"])
+        row["savings"] = [saving(*pair) for pair in zip(*(result["cpu_runs"] for result in results), strict=True)]
         row["delay"] = largest_difference(results[0]["values"], results[1]["values"], DELAYS)
         row["slew"] = largest_difference(results[0]["values"], results[1]["values"], SLEWS)
         rows.append(row)
@@ -282,20 +299,25 @@ def summary(found):
              "delay": max((row["delay"] for row in rows), key=lambda entry: entry[0]),
              "slew": max((row["slew"] for row in rows), key=lambda entry: entry[0])}
     total["saving"] = saving(*total["cpu"])
+    runs = [[sum(times) for times in zip(*(found[cell][variant]["cpu_runs"] for cell in ARCS))] for variant in VARIANTS]
+    total["savings"] = [saving(*pair) for pair in zip(*runs)]
     return rows + [total]
 
 
-def table(rows, made_by):
-    lines = [f"Made by {made_by} at {CORNER}, fresh netlists, from an empty cache. The saving is that of two "
-             f"copies on the engine's CPU time. Two copies are worth taking at a saving of at least {SAVING:.0%} "
-             f"with no delay or slew further than {AGREEMENT:.1%} from the engine's.", "",
-             "| arc | side state | CPU engine (s) | CPU two copies (s) | saving | largest delay difference | "
-             "largest slew difference | worth taking |",
-             "|---|---|---|---|---|---|---|---|"]
+def table(rows, made_by, repeats):
+    lines = [f"Made by {made_by} at {CORNER}, fresh netlists, each run from an empty cache. A CPU time is the least "
+             f"of {repeats} runs in processes of their own, and the saving is that of two copies on the engine's CPU "
+             f"time. Two copies are worth taking at a saving of at least {SAVING:.0%} with no delay or slew further "
+             f"than {AGREEMENT:.1%} from the engine's.", "",
+             "| arc | side state | CPU engine (s) | CPU two copies (s) | saving | saving of each repeat | largest delay "
+             "difference | largest slew difference | worth taking |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         state = " ".join(f"{pin}={level}" for pin, level in row["state"].items()) or "-"
         worst = max(row["delay"][0], row["slew"][0])
+        each = ", ".join(f"{share:.0%}" for share in row["savings"])
         lines.append(f"| {row['arc']} | {state} | {row['cpu'][0]:.2f} | {row['cpu'][1]:.2f} | {row['saving']:.1%} | "
+                     f"{each} | "
                      f"{row['delay'][0]:.3%} ({row['delay'][1]}) | {row['slew'][0]:.3%} ({row['slew'][1]}) | "
                      f"{'yes' if worth_it(row['saving'], worst) else 'no'} |")
     lines += ["", "Every time point of two copies evaluates both cells, so the device work is the Newton iterations "
@@ -317,18 +339,27 @@ def table(rows, made_by):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/two_copy")
+    parser.add_argument("--repeats", type=int, default=5)
     options = parser.parse_args()
-    jobs = [(cell, variant) for cell in ARCS for variant in VARIANTS]
+    if options.repeats < 1:
+        parser.error("--repeats must be at least 1")
+
+    # both variants of an arc side by side, so that they share the state of the machine
+    jobs = [(cell, variant, repeat) for repeat in range(options.repeats) for cell in ARCS for variant in VARIANTS]
     context = multiprocessing.get_context("spawn")
     with context.Pool(2, maxtasksperchild=1) as pool:
-        results = pool.starmap(run, [(cell, variant, options.out) for cell, variant in jobs], chunksize=1)
-    found = {}
-    for (cell, variant), result in zip(jobs, results):
-        found.setdefault(cell, {})[variant] = result
+        results = pool.starmap(run, [(cell, variant, Path(options.out) / f"repeat_{repeat}")
+                                     for cell, variant, repeat in jobs], chunksize=1)
+    repeats = {}
+    for (cell, variant, _), result in zip(jobs, results):
+        repeats.setdefault(cell, {}).setdefault(variant, []).append(result)
+    found = {cell: {variant: merged(runs) for variant, runs in variants.items()} for cell, variants in repeats.items()}
+    for cell, variants in found.items():
         related, pin, _ = ARCS[cell]
-        print(f"{cell} {related} to {pin}, {variant}: CPU {result['cpu']:.2f} s, {result['points']:,} time points, "
-              f"{result['transients']} transients, {result['dc_iterations']:,} DC and "
-              f"{result['transient_iterations']:,} transient iterations")
+        for variant, result in variants.items():
+            print(f"{cell} {related} to {pin}, {variant}: CPU {', '.join(f'{cpu:.2f}' for cpu in result['cpu_runs'])} "
+                  f"s, {result['points']:,} time points, {result['transients']} transients, "
+                  f"{result['dc_iterations']:,} DC and {result['transient_iterations']:,} transient iterations")
     rows = summary(found)
     for row in rows:
         print(f"{row['arc']}: two copies save {row['saving']:.1%} of the CPU time, largest difference "
@@ -337,8 +368,9 @@ def main():
     Path(options.out).mkdir(parents=True, exist_ok=True)
     Path(options.out, "probe.json").write_text(json.dumps(found, indent=1))
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    made_by = f"`python tools/two_copy_probe.py --out {options.out}`" + (f" of commit {commit}" if commit else "")
-    Path(options.out, "probe.md").write_text(table(rows, made_by))
+    made_by = (f"`python tools/two_copy_probe.py --out {options.out} --repeats {options.repeats}`"
+               + (f" of commit {commit}" if commit else ""))
+    Path(options.out, "probe.md").write_text(table(rows, made_by, options.repeats))
 
 
 if __name__ == "__main__":
