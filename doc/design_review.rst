@@ -561,4 +561,4 @@ Before design work the plan was given, with the requirements and nothing else, t
      - Found while building the enable's sequence: after the pull is released, XP3 still leaks the charge of the node between XP2 and XP3 into Z, which moves 1 fF by 3.0% of the swing at typ_1p20V_25C and 4.6% at slow_1p08V_125C in the 1 ns before the enabling edge. The check that Z starts within 2% of its rail failed a correct run at 18.6 ps into 1 fF.
      - moderate
      - Z must lie within 2% of its rail at the release, where the pull holds it, and short of the first slew threshold of its edge when the enabling edge starts, which a driver that is not disabled would pass.
-     - ``test_z_short_of_its_pulled_rail_at_the_release_fails_and_caches_nothing``; the enable arcs of every corner in the release run
+     - ``test_z_short_of_its_pulled_rail_at_the_release_fails_and_caches_nothing``, ``test_z_start_against_the_first_slew_threshold`` (a threshold just under and just over the 3.0% drift into 1 fF); the enable arcs of every corner in the release run

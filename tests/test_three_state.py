@@ -286,6 +286,19 @@ def test_a_pull_released_1_ns_before_the_enable_is_taken():
     assert times["disable"] < times["data"] < times["release"] < times["enable"]
 
 
+# Z into 1 fF drifts 3.0% of the swing from its rail between the release and the enabling edge at typ_1p20V_25C
+@pytest.mark.parametrize("first, fails", [(0.028, True), (0.032, False)])
+def test_z_start_against_the_first_slew_threshold(ebufn, first, fails):
+    plan, _ = ebufn
+    runner = enable_runner(plan, CORNER, 18.6e-12, 1e-15)
+    runner.thresholds = [0.5, first, 1 - first]
+    if fails:
+        with pytest.raises(MeasurementError, match="when the enable starts"):
+            runner.simulate(runner.spec["points"][0])
+    else:
+        runner.simulate(runner.spec["points"][0])
+
+
 def test_z_short_of_its_pulled_rail_at_the_release_fails_and_caches_nothing(ebufn, monkeypatch):
     plan, _ = ebufn
     monkeypatch.setattr(tristate, "PULL", 1e6)
