@@ -719,4 +719,6 @@ Budget
 
 CI may take 60 minutes on two cores. The runs of the table above took 69 min 13 s (CI-B), 61 min 43 s (CI-C) and 56 min 43 s (CI-D), each beside the release build on the six other cores of the machine for most of its length. In CI-B the checks spent 10 minutes on one operating point (the aged ``adder4`` path at ``eol_fast_1p32V_m40C`` with KLU), which CI-C solved with Sparse 1.3, so that its checks took 4 min 19 s instead of 14 minutes. Sign-off runs each of the four threshold and variability benches once for each of the twelve library corners, which took 7 min 16 s of CI-B's sign-off and 472 s of CI-C's. CI-D serves the eleven repeats of each bench from the study cache (section Threshold study), and its spec check took 310 s and its faults 435 s, against 472 s and 648 s in CI-C. In CI-C the tests took 27 min 45 s beside ``make ci``, installation about 1 minute, ``icwear age`` 1734 s for the typical pair (2273 s of CPU time), 240 s for the slow pair and 258 s for the fast pair, and sign-off about 19 minutes, of which the faults took 648 s. Every batch ngspice run holds to one thread, because two OpenMP threads on cores that other runs keep busy stalled the disable gate for minutes.
 
+The cost of the engine is worker CPU time per grid point of the final indices, because a transient can hold one edge or two and its length varies by corner and arc. ``tools/bench_cost.py`` measures it per cell for two code versions in one run on one machine (``reports/bench_cost.md``, run B-1). The start of the enable after a disable, which adds about 1.8 ns to every enable transient, raised sg13g2_ebufn_2 from 0.127 s to 0.187 s per grid point at typ_1p20V_25C, and the six CI cells together from 0.256 s to 0.278 s, where cells whose counts did not change moved by up to 13% with the load of the machine. Two copies of a cell in one deck, one driven by each input edge of a point from its own operating point, were measured by ``tools/two_copy_probe.py`` on one 7x7 grid of sg13g2_nor2b_1, sg13g2_xnor2_1 and sg13g2_a221oi_1 (``reports/two_copy_probe.md``). They cost 16% more CPU time than one transient per edge (6% to 29% per arc), because every time point and iteration then solves both copies, the joint run is no shorter than the longer edge, and the finer step of one edge is applied to both. They also differed from the engine by up to 0.159%, so the engine keeps one transient per edge. The release's CPU time per grid point stands on ``signoff/pending`` against a target of half that of run R-6 at every pair.
+
 With sg13g2_mux4_1 added to the CI sample, commit b74df8e held to two cores took 78 min 9 s, 63 min 55 s of it up to the end of ``icwear age``, so the cell does not fit CI, although its sign-off passed the cell at both corners (``reports/budget_mux4.md``). It takes 4468 s of CPU time against 2157 s for the six CI cells together, half of it in S0 to X, whose 16 states differ by up to 20%. It stands on ``signoff/pending``.

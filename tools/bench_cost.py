@@ -198,6 +198,7 @@ def main(argv=None):
 
     text = "\n".join([
         "# Cost of two code versions", "",
+        f"Made by `python tools/bench_cost.py {' '.join(sys.argv[1:] if argv is None else argv)}`.", "",
         f"`icwear age` at {BASE}, fresh and end of life, with the profile {profile.relative_to(ROOT)} of the working "
         f"tree and {options.jobs} workers, each cell in a build folder of its own from an empty cache, the two "
         "versions one after the other on this machine. CPU time counts the process and its workers, and grid "
