@@ -562,3 +562,8 @@ Before design work the plan was given, with the requirements and nothing else, t
      - moderate
      - Z must lie within 2% of its rail at the release, where the pull holds it, and short of the first slew threshold of its edge when the enabling edge starts, which a driver that is not disabled would pass.
      - ``test_z_short_of_its_pulled_rail_at_the_release_fails_and_caches_nothing``, ``test_z_start_against_the_first_slew_threshold`` (a threshold just under and just over the 3.0% drift into 1 fF); the enable arcs of every corner in the release run
+   * - 111
+     - Found by run EB-2 (``icwear age`` on sg13g2_ebufn_2 alone at the four release pairs where it was left out): with the enable started after a disable and six added points per axis, its arc still missed the centre check, on ``cell_rise`` at 2.148 of the allowance at typ_1p50V_25C (2.35 ns into 35.5 fF, 19.64 ps interpolated against 22.21 ps), 1.770 at eol_fast_1p32V_m40C (2.35 ns into 16.6 fF, -6.32 against -4.19 ps) and 1.284 at eol_slow_1p35V_125C, and on ``rise_transition`` at 1.311 at slow_1p35V_125C. Each miss lies at a slow slew into a light load, where the delay is a small difference between two 50% points and bends where the driver turns on within the ramp, so the 1.2 ps floor of the allowance is the whole margin. The same points lie within 1 ps of sign-off's direct runs of release run R-7, so the tables are right at the grid points and the index is too coarse between them.
+     - serious
+     - An enable arc may take sixteen added points per axis and every other arc keeps six, which limits the rounds that a non-converging arc can cost CI to the enable. In EB-2 the enable then converged with 8 to 13 added points per axis at those pairs (worst centre 0.70 to 0.95 of the allowance) and with 5 at typ_1p20V_25C. A cap of sixteen on the DC start (release run R-7, row 101) converged too but followed the wrong start state, which this cap does not repeat.
+     - ``test_only_an_enable_arc_takes_the_enable_cap``; release run R-8, whose sign-off passed 4,608 of 4,608 arc items with sg13g2_ebufn_2 in all twelve libraries
