@@ -108,9 +108,11 @@ def vth(device, sizes, profile_path, samples, seed, out, build):
             sys.exit(1)
         ratio, worst_size = study.shift_error_ratio
         n_error, n_shift = study.n_fit_error
-        return [f"shift_error_ratio = {ratio:.6g}", f"n_fit_error = {n_error:.6g}",
-                f"worst shift error at {worst_size}, worst n error in the {n_shift * 1e3:g} mV set; "
-                f"{study.points} operating points in {study.seconds:.1f} s"]
+        return [f"shift_error_ratio = {ratio:.6g}",
+                *(f"{reading}_shift_error_ratio = {study.errors[reading][0]:.6g}" for reading in vth_module.READINGS),
+                f"n_fit_error = {n_error:.6g}",
+                f"judged reading {study.judged}, worst shift error at {worst_size}, worst n error in the "
+                f"{n_shift * 1e3:g} mV set; {study.points} operating points in {study.seconds:.1f} s"]
 
     options = {"device": device, "sizes": sizes, "samples": samples, "seed": seed}
     echo_study(studies.run(build, "vth", options, profile_path, out, compute), out)

@@ -44,6 +44,21 @@ SYNTHETIC_VTH0 = 0.4
 MECHANISMS = {netlist.PMOS: "nbti", netlist.NMOS: "pbti"}
 POLARITY = {netlist.PMOS: 1.0, netlist.NMOS: -1.0}
 
+# every size is read with the drain on the gate, as the paper does, and on a second copy with the drain held this
+# far from the source towards conduction
+READINGS = ("paper", "fixed_drain")
+FIXED_DRAIN = 0.05
+# instance and source node of each reading
+NODES = {"paper": ("xdut", "s"), "fixed_drain": ("xfixed", "sfixed")}
+# The fixed-drain copy has no DC path to ground but through its channel, so an operating point that starts below
+# threshold can converge far outside the device's range. Its source therefore starts 0.8 V from the gate, above
+# every reading, where Newton reaches the forced current from above.
+FIXED_START = 0.8
+
+# the paper's reading of an NMOS gives part of the planted shift back to drain-induced barrier lowering, because
+# its drain-source voltage grows with the shift, so the NMOS row judges the fixed drain
+JUDGED = {netlist.PMOS: "paper", netlist.NMOS: "fixed_drain"}
+
 SIZE = re.compile(r"(\d+(?:\.\d+)?)([nu])/(\d+(?:\.\d+)?)([nu])")
 SCALE = {"n": 1e-9, "u": 1e-6}
 
@@ -157,6 +172,8 @@ def shift_error_ratio(results):
     """The largest error ratio over the sizes, and the size that has it."""
     if not results:
         raise VthError("no size was measured")
+    if len({result.reading for result in results}) > 1:
+        raise VthError("the error ratio is taken over the sizes of one reading")
     worst = max(results, key=lambda result: result.ratio)
     return worst.ratio, worst.size.name
 
@@ -187,21 +204,24 @@ def deck(device, size, subcircuit):
                   models=[f".lib {kit.models()}/cornerMOSlv.lib mos_{PROCESS}"],
                   subcircuit=netlist.aged(subcircuit, {device_name: 0.0}, {device_name: 1.0}),
                   temp=f"{TEMPERATURE:g}", options=OPTIONS, cell=subcircuit.name, current=f"{size.current:.9g}",
-                  force=force(device, "S"))
+                  force=force(device, "S"), fixed_force=force(device, "Sfixed"),
+                  drain=f"{-POLARITY[device] * FIXED_DRAIN:g}", start=f"{POLARITY[device] * FIXED_START:g}")
     return Deck(f"vth_cc_{size.label}", text, model_files())
 
 
 def measure(deck, subcircuit, points):
-    """Vth at the operating point for each (label, shift), every shift set by alter of one deck: the source voltage
-    of a PMOS and minus that of an NMOS."""
+    """Vth at the operating point for each (label, shift), one column per reading, every shift set by alter of one
+    deck: the source voltage of a PMOS and minus that of an NMOS."""
     polarity = POLARITY[subcircuit.devices[0].model]
+    instances, vectors = zip(*(NODES[reading] for reading in READINGS))
     commands = []
     for _, shift in points:
         source, value = planted(subcircuit, shift)
-        commands.append([f"alter @v.xdut.{source.lower()}[dc] = {value:.12g}", "op"])
+        commands.append([*(f"alter @v.{instance}.{source.lower()}[dc] = {value:.12g}" for instance in instances),
+                         "op"])
 
     machine = engine()
-    key = machine.point_key(deck, json.dumps({"commands": commands, "vector": "s",
+    key = machine.point_key(deck, json.dumps({"commands": commands, "vectors": vectors,
                                               "code": digest(Path(__file__).read_bytes())}))
     found = machine.cache.get(key)
     if found is not None:
@@ -211,12 +231,14 @@ def measure(deck, subcircuit, points):
     readings = []
     for (label, _), lines in zip(points, commands):
         try:
-            value = float(machine.run(lines, ["s"])["s"][0])
+            solved = machine.run(lines, list(vectors))
         except SimulationError as error:
             raise SimulationError(f"{error} (point {label})") from None
-        if not math.isfinite(value):
-            raise SimulationError(f"deck {deck.name}: the source voltage is {value} at {label}")
-        readings.append(value)
+        values = [float(solved[vector][0]) for vector in vectors]
+        for vector, value in zip(vectors, values):
+            if not math.isfinite(value):
+                raise SimulationError(f"deck {deck.name}: the voltage of {vector} is {value} at {label}")
+        readings.append(values)
     machine.cache.put(key, readings)
     return polarity * np.array(readings), True
 
@@ -224,6 +246,7 @@ def measure(deck, subcircuit, points):
 @dataclass
 class SizeResult:
     size: Size
+    reading: str
     exponents: np.ndarray
     fresh: float
     aged: float
@@ -259,6 +282,7 @@ class SizeResult:
 
 
 def study_size(device, size, index, profile, samples, seed, folder):
+    """The results of one size, by reading."""
     law = mechanism(profile, device)
     subcircuit = dut(device, size, folder)
     spice = deck(device, size, subcircuit)
@@ -273,14 +297,32 @@ def study_size(device, size, index, profile, samples, seed, folder):
     points += [(f"sample {sample} at {time:g} s", shift)
                for sample in range(samples) for time, shift in zip(times, planted_shifts[sample])]
     points.append(("end of life", eol_planted))
-    readings, simulated = measure(spice, subcircuit, points)
+    columns, simulated = measure(spice, subcircuit, points)
 
-    series = readings[1:-1].reshape(samples, len(times))
-    fits = [fit_power_law(times, series[sample], name=f"{size.name} sample {sample}") for sample in range(samples)]
-    fitted = np.array([fit.n for fit in fits])
-    mu, sigma = lognormal(fitted, name=f"fitted n of {size.name}")
-    return SizeResult(size, exponents, readings[0], readings[-1], eol_planted, series, planted_shifts, fits,
-                      mu, sigma, quantiles(fitted, mu, sigma), simulated)
+    results = {}
+    for reading, readings in zip(READINGS, columns.T):
+        name = f"{size.name} {reading}"
+        series = readings[1:-1].reshape(samples, len(times))
+        fits = [fit_power_law(times, series[sample], name=f"{name} sample {sample}") for sample in range(samples)]
+        fitted = np.array([fit.n for fit in fits])
+        mu, sigma = lognormal(fitted, name=f"fitted n of {name}")
+        results[reading] = SizeResult(size, reading, exponents, readings[0], readings[-1], eol_planted, series,
+                                      planted_shifts, fits, mu, sigma, quantiles(fitted, mu, sigma), simulated)
+    return results
+
+
+def reading_ratio(paper, fixed):
+    """Fixed-drain over paper's shift at the last stress time, mean over the samples."""
+    if paper.size != fixed.size or (paper.reading, fixed.reading) != READINGS:
+        raise VthError(f"the ratio takes the paper's and the fixed-drain reading of one size, not {paper.reading} "
+                       f"of {paper.size.name} and {fixed.reading} of {fixed.size.name}")
+    last_paper = paper.measured[:, -1]
+    last_fixed = fixed.measured[:, -1]
+    if last_paper.size == 0 or last_paper.shape != last_fixed.shape:
+        raise VthError(f"{paper.size.name}: the readings hold {last_paper.size} and {last_fixed.size} samples")
+    if not (np.all(np.isfinite(last_paper)) and np.all(np.isfinite(last_fixed))) or np.any(last_paper == 0):
+        raise VthError(f"{paper.size.name}: a shift at {STRESS_TIMES[-1]:g} s is 0 or not finite")
+    return float(np.mean(last_fixed / last_paper))
 
 
 @dataclass(frozen=True)
@@ -337,16 +379,33 @@ class Study:
     profile: object
     samples: int
     seed: int
-    results: list
+    sizes: list
     sets: list
-    shift_error_ratio: tuple
+    errors: dict
+    ratios: list
     n_fit_error: tuple
     seconds: float
     command: str
 
     @property
+    def judged(self):
+        return JUDGED[self.device]
+
+    @property
+    def shift_error_ratio(self):
+        return self.errors[self.judged]
+
+    @property
+    def results(self):
+        return [size[reading] for size in self.sizes for reading in READINGS]
+
+    def of(self, reading):
+        return [size[reading] for size in self.sizes]
+
+    @property
     def points(self):
-        return sum(result.readings.size + 2 for result in self.results)
+        """Operating points, each of which reads both devices."""
+        return sum(result.readings.size + 2 for result in self.of(READINGS[0]))
 
 
 def run(device, sizes_text, profile, samples=50, seed=7, out="build/vth", build="build", command=None):
@@ -357,12 +416,14 @@ def run(device, sizes_text, profile, samples=50, seed=7, out="build/vth", build=
     build = Path(build).resolve()
     local(build, build / "cache")
 
-    results = [study_size(device, size, index, profile, samples, seed, out / "netlists")
+    by_size = [study_size(device, size, index, profile, samples, seed, out / "netlists")
                for index, size in enumerate(sizes)]
+    errors = {reading: shift_error_ratio([size[reading] for size in by_size]) for reading in READINGS}
+    ratios = [reading_ratio(*(size[reading] for reading in READINGS)) for size in by_size]
     sets = synthetic(law.n)
     command = command or (f"icwear vth --device {device} --sizes {sizes_text} --profile {profile.path} "
                           f"--samples {samples} --seed {seed} --out {out}")
-    study = Study(device, profile, samples, seed, results, sets, shift_error_ratio(results), n_fit_error(sets),
+    study = Study(device, profile, samples, seed, by_size, sets, errors, ratios, n_fit_error(sets),
                   time.time() - started, command)
     write(study, out)
     return study
@@ -391,30 +452,35 @@ def write_csv(path, header, rows):
 
 def tables(study, out):
     write_csv(out / "sizes.csv",
-              ["size", "area_um2", "current_uA", "fresh_vth_V", "eol_planted_mV", "eol_measured_mV", "eol_error_ratio",
-               "worst_error_ratio", "worst_point", "n_fit_minus_drawn", "n_mu", "n_sigma", "r_lognormal", "r_normal",
-               "resolved_fits"],
-              [[result.size.name, f"{result.size.area_um2:.4f}", f"{result.size.current * 1e6:.6f}",
+              ["size", "reading", "area_um2", "current_uA", "fresh_vth_V", "eol_planted_mV", "eol_measured_mV",
+               "eol_error_ratio", "worst_error_ratio", "worst_point", "n_fit_minus_drawn", "n_mu", "n_sigma",
+               "r_lognormal", "r_normal", "resolved_fits"],
+              [[result.size.name, result.reading, f"{result.size.area_um2:.4f}", f"{result.size.current * 1e6:.6f}",
                 f"{result.fresh:.7f}", f"{result.eol_planted * 1e3:.5f}", f"{(result.aged - result.fresh) * 1e3:.5f}",
                 f"{result.eol_ratio:.4f}", f"{result.ratio:.4f}", worst_point(result), f"{result.n_deviation:.2e}",
                 f"{result.mu:.5f}",
                 f"{result.sigma:.5f}", f"{result.quantiles.r_lognormal:.5f}", f"{result.quantiles.r_normal:.5f}",
                 sum(fit.resolved for fit in result.fits)] for result in study.results])
+    write_csv(out / "readings.csv",
+              ["size", "paper_shift_20ks_mV", "fixed_drain_shift_20ks_mV", "fixed_drain_over_paper"],
+              [[size["paper"].size.name, f"{size['paper'].measured[:, -1].mean() * 1e3:.5f}",
+                f"{size['fixed_drain'].measured[:, -1].mean() * 1e3:.5f}", f"{ratio:.5f}"]
+               for size, ratio in zip(study.sizes, study.ratios)])
     write_csv(out / "series.csv",
-              ["size", "sample", "n_drawn", "time_s", "planted_mV", "vth_V", "measured_mV", "error_ratio"],
-              [[result.size.name, sample, f"{result.exponents[sample]:.6f}", f"{time:g}",
+              ["size", "reading", "sample", "n_drawn", "time_s", "planted_mV", "vth_V", "measured_mV", "error_ratio"],
+              [[result.size.name, result.reading, sample, f"{result.exponents[sample]:.6f}", f"{time:g}",
                 f"{result.planted[sample, index] * 1e3:.5f}", f"{result.readings[sample, index]:.7f}",
                 f"{result.measured[sample, index] * 1e3:.5f}", f"{result.ratios[sample, index]:.4f}"]
                for result in study.results for sample in range(study.samples)
                for index, time in enumerate(STRESS_TIMES)])
     write_csv(out / "fits.csv",
-              ["size", "sample", "n_drawn", "n_fit", "n_stderr", "resolved", "k_V", "vth0_V"],
-              [[result.size.name, sample, f"{result.exponents[sample]:.6f}", f"{fit.n:.6f}", f"{fit.n_error:.6f}",
-                "yes" if fit.resolved else "no", f"{fit.k:.6e}", f"{fit.vth0:.7f}"]
+              ["size", "reading", "sample", "n_drawn", "n_fit", "n_stderr", "resolved", "k_V", "vth0_V"],
+              [[result.size.name, result.reading, sample, f"{result.exponents[sample]:.6f}", f"{fit.n:.6f}",
+                f"{fit.n_error:.6f}", "yes" if fit.resolved else "no", f"{fit.k:.6e}", f"{fit.vth0:.7f}"]
                for result in study.results for sample, fit in enumerate(result.fits)])
     write_csv(out / "qq.csv",
-              ["size", "rank", "probability", "n_fit", "q_lognormal", "q_normal"],
-              [[result.size.name, rank + 1, f"{result.quantiles.probability[rank]:.5f}",
+              ["size", "reading", "rank", "probability", "n_fit", "q_lognormal", "q_normal"],
+              [[result.size.name, result.reading, rank + 1, f"{result.quantiles.probability[rank]:.5f}",
                 f"{result.quantiles.ordered[rank]:.6f}", f"{result.quantiles.lognormal[rank]:.6f}",
                 f"{result.quantiles.normal[rank]:.6f}"]
                for result in study.results for rank in range(study.samples)])
@@ -441,17 +507,20 @@ def plots(study, out):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    results = study.results
-    by_area = sorted(results, key=lambda result: result.size.area_um2)
+    results = study.of(study.judged)
+    by_area = sorted(study.sizes, key=lambda size: size[study.judged].size.area_um2)
     shown = by_area[:1] + by_area[-1:] if len(by_area) > 1 else by_area
     times = np.array(STRESS_TIMES)
 
-    # measured shift against stress time
+    # measured shift against stress time, the samples of the judged reading and the mean of each
     figure, axes = pyplot.subplots(1, len(shown), figsize=(5 * len(shown), 3.6), squeeze=False)
-    for axis, result in zip(axes[0], shown):
+    for axis, size in zip(axes[0], shown):
+        result = size[study.judged]
         for sample in range(study.samples):
             axis.plot(times[1:], result.measured[sample, 1:] * 1e3, color="0.6", linewidth=0.6)
-        axis.plot(times[1:], result.measured[:, 1:].mean(axis=0) * 1e3, "r--", label="mean")
+        for reading, style in zip(READINGS, ("r--", "b:")):
+            axis.plot(times[1:], size[reading].measured[:, 1:].mean(axis=0) * 1e3, style,
+                      label=f"mean, {reading.replace('_', ' ')}")
         axis.set_xscale("log")
         axis.set_xlabel("stress time (s)")
         axis.set_ylabel("measured shift (mV)")
@@ -509,22 +578,37 @@ def extractor(device):
     return held, netlist.GATE_SOURCES[device][0]
 
 
+# why each device's spec row judges its reading, for the report
+WHY_JUDGED = {
+    netlist.PMOS: "The spec row judges the paper's reading, because the study is the proof of the NBTI array paper's "
+                  "extractor on the device type that the paper measured. The fixed-drain reading is reported beside it.",
+    netlist.NMOS: "The spec row judges the fixed-drain reading. The paper measured no NMOS, and its reading holds the "
+                  "drain on the driven gate, so the drain-source voltage grows with the shift and drain-induced "
+                  "barrier lowering gives part of the planted shift back. The paper's reading is reported beside it.",
+}
+
+
 def markdown(study, out):
     profile = study.profile
     law = mechanism(profile, study.device)
     held, source = extractor(study.device)
     ratio, worst_size = study.shift_error_ratio
     n_error_value, n_error_shift = study.n_fit_error
-    cached = sum(not result.simulated for result in study.results)
+    paper = study.of("paper")
+    cached = sum(not result.simulated for result in paper)
+    towards = "below" if POLARITY[study.device] > 0 else "above"
     lines = [
         "# Threshold study", "",
         f"Written by `{study.command}`, in {study.seconds:.1f} s of wall time on one ngspice thread for "
-        f"{study.points} operating points and the fits, with {cached} of {len(study.results)} sizes served from "
+        f"{study.points} operating points and the fits, with {cached} of {len(paper)} sizes served from "
         "the cache. The CSV and PNG files beside this report come from the same run.", "",
-        f"Each {study.device} is held with gate and drain at 0 V and its bulk on its source, {held} at the "
-        "operating point, as in the NBTI array paper "
-        f"(section 4.1). The kit's typical models (mos_{PROCESS}) are used at {TEMPERATURE:g} degC. The shift is "
-        f"planted by the {source} source of the aged netlist writer and set by alter, one deck per size.", "",
+        f"Each {study.device} is read two ways at the operating point, with its bulk on its source. In both, "
+        f"{held}. The paper's reading holds gate and drain at 0 V, as in the NBTI array paper (section 4.1). The "
+        "fixed-drain reading is taken on a second copy of the device in the same deck, with the gate at 0 V and "
+        f"the drain held {FIXED_DRAIN * 1e3:g} mV {towards} the source by a voltage-controlled source. The kit's "
+        f"typical models (mos_{PROCESS}) are used at {TEMPERATURE:g} degC. The shift is planted by the {source} "
+        "source of the aged netlist writer in both copies and set by alter, one deck per size.", "",
+        WHY_JUDGED[study.device], "",
         f"Profile {profile.path} (sha256 {profile.sha256[:16]}), {law.name.upper()} law: k = {law.k:g} V/s^n, "
         f"n drawn per sample from the lognormal with mu = {law.n_mu:.5g} and sigma = {law.n_sigma:g}, "
         f"{study.samples} samples per size, seed {study.seed}. Each series is read at the paper's stress times "
@@ -532,18 +616,28 @@ def markdown(study, out):
         f"({profile.lifetime_text}) under DC stress, {law.shift(1.0) * 1e3:.3f} mV.", "",
         *[f"Note: {warning}.\n" for warning in profile.warnings],
         "## Figures", "",
-        "| figure | value | limit |", "|---|---|---|",
-        f"| shift_error_ratio | {ratio:.4f} ({worst_size}) | 1 |",
-        f"| n_fit_error | {n_error_value:.5f} ({n_error_shift * 1e3:g} mV set) | 0.01 |", "",
-        "shift_error_ratio is the largest abs(measured - planted) / max(2 mV, 5% of planted) over every point of "
-        "every size. n_fit_error is the largest abs(fitted n - true n) over the judged synthetic sets.", "",
+        "| figure | reading | value | limit |", "|---|---|---|---|",
+        f"| shift_error_ratio | {study.judged} | {ratio:.4g} ({worst_size}) | 1 |",
+        *[f"| {reading}_shift_error_ratio | {reading} | {study.errors[reading][0]:.4g} "
+          f"({study.errors[reading][1]}) | reported |" for reading in READINGS],
+        f"| n_fit_error | | {n_error_value:.5f} ({n_error_shift * 1e3:g} mV set) | 0.01 |", "",
+        "A shift error ratio is the largest abs(measured - planted) / max(2 mV, 5% of planted) over every point of "
+        "every size in one reading, and shift_error_ratio is that of the judged reading. n_fit_error is the "
+        "largest abs(fitted n - true n) over the judged synthetic sets.", "",
+        "## Readings", "",
+        f"Measured shift at {STRESS_TIMES[-1] / 1e3:g} ks, mean over the samples, and the mean of each sample's "
+        "fixed-drain over paper's shift.", "",
+        "| W/L | paper (mV) | fixed drain (mV) | fixed drain over paper |", "|---|---|---|---|",
+        *[f"| {size['paper'].size.name} | {size['paper'].measured[:, -1].mean() * 1e3:.4f} | "
+          f"{size['fixed_drain'].measured[:, -1].mean() * 1e3:.4f} | {size_ratio:.5f} |"
+          for size, size_ratio in zip(study.sizes, study.ratios)], "",
         "## Sizes", "",
-        "| W/L | fresh Vth (V) | planted at end of life (mV) | measured (mV) | worst ratio | at | "
+        "| W/L | reading | fresh Vth (V) | planted at end of life (mV) | measured (mV) | worst ratio | at | "
         "fitted n - drawn n | mu of fitted n | sigma | QQ r lognormal | QQ r normal | fits resolved to 0.01 |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for result in study.results:
-        lines.append(f"| {result.size.name} | {result.fresh:.5f} | {result.eol_planted * 1e3:.3f} | "
+        lines.append(f"| {result.size.name} | {result.reading} | {result.fresh:.5f} | {result.eol_planted * 1e3:.3f} | "
                      f"{(result.aged - result.fresh) * 1e3:.3f} | {result.ratio:.4f} | {worst_point(result)} | "
                      f"{result.n_deviation:.1e} | {result.mu:.4f} | {result.sigma:.4f} | {result.quantiles.r_lognormal:.4f} | "
                      f"{result.quantiles.r_normal:.4f} | {sum(fit.resolved for fit in result.fits)} of "
@@ -569,15 +663,18 @@ def markdown(study, out):
     lines += [
         "", "## Files", "",
         "| file | contents |", "|---|---|",
-        "| sizes.csv | per size: fresh Vth, end-of-life shift, worst error ratio, lognormal of the fitted n, QQ "
-        "correlations |",
-        "| fits.csv | per sample: drawn n, fitted n with its standard error, k and fresh Vth |",
-        "| qq.csv | per size: ordered fitted n against the lognormal and the normal quantiles |",
+        "| sizes.csv | per size and reading: fresh Vth, end-of-life shift, worst error ratio, lognormal of the "
+        "fitted n, QQ correlations |",
+        "| readings.csv | per size: both readings' mean shift at 20 ks and the ratio of fixed drain over paper |",
+        "| fits.csv | per sample and reading: drawn n, fitted n with its standard error, k and fresh Vth |",
+        "| qq.csv | per size and reading: ordered fitted n against the lognormal and the normal quantiles |",
         "| synthetic.csv | per synthetic set: 3-sigma from the Jacobian, worst error, unresolved fits |",
-        "| series.csv | every reading with its planted and measured shift (about 300 kB, so it stays in the run's output folder) |",
-        "| series.png | measured shift against stress time for the smallest and the largest size |",
-        "| n.png | histogram of the fitted n per size with its lognormal |",
-        "| qq.png | QQ plots against the lognormal and the normal |",
+        "| series.csv | every reading with its planted and measured shift (about 700 kB, so it stays in the run's "
+        "output folder) |",
+        f"| series.png | measured shift against stress time for the smallest and the largest size, the samples of "
+        f"the {study.judged} reading and the mean of both |",
+        f"| n.png | histogram of the fitted n per size with its lognormal, {study.judged} reading |",
+        f"| qq.png | QQ plots against the lognormal and the normal, {study.judged} reading |",
         "", "![series](series.png)", "", "![n](n.png)", "", "![qq](qq.png)", "",
     ]
     (out / "vth.md").write_text("\n".join(lines))

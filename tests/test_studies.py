@@ -123,7 +123,7 @@ def test_a_second_threshold_study_prints_the_same_figures_from_the_cache(tmp_pat
     second = subprocess.run([*command, "--out", str(tmp_path / "two")], capture_output=True, text=True, timeout=600)
     assert first.returncode == 0 and second.returncode == 0, first.stderr + second.stderr
     figures = [line for line in first.stdout.splitlines() if " = " in line]
-    assert len(figures) == 2 and figures == [line for line in second.stdout.splitlines() if " = " in line]
+    assert len(figures) == 4 and figures == [line for line in second.stdout.splitlines() if " = " in line]
     assert "from the study cache" in second.stdout and "from the study cache" not in first.stdout
     assert sorted(path.name for path in (tmp_path / "one").iterdir()) == sorted(
         path.name for path in (tmp_path / "two").iterdir())

@@ -27,8 +27,8 @@ def icwear(*arguments):
     return subprocess.run([sys.executable, "-m", "icwear", *arguments], capture_output=True, text=True, timeout=300)
 
 
-def result(ratio, name):
-    return SimpleNamespace(ratio=ratio, size=SimpleNamespace(name=name))
+def result(ratio, name, reading="paper"):
+    return SimpleNamespace(ratio=ratio, size=SimpleNamespace(name=name), reading=reading)
 
 
 # error ratio
@@ -57,13 +57,57 @@ def test_no_size_is_an_error():
         vth.shift_error_ratio([])
 
 
+def test_the_worst_size_is_taken_over_one_reading():
+    with pytest.raises(vth.VthError, match="one reading"):
+        vth.shift_error_ratio([result(0.3, "620n/180n"), result(0.4, "2480n/360n", "fixed_drain")])
+
+
+def study_of(device, paper, fixed):
+    return vth.Study(device, None, 3, 7, [], [], {"paper": (paper, "620n/180n"), "fixed_drain": (fixed, "2480n/360n")},
+                     [], (0.0, 30e-3), 0.0, "")
+
+
+@pytest.mark.parametrize("paper, fixed", [(0.46, 0.002), (0.002, 0.46)])
+def test_each_device_judges_its_own_reading_in_both_orders(paper, fixed):
+    assert study_of("sg13_lv_pmos", paper, fixed).shift_error_ratio == (paper, "620n/180n")
+    assert study_of("sg13_lv_nmos", paper, fixed).shift_error_ratio == (fixed, "2480n/360n")
+
+
+def size_result(reading, shifts, size=vth.Size(620e-9, 180e-9)):
+    times = np.array(vth.STRESS_TIMES)
+    shifts = np.asarray(shifts, dtype=float)
+    readings = 0.4 + shifts[:, None] * (times[None, :] / times[-1]) ** 0.2
+    return vth.SizeResult(size, reading, np.full(len(shifts), 0.2), 0.4, 0.46, 60e-3, readings, readings - 0.4, [],
+                          0.0, 0.0, None, False)
+
+
+def test_reading_ratio_against_a_hand_calculation():
+    paper = size_result("paper", [5.0e-3, 6.0e-3, 8.0e-3])
+    fixed = size_result("fixed_drain", [5.3e-3, 6.3e-3, 8.4e-3])
+    # mean of 5.3/5, 6.3/6 and 8.4/8
+    assert vth.reading_ratio(paper, fixed) == pytest.approx((1.06 + 1.05 + 1.05) / 3, rel=1e-9)
+
+
+@pytest.mark.parametrize("paper, fixed, message", [
+    (size_result("paper", [5e-3, 6e-3]), size_result("fixed_drain", [5e-3]), "samples"),
+    (size_result("paper", []), size_result("fixed_drain", []), "samples"),
+    (size_result("paper", [5e-3, 0.0]), size_result("fixed_drain", [5e-3, 1e-3]), "is 0 or not finite"),
+    (size_result("paper", [5e-3, 6e-3]), size_result("fixed_drain", [5e-3, float("nan")]), "is 0 or not finite"),
+    (size_result("fixed_drain", [5e-3]), size_result("paper", [5e-3]), "not fixed_drain of 620n/180n"),
+    (size_result("paper", [5e-3]), size_result("fixed_drain", [5e-3], vth.Size(2480e-9, 360e-9)), "2480n/360n"),
+])
+def test_a_missing_or_garbled_reading_has_no_ratio(paper, fixed, message):
+    with pytest.raises(vth.VthError, match=message):
+        vth.reading_ratio(paper, fixed)
+
+
 @pytest.mark.parametrize("series_error, end_error, expected", [(1.5e-3, 0.4e-3, 0.75), (0.4e-3, 1.2e-3, 0.6)])
 def test_worst_point_of_a_size_in_both_orders(series_error, end_error, expected):
     times = np.array(vth.STRESS_TIMES)
     planted = 1e-3 * np.vstack([times ** 0.2, times ** 0.25])
     readings = 0.4 + planted.copy()
     readings[1, 9] += series_error
-    found = vth.SizeResult(vth.Size(620e-9, 180e-9), np.array([0.2, 0.25]), 0.4, 0.4 + 20e-3 + end_error, 20e-3,
+    found = vth.SizeResult(vth.Size(620e-9, 180e-9), "paper", np.array([0.2, 0.25]), 0.4, 0.4 + 20e-3 + end_error, 20e-3,
                            readings, planted, [], 0.0, 0.0, None, False)
     assert found.ratio == pytest.approx(expected, rel=1e-9)
 
@@ -184,9 +228,14 @@ def test_a_judged_set_that_does_not_resolve_n_is_refused():
 # simulation
 
 @pytest.fixture(scope="module")
-def measured(engine, tmp_path_factory):
+def both(engine, tmp_path_factory):
     folder = tmp_path_factory.mktemp("vth")
     return vth.study_size("sg13_lv_pmos", vth.Size(620e-9, 180e-9), 0, load_profile("eol.toml"), 3, 7, folder)
+
+
+@pytest.fixture(scope="module")
+def measured(both):
+    return both["paper"]
 
 
 def test_the_shift_is_planted_by_the_netlist_writer(tmp_path):
@@ -233,9 +282,14 @@ def test_fresh_and_aged_vth_against_a_swept_source(measured, tmp_path):
 
 
 @pytest.fixture(scope="module")
-def measured_nmos(engine, tmp_path_factory):
+def both_nmos(engine, tmp_path_factory):
     folder = tmp_path_factory.mktemp("vth_nmos")
     return vth.study_size("sg13_lv_nmos", vth.Size(620e-9, 180e-9), 0, load_profile("eol_pbti.toml"), 3, 7, folder)
+
+
+@pytest.fixture(scope="module")
+def measured_nmos(both_nmos):
+    return both_nmos["paper"]
 
 
 def test_the_nmos_shift_is_planted_below_the_driven_gate(tmp_path):
@@ -243,6 +297,25 @@ def test_the_nmos_shift_is_planted_below_the_driven_gate(tmp_path):
     assert vth.planted(subcircuit, 0.03) == ("Vpbti_XM1", pytest.approx(-0.03, abs=1e-12))
     text = vth.deck("sg13_lv_nmos", vth.Size(620e-9, 180e-9), subcircuit).text
     assert "\nIforce S 0 DC 3.44444444e-07\n" in text and "Vpbti_XM1 G_age_XM1 G DC 0\n" in text
+
+
+@pytest.mark.parametrize("device, force, drain", [("sg13_lv_pmos", "0 Sfixed", "-0.05"),
+                                                  ("sg13_lv_nmos", "Sfixed 0", "0.05")])
+def test_the_fixed_drain_copy_shares_the_deck(tmp_path, device, force, drain):
+    subcircuit = vth.dut(device, vth.Size(620e-9, 180e-9), tmp_path)
+    text = vth.deck(device, vth.Size(620e-9, 180e-9), subcircuit).text
+    # the drain follows the source, offset towards conduction
+    assert f"\nXfixed Dfixed G Sfixed {subcircuit.name}\n" in text
+    assert "\nEfollow Dfollow 0 Sfixed 0 1\n" in text and f"\nVfixed Dfixed Dfollow DC {drain}\n" in text
+    assert f"\nIfixed {force} DC 3.44444444e-07\n" in text
+
+
+@pytest.mark.parametrize("which", ["both", "both_nmos"])
+def test_the_fixed_drain_reads_the_planted_shift(request, which):
+    fixed = request.getfixturevalue(which)["fixed_drain"]
+    assert np.all(vth.error_ratio(fixed.measured, fixed.planted) < 1e-3)
+    assert fixed.aged - fixed.fresh == pytest.approx(fixed.eol_planted, abs=1e-6)
+    assert fixed.fits[1].n == pytest.approx(fixed.exponents[1], abs=1e-5)
 
 
 def test_nmos_vth_against_a_swept_source(measured_nmos, tmp_path):
@@ -288,12 +361,20 @@ def test_a_small_run_prints_both_figures(tmp_path, device, profile):
                   str(CASES / profile), "--samples", "4", "--out", str(out), "--build", str(tmp_path / "build"))
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
-    assert set(figures) == {"shift_error_ratio", "n_fit_error"}
+    assert set(figures) == {"shift_error_ratio", "paper_shift_error_ratio", "fixed_drain_shift_error_ratio",
+                            "n_fit_error"}
     assert all(math.isfinite(float(value)) for value in figures.values())
-    for name in ("sizes.csv", "series.csv", "fits.csv", "qq.csv", "synthetic.csv", "series.png", "n.png", "qq.png",
-                 "vth.md"):
+    judged = "fixed_drain" if device == "sg13_lv_nmos" else "paper"
+    assert figures["shift_error_ratio"] == figures[f"{judged}_shift_error_ratio"]
+    assert f"judged reading {judged}," in done.stdout
+    for name in ("sizes.csv", "readings.csv", "series.csv", "fits.csv", "qq.csv", "synthetic.csv", "series.png",
+                 "n.png", "qq.png", "vth.md"):
         assert (out / name).stat().st_size > 0, name
+    with open(out / "sizes.csv") as handle:
+        rows = [line.split(",")[:2] for line in handle.read().splitlines()[1:]]
+    assert rows == [[size, reading] for size in ("620n/180n", "2480n/360n") for reading in vth.READINGS]
     report = (out / "vth.md").read_text()
+    assert f"| shift_error_ratio | {judged} |" in report
     assert f"planted by the {vth.netlist.GATE_SOURCES[device][0]} source" in report
     assert ("drawn out of" if device == "sg13_lv_nmos" else "forced into") in report
 
