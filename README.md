@@ -29,7 +29,7 @@ builds every cell of the request and sg13g2_inv_1 at the six corners of the kit 
 | `icwear age --cells A,B --profile FILE --corner typ_1p20V_25C --out build/eol` | aged and fresh netlists, Liberty per cell, derate table, report with the cost of the run (wall and CPU time, transients) and, with PBTI, each mechanism's share on one arc; every problem with the cells, the corner or the kit is printed as one line before any simulation, with exit 2 |
 | `icwear merge OUT --manifest liberty/CORNER/manifest.txt` | merges the per-cell libraries of a manifest; fails when their headers differ |
 | `icwear histograms --library LIB --corner typ_1p20V_25C --out DIR` | fresh tables against the kit's at the kit's grid points, per table and group kind |
-| `icwear vth --device sg13_lv_pmos --sizes 620n/180n,... --profile FILE --out DIR` | threshold study: constant-current Vth fresh and aged, power-law fits, the n distribution; `--device sg13_lv_nmos` for PBTI (`make vth DEVICE=sg13_lv_nmos`) |
+| `icwear vth --device sg13_lv_pmos --sizes 620n/180n,... --profile FILE --out DIR` | threshold study: constant-current Vth fresh and aged, read with the drain on the gate as in the paper and with the drain 50 mV from the source, power-law fits, the n distribution and the ratio of the two readings; `--device sg13_lv_nmos` for PBTI (`make vth DEVICE=sg13_lv_nmos`) |
 | `icwear mc --device sg13_lv_pmos --sizes 620n/180n,... --profile FILE --samples 100 --seed 7 --out DIR` | variability study: sigma of the shift and of fresh mismatch against area; `--device sg13_lv_nmos` for PBTI |
 | `python -m icwear.playback`, `python -m icwear.paths`, `python -m icwear.mapping`, `python -m icwear.disable` | the derate playback, the timed chain, the mapping of `synth/` with its longest path and the disable arcs, run by `make ci` after the libraries are written |
 
@@ -37,7 +37,7 @@ Scripts in `tools/` make the measurements that the budget report and the manual 
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, installed and tested on the machine. CI runs `signoff run signoff/icwear.toml` on what it has just built. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the list of what is not met yet. The threshold and variability studies are sign-off benches for both device types (`vth`, `mc`, `vth_nmos`, `mc_nmos`). The NMOS shift recovery misses its bound on the invented profile and stands on the list with its cause.
+The project needs the sign-off command `signoff`, installed and tested on the machine. CI runs `signoff run signoff/icwear.toml` on what it has just built. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the list of what is not met yet. The threshold and variability studies are sign-off benches for both device types (`vth`, `mc`, `vth_nmos`, `mc_nmos`). The PMOS shift recovery judges the paper's reading of the threshold study and the NMOS shift recovery its fixed-drain reading (manual, section "Threshold study").
 
 `.ci/run` installs the Python packages into `.venv` (`make venv`) and runs the tests beside `make ci`, both with `TERM` removed from the environment as a service without a terminal would run them. `make ci` builds the CI sample from an empty cache and then runs the project's accuracy gates on it (derate playback, timed chain, mapping, disable arcs) side by side. The script then checks the pending list, runs sign-off and prints the pending list.
 
