@@ -567,3 +567,8 @@ Before design work the plan was given, with the requirements and nothing else, t
      - serious
      - An enable arc may take sixteen added points per axis and every other arc keeps six, which limits the rounds that a non-converging arc can cost CI to the enable. In EB-2 the enable then converged with 8 to 13 added points per axis at those pairs (worst centre 0.70 to 0.95 of the allowance) and with 5 at typ_1p20V_25C. A cap of sixteen on the DC start (release run R-7, row 101) converged too but followed the wrong start state, which this cap does not repeat.
      - ``test_only_an_enable_arc_takes_the_enable_cap``; release run R-8, whose sign-off passed 4,608 of 4,608 arc items with sg13g2_ebufn_2 in all twelve libraries
+   * - 112
+     - Decision taken without a reviewer's finding, from the NMOS shift recovery row: the paper's constant-current reading holds the drain on the driven gate, so on sg13_lv_nmos the drain-source voltage grows with the planted shift and drain-induced barrier lowering gives 4.8% to 6.2% of a planted 59.98 mV back (``vth_nmos.shift_error_ratio`` 1.238 against 1), although the gate-referred shift is planted exactly.
+     - serious
+     - Every size is read both ways in one deck: the paper's reading, and a second copy of the device with its drain held 50 mV from its source at the same current. The PMOS row keeps the paper's reading, as the request fixes it, and the NMOS row judges the fixed-drain reading with the same limit (2.99e-07 against 1; the paper's reading gives 0.461 on the PMOS and 1.238 on the NMOS). A profile's k is gate-referred, and the manual gives the factor for a k measured on an NMOS with the drain on the gate.
+     - ``icwear:spec:vth_nmos_shift_recovery``; ``tests/test_dibl_hand.py``, which predicts the paper's over the fixed-drain shift at 620n/180n as 1/(1 + DIBL) from two drain voltages of the fresh device and meets the measured ratio within 0.5 percentage points (0.94116 against 0.94139 on the NMOS, 0.97828 against 0.97837 on the PMOS)
