@@ -78,8 +78,8 @@ def predict(fresh, row, slew, load):
     """Fresh lookup times the ratio lookup, or plus the difference lookup where a ratio nearby is undefined."""
     slews, loads, values = fresh
     ratio_slews, ratio_loads, ratio, difference = row
-    if ratio.shape != values.shape or not (np.allclose(ratio_slews, slews, rtol=1e-5)
-                                           and np.allclose(ratio_loads, loads, rtol=1e-5)):
+    if ratio.shape != values.shape or not (np.allclose(ratio_slews, slews, rtol=1e-5, atol=0)
+                                           and np.allclose(ratio_loads, loads, rtol=1e-5, atol=0)):
         raise PlaybackError(f"the derate row has a {len(ratio_slews)}x{len(ratio_loads)} index and the fresh table "
                             f"a {len(slews)}x{len(loads)} one, or their points differ")
     base = bilinear(slews, loads, values, slew, load)

@@ -97,6 +97,13 @@ def test_a_transposed_row_fails():
         playback.predict((SLEWS, LOADS, FRESH), transposed, 250e-12, 5.5e-15)
 
 
+@pytest.mark.parametrize("axis", [0, 1])
+def test_a_row_on_an_index_one_percent_away_fails(axis):
+    shifted = (SLEWS * 1.01, LOADS) if axis == 0 else (SLEWS, LOADS * 1.01)
+    with pytest.raises(PlaybackError, match="points differ"):
+        playback.predict((SLEWS, LOADS, FRESH), (*shifted, RATIO, RATIO), 250e-12, 5.5e-15)
+
+
 def tables(cells=("inv",), names=("cell_rise",)):
     return {cell: {("A", "Y", "combinational", "", name): (SLEWS, LOADS, FRESH) for name in names} for cell in cells}
 
