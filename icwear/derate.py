@@ -1,5 +1,6 @@
 import csv
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -7,6 +8,10 @@ from .characterise.grid import bilinear
 from .model import TABLES
 
 FLOOR = 2e-12
+# a point sets a cell's derate factor only where its fresh delay reaches this share of its table's delay at the
+# centre of the grid; at 30% the late path of the CI chain lay 10.25% above the aged library's (manual, section
+# Derate file)
+SHARE = 0.35
 COLUMNS = ["cell", "related_pin", "pin", "timing_type", "timing_sense", "when", "table", "slews_ns", "loads_pf", "ratio",
            "difference_ps", "ratio_min", "ratio_max", "ratio_centre", "difference_min_ps", "difference_max_ps"]
 
@@ -59,7 +64,13 @@ def write(path, plans, fresh_name, aged_name):
         writer = csv.DictWriter(handle, COLUMNS)
         writer.writeheader()
         writer.writerows(written)
-    write_tcl(path.with_suffix(".tcl"), written, f"icwear_{fresh_name}")
+    fresh = {}
+    for plan in plans:
+        for arc, group in ((arc, group) for arc in plan.arcs for group in arc.groups):
+            for table in TABLES:
+                fresh.setdefault(plan.name, {})[(arc.related, arc.pin, arc.kind, group.when or "", table)] = (
+                    arc.slews, arc.loads, group.values[fresh_name][table])
+    write_tcl(path.with_suffix(".tcl"), written, fresh, f"icwear_{fresh_name}")
 
 
 def read(path):
@@ -95,26 +106,88 @@ def driven(row):
     return THREE_STATE_DRIVEN[row["timing_sense"]]
 
 
-def factors(rows):
-    """{cell: {(input edge, "late" or "early"): factor}} from derate rows: the largest and the smallest defined ratio."""
+def kept(slews, loads, fresh, share=SHARE):
+    """(mask of the points whose fresh delay is at least share of the fresh delay at the centre of the grid, that
+    centre delay); no point is kept where the centre delay lies below FLOOR."""
+    fresh = np.asarray(fresh, float)
+    centre = bilinear(slews, loads, fresh, (slews[0] + slews[-1]) / 2, (loads[0] + loads[-1]) / 2)
+    if not centre >= FLOOR:
+        return np.zeros(fresh.shape, bool), centre
+    return fresh >= share * centre, centre
+
+
+class Point(NamedTuple):
+    ratio: float
+    slew: float
+    load: float
+    fresh: float
+    share: float
+
+
+def kept_points(row, fresh, share=SHARE):
+    """[Point] of a derate row, in index order, where its ratio is defined and kept() takes the point of the fresh
+    table of its group; share is the fresh delay over the delay at the centre.
+
+    fresh: {cell: {(related_pin, pin, timing_type, when, table): (slews s, loads F, values s)}}, as read_tables
+    gives it."""
+    key = (row["related_pin"], row["pin"], row.get("timing_type", "combinational"), row["when"], row["table"])
+    table = fresh.get(row["cell"], {}).get(key)
+    where = f"{row['cell']} {' '.join(key)}"
+    if table is None:
+        raise DerateError(f"{where}: no fresh table")
+    slews, loads, values = table
+    try:
+        ratio = np.array([np.nan if word == "undefined" else float(word) for word in row["ratio"].split()])
+        indices = [np.array(row[column].split(), float) * scale for column, scale in (("slews_ns", 1e-9),
+                                                                                       ("loads_pf", 1e-12))]
+    except ValueError as error:
+        raise DerateError(f"{where}: {error}") from None
+    if ratio.size != np.size(values):
+        raise DerateError(f"{where}: {ratio.size} ratios for a fresh table of {np.size(values)} points")
+    if not all(index.shape == np.shape(axis) and np.allclose(index, axis, rtol=1e-5, atol=0)
+               for index, axis in zip(indices, (slews, loads))):
+        raise DerateError(f"{where}: the derate row and the fresh table have different indices")
+    ratio = ratio.reshape(np.shape(values))
+    taken, centre = kept(slews, loads, values, share)
+    return [Point(float(ratio[i, j]), float(slews[i]), float(loads[j]), float(values[i, j]),
+                  float(values[i, j] / centre)) for i, j in zip(*np.nonzero(taken & np.isfinite(ratio)))]
+
+
+class Extreme(NamedTuple):
+    point: Point
+    row: dict
+
+
+def extremes(rows, fresh, share=SHARE):
+    """{(cell, input edge, "late" or "early"): Extreme}: the largest and the smallest defined ratio over the points
+    that kept() takes, of the tables that the input edge drives; the first of equal ratios in row order."""
     found = {}
     for row in rows:
         for edge, tables in driven(row).items():
             if row["table"] not in tables:
                 continue
-            defined = [float(word) for word in row["ratio"].split() if word != "undefined"]
-            if not defined:
-                continue
-            cell = found.setdefault(row["cell"], {})
-            cell[(edge, "late")] = max(cell.get((edge, "late"), -np.inf), max(defined))
-            cell[(edge, "early")] = min(cell.get((edge, "early"), np.inf), min(defined))
+            for point in kept_points(row, fresh, share):
+                late, early = (row["cell"], edge, "late"), (row["cell"], edge, "early")
+                if late not in found or point.ratio > found[late].point.ratio:
+                    found[late] = Extreme(point, row)
+                if early not in found or point.ratio < found[early].point.ratio:
+                    found[early] = Extreme(point, row)
     return found
 
 
-def write_tcl(path, rows, library):
+def factors(rows, fresh, share=SHARE):
+    """{cell: {(input edge, "late" or "early"): factor}} from derate rows (see extremes)."""
+    found = {}
+    for (cell, edge, late_early), extreme in extremes(rows, fresh, share).items():
+        found.setdefault(cell, {})[(edge, late_early)] = extreme.point.ratio
+    return found
+
+
+def write_tcl(path, rows, fresh, library, share=SHARE):
     lines = [f"# set_timing_derate for library {library}, from the aged over fresh ratios of its cell_rise and",
-             "# cell_fall tables; written by icwear age", "# -rise and -fall name the input edge, as OpenSTA applies them"]
-    for cell, found in sorted(factors(rows).items()):
+             f"# cell_fall tables where the fresh delay is at least {share:.0%} of the delay at the centre of the grid",
+             "# written by icwear age; -rise and -fall name the input edge, as OpenSTA applies them"]
+    for cell, found in sorted(factors(rows, fresh, share).items()):
         for (edge, late_early), value in sorted(found.items()):
             lines.append(f"set_timing_derate -cell_delay -{late_early} -{edge} {value:.6g} "
                          f"[get_lib_cells {library}/{cell}]")

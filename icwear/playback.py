@@ -172,11 +172,13 @@ def read_tcl(path, library):
     return found
 
 
-def tcl_problems(factors, rows, senses):
-    """Where the derate file does not bound the aged over fresh ratios of the tables that each input edge drives.
+def tcl_problems(factors, rows, senses, fresh):
+    """Where the derate file does not bound the aged over fresh ratios of the tables that each input edge drives,
+    at the points that derate.kept takes.
 
-    rows: the derate CSV rows as written; senses: {(cell, related_pin, pin, when): timing_sense} of the fresh
-    Liberty, against which the CSV's sense column is checked first."""
+    rows: the derate CSV rows as written; senses: {(cell, related_pin, pin, timing_type, when): timing_sense} of the
+    fresh Liberty, against which the CSV's sense column is checked first; fresh: its tables, as read_tables gives
+    them."""
     problems = []
     cells = sorted({row["cell"] for row in rows})
     for cell in cells:
@@ -189,7 +191,11 @@ def tcl_problems(factors, rows, senses):
         if senses.get(key) != row["timing_sense"]:
             problems.append(f"{' '.join(key)}: the CSV says {row['timing_sense']}, the library {senses.get(key)}")
             continue
-        ratios = [float(word) for word in row["ratio"].split() if word != "undefined"]
+        try:
+            ratios = [point.ratio for point in derate.kept_points(row, fresh)]
+        except derate.DerateError as error:
+            problems.append(str(error))
+            continue
         for edge, tables in derate.driven(row).items():
             if row["table"] not in tables or not ratios:
                 continue
@@ -241,12 +247,13 @@ def main(argv=None):
     library = out / "liberty" / f"{base}.lib"
     tcl_path = out / "derate" / f"eol_{base}.tcl"
     try:
-        found = plan(derate.read(csv_path), read_tables(library))
+        fresh = read_tables(library)
+        found = plan(derate.read(csv_path), fresh)
         if not found:
             raise PlaybackError(f"{csv_path} holds no row")
         with csv_path.open(newline="") as handle:
             rows = list(csv.DictReader(handle))
-        problems = tcl_problems(read_tcl(tcl_path, f"icwear_{base}"), rows, read_senses(library))
+        problems = tcl_problems(read_tcl(tcl_path, f"icwear_{base}"), rows, read_senses(library), fresh)
         direct(found, base, out, arguments.build)
     except (PlaybackError, LibertyError, FlowError, SimulationError, MeasurementError, OSError, KeyError,
             ValueError) as error:
@@ -257,7 +264,7 @@ def main(argv=None):
     print(f"playback eol_{base}: {len(found)} points, worst {worst.error / worst.allowed:.3f} of the bound at "
           f"{worst.cell} {worst.related} to {worst.pin} {worst.table}, {worst.slew * 1e12:.1f} ps, "
           f"{worst.load * 1e15:.1f} fF ({worst.error * 1e12:.3f} ps of {worst.allowed * 1e12:.3f} ps)")
-    print(f"derate file {tcl_path}: {'bounds every defined ratio' if not problems else f'{len(problems)} problems'}")
+    print(f"derate file {tcl_path}: {'bounds every kept ratio' if not problems else f'{len(problems)} problems'}")
     for problem in problems:
         print(f"miss: {problem}", file=sys.stderr)
     missed = [point for point in found if point.missed]

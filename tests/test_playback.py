@@ -4,6 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
+from helpers import DERATE_LOADS, DERATE_SLEWS, derate_rows
 from icwear import derate, playback
 from icwear.playback import PlaybackError, Point
 
@@ -132,25 +133,95 @@ def test_command_without_its_inputs_cannot_run(tmp_path):
     assert playback.main(["--out", str(tmp_path)]) == 2
 
 
-def rows_of(*entries):
-    return [{"cell": cell, "timing_sense": sense, "table": table, "ratio": " ".join(map(str, ratio))}
-            for cell, sense, table, ratio in entries]
+def nine(*values):
+    """Nine ratios: the values given first, then 1.05."""
+    return list(values) + [1.05] * (9 - len(values))
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_factors_take_the_largest_and_smallest_in_either_order(order):
-    found = derate.factors(rows_of(("inv", "negative_unate", "cell_fall", [1.02, 0.95, "undefined"]),
-                                   ("inv", "negative_unate", "cell_rise", [1.3, 1.1]),
-                                   ("inv", "negative_unate", "cell_fall", [1.07, 1.01]))[::order])
+    rows, fresh = derate_rows(("inv", "negative_unate", "cell_fall", nine(1.02, 0.95, "undefined")),
+                              ("inv", "negative_unate", "cell_rise", nine(1.3, 1.1)),
+                              ("inv", "negative_unate", "cell_fall", nine(1.07, 1.01)))
+    found = derate.factors(rows[::order], fresh)
     assert found["inv"][("rise", "late")] == 1.07 and found["inv"][("rise", "early")] == 0.95
-    assert found["inv"][("fall", "late")] == 1.3 and found["inv"][("fall", "early")] == 1.1
+    assert found["inv"][("fall", "late")] == 1.3 and found["inv"][("fall", "early")] == 1.05
 
 
 def test_a_positive_arc_keeps_its_edge():
-    found = derate.factors(rows_of(("buf", "positive_unate", "cell_rise", [1.2]),
-                                   ("buf", "positive_unate", "cell_fall", [0.9])))
-    assert found["buf"] == {("rise", "late"): 1.2, ("rise", "early"): 1.2, ("fall", "late"): 0.9,
-                            ("fall", "early"): 0.9}
+    rows, fresh = derate_rows(("buf", "positive_unate", "cell_rise", [1.2] * 9),
+                              ("buf", "positive_unate", "cell_fall", [0.9] * 9))
+    assert derate.factors(rows, fresh)["buf"] == {("rise", "late"): 1.2, ("rise", "early"): 1.2,
+                                                  ("fall", "late"): 0.9, ("fall", "early"): 0.9}
+
+
+# the rule: a point takes part only where its fresh delay reaches SHARE of the delay at the centre of the grid
+
+def fresh_with(corner, middle=100e-12):
+    """Nine fresh delays: the first entry given, the centre entry middle, every other one 100 ps."""
+    return [corner] + [100e-12] * 3 + [middle] + [100e-12] * 4
+
+
+@pytest.mark.parametrize("scale, taken", [(1 - 1e-3, False), (1 + 1e-3, True)])
+def test_a_point_just_below_or_above_the_share(scale, taken):
+    fresh = np.reshape(fresh_with(derate.SHARE * scale * 80e-12, 80e-12), (3, 3))
+    mask, centre = derate.kept(DERATE_SLEWS, DERATE_LOADS, fresh)
+    assert centre == pytest.approx(80e-12)
+    assert mask[0, 0] == taken and mask.sum() == 8 + taken
+
+
+def test_no_point_is_kept_without_a_centre_delay():
+    mask, _ = derate.kept(DERATE_SLEWS, DERATE_LOADS, np.full((3, 3), 1e-12))
+    assert not mask.any()
+
+
+SMALL, LARGE = derate.SHARE * 0.9 * 100e-12, derate.SHARE * 1.1 * 100e-12
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("corner, expected", [
+    (SMALL, {("fall", "late"): 1.2, ("rise", "early"): 1.01}),
+    (LARGE, {("fall", "late"): 1.9, ("rise", "early"): 0.3}),
+], ids=["outside", "inside"])
+def test_a_ratio_outside_the_kept_points_no_longer_sets_the_factor(order, corner, expected):
+    rows, fresh = derate_rows(("e", "negative_unate", "cell_rise", nine(1.9, 1.2, 1.1), fresh_with(corner)),
+                              ("e", "negative_unate", "cell_fall", nine(0.3, 1.01, 1.1), fresh_with(corner)))
+    found = derate.factors(rows[::order], fresh)["e"]
+    assert {key: found[key] for key in expected} == expected
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_ratio_inside_still_sets_the_factor_beside_a_larger_one_outside(order):
+    rows, fresh = derate_rows(("e", "negative_unate", "cell_rise", nine(1.9, 1.25), fresh_with(SMALL)),
+                              ("e", "negative_unate", "cell_rise", nine(1.3, 1.2), fresh_with(LARGE)),
+                              ("e", "negative_unate", "cell_fall", nine(0.5, 1.02), fresh_with(SMALL)),
+                              ("e", "negative_unate", "cell_fall", nine(0.8, 1.01), fresh_with(LARGE)))
+    found = derate.factors(rows[::order], fresh)["e"]
+    assert found[("fall", "late")] == 1.3 and found[("rise", "early")] == 0.8
+
+
+def test_extremes_name_the_point_that_sets_the_factor():
+    rows, fresh = derate_rows(("e", "negative_unate", "cell_rise", nine(1.9, 1.3), fresh_with(SMALL)))
+    extreme = derate.extremes(rows, fresh)[("e", "fall", "late")]
+    assert extreme.point.ratio == 1.3 and extreme.row is rows[0]
+    assert (extreme.point.slew, extreme.point.load) == (DERATE_SLEWS[0], DERATE_LOADS[1])
+    assert extreme.point.share == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("change", ["no fresh table", "short row", "other index", "garbled ratio"])
+def test_a_row_that_does_not_fit_its_fresh_table_fails(change):
+    rows, fresh = derate_rows(("e", "negative_unate", "cell_rise", nine(1.1)))
+    row = rows[0]
+    if change == "no fresh table":
+        fresh = {"e": {}}
+    elif change == "short row":
+        row["ratio"] = "1.1 1.2"
+    elif change == "other index":
+        row["loads_pf"] = "0.001 0.011 0.031"
+    else:
+        row["ratio"] = row["ratio"].replace("1.1", "1.1x")
+    with pytest.raises(derate.DerateError):
+        derate.factors(rows, fresh)
 
 
 def increments(output, stage):
@@ -176,10 +247,11 @@ def test_opensta_derates_by_the_input_edge(tmp_path):
 
 
 def csv_rows():
-    return [{"cell": "inv", "related_pin": "A", "pin": "Y", "when": "", "timing_sense": "negative_unate",
-             "table": "cell_rise", "ratio": "1.61 1.05 undefined"},
-            {"cell": "inv", "related_pin": "A", "pin": "Y", "when": "", "timing_sense": "negative_unate",
-             "table": "cell_fall", "ratio": "0.71 1.002"}]
+    rows, fresh = derate_rows(("inv", "negative_unate", "cell_rise", nine(1.61, 1.05, "undefined")),
+                              ("inv", "negative_unate", "cell_fall", nine(0.71, 1.002)))
+    for row in rows:
+        row["when"] = ""
+    return rows, {"inv": {key[:3] + ("",) + key[4:]: value for key, value in fresh["inv"].items()}}
 
 
 SENSES = {("inv", "A", "Y", "combinational", ""): "negative_unate"}
@@ -192,34 +264,54 @@ def written(tmp_path, lines):
     return playback.read_tcl(path, "lib")
 
 
-GOOD = ["-late -fall 1.61", "-early -fall 1.05", "-late -rise 1.002", "-early -rise 0.71"]
+GOOD = ["-late -fall 1.61", "-early -fall 1.05", "-late -rise 1.05", "-early -rise 0.71"]
 
 
 def test_a_bounding_derate_file_passes(tmp_path):
-    found = written(tmp_path, GOOD)
-    assert playback.tcl_problems(found, csv_rows(), SENSES) == []
-    assert playback.tcl_problems(derate_factors_file(tmp_path), csv_rows(), SENSES) == []
+    rows, fresh = csv_rows()
+    assert playback.tcl_problems(written(tmp_path, GOOD), rows, SENSES, fresh) == []
+    assert playback.tcl_problems(derate_factors_file(tmp_path), rows, SENSES, fresh) == []
 
 
 def derate_factors_file(tmp_path):
-    derate.write_tcl(tmp_path / "made.tcl", csv_rows(), "lib")
+    rows, fresh = csv_rows()
+    derate.write_tcl(tmp_path / "made.tcl", rows, fresh, "lib")
     return playback.read_tcl(tmp_path / "made.tcl", "lib")
 
 
 @pytest.mark.parametrize("lines", [
     GOOD[:1] + GOOD[2:3],
     ["-late -fall 1.06", "-early -fall 1.05", "-late -rise 1.06", "-early -rise 0.71"],
-    ["-late -rise 1.61", "-early -rise 1.05", "-late -fall 1.002", "-early -fall 0.71"],
-    ["-late -fall 1.0", "-early -fall 1.05", "-late -rise 1.002", "-early -rise 0.71"],
-    ["-late -fall 1.61", "-early -fall 1.0501", "-late -rise 1.002", "-early -rise 0.71"],
+    ["-late -rise 1.61", "-early -rise 1.05", "-late -fall 1.05", "-early -fall 0.71"],
+    ["-late -fall 1.0", "-early -fall 1.05", "-late -rise 1.05", "-early -rise 0.71"],
+    ["-late -fall 1.61", "-early -fall 1.0501", "-late -rise 1.05", "-early -rise 0.71"],
 ], ids=["no early lines", "one late factor", "rise and fall swapped", "late below the ratio", "early above"])
 def test_a_derate_file_that_is_not_a_bound_fails(tmp_path, lines):
-    assert playback.tcl_problems(written(tmp_path, lines), csv_rows(), SENSES)
+    rows, fresh = csv_rows()
+    assert playback.tcl_problems(written(tmp_path, lines), rows, SENSES, fresh)
+
+
+@pytest.mark.parametrize("corner, bound", [(SMALL, False), (LARGE, True)], ids=["outside", "inside"])
+def test_the_check_bounds_only_the_kept_points(tmp_path, corner, bound):
+    rows, fresh = csv_rows()
+    values = np.reshape(fresh_with(corner), (3, 3))
+    fresh = {"inv": {key: (slews, loads, values) for key, (slews, loads, _) in fresh["inv"].items()}}
+    lines = ["-late -fall 1.05", "-early -fall 1.05", "-late -rise 1.05", "-early -rise 1.002"]
+    problems = playback.tcl_problems(written(tmp_path, lines), rows, SENSES, fresh)
+    assert bool(problems) == bound, problems
+    if bound:
+        assert any("1.61" in problem for problem in problems) and any("0.71" in problem for problem in problems)
 
 
 def test_a_sense_that_disagrees_with_the_library_fails(tmp_path):
-    assert playback.tcl_problems(written(tmp_path, GOOD), csv_rows(),
-                                 {("inv", "A", "Y", "combinational", ""): "positive_unate"})
+    rows, fresh = csv_rows()
+    assert playback.tcl_problems(written(tmp_path, GOOD), rows,
+                                 {("inv", "A", "Y", "combinational", ""): "positive_unate"}, fresh)
+
+
+def test_a_row_without_its_fresh_table_fails(tmp_path):
+    rows, _ = csv_rows()
+    assert playback.tcl_problems(written(tmp_path, GOOD), rows, SENSES, {"inv": {}})
 
 
 @pytest.mark.parametrize("text", ["set_timing_derate -late 1.06\n",

@@ -4,7 +4,7 @@ from liberty.parser import parse_liberty
 
 import batch
 from conftest import load_profile
-from helpers import prepared
+from helpers import derate_rows, prepared
 from icwear import derate, disable, kit
 from icwear.age import AgeError, check_logic, liberty_cell
 from icwear.characterise import flow, tasks, tristate
@@ -122,15 +122,13 @@ def test_gate_release_just_past_its_level():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_a_disable_edge_drives_both_tables(order):
-    rows = [{"cell": "e", "timing_type": "three_state_disable", "timing_sense": "positive_unate", "table": "cell_rise",
-             "ratio": "1.05 0.97"},
-            {"cell": "e", "timing_type": "three_state_disable", "timing_sense": "positive_unate", "table": "cell_fall",
-             "ratio": "0.4 1.01"},
-            {"cell": "e", "timing_type": "three_state_enable", "timing_sense": "negative_unate", "table": "cell_rise",
-             "ratio": "1.2 1.1"},
-            {"cell": "e", "timing_type": "three_state_enable", "timing_sense": "negative_unate", "table": "cell_fall",
-             "ratio": "1.08 undefined"}][::order]
-    found = derate.factors(rows)["e"]
+    fresh = [100e-12] * 9
+    rows, tables = derate_rows(
+        ("e", "positive_unate", "cell_rise", [1.05, 0.97] + [1.0] * 7, fresh, "three_state_disable"),
+        ("e", "positive_unate", "cell_fall", [0.4, 1.01] + [1.0] * 7, fresh, "three_state_disable"),
+        ("e", "negative_unate", "cell_rise", [1.2, 1.1] + [1.09] * 7, fresh, "three_state_enable"),
+        ("e", "negative_unate", "cell_fall", [1.08, "undefined"] + [1.09] * 7, fresh, "three_state_enable"))
+    found = derate.factors(rows[::order], tables)["e"]
     assert found == {("rise", "late"): 1.05, ("rise", "early"): 0.4, ("fall", "late"): 1.2, ("fall", "early"): 1.08}
 
 
