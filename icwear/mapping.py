@@ -23,6 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SYNTH = ROOT / "synth"
 YOSYS_SCRIPT = SYNTH / "map.tcl"
 STA_SCRIPT = ROOT / "sta" / "mapping.tcl"
+PATH_SCRIPT = ROOT / "sta" / "mapped_path.tcl"
 
 DESIGNS = ("adder4", "mux_tree")
 GATED = "adder4"
@@ -1049,6 +1050,78 @@ def sta_timing(mapped, sensitised, folder):
     return timing["held"], timing["free"]
 
 
+def derated_timing(library, corner_name, mapped, sensitised, folder, derate_tcl=None):
+    """{launch: {analysis: Timing}} of the chosen path of a mapped netlist, late and early, with the inputs off the
+    path held, timed with library and, when given, the derate file; the netlist may come from another library that
+    holds the same cells."""
+    library = Path(library)
+    for path, what in ((PATH_SCRIPT, "OpenSTA script"), (library, "library")):
+        if not path.is_file():
+            raise MappingError(f"no {what} {path}")
+    if derate_tcl is not None and not Path(derate_tcl).is_file():
+        raise MappingError(f"no derate file {derate_tcl}")
+    paths.check_library(library, kit.corner(corner_name))
+    missing = sorted(set(mapped.cells()) - set(library_cells(library)))
+    if missing:
+        raise MappingError(f"{library.name} does not hold {', '.join(missing)}, which the mapped {mapped.design} "
+                           "uses")
+
+    path = sensitised.path
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    settings = {"library": library.resolve(), "netlist": Path(mapped.netlist_path).resolve(), "design": mapped.design,
+                "input_slew": f"{paths.INPUT_SLEW / 1e-9:.9g}", "load": f"{paths.LOAD / 1e-12:.9g}",
+                "derate": Path(derate_tcl).resolve() if derate_tcl else ""}
+    words = []
+    for launch in paths.LAUNCHES:
+        pins = " ".join(f"{edge} {paths.tcl_word(pin)}" for edge, pin in through(path, launch))
+        words.append(f"{launch} {paths.tcl_word(path.start)} {paths.tcl_word(path.end)} [list {pins}]")
+    pairs = " ".join(f"{paths.tcl_word(port)} {level}" for port, level in sensitised.inputs.items())
+    lines = [f"set {name} {paths.tcl_word(value)}" for name, value in settings.items()]
+    lines += [f"set chosen [list {' '.join(words)}]", f"set held [list {pairs}]",
+              f"source {paths.tcl_word(PATH_SCRIPT)}"]
+    wrapper = folder / "sta.tcl"
+    wrapper.write_text("\n".join(lines) + "\n")
+    done = _run(["sta", "-no_init", "-no_splash", "-exit", str(wrapper.resolve())], folder, "OpenSTA")
+    (folder / "sta.txt").write_text(done.stdout + done.stderr)
+    check_messages(done.stdout + done.stderr, "OpenSTA", known={})
+    if done.returncode or done.stderr.strip():
+        said = (done.stderr.strip() or done.stdout.strip() or "no output").splitlines()[-4:]
+        raise MappingError(f"OpenSTA exited with {done.returncode} on {wrapper}: " + " | ".join(said))
+
+    found = sections(done.stdout)
+    stages = chain_stages(sensitised)
+    names = [stage.instance for stage in path.stages]
+    timing = {}
+    for launch in paths.LAUNCHES:
+        edges = paths.output_edges(launch, path.senses())
+        for analysis in paths.ANALYSES:
+            if f"{launch} {analysis}" not in found:
+                raise MappingError(f"the OpenSTA output has no {launch} {analysis} path")
+            timing.setdefault(launch, {})[analysis] = paths.path_section(
+                found[f"{launch} {analysis}"], launch, analysis, stages, edges, names, path.start, path.end)
+    return timing
+
+
+@dataclass
+class Derated:
+    base: str
+    mapped: Mapped
+    sensitised: Sensitised
+    derate_tcl: Path
+    aged_library: Path
+    bounds: list
+
+
+def check_derate(mapped, sensitised, aged_library, derate_tcl, base, folder):
+    """The derate file on the chosen path of a design mapped with the fresh library: that library with the derate
+    file against the aged library, on the same netlist and path."""
+    folder = Path(folder)
+    derated = derated_timing(mapped.library, base, mapped, sensitised, folder / "derated", derate_tcl)
+    aged = derated_timing(aged_library, f"eol_{base}", mapped, sensitised, folder / "aged")
+    return Derated(base, mapped, sensitised, Path(derate_tcl), Path(aged_library), paths.bounds(derated, aged))
+
+
 @dataclass
 class Gate:
     corner: str
@@ -1199,7 +1272,35 @@ def gate_text(gate, netlists):
     return lines
 
 
-def report_text(base, command, mappings, gates, failures, skipped=()):
+def derate_outcomes(mapped, base, out, folder):
+    """(Derated or None, "pass" or "miss" of each bound, each printed, the line of a check that could not run) of
+    the derate file on the longest sensitised path of mapped, the design mapped with the fresh library at base, or
+    None where it could not be mapped."""
+    where = f"{GATED} mapped path eol_{base} derate"
+    if mapped is None:
+        return None, [], f"{where}: the check could not run without the mapping of {GATED} at {base}"
+    try:
+        sensitised, _ = choose(mapped.netlist, mapped.paths)
+        derated = check_derate(mapped, sensitised, Path(out) / "liberty" / f"eol_{base}.lib",
+                               Path(out) / "derate" / f"eol_{base}.tcl", base, folder)
+    except FAILURES as error:
+        return None, [], f"{where}: the check could not run: {error}"
+    for bound in derated.bounds:
+        print(paths.bound_line(where, bound))
+    return derated, ["pass" if bound.holds else "miss" for bound in derated.bounds], None
+
+
+def derate_text(derated):
+    path = derated.sensitised.path
+    return [f"## Derate file on the mapped path of {derated.mapped.design}", "",
+            f"OpenSTA times the path above ({path.name()}, the netlist mapped with {derated.base}) with the same "
+            f"held inputs, late and early, once with `{derated.mapped.library}` and `{derated.derate_tcl}` and "
+            f"once with `{derated.aged_library}`. The derated late delay must not be shorter, and the derated early "
+            f"delay not longer, than the aged library's, and neither may lie more than {paths.BOUND:.0%} of the "
+            "aged delay beyond it.", "", *paths.bound_table(derated.bounds)]
+
+
+def report_text(base, command, mappings, gates, failures, skipped=(), derated=None):
     lines = [f"# Mapping at {base}", "",
              f"{_version(['yosys', '-V'])} maps each design of `synth/` with each library (`synth -flatten`, "
              f"`abc -liberty`), and OpenSTA {paths._tool_version()} reads the mapped netlist with the same library, "
@@ -1227,6 +1328,8 @@ def report_text(base, command, mappings, gates, failures, skipped=()):
         lines += ["", "## Failures", ""] + [f"- {line}" for line in failures]
     for gate, netlists in gates:
         lines += [""] + gate_text(gate, netlists)
+    if derated is not None:
+        lines += [""] + derate_text(derated)
     return "\n".join(lines) + "\n"
 
 
@@ -1248,7 +1351,7 @@ def main(argv=None):
     folder.mkdir(parents=True)
     command = "python -m icwear.mapping " + " ".join(argv if argv is not None else sys.argv[1:])
 
-    outcomes, mappings, gates, failures, skipped = [], [], [], [], []
+    outcomes, mappings, gates, failures, skipped, unmapped = [], [], [], [], [], []
 
     def failed(line, outcome):
         failures.append(line)
@@ -1264,6 +1367,7 @@ def main(argv=None):
             continue
         if reason:
             line = f"{corner}: mapping not run, because {reason}"
+            unmapped.append(corner)
             skipped.append(line)
             print(line)
             continue
@@ -1300,8 +1404,18 @@ def main(argv=None):
                     print(f"{design} mapped path {verdict.line()}")
                     outcomes.append("pass" if verdict.passed else "miss")
 
+    # derate file on the mapped path of the fresh library
+    derated = None
+    if arguments.corner not in unmapped:
+        fresh = next((mapped for mapped in mappings if (mapped.design, mapped.corner) == (GATED, arguments.corner)),
+                     None)
+        derated, found, line = derate_outcomes(fresh, arguments.corner, out, folder / "derate")
+        if line:
+            failed(line, "error")
+        outcomes += found
+
     (folder.parent / f"{arguments.corner}.md").write_text(report_text(arguments.corner, command, mappings, gates,
-                                                                      failures, skipped))
+                                                                      failures, skipped, derated))
     return paths.exit_status(outcomes) if outcomes else 0
 
 

@@ -748,20 +748,48 @@ def check_corner(library, netlists, corner_name, folder, build="build", stages=N
     return verdicts
 
 
-def bounds(derated, aged):
-    """[(launch, analysis, derated delay, aged delay, pessimism, holds)]: the fresh library with the derate file must
-    be no faster late, and no slower early, than the aged library."""
+class Bound(NamedTuple):
+    launch: str
+    analysis: str
+    derated: float
+    aged: float
+    pessimism: float
+    share: float
+    holds: bool
+
+
+def bounds(derated, aged, limit=BOUND):
+    """[Bound] of each launch and analysis: the fresh library with the derate file must be no faster late, and no
+    slower early, than the aged library, and by at most limit of the aged delay."""
     found = []
     for launch in LAUNCHES:
         for analysis in ANALYSES:
             value, reference = derated[launch][analysis].delay, aged[launch][analysis].delay
+            if not reference > 0:
+                raise PathError(f"the aged {launch} {analysis} path delay is {reference:.4g} s")
             pessimism = value - reference if analysis == "late" else reference - value
-            found.append((launch, analysis, value, reference, pessimism, pessimism >= 0))
+            share = pessimism / reference
+            found.append(Bound(launch, analysis, value, reference, pessimism, share, 0 <= share <= limit))
     return found
 
 
+def bound_line(where, bound):
+    return (f"{where} {bound.launch} {bound.analysis}: fresh with derate {_ps(bound.derated)} ps, aged "
+            f"{_ps(bound.aged)} ps, pessimism {bound.pessimism * 1e12:+.2f} ps ({bound.share:+.2%}), "
+            f"{'pass' if bound.holds else 'MISS'}")
+
+
+def bound_table(found):
+    lines = ["| launch | analysis | fresh with derate (ps) | aged (ps) | pessimism (ps) | pessimism | result |",
+             "|---|---|---|---|---|---|---|"]
+    for bound in found:
+        lines.append(f"| {bound.launch} | {bound.analysis} | {_ps(bound.derated)} | {_ps(bound.aged)} "
+                     f"| {bound.pessimism * 1e12:+.2f} | {bound.share:+.2%} | {'pass' if bound.holds else 'MISS'} |")
+    return lines
+
+
 def check_derate(fresh_library, aged_library, derate_tcl, base, folder, stages):
-    """Verdicts of the derate file played back on the chain, with the report written to folder."""
+    """[Bound] of the derate file played back on the chain, with the report written to folder."""
     folder = Path(folder)
     check_cells(aged_library, fresh_library)
     derated = sta_arrivals(fresh_library, base, derate_tcl, folder / f"derate_{base}", stages)
@@ -770,14 +798,22 @@ def check_derate(fresh_library, aged_library, derate_tcl, base, folder, stages):
     lines = [f"# Derate file played back at {base}", "",
              f"OpenSTA times the chain with `{fresh_library}` and `{derate_tcl}`, and again with `{aged_library}`. "
              "The derated late delay must not be shorter, and the derated early delay not longer, than the aged "
-             "library's. Pessimism is how far the derated figure lies on the safe side.", "",
-             "| launch | analysis | fresh with derate (ps) | aged (ps) | pessimism (ps) | pessimism | result |",
-             "|---|---|---|---|---|---|---|"]
-    for launch, analysis, value, reference, pessimism, holds in found:
-        lines.append(f"| {launch} | {analysis} | {_ps(value)} | {_ps(reference)} | {pessimism * 1e12:+.2f} "
-                     f"| {_share(pessimism, reference)} | {'pass' if holds else 'MISS'} |")
+             f"library's, and neither may lie more than {BOUND:.0%} of the aged delay beyond it. Pessimism is how "
+             "far the derated figure lies on the safe side.", "", *bound_table(found)]
     (folder / f"derate_{base}.md").write_text("\n".join(lines) + "\n")
     return found
+
+
+def derate_outcomes(fresh_library, aged_library, derate_tcl, base, folder, stages):
+    """"pass", "miss" or "error" of each bound of the derate file on the chain, each printed."""
+    try:
+        found = check_derate(fresh_library, aged_library, derate_tcl, base, folder, stages)
+    except FAILURES as error:
+        print(f"eol_{base}: the derate playback could not run: {error}", file=sys.stderr)
+        return ["error"]
+    for bound in found:
+        print(bound_line(f"eol_{base} derate", bound))
+    return ["pass" if bound.holds else "miss" for bound in found]
 
 
 def exit_status(outcomes):
@@ -827,18 +863,8 @@ def main(argv=None):
             outcomes.append("pass" if verdict.passed else "miss")
 
     # derate file on the same chain
-    try:
-        found = check_derate(fresh, out / "liberty" / f"eol_{base}.lib", out / "derate" / f"eol_{base}.tcl", base,
-                             out / "paths", stages)
-    except FAILURES as error:
-        print(f"eol_{base}: the derate playback could not run: {error}", file=sys.stderr)
-        outcomes.append("error")
-    else:
-        for launch, analysis, value, reference, pessimism, holds in found:
-            print(f"eol_{base} derate {launch} {analysis}: fresh with derate {_ps(value)} ps, aged {_ps(reference)} ps, "
-                  f"pessimism {pessimism * 1e12:+.2f} ps ({_share(pessimism, reference)}), "
-                  f"{'pass' if holds else 'MISS'}")
-            outcomes.append("pass" if holds else "miss")
+    outcomes += derate_outcomes(fresh, out / "liberty" / f"eol_{base}.lib", out / "derate" / f"eol_{base}.tcl", base,
+                                out / "paths", stages)
     return exit_status(outcomes)
 
 

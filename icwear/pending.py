@@ -4,7 +4,7 @@ from pathlib import Path
 
 # the project's own accuracy gates, which run in CI and are never pending, built or not; keys are compared in
 # lower case with - read as _, so that a respelt key still names its gate
-GATES = ("timed_path", "path", "playback", "derate_tcl", "disable", "three_state")
+GATES = ("timed_path", "path", "playback", "derate", "disable", "three_state")
 SIGNOFF_GATES = re.compile(r"^[\w*-]+:(arcs|reference)(:|$)")
 PREFIXES = ("icwear", "fault", "corner", "check", "output", "test")
 

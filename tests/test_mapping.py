@@ -388,6 +388,71 @@ def test_missing_design_fails(small, tmp_path):
         mapping.map_design("nokit", library, CORNER, tmp_path)
 
 
+# derate file on the mapped path; the aged library is a copy of the fresh one, so the derated path lies exactly
+# the factor away from it
+
+@pytest.fixture(scope="module")
+def chosen(adder):
+    sensitised, _ = mapping.choose(adder.netlist, adder.paths)
+    return sensitised
+
+
+def factors_file(path, late, early):
+    path.write_text("".join(f"set_timing_derate -cell_delay -{analysis} -{edge} {value} "
+                            f"[get_lib_cells icwear_{CORNER}/{cell}]\n"
+                            for cell in CELLS for edge in ("rise", "fall")
+                            for analysis, value in (("late", late), ("early", early))))
+    return path
+
+
+@pytest.mark.parametrize("late, early, holds", [
+    (1.099, 0.901, {"late": True, "early": True}),
+    (1.101, 0.901, {"late": False, "early": True}),
+    (1.099, 0.899, {"late": True, "early": False}),
+    (0.999, 1.001, {"late": False, "early": False}),
+], ids=["inside", "late past", "early past", "wrong side"])
+def test_derate_on_the_mapped_path_at_the_bound(adder, chosen, small, tmp_path, late, early, holds):
+    folder, library, _ = small
+    shutil.copy(library, tmp_path / "aged.lib")
+    tcl = factors_file(tmp_path / "derate.tcl", late, early)
+    derated = mapping.check_derate(adder, chosen, tmp_path / "aged.lib", tcl, CORNER, tmp_path / "derate")
+    assert [(bound.launch, bound.analysis) for bound in derated.bounds] == [
+        (launch, analysis) for launch in paths.LAUNCHES for analysis in paths.ANALYSES]
+    for bound in derated.bounds:
+        assert bound.holds == holds[bound.analysis], paths.bound_line("adder4", bound)
+        factor = late if bound.analysis == "late" else early
+        assert bound.derated == pytest.approx(factor * bound.aged, rel=1e-4)
+    assert "Derate file on the mapped path of adder4" in "\n".join(mapping.derate_text(derated))
+
+
+@pytest.mark.parametrize("missing", ["derate file", "aged library"])
+def test_derate_on_the_mapped_path_without_its_inputs_fails(adder, chosen, small, tmp_path, missing):
+    _, library, _ = small
+    tcl = tmp_path / "nokit.tcl" if missing == "derate file" else factors_file(tmp_path / "derate.tcl", 1.05, 0.95)
+    aged = tmp_path / "nokit.lib" if missing == "aged library" else library
+    with pytest.raises(mapping.MappingError, match="no derate file|no library"):
+        mapping.check_derate(adder, chosen, aged, tcl, CORNER, tmp_path / "derate")
+    out = tmp_path / "out"
+    (out / "liberty").mkdir(parents=True)
+    (out / "derate").mkdir()
+    if missing == "derate file":
+        shutil.copy(library, out / "liberty" / f"eol_{CORNER}.lib")
+    else:
+        factors_file(out / "derate" / f"eol_{CORNER}.tcl", 1.05, 0.95)
+    derated, outcomes, line = mapping.derate_outcomes(adder, CORNER, out, tmp_path / "derate_out")
+    assert derated is None and outcomes == [] and "could not run" in line
+    assert "could not run without the mapping" in mapping.derate_outcomes(None, CORNER, out, tmp_path / "none")[2]
+
+
+def test_derate_on_the_mapped_path_of_a_library_without_its_cells_fails(adder, chosen, small, tmp_path):
+    _, library, _ = small
+    text = library.read_text()
+    (tmp_path / "aged.lib").write_text(text.replace(cell_text(text, "sg13g2_nor2b_1"), ""))
+    tcl = factors_file(tmp_path / "derate.tcl", 1.05, 0.95)
+    with pytest.raises(mapping.MappingError, match="sg13g2_nor2b_1"):
+        mapping.check_derate(adder, chosen, tmp_path / "aged.lib", tcl, CORNER, tmp_path / "derate")
+
+
 # garbled output
 
 def test_garbled_netlist_fails(adder):
@@ -492,7 +557,8 @@ def test_command_without_libraries_exits_2(tmp_path):
     assert done.returncode == 2, done.stdout + done.stderr
     assert "no library" in done.stderr and f"eol_{CORNER}" in done.stderr
     report = (tmp_path / "mapping" / f"{CORNER}.md").read_text()
-    assert report.count("could not run") == 2 and f"- eol_{CORNER}: the mapping check could not run" in report
+    assert report.count("could not run") == 3 and f"- eol_{CORNER}: the mapping check could not run" in report
+    assert f"adder4 mapped path eol_{CORNER} derate: the check could not run" in done.stderr
 
 
 def test_operating_point_of_the_aged_fast_adder_path(engine):

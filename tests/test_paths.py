@@ -260,9 +260,40 @@ def timings(late, early):
 ])
 def test_derate_bounds_in_both_directions(derated, aged, holds):
     found = paths.bounds(timings(*derated), timings(*aged))
-    assert [row[5] for row in found] == holds * len(paths.LAUNCHES)
+    assert [bound.holds for bound in found] == holds * len(paths.LAUNCHES)
     late = found[0]
-    assert late[4] == pytest.approx(derated[0] - aged[0])
+    assert late.pessimism == pytest.approx(derated[0] - aged[0])
+
+
+# 1000 ps aged both ways; 9.9% and 10.1% of it beyond on either side
+@pytest.mark.parametrize("derated, holds", [
+    ((1099e-12, 901e-12), [True, True]),
+    ((1101e-12, 901e-12), [False, True]),
+    ((1099e-12, 899e-12), [True, False]),
+    ((1101e-12, 899e-12), [False, False]),
+], ids=["both inside", "late past", "early past", "both past"])
+def test_derate_bounds_at_ten_percent(derated, holds):
+    found = paths.bounds(timings(*derated), timings(1000e-12, 1000e-12))
+    assert [bound.holds for bound in found] == holds * len(paths.LAUNCHES)
+    assert [round(bound.share, 4) for bound in found[:2]] == [round(derated[0] / 1e-9 - 1, 4),
+                                                              round(1 - derated[1] / 1e-9, 4)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_derate_bounds_judge_each_launch_on_its_own(order):
+    late = [1050e-12, 1120e-12][::order]
+    derated = {launch: {"late": paths.Timing([value], [0], ["rise"], value),
+                        "early": paths.Timing([950e-12], [0], ["rise"], 950e-12)}
+               for launch, value in zip(paths.LAUNCHES, late)}
+    found = paths.bounds(derated, timings(1000e-12, 1000e-12))
+    assert {(bound.launch, bound.analysis): bound.holds for bound in found} == {
+        (paths.LAUNCHES[0], "late"): order == 1, (paths.LAUNCHES[1], "late"): order == -1,
+        (paths.LAUNCHES[0], "early"): True, (paths.LAUNCHES[1], "early"): True}
+
+
+def test_derate_bounds_refuse_an_aged_path_without_delay():
+    with pytest.raises(paths.PathError, match="aged"):
+        paths.bounds(timings(100e-12, 100e-12), timings(0.0, 100e-12))
 
 
 # invented libraries: every delay table is a plane in slew and load that passes through the given delay at the

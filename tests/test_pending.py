@@ -14,7 +14,8 @@ def test_the_project_list_holds_no_accuracy_gate():
 @pytest.mark.parametrize("key", ["check:timed_paths", "check:derate_playback", "check:disable_arcs",
                                  "icwear:check:timed_paths", "check:timed_path_eol", "check:derate_playback_eol",
                                  "check:timed-paths", "check:Timed_Paths", "check:paths", "check:three_state_disable",
-                                 "output:derate_tcl", "test:timed_path_fanout_4"])
+                                 "output:derate_tcl", "test:timed_path_fanout_4", "check:mapping_derate",
+                                 "test:derate_bound_adder4", "icwear:derate:sg13g2_ebufn_2"])
 def test_an_accuracy_gate_cannot_stand_built_or_not(tmp_path, key):
     listed = tmp_path / "pending"
     listed.write_text(f"{key}   not built yet\n")
