@@ -38,7 +38,7 @@ def test_late_derate_of_the_enable_buffer_chain_within_the_bound(derate_tcl, tmp
     for bound in late:
         print(paths.bound_line(f"eol_{BASE} derate", bound))
     assert [bound.launch for bound in late] == list(paths.LAUNCHES)
-    assert all(bound.holds for bound in late), [paths.bound_line("late", bound) for bound in late]
+    assert all(bound.holds for bound in late), [paths.bound_line(f"eol_{BASE} derate", bound) for bound in late]
 
 
 def test_early_derate_of_the_enable_buffer_into_the_chain_load_holds(derate_tcl, tmp_path):
