@@ -33,7 +33,7 @@ builds every cell of the request and sg13g2_inv_1 at the six corners of the kit 
 | `icwear mc --device sg13_lv_pmos --sizes 620n/180n,... --profile FILE --samples 100 --seed 7 --out DIR` | variability study: sigma of the shift and of fresh mismatch against area; `--device sg13_lv_nmos` for PBTI |
 | `python -m icwear.playback`, `python -m icwear.paths`, `python -m icwear.mapping`, `python -m icwear.disable` | the derate playback, the timed chain, the mapping of `synth/` with its longest path and the disable arcs, run by `make ci` after the libraries are written |
 
-Scripts in `tools/` make the measurements that the budget report and the manual quote: `budget_mux4.py` (one table of sg13g2_mux4_1), `engine_probe.py` (time points and values of one grid of two cells under the engine's rules and the gear rules before them), `states_evidence.py` (the cost of characterising cells, and every side state against its groups' tables on the final index) and `chain_bias.py` (the timed chain's error against ngspice taken apart stage by stage, run after `make ci`). `bench_cost.py` compares the worker CPU time per grid point of two revisions (`--before REV --after REV`, the working tree by default) on the six CI cells at `typ_1p20V_25C`, each cell from an empty cache, and writes the table to `build/bench_cost/bench.md`. `two_copy_probe.py` runs one grid of each of three arcs by the engine and with both edges of each point in one transient, on two copies of the cell in one deck, and compares their CPU time and values.
+Scripts in `tools/` make the measurements that the budget report and the manual quote: `budget_mux4.py` (one table of sg13g2_mux4_1), `engine_probe.py` (time points and values of one grid of two cells under the engine's rules and the gear rules before them), `states_evidence.py` (the cost of characterising cells, and every side state against its groups' tables on the final index) and `chain_bias.py` (the timed chain's error against ngspice taken apart stage by stage, run after `make ci`). `bench_cost.py` compares the worker CPU time per grid point of two revisions (`--before REV --after REV`, the working tree by default) on the six CI cells at `typ_1p20V_25C`, each cell from an empty cache, and writes the table to `build/bench_cost/bench.md`. `two_copy_probe.py` runs one grid of each of three arcs by the engine and with both edges of each point in one transient, on two copies of the cell in one deck, and compares their CPU time and values. `derate_share.py` takes the cell factors of a build's derate tables at a range of shares of the centre delay, names the points that set them, and plays each set back on the timed chain and on `adder4` (`reports/derate_share_*.md`).
 
 ## Sign-off
 
