@@ -8,9 +8,9 @@ from .characterise.grid import bilinear
 from .model import TABLES
 
 FLOOR = 2e-12
-# a point sets a cell's derate factor only where its fresh delay reaches this share of its table's delay at the
-# centre of the grid; at 30% the late path of the CI chain lay 10.25% above the aged library's (manual, section
-# Derate file)
+# a point sets a cell's derate factor only where its fresh and its aged delay reach this share of its table's fresh
+# delay at the centre of the grid; at 30% the late path of the CI chain lay 10.25% above the aged library's (manual,
+# section Derate file)
 SHARE = 0.35
 COLUMNS = ["cell", "related_pin", "pin", "timing_type", "timing_sense", "when", "table", "slews_ns", "loads_pf", "ratio",
            "difference_ps", "ratio_min", "ratio_max", "ratio_centre", "difference_min_ps", "difference_max_ps"]
@@ -125,8 +125,9 @@ class Point(NamedTuple):
 
 
 def kept_points(row, fresh, share=SHARE):
-    """[Point] of a derate row, in index order, where its ratio is defined and kept() takes the point of the fresh
-    table of its group; share is the fresh delay over the delay at the centre.
+    """[Point] of a derate row, in index order, where its ratio is defined, kept() takes the point of the fresh
+    table of its group and the aged delay also reaches share of the centre delay; a Point's share is the fresh delay
+    over the delay at the centre.
 
     fresh: {cell: {(related_pin, pin, timing_type, when, table): (slews s, loads F, values s)}}, as read_tables
     gives it."""
@@ -149,8 +150,13 @@ def kept_points(row, fresh, share=SHARE):
         raise DerateError(f"{where}: the derate row and the fresh table have different indices")
     ratio = ratio.reshape(np.shape(values))
     taken, centre = kept(slews, loads, values, share)
+
+    # a delay that ageing nearly takes away is as much set by where the output switches within a slow ramp as a
+    # small fresh one (the disable of sg13g2_ebufn_2 at 2.507 ns, 104.2 ps fresh and 15.9 ps aged)
+    defined = np.isfinite(ratio)
+    taken &= defined & (np.where(defined, ratio, 0.0) * np.asarray(values, float) >= share * centre)
     return [Point(float(ratio[i, j]), float(slews[i]), float(loads[j]), float(values[i, j]),
-                  float(values[i, j] / centre)) for i, j in zip(*np.nonzero(taken & np.isfinite(ratio)))]
+                  float(values[i, j] / centre)) for i, j in zip(*np.nonzero(taken))]
 
 
 class Extreme(NamedTuple):

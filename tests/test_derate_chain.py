@@ -32,13 +32,14 @@ def derate_tcl(tmp_path_factory):
     return path
 
 
-def test_late_derate_of_the_enable_buffer_chain_within_the_bound(derate_tcl, tmp_path):
+@pytest.mark.parametrize("analysis", ["late", "early"])
+def test_derate_of_the_enable_buffer_chain_within_the_bound(derate_tcl, tmp_path, analysis):
     found = paths.check_derate(FRESH, AGED, derate_tcl, BASE, tmp_path, CHAIN)
-    late = [bound for bound in found if bound.analysis == "late"]
-    for bound in late:
+    bounds = [bound for bound in found if bound.analysis == analysis]
+    for bound in bounds:
         print(paths.bound_line(f"eol_{BASE} derate", bound))
-    assert [bound.launch for bound in late] == list(paths.LAUNCHES)
-    assert all(bound.holds for bound in late), [paths.bound_line(f"eol_{BASE} derate", bound) for bound in late]
+    assert [bound.launch for bound in bounds] == list(paths.LAUNCHES)
+    assert all(bound.holds for bound in bounds), [paths.bound_line(f"eol_{BASE} derate", bound) for bound in bounds]
 
 
 def test_early_derate_of_the_enable_buffer_into_the_chain_load_holds(derate_tcl, tmp_path):
@@ -50,11 +51,15 @@ def test_early_derate_of_the_enable_buffer_into_the_chain_load_holds(derate_tcl,
     assert early.pessimism >= 0
 
 
-def test_the_early_rise_factor_of_the_enable_buffer_is_its_disable():
-    # the disable's cell_fall is slowest at the slowest TE_B slew, so no share of its centre delay leaves it out
-    extreme = derate.extremes(case_rows(), read_tables(FRESH))[("sg13g2_ebufn_2", "rise", "early")]
-    assert (extreme.row["timing_type"], extreme.row["table"]) == ("three_state_disable", "cell_fall")
-    assert extreme.point.share > 1 and extreme.point.ratio < 0.5
+def test_the_rule_takes_the_disable_at_slow_slews_out_of_the_early_rise_factor():
+    # the disable's cell_fall is slowest at the slowest TE_B slew (104.2 ps fresh), where ageing takes most of it
+    # away (15.9 ps), so its fresh delay is kept at any share and its aged delay is not
+    rows, fresh = case_rows(), read_tables(FRESH)
+    fresh_only = derate.extremes(rows, fresh, 0.0)[("sg13g2_ebufn_2", "rise", "early")]
+    kept = derate.extremes(rows, fresh)[("sg13g2_ebufn_2", "rise", "early")]
+    assert (fresh_only.row["timing_type"], fresh_only.row["table"]) == ("three_state_disable", "cell_fall")
+    assert fresh_only.point.share > 1 and fresh_only.point.ratio < 0.5
+    assert kept.point.ratio > 0.9
 
 
 def test_the_rule_takes_the_enable_at_slow_slews_out_of_the_late_fall_factor():

@@ -181,11 +181,11 @@ SMALL, LARGE = derate.SHARE * 0.9 * 100e-12, derate.SHARE * 1.1 * 100e-12
 @pytest.mark.parametrize("order", [1, -1])
 @pytest.mark.parametrize("corner, expected", [
     (SMALL, {("fall", "late"): 1.2, ("rise", "early"): 1.01}),
-    (LARGE, {("fall", "late"): 1.9, ("rise", "early"): 0.3}),
+    (LARGE, {("fall", "late"): 1.9, ("rise", "early"): 0.93}),
 ], ids=["outside", "inside"])
 def test_a_ratio_outside_the_kept_points_no_longer_sets_the_factor(order, corner, expected):
     rows, fresh = derate_rows(("e", "negative_unate", "cell_rise", nine(1.9, 1.2, 1.1), fresh_with(corner)),
-                              ("e", "negative_unate", "cell_fall", nine(0.3, 1.01, 1.1), fresh_with(corner)))
+                              ("e", "negative_unate", "cell_fall", nine(0.93, 1.01, 1.1), fresh_with(corner)))
     found = derate.factors(rows[::order], fresh)["e"]
     assert {key: found[key] for key in expected} == expected
 
@@ -195,9 +195,21 @@ def test_a_ratio_inside_still_sets_the_factor_beside_a_larger_one_outside(order)
     rows, fresh = derate_rows(("e", "negative_unate", "cell_rise", nine(1.9, 1.25), fresh_with(SMALL)),
                               ("e", "negative_unate", "cell_rise", nine(1.3, 1.2), fresh_with(LARGE)),
                               ("e", "negative_unate", "cell_fall", nine(0.5, 1.02), fresh_with(SMALL)),
-                              ("e", "negative_unate", "cell_fall", nine(0.8, 1.01), fresh_with(LARGE)))
+                              ("e", "negative_unate", "cell_fall", nine(0.95, 1.01), fresh_with(LARGE)))
     found = derate.factors(rows[::order], fresh)["e"]
-    assert found[("fall", "late")] == 1.3 and found[("rise", "early")] == 0.8
+    assert found[("fall", "late")] == 1.3 and found[("rise", "early")] == 0.95
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("scale, taken", [(1 - 1e-3, False), (1 + 1e-3, True)])
+def test_a_point_whose_aged_delay_falls_just_below_or_above_the_share(order, scale, taken):
+    # every fresh delay 100 ps, so the aged delay is the ratio times 100 ps against a share of the 100 ps centre
+    low = derate.SHARE * scale
+    rows, fresh = derate_rows(("e", "negative_unate", "cell_fall", nine(low, 0.97)),
+                              ("e", "negative_unate", "cell_rise", nine(1.3, 1.02)))
+    found = derate.factors(rows[::order], fresh)["e"]
+    assert found[("rise", "early")] == (low if taken else 0.97)
+    assert found[("fall", "late")] == 1.3
 
 
 def test_extremes_name_the_point_that_sets_the_factor():
@@ -291,7 +303,8 @@ def test_a_derate_file_that_is_not_a_bound_fails(tmp_path, lines):
     assert playback.tcl_problems(written(tmp_path, lines), rows, SENSES, fresh)
 
 
-@pytest.mark.parametrize("corner, bound", [(SMALL, False), (LARGE, True)], ids=["outside", "inside"])
+# inside, the corner's aged delays reach the share as well (0.71 times 50 ps)
+@pytest.mark.parametrize("corner, bound", [(SMALL, False), (50e-12, True)], ids=["outside", "inside"])
 def test_the_check_bounds_only_the_kept_points(tmp_path, corner, bound):
     rows, fresh = csv_rows()
     values = np.reshape(fresh_with(corner), (3, 3))
