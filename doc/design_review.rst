@@ -572,3 +572,8 @@ Before design work the plan was given, with the requirements and nothing else, t
      - serious
      - Every size is read both ways in one deck: the paper's reading, and a second copy of the device with its drain held 50 mV from its source at the same current. The PMOS row keeps the paper's reading, as the request fixes it, and the NMOS row judges the fixed-drain reading with the same limit (2.99e-07 against 1; the paper's reading gives 0.461 on the PMOS and 1.238 on the NMOS). A profile's k is gate-referred, and the manual gives the factor for a k measured on an NMOS with the drain on the gate.
      - ``icwear:spec:vth_nmos_shift_recovery``; ``tests/test_dibl_hand.py``, which predicts the paper's over the fixed-drain shift at 620n/180n as 1/(1 + DIBL) from two drain voltages of the fresh device and meets the measured ratio within 0.5 percentage points (0.94116 against 0.94139 on the NMOS, 0.97828 against 0.97837 on the PMOS)
+   * - 113
+     - Decision taken without a reviewer's finding, from the derate Tcl of release run R-6: a cell factor was the largest and the smallest defined ratio over every point, so ratios of small delays at slow slews set it. The late ``-fall`` factor of sg13g2_ebufn_2 at eol_typ_1p20V_25C was 1.99984 (1.98049 in R-8), from its enable at 1.574 ns into 7 fF (73.3 ps fresh against 1299 ps at the centre), and the derated paths lay up to 32% late on the CI chain and 57% on ``adder4`` in the release. With the fresh delay alone in the rule, the disable at 2.507 ns (104.2 ps fresh, 15.9 ps aged) set the early ``-rise`` factor to 0.152, and the CI chain's early path lay 28.11% before the aged one.
+     - serious
+     - A point sets a factor only where its fresh and its aged delay both reach 35% of the table's fresh delay at the centre, the smallest share in steps of 5% at which every late path of the CI and release chains and ``adder4`` lies within 10% (runs DS-1 and DS-2). The gates time the chain and ``adder4`` late and early at the three CI pairs, within 0 to 10% on the safe side. The derate file then does not bound points that the rule leaves out, such as the disable of sg13g2_ebufn_2 at 2.507 ns, whose hold timing needs the aged library (manual, section Derate file).
+     - the derate gates of ``python -m icwear.paths`` and ``python -m icwear.mapping`` in ``make ci``; ``test_derate_of_the_enable_buffer_chain_within_the_bound``, which the planted fault ``derate_every_point`` fails; ``test_a_point_whose_aged_delay_falls_just_below_or_above_the_share``

@@ -212,7 +212,7 @@ The capacitance of Z is the charge drawn from a ramp on Z, from its start to 50%
 Derate file
 -----------
 
-OpenSTA applies the ``-rise`` and ``-fall`` of a ``cell_delay`` derate by the edge at the input of an arc, not at its output (a probe with OpenSTA 3.1.0 on two inverters in series scaled only the arc whose input rose). Each factor of ``derate/eol_BASE.tcl`` is therefore taken from the tables that this input edge drives: ``cell_rise`` for a rising input of a ``positive_unate`` arc, ``cell_fall`` for a ``negative_unate`` one, and both for a ``non_unate`` arc or a three-state group. The late factor is the largest ratio of these tables over every arc of the cell and the early factor the smallest, because ageing can make an edge faster. Only the points whose fresh delay is at least 35% of the fresh delay of the same table at the centre of its grid take part. The centre is the middle of the slew range and of the load range, where ``ratio_centre`` is taken, and its delay is interpolated bilinearly. The derate CSV keeps every ratio, and the aged library gives each arc its own values. The derate changes delays only, so the longer aged slews reach the next stage through the factors of the stages after it. With NBTI alone a rising input, which gives a falling output, hardly ages (a late ``-rise`` factor of 1.000 on sg13g2_inv_1 from the table of ``tests/cases/nbti_only``).
+OpenSTA applies the ``-rise`` and ``-fall`` of a ``cell_delay`` derate by the edge at the input of an arc, not at its output (a probe with OpenSTA 3.1.0 on two inverters in series scaled only the arc whose input rose). Each factor of ``derate/eol_BASE.tcl`` is therefore taken from the tables that this input edge drives: ``cell_rise`` for a rising input of a ``positive_unate`` arc, ``cell_fall`` for a ``negative_unate`` one, and both for a ``non_unate`` arc or a three-state group. The late factor is the largest ratio of these tables over every arc of the cell and the early factor the smallest, because ageing can make an edge faster. Only the points whose fresh delay and aged delay are both at least 35% of the fresh delay of the same table at the centre of its grid take part. The centre is the middle of the slew range and of the load range, where ``ratio_centre`` is taken, and its delay is interpolated bilinearly. The derate CSV keeps every ratio, and the aged library gives each arc its own values. The derate changes delays only, so the longer aged slews reach the next stage through the factors of the stages after it. With NBTI alone a rising input, which gives a falling output, hardly ages (a late ``-rise`` factor of 1.000 on sg13g2_inv_1 from the table of ``tests/cases/nbti_only``).
 
 At a slow input slew into a light load the output switches within the input ramp, so a threshold shift moves the delay by a fixed time, and the ratio of two such small delays says nothing about the arc under a real load. Taken over every defined ratio, as before, the late factors came from such points. In run DS-1, ``tools/derate_share.py`` on the libraries and derate tables of release run R-8 (``reports/derate_share_r8.md``), 13 of the 14 late factors at eol_typ_1p20V_25C were set at the slowest slew of their grid (2.507 ns), eight of them where the fresh delay is below 35% of the centre delay of the table (down to 5.6%). The late ``-fall`` factor of sg13g2_ebufn_2 was 1.98049 (1.99984 in run R-6), set by the enable's ``cell_rise`` at 1.574 ns into 7.0 fF, where the fresh delay is 73.3 ps against 1299 ps at the centre. Applied to the cell, it nearly doubled the delay of A to Z for a falling A, whose ratios lie between 1.065 and 1.146.
 
@@ -288,14 +288,14 @@ The share was chosen on the paths that the gates below time. The table gives the
      - 1.11396
      - A to Z ``cell_rise`` at 2.507 ns into 29.9 fF (fresh 475.1 ps, 0.41 of the centre)
    * - early ``-rise``
-     - 0.152372
-     - disable ``cell_fall`` at 2.507 ns (fresh 104.2 ps, 1.67 of the centre)
+     - 0.906719
+     - disable ``cell_fall`` at 96.6 ps into 51.3 fF (fresh 24.1 ps, 0.39 of the centre)
 
-The early ``-rise`` factor is not a ratio of small delays. The disable's ``cell_fall`` lies between 24.0 ps and 30.8 ps up to a TE_B slew of 329 ps and grows to 104.2 ps at 2.507 ns, where ageing shortens it most (to 15.9 ps). That point is the largest of its table, 1.67 times the centre delay, so no share of the centre delay leaves it out. OpenSTA applies the factor to A to Z as well. On the CI chain at typ_1p20V_25C, where sg13g2_ebufn_2 drives the 50 fF at its end, the derated early path of the rising launch lies 28.11% before the aged one (run CI-E), and the release chains lie 11.88% before it at typ_1p20V_25C and 11.04% at slow_1p08V_125C (DS-1). The early gate misses there. One factor per cell and input edge cannot hold both the disable and A to Z within 10%, and the disable arc is timed and derated by OpenSTA like any other arc (a probe on this machine scaled TE_B to Z by an early ``-rise`` factor).
+The aged delay takes part in the rule because ageing can take most of a delay away, which leaves a ratio of a small delay as well. The disable's ``cell_fall`` lies between 24.0 ps and 30.8 ps up to a TE_B slew of 329 ps and grows to 104.2 ps at 2.507 ns, where the driver turns off within the ramp and ageing shortens it to 15.9 ps. With the fresh delay alone that point, 1.67 times the centre delay, set the early ``-rise`` factor of sg13g2_ebufn_2 to 0.152372, which OpenSTA applies to A to Z as well. On the CI chain at typ_1p20V_25C the derated early path of the rising launch then lay 28.11% before the aged one (run CI-E of the fresh-delay rule), and the release chains 11.88% at typ_1p20V_25C and 11.04% at slow_1p08V_125C (DS-1). Its aged delay is 0.26 of the centre, so the rule now leaves it out. In exchange the derate file does not bound the disable at that point. An early (hold) analysis of a path through TE_B to Z at a 2.507 ns slew, derated by 0.907, times the disable at 94.5 ps where the aged library gives 15.9 ps. Such a path must be timed with the aged library, which gives each arc its own values.
 
-``python -m icwear.paths`` and ``python -m icwear.mapping`` play the derate file back in ``make ci`` on the timed chain and on the longest sensitised path of ``adder4`` mapped with the fresh library. OpenSTA times the path for a rising and a falling launch, late and early, once with the fresh library and the derate file and once with the aged library on the same netlist, with the inputs off the mapped path set by case analysis. The derated late delay must lie at or above the aged one and at most 10% of it above, and the derated early delay at or below it and at most 10% below. A missing derate file or library is a check that could not run (exit 2). ``python -m icwear.playback`` reads the derate file and requires each factor to bound every ratio that the rule keeps of the tables that its input edge drives. No derate gate may stand on ``signoff/pending``. The figures of run CI-E (``make ci`` of commit d736f5c, held to three cores) are below, as pessimism against the aged path.
+``python -m icwear.paths`` and ``python -m icwear.mapping`` play the derate file back in ``make ci`` on the timed chain and on the longest sensitised path of ``adder4`` mapped with the fresh library. OpenSTA times the path for a rising and a falling launch, late and early, once with the fresh library and the derate file and once with the aged library on the same netlist, with the inputs off the mapped path set by case analysis. The derated late delay must lie at or above the aged one and at most 10% of it above, and the derated early delay at or below it and at most 10% below. A missing derate file or library is a check that could not run (exit 2). ``python -m icwear.playback`` reads the derate file and requires each factor to bound every ratio that the rule keeps of the tables that its input edge drives. No derate gate may stand on ``signoff/pending``. The figures of run CI-4 (``.ci/run`` of commit 525114f) are below, as pessimism against the aged path.
 
-.. list-table:: Derate file against the aged library in run CI-E
+.. list-table:: Derate file against the aged library in run CI-4
    :header-rows: 1
 
    * - pair
@@ -305,7 +305,7 @@ The early ``-rise`` factor is not a ratio of small delays. The disable's ``cell_
      - ``adder4`` early
    * - typ_1p20V_25C
      - +5.55%, +9.15%
-     - +28.11% (miss), +1.09%
+     - +5.95%, +1.09%
      - +7.08%, +7.83%
      - +1.97%, +1.78%
    * - slow_1p08V_125C
@@ -319,7 +319,7 @@ The early ``-rise`` factor is not a ratio of small delays. The disable's ``cell_
      - +6.54%, +7.42%
      - +1.41%, +1.21%
 
-The planted fault ``derate_every_point`` lets every defined ratio set the factors again. ``test_late_derate_of_the_enable_buffer_chain_within_the_bound`` times the chain sg13g2_inv_1, sg13g2_ebufn_2, sg13g2_inv_1 on the libraries and derate table of ``tests/cases/derate_ebufn``, and its late path of the rising launch lies 9.31% above the aged one with the share and 33.75% under the fault.
+The planted fault ``derate_every_point`` lets every defined ratio set the factors again. ``test_derate_of_the_enable_buffer_chain_within_the_bound`` times the chain sg13g2_inv_1, sg13g2_ebufn_2, sg13g2_inv_1 on the libraries and derate table of ``tests/cases/derate_ebufn``, late and early. Its late path of the rising launch lies 9.31% above the aged one with the rule and 33.75% under the fault, and its early paths lie 0.84% and 6.03% before the aged ones.
 
 Timed paths
 -----------
