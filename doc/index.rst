@@ -856,7 +856,7 @@ The same code makes two builds. The CI sample is characterised from an empty cac
      - ``make -j2 release release-signoff``
      - ``signoff run signoff/icwear.toml -D build=release --release``
 
-The small set of the CI sample was chosen from the measured cost of each cell. It holds an inverter, a buffer and an AND-class gate, so that ABC can map ``synth/``, and sg13g2_xnor2_1, whose ``when`` groups and ``non_unate`` default groups run at the slow and the -40 degC corner on every landing. Both sign-off variants list all seven cells and every corner of the kit. Each includes its own corner file (``signoff/icwear-eol.corners.toml`` and ``signoff/icwear-release.corners.toml``), and the CI variant gives no library for the corners that only the release builds, which sign-off then notes and does not judge. What the CI sample leaves out stands on ``signoff/pending`` as ``icwear-eol:liberty:CELL/CORNER/present`` rows, and a miss that only the release finds would stand as an ``icwear-release:`` row. ``python -m icwear.pending --variant eol`` checks the list against the cells that a build left out for a missed arc. Release run R-8 (``reports/release.md``) holds all seven cells in all twelve libraries. Its sign-off judged 4,608 arc items, the worst at 0.85 of the bound (sg13g2_a221oi_1 C1 to Y fall slew at slow_1p35V_125C), with kit medians of 2.09% to 2.76%, and it failed only on the spec row ``vth_nmos_shift_recovery``, which stands on ``signoff/pending`` and which the release bars do not accept.
+The small set of the CI sample was chosen from the measured cost of each cell. It holds an inverter, a buffer and an AND-class gate, so that ABC can map ``synth/``, and sg13g2_xnor2_1, whose ``when`` groups and ``non_unate`` default groups run at the slow and the -40 degC corner on every landing. Both sign-off variants list all seven cells and every corner of the kit. Each includes its own corner file (``signoff/icwear-eol.corners.toml`` and ``signoff/icwear-release.corners.toml``), and the CI variant gives no library for the corners that only the release builds, which sign-off then notes and does not judge. What the CI sample leaves out stands on ``signoff/pending`` as ``icwear-eol:liberty:CELL/CORNER/present`` rows, and a miss that only the release finds would stand as an ``icwear-release:`` row. ``python -m icwear.pending --variant eol`` checks the list against the cells that a build left out for a missed arc. Release run R-8 (``reports/release.md``) holds all seven cells in all twelve libraries. Its sign-off judged 4,608 arc items, the worst at 0.85 of the bound (sg13g2_a221oi_1 C1 to Y fall slew at slow_1p35V_125C), with kit medians of 2.09% to 2.76%, and it failed only on the spec row ``vth_nmos_shift_recovery``, which stood on ``signoff/pending`` at that commit and which the release bars do not accept. The row has passed since it judges the fixed-drain reading (run CI-4 of commit 525114f).
 
 ``make release`` runs one target for each corner pair (``release-pair.typ_1p20V_25C`` and so on). ``make -j2`` runs two of them side by side on half of the cores each, on one point cache, and a stopped build is resumed by running it again, when the points already simulated are read from the cache. Each pair writes its merged libraries, the derate CSV and Tcl of its ``eol_`` corner, the histograms of its fresh corner against the kit's Liberty of that corner and a cost file, and then the project's four gates run at both pairs. Every library's comment carries ``inputs sha256`` of the package's sources, the profile, the kit netlist, the kit's ``.spiceinit`` and its model files. ``make release-signoff`` first checks with ``python -m icwear.release digest`` that every library carries one digest, runs sign-off and writes ``reports/release.md`` with the commit, the digest, the verdict line and, per corner, the arcs judged, the worst arc, the kit median and the cost of the pair, whose CPU time per grid point of the final indices stands on ``signoff/pending`` against a target of half that of run R-6. A table of the cells that each merged library holds follows, read from ``build/release/liberty/CORNER.lib``, and a library that is missing or cannot be read stops the report. While ``signoff/pending`` holds a row the report says that the build is signed off but not cut and names the rows, and ``python -m icwear.release check`` fails a report that does not, reading the pending list of the commit that the report names.
 

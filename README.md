@@ -19,7 +19,7 @@ The profiles in `tests/cases/` are invented for tests and hold no measured data.
 
     make -j2 release release-signoff
 
-builds every cell of the request and sg13g2_inv_1 at the six corners of the kit (`typ_1p20V_25C`, `slow_1p08V_125C`, `typ_1p50V_25C`, `slow_1p35V_125C`, `fast_1p32V_m40C`, `fast_1p65V_m40C`), fresh and end of life, into `build/release`, with one make target for each corner pair on one point cache. It then runs the project's gates at every pair, checks that every library carries the same input digest, runs `signoff run signoff/icwear.toml -D build=release --release` and writes `reports/release.md`. On eight cores from an empty cache, with NBTI and PBTI, `make -j2 release` took 1 h 2 min and `make release-signoff` 14 min (run R-8 of commit 0ab4333, 2026-12-21, `reports/release.md`), with other runs on the machine for parts of both. Its `icwear age` runs took 12 to 21 minutes of wall time per pair on four workers, 17,500 s of CPU time in all. Every gate passed at every pair, and all seven cells are in all twelve libraries. The sign-off failed on the one spec row of `signoff/pending`, which the release bars do not accept. A stopped build resumes where it stopped when it is run again, because every point already simulated is read from the cache. `make ci` builds the fixed CI sample into `build/eol` (see the manual, section "Cells and corners").
+builds every cell of the request and sg13g2_inv_1 at the six corners of the kit (`typ_1p20V_25C`, `slow_1p08V_125C`, `typ_1p50V_25C`, `slow_1p35V_125C`, `fast_1p32V_m40C`, `fast_1p65V_m40C`), fresh and end of life, into `build/release`, with one make target for each corner pair on one point cache. It then runs the project's gates at every pair, checks that every library carries the same input digest, runs `signoff run signoff/icwear.toml -D build=release --release` and writes `reports/release.md`. On eight cores from an empty cache, with NBTI and PBTI, `make -j2 release` took 1 h 2 min and `make release-signoff` 14 min (run R-8 of commit 0ab4333, 2026-12-21, `reports/release.md`), with other runs on the machine for parts of both. Its `icwear age` runs took 12 to 21 minutes of wall time per pair on four workers, 17,500 s of CPU time in all. Every gate passed at every pair, and all seven cells are in all twelve libraries. The sign-off failed only on the spec row `vth_nmos_shift_recovery`, which stood on `signoff/pending` at that commit and which the release bars do not accept. The row has passed since it judges the fixed-drain reading of the threshold study (run CI-4 of commit 525114f). A stopped build resumes where it stopped when it is run again, because every point already simulated is read from the cache. `make ci` builds the fixed CI sample into `build/eol` (see the manual, section "Cells and corners").
 
 ## Commands
 
