@@ -20,11 +20,16 @@ SECTIONS = {
     "duty": ("alpha", "factor"),
     "activity": ("probability", "pins"),
 }
+LAW = ("k", "n", "n_mu", "n_sigma", "sigma_ref", "area_ref", "alpha", "factor")
+# the laws of the hv devices, each with the stress voltage at which it holds
+HV_SECTIONS = ("nbti_hv", "pbti_hv")
 OPTIONAL_SECTIONS = {
-    "pbti": ("k", "n", "n_mu", "n_sigma", "sigma_ref", "area_ref", "alpha", "factor"),
+    "pbti": LAW,
+    **{section: (*LAW, "voltage", "voltage_exponent") for section in HV_SECTIONS},
 }
 KNOWN = {**SECTIONS, **OPTIONAL_SECTIONS}
-OPTIONAL = {"activity.pins"}
+OPTIONAL = {"activity.pins", *(f"{section}.voltage_exponent" for section in HV_SECTIONS)}
+LABELS = {"nbti": "NBTI", "pbti": "PBTI", "nbti_hv": "hv NBTI", "pbti_hv": "hv PBTI"}
 
 LIFETIME = re.compile(r"\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)\s*([A-Za-z]*)\s*")
 PIN_KEY = re.compile(r"[^/\s]+/[^/\s]+")
@@ -50,7 +55,8 @@ def interpolate(alphas, factors, alpha):
 
 @dataclass(frozen=True)
 class Mechanism:
-    """One threshold-shift law with its variability and duty table: NBTI on the PMOS, PBTI on the NMOS."""
+    """One threshold-shift law with its variability and duty table: NBTI on the PMOS, PBTI on the NMOS. An hv law
+    also holds the stress voltage at which it was stated and, where given, the exponent of its voltage dependence."""
 
     name: str
     k: float
@@ -62,6 +68,12 @@ class Mechanism:
     alpha: tuple
     factor: tuple
     lifetime_s: float
+    voltage: float | None = None
+    voltage_exponent: float | None = None
+
+    @property
+    def label(self):
+        return LABELS[self.name]
 
     def duty_factor(self, alpha):
         return interpolate(self.alpha, self.factor, alpha)
@@ -90,6 +102,8 @@ class Profile:
     pins: dict
     warnings: tuple
     pbti: Mechanism | None = None
+    nbti_hv: Mechanism | None = None
+    pbti_hv: Mechanism | None = None
 
     @property
     def nbti(self):
@@ -98,7 +112,12 @@ class Profile:
 
     @property
     def mechanisms(self):
+        """The mechanisms of the lv devices, which the age report takes apart."""
         return ("nbti", "pbti") if self.pbti is not None else ("nbti",)
+
+    @property
+    def hv_mechanisms(self):
+        return tuple(name for name in HV_SECTIONS if getattr(self, name) is not None)
 
     def duty_factor(self, alpha):
         return interpolate(self.alpha, self.factor, alpha)
@@ -257,6 +276,9 @@ class Checker:
             if table is not None and None not in law and None not in duty_table and lifetime is not None:
                 pbti = Mechanism("pbti", *law, *duty_table, lifetime)
 
+        # hv laws, when stated
+        hv = {section: self.hv_law(document, section, lifetime) for section in HV_SECTIONS if section in document}
+
         return dict(
             k=k, n=n,
             n_mu=n_mu, n_sigma=n_sigma, sigma_ref_mv=sigma_ref, area_ref_um2=area_ref,
@@ -266,7 +288,20 @@ class Checker:
             probability=probability, pins=pins,
             warnings=tuple(self.warnings),
             pbti=pbti,
+            **hv,
         )
+
+    def hv_law(self, document, section, lifetime):
+        table = self.section(document, section)
+        law = self.law(table, section, table, section)
+        duty_table = self.duty(table, section)
+        voltage = self.number(table, section, "voltage", lambda x: x > 0, "must be > 0 V")
+        exponent = self.number(table, section, "voltage_exponent", lambda x: x > 0, "must be > 0")
+        if table is None or None in law or None in duty_table or voltage is None or lifetime is None:
+            return None
+        if "voltage_exponent" in table and exponent is None:
+            return None
+        return Mechanism(section, *law, *duty_table, lifetime, voltage, exponent)
 
     def law(self, model, model_section, variability, variability_section):
         """k, n, n_mu, n_sigma, sigma_ref and area_ref of one mechanism, each read from its own table."""

@@ -279,3 +279,98 @@ def test_pbti_n_median_against_pbti_n(tmp_path, median, warned):
     warnings = load(variant(tmp_path, {"pbti.n_mu": math.log(median)}, PBTI)).warnings
     assert len(warnings) == warned
     assert all(warning.startswith("pbti.n_mu = ") and "pbti.n = 0.25" in warning for warning in warnings)
+
+
+# hv laws
+
+HV = Path(__file__).parent / "cases" / "eol_hv.toml"
+
+
+def test_hv_profile():
+    profile = load(HV)
+    assert profile.hv_mechanisms == ("nbti_hv", "pbti_hv") and profile.warnings == ()
+    assert profile.mechanisms == ("nbti", "pbti")
+
+    # ln t = 19.56991 as above, t ** 0.16 = exp(3.131186) = 22.901 and t ** 0.22 = exp(4.305380) = 74.098
+    # k * t ** n = 1.2e-3 * 22.901 = 27.48 mV and 6.0e-4 * 74.098 = 44.46 mV, times the factor at alpha 0.7:
+    # 0.6 + 0.2 / 0.25 * 0.2 = 0.76 and 0.45 + 0.2 / 0.25 * 0.25 = 0.65
+    assert profile.nbti_hv.shift(1.0) == pytest.approx(27.48e-3, rel=1e-3)
+    assert profile.pbti_hv.shift(1.0) == pytest.approx(44.46e-3, rel=1e-3)
+    assert profile.nbti_hv.shift(0.7) == pytest.approx(0.76 * 27.48e-3, rel=1e-3)
+    assert profile.pbti_hv.shift(0.7) == pytest.approx(0.65 * 44.46e-3, rel=1e-3)
+    assert (profile.nbti_hv.voltage, profile.nbti_hv.voltage_exponent) == (3.3, 3.0)
+    assert (profile.pbti_hv.voltage, profile.pbti_hv.voltage_exponent) == (3.3, None)
+
+    # the lv laws are those of the profile without hv tables, and each hv law differs from its lv one by over 10%
+    plain = load(PBTI)
+    assert (profile.nbti, profile.pbti) == (plain.nbti, plain.pbti)
+    assert plain.hv_mechanisms == () and plain.nbti_hv is None and plain.pbti_hv is None
+    for alpha in (0.3, 0.7, 1.0):
+        assert profile.nbti_hv.shift(alpha) != pytest.approx(profile.nbti.shift(alpha), rel=0.1)
+        assert profile.pbti_hv.shift(alpha) != pytest.approx(profile.pbti.shift(alpha), rel=0.1)
+
+
+def test_rewritten_hv_profile_loads(tmp_path):
+    again = load(variant(tmp_path, {}, HV))
+    assert (again.nbti_hv, again.pbti_hv) == (load(HV).nbti_hv, load(HV).pbti_hv)
+
+
+def test_one_hv_table_alone(tmp_path):
+    path = tmp_path / "nbti_hv_alone.toml"
+    path.write_text(HV.read_text().split("\n[pbti_hv]")[0])
+    profile = load(path)
+    assert profile.hv_mechanisms == ("nbti_hv",) and profile.pbti_hv is None
+
+
+HV_LIMITS = [
+    ({"nbti_hv.k": MISSING}, "nbti_hv.k: missing"),
+    ({"nbti_hv.k": -1e-12}, "nbti_hv.k = -1e-12: must be > 0"),
+    ({"nbti_hv.voltage": 0}, "nbti_hv.voltage = 0: must be > 0 V"),
+    ({"nbti_hv.voltage": -3.3}, "nbti_hv.voltage = -3.3: must be > 0 V"),
+    ({"nbti_hv.voltage": MISSING}, "nbti_hv.voltage: missing"),
+    ({"nbti_hv.voltage": "3.3 V"}, 'nbti_hv.voltage = "3.3 V": must be a real number'),
+    ({"nbti_hv.voltage_exponent": 0}, "nbti_hv.voltage_exponent = 0: must be > 0"),
+    ({"nbti_hv.voltage_exponent": -1e-9}, "nbti_hv.voltage_exponent = -1e-09: must be > 0"),
+    ({"nbti_hv.n": 1}, "nbti_hv.n = 1:"),
+    ({"nbti_hv.n_sigma": 0}, "nbti_hv.n_sigma = 0:"),
+    ({"nbti_hv.area_ref": 0}, "nbti_hv.area_ref = 0:"),
+    ({"nbti_hv.factor": [0.0, 0.4, 0.6, 0.8, 0.99]}, "nbti_hv.factor[4] = 0.99:"),
+    ({"nbti_hv.alpha": MISSING}, "nbti_hv.alpha: missing"),
+    ({"nbti_hv.m": 3}, "nbti_hv.m = 3: unknown key"),
+    ({"nbti_hv": 3}, "nbti_hv = 3: must be a table"),
+    ({"pbti_hv.k": MISSING}, "pbti_hv.k: missing"),
+    ({"pbti_hv.k": -1e-12}, "pbti_hv.k = -1e-12: must be > 0"),
+    ({"pbti_hv.voltage": 0}, "pbti_hv.voltage = 0: must be > 0 V"),
+    ({"pbti_hv.voltage_exponent": 0}, "pbti_hv.voltage_exponent = 0: must be > 0"),
+    ({"pbti_hv.factor": [0.0, 0.45, 0.2, 0.7, 1.0]}, "pbti_hv.factor[2] = 0.2: must not be less than pbti_hv.factor[1]"),
+    ({"lv_hv.k": 1}, "[lv_hv]: unknown table"),
+]
+
+
+@pytest.mark.parametrize("changes, message", HV_LIMITS, ids=[message for _, message in HV_LIMITS])
+def test_hv_limit(tmp_path, changes, message):
+    with pytest.raises(ProfileError) as caught:
+        load(variant(tmp_path, changes, HV))
+    assert len(caught.value.errors) == 1
+    assert caught.value.errors[0].startswith(message)
+
+
+@pytest.mark.parametrize("key", ["nbti_hv.voltage", "nbti_hv.voltage_exponent", "pbti_hv.voltage"])
+def test_hv_voltage_just_above_0_passes(tmp_path, key):
+    section, name = key.split(".")
+    assert getattr(getattr(load(variant(tmp_path, {key: 1e-9}, HV)), section), name) == 1e-9
+
+
+def test_hv_errors_are_one_line_each_on_the_command(tmp_path, capsys):
+    path = variant(tmp_path, {"nbti_hv.voltage": 0, "pbti_hv.k": MISSING}, HV)
+    assert check_command(path) == 2
+    assert capsys.readouterr().err.splitlines() == ["nbti_hv.voltage = 0: must be > 0 V", "pbti_hv.k: missing"]
+
+
+# nbti_hv.n is 0.16 in the case; its own median is judged against it
+@pytest.mark.parametrize("median, warned", [(0.16 * 1.0999, False), (0.16 * 1.1001, True),
+                                            (0.16 * 0.9001, False), (0.16 * 0.8999, True)])
+def test_hv_n_median_against_its_own_n(tmp_path, median, warned):
+    warnings = load(variant(tmp_path, {"nbti_hv.n_mu": math.log(median)}, HV)).warnings
+    assert len(warnings) == warned
+    assert all(warning.startswith("nbti_hv.n_mu = ") and "nbti_hv.n = 0.16" in warning for warning in warnings)
