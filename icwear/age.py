@@ -19,7 +19,7 @@ from .spice.engine import pool
 from .spice.ngspice import SimulationError, library_path
 from .netlist import NetlistError
 from .release import inputs_digest
-from .stress import gate_nets, stress
+from .stress import gate_nets, law_problems, stress
 
 
 class AgeError(Exception):
@@ -266,6 +266,7 @@ def check(cells, base, profile=None):
             problems.append(str(error))
     if profile is not None:
         problems += activity_problems(profile, plans)
+        problems += [line for plan in plans for line in law_problems(plan.subcircuit, profile)]
     if problems:
         raise AgeError(problems)
     return corners, header, plans

@@ -27,6 +27,10 @@ def spice_netlist():
     return stdcell() / "spice" / "sg13g2_stdcell.spice"
 
 
+def io_netlist():
+    return root() / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi"
+
+
 def liberty(corner):
     path = stdcell() / "lib" / f"sg13g2_stdcell_{corner}.lib"
     if not path.is_file():

@@ -7,12 +7,20 @@ from . import kit
 SUPPLIES = ("VDD", "VSS")
 PMOS = "sg13_lv_pmos"
 NMOS = "sg13_lv_nmos"
+HV_PMOS = "sg13_hv_pmos"
+HV_NMOS = "sg13_hv_nmos"
+
+# device class of each model, and the models stressed while their gate is low
+CLASSES = {PMOS: "lv", NMOS: "lv", HV_PMOS: "hv", HV_NMOS: "hv"}
+P_CHANNEL = (PMOS, HV_PMOS)
 
 # gate source of each aged device type: its name prefix and the sign of its value against the shift. The internal
 # gate of a PMOS sits the shift above the driven net and that of an NMOS below it, so that |Vth| rises on both.
 GATE_SOURCES = {
     PMOS: ("Vnbti", 1.0),
     NMOS: ("Vpbti", -1.0),
+    HV_PMOS: ("Vnbti", 1.0),
+    HV_NMOS: ("Vpbti", -1.0),
 }
 
 
@@ -57,6 +65,12 @@ def _logical_lines(text):
     return lines
 
 
+def device_class(model):
+    if model not in CLASSES:
+        raise NetlistError(f"device {model}: neither an lv ({PMOS}, {NMOS}) nor an hv ({HV_PMOS}, {HV_NMOS}) device")
+    return CLASSES[model]
+
+
 def read(cell, path=None):
     text = Path(path or kit.spice_netlist()).read_text()
     lines = _logical_lines(text)
@@ -77,9 +91,10 @@ def read(cell, path=None):
             raise NetlistError(f"{cell}: unexpected line {line!r}")
         parameters = dict(word.split("=", 1) for word in words[6:] if "=" in word)
         devices.append(Device(words[0], *words[1:5], words[5], parameters, number))
-    unknown = {device.model for device in devices} - {PMOS, NMOS}
+    unknown = {device.model for device in devices} - set(CLASSES)
     if unknown:
-        raise NetlistError(f"{cell}: devices of model {sorted(unknown)} are not handled")
+        raise NetlistError(f"{cell}: devices of model {sorted(unknown)} are neither lv ({PMOS}, {NMOS}) nor hv "
+                           f"({HV_PMOS}, {HV_NMOS}) devices")
     return Subcircuit(cell, ports, body, devices)
 
 
@@ -91,8 +106,8 @@ def gate_source(device, shift):
 
 
 def aged(subcircuit, shifts, duties, comment_lines=()):
-    """The subcircuit with a DC source in series with the gate of each device named in shifts (volts). Every PMOS
-    must be named; an NMOS is aged only where it is named."""
+    """The subcircuit with a DC source in series with the gate of each device named in shifts (volts). Every PMOS,
+    lv or hv, must be named; an NMOS is aged only where it is named."""
     lines = list(subcircuit.lines)
     extra = []
     for device in subcircuit.devices:
@@ -104,7 +119,8 @@ def aged(subcircuit, shifts, duties, comment_lines=()):
         words[2] = inner
         lines[device.line] = " ".join(words)
         extra.append(f"{source} {inner} {device.gate} DC {value:.9g}")
-    missing = [device.name for device in subcircuit.devices if device.model == PMOS and device.name not in shifts]
+    missing = [device.name for device in subcircuit.devices
+               if device.model in P_CHANNEL and device.name not in shifts]
     if missing:
         raise NetlistError(f"{subcircuit.name}: no shift for {missing}")
     notes = [f"* {line}" for line in comment_lines]

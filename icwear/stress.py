@@ -1,10 +1,18 @@
 from dataclasses import dataclass
 
 from .characterise.logic import vectors
-from .netlist import NMOS, PMOS, SUPPLIES
+from .netlist import CLASSES, HV_NMOS, HV_PMOS, NMOS, P_CHANNEL, PMOS, SUPPLIES
 
 # the device type that each mechanism ages
-AGED = {"nbti": PMOS, "pbti": NMOS}
+AGED = {"nbti": PMOS, "pbti": NMOS, "nbti_hv": HV_PMOS, "pbti_hv": HV_NMOS}
+
+# the profile table without which a cell that holds devices of a class is refused; the lv law ([model]) is never
+# missing from a valid profile
+CLASS_LAWS = {"hv": "nbti_hv"}
+
+
+class StressError(ValueError):
+    pass
 
 
 @dataclass
@@ -22,7 +30,7 @@ def node(subcircuit, net):
 
 def gate_nets(subcircuit):
     return {device.name: node(subcircuit, device.gate) for device in subcircuit.devices
-            if device.model in (PMOS, NMOS) and device.gate not in SUPPLIES}
+            if device.model in CLASSES and device.gate not in SUPPLIES}
 
 
 def vector_probability(vector, probabilities):
@@ -34,7 +42,7 @@ def vector_probability(vector, probabilities):
 
 def stressed(model, volts, vdd):
     """Whether a gate at volts holds the device under stress: low for a PMOS (NBTI), high for an NMOS (PBTI)."""
-    if model == PMOS:
+    if model in P_CHANNEL:
         return volts < vdd / 2
     return volts > vdd / 2
 
@@ -58,16 +66,31 @@ def duties(subcircuit, levels, probabilities, vdd, models=(PMOS,)):
     return found
 
 
-def stress(subcircuit, levels, probabilities, vdd, profile, alone=None):
-    """Duty and shift of every device that the profile ages.
+def law_problems(subcircuit, profile):
+    """One line for each device class of the cell for which the profile states no law."""
+    problems = []
+    for device_class, table in CLASS_LAWS.items():
+        models = sorted({device.model for device in subcircuit.devices if CLASSES[device.model] == device_class})
+        if models and getattr(profile, table) is None:
+            problems.append(f"{subcircuit.name}: holds {device_class} devices ({', '.join(models)}), and profile "
+                            f"{profile.path} has no [{table}] table")
+    return problems
 
-    alone names one mechanism (nbti or pbti) whose shift is applied by itself: the devices of the other keep their
-    duty and a shift of 0, so that the netlist holds the same sources and each mechanism's share of a delay is
-    taken on one circuit."""
-    if alone is not None and alone not in profile.mechanisms:
-        raise ValueError(f"{alone}: not a mechanism of profile {profile.path} ({', '.join(profile.mechanisms)})")
-    laws = {AGED[name]: getattr(profile, name) for name in profile.mechanisms}
-    applied = {AGED[name] for name in (profile.mechanisms if alone is None else (alone,))}
+
+def stress(subcircuit, levels, probabilities, vdd, profile, alone=None):
+    """Duty and shift of every device that the profile ages, each by the law of its own class.
+
+    alone names one mechanism (nbti, pbti, nbti_hv or pbti_hv) whose shift is applied by itself: the devices of the
+    others keep their duty and a shift of 0, so that the netlist holds the same sources and each mechanism's share
+    of a delay is taken on one circuit."""
+    problems = law_problems(subcircuit, profile)
+    if problems:
+        raise StressError("\n".join(problems))
+    mechanisms = profile.mechanisms + profile.hv_mechanisms
+    if alone is not None and alone not in mechanisms:
+        raise StressError(f"{alone}: not a mechanism of profile {profile.path} ({', '.join(mechanisms)})")
+    laws = {AGED[name]: getattr(profile, name) for name in mechanisms}
+    applied = {AGED[name] for name in (mechanisms if alone is None else (alone,))}
     models = {device.name: device.model for device in subcircuit.devices}
     duty = duties(subcircuit, levels, probabilities, vdd, tuple(laws))
     shift = {}

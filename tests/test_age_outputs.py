@@ -1,4 +1,5 @@
 import contextlib
+import importlib.util
 import json
 import os
 import re
@@ -18,6 +19,11 @@ from icwear.spice.ngspice import SimulationError
 
 ROOT = Path(__file__).parent.parent
 BASE = "typ_1p20V_25C"
+
+sys.path.insert(0, str(ROOT / "tools"))
+spec = importlib.util.spec_from_file_location("age_fixture", ROOT / "tools" / "age_fixture.py")
+age_fixture = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(age_fixture)
 
 
 class Tables:
@@ -122,6 +128,20 @@ def test_a_profile_without_pbti_gives_the_outputs_of_nbti_alone(tmp_path):
         assert masked(out / name, profile) == (reference / name).read_text(), name
     assert "Vpbti" not in (out / "netlists" / f"eol_{BASE}" / "sg13g2_inv_1.sp").read_text()
     assert "## Mechanisms" not in (out / "report" / f"{BASE}.md").read_text()
+
+
+def test_a_profile_without_hv_laws_gives_the_outputs_of_the_code_before_them(tmp_path):
+    # tests/cases/pbti_before_hv holds the outputs of icwear age at commit e4e2452, before the hv laws, written and
+    # masked by tools/age_fixture.py
+    reference = CASES / "pbti_before_hv"
+    profile = load_profile("eol_pbti.toml")
+    out = tmp_path / "eol"
+    age.run(["sg13g2_inv_1"], profile, BASE, out, tmp_path / "build", jobs=1)
+    names = age_fixture.outputs("sg13g2_inv_1")
+    assert sorted(names) == sorted(path.relative_to(reference) for path in reference.rglob("*.*"))
+    for name in names:
+        assert age_fixture.masked((out / name).read_text(), profile.path) == (reference / name).read_text(), name
+    assert "Vpbti_XN0" in (out / "netlists" / f"eol_{BASE}" / "sg13g2_inv_1.sp").read_text()
 
 
 def test_manifest_naming_a_missing_library_fails(tmp_path):

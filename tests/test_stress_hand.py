@@ -2,10 +2,12 @@ import re
 
 import pytest
 
-from conftest import load_profile
+import batch
+from conftest import CASES, load_profile
 from helpers import prepared
 from icwear import netlist
-from icwear.stress import stress
+from icwear.profile import load
+from icwear.stress import StressError, stress
 
 # nor2b_1: XP0 drives the internal B = !B_N from B_N, XP1 is gated by B, XP2 by A
 # with P(A) = 0.2 and P(B_N) = 0.7 the gates are low with these probabilities
@@ -167,3 +169,122 @@ def test_one_mechanism_alone_holds_the_other_at_zero(alone, expected):
 def test_a_mechanism_that_the_profile_lacks_is_refused(profile, alone):
     with pytest.raises(ValueError, match=f"{alone}: not a mechanism of profile"):
         stress(netlist.read("sg13g2_inv_1"), INV_LEVELS, {"A": 0.5}, 1.2, load_profile(profile), alone)
+
+
+# sg13g2_LevelUp of the kit's IO cells: the lv inverter gives i_n = !i at VDD, the hv latch lvld = i and
+# lvld_n = !i at IOVDD, and the hv inverter o = i. Every gate sits at a rail, and both rails of each domain lie on
+# their side of VDD / 2, so the core supply splits every level.
+LEVEL_UP = "sg13g2_LevelUp"
+LEVEL_UP_LEVELS = [{"i": 0.0, "xdut.i_n": 1.2, "xdut.lvld": 0.0, "xdut.lvld_n": 3.3},
+                   {"i": 1.2, "xdut.i_n": 0.0, "xdut.lvld": 3.3, "xdut.lvld_n": 0.0}]
+
+# with P(i) = 0.3 each gate is at its stress level (low for a PMOS, high for an NMOS) with these probabilities
+LEVEL_UP_DUTY = {"Xn_i_inv": 0.3, "Xp_i_inv": 0.7, "Xn_lvld_n": 0.3, "Xn_lvld": 0.7, "Xp_lvld_n": 0.7,
+                 "Xp_lvld": 0.3, "Xn_lvld_n_inv": 0.7, "Xp_lvld_n_inv": 0.3}
+
+# k * T^n of the hv laws at 10 y, NBTI with k = 1.2e-3 and n = 0.16, PBTI with k = 6.0e-4 and n = 0.22, and of the
+# lv PBTI law
+HV_FULL = 1.2e-3 * 315576000.0 ** 0.16
+HV_PBTI_FULL = 6.0e-4 * 315576000.0 ** 0.22
+LV_PBTI_FULL = 4.5e-4 * 315576000.0 ** 0.25
+
+# duty factors at alpha 0.3 and 0.7 of the case's tables (alpha 0 0.25 0.5 0.75 1): hv NBTI factor 0 0.4 0.6 0.8 1,
+# hv PBTI 0 0.2 0.45 0.7 1, lv NBTI 0 0.55 0.7 0.85 1 and lv PBTI 0 0.3 0.5 0.75 1
+HV_NBTI = {0.3: 0.4 + 0.05 / 0.25 * 0.2, 0.7: 0.6 + 0.2 / 0.25 * 0.2}
+HV_PBTI = {0.3: 0.2 + 0.05 / 0.25 * 0.25, 0.7: 0.45 + 0.2 / 0.25 * 0.25}
+LV_NBTI = {0.3: 0.55 + 0.05 / 0.25 * 0.15, 0.7: 0.7 + 0.2 / 0.25 * 0.15}
+LV_PBTI = {0.3: 0.3 + 0.05 / 0.25 * 0.2, 0.7: 0.5 + 0.2 / 0.25 * 0.25}
+
+# the source of each device, each by the law of its own class, minus the shift on an NMOS
+LEVEL_UP_SOURCES = {
+    "Xp_i_inv": LV_NBTI[0.7] * FULL,
+    "Xn_i_inv": -LV_PBTI[0.3] * LV_PBTI_FULL,
+    "Xp_lvld_n": HV_NBTI[0.7] * HV_FULL,
+    "Xp_lvld": HV_NBTI[0.3] * HV_FULL,
+    "Xp_lvld_n_inv": HV_NBTI[0.3] * HV_FULL,
+    "Xn_lvld_n": -HV_PBTI[0.3] * HV_PBTI_FULL,
+    "Xn_lvld": -HV_PBTI[0.7] * HV_PBTI_FULL,
+    "Xn_lvld_n_inv": -HV_PBTI[0.7] * HV_PBTI_FULL,
+}
+
+
+def level_up():
+    from icwear import kit
+    return netlist.read(LEVEL_UP, kit.io_netlist())
+
+
+def test_hv_sources_of_the_level_shifter_match_hand_values():
+    subcircuit = level_up()
+    found = stress(subcircuit, LEVEL_UP_LEVELS, {"i": 0.3}, 1.2, load_profile("eol_hv.toml"))
+    text = netlist.aged(subcircuit, found.shift, found.duty)
+    written = {**sources(text)[0], **sources(text, "Vpbti_")[0]}
+
+    # Xp_lvld_n worked by hand: its gate lvld is low while i is, alpha 0.7, so the hv NBTI factor is
+    # 0.6 + 0.2 / 0.25 * 0.2 = 0.76, and 0.76 * 1.2e-3 * 315576000^0.16 = 0.76 * 27.481 mV = 20.886 mV
+    assert HV_FULL == pytest.approx(27.481e-3, rel=1e-4)
+    assert written["Xp_lvld_n"] == ("sg13_hv_pmos", "lvld", pytest.approx(20.886e-3, rel=1e-3))
+
+    assert found.duty == pytest.approx(LEVEL_UP_DUTY, abs=1e-9)
+    assert sorted(written) == sorted(LEVEL_UP_SOURCES)
+    models = {device.name: device.model for device in subcircuit.devices}
+    for name, (model, outer, value) in written.items():
+        assert model == models[name]
+        assert value == pytest.approx(LEVEL_UP_SOURCES[name], rel=1e-3), name
+
+
+def test_level_shifter_hand_values_tell_the_classes_apart():
+    # the lv law at the same duty moves every hv source by more than 10%
+    for alpha in (0.3, 0.7):
+        assert HV_NBTI[alpha] * HV_FULL != pytest.approx(LV_NBTI[alpha] * FULL, rel=0.1), alpha
+        assert HV_PBTI[alpha] * HV_PBTI_FULL != pytest.approx(LV_PBTI[alpha] * LV_PBTI_FULL, rel=0.1), alpha
+
+
+def test_level_shifter_levels_against_an_operating_point(tmp_path):
+    from icwear import kit
+    nets = ("i_n", "lvld", "lvld_n", "o")
+    for index, levels in enumerate(LEVEL_UP_LEVELS):
+        deck = "\n".join([
+            "* icwear level shifter levels",
+            f".lib {kit.models()}/cornerMOSlv.lib mos_tt",
+            f".lib {kit.models()}/cornerMOShv.lib mos_tt",
+            level_up().text(),
+            "Xdut vdd iovdd 0 i o sg13g2_LevelUp",
+            "Vvdd vdd 0 1.2",
+            "Viovdd iovdd 0 3.3",
+            f"Vi i 0 {levels['i']:g}",
+            ".control",
+            "op",
+            *(f"let {net} = v(xdut.{net})" if net != "o" else "let o = v(o)" for net in nets),
+            *(f"print {net}" for net in nets),
+            ".endc",
+            ".end", ""])
+        found = batch.run(tmp_path / str(index), deck)
+        for net in ("i_n", "lvld", "lvld_n"):
+            assert found[net] == pytest.approx(levels[f"xdut.{net}"], abs=0.05), (index, net)
+        assert found["o"] == pytest.approx(3.3 * index, abs=0.05)
+
+
+@pytest.mark.parametrize("profile", ["eol_pbti.toml", "eol.toml"])
+def test_a_cell_with_hv_devices_and_no_hv_law_is_refused(profile):
+    with pytest.raises(StressError) as caught:
+        stress(level_up(), LEVEL_UP_LEVELS, {"i": 0.3}, 1.2, load_profile(profile))
+    assert str(caught.value).splitlines() == [
+        f"sg13g2_LevelUp: holds hv devices (sg13_hv_nmos, sg13_hv_pmos), and profile {CASES / profile} has no "
+        "[nbti_hv] table"]
+
+
+def test_without_pbti_hv_the_hv_nmos_stays_fresh(tmp_path):
+    path = tmp_path / "nbti_hv_alone.toml"
+    path.write_text((CASES / "eol_hv.toml").read_text().split("\n[pbti_hv]")[0])
+    found = stress(level_up(), LEVEL_UP_LEVELS, {"i": 0.3}, 1.2, load(path))
+    assert sorted(found.shift) == ["Xn_i_inv", "Xp_i_inv", "Xp_lvld", "Xp_lvld_n", "Xp_lvld_n_inv"]
+    assert found.shift["Xp_lvld_n"] == pytest.approx(0.76 * HV_FULL, rel=1e-3)
+
+
+def test_an_lv_cell_is_aged_alike_with_and_without_hv_laws(tmp_path, engine):
+    plain, = prepared(["sg13g2_nor2b_1"], load_profile("eol_pbti.toml"), "typ_1p20V_25C", tmp_path / "plain")
+    hv, = prepared(["sg13g2_nor2b_1"], load_profile("eol_hv.toml"), "typ_1p20V_25C", tmp_path / "hv")
+    texts = [plan.netlists["eol_typ_1p20V_25C"].read_text().splitlines() for plan in (plain, hv)]
+    assert texts[0][0].startswith("* aged by icwear from profile ") and "eol_pbti.toml" in texts[0][0]
+    assert texts[1][0].startswith("* aged by icwear from profile ") and "eol_hv.toml" in texts[1][0]
+    assert texts[0][1:] == texts[1][1:]
