@@ -104,14 +104,17 @@ release-signoff: | $(VENV)/.installed $(filter release,$(MAKECMDGOALS))
 	    --report build/signoff/icwear-release/report.json --to reports/release.md --run "$(RUN)" \
 	    $(RELEASE_BASES) && exit $$status
 
-# threshold study, the sign-off benches vth and, with DEVICE=sg13_lv_nmos, vth_nmos
+# threshold study, the sign-off benches vth and, with DEVICE=sg13_lv_nmos, vth_nmos; the hv devices take sizes
+# from their own minimum L of 0.45 um and a profile with hv laws (PROFILE=tests/cases/eol_hv.toml)
 DEVICE ?= sg13_lv_pmos
-VTH_SIZES = 620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n
+LV_SIZES = 620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n
+HV_SIZES = 600n/450n,1200n/450n,2400n/450n,600n/900n,1200n/900n,2400n/900n
+VTH_SIZES = $(if $(filter sg13_hv_%,$(DEVICE)),$(HV_SIZES),$(LV_SIZES))
 VTH_OUT ?= build/vth
 vth: | $(VENV)/.installed
 	$(ICWEAR) vth --device $(DEVICE) --sizes $(VTH_SIZES) --profile $(PROFILE) --out $(VTH_OUT)
 
-# variability study, the sign-off benches mc and, with DEVICE=sg13_lv_nmos, mc_nmos
+# variability study, the sign-off benches mc and, with DEVICE=sg13_lv_nmos, mc_nmos; the hv devices as for vth
 MC_OUT ?= build/mc
 mc: | $(VENV)/.installed
 	$(ICWEAR) mc --device $(DEVICE) --sizes $(VTH_SIZES) --profile $(PROFILE) --samples 100 --seed 7 --out $(MC_OUT)

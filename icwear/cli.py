@@ -72,7 +72,8 @@ def law_problems(loaded, device):
 
 
 @main.command()
-@click.option("--device", required=True, help="sg13_lv_pmos (NBTI) or sg13_lv_nmos (PBTI)")
+@click.option("--device", required=True,
+              help="sg13_lv_pmos or sg13_hv_pmos (NBTI), sg13_lv_nmos or sg13_hv_nmos (PBTI)")
 @click.option("--sizes", required=True, help="comma-separated W/L, such as 620n/180n,2480n/360n")
 @click.option("--profile", "profile_path", required=True)
 @click.option("--samples", type=int, default=50, show_default=True)
@@ -125,7 +126,8 @@ def echo_study(printed, out):
 
 
 @main.command()
-@click.option("--device", required=True, help="sg13_lv_pmos (NBTI) or sg13_lv_nmos (PBTI)")
+@click.option("--device", required=True,
+              help="sg13_lv_pmos or sg13_hv_pmos (NBTI), sg13_lv_nmos or sg13_hv_nmos (PBTI)")
 @click.option("--sizes", required=True, help="comma-separated W/L, such as 620n/180n,2480n/360n")
 @click.option("--profile", "profile_path", required=True)
 @click.option("--samples", type=int, default=100, show_default=True)

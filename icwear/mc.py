@@ -6,14 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, netlist, vth
+from . import netlist, vth
 from .characterise.flow import model_files
 from .decks import render
 from .spice.cache import digest
 from .spice.engine import Deck, engine, local
 from .spice.ngspice import SimulationError
-from .vth import (OPTIONS, POLARITY, TEMPERATURE, VthError, check_device, extractor, force, mechanism, parse_sizes,
-                  planted, save_png, write_csv)
+from .vth import (OPTIONS, POLARITY, TEMPERATURE, VthError, check_device, extractor, force, law_text, length_problems,
+                  mechanism, model_lines, models_text, parse_sizes, planted, save_png, write_csv)
 
 LIBRARY = "mos_tt_mismatch"
 MIN_SAMPLES = 2
@@ -38,7 +38,7 @@ def check(device, sizes_text, samples, seed):
     except VthError as error:
         raise McError(error.problems) from None
     sizes, size_problems = parse_sizes(sizes_text)
-    problems += size_problems
+    problems += size_problems + length_problems(device, sizes)
     if not size_problems and len({round(size.area_um2, 9) for size in sizes}) < 2:
         problems.append(f"sizes {sizes_text}: the slope needs at least two different areas W * L")
     if samples < MIN_SAMPLES:
@@ -132,10 +132,10 @@ def build_duts(device, sizes, folder):
 
 def deck(device, duts, sample, spice_seed):
     text = render("mc_cc.sp.j2", title=f"mc_cc {device} sample {sample} seed {spice_seed}",
-                  models=[f".lib {kit.models()}/cornerMOSlv.lib {LIBRARY}"],
+                  models=model_lines(device, LIBRARY),
                   subcircuits=[dut.fresh_text() for dut in duts],
                   temp=f"{TEMPERATURE:g}", options=OPTIONS, seed=spice_seed, duts=duts)
-    return Deck(f"mc_cc_{sample}", text, model_files())
+    return Deck(f"mc_cc_{sample}", text, model_files(netlist.device_class(device)))
 
 
 def measure(deck, duts, shifts):
@@ -371,12 +371,12 @@ def markdown(study, out):
         f"{study.readings} readings, with {cached} of {len(study.samples)} samples served from the cache. "
         "The CSV and PNG files beside this report come from the same run.", "",
         f"One deck per sample holds one {study.device} of every size, measured as in the threshold study "
-        f"(gate and drain at 0 V, {held}), on the kit's {LIBRARY} models at "
+        f"(gate and drain at 0 V, {held}), on the kit's {LIBRARY} {models_text(study.device)} at "
         f"{TEMPERATURE:g} degC. The deck carries its own ngspice seed, derived from seed {study.seed} and the "
         f"sample index. Each sample is read fresh, then with the drawn shifts set by alter of the {source} sources, "
         "then fresh again. The shift is the aged minus the fresh Vth of the same device and sample, so that the "
         "kit's mismatch cancels out of it.", "",
-        f"Profile {profile.path} (sha256 {profile.sha256[:16]}), {law.name.upper()} law. The shift of each device "
+        f"Profile {profile.path} (sha256 {profile.sha256[:16]}), {law_text(law)}. The shift of each device "
         f"is drawn from a normal distribution with the mean k * T^n at full duty ({law.shift(DUTY) * 1e3:.3f} mV, "
         f"lifetime {profile.lifetime_text}) and the standard deviation {law.sigma_ref_mv:g} mV * "
         f"{law.area_ref_um2:g} um2 / (W * L).", "",

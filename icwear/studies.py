@@ -5,6 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .characterise.flow import model_files
+from .netlist import device_class
 from .release import inputs_digest
 from .spice.cache import digest
 from .spice.ngspice import library_path
@@ -24,9 +26,10 @@ def library_file():
 
 def key(name, options, profile_path):
     """The study's key: its command and options, the bytes of the profile, the package's sources, the kit's netlist
-    and models, and the ngspice library."""
+    and models, the models of the studied device's class, and the ngspice library."""
     engine = hashlib.sha256(library_file().read_bytes()).hexdigest()
-    return digest(name, json.dumps(options, sort_keys=True), inputs_digest(profile_path), engine)
+    models = [digest(path.read_bytes()) for path in model_files(device_class(options["device"]))]
+    return digest(name, json.dumps(options, sort_keys=True), inputs_digest(profile_path), engine, *models)
 
 
 def folder(build, study_key):

@@ -14,6 +14,7 @@ from . import kit, netlist
 from .characterise.flow import model_files
 from .decks import render
 from .fit import NOISE, RESOLUTION, FitError, fit_power_law, lognormal, n_error, power_law, quantiles
+from .profile import LABELS
 from .spice.cache import digest
 from .spice.engine import Deck, engine, local
 from .spice.ngspice import SimulationError
@@ -41,8 +42,13 @@ SYNTHETIC_VTH0 = 0.4
 # the mechanism that ages each device type, and the sign that turns its source voltage into a positive Vth: the
 # current is forced into the source of a PMOS, which then sits above ground, and drawn out of the source of an
 # NMOS, which sits below it
-MECHANISMS = {netlist.PMOS: "nbti", netlist.NMOS: "pbti"}
-POLARITY = {netlist.PMOS: 1.0, netlist.NMOS: -1.0}
+MECHANISMS = {netlist.PMOS: "nbti", netlist.NMOS: "pbti", netlist.HV_PMOS: "nbti_hv", netlist.HV_NMOS: "pbti_hv"}
+POLARITY = {netlist.PMOS: 1.0, netlist.NMOS: -1.0, netlist.HV_PMOS: 1.0, netlist.HV_NMOS: -1.0}
+# the profile table of each mechanism
+TABLES = {"nbti": "model", "pbti": "pbti", "nbti_hv": "nbti_hv", "pbti_hv": "pbti_hv"}
+
+# the kit's minimum gate length of each device, by its layout rules Gat.a1 to Gat.a4
+MIN_LENGTH = {netlist.PMOS: 130e-9, netlist.NMOS: 130e-9, netlist.HV_PMOS: 400e-9, netlist.HV_NMOS: 450e-9}
 
 # every size is read with the drain on the gate, as the paper does, and on a second copy with the drain held this
 # far from the source towards conduction
@@ -51,13 +57,13 @@ FIXED_DRAIN = 0.05
 # instance and source node of each reading
 NODES = {"paper": ("xdut", "s"), "fixed_drain": ("xfixed", "sfixed")}
 # The fixed-drain copy has no DC path to ground but through its channel, so an operating point that starts below
-# threshold can converge far outside the device's range. Its source therefore starts 0.8 V from the gate, above
-# every reading, where Newton reaches the forced current from above.
-FIXED_START = 0.8
+# threshold can converge far outside the device's range. Its source therefore starts from the gate above every
+# reading of the class, where Newton reaches the forced current from above.
+FIXED_START = {"lv": 0.8, "hv": 1.5}
 
 # the paper's reading of an NMOS gives part of the planted shift back to drain-induced barrier lowering, because
 # its drain-source voltage grows with the shift, so the NMOS row judges the fixed drain
-JUDGED = {netlist.PMOS: "paper", netlist.NMOS: "fixed_drain"}
+JUDGED = {netlist.PMOS: "paper", netlist.NMOS: "fixed_drain", netlist.HV_PMOS: "paper", netlist.HV_NMOS: "fixed_drain"}
 
 SIZE = re.compile(r"(\d+(?:\.\d+)?)([nu])/(\d+(?:\.\d+)?)([nu])")
 SCALE = {"n": 1e-9, "u": 1e-6}
@@ -129,15 +135,26 @@ def check_device(device):
     if device not in devices:
         return [f"device {device}: not a device of the kit {kit.KIT}"]
     if device not in MECHANISMS:
-        return [f"device {device}: the aged netlist plants its shift on {' and '.join(MECHANISMS)} alone"]
+        names = list(MECHANISMS)
+        return [f"device {device}: the aged netlist plants its shift on {', '.join(names[:-1])} and {names[-1]} alone"]
     return []
 
 
+def length_problems(device, sizes):
+    if device not in MIN_LENGTH:
+        return []
+    least = MIN_LENGTH[device]
+    return [f"size {size.name}: L is below {least * 1e9:g}n, the kit's minimum for {device}"
+            for size in sizes if size.length < least - 1e-15]
+
+
 def mechanism(profile, device):
-    """The shift law of the profile that ages device: NBTI for the PMOS, PBTI for the NMOS."""
-    found = getattr(profile, MECHANISMS[device])
+    """The shift law of the profile that ages device: NBTI for a PMOS, PBTI for an NMOS, each of its own class."""
+    name = MECHANISMS[device]
+    found = getattr(profile, name)
     if found is None:
-        raise VthError(f"profile {profile.path}: has no [pbti] table, and {device} is aged by PBTI")
+        raise VthError(f"profile {profile.path}: has no [{TABLES[name]}] table, and {device} is aged by "
+                       f"{LABELS[name]}")
     return found
 
 
@@ -150,7 +167,7 @@ def check(device, sizes_text, samples, seed):
     """The sizes, or every problem that would stop the study, found before any simulation."""
     problems = check_device(device)
     sizes, size_problems = parse_sizes(sizes_text)
-    problems += size_problems
+    problems += size_problems + length_problems(device, sizes)
     if samples < MIN_SAMPLES:
         problems.append(f"--samples {samples}: the lognormal fit of n needs at least {MIN_SAMPLES}")
     if seed < 0:
@@ -198,15 +215,21 @@ def planted(subcircuit, shift):
     return words[0], float(words[4])
 
 
+def model_lines(device, section):
+    return [f".lib {kit.models()}/cornerMOS{netlist.device_class(device)}.lib {section}"]
+
+
 def deck(device, size, subcircuit):
     device_name = subcircuit.devices[0].name
+    device_class = netlist.device_class(device)
     text = render("vth_cc.sp.j2", title=f"vth_cc {device} {size.name}",
-                  models=[f".lib {kit.models()}/cornerMOSlv.lib mos_{PROCESS}"],
+                  models=model_lines(device, f"mos_{PROCESS}"),
                   subcircuit=netlist.aged(subcircuit, {device_name: 0.0}, {device_name: 1.0}),
                   temp=f"{TEMPERATURE:g}", options=OPTIONS, cell=subcircuit.name, current=f"{size.current:.9g}",
                   force=force(device, "S"), fixed_force=force(device, "Sfixed"),
-                  drain=f"{-POLARITY[device] * FIXED_DRAIN:g}", start=f"{POLARITY[device] * FIXED_START:g}")
-    return Deck(f"vth_cc_{size.label}", text, model_files())
+                  drain=f"{-POLARITY[device] * FIXED_DRAIN:g}",
+                  start=f"{POLARITY[device] * FIXED_START[device_class]:g}")
+    return Deck(f"vth_cc_{size.label}", text, model_files(device_class))
 
 
 def measure(deck, subcircuit, points):
@@ -585,7 +608,25 @@ WHY_JUDGED = {
     netlist.NMOS: "The spec row judges the fixed-drain reading. The paper measured no NMOS, and its reading holds the "
                   "drain on the driven gate, so the drain-source voltage grows with the shift and drain-induced "
                   "barrier lowering gives part of the planted shift back. The paper's reading is reported beside it.",
+    netlist.HV_PMOS: "The spec row judges the paper's reading, as on the lv PMOS. The fixed-drain reading is "
+                     "reported beside it.",
+    netlist.HV_NMOS: "The spec row judges the fixed-drain reading, as on the lv NMOS, because the paper's reading "
+                     "lets drain-induced barrier lowering give part of the planted shift back. The paper's reading "
+                     "is reported beside it.",
 }
+
+
+def models_text(device):
+    """The kit's models of a device's class, as the reports name them."""
+    device_class = netlist.device_class(device)
+    return "models" if device_class == "lv" else f"{device_class} models"
+
+
+def law_text(law):
+    """The law's name, and for an hv law the stress voltage at which it holds."""
+    if law.voltage is None:
+        return f"{law.label} law"
+    return f"{law.label} law stated at a stress voltage of {law.voltage:g} V"
 
 
 def markdown(study, out):
@@ -606,10 +647,10 @@ def markdown(study, out):
         f"{held}. The paper's reading holds gate and drain at 0 V, as in the NBTI array paper (section 4.1). The "
         "fixed-drain reading is taken on a second copy of the device in the same deck, with the gate at 0 V and "
         f"the drain held {FIXED_DRAIN * 1e3:g} mV {towards} the source by a voltage-controlled source. The kit's "
-        f"typical models (mos_{PROCESS}) are used at {TEMPERATURE:g} degC. The shift is planted by the {source} "
+        f"typical {models_text(study.device)} (mos_{PROCESS}) are used at {TEMPERATURE:g} degC. The shift is planted by the {source} "
         "source of the aged netlist writer in both copies and set by alter, one deck per size.", "",
         WHY_JUDGED[study.device], "",
-        f"Profile {profile.path} (sha256 {profile.sha256[:16]}), {law.name.upper()} law: k = {law.k:g} V/s^n, "
+        f"Profile {profile.path} (sha256 {profile.sha256[:16]}), {law_text(law)}: k = {law.k:g} V/s^n, "
         f"n drawn per sample from the lognormal with mu = {law.n_mu:.5g} and sigma = {law.n_sigma:g}, "
         f"{study.samples} samples per size, seed {study.seed}. Each series is read at the paper's stress times "
         "(section 4.2, 0 s to 20 ks). The end-of-life point plants k * T^n with the profile's n and lifetime "

@@ -2,6 +2,7 @@ import csv
 import math
 import subprocess
 import sys
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -12,6 +13,7 @@ from icwear import mc, vth
 from icwear.spice.engine import Deck
 
 SIZES = "620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n"
+HV_SIZES = "600n/450n,1200n/450n,2400n/450n,600n/900n,1200n/900n,2400n/900n"
 
 # sigma_ref 5 mV at area_ref 0.112 um2, and k * T^n at 10 y and full duty, of the invented profile, NBTI and PBTI
 SIGMA_REF = 5e-3
@@ -257,8 +259,11 @@ def test_a_small_nmos_run_prints_both_slopes(tmp_path):
     ({"--sizes": "620n/180n,620n-180n"}, "size '620n-180n': must be W/L"),
     ({"--sizes": "1240n/180n,620n/360n"}, "at least two different areas"),
     ({"--device": "nokit_pmos"}, "device nokit_pmos: not a device of the kit ihp-sg13g2"),
-    ({"--device": "sg13_hv_pmos"}, "plants its shift on sg13_lv_pmos and sg13_lv_nmos alone"),
+    ({"--device": "sg13_hv_svaricap"}, "plants its shift on sg13_lv_pmos, sg13_lv_nmos, sg13_hv_pmos and "
+                                       "sg13_hv_nmos alone"),
     ({"--device": "sg13_lv_nmos"}, "has no [pbti] table, and sg13_lv_nmos is aged by PBTI"),
+    ({"--device": "sg13_hv_pmos", "--sizes": HV_SIZES}, "has no [nbti_hv] table, and sg13_hv_pmos is aged by hv NBTI"),
+    ({"--device": "sg13_hv_pmos", "--sizes": "600n/399n,600n/900n"}, "size 600n/399n: L is below 400n"),
     ({"--samples": "1"}, "needs at least 2"),
     ({"--seed": "-1"}, "--seed -1: must be 0 or above"),
 ])
@@ -273,3 +278,57 @@ def test_bad_input_fails_with_its_message(tmp_path, change, message):
     assert done.returncode == 2
     assert message in done.stderr and "Traceback" not in done.stderr
     assert not (tmp_path / "mc").exists()
+
+
+# hv devices
+
+# the hv laws of tests/cases/eol_hv.toml: NBTI sigma_ref 3 mV and PBTI 2.5 mV at area_ref 0.27 um2, k * T^n at 10 y
+# and full duty
+HV_MEAN = 1.2e-3 * 315576000.0 ** 0.16
+HV_PBTI_MEAN = 6.0e-4 * 315576000.0 ** 0.22
+
+
+def test_hv_shift_sigma_against_hand_values():
+    profile = load_profile("eol_hv.toml")
+    small, _, _, _, _, large = vth.parse_sizes(HV_SIZES)[0]
+    # 3 mV * 0.27 / (0.6 * 0.45) = 3 mV and 3 mV * 0.27 / (2.4 * 0.9) = 0.375 mV; PBTI 2.5 mV and 0.3125 mV
+    assert mc.shift_sigma(profile.nbti_hv, small) == pytest.approx(3e-3, rel=1e-9)
+    assert mc.shift_sigma(profile.nbti_hv, large) == pytest.approx(0.375e-3, rel=1e-9)
+    assert mc.shift_sigma(profile.pbti_hv, small) == pytest.approx(2.5e-3, rel=1e-9)
+    assert mc.shift_sigma(profile.pbti_hv, large) == pytest.approx(0.3125e-3, rel=1e-9)
+    fixed = SimpleNamespace(standard_normal=lambda count: np.array([1.0, -2.0])[:count])
+    assert mc.draw_shifts(profile.nbti_hv, [small, large], fixed) == pytest.approx(
+        [HV_MEAN + 3e-3, HV_MEAN - 2 * 0.375e-3], rel=1e-9)
+
+
+@pytest.mark.parametrize("device, mean", [("sg13_hv_pmos", HV_MEAN), ("sg13_hv_nmos", HV_PBTI_MEAN)])
+def test_an_hv_sample_reads_its_own_shift(engine, tmp_path, device, mean):
+    duts = mc.build_duts(device, vth.parse_sizes(HV_SIZES)[0], tmp_path)
+    measured = mc.study_sample(device, duts, load_profile("eol_hv.toml"), 7, 0)
+    assert np.max(np.abs(measured.repeat - measured.fresh)) < 1e-6
+    assert np.all((0.4 < measured.fresh) & (measured.fresh < 0.9))
+    assert np.all(np.abs(measured.planted - mean) < 5 * 3e-3)
+    assert np.all(vth.error_ratio(measured.shift, measured.planted) < 1)
+
+
+def test_the_hv_deck_holds_the_hv_mismatch_models(tmp_path):
+    duts = mc.build_duts("sg13_hv_nmos", vth.parse_sizes(HV_SIZES)[0], tmp_path)
+    spice_seed, _ = mc.streams(7, 3)
+    deck = mc.deck("sg13_hv_nmos", duts, 3, spice_seed)
+    assert "cornerMOShv.lib mos_tt_mismatch\n" in deck.text and "cornerMOSlv" not in deck.text
+    assert deck.text.count("Vpbti_XM1 ") == 6 and "Vnbti" not in deck.text
+    assert "\nXdut5 D G s5 vth_dut_2400n_900n\nIdut5 s5 0 DC 2.66666667e-07\n" in deck.text
+    assert any(Path(path).name == "sg13g2_moshv_mod_mismatch.lib" for path in deck.files)
+    assert not any("moslv" in Path(path).name for path in deck.files)
+
+
+def test_a_small_hv_run_prints_both_slopes(tmp_path):
+    out = tmp_path / "mc"
+    done = icwear("mc", "--device", "sg13_hv_pmos", "--sizes", "600n/450n,2400n/900n", "--profile",
+                  str(CASES / "eol_hv.toml"), "--samples", "3", "--out", str(out), "--build", str(tmp_path / "build"))
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert set(figures) == {"shift_slope", "fresh_slope"}
+    report = (out / "mc.md").read_text()
+    assert "hv NBTI law stated at a stress voltage of 3.3 V" in report and "mos_tt_mismatch hv models" in report
+    assert f"({HV_MEAN * 1e3:.3f} mV" in report

@@ -111,9 +111,10 @@ def test_the_key_follows_the_options_and_the_profile(tmp_path):
 
 def test_the_key_follows_the_package_sources(tmp_path, monkeypatch):
     profile = CASES / "eol_pbti.toml"
-    first = studies.key("vth", {}, profile)
+    options = {"device": "sg13_lv_pmos"}
+    first = studies.key("vth", options, profile)
     monkeypatch.setattr(studies, "inputs_digest", lambda path: "0" * 64)
-    assert studies.key("vth", {}, profile) != first
+    assert studies.key("vth", options, profile) != first
 
 
 def test_a_second_threshold_study_prints_the_same_figures_from_the_cache(tmp_path):
@@ -127,3 +128,22 @@ def test_a_second_threshold_study_prints_the_same_figures_from_the_cache(tmp_pat
     assert "from the study cache" in second.stdout and "from the study cache" not in first.stdout
     assert sorted(path.name for path in (tmp_path / "one").iterdir()) == sorted(
         path.name for path in (tmp_path / "two").iterdir())
+
+
+def test_the_key_follows_the_models_of_the_device_class(tmp_path, monkeypatch):
+    profile = tmp_path / "profile.toml"
+    profile.write_text((CASES / "eol_hv.toml").read_text())
+    options = {"device": "sg13_hv_pmos", "sizes": "600n/450n", "samples": 50, "seed": 7}
+    first = studies.key("vth", options, profile)
+    assert studies.key("vth", {**options, "device": "sg13_lv_pmos"}, profile) != first
+
+    # an hv model file that the lv library digest does not hold
+    copies = []
+    for path in studies.model_files("hv")[:2]:
+        copies.append(tmp_path / path.name)
+        copies[-1].write_bytes(path.read_bytes())
+    monkeypatch.setattr(studies, "model_files", lambda device_class: copies if device_class == "hv" else [])
+    kept = studies.key("vth", options, profile)
+    assert studies.key("vth", options, profile) == kept
+    copies[1].write_bytes(copies[1].read_bytes() + b"\n")
+    assert studies.key("vth", options, profile) != kept

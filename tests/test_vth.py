@@ -11,6 +11,7 @@ from conftest import CASES, load_profile
 from icwear import fit, kit, vth
 
 SIZES = "620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n"
+HV_SIZES = "600n/450n,1200n/450n,2400n/450n,600n/900n,1200n/900n,2400n/900n"
 
 # the synthetic set that power_law_n judges: n of the invented profile, the paper's stress times, 179 uV rms on
 # every reading including the fresh one, 100 series per shift drawn in the order 20, 30, 50 mV from seed 1
@@ -354,17 +355,22 @@ def test_every_point_of_the_series_is_measured(measured):
 
 # command line
 
-@pytest.mark.parametrize("device, profile", [("sg13_lv_pmos", "eol.toml"), ("sg13_lv_nmos", "eol_pbti.toml")])
-def test_a_small_run_prints_both_figures(tmp_path, device, profile):
+@pytest.mark.parametrize("device, profile, sizes", [
+    ("sg13_lv_pmos", "eol.toml", ("620n/180n", "2480n/360n")),
+    ("sg13_lv_nmos", "eol_pbti.toml", ("620n/180n", "2480n/360n")),
+    ("sg13_hv_pmos", "eol_hv.toml", ("600n/450n", "2400n/900n")),
+    ("sg13_hv_nmos", "eol_hv.toml", ("600n/450n", "2400n/900n")),
+])
+def test_a_small_run_prints_both_figures(tmp_path, device, profile, sizes):
     out = tmp_path / "vth"
-    done = icwear("vth", "--device", device, "--sizes", "620n/180n,2480n/360n", "--profile",
+    done = icwear("vth", "--device", device, "--sizes", ",".join(sizes), "--profile",
                   str(CASES / profile), "--samples", "4", "--out", str(out), "--build", str(tmp_path / "build"))
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     assert set(figures) == {"shift_error_ratio", "paper_shift_error_ratio", "fixed_drain_shift_error_ratio",
                             "n_fit_error"}
     assert all(math.isfinite(float(value)) for value in figures.values())
-    judged = "fixed_drain" if device == "sg13_lv_nmos" else "paper"
+    judged = "fixed_drain" if device.endswith("nmos") else "paper"
     assert figures["shift_error_ratio"] == figures[f"{judged}_shift_error_ratio"]
     assert f"judged reading {judged}," in done.stdout
     for name in ("sizes.csv", "readings.csv", "series.csv", "fits.csv", "qq.csv", "synthetic.csv", "series.png",
@@ -372,11 +378,13 @@ def test_a_small_run_prints_both_figures(tmp_path, device, profile):
         assert (out / name).stat().st_size > 0, name
     with open(out / "sizes.csv") as handle:
         rows = [line.split(",")[:2] for line in handle.read().splitlines()[1:]]
-    assert rows == [[size, reading] for size in ("620n/180n", "2480n/360n") for reading in vth.READINGS]
+    assert rows == [[size, reading] for size in sizes for reading in vth.READINGS]
     report = (out / "vth.md").read_text()
     assert f"| shift_error_ratio | {judged} |" in report
     assert f"planted by the {vth.netlist.GATE_SOURCES[device][0]} source" in report
-    assert ("drawn out of" if device == "sg13_lv_nmos" else "forced into") in report
+    assert ("drawn out of" if device.endswith("nmos") else "forced into") in report
+    if device.startswith("sg13_hv"):
+        assert "typical hv models (mos_tt)" in report and "law stated at a stress voltage of 3.3 V" in report
 
 
 @pytest.mark.parametrize("change, message", [
@@ -385,8 +393,12 @@ def test_a_small_run_prints_both_figures(tmp_path, device, profile):
     ({"--sizes": "620n/180n,620/180"}, "size '620/180': must be W/L"),
     ({"--sizes": "620n/180n,0.62u/0.18u"}, "given twice"),
     ({"--device": "nokit_pmos"}, "device nokit_pmos: not a device of the kit ihp-sg13g2"),
-    ({"--device": "sg13_hv_pmos"}, "plants its shift on sg13_lv_pmos and sg13_lv_nmos alone"),
+    ({"--device": "sg13_hv_svaricap"}, "plants its shift on sg13_lv_pmos, sg13_lv_nmos, sg13_hv_pmos and "
+                                       "sg13_hv_nmos alone"),
     ({"--device": "sg13_lv_nmos"}, "has no [pbti] table, and sg13_lv_nmos is aged by PBTI"),
+    ({"--device": "sg13_hv_pmos", "--sizes": HV_SIZES}, "has no [nbti_hv] table, and sg13_hv_pmos is aged by hv NBTI"),
+    ({"--device": "sg13_hv_nmos", "--sizes": HV_SIZES}, "has no [pbti_hv] table, and sg13_hv_nmos is aged by hv PBTI"),
+    ({"--device": "sg13_hv_nmos", "--sizes": "600n/449n,600n/900n"}, "size 600n/449n: L is below 450n"),
     ({"--samples": "2"}, "needs at least 3"),
 ])
 def test_bad_input_fails_with_its_message(tmp_path, change, message):
@@ -411,3 +423,61 @@ def test_a_failed_point_names_the_deck_and_the_point(engine, tmp_path):
     assert "Vnbti" in good.text and "Vnbti" not in broken.text
     with pytest.raises(vth.SimulationError, match=r"vth_cc_without_source.*point sample 0 at 1 s"):
         vth.measure(broken, subcircuit, [("sample 0 at 1 s", 1e-3)])
+
+
+# hv devices
+
+@pytest.mark.parametrize("device, length, passes", [
+    ("sg13_hv_nmos", 449e-9, False), ("sg13_hv_nmos", 450e-9, True),
+    ("sg13_hv_pmos", 399e-9, False), ("sg13_hv_pmos", 400e-9, True),
+    ("sg13_lv_pmos", 129e-9, False), ("sg13_lv_nmos", 130e-9, True),
+])
+def test_the_kit_minimum_length_of_each_device(device, length, passes):
+    size = vth.Size(600e-9, length)
+    problems = vth.length_problems(device, [vth.Size(1e-6, 1e-6), size])
+    assert problems == ([] if passes else [f"size {size.name}: L is below {round(length * 1e9) + 1}n, the kit's "
+                                           f"minimum for {device}"])
+
+
+def test_the_hv_deck_takes_the_hv_models(tmp_path):
+    size = vth.Size(600e-9, 450e-9)
+    for device, prefix, source in (("sg13_hv_pmos", "Vnbti", 0.03), ("sg13_hv_nmos", "Vpbti", -0.03)):
+        subcircuit = vth.dut(device, size, tmp_path)
+        assert vth.planted(subcircuit, 0.03) == (f"{prefix}_XM1", pytest.approx(source, abs=1e-12))
+        deck = vth.deck(device, size, subcircuit)
+        assert f"\n.lib {kit.models()}/cornerMOShv.lib mos_tt\n" in deck.text and "cornerMOSlv" not in deck.text
+        assert f"XM1 D G_age_XM1 S S {device} w=600n l=450n" in deck.text
+        assert str(kit.models() / "cornerMOShv.lib") in map(str, deck.files)
+        assert str(kit.models() / "sg13g2_moshv_mod.lib") in map(str, deck.files)
+        assert not any("moslv" in str(path) for path in deck.files)
+        # the fixed-drain copy starts above every hv reading
+        start = 1.5 if device == "sg13_hv_pmos" else -1.5
+        assert f"\n.nodeset v(Sfixed)={start:g}\n" in deck.text
+
+
+def hv_sweep_deck(shift):
+    return "\n".join([
+        "* icwear vth second method, hv PMOS source voltage swept",
+        f".lib {kit.models()}/cornerMOShv.lib mos_tt",
+        ".temp 25",
+        ".option reltol=1e-6 vntol=1e-9 abstol=1e-15",
+        "XM1 0 Ginner S S sg13_hv_pmos w=600n l=450n ng=1 m=1",
+        f"Vshift Ginner 0 DC {shift:.9g}",
+        "Vsource S 0 DC 0.6",
+        ".dc Vsource 0.4 0.9 0.0002",
+        f".meas dc vth find v(s) when i(vsource)=-{0.1e-6 * 600 / 450:.9g}",
+        ".end", ""])
+
+
+def test_hv_vth_against_a_swept_source(engine, tmp_path):
+    # the hv NBTI law of the case at 10 y and full duty, 1.2e-3 * 315576000^0.16 = 27.481 mV, placed above the
+    # grounded gate by hand here
+    planted = 1.2e-3 * 315576000.0 ** 0.16
+    measured = vth.study_size("sg13_hv_pmos", vth.Size(600e-9, 450e-9), 0, load_profile("eol_hv.toml"), 3, 7,
+                              tmp_path / "study")["paper"]
+    fresh = batch.run(tmp_path / "fresh", hv_sweep_deck(0.0))["vth"]
+    aged = batch.run(tmp_path / "aged", hv_sweep_deck(planted))["vth"]
+    assert measured.eol_planted == pytest.approx(planted, rel=1e-9) and planted == pytest.approx(27.481e-3, rel=1e-4)
+    assert 0.4 < fresh < 0.9
+    assert measured.fresh == pytest.approx(fresh, abs=20e-6)
+    assert measured.aged - measured.fresh == pytest.approx(aged - fresh, abs=20e-6)

@@ -38,10 +38,15 @@ class Unsupported(FlowError):
     """A cell whose kind of timing group is not characterised yet."""
 
 
-def model_files():
+def model_files(device_class="lv"):
+    """The kit's model files of a device class (lv or hv) that a deck's cache key holds. The hv corner library
+    also includes the hv varactor's models."""
     folder = kit.models()
     osdi = kit.root() / "libs.tech" / "ngspice" / "osdi"
-    return [folder / "cornerMOSlv.lib", *sorted(folder.glob("sg13g2_moslv_*.lib")), *sorted(osdi.glob("*.osdi"))]
+    included = sorted(folder.glob(f"sg13g2_mos{device_class}_*.lib"))
+    if device_class == "hv":
+        included += sorted(folder.glob("sg13g2_svaricaphv_*.lib"))
+    return [folder / f"cornerMOS{device_class}.lib", *included, *sorted(osdi.glob("*.osdi"))]
 
 
 def deck(template, name, corner, cell, netlist_path, inputs, outputs, keepers=(), options=TIMING_OPTIONS):
