@@ -629,6 +629,16 @@ def law_text(law):
     return f"{law.label} law stated at a stress voltage of {law.voltage:g} V"
 
 
+def past_limit_text(sets):
+    """Where the smallest synthetic shift lies against the resolution limit, which depends on n."""
+    entry = next((entry for entry in sets if math.isclose(entry.shift, PAST_LIMIT_SHIFT)), None)
+    if entry is None:
+        raise FitError(f"the synthetic sets hold no {PAST_LIMIT_SHIFT * 1e3:g} mV set")
+    if entry.three_sigma >= RESOLUTION:
+        return "lies just past that limit"
+    return f"lies within it at n = {entry.n:g} ({entry.three_sigma:.5f})"
+
+
 def markdown(study, out):
     profile = study.profile
     law = mechanism(profile, study.device)
@@ -694,7 +704,7 @@ def markdown(study, out):
         f"{SYNTHETIC_SEED}. The fit takes the raw readings with the fresh value as a third parameter. The sets of "
         f"{' mV and '.join(f'{shift * 1e3:g}' for shift in JUDGED_SHIFTS)} mV are judged, and each must have a "
         f"3-sigma error of n from the Jacobian below {RESOLUTION:g} before the bound is set on it. The "
-        f"{PAST_LIMIT_SHIFT * 1e3:g} mV set lies just past that limit and is reported, not judged.", "",
+        f"{PAST_LIMIT_SHIFT * 1e3:g} mV set {past_limit_text(study.sets)} and is reported, not judged.", "",
         "| shift at 20 ks (mV) | 3-sigma from the Jacobian | judged | worst abs error of n | fits unresolved |",
         "|---|---|---|---|---|",
     ]

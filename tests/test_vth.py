@@ -481,3 +481,15 @@ def test_hv_vth_against_a_swept_source(engine, tmp_path):
     assert 0.4 < fresh < 0.9
     assert measured.fresh == pytest.approx(fresh, abs=20e-6)
     assert measured.aged - measured.fresh == pytest.approx(aged - fresh, abs=20e-6)
+
+
+@pytest.mark.parametrize("three_sigma, text", [(0.01, "lies just past that limit"),
+                                               (0.00999, "lies within it at n = 0.16 (0.00999)")])
+def test_the_report_says_where_the_20_mV_set_lies(three_sigma, text):
+    sets = [vth.SyntheticSet(shift, 0.16, value, ()) for shift, value in ((30e-3, 0.008), (20e-3, three_sigma))]
+    assert vth.past_limit_text(sets) == text
+
+
+def test_the_report_needs_the_20_mV_set():
+    with pytest.raises(fit.FitError, match="no 20 mV set"):
+        vth.past_limit_text([vth.SyntheticSet(30e-3, 0.16, 0.008, ())])
