@@ -87,6 +87,24 @@ The profile is TOML and the tool ships no values. Every rule below is checked by
    * - ``pbti.alpha``, ``pbti.factor``
      - 1
      - as ``duty.alpha`` and ``duty.factor``; alpha is the probability that the NMOS gate is high
+   * - ``nbti_hv.k``, ``nbti_hv.n``, ``nbti_hv.n_mu``, ``nbti_hv.n_sigma``, ``nbti_hv.sigma_ref``, ``nbti_hv.area_ref``, ``nbti_hv.alpha``, ``nbti_hv.factor``
+     - as the lv keys
+     - as ``model``, ``variability`` and ``duty``, for sg13_hv_pmos; the ``[nbti_hv]`` table is optional, and when it is present every key but ``voltage_exponent`` is required
+   * - ``pbti_hv.k``, ``pbti_hv.n``, ``pbti_hv.n_mu``, ``pbti_hv.n_sigma``, ``pbti_hv.sigma_ref``, ``pbti_hv.area_ref``, ``pbti_hv.alpha``, ``pbti_hv.factor``
+     - as the lv keys
+     - as the ``pbti`` keys, for sg13_hv_nmos; the ``[pbti_hv]`` table is optional, with the same required keys as ``[nbti_hv]``
+   * - ``nbti_hv.voltage``, ``pbti_hv.voltage``
+     - V
+     - above 0
+   * - ``nbti_hv.voltage_exponent``, ``pbti_hv.voltage_exponent``
+     - 1
+     - above 0 where given
+
+Each device takes the law of its own class. sg13_lv_pmos is aged by ``[model]``, ``[variability]`` and ``[duty]``, sg13_lv_nmos by ``[pbti]``, sg13_hv_pmos by ``[nbti_hv]`` and sg13_hv_nmos by ``[pbti_hv]``, and an lv law never ages an hv device. A cell that holds hv devices on a profile without ``[nbti_hv]`` is refused with one line that names the cell, the device class and the missing table. ``[model]`` plays that part for the lv devices and is never missing from a valid profile. Without ``[pbti_hv]`` the hv NMOS stay fresh, as the lv NMOS do without ``[pbti]``. A device of another model, such as the made-up ``nokit_pmos``, is refused when its netlist is read. The kit's standard cells hold lv devices alone, so a profile without hv tables gives the same aged netlists, Liberty files and derate table as the code before the hv tables (``tests/cases/pbti_before_hv``, written by ``tools/age_fixture.py`` at commit e4e2452), and with hv tables an lv cell's aged netlist differs only in the profile named in its first comment line.
+
+The lv laws hold at ``mission.voltage``. An hv law holds at its own ``voltage``, the gate stress under which its constants were stated, because the hv devices of the IO cells are stressed from the 3.3 V IO supply and some of their gates from the core supply. With ``voltage_exponent`` a device stressed at V shifts by (V / ``voltage``)^``voltage_exponent`` times the law's shift, and without it the law holds at its own voltage alone. This release stores and checks both keys and applies every hv law at its own voltage. No IO cell is characterised yet, so no device is stressed at another voltage.
+
+The invented profile ``tests/cases/eol_hv.toml`` is ``tests/cases/eol_pbti.toml`` with both hv tables, each with another k, n, duty table and variability than its lv counterpart. At 10 years and full duty ``[nbti_hv]`` (k = 1.2e-3, n = 0.16) gives 27.48 mV and ``[pbti_hv]`` (k = 6.0e-4, n = 0.22) 44.46 mV, both at 3.3 V, where the lv laws give 45.09 mV and 59.98 mV.
 
 Simulation engine
 -----------------
@@ -379,10 +397,10 @@ Threshold study
      - judged by
    * - ``paper``
      - at 0 V, on the gate, as in the paper (section 4.1)
-     - ``vth_shift_recovery`` (sg13_lv_pmos)
+     - ``vth_shift_recovery`` (sg13_lv_pmos), ``vth_hv_shift_recovery`` (sg13_hv_pmos)
    * - ``fixed_drain``
      - 50 mV from the source towards conduction (below it on a PMOS, above it on an NMOS), set by a voltage-controlled source that follows the source
-     - ``vth_nmos_shift_recovery`` (sg13_lv_nmos)
+     - ``vth_nmos_shift_recovery`` (sg13_lv_nmos), ``vth_hv_nmos_shift_recovery`` (sg13_hv_nmos)
 
 The shift is planted by the ``Vnbti`` or ``Vpbti`` source that the aged netlist writer places in series with the gate, and every value set by ``alter`` is taken from the writer and applied to both copies, so the study sees the same convention as the aged cells. The law is the profile's NBTI one for the PMOS and its ``[pbti]`` table for the NMOS, and an NMOS study on a profile without that table stops with exit 2. All points of one size share one deck, every operating point reads both copies, and the readings of a size are cached as one entry. The study runs on the kit's typical models (``mos_tt``) at 25 degC whatever the library corner, with ``reltol=1e-6``, because the operating point converges only to the relative tolerance of the node voltage (40 uV at 1e-4). The fixed-drain copy has no DC path to ground other than its channel, and in a probe an operating point started from 0 V converged on some points to source voltages far outside the device's range. Its source is therefore started 0.8 V from the gate (``.nodeset``), above every reading.
 
@@ -517,6 +535,81 @@ The NMOS study (``make vth DEVICE=sg13_lv_nmos``, the sign-off bench ``vth_nmos`
 
 The figures come from ``make vth DEVICE=sg13_lv_nmos VTH_OUT=build/vth_nmos`` on ``tests/cases/eol_pbti.toml`` on the code of commit 79301e9, and the report is a copy of its output without ``series.csv`` in ``reports/vth_nmos/``. The run took 6.2 s of wall time in the tool and 10.5 s for the make target, from an empty cache. The fitted n agree with the drawn n within 1.9e-4 on every size in the paper's reading and within 1.3e-9 in the fixed-drain reading. The paper's reading gives 93.8% to 95.2% of the planted end-of-life shift of 59.98 mV (56.27 mV at 2480n/180n, 57.13 mV at 620n/360n), as before the fixed-drain reading was added, and the fixed-drain reading gives 59.98 mV on every size. A batch DC sweep of 620n/180n with the drain on the internal gate also reads the planted shift exactly, so the shortfall belongs to the paper's reading and not to the writer.
 
+The hv devices (``make vth DEVICE=sg13_hv_pmos PROFILE=tests/cases/eol_hv.toml``, the sign-off benches ``vth_hv`` and ``vth_hv_nmos``) are studied in the same decks on the kit's typical hv models (``mos_tt`` of the hv corner library), with their own laws ``[nbti_hv]`` and ``[pbti_hv]`` and both readings. The PMOS row judges the paper's reading and the NMOS row the fixed-drain reading, as for the lv devices, with the same limit. The current is 0.1 * W/L uA, and the fixed-drain copy starts 1.5 V from the gate, because the hv readings reach 0.72 V, close to the lv start of 0.8 V. The six sizes are
+
+.. list-table::
+   :header-rows: 1
+
+   * - L
+     - W
+   * - 450 nm
+     - 600 nm, 1200 nm, 2400 nm
+   * - 900 nm
+     - 600 nm, 1200 nm, 2400 nm
+
+L = 450 nm is the kit's minimum for the hv NMOS (layout rule Gat.a3) and the length of every hv device in the kit's IO cells. The hv PMOS may be drawn down to 400 nm (Gat.a4), and 450 nm is kept for both so that the two devices are read at the same sizes. The second length doubles the first and the widths double from 600 nm, so the areas run from 0.27 um2 to 2.16 um2 in the same steps as the lv set (factors 1, 2, 4, 2, 4 and 8) and the slope of the variability study has the same lever. ``icwear vth`` and ``icwear mc`` refuse a size below the kit's minimum L of its device (130 nm lv, 400 nm hv PMOS, 450 nm hv NMOS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - value
+     - limit
+   * - ``vth_hv.shift_error_ratio``
+     - ``vth_hv.paper_shift_error_ratio``, the figure of the judged reading
+     - 0.114 (600n/450n, end-of-life point)
+     - 1
+   * - ``vth_hv.fixed_drain_shift_error_ratio``
+     - as ``vth.fixed_drain_shift_error_ratio``, on sg13_hv_pmos with the hv NBTI law
+     - 9.0e-5 (2400n/450n, end-of-life point)
+     - reported
+   * - ``vth_hv.n_fit_error``
+     - as ``vth.n_fit_error``, at n = 0.16
+     - 0.0047 (30 mV set)
+     - reported
+   * - ``vth_hv_nmos.shift_error_ratio``
+     - ``vth_hv_nmos.fixed_drain_shift_error_ratio``, the figure of the judged reading
+     - 2.8e-4 (1200n/450n, end-of-life point)
+     - 1
+   * - ``vth_hv_nmos.paper_shift_error_ratio``
+     - as ``vth.paper_shift_error_ratio``, on sg13_hv_nmos with the hv PBTI law
+     - 0.474 (600n/450n, end-of-life point)
+     - reported
+   * - ``vth_hv_nmos.n_fit_error``
+     - as ``vth.n_fit_error``, at n = 0.22
+     - 0.0069 (30 mV set)
+     - reported
+
+The fixed-drain over the paper's shift at 20 ks, averaged over the samples, is
+
+.. list-table::
+   :header-rows: 1
+
+   * - W/L
+     - sg13_hv_pmos
+     - sg13_hv_nmos
+   * - 600n/450n
+     - 1.00835
+     - 1.02435
+   * - 1200n/450n
+     - 1.00682
+     - 1.02262
+   * - 2400n/450n
+     - 1.00606
+     - 1.02178
+   * - 600n/900n
+     - 1.00185
+     - 1.01022
+   * - 1200n/900n
+     - 1.00160
+     - 1.00906
+   * - 2400n/900n
+     - 1.00148
+     - 1.00892
+
+The figures come from ``make vth DEVICE=sg13_hv_pmos PROFILE=tests/cases/eol_hv.toml VTH_OUT=build/vth_hv`` and ``make vth DEVICE=sg13_hv_nmos PROFILE=tests/cases/eol_hv.toml VTH_OUT=build/vth_hv_nmos`` on the code of commit c1a3cab (run HV-1), and the reports are copies of their output without ``series.csv`` in ``reports/vth_hv/`` and ``reports/vth_hv_nmos/``. On one core from an empty cache, while other jobs loaded the host, the two make targets took 12.7 s and 15.1 s of wall time and as much CPU time. The paper's reading gives back less than on the lv devices, 0.15% to 0.83% of the planted end-of-life shift of 27.48 mV on the hv PMOS and 0.88% to 2.37% of 44.46 mV on the hv NMOS, most at 600n/450n, so the hv NMOS row would pass on the paper's reading too (0.474). On both hv devices the ratio falls slightly as W grows, where on the lv devices it rises. The fixed-drain reading gives the planted shift within 0.6 uV on every point of both runs. The fitted n agree with the drawn n within 1.9e-6 (PMOS) and 5.3e-6 (NMOS) in the paper's reading and within 8.5e-7 and 2.4e-5 in the fixed-drain reading. At n = 0.16 the synthetic sets give a 3-sigma error of n of 0.0089, 0.0060 and 0.0036 at 20, 30 and 50 mV, so the 20 mV set also resolves n there and is reported, not judged. At n = 0.22 they give 0.0128, 0.0085 and 0.0051. A k measured on an hv device by the paper's method must be multiplied by the ratio of the table above before it is put into ``[nbti_hv]`` or ``[pbti_hv]``, as for the lv devices.
+
 Variability study
 -----------------
 
@@ -582,6 +675,34 @@ The NMOS study (``make mc DEVICE=sg13_lv_nmos``, the sign-off bench ``mc_nmos``)
 
 The figures come from ``make mc DEVICE=sg13_lv_nmos MC_OUT=build/mc_nmos`` on ``tests/cases/eol_pbti.toml``, and the report is ``reports/mc_nmos/mc.md``. The run took 57.1 s of wall time in the tool and 61.8 s for the make target, on one core from an empty cache while other jobs loaded the host. The measured shift has a mean of 56.2 mV to 57.0 mV for drawn means of 59.9 mV to 60.1 mV, the shortfall of the threshold study, which scales the standard deviation by about the same share, so the measured slope lies within 0.002 of the slope of the drawn shifts (-0.926). That slope is the PMOS study's, because both draw the same normals from seed 7. The repeated fresh reading agreed exactly (0 uV) on every device of every sample.
 
+The hv studies (``make mc DEVICE=sg13_hv_pmos PROFILE=tests/cases/eol_hv.toml``, the sign-off benches ``mc_hv`` and ``mc_hv_nmos``) take the hv sizes of the threshold study, the kit's hv mismatch models (``mos_tt_mismatch`` of the hv corner library) and the laws ``[nbti_hv]`` and ``[pbti_hv]``, with 100 samples from seed 7 as for the lv devices. The fresh slope is reported beside the shift slope.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - value
+     - limit
+   * - ``mc_hv.shift_slope``
+     - as ``mc.shift_slope``, on sg13_hv_pmos
+     - -0.923
+     - -1.15 to -0.85
+   * - ``mc_hv.fresh_slope``
+     - as ``mc.fresh_slope``, on sg13_hv_pmos
+     - -0.549
+     - reported
+   * - ``mc_hv_nmos.shift_slope``
+     - as ``mc.shift_slope``, on sg13_hv_nmos
+     - -0.920
+     - -1.15 to -0.85
+   * - ``mc_hv_nmos.fresh_slope``
+     - as ``mc.fresh_slope``, on sg13_hv_nmos
+     - -0.546
+     - reported
+
+The figures come from ``make mc DEVICE=sg13_hv_pmos PROFILE=tests/cases/eol_hv.toml MC_OUT=build/mc_hv`` and ``make mc DEVICE=sg13_hv_nmos PROFILE=tests/cases/eol_hv.toml MC_OUT=build/mc_hv_nmos`` in run HV-1, and the reports are ``reports/mc_hv/mc.md`` and ``reports/mc_hv_nmos/mc.md``. On one core from an empty cache, while other jobs loaded the host, the make targets took 16.9 s and 16.7 s of wall time and as much CPU time. The drawn shifts give a slope of -0.926 on both devices, as on the lv ones, because the six areas keep their ratios and the normals of seed 7 are the same. The measurement moves it by 0.003 on the PMOS and 0.007 on the NMOS. The measured mean lies 0.2% to 0.8% below the planted one on the PMOS and 0.9% to 2.4% on the NMOS, as in the paper's reading of the threshold study. The fresh slopes lie 1.1 and 1.0 standard errors from -0.5, the correlation of fresh Vth and shift lies between -0.11 and 0.14 at every size, and the repeated fresh reading agreed exactly (0 uV) on every device of every sample.
+
 Verification
 ------------
 
@@ -628,6 +749,12 @@ The project's other checks are tests under ``tests/``:
    * - stress hand check
      - every ``Vnbti`` source of the aged sg13g2_nor2b_1 (A 0.2, B_N 0.7, lifetime in hours) and the device it drives, against k T^n f(alpha) worked in the test, with no NMOS aged; with the PBTI variant every ``Vpbti`` source too, alpha being the probability of a high gate (XN1 worked by hand, -14.395 mV)
      - 0.1%
+   * - hv stress hand check
+     - every source of the kit's IO cell sg13g2_LevelUp (i 0.3, ``tests/cases/eol_hv.toml``), each device by the law of its own class, the hv PMOS Xp_lvld_n worked by hand (alpha 0.7, factor 0.76, 20.886 mV); the gate levels of the test against a batch ngspice operating point at 1.2 V and 3.3 V; the hv laws differ from the lv ones by over 10% at both duties; a profile without ``[nbti_hv]`` refuses the cell in one line, and without ``[pbti_hv]`` the hv NMOS stay fresh; sg13g2_nor2b_1 ages alike with and without hv tables
+     - 0.1%; 50 mV
+   * - outputs without hv laws
+     - ``icwear age`` on sg13g2_inv_1 with ``tests/cases/eol_pbti.toml`` against the outputs of commit e4e2452, before the hv laws (``tests/cases/pbti_before_hv``): the aged netlist, both Liberty files and the derate CSV
+     - byte for byte, with the profile path and the input digest masked
    * - edge sense
      - 18.6 ps into the largest load on sg13g2_inv_1 A to Y, sg13g2_nor2b_1 A to Y and sg13g2_a221oi_1 A1 to Y, with NBTI alone (``tests/cases/eol.toml``), PBTI alone and both: each output edge that the profile ages slows by at least half of an alpha-power estimate, the other edge moves by less than a fifth of it
      - hand estimate
@@ -636,6 +763,9 @@ The project's other checks are tests under ``tests/``:
      - byte for byte, with the profile path and the input digest masked
    * - PBTI profile
      - a ``[pbti]`` table with a missing key, a negative k, a falling duty table and each limit of the NBTI keys gives one line naming the key; the PBTI shift at alpha 0.3 against a hand calculation
+     - 0.1%
+   * - hv profile
+     - ``[nbti_hv]`` and ``[pbti_hv]`` with a missing key, a negative k, a stress voltage of 0 or below, a voltage exponent of 0 or below, a falling duty table and the limits of the lv keys each give one line naming the key; a voltage and an exponent of 1e-9 pass; both hv shifts at full duty and at alpha 0.7 against a hand calculation (27.48 mV and 44.46 mV at full duty)
      - 0.1%
    * - mechanism shares
      - the share arithmetic on invented delays with unequal shares in both orders, a zero sum and missing or garbled delays; the table of a run on sg13g2_inv_1 against batch ngspice runs of the fresh, NBTI-alone, PBTI-alone and aged netlists, the alone ones edited by hand
@@ -653,8 +783,11 @@ The project's other checks are tests under ``tests/``:
      - points differ, changed netlist or code misses the cache, failures cache nothing, slowest slow-corner point settles, fastest point against a 0.2 ps step
      - see the tests
    * - threshold second run
-     - fresh Vth and the 45.09 mV end-of-life shift at 620n/180n against a batch ngspice DC sweep of the source voltage with the gate source written by hand; the same for sg13_lv_nmos and its 59.98 mV PBTI shift, with the source swept below ground
+     - fresh Vth and the 45.09 mV end-of-life shift at 620n/180n against a batch ngspice DC sweep of the source voltage with the gate source written by hand; the same for sg13_lv_nmos and its 59.98 mV PBTI shift, with the source swept below ground, and for sg13_hv_pmos at 600n/450n on the hv models and its 27.48 mV hv NBTI shift
      - 20 uV
+   * - hv decks and sizes
+     - the hv decks load ``mos_tt`` or ``mos_tt_mismatch`` of the hv corner library and hold its files in their keys, the fixed-drain copy starts at 1.5 V, one hv sample of each device repeats within 1 uV and reads its shift within max(2 mV, 5%); the study key follows the hv model files; the kit's minimum L of each device just under and at its value (449 and 450 nm hv NMOS, 399 and 400 nm hv PMOS, 129 and 130 nm lv)
+     - exact; 1 uV
    * - DIBL hand check
      - at 620n/180n of both devices, the paper over fixed-drain shift at 20 ks against 1 / (1 + DIBL), DIBL read from two batch ngspice sweeps of the fresh device's gate with the drain 25 mV either side of the paper reading's |Vds|; the paper's shift against s / (1 + DIBL), the fixed-drain shift against the planted one, and the fresh fixed-drain Vth against the sweep at 50 mV
      - 0.5 percentage points; 0.5%; 1 uV; 20 uV
@@ -683,7 +816,10 @@ The project's other checks are tests under ``tests/``:
      - sigma_ref * area_ref / (W * L) at 620n/180n and 2480n/360n worked by hand (5.01792 mV and 0.627240 mV), and two shifts drawn with fixed normals at full duty
      - 1e-5
    * - variability input
-     - missing and garbled profile, garbled size, sizes of a single area, a nokit device, a device that is not aged (sg13_hv_pmos), an NMOS on a profile without ``[pbti]``, 1 sample, seed -1: exit 2 with the message and no output folder
+     - missing and garbled profile, garbled size, sizes of a single area, a nokit device, a kit device that is not aged (sg13_hv_svaricap), an NMOS on a profile without ``[pbti]``, an hv PMOS on a profile without ``[nbti_hv]``, an hv size below the kit's minimum L, 1 sample, seed -1: exit 2 with the message and no output folder (the threshold study likewise)
+     - message
+   * - device classes
+     - sg13g2_LevelUp read from the kit's IO netlist holds two lv and six hv devices; every PMOS of either class needs a shift; a stdcell is read as before; a cell with a ``nokit_pmos`` device and that device name alone are refused
      - message
    * - runner peer
      - one characterisation point of sg13g2_nor2b_1 A to Y run through InSpice (in a process of its own, because it loads libngspice itself) and through the project's runner, both measured by the project's code
@@ -711,6 +847,8 @@ The project's other checks are tests under ``tests/``:
      - edge sense and the stress hand check (fault ``pbti_shift_nbti_sign``)
    * - NMOS duty taken as the probability of a low gate
      - stress hand check (fault ``nmos_duty_gate_low``)
+   * - the lv NBTI law applied to the hv PMOS
+     - hv stress hand check (fault ``hv_takes_the_lv_law``)
 
 Cells and corners
 -----------------
@@ -790,6 +928,8 @@ Budget
 ------
 
 CI may take 60 minutes on two cores. The runs of the table above took 69 min 13 s (CI-B), 61 min 43 s (CI-C) and 56 min 43 s (CI-D), each beside the release build on the six other cores of the machine for most of its length. In CI-B the checks spent 10 minutes on one operating point (the aged ``adder4`` path at ``eol_fast_1p32V_m40C`` with KLU), which CI-C solved with Sparse 1.3, so that its checks took 4 min 19 s instead of 14 minutes. Sign-off runs each of the four threshold and variability benches once for each of the twelve library corners, which took 7 min 16 s of CI-B's sign-off and 472 s of CI-C's. CI-D serves the eleven repeats of each bench from the study cache (section Threshold study), and its spec check took 310 s and its faults 435 s, against 472 s and 648 s in CI-C. In CI-C the tests took 27 min 45 s beside ``make ci``, installation about 1 minute, ``icwear age`` 1734 s for the typical pair (2273 s of CPU time), 240 s for the slow pair and 258 s for the fast pair, and sign-off about 19 minutes, of which the faults took 648 s. Every batch ngspice run holds to one thread, because two OpenMP threads on cores that other runs keep busy stalled the disable gate for minutes.
+
+The four benches of the hv devices (``vth_hv``, ``vth_hv_nmos``, ``mc_hv`` and ``mc_hv_nmos``, with the full 100 Monte Carlo samples) took 61.5 s of wall time and 61.2 s of CPU time together on one core from an empty cache in run HV-1, and a repeat served from the study cache took 1.6 s of wall time per bench. Sign-off runs each of them once for each of the twelve library corners of the CI sample, which adds about 62 s and 44 times 1.6 s, under 2.5 minutes, to the spec check, and the hv tests add about a minute to ``make test``. CI held to two cores took 23 min 8 s in run CI-2 of the closing note before the hv devices, so the hv benches run in CI with every sample.
 
 The cost of the engine is worker CPU time per grid point of the final indices, because a transient can hold one edge or two and its length varies by corner and arc. ``tools/bench_cost.py`` measures it per cell for two code versions in one run on one machine (``reports/bench_cost.md``, run B-1). The start of the enable after a disable, which adds about 1.8 ns to every enable transient, raised sg13g2_ebufn_2 from 0.127 s to 0.187 s per grid point at typ_1p20V_25C, and the six CI cells together from 0.256 s to 0.278 s, where cells whose counts did not change moved by up to 13% with the load of the machine. Two copies of a cell in one deck, one driven by each input edge of a point from its own operating point, were measured by ``tools/two_copy_probe.py`` on one 7x7 grid of sg13g2_nor2b_1, sg13g2_xnor2_1 and sg13g2_a221oi_1 (``reports/two_copy_probe.md``). They cost 16% more CPU time than one transient per edge (6% to 29% per arc), because every time point and iteration then solves both copies, the joint run is no shorter than the longer edge, and the finer step of one edge is applied to both. They also differed from the engine by up to 0.159%, so the engine keeps one transient per edge. The release's CPU time per grid point stands on ``signoff/pending`` against a target of half that of run R-6 at every pair.
 

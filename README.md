@@ -13,7 +13,7 @@ Either command first builds the Python environment in `.venv` (Python 3.13 and t
 
 `make eol` runs `icwear age` and merges the per-cell libraries into `build/eol/liberty/typ_1p20V_25C.lib` and `build/eol/liberty/eol_typ_1p20V_25C.lib`. `icwear age` alone writes only the per-cell libraries (`liberty/CORNER/CELL.lib`, each complete) with a `manifest.txt` of the cells written. Each run replaces the netlists and libraries of its corners once it has succeeded, so no file of an earlier run is left, and a failed run leaves the previous outputs as they were. `make` runs `icwear age` again when the profile, the cell list, the corner or a source of the package has changed.
 
-The profiles in `tests/cases/` are invented for tests and hold no measured data. `make` uses `tests/cases/eol_pbti.toml` unless `PROFILE` is given, and `tests/cases/eol.toml` is the same profile without PBTI. The tool ships no profile values. The keys, their units and their rules are listed in the manual (`doc/index.rst`, section "Mission profile"), and `icwear profile check FILE` prints every error as one line naming the key, the value and the rule.
+The profiles in `tests/cases/` are invented for tests and hold no measured data. `make` uses `tests/cases/eol_pbti.toml` unless `PROFILE` is given, `tests/cases/eol.toml` is the same profile without PBTI, and `tests/cases/eol_hv.toml` the same with laws of the hv devices. The tool ships no profile values. The keys, their units and their rules are listed in the manual (`doc/index.rst`, section "Mission profile"), and `icwear profile check FILE` prints every error as one line naming the key, the value and the rule.
 
 ## Release build
 
@@ -29,15 +29,15 @@ builds every cell of the request and sg13g2_inv_1 at the six corners of the kit 
 | `icwear age --cells A,B --profile FILE --corner typ_1p20V_25C --out build/eol` | aged and fresh netlists, Liberty per cell, derate table, report with the cost of the run (wall and CPU time, transients) and, with PBTI, each mechanism's share on one arc; every problem with the cells, the corner or the kit is printed as one line before any simulation, with exit 2 |
 | `icwear merge OUT --manifest liberty/CORNER/manifest.txt` | merges the per-cell libraries of a manifest; fails when their headers differ |
 | `icwear histograms --library LIB --corner typ_1p20V_25C --out DIR` | fresh tables against the kit's at the kit's grid points, per table and group kind |
-| `icwear vth --device sg13_lv_pmos --sizes 620n/180n,... --profile FILE --out DIR` | threshold study: constant-current Vth fresh and aged, read with the drain on the gate as in the paper and with the drain 50 mV from the source, power-law fits, the n distribution and the ratio of the two readings; `--device sg13_lv_nmos` for PBTI (`make vth DEVICE=sg13_lv_nmos`) |
+| `icwear vth --device sg13_lv_pmos --sizes 620n/180n,... --profile FILE --out DIR` | threshold study: constant-current Vth fresh and aged, read with the drain on the gate as in the paper and with the drain 50 mV from the source, power-law fits, the n distribution and the ratio of the two readings; `--device sg13_lv_nmos` for PBTI (`make vth DEVICE=sg13_lv_nmos`); both studies take the hv devices `sg13_hv_pmos` and `sg13_hv_nmos` with the profile's hv laws and sizes from L = 450n (`make vth DEVICE=sg13_hv_pmos PROFILE=tests/cases/eol_hv.toml`) |
 | `icwear mc --device sg13_lv_pmos --sizes 620n/180n,... --profile FILE --samples 100 --seed 7 --out DIR` | variability study: sigma of the shift and of fresh mismatch against area; `--device sg13_lv_nmos` for PBTI |
 | `python -m icwear.playback`, `python -m icwear.paths`, `python -m icwear.mapping`, `python -m icwear.disable` | the derate playback, the timed chain, the mapping of `synth/` with its longest path and the disable arcs, run by `make ci` after the libraries are written |
 
-Scripts in `tools/` make the measurements that the budget report and the manual quote: `budget_mux4.py` (one table of sg13g2_mux4_1), `engine_probe.py` (time points and values of one grid of two cells under the engine's rules and the gear rules before them), `states_evidence.py` (the cost of characterising cells, and every side state against its groups' tables on the final index) and `chain_bias.py` (the timed chain's error against ngspice taken apart stage by stage, run after `make ci`). `bench_cost.py` compares the worker CPU time per grid point of two revisions (`--before REV --after REV`, the working tree by default) on the six CI cells at `typ_1p20V_25C`, each cell from an empty cache, and writes the table to `build/bench_cost/bench.md`. `two_copy_probe.py` runs one grid of each of three arcs by the engine and with both edges of each point in one transient, on two copies of the cell in one deck, and compares their CPU time and values.
+Scripts in `tools/` make the measurements that the budget report and the manual quote: `budget_mux4.py` (one table of sg13g2_mux4_1), `engine_probe.py` (time points and values of one grid of two cells under the engine's rules and the gear rules before them), `states_evidence.py` (the cost of characterising cells, and every side state against its groups' tables on the final index) and `chain_bias.py` (the timed chain's error against ngspice taken apart stage by stage, run after `make ci`). `bench_cost.py` compares the worker CPU time per grid point of two revisions (`--before REV --after REV`, the working tree by default) on the six CI cells at `typ_1p20V_25C`, each cell from an empty cache, and writes the table to `build/bench_cost/bench.md`. `two_copy_probe.py` runs one grid of each of three arcs by the engine and with both edges of each point in one transient, on two copies of the cell in one deck, and compares their CPU time and values. `age_fixture.py` writes the outputs of `icwear age` on one cell under an earlier commit, with the profile path and the input digest masked, for the byte-for-byte test of a profile without hv laws (`tests/cases/pbti_before_hv`).
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, installed and tested on the machine. CI runs `signoff run signoff/icwear.toml` on what it has just built. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the list of what is not met yet. The threshold and variability studies are sign-off benches for both device types (`vth`, `mc`, `vth_nmos`, `mc_nmos`). The PMOS shift recovery judges the paper's reading of the threshold study and the NMOS shift recovery its fixed-drain reading (manual, section "Threshold study").
+The project needs the sign-off command `signoff`, installed and tested on the machine. CI runs `signoff run signoff/icwear.toml` on what it has just built. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the list of what is not met yet. The threshold and variability studies are sign-off benches for both lv device types (`vth`, `mc`, `vth_nmos`, `mc_nmos`) and both hv ones (`vth_hv`, `mc_hv`, `vth_hv_nmos`, `mc_hv_nmos`, on `tests/cases/eol_hv.toml`). The PMOS shift recoveries judge the paper's reading of the threshold study and the NMOS shift recoveries its fixed-drain reading (manual, section "Threshold study").
 
 `.ci/run` installs the Python packages into `.venv` (`make venv`) and runs the tests beside `make ci`, both with `TERM` removed from the environment as a service without a terminal would run them. `make ci` builds the CI sample from an empty cache and then runs the project's accuracy gates on it (derate playback, timed chain, mapping, disable arcs) side by side. The script then checks the pending list, runs sign-off and prints the pending list.
 
