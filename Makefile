@@ -105,7 +105,7 @@ release-signoff: | $(VENV)/.installed $(filter release,$(MAKECMDGOALS))
 	    $(RELEASE_BASES) && exit $$status
 
 # threshold study, the sign-off benches vth and, with DEVICE=sg13_lv_nmos, vth_nmos; the hv devices take sizes
-# from their own minimum L of 0.45 um and a profile with hv laws (PROFILE=tests/cases/eol_hv.toml)
+# from L = 450n, the kit's minimum for the hv NMOS, and a profile with hv laws (PROFILE=tests/cases/eol_hv.toml)
 DEVICE ?= sg13_lv_pmos
 LV_SIZES = 620n/180n,1240n/180n,2480n/180n,620n/360n,1240n/360n,2480n/360n
 HV_SIZES = 600n/450n,1200n/450n,2400n/450n,600n/900n,1200n/900n,2400n/900n
