@@ -570,7 +570,7 @@ L = 450 nm is the kit's minimum for the hv NMOS (layout rule Gat.a3) and the len
      - reported
    * - ``vth_hv_nmos.shift_error_ratio``
      - ``vth_hv_nmos.fixed_drain_shift_error_ratio``, the figure of the judged reading
-     - 2.8e-4 (1200n/450n, end-of-life point)
+     - 2.8e-4 (1200n/450n, sample 14 at 18 ks)
      - 1
    * - ``vth_hv_nmos.paper_shift_error_ratio``
      - as ``vth.paper_shift_error_ratio``, on sg13_hv_nmos with the hv PBTI law
