@@ -577,3 +577,8 @@ Before design work the plan was given, with the requirements and nothing else, t
      - serious
      - A point sets a factor only where its fresh and its aged delay both reach 35% of the table's fresh delay at the centre, the smallest share in steps of 5% at which every late path of the CI and release chains and ``adder4`` lies within 10% (runs DS-1 and DS-2). The gates time the chain and ``adder4`` late and early at the three CI pairs, within 0 to 10% on the safe side. The derate file then does not bound points that the rule leaves out, such as the disable of sg13g2_ebufn_2 at 2.507 ns, whose hold timing needs the aged library (manual, section Derate file).
      - the derate gates of ``python -m icwear.paths`` and ``python -m icwear.mapping`` in ``make ci``; ``test_derate_of_the_enable_buffer_chain_within_the_bound``, which the planted fault ``derate_every_point`` fails; ``test_a_point_whose_aged_delay_falls_just_below_or_above_the_share``
+   * - 114
+     - Found while adding the high-voltage devices: every device outside the lv PMOS and NMOS was refused, and an hv device given the lv law would have been aged with another oxide's constants and passed every gate of the core cells, none of which holds an hv device.
+     - serious
+     - Each device takes the law of its own class (``sg13_lv_*`` the lv tables, ``sg13_hv_*`` the ``[nbti_hv]`` and ``[pbti_hv]`` tables), and a cell that holds a class for which the profile has no law is refused in one line that names the cell, the class and the table. The hv stress voltage and its exponent are stored and validated and are applied with the IO cells.
+     - ``test_hv_sources_of_the_level_shifter_match_hand_values`` (``sg13g2_LevelUp``, ``Xp_lvld_n`` 20.886 mV by hand), which the planted fault ``hv_takes_the_lv_law`` fails; the spec rows ``vth_hv_shift_recovery``, ``vth_hv_nmos_shift_recovery``, ``mc_hv_shift_slope`` and ``mc_hv_nmos_shift_slope``
