@@ -525,6 +525,11 @@ def run_sta(library, netlist_path, top, folder, chosen=(), held=None, round_trip
     pairs = " ".join(f"{paths.tcl_word(port)} {level}" for port, level in (held or {}).items())
     lines += [f"set chosen [list {' '.join(words)}]", f"set held [list {pairs}]",
               f"source {paths.tcl_word(STA_SCRIPT)}"]
+    return sta_wrapper(folder, lines)
+
+
+def sta_wrapper(folder, lines):
+    """OpenSTA's output of a wrapper of lines written to folder/sta.tcl; any warning or error fails."""
     wrapper = folder / "sta.tcl"
     wrapper.write_text("\n".join(lines) + "\n")
     done = _run(["sta", "-no_init", "-no_splash", "-exit", str(wrapper.resolve())], folder, "OpenSTA")
@@ -1080,16 +1085,7 @@ def derated_timing(library, corner_name, mapped, sensitised, folder, derate_tcl=
     lines = [f"set {name} {paths.tcl_word(value)}" for name, value in settings.items()]
     lines += [f"set chosen [list {' '.join(words)}]", f"set held [list {pairs}]",
               f"source {paths.tcl_word(PATH_SCRIPT)}"]
-    wrapper = folder / "sta.tcl"
-    wrapper.write_text("\n".join(lines) + "\n")
-    done = _run(["sta", "-no_init", "-no_splash", "-exit", str(wrapper.resolve())], folder, "OpenSTA")
-    (folder / "sta.txt").write_text(done.stdout + done.stderr)
-    check_messages(done.stdout + done.stderr, "OpenSTA", known={})
-    if done.returncode or done.stderr.strip():
-        said = (done.stderr.strip() or done.stdout.strip() or "no output").splitlines()[-4:]
-        raise MappingError(f"OpenSTA exited with {done.returncode} on {wrapper}: " + " | ".join(said))
-
-    found = sections(done.stdout)
+    found = sections(sta_wrapper(folder, lines))
     stages = chain_stages(sensitised)
     names = [stage.instance for stage in path.stages]
     timing = {}
