@@ -67,7 +67,8 @@ class Enable(ThreeState):
     measured edge, and a pull of PULL ohms holds the output at its rail until it is released, at least MINIMUM_GAP
     before the enabling edge, after which only the keeper holds it. The inner nodes of the driver then start where a
     disable edge left them: from the DC operating point of the disabled driver the node between XP2 and XP3 of
-    sg13g2_ebufn_2 sits at 0.205 V instead of 0.385 V, and the enable is 5.2 ps slower at fast_1p32V_m40C."""
+    sg13g2_ebufn_2 sits at 0.205 V instead of about 0.4 V, and the enable at fast_1p32V_m40C, 1.419 ns into
+    16.57 fF, is 39.03 ps instead of 32.63 ps."""
 
     def __init__(self, spec, gap=GAP):
         super().__init__(spec, follow_output=True)
@@ -88,7 +89,7 @@ class Enable(ThreeState):
         for pin in self.spec["inputs"]:
             if pin == related:
                 continue
-            before, after = (vdd * point[when].get(pin, point["state"][pin]) for when in ("before", "state"))
+            before, after = vdd * point["before"].get(pin, point["state"][pin]), vdd * point["state"][pin]
             lines.append(f"alter @v{pin.lower()}[pwl] = [ 0 {before:.9g} {data:.9g} {before:.9g} {moved:.9g} "
                          f"{after:.9g} ]")
         release, fade = times["release"], times["release"] - PULL_FADE
