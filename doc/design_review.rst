@@ -582,3 +582,8 @@ Before design work the plan was given, with the requirements and nothing else, t
      - serious
      - Each device takes the law of its own class (``sg13_lv_*`` the lv tables, ``sg13_hv_*`` the ``[nbti_hv]`` and ``[pbti_hv]`` tables), and a cell that holds a class for which the profile has no law is refused in one line that names the cell, the class and the table. The hv stress voltage and its exponent are stored and validated and are applied with the IO cells.
      - ``test_hv_sources_of_the_level_shifter_match_hand_values`` (``sg13g2_LevelUp``, ``Xp_lvld_n`` 20.886 mV by hand), which the planted fault ``hv_takes_the_lv_law`` fails; the spec rows ``vth_hv_shift_recovery``, ``vth_hv_nmos_shift_recovery``, ``mc_hv_shift_slope`` and ``mc_hv_nmos_shift_slope``
+   * - 115
+     - A driver disabled until the node between XP2 and XP3 reaches leakage balance enables later than the tables, beyond 5% or 2 ps at slow slews into light loads.
+     - minor
+     - Said in the manual (Three-state outputs).
+     - no test

@@ -219,11 +219,11 @@ The enable is measured after the sequence that a bus gives the driver, which is 
 
 The pull is a 100 Ohm conductance to the keeper's rail (a behavioural source in ``enable.sp.j2``), so it takes Z to that rail within a few time constants at the heaviest load. After the release only the keeper holds Z. The run fails, naming the point, unless Z lies within 2% of the rail at the release, and unless it is still short of the first slew threshold of its edge when the enabling edge starts. The 2% band is checked at the release and not at the edge, because XP3 still leaks the charge of the node between XP2 and XP3 into Z after the release, which moves a light load by up to 4.6% of the swing in 1 ns (into 1 fF at slow_1p08V_125C). A sequence that releases the pull less than 1 ns before the enabling edge is refused.
 
-From the DC operating point of the disabled driver, the node between XP2 and XP3 sits at 0.205 V, its leakage balance. After the disable it falls only to about 0.4 V, where XP3 stops conducting, and the enable is faster: at fast_1p32V_m40C, 1.419 ns into 16.57 fF, ``cell_rise`` is 32.63 ps after the disable against 39.03 ps from the DC start, and sign-off's direct run gave 33.59 ps there in release run R-7. ``test_enable_against_a_second_simulation`` runs the same sequence in a deck of its own (gear at a 1 ps step, ngspice in batch mode, its own measure statements) and holds all four values within 0.5% or 0.2 ps at that point and at 18.6 ps into 5.5 fF at typ_1p20V_25C. The largest difference there is 0.34% (``cell_rise`` at the fast point).
+From the DC operating point of the disabled driver, the node between XP2 and XP3 sits at 0.205 V, its leakage balance. After the disable it falls only to about 0.4 V, where XP3 stops conducting, and the enable is faster: at fast_1p32V_m40C, 1.419 ns into 16.57 fF, ``cell_rise`` is 32.63 ps after the disable against 39.03 ps from the DC start, and sign-off's direct run gave 33.59 ps there in release run R-7. The enable tables therefore hold for a driver enabled soon after its disable. A driver that has stayed disabled until that node reaches its leakage balance enables later than the table, and misses the 5% or 2 ps bound at slow TE_B slews into light loads, as at that point, so the tables time a setup path through the enable of an idle driver optimistically. A bus held at its rail until the enabling edge also enables later than the table at the slowest slews into the lightest loads. ``test_enable_against_a_second_simulation`` runs the same sequence in a deck of its own (gear at a 1 ps step, ngspice in batch mode, its own measure statements) and holds all four values within 0.5% or 0.2 ps at that point and at 18.6 ps into 5.5 fF at typ_1p20V_25C. The largest difference there is 0.34% (``cell_rise`` at the fast point).
 
 For the disable, Z drives the load capacitor and a 100 Ohm resistor to the opposite rail through a 0 V source that senses the pin current. The delay runs from TE_B at 50% to where that current falls for the last time through 10% of its value before the edge, and the transition written is the 80% to 20% time of the same fall. The low resistance keeps Z within 2.6% of the resistor's rail, so Z's own capacitance draws almost no current and the load moves the result by less than 0.1 ps. Into 10 kOhm, Z's own capacitance took half of the resistor's current at 5.5 fF. ``cell_rise`` of the disable group releases a Z driven low, and ``cell_fall`` one driven high.
 
-The capacitance of Z is the charge drawn from a ramp on Z, from its start to 50%, over half the swing, with TE_B high, at the middle slew of the kit index, the largest over the levels of A. The kit's tables for Z use different load axes for rise and fall, so the starting grid of each arc of Z is the union of the axes of every kit table. The three-state groups are refined like any arc, except that an enable arc may take up to sixteen added points on each axis where other arcs take six. Its delay turns negative at slow slews into light loads (-43.0 ps at 2.507 ns into 5.5 fF, where XP2 turns on before TE_B reaches 50%), so it is a small difference between two 50% points on a slow ramp, and it bends where the driver turns on within the ramp. With the start after a disable and a cap of six, the enable still missed the centre check at four release pairs, on ``cell_rise`` in every case but one: 2.148 of the allowance at typ_1p50V_25C (2.35 ns into 35.5 fF, 19.64 ps interpolated against 22.21 ps), 1.770 at eol_fast_1p32V_m40C (2.35 ns into 16.6 fF, -6.32 against -4.19 ps), 1.284 at eol_slow_1p35V_125C (2.35 ns into 9.8 fF, -2.10 against -0.56 ps), and 1.311 on ``rise_transition`` at slow_1p35V_125C (57.6 ps into 6.5 fF). These come from ``icwear age`` on sg13g2_ebufn_2 alone at each pair (run EB-2), which prints the place of the worst centre of each arc in its report. With the cap of sixteen the same run converged with 8 to 13 added points per axis at those pairs (indices 16x22 to 20x27, worst centre 0.70 to 0.95 of the allowance), and with 5 at typ_1p20V_25C (12x19). Release run R-7 had shown that a cap of sixteen alone is not enough, because the tables then followed the DC start and sign-off's direct runs lay up to 5.4 ps below them (``reports/release_cap16.md``). From the start after a disable, the enable measurement run at the same points (run EP-1) lies within 1 ps of sign-off's values of R-7: 32.63 ps against 33.59 ps at fast_1p32V_m40C (1.419 ns into 16.57 fF), 21.78 ps against 22.52 ps at eol_typ_1p50V_25C (1.030 ns into 9.8 fF) and -52.79 ps against -52.42 ps at eol_fast_1p65V_m40C (0.796 ns into 8.4 fF). A ratio of the derate table is undefined where ageing moves a delay by more than its fresh value (a ratio outside 0 to 2), because such a delay is set by where the output switches within a slow ramp. A three-state group has one input edge, which drives both of its tables: the rise of TE_B for the disable and the fall for the enable.
+The capacitance of Z is the charge drawn from a ramp on Z, from its start to 50%, over half the swing, with TE_B high, at the middle slew of the kit index, the largest over the levels of A. The kit's tables for Z use different load axes for rise and fall, so the starting grid of each arc of Z is the union of the axes of every kit table. The three-state groups are refined like any arc, except that an enable arc may take up to sixteen added points on each axis where other arcs take six. Its delay turns negative at slow slews into light loads, where XP2 turns on before TE_B reaches 50% (``cell_rise`` -66.5 ps at 2.507 ns into 5.5 fF in the fresh typ_1p20V_25C library of ``tests/cases/derate_ebufn``, written by ``icwear age`` with the writers of 8ea2cc1), so it is a small difference between two 50% points on a slow ramp, and it bends where the driver turns on within the ramp. With the start after a disable and a cap of six, the enable still missed the centre check at four release pairs, on ``cell_rise`` in every case but one: 2.148 of the allowance at typ_1p50V_25C (2.35 ns into 35.5 fF, 19.64 ps interpolated against 22.21 ps), 1.770 at eol_fast_1p32V_m40C (2.35 ns into 16.6 fF, -6.32 against -4.19 ps), 1.284 at eol_slow_1p35V_125C (2.35 ns into 9.8 fF, -2.10 against -0.56 ps), and 1.311 on ``rise_transition`` at slow_1p35V_125C (57.6 ps into 6.5 fF). These come from ``icwear age`` on sg13g2_ebufn_2 alone at each pair (run EB-2), which prints the place of the worst centre of each arc in its report. With the cap of sixteen the same run converged with 8 to 13 added points per axis at those pairs (indices 16x22 to 20x27, worst centre 0.70 to 0.95 of the allowance), and with 5 at typ_1p20V_25C (12x19). Release run R-7 had shown that a cap of sixteen alone is not enough, because the tables then followed the DC start and sign-off's direct runs lay up to 5.4 ps below them (``reports/release_cap16.md``). From the start after a disable, the enable measurement run at the same points (run EP-1) lies within 1 ps of sign-off's values of R-7: 32.63 ps against 33.59 ps at fast_1p32V_m40C (1.419 ns into 16.57 fF), 21.78 ps against 22.52 ps at eol_typ_1p50V_25C (1.030 ns into 9.8 fF) and -52.79 ps against -52.42 ps at eol_fast_1p65V_m40C (0.796 ns into 8.4 fF). A ratio of the derate table is undefined where ageing moves a delay by more than its fresh value (a ratio outside 0 to 2), because such a delay is set by where the output switches within a slow ramp. A three-state group has one input edge, which drives both of its tables: the rise of TE_B for the disable and the fall for the enable.
 
 ``python -m icwear.disable --out build/eol --corner typ_1p20V_25C`` is the disable gate. It checks every ``three_state_disable`` group at the middle entry of its written index, fresh and aged, delay and transition, within 5% or 2 ps, against the ngspice program in batch mode, with no sense source: the current of Z is recovered from its voltage as (V - Vpull)/R + C dV/dt. It runs in ``make ci`` after the mapping and never stands on ``signoff/pending``. The capacitance of Z is checked by ``tests/test_three_state.py``: a kit sg13g2_inv_1 drives eight disabled Z pins, against eight times the written value, within 5% or 2 ps of delay.
 
