@@ -223,7 +223,7 @@ From the DC operating point of the disabled driver, the node between XP2 and XP3
 
 For the disable, Z drives the load capacitor and a 100 Ohm resistor to the opposite rail through a 0 V source that senses the pin current. The delay runs from TE_B at 50% to where that current falls for the last time through 10% of its value before the edge, and the transition written is the 80% to 20% time of the same fall. The low resistance keeps Z within 2.6% of the resistor's rail, so Z's own capacitance draws almost no current and the load moves the result by less than 0.1 ps. Into 10 kOhm, Z's own capacitance took half of the resistor's current at 5.5 fF. ``cell_rise`` of the disable group releases a Z driven low, and ``cell_fall`` one driven high.
 
-The capacitance of Z is the charge drawn from a ramp on Z, from its start to 50%, over half the swing, with TE_B high, at the middle slew of the kit index, the largest over the levels of A. The kit's tables for Z use different load axes for rise and fall, so the starting grid of each arc of Z is the union of the axes of every kit table. The three-state groups are refined like any arc, except that an enable arc may take up to sixteen added points on each axis where other arcs take six. Its delay turns negative at slow slews into light loads, where XP2 turns on before TE_B reaches 50% (``cell_rise`` -66.5 ps at 2.507 ns into 5.5 fF in the fresh typ_1p20V_25C library of ``tests/cases/derate_ebufn``, written by ``icwear age`` with the writers of 8ea2cc1), so it is a small difference between two 50% points on a slow ramp, and it bends where the driver turns on within the ramp. With the start after a disable and a cap of six, the enable still missed the centre check at four release pairs, on ``cell_rise`` in every case but one: 2.148 of the allowance at typ_1p50V_25C (2.35 ns into 35.5 fF, 19.64 ps interpolated against 22.21 ps), 1.770 at eol_fast_1p32V_m40C (2.35 ns into 16.6 fF, -6.32 against -4.19 ps), 1.284 at eol_slow_1p35V_125C (2.35 ns into 9.8 fF, -2.10 against -0.56 ps), and 1.311 on ``rise_transition`` at slow_1p35V_125C (57.6 ps into 6.5 fF). These come from ``icwear age`` on sg13g2_ebufn_2 alone at each pair (run EB-2), which prints the place of the worst centre of each arc in its report. With the cap of sixteen the same run converged with 8 to 13 added points per axis at those pairs (indices 16x22 to 20x27, worst centre 0.70 to 0.95 of the allowance), and with 5 at typ_1p20V_25C (12x19). Release run R-7 had shown that a cap of sixteen alone is not enough, because the tables then followed the DC start and sign-off's direct runs lay up to 5.4 ps below them (``reports/release_cap16.md``). From the start after a disable, the enable measurement run at the same points (run EP-1) lies within 1 ps of sign-off's values of R-7: 32.63 ps against 33.59 ps at fast_1p32V_m40C (1.419 ns into 16.57 fF), 21.78 ps against 22.52 ps at eol_typ_1p50V_25C (1.030 ns into 9.8 fF) and -52.79 ps against -52.42 ps at eol_fast_1p65V_m40C (0.796 ns into 8.4 fF). A ratio of the derate table is undefined where ageing moves a delay by more than its fresh value (a ratio outside 0 to 2), because such a delay is set by where the output switches within a slow ramp. A three-state group has one input edge, which drives both of its tables: the rise of TE_B for the disable and the fall for the enable.
+The capacitance of Z is the charge drawn from a ramp on Z, from its start to 50%, over half the swing, with TE_B high, at the middle slew of the kit index, the largest over the levels of A. The kit's tables for Z use different load axes for rise and fall, so the starting grid of each arc of Z is the union of the axes of every kit table. The three-state groups are refined like any arc, except that an enable arc may take up to sixteen added points on each axis where other arcs take six. Its delay turns negative at slow slews into light loads, where XP2 turns on before TE_B reaches 50% (``cell_rise`` -66.5 ps at 2.507 ns into 5.5 fF in the fresh typ_1p20V_25C library of the test case ``tests/cases/derate_ebufn``, whose README gives the run that wrote it), so it is a small difference between two 50% points on a slow ramp, and it bends where the driver turns on within the ramp. With the start after a disable and a cap of six, the enable still missed the centre check at four release pairs, on ``cell_rise`` in every case but one: 2.148 of the allowance at typ_1p50V_25C (2.35 ns into 35.5 fF, 19.64 ps interpolated against 22.21 ps), 1.770 at eol_fast_1p32V_m40C (2.35 ns into 16.6 fF, -6.32 against -4.19 ps), 1.284 at eol_slow_1p35V_125C (2.35 ns into 9.8 fF, -2.10 against -0.56 ps), and 1.311 on ``rise_transition`` at slow_1p35V_125C (57.6 ps into 6.5 fF). These come from ``icwear age`` on sg13g2_ebufn_2 alone at each pair (run EB-2), which prints the place of the worst centre of each arc in its report. With the cap of sixteen the same run converged with 8 to 13 added points per axis at those pairs (indices 16x22 to 20x27, worst centre 0.70 to 0.95 of the allowance), and with 5 at typ_1p20V_25C (12x19). Release run R-7 had shown that a cap of sixteen alone is not enough, because the tables then followed the DC start and sign-off's direct runs lay up to 5.4 ps below them (``reports/release_cap16.md``). From the start after a disable, the enable measurement run at the same points (run EP-1) lies within 1 ps of sign-off's values of R-7: 32.63 ps against 33.59 ps at fast_1p32V_m40C (1.419 ns into 16.57 fF), 21.78 ps against 22.52 ps at eol_typ_1p50V_25C (1.030 ns into 9.8 fF) and -52.79 ps against -52.42 ps at eol_fast_1p65V_m40C (0.796 ns into 8.4 fF). A ratio of the derate table is undefined where ageing moves a delay by more than its fresh value (a ratio outside 0 to 2), because such a delay is set by where the output switches within a slow ramp. A three-state group has one input edge, which drives both of its tables: the rise of TE_B for the disable and the fall for the enable.
 
 ``python -m icwear.disable --out build/eol --corner typ_1p20V_25C`` is the disable gate. It checks every ``three_state_disable`` group at the middle entry of its written index, fresh and aged, delay and transition, within 5% or 2 ps, against the ngspice program in batch mode, with no sense source: the current of Z is recovered from its voltage as (V - Vpull)/R + C dV/dt. It runs in ``make ci`` after the mapping and never stands on ``signoff/pending``. The capacitance of Z is checked by ``tests/test_three_state.py``: a kit sg13g2_inv_1 drives eight disabled Z pins, against eight times the written value, within 5% or 2 ps of delay.
 
